@@ -1,0 +1,64 @@
+# ----------------------------------------------------------------------------
+# waveform.py -- read ngspice tables, find crossings
+# ----------------------------------------------------------------------------
+import math
+import sys
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_table(path, names=None):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames set."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: fewer than two data rows")
+
+    header = lines[0]
+    try:
+        data = np.array([[float(word) for word in row] for row in lines[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unparsed data line ({error})") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasurementError(f"{path}: rows do not match the {len(header)} named columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+
+    table = {name: data[:, index] for index, name in enumerate(header)}
+    for name in names or []:
+        if name not in table:
+            raise MeasurementError(f"{path}: no column {name}")
+    return table
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times where value crosses level, linearly interpolated."""
+    if edge not in ("rise", "fall", "both"):
+        raise ValueError(f"unknown edge {edge}")
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(value, dtype=float) > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if edge == "rise":
+        index = index[above[index + 1]]
+    elif edge == "fall":
+        index = index[~above[index + 1]]
+    v0 = np.asarray(value, dtype=float)[index]
+    v1 = np.asarray(value, dtype=float)[index + 1]
+    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+
+
+def emit(name, value):
+    """Print one figure in the form signoff reads."""
+    if value is None or not math.isfinite(value):
+        raise MeasurementError(f"{name}: no finite value")
+    print(f"{name} = {value:.6g}")
+    sys.stdout.flush()

@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# test_waveform.py -- table reader and crossing finder
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from measure.waveform import MeasurementError, crossings, read_table
+
+
+def test_crossings_of_known_sine():
+    time = np.linspace(0, 10e-9, 20001)
+    value = np.sin(2 * np.pi * 1e9 * time + 0.3)
+    rise = crossings(time, value, 0.0, "rise")
+    fall = crossings(time, value, 0.0, "fall")
+    assert np.allclose(np.diff(rise), 1e-9, rtol=1e-6)
+    expected_first_rise = (2 * np.pi - 0.3) / (2 * np.pi * 1e9)
+    assert rise[0] == pytest.approx(expected_first_rise, abs=1e-14)
+    assert fall[0] == pytest.approx(expected_first_rise - 0.5e-9, abs=1e-14)
+
+
+def test_crossings_edge_is_not_swapped():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0])
+    assert crossings(time, value, 0.5, "rise").tolist() == [0.5]
+    assert crossings(time, value, 0.5, "fall").tolist() == [2.5]
+    assert len(crossings(time, value, 0.5, "both")) == 2
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 2\n2e-9 3\n")
+    table = read_table(path, ["v(a)"])
+    assert table["v(a)"].tolist() == [1.0, 2.0, 3.0]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time v(a)\n0 1\n",
+    "time v(a)\n0 1\n1e-9 x\n2e-9 3\n",
+    "time v(a)\n0 1\n1e-9\n2e-9 3\n",
+    "time v(a)\n0 1\n0 2\n1e-9 3\n",
+    "time v(a)\n0 1\n1e-9 nan\n2e-9 3\n",
+])
+def test_read_table_rejects_garbled_input(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        read_table(path)
+
+
+def test_read_table_rejects_missing_file_and_column(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_table(tmp_path / "absent.txt")
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 2\n2e-9 3\n")
+    with pytest.raises(MeasurementError):
+        read_table(path, ["v(b)"])
