@@ -1,0 +1,182 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst -- findings against the plan and their coverage
+.. ----------------------------------------------------------------------------
+
+=============================
+foscholder design review
+=============================
+
+1. Scope
+========
+
+The plan was reviewed before design work by readers who took no part in it and worked concrete cases with cycle-level models and arithmetic. No circuit was simulated for the review. A second reading of the plan later added the cases R1 to R4. Each finding below gives the failing case, its severity, the fix carried by the plan, and the test or run that covers it in this project. "Not built yet" means the covering run does not exist, and the finding's row stays in signoff/pending.
+
+2. Ordinary operation
+=====================
+
+The findings on normal locking and tracking are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 36 30 22
+
+   * - No.
+     - Sev.
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - O1
+     - high
+     - A saturated TDC moves the fine code by only four times Kp, so a 4 MHz resume or a 13 MHz band-search residual slips cycles for tens of microseconds.
+     - Gear (Kp × 4, Ki × 16) with the integrator in fine-LSB units, and a 1/8 LSB integrator step a cycle while the TDC reads full scale.
+     - Gear and saturation step: tests/test_ctrl.py. Model rows resume and cold_start: not built yet.
+   * - O2
+     - high
+     - At ss nothing dithers a 14 ps TDC step, so the loop hunts between codes and reaches 4 to 5 ps rms.
+     - First-order sigma-delta on the fine fraction and a two-bit dither on the TDC offset.
+     - Sigma-delta mean: tests/test_ctrl.py. TDC dither bits: tdc bench. Model row jitter: not built yet.
+   * - O3
+     - high
+     - Loop gain and coarse step read before the divider is aligned see only saturated codes, and a 1 MHz swap error dropped lock.
+     - Measure both in lock and hold drift tracking until both exist.
+     - Not built yet (calibrations come with the sequencer).
+   * - O4
+     - medium
+     - A 40-cycle whole-loop run is shorter than the 64 qualifying cycles that lock needs.
+     - Run at least 100 cycles, time a 10-cycle pilot first, print the lock cycle and its CPU time.
+     - loop bench at tt (row lock_typical), which prints pilot_cpu_s, cycles, lock_cycle and cpu_s.
+   * - O5
+     - medium
+     - Low-Vt PMOS has a 0.35 µm minimum length, so it would slow the first TSPC stages.
+     - Low-Vt NMOS with standard PMOS at 0.15 µm.
+     - spice/tspc_div2.sp; divider bench at every corner at -40, 27 and 125 °C (row divider_max_frequency), which includes ss hot and cold.
+   * - O6
+     - high
+     - With code 4 as zero error the loop is open inside one TDC bin and the phase walks across it.
+     - Mid-rise decode (error = 2q - 7 half steps), so zero phase sits on the 3/4 threshold.
+     - Decode in both signs: tests/test_ctrl.py. Model row jitter: not built yet.
+   * - O7
+     - high
+     - Releasing the divider on a reference edge leaves 100 to 300 ps of phase on top of the frequency residual, so resume took 5 to 9 µs.
+     - Frequency correction before the loop closes, with the saturation step of O1.
+     - Release-to-edge delay: divider bench (release_edge_ns). Model rows resume and cold_start: not built yet.
+   * - O8
+     - medium
+     - At ss and ff ten transistor cycles are shorter than the loop's fast time constant, so a whole step response can't be compared there.
+     - Compare the ten-cycle transistor response with the model cycle by cycle.
+     - Row model_agreement: not built yet.
+
+3. Limits, errors and mode changes
+==================================
+
+The findings on saturation, search and calibration are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 36 30 22
+
+   * - No.
+     - Sev.
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - L1
+     - high
+     - Gearing Ki on the running sum scales the whole integral, and resume at ff railed the fine code.
+     - Accumulate Ki times the code in LSB units, keep the fraction through standby, and leave gear on a zero-error cycle.
+     - Integrator in LSB units and gear exit: tests/test_ctrl.py. Model row resume: not built yet.
+   * - L2
+     - high
+     - A 128-cycle count leaves up to 13 MHz that the saturated loop can't pull in within 40 µs.
+     - 512-cycle windows for the two lower bits and the nearer neighbouring band.
+     - Not built yet (band search).
+   * - L3
+     - high
+     - The fine code drifts over 40 LSB across the temperature range, so at least one coarse swap happens while locked.
+     - As O3, with each swap in gear and the step relearned at every swap.
+     - Not built yet (drift tracking; row temperature_ramp).
+   * - L4
+     - high
+     - As O2.
+     - As O2.
+     - As O2.
+   * - L5
+     - medium
+     - A binary search never counts band 0, so a reference beyond that end returns code 0 with no flag.
+     - Count the end band and raise band_fail if it still misses.
+     - Not built yet (row logic_out_of_range).
+
+4. Budgets
+==========
+
+The findings on timing, power and CPU budgets are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 36 30 22
+
+   * - No.
+     - Sev.
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - B1
+     - high
+     - Resume needed 300 cycles to move the integrator 4.3 LSB, and the fine-LSB column was reversed.
+     - Saturation step of 1/8 LSB a cycle, and the column corrected.
+     - Saturation step: tests/test_ctrl.py. Model row resume: not built yet.
+   * - B2
+     - high
+     - Cold start with one count of search error took 50 to 108 µs, and never locked at ff.
+     - As L2, with the fine code preset from the last count and calibration after lock.
+     - Not built yet (row cold_start).
+   * - B3
+     - high
+     - As O2, 4.6 to 5.5 ps rms at ss.
+     - As O2.
+     - Not built yet (row jitter, with a known-answer case without dither).
+   * - B4
+     - medium
+     - The locked rows at the planned bench times need about 250 CPU-minutes.
+     - Short decks, the tt loop first, every bench timed.
+     - Every bench prints cpu_s, and CI prints each bench's wall time and its own.
+   * - B5
+     - medium
+     - At ff with 0.9 V of swing the off device sees 2.08 V from drain to gate.
+     - One tail code that keeps the swing at or below 0.80 V at ff.
+     - dco bench prints tail_code, vds_peak_v and vdg_peak_v at every corner and temperature (rows dco_pair_vds and dco_pair_vdg).
+
+5. Second reading of the plan
+=============================
+
+The cases of the second reading are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 36 30 22
+
+   * - No.
+     - Sev.
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - R1
+     - high
+     - Learning the coarse step at lock moves the fine code by 32.5 LSB, beyond its rail when lock sits near code 20, so lock drops after it was declared.
+     - Start from the designed coarse-to-fine ratio, move the fine code with the coarse unit, and learn the step at the first drift swap where the fine code has room.
+     - Not built yet (calibrations).
+   * - R2
+     - high
+     - In lock the TDC acts as a bang-bang detector, so the real loop gain is several times the linear one and the bandwidth is far above 2.5 MHz.
+     - Measure bandwidth and peaking by injecting a sub-picosecond phase tone into the quantised model, keep dither on in lock, and set Kp from the measured gain.
+     - Not built yet (rows loop_bandwidth and loop_peaking).
+   * - R3
+     - medium
+     - The divider's restart phase is undefined, so the first feedback edge can land 5 ns off and resume exceed 4 µs.
+     - Define the chain's reset state and clocking edge, measure release-to-edge delay, and start the model's resume from its worst value.
+     - Chain reset state in spice/divider.sp and spice/tspc_div2.sp; divider bench figure release_edge_ns. Model row resume: not built yet.
+   * - R4
+     - medium
+     - One transient through all bands shows start-up only in the first band.
+     - Turn the tail off in every band until the swing decays, restart through dco_en, and check the mode.
+     - dco bench, row dco_lower_mode.
