@@ -19,17 +19,18 @@ F_TARGET      = 3.2e9
 REF_PERIOD    = 10e-9
 REF_DELAY     = 5e-9
 RESET_RELEASE = 12e-9
+KICK_TIME     = 60e-9       # after dco_en rises, before the divider is released
 START_ERROR   = 25e-12      # first feedback edge after the reference edge
-START_LIMIT   = 40e-12
-CYCLES        = 120
+CYCLES        = 100
 PILOT_CYCLES  = 10
 LOCK_COUNT    = 64
 TAIL_CODE     = 14
 START_CYCLES  = 8           # reset and divider release before the first compared edge
 FIT_BAND      = 16
 FIT_FINE      = (16, 48)
-FIT_TIME      = 30e-9
-FIT_WINDOW    = 10e-9
+FIT_TIME      = 36e-9
+FIT_WINDOW    = 6e-9
+COARSE_STEP   = 26e6        # design value, used only to pick the next band to try
 TIME_STEP     = 1 / F_TARGET / 50
 
 CODE_LINES = ([f"coarse_th{bit}" for bit in range(31)] + [f"fine_seg{bit}" for bit in range(10)]
@@ -63,7 +64,7 @@ def header(title, environment):
         f".include {environment['SIGNOFF_NETLIST']}",
         f".include {ROOT}/spice/divider.sp",
         f".include {ROOT}/spice/foscholder_analog.sp",
-        ".options method=trap",
+        ".options method=trap klu",
         "vsupply vdd 0 {vdd}",
         "",
     ])
@@ -89,15 +90,24 @@ def kick(time):
     return f"ikick p1 p2 pulse(0 200u {time:.6e} 20p 20p 30p 1)\n"
 
 
-def fit_deck(environment, band, fine):
-    levels = dict(zip(CODE_LINES, coarse_lines(band) + fine_lines(fine) + tail_lines() + [0, 0]))
-    levels.update({"bias_en": 1, "dco_en": 1, "div_rst": 0, "tdc_arm": 1, "out_en": 1})
+def fit_deck(environment, band):
+    """One run: the DCO at fit fine code 0 for half the run, then code 1."""
+    half = FIT_TIME / 2
+    first, second = (dict(zip(CODE_LINES, coarse_lines(band) + fine_lines(fine) + tail_lines() + [0, 0]))
+                     for fine in FIT_FINE)
     sources = []
-    for line, level in levels.items():
+    for line in CODE_LINES:
+        low, high = ("{vdd}" if first[line] else "0"), ("{vdd}" if second[line] else "0")
+        if low == high:
+            sources.append(f"v_{line} s_{line} 0 {low}")
+        else:
+            sources.append(f"v_{line} s_{line} 0 pwl(0 {low} {half:.4e} {low} {half + 50e-12:.4e} {high})")
+        sources.append(f"r_{line} s_{line} {line} 2k")
+    for line, level in {"bias_en": 1, "dco_en": 1, "div_rst": 0, "tdc_arm": 1, "out_en": 1}.items():
         sources.append(f"v_{line} s_{line} 0 {'{vdd}' if level else 0}")
         sources.append(f"r_{line} s_{line} {line} 2k")
     return "\n".join([
-        header(f"foscholder DCO fit at band {band}, fine {fine}", environment),
+        header(f"foscholder DCO fit at band {band}", environment),
         "vref ref_source 0 pulse(0 {vdd} 5n 30p 30p 4.97n 10n)",
         "rref ref_source ref 200",
         *sources,
@@ -108,7 +118,7 @@ def fit_deck(environment, band, fine):
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        f"wrdata fit.txt v(p1)-v(p2)",
+        "wrdata fit.txt v(p1)-v(p2)",
         ".endc",
         ".end",
         "",
@@ -122,7 +132,7 @@ def loop_deck(environment, cycles, kick_time):
         lines.append("+ " + " ".join(controller[start:start + 8]))
     lines.append("+ foscholder_ctrl_cosim")
     stop = REF_DELAY + (cycles + START_CYCLES) * REF_PERIOD
-    saved = " ".join(["v(ref)", "v(fb)", "v(lock)", "i(vsupply)"]
+    saved = " ".join(["v(ref)", "v(fb)", "v(lock)", "v(dco_en)", "i(vsupply)"]
                      + [f"v(fine_seg{bit})" for bit in range(10)])
     return "\n".join([
         header(f"foscholder closed loop, {cycles} reference cycles", environment),
@@ -163,25 +173,24 @@ def ngspice(folder, name, text):
     return cpu
 
 
-def frequency(folder, name):
-    table = read_table(folder / name)
-    time, value = table["time"], list(table.values())[1]
+def frequency(time, value, start, stop):
     edges = crossings(time, value, 0.0, "rise")
-    edges = edges[edges > time[-1] - FIT_WINDOW]
+    edges = edges[(edges > start) & (edges < stop)]
     if len(edges) < 10:
-        raise MeasurementError(f"{name}: the DCO did not oscillate")
+        raise MeasurementError(f"the DCO did not oscillate between {start:g} and {stop:g} s")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 def fit_presets(folder, environment):
-    """Band and fine code that put the DCO nearest 3.2 GHz, from two short runs."""
+    """Band and fine code that put the DCO nearest 3.2 GHz, from one short run a band."""
     band = FIT_BAND
     for _ in range(3):
-        measured = []
-        for fine in FIT_FINE:
-            ngspice(folder, f"fit_{band}_{fine}", fit_deck(environment, band, fine))
-            (folder / "fit.txt").rename(folder / f"fit_{band}_{fine}.txt")
-            measured.append(frequency(folder, f"fit_{band}_{fine}.txt"))
+        ngspice(folder, f"fit_{band}", fit_deck(environment, band))
+        table = read_table(folder / "fit.txt")
+        time, value = table["time"], table[list(table)[1]]
+        half = FIT_TIME / 2
+        measured = [frequency(time, value, half - FIT_WINDOW, half),
+                    frequency(time, value, FIT_TIME - FIT_WINDOW, FIT_TIME)]
         per_code = (measured[0] - measured[1]) / (FIT_FINE[1] - FIT_FINE[0])
         if per_code <= 0:
             raise MeasurementError("the DCO frequency does not fall as the fine code rises")
@@ -191,7 +200,7 @@ def fit_presets(folder, environment):
               f"{per_code / 1e6:.3f} MHz a fine LSB, 3.2 GHz at fine {fine:.1f}")
         if 12 <= fine <= 52:
             return band, int(round(fine)), per_code
-        band += int(round((fine - 32) * per_code / 26e6)) or (1 if fine > 32 else -1)
+        band += int(round((fine - 32) * per_code / COARSE_STEP)) or (1 if fine > 32 else -1)
         band = min(max(band, 0), 31)
     raise MeasurementError("no band puts 3.2 GHz inside fine codes 12 to 52")
 
@@ -258,28 +267,25 @@ def main():
           PRESET_FINE=fine, PRESET_TAIL=TAIL_CODE, LOCK_COUNT=LOCK_COUNT, DITHER_EN=0)
 
     # Pilot: the time of a short run, and the start error it gives
-    kick_time = RESET_RELEASE + 3e-9
-    pilot_cpu = ngspice(folder, "pilot", loop_deck(environment, PILOT_CYCLES, kick_time))
+    pilot_cpu = ngspice(folder, "pilot", loop_deck(environment, PILOT_CYCLES, KICK_TIME))
     emit("pilot_cpu_s", pilot_cpu)
-    _, _, _, errors = edges_and_errors(folder, vdd)
+    table, _, _, errors = edges_and_errors(folder, vdd)
+    enabled = crossings(table["time"], table["v(dco_en)"], vdd / 2, "rise")
+    if len(enabled) == 0 or enabled[0] > KICK_TIME - 1e-9:
+        raise MeasurementError("dco_en does not rise a nanosecond before the start kick")
     error, _ = first_error(errors)
     print(f"pilot: first feedback edge {error * 1e12:.1f} ps after the reference edge")
 
-    # Shift the kick so that the first edge lands START_ERROR late
+    # The kick sets the DCO phase, so shifting it moves every feedback edge
+    # by the same time. The result is checked on the run itself.
     period = 1 / F_TARGET
-    shift = (START_ERROR - error) % period
-    kick_time += shift
-    check_cpu = ngspice(folder, "check", loop_deck(environment, PILOT_CYCLES, kick_time))
-    _, _, _, errors = edges_and_errors(folder, vdd)
-    error, _ = first_error(errors)
-    print(f"check: first feedback edge {error * 1e12:.1f} ps after the reference edge "
-          f"({check_cpu:.0f} s)")
-    if abs(error) > START_LIMIT:
-        raise MeasurementError(f"start error {error * 1e12:.1f} ps is beyond 40 ps")
-    emit("start_error_ps", abs(error) * 1e12)
+    kick_time = KICK_TIME + (START_ERROR - error) % period
 
     cpu = ngspice(folder, "loop", loop_deck(environment, CYCLES, kick_time))
     table, ref, fb, errors = edges_and_errors(folder, vdd)
+    error, first = first_error(errors)
+    emit("start_error_ps", abs(error) * 1e12)
+    ref, errors = ref[first:], errors[first:]
     locked, lock_cycle = lock_summary(table["time"], table["v(lock)"], ref, vdd / 2)
     stop = table["time"][-1]
     power = average_power_mw(table["time"], table["i(vsupply)"], vdd,

@@ -1,0 +1,50 @@
+// ----------------------------------------------------------------------------
+// foscholder_code_map.sv -- registered DCO code lines
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module foscholder_code_map (
+    input  logic        clk_ref,
+    input  logic        reset_n,
+    input  logic [4:0]  band,
+    input  logic [5:0]  fine,
+    input  logic [4:0]  tail_code,
+    output logic [30:0] coarse_th,
+    output logic [9:0]  fine_seg,
+    output logic [4:0]  tail
+);
+
+    logic [30:0] coarse_next;
+    logic [9:0]  fine_next;
+    logic [2:0]  fine_eighths;
+    logic [2:0]  fine_units;
+
+    assign fine_eighths = fine[5:3];
+    assign fine_units   = fine[2:0];
+
+    // ------------------------------------------------------------ decode
+    // Lines fill from bit 0 (coarse) and bit 3 (fine) upward. The lines are
+    // registered so the switches see no decode glitch.
+
+    always_comb begin
+        for (int index = 0; index < 31; index++)
+            coarse_next[index] = (5'(index) < band);
+
+        for (int index = 0; index < 7; index++)
+            fine_next[3 + index] = (3'(index) < fine_eighths);
+        fine_next[2:0] = fine_units;
+    end
+
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            coarse_th <= '0;
+            fine_seg  <= '0;
+            tail      <= '0;
+        end else begin
+            coarse_th <= coarse_next;
+            fine_seg  <= fine_next;
+            tail      <= tail_code;
+        end
+    end
+
+endmodule
