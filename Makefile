@@ -5,7 +5,7 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest signoff loop dco tdc divider tables resonator
+.PHONY: setup test pytest signoff loop loop-behavioural dco tdc divider tables resonator
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -15,6 +15,10 @@ setup:
 loop: setup
 	signoff sim signoff/foscholder.toml loop --corner tt
 	cp build/signoff/foscholder.sim.loop/spec/loop/tt/lock_transient.png doc/lock_transient_tt.png
+
+loop-behavioural: setup
+	$(PYTHON) -m benches.cosim.build
+	ngspice -b benches/loop_behavioural.sp
 
 # ---------------------------------------------------------------- tests
 test: setup pytest signoff

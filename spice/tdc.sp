@@ -1,0 +1,155 @@
+* ----------------------------------------------------------------------------
+* tdc.sp -- eight-stage vernier TDC with sense-amplifier flops
+* ----------------------------------------------------------------------------
+
+* ---------------------------------------------------------------- delay cells
+* Line inverters are 1 / 2 um, the tt inverter of tables/inverter_delay.csv
+* (25 ps at fanout 1), wider than minimum to keep delay mismatch under a step.
+.subckt tdc_fast in out mid vdd vss
+xn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* local net
+cmid mid vss 1f
+.ends tdc_fast
+
+* A gate load on mid tracks the line devices over corners. The fanout rows of
+* tables/inverter_delay.csv give about 4.7 ps a um of gate at tt.
+.subckt tdc_slow in out mid vdd vss
+xcell in out mid vdd vss tdc_fast
+* 0.42 um, with the flop clock load on every fb tap sets the step near 10 ps at tt
+xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends tdc_slow
+
+.subckt tdc_offset in out mid vdd vss
+xcell in out mid vdd vss tdc_fast
+* 2.6 um, trimmed in the bench to put the threshold between codes 3 and 4 at zero error
+xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78
+.ends tdc_offset
+
+* ---------------------------------------------------------------- NAND2
+* 0.84 um throughout, a light load on the latch outputs
+.subckt tdc_nand a b y vdd vss
+xna y  a vss_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnb vss_a b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa y  a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* local net
+cstack vss_a vss 0.5f
+.ends tdc_nand
+
+* ---------------------------------------------------------------- sense-amplifier flop
+* StrongARM latch sampling d against db on the rising edge of clk, then an SR
+* latch that holds q while the latch precharges.
+.subckt tdc_flop clk d db q vdd vss
+* 1 um tail and input pair, whose offset is well under 1 ps on a 45 mV/ps data edge
+xtail tail clk vss  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin1  x1   d   tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin2  x2   db  tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.84 um cross pairs, which resolve in about 100 ps into the SR latch
+xnc1  outn outp x1  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnc2  outp outn x2  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpc1  outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpc2  outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* The data edge lands inside the evaluation near a threshold and turns off the
+* input device of the side that was falling. These clocked bypasses keep both
+* sides of the latch regenerating, or it can hang for nanoseconds.
+xby1  x1   clk tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xby2  x2   clk tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* precharge, minimum width with 5 ns to settle
+xpr1  outn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpr2  outp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpr3  x1   clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpr4  x2   clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* hold latch
+xsr1 outn qb q  vdd vss tdc_nand
+xsr2 outp q  qb vdd vss tdc_nand
+
+* local nets
+ctail tail vss 1f
+cx1   x1   vss 1f
+cx2   x2   vss 1f
+coutp outp vss 1.5f
+coutn outn vss 1.5f
+cqb   qb   vss 1f
+.ends tdc_flop
+
+* ---------------------------------------------------------------- TDC
+.subckt tdc ref fb arm dither0 dither1 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
+
+* input gating
+* With arm low both lines rest low, no flop is clocked and q keeps its last code.
+xgr ref arm refn vdd vss tdc_nand
+xgf fb  arm fbn  vdd vss tdc_nand
+xnr r0 refn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpr r0 refn vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnf ft0 fbn  vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpf ft0 fbn  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* offset delay
+xoff r0 rt0 rom vdd vss tdc_offset
+
+* dither loads, 0.6 and 1.2 um gates for one and two quarter steps
+xsw0 rom dither0 dl0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw1 rom dither1 dl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcd0 vss dl0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xcd1 vss dl1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+
+* vernier lines, fast on ref and slow on fb
+* xr7 and xf7 only load tap 7 like the taps before it, and xr7 also gives rm7.
+xr0 rt0 rt1 rm0 vdd vss tdc_fast
+xr1 rt1 rt2 rm1 vdd vss tdc_fast
+xr2 rt2 rt3 rm2 vdd vss tdc_fast
+xr3 rt3 rt4 rm3 vdd vss tdc_fast
+xr4 rt4 rt5 rm4 vdd vss tdc_fast
+xr5 rt5 rt6 rm5 vdd vss tdc_fast
+xr6 rt6 rt7 rm6 vdd vss tdc_fast
+xr7 rt7 rend rm7 vdd vss tdc_fast
+xf0 ft0 ft1 fm0 vdd vss tdc_slow
+xf1 ft1 ft2 fm1 vdd vss tdc_slow
+xf2 ft2 ft3 fm2 vdd vss tdc_slow
+xf3 ft3 ft4 fm3 vdd vss tdc_slow
+xf4 ft4 ft5 fm4 vdd vss tdc_slow
+xf5 ft5 ft6 fm5 vdd vss tdc_slow
+xf6 ft6 ft7 fm6 vdd vss tdc_slow
+xf7 ft7 fend fm7 vdd vss tdc_slow
+
+* flops, q0 on the last tap so that q fills from q0 as fb lags further
+xs7 ft7 rt7 rm7 q0 vdd vss tdc_flop
+xs6 ft6 rt6 rm6 q1 vdd vss tdc_flop
+xs5 ft5 rt5 rm5 q2 vdd vss tdc_flop
+xs4 ft4 rt4 rm4 q3 vdd vss tdc_flop
+xs3 ft3 rt3 rm3 q4 vdd vss tdc_flop
+xs2 ft2 rt2 rm2 q5 vdd vss tdc_flop
+xs1 ft1 rt1 rm1 q6 vdd vss tdc_flop
+xs0 ft0 rt0 rm0 q7 vdd vss tdc_flop
+
+* wire loads, 2 fF for a tap that runs to its flop, 1 fF otherwise
+crefn refn vss 1f
+cfbn  fbn  vss 1f
+cr0   r0   vss 1f
+cdl0  dl0  vss 0.5f
+cdl1  dl1  vss 0.5f
+crt0  rt0  vss 2f
+crt1  rt1  vss 2f
+crt2  rt2  vss 2f
+crt3  rt3  vss 2f
+crt4  rt4  vss 2f
+crt5  rt5  vss 2f
+crt6  rt6  vss 2f
+crt7  rt7  vss 2f
+crend rend vss 1f
+cft0  ft0  vss 2f
+cft1  ft1  vss 2f
+cft2  ft2  vss 2f
+cft3  ft3  vss 2f
+cft4  ft4  vss 2f
+cft5  ft5  vss 2f
+cft6  ft6  vss 2f
+cft7  ft7  vss 2f
+cfend fend vss 1f
+.ends tdc

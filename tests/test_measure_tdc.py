@@ -1,0 +1,229 @@
+# ----------------------------------------------------------------------------
+# test_measure_tdc.py -- TDC sweep measurement
+# ----------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.tdc import cpu_seconds, cycle_codes, linearity, thresholds
+from measure.waveform import MeasurementError, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+VDD = 1.8
+EDGE = 20 * PS
+PERIOD = 10e-9
+FIRST = 2e-9
+EVEN = (np.arange(-30, 41, 10) + 0.25) * PS
+
+
+# ---------------------------------------------------------------- helpers
+
+def sweep_codes(levels, errors):
+    """Thermometer code of an ideal TDC with the given thresholds."""
+    return np.asarray(errors)[:, None] > np.asarray(levels)[None, :]
+
+
+def pulse_knots(edges, width):
+    knots = [(0.0, 0.0)]
+    for edge in edges:
+        knots += [(edge, 0.0), (edge + EDGE, VDD), (edge + width, VDD), (edge + width + EDGE, 0.0)]
+    return knots
+
+
+def level_knots(times, bits):
+    knots, value = [(0.0, 0.0)], 0.0
+    for time, bit in zip(times, bits):
+        new = VDD if bit else 0.0
+        knots += [(time, value), (time + EDGE, new)]
+        value = new
+    return knots
+
+
+def write_sweep(path, errors, codes, stop=None):
+    """Waveform table of ref, fb and q as the bench writes it."""
+    ref_edges = FIRST + PERIOD * np.arange(len(errors))
+    signals = {
+        "v(ref)": pulse_knots(ref_edges, PERIOD / 2),
+        "v(fb)": pulse_knots(ref_edges + np.asarray(errors), PERIOD / 2),
+    }
+    for stage in range(codes.shape[1]):
+        signals[f"v(q{stage})"] = level_knots(ref_edges + 1e-9, codes[:, stage])
+    stop = stop if stop is not None else ref_edges[-1] + 8e-9
+    grid = sorted({time for knots in signals.values() for time, _ in knots if time < stop} | {stop})
+    grid = np.array(grid)
+    columns = {"time": grid, "v(vdd)": np.full(len(grid), VDD)}
+    for name, knots in signals.items():
+        times, values = zip(*knots)
+        columns[name] = np.interp(grid, times, values)
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
+
+
+# ---------------------------------------------------------------- thresholds
+
+def test_even_thresholds_give_step_and_zero_offset():
+    errors = np.arange(-80, 80.5, 0.5) * PS
+    levels = thresholds(errors, sweep_codes(EVEN, errors))
+    step, inl = linearity(levels)
+    assert step == pytest.approx(10 * PS, abs=0.05 * PS)
+    assert inl < 0.05
+    assert levels[3] == pytest.approx(0.25 * PS, abs=0.01 * PS)
+    assert levels[0] == pytest.approx(-29.75 * PS, abs=0.01 * PS)
+
+
+def test_inl_of_one_displaced_threshold():
+    errors = np.arange(-80, 80.5, 0.5) * PS
+    levels = EVEN.copy()
+    levels[5] += 4 * PS
+    step, inl = linearity(thresholds(errors, sweep_codes(levels, errors)))
+    assert step == pytest.approx(10 * PS, abs=0.05 * PS)
+    assert inl == pytest.approx(0.4, abs=0.001)
+
+
+@pytest.mark.parametrize("first, second", [(3, -6), (-6, 3)])
+def test_inl_picks_the_worst_in_either_order(first, second):
+    levels = EVEN.copy()
+    levels[2] += first * PS
+    levels[5] += second * PS
+    _, inl = linearity(levels)
+    assert inl == pytest.approx(0.6, abs=1e-9)
+
+
+def test_sweep_order_does_not_matter():
+    errors = np.arange(-80, 80.5, 1.0) * PS
+    codes = sweep_codes(EVEN, errors)
+    shuffle = np.random.default_rng(7).permutation(len(errors))
+    assert np.allclose(thresholds(errors[shuffle], codes[shuffle]), thresholds(errors, codes))
+
+
+def test_swapped_sign_of_phase_error_fails():
+    errors = np.arange(-80, 80.5, 1.0) * PS
+    with pytest.raises(MeasurementError):
+        thresholds(-errors, sweep_codes(EVEN, errors))
+
+
+def test_bubble_fails():
+    errors = np.arange(-80, 80.5, 1.0) * PS
+    codes = sweep_codes(EVEN, errors)
+    codes[np.argmin(np.abs(errors - 25 * PS)), 4] = False
+    with pytest.raises(MeasurementError):
+        thresholds(errors, codes)
+
+
+def test_missing_threshold_fails():
+    errors = np.arange(-80, 80.5, 1.0) * PS
+    codes = sweep_codes(EVEN, errors)
+    codes[:, 7] = False
+    with pytest.raises(MeasurementError):
+        thresholds(errors, codes)
+
+
+def test_thresholds_out_of_order_fail():
+    errors = np.arange(-80, 80.5, 1.0) * PS
+    levels = EVEN.copy()
+    levels[[2, 3]] = levels[[3, 2]]
+    with pytest.raises(MeasurementError):
+        thresholds(errors, sweep_codes(levels, errors))
+
+
+def test_repeated_phase_error_fails():
+    errors = np.array([-20, -10, -10, 0, 10, 20, 30, 40, 50]) * PS
+    with pytest.raises(MeasurementError):
+        thresholds(errors, sweep_codes(EVEN[:1], errors))
+
+
+# ---------------------------------------------------------------- waveforms
+
+def test_cycle_codes_read_phase_code_and_settling(tmp_path):
+    errors = np.array([-50, -50, -25, -5, 5, 15, 35, 60]) * PS
+    codes = sweep_codes(EVEN, errors)
+    path = tmp_path / "tdc_sweep.txt"
+    write_sweep(path, errors, codes)
+    names = [f"v(q{stage})" for stage in range(8)]
+    found, sampled, settle = cycle_codes(read_table(path), names)
+    assert np.allclose(found, errors[1:], atol=0.01 * PS)
+    assert np.array_equal(sampled, codes[1:])
+    assert np.max(settle) == pytest.approx(1e-9, abs=1 * PS)
+
+
+def test_table_that_stops_early_fails(tmp_path):
+    errors = np.array([-5, 5, 15]) * PS
+    path = tmp_path / "tdc_sweep.txt"
+    write_sweep(path, errors, sweep_codes(EVEN, errors), stop=FIRST + PERIOD + 3e-9)
+    with pytest.raises(MeasurementError):
+        cycle_codes(read_table(path), ["v(q0)"])
+
+
+def test_hand_written_case_without_fb_fails():
+    table = read_table(CASES / "tdc_no_fb_edge.txt")
+    with pytest.raises(MeasurementError):
+        cycle_codes(table, ["v(q0)"])
+
+
+# ---------------------------------------------------------------- run log
+
+def test_cpu_seconds_takes_the_last_report():
+    text = "Total elapsed time (seconds) = 12.5\nnoise\nTotal elapsed time (seconds) = 30.25 \n"
+    assert cpu_seconds(text) == pytest.approx(30.25)
+
+
+def test_cpu_seconds_missing_fails():
+    with pytest.raises(MeasurementError):
+        cpu_seconds("Total analysis time (seconds) = 1.0\n")
+
+
+# ---------------------------------------------------------------- whole script
+
+def run_script(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "measure.tdc"], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def test_script_prints_figures(tmp_path):
+    errors = np.arange(-82, 81, 2) * PS
+    levels = EVEN + 0.75 * PS
+    write_sweep(tmp_path / "tdc_sweep.txt", errors, sweep_codes(levels, errors))
+    dither_errors = np.arange(-7, 17) * PS
+    dither_codes = sweep_codes(levels + 7.5 * PS, dither_errors)
+    write_sweep(tmp_path / "tdc_dither.txt", dither_errors, dither_codes)
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 42.0\n")
+
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["step_ps"]) == pytest.approx(10.0, abs=0.05)
+    assert float(figures["inl_lsb"]) < 0.05
+    assert float(figures["offset_ps"]) == pytest.approx(1.0, abs=0.01)
+    assert float(figures["dither_step_ps"]) == pytest.approx(2.5, abs=0.01)
+    assert float(figures["valid_ns"]) == pytest.approx(1.0, abs=0.002)
+    assert float(figures["cpu_s"]) == pytest.approx(42.0)
+
+
+def test_script_fails_without_tables(tmp_path):
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 42.0\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "step_ps" not in result.stdout
+
+
+def test_script_fails_on_garbled_table(tmp_path):
+    errors = np.arange(-82, 81, 2) * PS
+    write_sweep(tmp_path / "tdc_sweep.txt", errors, sweep_codes(EVEN, errors))
+    text = (tmp_path / "tdc_sweep.txt").read_text().splitlines()
+    text[40] = text[40].replace("e", "x", 3)
+    (tmp_path / "tdc_sweep.txt").write_text("\n".join(text) + "\n")
+    write_sweep(tmp_path / "tdc_dither.txt", errors, sweep_codes(EVEN, errors))
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 42.0\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "step_ps" not in result.stdout
