@@ -24,13 +24,13 @@ START_ERROR   = 25e-12      # first feedback edge after the reference edge
 CYCLES        = 100
 PILOT_CYCLES  = 10
 LOCK_COUNT    = 64
-TAIL_CODE     = 14
+TAIL_CODE     = 7 
 START_CYCLES  = 8           # reset and divider release before the first compared edge
-FIT_BAND      = 16
+FIT_BAND      = 13
 FIT_FINE      = (16, 48)
 FIT_TIME      = 36e-9
 FIT_WINDOW    = 6e-9
-COARSE_STEP   = 26e6        # design value, used only to pick the next band to try
+COARSE_STEP   = 20e6        # design value, used only to pick the next band to try
 TIME_STEP     = 1 / F_TARGET / 50
 
 CODE_LINES = ([f"coarse_th{bit}" for bit in range(31)] + [f"fine_seg{bit}" for bit in range(10)]

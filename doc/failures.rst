@@ -52,23 +52,41 @@ The first divider bench released reset at 1 ns, while the AC-coupled converter w
 
 A second stage subcircuit in spice/tspc_div2.sp was reported as unknown, because sign-off copies only a cell's own subcircuit and what it instantiates. All five stages now use tspc_div2.
 
-4. Controller and co-simulation
+4. TDC
+======
+
+4.1 Sense-amplifier flop hung near threshold
+--------------------------------------------
+
+In the first cut the flops took up to 5 ns to decide near each threshold (code valid 4.95 ns after the reference edge at tt, too late for the sample on the falling edge). A data edge arriving during evaluation turned off the input device on the side that had started to fall and left both outputs near mid-rail. A pair of clocked bypass devices across the input pair fixed it, and the code is now valid 0.9 ns after the edge at tt.
+
+4.2 Zero phase 55 ps off
+------------------------
+
+Four slow offset cells against four fast ones put zero error about 55 ps away from the 3/4 threshold, because data arriving about 30 ps after the clock still wins the latch. A single loaded offset cell, trimmed in the bench, replaced them.
+
+4.3 Line delays read long
+-------------------------
+
+With the default trtol and a 100 ps maximum step, the line delays read up to 14 % long and the step 8 % off. The TDC deck sets trtol=1, which brings the edges within about 0.1 ps.
+
+5. Controller and co-simulation
 ===============================
 
-4.1 d_cosim stalled on a wide port
+5.1 d_cosim stalled on a wide port
 ----------------------------------
 
 With one 54-bit output vector the co-simulation crawled near 40 ns and no output reached ngspice. The Icarus shim holds each port in one 32-bit word. The wrapper now has ports of 31 bits or fewer, and a test checks every port width.
 
-4.2 Lock cycle off by one
+5.2 Lock cycle off by one
 -------------------------
 
 Lock rises almost exactly a whole number of reference periods after release, so truncating the time difference gave 67 or 68 for the same run. The cycle is now found by counting reference edges up to the rise of the flag.
 
-5. Closed loop
+6. Closed loop
 ==============
 
-5.1 First whole-loop run stopped by its own time-out
+6.1 First whole-loop run stopped by its own time-out
 ----------------------------------------------------
 
 The first closed loop on transistors at tt ran at about 15 ms of CPU a time point (about 500 MOSFETs with the kit's resistor and MIM subcircuits, 50 steps a DCO cycle), so 100 reference cycles need about 45 CPU-minutes. A 25-minute time-out set for the trial stopped it during the main run. The bench now allows 100 minutes, and its decks use KLU, which saved about a quarter of the analysis time in a 5 ns trial.
