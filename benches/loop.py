@@ -19,13 +19,14 @@ F_TARGET      = 3.2e9
 REF_PERIOD    = 10e-9
 REF_DELAY     = 5e-9
 RESET_RELEASE = 12e-9
-KICK_TIME     = 60e-9       # after dco_en rises, before the divider is released
+KICK_TIME     = 40e-9       # after dco_en rises, before the divider is released
+DIV_RESET     = 16          # reference cycles for bias, vg and the DCO to settle
 START_ERROR   = 25e-12      # first feedback edge after the reference edge
 CYCLES        = 100
 PILOT_CYCLES  = 10
 LOCK_COUNT    = 64
-TAIL_CODE     = 7 
-START_CYCLES  = 8           # reset and divider release before the first compared edge
+TAIL_CODE     = 7
+START_CYCLES  = 21          # reset and divider release before the first compared edge
 FIT_BAND      = 13
 FIT_FINE      = (16, 48)
 FIT_TIME      = 36e-9
@@ -132,7 +133,7 @@ def loop_deck(environment, cycles, kick_time):
         lines.append("+ " + " ".join(controller[start:start + 8]))
     lines.append("+ foscholder_ctrl_cosim")
     stop = REF_DELAY + (cycles + START_CYCLES) * REF_PERIOD
-    saved = " ".join(["v(ref)", "v(fb)", "v(lock)", "v(dco_en)", "i(vsupply)"]
+    saved = " ".join(["v(ref)", "v(fb)", "v(lock)", "v(dco_en)", "v(div_rst)", "i(vsupply)"]
                      + [f"v(fine_seg{bit})" for bit in range(10)])
     return "\n".join([
         header(f"foscholder closed loop, {cycles} reference cycles", environment),
@@ -206,10 +207,15 @@ def fit_presets(folder, environment):
 
 
 def edges_and_errors(folder, vdd):
+    """Reference and feedback edges after the divider's release, and their errors."""
     table = read_table(folder / "loop.txt")
     time = table["time"]
+    released = crossings(time, table["v(div_rst)"], vdd / 2, "fall")
+    if len(released) == 0:
+        raise MeasurementError("the divider was never released")
     ref = crossings(time, table["v(ref)"], vdd / 2, "rise")
     fb = crossings(time, table["v(fb)"], vdd / 2, "rise")
+    ref, fb = ref[ref > released[-1]], fb[fb > released[-1]]
     return table, ref, fb, phase_errors(ref, fb, REF_PERIOD / 4)
 
 
@@ -264,7 +270,8 @@ def main():
     emit("preset_band", band)
     emit("preset_fine", fine)
     build(folder / "build" / "cosim" / "foscholder_ctrl_cosim.vvp", PRESET_BAND=band,
-          PRESET_FINE=fine, PRESET_TAIL=TAIL_CODE, LOCK_COUNT=LOCK_COUNT, DITHER_EN=0)
+          PRESET_FINE=fine, PRESET_TAIL=TAIL_CODE, LOCK_COUNT=LOCK_COUNT, DITHER_EN=0,
+          DIV_RESET=DIV_RESET)
 
     # Pilot: the time of a short run, and the start error it gives
     pilot_cpu = ngspice(folder, "pilot", loop_deck(environment, PILOT_CYCLES, KICK_TIME))

@@ -16,6 +16,7 @@ DEFAULTS = {
     "PRESET_TAIL": 14,
     "LOCK_COUNT":  64,
     "DITHER_EN":   0,
+    "DIV_RESET":   4,
 }
 
 

@@ -12,7 +12,8 @@ module foscholder_ctrl_cosim #(
     parameter int PRESET_FINE = 32,
     parameter int PRESET_TAIL = 14,
     parameter int LOCK_COUNT  = 64,
-    parameter int DITHER_EN   = 0
+    parameter int DITHER_EN   = 0,
+    parameter int DIV_RESET   = 4
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -29,7 +30,9 @@ module foscholder_ctrl_cosim #(
     output logic        lock
 );
 
-    foscholder_ctrl controller (
+    foscholder_ctrl #(
+        .DIV_RESET_CYCLES (DIV_RESET)
+    ) controller (
         .clk_ref     (clk_ref),
         .rst_n       (rst_n),
         .tdc_q       (tdc_q),
