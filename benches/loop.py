@@ -22,6 +22,7 @@ RESET_RELEASE = 12e-9
 KICK_TIME     = 40e-9       # after dco_en rises, before the divider is released
 DIV_RESET     = 16          # reference cycles for bias, vg and the DCO to settle
 START_ERROR   = 25e-12      # first feedback edge after the reference edge
+RACE_MARGIN   = 50e-12      # from the release to the first counted DCO edge
 CYCLES        = 100
 PILOT_CYCLES  = 10
 LOCK_COUNT    = 64
@@ -133,7 +134,8 @@ def loop_deck(environment, cycles, kick_time):
         lines.append("+ " + " ".join(controller[start:start + 8]))
     lines.append("+ foscholder_ctrl_cosim")
     stop = REF_DELAY + (cycles + START_CYCLES) * REF_PERIOD
-    saved = " ".join(["v(ref)", "v(fb)", "v(lock)", "v(dco_en)", "v(div_rst)", "i(vsupply)"]
+    saved = " ".join(["v(ref)", "v(fb)", "v(lock)", "v(dco_en)", "v(div_rst)", "v(xanalog.clk3200)",
+                      "i(vsupply)"]
                      + [f"v(fine_seg{bit})" for bit in range(10)])
     return "\n".join([
         header(f"foscholder closed loop, {cycles} reference cycles", environment),
@@ -219,6 +221,16 @@ def edges_and_errors(folder, vdd):
     return table, ref, fb, phase_errors(ref, fb, REF_PERIOD / 4)
 
 
+def first_clock_after_release(table, vdd):
+    """Delay from the divider's release to the converter's next rising edge."""
+    released = crossings(table["time"], table["v(div_rst)"], vdd / 2, "fall")[-1]
+    clock = crossings(table["time"], table["v(xanalog.clk3200)"], vdd / 2, "rise")
+    clock = clock[clock > released]
+    if len(clock) == 0:
+        raise MeasurementError("no DCO edge after the divider's release")
+    return clock[0] - released
+
+
 def first_error(errors):
     valid = np.nonzero(np.isfinite(errors))[0]
     if len(valid) == 0:
@@ -281,12 +293,15 @@ def main():
     if len(enabled) == 0 or enabled[0] > KICK_TIME - 1e-9:
         raise MeasurementError("dco_en does not rise a nanosecond before the start kick")
     error, _ = first_error(errors)
-    print(f"pilot: first feedback edge {error * 1e12:.1f} ps after the reference edge")
+    lead = first_clock_after_release(table, vdd)
+    print(f"pilot: first feedback edge {error * 1e12:.1f} ps after the reference edge, "
+          f"first DCO edge {lead * 1e12:.1f} ps after the release")
 
     # The kick sets the DCO phase, so shifting it moves every feedback edge
-    # by the same time. The result is checked on the run itself.
-    period = 1 / F_TARGET
-    kick_time = KICK_TIME + (START_ERROR - error) % period
+    # by the same time, as long as the first DCO edge after the release
+    # stays the same one. The result is checked on the run itself.
+    shift = np.clip(START_ERROR - error, -lead + RACE_MARGIN, 1 / F_TARGET - lead - RACE_MARGIN)
+    kick_time = KICK_TIME + shift
 
     cpu = ngspice(folder, "loop", loop_deck(environment, CYCLES, kick_time))
     table, ref, fb, errors = edges_and_errors(folder, vdd)

@@ -16,77 +16,120 @@ Each entry gives what failed, its cause and its fix. Runs are schematic runs unl
 
 The series resistances of spice/xfmr.sp were first written with ``pi`` and stopped the deck with an expression error. ngspice parameter expressions have no ``pi``. The file defines a ``twopi`` parameter instead, and tests/test_xfmr.py runs the coil model through ngspice on every test run.
 
-2. Sizing tables
+2. DCO
+======
+
+2.1 Bank resistors slowed every transient
+-----------------------------------------
+
+The first banks biased their switches through 144 res_xhigh_po resistors, which the kit models as voltage-dependent behavioural resistors. A 30 ns transient took 126 s, about five times longer. The banks now use res_high_po tied to vss, with no inverter in each unit.
+
+2.2 Class-C swing and drain-gate stress
+---------------------------------------
+
+The tail DAC's large capacitance made the pair run class-C. At 3.5 mA the primary swing was 1.6 V differential and the off device saw 3.2 V from drain to gate. The tail code was lowered to 7 (1.75 mA).
+
+2.3 Reference spread over corners
+---------------------------------
+
+The beta multiplier's current spans about 0.7 to 1.5 times its tt value over corners and temperatures, so one tail code gave 1.46 mA at ss, -40 °C and 3.0 mA at ff, 125 °C, where the drain-gate peak reached 2.03 to 2.12 V in band 0. The gate bias vg was raised to about 0.7 vdd and the code lowered, which brings the worst peak to 1.877 V.
+
+2.4 Weak start at ss, 125 °C
+----------------------------
+
+With a 96 µm pair the loop gain in band 31 at ss, 125 °C was only about 1.45, estimated from the growth rate. The pair was widened to 160 µm and the fixed secondary capacitor reduced to re-centre the bands.
+
+2.5 Tail step 12 % high
+-----------------------
+
+With a 4 µm reference device the tail step was 0.28 mA, because the narrow device's threshold is higher. A 4.4 µm reference gives 0.250 mA with the tail node at 0.7 V.
+
+2.6 Lower mode not proven at ff, -40 °C
+---------------------------------------
+
+With the tail off for 6.5 ns between bands, the tank kept 5 to 6 % of its swing before each restart, so the bench could not show a start from rest and printed lower_mode = 0. The off time is now 9 ns.
+
+3. Sizing tables
 ================
 
-2.1 Transit frequency 1.6 times too high
+3.1 Transit frequency 1.6 times too high
 ----------------------------------------
 
 The first gm/ID tables took fT from the model's cgg, which leaves out the gate overlap capacitance (about 40 % of the total at L = 0.15 µm). The generator now adds the three overlap terms, which agrees within 1 % with a gate capacitance measured by AC.
 
-2.2 PMOS target point in leakage
+3.2 PMOS target point in leakage
 --------------------------------
 
 At L = 0.15 µm the pfet_01v8 gm/ID does not fall steadily with VGS, because leakage lifts it near VGS = 0. The first target search returned a point at 0.002 µA/µm. The search now starts from strong inversion and ignores densities below 1 nA/µm.
 
-3. Divider chain
+4. Divider chain
 ================
 
-3.1 Converter dead at ss and -40 °C
+4.1 Converter dead at ss and -40 °C
 -----------------------------------
 
 The first CML-to-CMOS converter (standard-Vt self-biased inverters with a weak cross-coupled pair) gave no clock at ss and -40 °C and only 0.47 V of swing at ss, 125 °C and 4 GHz. The gain per stage was too low at the slow corner. Both stages now use low-Vt NMOS, the header and footer are twice as wide, and the cross-coupled pair was removed.
 
-3.2 Buffer tail out of saturation at ss, 125 °C
+4.2 Buffer tail out of saturation at ss, 125 °C
 -----------------------------------------------
 
 The buffer's tail transistor sat at 0.14 V because its 21 kΩ common-mode resistor dropped too much. The resistor is now 17 kΩ, which gives 0.2 V.
 
-3.3 Edges lost after an early reset release
+4.3 Edges lost after an early reset release
 -------------------------------------------
 
 The first divider bench released reset at 1 ns, while the AC-coupled converter was still settling, and lost edges at 3.8 GHz at ss, 125 °C. The bench now releases at 4 ns. The closed loop releases the divider tens of nanoseconds after the enables rise.
 
-3.4 Private subcircuit not found
+4.4 Private subcircuit not found
 --------------------------------
 
 A second stage subcircuit in spice/tspc_div2.sp was reported as unknown, because sign-off copies only a cell's own subcircuit and what it instantiates. All five stages now use tspc_div2.
 
-4. TDC
+5. TDC
 ======
 
-4.1 Sense-amplifier flop hung near threshold
+5.1 Sense-amplifier flop hung near threshold
 --------------------------------------------
 
 In the first cut the flops took up to 5 ns to decide near each threshold (code valid 4.95 ns after the reference edge at tt, too late for the sample on the falling edge). A data edge arriving during evaluation turned off the input device on the side that had started to fall and left both outputs near mid-rail. A pair of clocked bypass devices across the input pair fixed it, and the code is now valid 0.9 ns after the edge at tt.
 
-4.2 Zero phase 55 ps off
+5.2 Zero phase 55 ps off
 ------------------------
 
 Four slow offset cells against four fast ones put zero error about 55 ps away from the 3/4 threshold, because data arriving about 30 ps after the clock still wins the latch. A single loaded offset cell, trimmed in the bench, replaced them.
 
-4.3 Line delays read long
+5.3 Line delays read long
 -------------------------
 
 With the default trtol and a 100 ps maximum step, the line delays read up to 14 % long and the step 8 % off. The TDC deck sets trtol=1, which brings the edges within about 0.1 ps.
 
-5. Controller and co-simulation
+6. Controller and co-simulation
 ===============================
 
-5.1 d_cosim stalled on a wide port
+6.1 d_cosim stalled on a wide port
 ----------------------------------
 
 With one 54-bit output vector the co-simulation crawled near 40 ns and no output reached ngspice. The Icarus shim holds each port in one 32-bit word. The wrapper now has ports of 31 bits or fewer, and a test checks every port width.
 
-5.2 Lock cycle off by one
+6.2 Lock cycle off by one
 -------------------------
 
 Lock rises almost exactly a whole number of reference periods after release, so truncating the time difference gave 67 or 68 for the same run. The cycle is now found by counting reference edges up to the rise of the flag.
 
-6. Closed loop
+7. Closed loop
 ==============
 
-6.1 First whole-loop run stopped by its own time-out
+7.1 First whole-loop run stopped by its own time-out
 ----------------------------------------------------
 
 The first closed loop on transistors at tt ran at about 15 ms of CPU a time point (about 500 MOSFETs with the kit's resistor and MIM subcircuits, 50 steps a DCO cycle), so 100 reference cycles need about 45 CPU-minutes. A 25-minute time-out set for the trial stopped it during the main run. The bench now allows 100 minutes, and its decks use KLU, which saved about a quarter of the analysis time in a 5 ns trial.
+
+7.2 Start phase taken from a stray edge
+---------------------------------------
+
+Until the first reference edge reaches the co-simulated controller, every controller output reads 0, so div_rst is low and the divider toggles once near 5 ns. The pilot took that stray edge as the first feedback edge and shifted the start kick by the wrong amount, so the trial main run (on a draft of the DCO) started 1.26 ns off and had not locked after 100 cycles, though it was still pulling in at -20 ps. The bench now measures edges only after the last release of div_rst.
+
+7.3 Divider released before the DCO had settled
+-----------------------------------------------
+
+The controller released the divider four reference cycles after the enables rose, but the transistor DCO with its bias, the RC-filtered gate bias and the converter needed about eleven cycles before the feedback clock was regular (first edges 29 ns apart at tt). The loop bench now builds the controller with sixteen cycles of divider reset and kicks the tank 5 ns after dco_en rises. The sequencer will own this wait.

@@ -18,7 +18,32 @@ The DCO is a cross-coupled NMOS pair with its drains on the primary of a 1:2 tra
 
 ## 1. Results
 
-RESULTS_TABLE
+The figures below come from the schematic (no block is drawn yet). Each names its run: `signoff sim signoff/foscholder.toml BENCH --corner C --at temp=T`, made while the blocks were designed, with the worst value over -40, 27 and 125 °C where the row is held at all three. CI repeats every run on each landing and prints its own figures in the sign-off table.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| DCO lowest frequency (GHz) | at most 3.12 | 2.870 | 2.682 | 3.079 | dco, three temperatures |
+| DCO highest frequency (GHz) | at least 3.28 | 3.512 | 3.319 | 3.729 | dco, three temperatures |
+| Least band overlap (%) | at least 30 | 60.2 | 59.4 | 60.3 | dco, three temperatures |
+| Least band overlap, 3 mismatch samples (%) | at least 30 | 60.9 | | | dco, tt samples 1 to 3 |
+| Lower mode after a restart in every band | 1 | 1 | 1 | 1 | dco, three temperatures |
+| Pair peak drain-source voltage (V) | at most 2.0 (project row) | 1.300 | 1.307 | 1.300 | dco, three temperatures |
+| Pair peak drain-gate voltage (V) | at most 2.0 (project row) | 1.504 | 1.151 | 1.877 | dco, three temperatures |
+| Tail code | | 7 | 7 | 7 | dco |
+| TDC step (ps) | at most 15 at ss | 9.49 | 11.54 | 8.60 | tdc, own temperature |
+| TDC INL (LSB) | at most 1 at ss | 0.19 | 0.26 | 0.26 | tdc, own temperature |
+| TDC step, 8 mismatch samples, worst (ps) | at most 15 | 10.05 | | | tdc, tt samples 1 to 8 |
+| TDC INL, 8 mismatch samples, worst (LSB) | at most 1 | 0.82 | | | tdc, tt samples 1 to 8 |
+| Divider highest frequency (GHz) | at least 3.6 (project row) | 4.0 | 4.0 | 4.0 | divider, three temperatures, swept to 4.0 GHz |
+| Divider release to first feedback edge (ns) | | 10.46 | 10.61 | 10.38 | divider, three temperatures |
+| Closed loop locked on transistors | 1 at tt | LOOP_LOCKED | | | loop, tt |
+| Closed-loop power, analog blocks (mW) | at most 30 at tt | LOOP_POWER | | | loop, tt |
+
+The own temperatures of the corners are 27 °C (tt), 125 °C (ss) and -40 °C (ff). The closed-loop power is the analog supply of the transistor loop. The controller's own power is not in it, because the controller has not been through the flow yet. The rows of the loop model, the logic bench, the flow, standby and the settling and ten-cycle runs at ss and ff are not built yet and stand in signoff/pending.
+
+The lock transient of the tt run is plotted below.
+
+![Lock transient at tt](doc/lock_transient_tt.png)
 
 ## 2. Use
 
