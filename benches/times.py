@@ -19,11 +19,17 @@ def run_seconds(folder):
 
 
 def bench_times(spec_folder):
-    """(bench, run, seconds) for every run folder under spec/BENCH/RUN."""
+    """(bench, run, seconds) for every run folder under spec/BENCH/RUN.
+
+    A run with no deck or no log gets None.
+    """
     rows = []
     for bench in sorted(path for path in Path(spec_folder).iterdir() if path.is_dir()):
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            rows.append((bench.name, run.name, run_seconds(run)))
+            try:
+                rows.append((bench.name, run.name, run_seconds(run)))
+            except FileNotFoundError:
+                rows.append((bench.name, run.name, None))
     return rows
 
 
@@ -34,10 +40,12 @@ def main(report):
         return 1
     rows = bench_times(spec_folder)
     print("---- wall time of each bench run")
-    for bench, run, seconds in rows:
-        print(f"{bench:10s} {run:22s} {seconds:8.0f} s")
     totals = {}
-    for bench, _, seconds in rows:
+    for bench, run, seconds in rows:
+        if seconds is None:
+            print(f"{bench:10s} {run:22s}  no deck or no log")
+            continue
+        print(f"{bench:10s} {run:22s} {seconds:8.0f} s")
         totals[bench] = totals.get(bench, 0.0) + seconds
     for bench, seconds in totals.items():
         print(f"{bench:10s} {'all runs':22s} {seconds:8.0f} s")

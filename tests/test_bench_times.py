@@ -24,8 +24,9 @@ def test_run_seconds_known_answer(tmp_path):
 
 
 def test_run_without_log_fails(tmp_path):
-    folder = tmp_path / "tt"
-    folder.mkdir()
+    folder = tmp_path / "spec" / "tdc" / "tt"
+    folder.mkdir(parents=True)
     (folder / "run.sp").write_text("*\n")
     with pytest.raises(FileNotFoundError):
         run_seconds(folder)
+    assert bench_times(tmp_path / "spec") == [("tdc", "tt", None)]
