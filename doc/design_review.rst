@@ -174,7 +174,7 @@ The cases of the second reading are listed in the following table.
      - medium
      - The divider's restart phase is undefined, so the first feedback edge can land 5 ns off and resume exceed 4 µs.
      - Define the chain's reset state and clocking edge, measure release-to-edge delay, and start the model's resume from its worst value.
-     - Reset holds every stage high and stage 2 clocks on the falling edge of stage 1, so the first feedback period after release is 31 DCO periods, which cancels about one period of converter and chain delay (spice/divider.sp). The divider bench prints release_edge_ns, and the tt loop bench prints the first edge's error (start_error_ps). Model row resume: not built yet.
+     - Reset holds every stage high and stage 3 clocks on the falling edge of stage 2, so the first feedback period after release is 30 DCO periods, which cancels the converter, chain and reset delay (spice/divider.sp). The divider bench prints release_edge_ns, and the tt loop bench prints the first edge's error (start_error_ps). Model row resume: not built yet.
    * - R4
      - medium
      - One transient through all bands shows start-up only in the first band.
