@@ -133,3 +133,13 @@ Until the first reference edge reaches the co-simulated controller, every contro
 -----------------------------------------------
 
 The controller released the divider four reference cycles after the enables rose, but the transistor DCO with its bias, the RC-filtered gate bias and the converter needed about eleven cycles before the feedback clock was regular (first edges 29 ns apart at tt). The loop bench now builds the controller with sixteen cycles of divider reset and kicks the tank 5 ns after dco_en rises. The sequencer will own this wait.
+
+7.4 First feedback edge hundreds of picoseconds late
+----------------------------------------------------
+
+The controller releases the divider on a reference edge, and the first chain counted 32 DCO periods before its first feedback edge. Converter, chain and reset delay add about 0.73 ns at tt, so the first edge came 375 to 540 ps after the next reference edge, well beyond the TDC range, and no start kick could bring it within 40 ps because a kick only moves the edge within one DCO period. A chain with a first period of 31 still left at least 108 ps. Stage 3 now clocks on the falling edge of stage 2, which makes the first period 30 DCO periods and every later one 32, and puts 25 ps within reach of the start kick.
+
+7.5 Stage 2 clocked from the fast complement missed 3.6 GHz
+-----------------------------------------------------------
+
+The chain with a 31-period first count clocked stage 2 from the complement output of stage 1, which toggles at 1.6 GHz. At ss, -40 °C that complement was too weak to clock stage 2 above 3.4 GHz of input (CI divider bench, row divider_max_frequency). The 30-period chain takes the complement at stage 2 instead, where the clock is 800 MHz, and divides up to the 4.0 GHz end of the sweep at ss, -40 °C.
