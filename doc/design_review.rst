@@ -44,7 +44,7 @@ The findings on normal locking and tracking are listed in the following table.
      - medium
      - A 40-cycle whole-loop run is shorter than the 64 qualifying cycles that lock needs.
      - Run at least 100 cycles, time a 10-cycle pilot first, print the lock cycle and its CPU time.
-     - loop bench at tt (row lock_typical), which prints pilot_cpu_s, cycles, lock_cycle and cpu_s.
+     - loop bench at tt (row lock_typical), which prints pilot_cpu_s, cycles, lock_cycle and cpu_s. The run of 100 cycles settled but did not declare lock, so the row is pending.
    * - O5
      - medium
      - Low-Vt PMOS has a 0.35 µm minimum length, so it would slow the first TSPC stages.

@@ -143,3 +143,13 @@ The controller releases the divider on a reference edge, and the first chain cou
 -----------------------------------------------------------
 
 The chain with a 31-period first count clocked stage 2 from the complement output of stage 1, which toggles at 1.6 GHz. At ss, -40 °C that complement was too weak to clock stage 2 above 3.4 GHz of input (CI divider bench, row divider_max_frequency). The 30-period chain takes the complement at stage 2 instead, where the clock is 800 MHz, and divides up to the 4.0 GHz end of the sweep at ss, -40 °C.
+
+7.6 Start kick did not move the first edge as predicted
+-------------------------------------------------------
+
+The pilot's first feedback edge came 58.1 ps after the reference edge, and the bench moved the start kick by -33 ps to land at 25 ps. The run itself started at 60.7 ps. The kick comes 5 ns after dco_en rises, while the bias and the RC-filtered gate bias are still settling, so moving it changes the start-up itself and not only the DCO phase. This is open: the kick must come after the bias has settled, or the divider release must be timed from a measured DCO phase.
+
+7.7 Loop settles but never declares lock
+----------------------------------------
+
+In the 100-cycle loop run at tt the fine code settled on 22 and 23 within 10 cycles and the phase at the TDC pins stayed between -19 and -34 ps, a spread of about 1.7 TDC steps, but the lock flag never rose. The controller asks for 64 consecutive cycles with 3 or 4 ones. The run saved no TDC code, so it is not yet known which cycles broke the count, and this is open (row lock_typical stands in signoff/pending). The next run records q0 to q7 at each sample.

@@ -36,12 +36,12 @@ The figures below come from the schematic (no block is drawn yet). Each names it
 | TDC INL, 8 mismatch samples, worst (LSB) | at most 1 | 0.82 | | | tdc, tt samples 1 to 8 |
 | Divider highest frequency (GHz) | at least 3.6 (project row) | 4.0 | 4.0 | 4.0 | divider, three temperatures, swept to 4.0 GHz |
 | Divider release to first feedback edge (ns) | | 10.46 | 10.61 | 10.38 | divider, three temperatures |
-| Closed loop locked on transistors | 1 at tt | LOOP_LOCKED | | | loop, tt |
-| Closed-loop power, analog blocks (mW) | at most 30 at tt | LOOP_POWER | | | loop, tt |
+| Closed loop locked on transistors | 1 at tt | 0 (not met) | | | loop, tt, 100 cycles |
+| Closed-loop power, analog blocks (mW) | at most 30 at tt | 9.95 | | | loop, tt, last 50 cycles |
 
 The own temperatures of the corners are 27 °C (tt), 125 °C (ss) and -40 °C (ff). The closed-loop power is the analog supply of the transistor loop. The controller's own power is not in it, because the controller has not been through the flow yet. The rows of the loop model, the logic bench, the flow, standby and the settling and ten-cycle runs at ss and ff are not built yet and stand in signoff/pending.
 
-The lock transient of the tt run is plotted below.
+The closed loop on transistors at tt settles but does not yet declare lock. In the loop run (signoff sim, tt, schematic, 100 reference cycles after a 10-cycle pilot that took 938 CPU-seconds, main run 3585 CPU-seconds) the first feedback edge came 60.7 ps after the reference edge, the fine code settled on 22 and 23 within 10 cycles, and the phase at the TDC pins then stayed between -19 and -34 ps. The lock flag never rose, so row lock_typical stands in signoff/pending with its best figure. The lock transient of that run is plotted below.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
