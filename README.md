@@ -54,7 +54,7 @@ make loop
 make test
 ```
 
-`.ci/run` calls `make test`. Both targets first run `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
+`.ci/run` calls `make test`. A whole CI trial in a fresh clone took 5742 s on 8 cores, with a second copy of the loop bench running beside it. The tt loop bench alone needs about 75 CPU-minutes in sequence. Both targets first run `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
 
 ## 3. Sign-off
 
