@@ -93,7 +93,7 @@ def kick(time):
 
 
 def fit_deck(environment, band):
-    """One run: the DCO at fit fine code 0 for half the run, then code 1."""
+    """One run: the DCO at the first fit fine code for half the run, then at the second."""
     half = FIT_TIME / 2
     first, second = (dict(zip(CODE_LINES, coarse_lines(band) + fine_lines(fine) + tail_lines() + [0, 0]))
                      for fine in FIT_FINE)
@@ -208,22 +208,28 @@ def fit_presets(folder, environment):
     raise MeasurementError("no band puts 3.2 GHz inside fine codes 12 to 52")
 
 
+def release_time(table, vdd):
+    """Last fall of div_rst: the divider's release."""
+    released = crossings(table["time"], table["v(div_rst)"], vdd / 2, "fall")
+    if len(released) == 0:
+        raise MeasurementError("the divider was never released")
+    return released[-1]
+
+
 def edges_and_errors(folder, vdd):
     """Reference and feedback edges after the divider's release, and their errors."""
     table = read_table(folder / "loop.txt")
     time = table["time"]
-    released = crossings(time, table["v(div_rst)"], vdd / 2, "fall")
-    if len(released) == 0:
-        raise MeasurementError("the divider was never released")
+    released = release_time(table, vdd)
     ref = crossings(time, table["v(ref)"], vdd / 2, "rise")
     fb = crossings(time, table["v(fb)"], vdd / 2, "rise")
-    ref, fb = ref[ref > released[-1]], fb[fb > released[-1]]
+    ref, fb = ref[ref > released], fb[fb > released]
     return table, ref, fb, phase_errors(ref, fb, REF_PERIOD / 4)
 
 
 def first_clock_after_release(table, vdd):
     """Delay from the divider's release to the converter's next rising edge."""
-    released = crossings(table["time"], table["v(div_rst)"], vdd / 2, "fall")[-1]
+    released = release_time(table, vdd)
     clock = crossings(table["time"], table["v(xanalog.clk3200)"], vdd / 2, "rise")
     clock = clock[clock > released]
     if len(clock) == 0:
