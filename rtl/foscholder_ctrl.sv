@@ -4,20 +4,24 @@
 `timescale 1ns / 1ps
 
 module foscholder_ctrl #(
-    parameter int KP_NUM           = 21,
-    parameter int KI_SHIFT         = 9,
-    parameter int GEAR_KP_SHIFT    = 2,
-    parameter int GEAR_KI_SHIFT    = 4,
-    parameter int SAT_STEP         = 512,
-    parameter int GEAR_EXIT_COUNT  = 32,
-    parameter int LOSS_COUNT       = 16,
-    parameter int DIV_RESET_CYCLES = 4
+    parameter int KP_NUM             = 21,
+    parameter int KI_SHIFT           = 9,
+    parameter int HIGH_GEAR_KP_SHIFT = 2,
+    parameter int HIGH_GEAR_KI_SHIFT = 4,
+    parameter int LOW_GEAR_KP_SHIFT  = 1,
+    parameter int LOW_GEAR_KI_SHIFT  = 2,
+    parameter int GEAR_STAGE_COUNT   = 16,
+    parameter int SAT_STEP           = 512,
+    parameter int DRIFT_LIMIT        = 4096,
+    parameter int LOSS_COUNT         = 16,
+    parameter int DIV_RESET_CYCLES   = 4
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic [7:0]  tdc_q,
     input  logic [4:0]  preset_band,
     input  logic [5:0]  preset_fine,
+    input  logic [11:0] preset_fraction,
     input  logic [4:0]  preset_tail,
     input  logic [7:0]  lock_count,
     input  logic        dither_en,
@@ -36,11 +40,14 @@ module foscholder_ctrl #(
     logic              reset_n;
     logic              enable;
     logic              run;
-    logic              gear;
+    logic              high_gear;
+    logic              low_gear;
     logic [7:0]        tdc_sample;
     logic signed [5:0] error_half;
     logic              near_zero;
+    logic              in_window;
     logic              saturated;
+    logic [17:0]       integrator;
     logic [17:0]       fine_value;
     logic [5:0]        fine_code_next;
     logic [5:0]        fine_code;
@@ -87,36 +94,43 @@ module foscholder_ctrl #(
         .code       (tdc_sample),
         .error_half (error_half),
         .near_zero  (near_zero),
+        .in_window  (in_window),
         .saturated  (saturated)
     );
 
     // ------------------------------------------------------------ loop
 
     foscholder_gear #(
-        .EXIT_COUNT (GEAR_EXIT_COUNT)
+        .STAGE_COUNT (GEAR_STAGE_COUNT)
     ) gear_control (
         .clk_ref   (clk_ref),
         .reset_n   (reset_n),
         .run       (run),
         .near_zero (near_zero),
-        .gear      (gear)
+        .high_gear (high_gear),
+        .low_gear  (low_gear)
     );
 
     foscholder_loop_filter #(
-        .KP_NUM        (KP_NUM),
-        .KI_SHIFT      (KI_SHIFT),
-        .GEAR_KP_SHIFT (GEAR_KP_SHIFT),
-        .GEAR_KI_SHIFT (GEAR_KI_SHIFT),
-        .SAT_STEP      (SAT_STEP)
+        .KP_NUM             (KP_NUM),
+        .KI_SHIFT           (KI_SHIFT),
+        .HIGH_GEAR_KP_SHIFT (HIGH_GEAR_KP_SHIFT),
+        .HIGH_GEAR_KI_SHIFT (HIGH_GEAR_KI_SHIFT),
+        .LOW_GEAR_KP_SHIFT  (LOW_GEAR_KP_SHIFT),
+        .LOW_GEAR_KI_SHIFT  (LOW_GEAR_KI_SHIFT),
+        .SAT_STEP           (SAT_STEP)
     ) loop_filter (
-        .clk_ref    (clk_ref),
-        .reset_n    (reset_n),
-        .run        (run),
-        .gear       (gear),
-        .preset     (preset_fine),
-        .error_half (error_half),
-        .saturated  (saturated),
-        .value      (fine_value)
+        .clk_ref         (clk_ref),
+        .reset_n         (reset_n),
+        .run             (run),
+        .high_gear       (high_gear),
+        .low_gear        (low_gear),
+        .preset          (preset_fine),
+        .preset_fraction (preset_fraction),
+        .error_half      (error_half),
+        .saturated       (saturated),
+        .integrator      (integrator),
+        .value           (fine_value)
     );
 
     foscholder_sigma_delta sigma_delta (
@@ -128,17 +142,22 @@ module foscholder_ctrl #(
     );
 
     // ------------------------------------------------------------ lock
+    // The lock count runs through both gear stages. Waiting for the normal
+    // gains would put the earliest lock past 96 cycles, and the integrator
+    // rule already stops a count while the frequency is still moving.
 
     foscholder_lock_detect #(
-        .LOSS_COUNT (LOSS_COUNT)
+        .LOSS_COUNT  (LOSS_COUNT),
+        .DRIFT_LIMIT (DRIFT_LIMIT)
     ) lock_detect (
         .clk_ref    (clk_ref),
         .reset_n    (reset_n),
         .run        (run),
         .lock_count (lock_count),
-        .near_zero  (near_zero),
+        .in_window  (in_window),
         .saturated  (saturated),
         .code       (fine_code),
+        .integrator (integrator),
         .lock       (lock)
     );
 

@@ -4,29 +4,51 @@
 `timescale 1ns / 1ps
 
 module foscholder_lock_detect #(
-    parameter int LOSS_COUNT = 16
+    parameter int LOSS_COUNT  = 16,
+    parameter int DRIFT_LIMIT = 4096     // 1 fine LSB in 2^-12 LSB
 ) (
-    input  logic       clk_ref,
-    input  logic       reset_n,
-    input  logic       run,
-    input  logic [7:0] lock_count,
-    input  logic       near_zero,
-    input  logic       saturated,
-    input  logic [5:0] code,
-    output logic       lock
+    input  logic        clk_ref,
+    input  logic        reset_n,
+    input  logic        run,
+    input  logic [7:0]  lock_count,
+    input  logic        in_window,
+    input  logic        saturated,
+    input  logic [5:0]  code,
+    input  logic [17:0] integrator,
+    output logic        lock
 );
 
-    logic [7:0] near_count;
-    logic [4:0] saturated_count;
-    logic [4:0] rail_count;
-    logic       at_rail;
-    logic       lock_reached;
-    logic       loss;
+    localparam logic signed [18:0] LIMIT = 19'(DRIFT_LIMIT);
 
-    assign at_rail      = (code == 6'd0) || (code == 6'd63);
-    assign lock_reached = near_zero && ({1'b0, near_count} + 9'd1 >= {1'b0, lock_count});
-    assign loss         = (saturated && saturated_count == 5'(LOSS_COUNT - 1))
-                       || (at_rail && rail_count == 5'(LOSS_COUNT - 1));
+    logic [7:0]         window_count;
+    logic [8:0]         count_now;
+    logic [17:0]        anchor;
+    logic signed [18:0] drift;
+    logic               drifted;
+    logic               counting;
+    logic               restart;
+    logic [4:0]         saturated_count;
+    logic [4:0]         rail_count;
+    logic               at_rail;
+    logic               lock_reached;
+    logic               loss;
+
+    assign at_rail = (code == 6'd0) || (code == 6'd63);
+    assign loss    = (saturated && saturated_count == 5'(LOSS_COUNT - 1))
+                  || (at_rail && rail_count == 5'(LOSS_COUNT - 1));
+
+    // ------------------------------------------------------------ lock count
+    // A cycle counts while the code lies within two steps of zero and the
+    // fine code is off its rails. The integrator is compared with its value
+    // on the first counted cycle, and a change of DRIFT_LIMIT or more starts
+    // a new count from the present cycle.
+
+    assign drift        = $signed({1'b0, integrator}) - $signed({1'b0, anchor});
+    assign drifted      = (drift >= LIMIT) || (drift <= -LIMIT);
+    assign counting     = in_window && !at_rail;
+    assign restart      = (window_count == 8'd0) || drifted;
+    assign count_now    = restart ? 9'd1 : {1'b0, window_count} + 9'd1;
+    assign lock_reached = counting && (count_now >= {1'b0, lock_count});
 
     // ------------------------------------------------------------ run lengths
 
@@ -54,22 +76,26 @@ module foscholder_lock_detect #(
 
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
-            lock       <= 1'b0;
-            near_count <= '0;
+            lock         <= 1'b0;
+            window_count <= '0;
+            anchor       <= '0;
         end else if (!run) begin
-            lock       <= 1'b0;
-            near_count <= '0;
+            lock         <= 1'b0;
+            window_count <= '0;
+            anchor       <= '0;
         end else if (lock) begin
-            near_count <= '0;
+            window_count <= '0;
             if (loss)
                 lock <= 1'b0;
-        end else if (!near_zero) begin
-            near_count <= '0;
+        end else if (!counting) begin
+            window_count <= '0;
         end else if (lock_reached) begin
-            lock       <= 1'b1;
-            near_count <= '0;
+            lock         <= 1'b1;
+            window_count <= '0;
         end else begin
-            near_count <= near_count + 8'd1;
+            window_count <= count_now[7:0];
+            if (restart)
+                anchor <= integrator;
         end
     end
 

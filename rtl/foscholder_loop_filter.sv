@@ -4,19 +4,24 @@
 `timescale 1ns / 1ps
 
 module foscholder_loop_filter #(
-    parameter int KP_NUM        = 21,    // Kp = KP_NUM / 64
-    parameter int KI_SHIFT      = 9,     // Ki = 2^-KI_SHIFT, at most 11
-    parameter int GEAR_KP_SHIFT = 2,     // Kp x 4 in gear
-    parameter int GEAR_KI_SHIFT = 4,     // Ki x 16 in gear
-    parameter int SAT_STEP      = 512    // 1/8 LSB in 2^-12 LSB
+    parameter int KP_NUM             = 21,   // Kp = KP_NUM / 64
+    parameter int KI_SHIFT           = 9,    // Ki = 2^-KI_SHIFT, at most 11
+    parameter int HIGH_GEAR_KP_SHIFT = 2,    // Kp x 4 in high gear
+    parameter int HIGH_GEAR_KI_SHIFT = 4,    // Ki x 16 in high gear
+    parameter int LOW_GEAR_KP_SHIFT  = 1,    // Kp x 2 in low gear
+    parameter int LOW_GEAR_KI_SHIFT  = 2,    // Ki x 4 in low gear
+    parameter int SAT_STEP           = 512   // 1/8 LSB in 2^-12 LSB
 ) (
     input  logic              clk_ref,
     input  logic              reset_n,
     input  logic              run,
-    input  logic              gear,
+    input  logic              high_gear,
+    input  logic              low_gear,
     input  logic [5:0]        preset,
+    input  logic [11:0]       preset_fraction,
     input  logic signed [5:0] error_half,
     input  logic              saturated,
+    output logic [17:0]       integrator,
     output logic [17:0]       value
 );
 
@@ -37,7 +42,6 @@ module foscholder_loop_filter #(
     logic signed [23:0] step_term;
     logic signed [23:0] integrator_sum;
     logic signed [23:0] output_sum;
-    logic [17:0]        integrator;
     logic [17:0]        integrator_next;
 
     function automatic logic [17:0] clamp(input logic signed [23:0] sum);
@@ -55,16 +59,19 @@ module foscholder_loop_filter #(
     assign error_wide = {{18{error_half[5]}}, error_half};
 
     always_comb begin
-        if (gear) begin
-            kp_term = (error_wide * KP) <<< (KP_SHIFT + GEAR_KP_SHIFT);
-            ki_term = error_wide <<< (KI_BASE + GEAR_KI_SHIFT);
+        if (high_gear) begin
+            kp_term = (error_wide * KP) <<< (KP_SHIFT + HIGH_GEAR_KP_SHIFT);
+            ki_term = error_wide <<< (KI_BASE + HIGH_GEAR_KI_SHIFT);
+        end else if (low_gear) begin
+            kp_term = (error_wide * KP) <<< (KP_SHIFT + LOW_GEAR_KP_SHIFT);
+            ki_term = error_wide <<< (KI_BASE + LOW_GEAR_KI_SHIFT);
         end else begin
             kp_term = (error_wide * KP) <<< KP_SHIFT;
             ki_term = error_wide <<< KI_BASE;
         end
 
-        // Full-scale step toward the correction, in gear only
-        if (gear && saturated)
+        // Full-scale step toward the correction, in either gear only
+        if ((high_gear || low_gear) && saturated)
             step_term = (error_half > 0) ? STEP : -STEP;
         else
             step_term = '0;
@@ -82,7 +89,7 @@ module foscholder_loop_filter #(
         if (!reset_n)
             integrator <= '0;
         else if (!run)
-            integrator <= {preset, {FRACTION{1'b0}}};
+            integrator <= {preset, preset_fraction};
         else
             integrator <= integrator_next;
     end

@@ -7,6 +7,7 @@ module foscholder_tdc_decode (
     input  logic [7:0]        code,
     output logic signed [5:0] error_half,
     output logic              near_zero,
+    output logic              in_window,
     output logic              saturated
 );
 
@@ -23,7 +24,9 @@ module foscholder_tdc_decode (
     // Zero phase sits between 3 and 4 ones, so the error is 2q - 7 half steps
     assign error_half = $signed({1'b0, ones, 1'b0}) - 6'sd7;
 
-    assign near_zero  = (ones == 4'd3) || (ones == 4'd4);
-    assign saturated  = (ones == 4'd0) || (ones == 4'd8);
+    // near_zero is one step either side of zero, in_window two steps
+    assign near_zero = (ones == 4'd3) || (ones == 4'd4);
+    assign in_window = (ones >= 4'd2) && (ones <= 4'd5);
+    assign saturated = (ones == 4'd0) || (ones == 4'd8);
 
 endmodule

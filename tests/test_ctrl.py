@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_ctrl.py -- controller cases in cocotb on Icarus
 # ----------------------------------------------------------------------------
+import json
 import pathlib
 
 import pytest
@@ -14,16 +15,22 @@ CTRL_CASES = [
     "decode_mid_rise",
     "lagging_feedback_lowers_fine_code",
     "leading_feedback_raises_fine_code",
+    "high_gear_gains",
+    "low_gear_gains",
     "nominal_gains",
-    "gear_gains",
     "saturation_step",
-    "gear_ends_after_32_near_cycles",
+    "gear_steps_down_in_two_stages",
+    "reset_returns_to_high_gear",
     "lock_after_exact_count",
     "lock_after_short_count",
+    "lock_window_two_steps",
     "broken_run_restarts_lock_count",
+    "integrator_drift_restarts_lock_count",
     "loss_after_16_saturated",
     "short_saturation_keeps_lock",
+    "no_lock_at_fine_rail",
     "loss_at_fine_rail",
+    "preset_fraction_starts_integrator",
     "code_lines_follow_codes",
     "start_sequence",
     "dither_sequence",
@@ -31,6 +38,9 @@ CTRL_CASES = [
 ]
 
 SIGMA_DELTA_CASES = ["mean_follows_fraction", "top_code_clamps"]
+
+LOCK_CYCLE_CASES = ["lock_cycles_tt", "lock_cycles_ss", "lock_cycles_ff",
+                    "lock_cycles_tt_undithered"]
 
 
 def build(toplevel):
@@ -78,8 +88,52 @@ def test_sigma_delta(sigma_delta_runner, case):
     )
 
 
+# ---------------------------------------------------------------- lock cycle
+# Every start runs 150 cycles. A start that has not locked by then, or that
+# lost lock, is a miss and is listed. Up to MISSES_ALLOWED misses pass, so
+# a rare slow start stays visible without failing the suite.
+
+MISSES_ALLOWED = 5
+P90_LIMIT      = 90
+
+
+@pytest.mark.parametrize("case", LOCK_CYCLE_CASES)
+def test_lock_cycles(ctrl_runner, case, capsys):
+    from tests.ctrl.phase_model import distribution, lock_summary, miss_text
+
+    results = BUILD / "foscholder_ctrl" / f"{case}.json"
+    results.unlink(missing_ok=True)
+    ctrl_runner.test(
+        test_module="tests.ctrl.lock_cycle_cases",
+        hdl_toplevel="foscholder_ctrl",
+        testcase=case,
+        build_dir=BUILD / "foscholder_ctrl",
+        test_dir=BUILD / "foscholder_ctrl",
+        extra_env={"LOCK_CYCLE_RESULTS": str(results)},
+    )
+    run = json.loads(results.read_text())
+    records, cycles = run["records"], run["cycles"]
+    held, misses = lock_summary(records)
+    near, _ = lock_summary([record for record in records
+                            if 20 <= round(abs(record["start_error_ps"]), 3) <= 40])
+
+    lines = [f"{case}: {len(held)} of {len(records)} starts locked and held within {cycles} cycles"]
+    for label, values in (("all starts", held), ("starts 20 to 40 ps off", near)):
+        if values:
+            figures = distribution(values)
+            lines.append(f"    {label:24s} min {figures['min']:3d}  median {figures['median']:3d}  "
+                         f"p90 {figures['p90']:3d}  max {figures['max']:3d} cycles")
+    lines += [f"    miss: {miss_text(record, cycles)}" for record in misses] or ["    misses: none"]
+    with capsys.disabled():
+        print("\n" + "\n".join(lines))
+
+    assert len(records) >= 100
+    assert len(misses) <= MISSES_ALLOWED, lines
+    assert distribution(held)["p90"] <= P90_LIMIT, lines
+
+
 def test_every_case_is_listed():
-    from tests.ctrl import ctrl_cases, sigma_delta_cases
+    from tests.ctrl import ctrl_cases, lock_cycle_cases, sigma_delta_cases
 
     def cases(module):
         return {name for name, item in vars(module).items()
@@ -87,6 +141,7 @@ def test_every_case_is_listed():
 
     assert cases(ctrl_cases) == set(CTRL_CASES)
     assert cases(sigma_delta_cases) == set(SIGMA_DELTA_CASES)
+    assert cases(lock_cycle_cases) == set(LOCK_CYCLE_CASES)
 
 
 # ---------------------------------------------------------------- d_cosim build

@@ -5,12 +5,16 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-FRACTION = 4096
-KP = 21 / 64
-KI = 2.0**-9
-GEAR_KP = 4
-GEAR_KI = 16
+FRACTION        = 4096
+KP              = 21 / 64
+KI              = 2.0**-9
+HIGH_GEAR       = {"kp": 4, "ki": 16}
+LOW_GEAR        = {"kp": 2, "ki": 4}
+NORMAL          = {"kp": 1, "ki": 1}
+STAGE_COUNT     = 16
 SATURATION_STEP = 1 / 8
+
+CLOCK = {}
 
 OUTPUTS = [
     "coarse_th", "fine_seg", "tail", "tdc_dither", "bias_en", "dco_en",
@@ -29,16 +33,25 @@ def fine_lines(code):
 
 # ---------------------------------------------------------------- driving
 
-async def reset(dut, preset_fine=32, preset_band=16, preset_tail=14,
+def start_clock(dut):
+    """Start clk_ref once; a case that resets again keeps the running clock."""
+    running = CLOCK.get("task")
+    if running is None or running.done():
+        CLOCK["task"] = Clock(dut.clk_ref, 10, unit="ns").start()
+
+
+async def reset(dut, preset_fine=32, preset_fraction=0, preset_band=16, preset_tail=14,
                 lock_count=64, dither_en=0, ones=4):
+    await Timer(1, unit="ns")
     dut.rst_n.value = 0
     dut.tdc_q.value = thermometer(ones)
     dut.preset_band.value = preset_band
     dut.preset_fine.value = preset_fine
+    dut.preset_fraction.value = preset_fraction
     dut.preset_tail.value = preset_tail
     dut.lock_count.value = lock_count
     dut.dither_en.value = dither_en
-    Clock(dut.clk_ref, 10, unit="ns").start()
+    start_clock(dut)
     await Timer(33, unit="ns")
     dut.rst_n.value = 1
 
@@ -62,7 +75,7 @@ async def apply(dut, ones):
     await ReadOnly()
     before = int(dut.loop_filter.integrator.value.to_unsigned())
     output = int(dut.loop_filter.value.value.to_unsigned())
-    gear = int(dut.gear_control.gear.value)
+    gear = stage(dut)
     await RisingEdge(dut.clk_ref)
     await ReadOnly()
     return {
@@ -75,12 +88,28 @@ async def apply(dut, ones):
     }
 
 
+def stage(dut):
+    """2 in high gear, 1 in low gear, 0 at the normal gains."""
+    high = int(dut.gear_control.high_gear.value)
+    low = int(dut.gear_control.low_gear.value)
+    assert not (high and low)
+    return 2 * high + low
+
+
 async def leave_gear(dut):
-    for index in range(40):
+    for index in range(3 * STAGE_COUNT):
         step = await apply(dut, 3 + index % 2)
-        if not int(dut.gear_control.gear.value):
+        if stage(dut) == 0:
             return step
     raise AssertionError("gear never ended")
+
+
+async def check_gains(dut, gains, ones_list=(6, 1, 5, 2)):
+    for ones in ones_list:
+        error = (2 * ones - 7) / 2
+        step = await apply(dut, ones)
+        assert step["after"] - step["before"] == -gains["ki"] * KI * error, ones
+        assert abs(step["output"] - step["after"] + gains["kp"] * KP * error) < 1 / FRACTION, ones
 
 
 # ---------------------------------------------------------------- decode
@@ -119,75 +148,134 @@ async def leading_feedback_raises_fine_code(dut):
 # ---------------------------------------------------------------- gains
 
 @cocotb.test()
-async def nominal_gains(dut):
+async def high_gear_gains(dut):
     await start_loop(dut, preset_fine=32)
-    await leave_gear(dut)
-    for ones in (6, 1):
-        error = (2 * ones - 7) / 2
-        step = await apply(dut, ones)
-        assert step["gear"] == 0
-        assert step["after"] - step["before"] == -KI * error
-        assert abs(step["output"] - step["after"] + KP * error) < 1 / FRACTION
+    await check_gains(dut, HIGH_GEAR)
+    assert stage(dut) == 2
 
 
 @cocotb.test()
-async def gear_gains(dut):
+async def low_gear_gains(dut):
     await start_loop(dut, preset_fine=32)
-    for ones in (6, 1, 5):
-        error = (2 * ones - 7) / 2
-        step = await apply(dut, ones)
-        assert step["gear"] == 1
-        assert step["after"] - step["before"] == -GEAR_KI * KI * error
-        assert abs(step["output"] - step["after"] + GEAR_KP * KP * error) < 1 / FRACTION
+    for index in range(STAGE_COUNT):
+        await apply(dut, 3 + index % 2)
+    assert stage(dut) == 1
+    await check_gains(dut, LOW_GEAR)
+    assert stage(dut) == 1
+
+
+@cocotb.test()
+async def nominal_gains(dut):
+    await start_loop(dut, preset_fine=32)
+    await leave_gear(dut)
+    await check_gains(dut, NORMAL)
+    assert stage(dut) == 0
 
 
 @cocotb.test()
 async def saturation_step(dut):
     await start_loop(dut, preset_fine=32)
-    for ones, sign in ((8, 1), (0, -1)):
-        error = (2 * ones - 7) / 2
-        step = await apply(dut, ones)
-        expected = -GEAR_KI * KI * error - sign * SATURATION_STEP
-        assert step["after"] - step["before"] == expected
+    for gains, expected_stage in ((HIGH_GEAR, 2), (LOW_GEAR, 1)):
+        for ones, sign in ((8, 1), (0, -1)):
+            error = (2 * ones - 7) / 2
+            step = await apply(dut, ones)
+            assert step["gear"] == expected_stage
+            expected = -gains["ki"] * KI * error - sign * SATURATION_STEP
+            assert step["after"] - step["before"] == expected, (expected_stage, ones)
+        for index in range(STAGE_COUNT):
+            await apply(dut, 3 + index % 2)
 
-    await leave_gear(dut)
-    step = await apply(dut, 8)
-    assert step["after"] - step["before"] == -KI * 4.5
+    assert stage(dut) == 0
+    for ones in (8, 0):
+        step = await apply(dut, ones)
+        assert step["after"] - step["before"] == -KI * (2 * ones - 7) / 2, ones
 
 
 @cocotb.test()
-async def gear_ends_after_32_near_cycles(dut):
+async def gear_steps_down_in_two_stages(dut):
     await start_loop(dut, preset_fine=32)
-    for _ in range(20):
+
+    # high gear: a code of 2 or 5 restarts the count
+    for _ in range(10):
         await apply(dut, 3)
     await apply(dut, 2)
-    for index in range(31):
-        step = await apply(dut, 4 - index % 2)
-        assert int(dut.gear_control.gear.value) == 1, index
-    await apply(dut, 4)
-    assert int(dut.gear_control.gear.value) == 0
+    for index in range(STAGE_COUNT - 1):
+        await apply(dut, 4 - index % 2)
+        assert stage(dut) == 2, index
+    await apply(dut, 5)
+    for index in range(STAGE_COUNT - 1):
+        step = await apply(dut, 3 + index % 2)
+        assert stage(dut) == 2, index
+    step = await apply(dut, 4)
+    assert step["gear"] == 2
+    assert stage(dut) == 1
+
+    # low gear: its own count, restarted the same way
+    for _ in range(STAGE_COUNT - 1):
+        await apply(dut, 3)
+    await apply(dut, 6)
+    assert stage(dut) == 1
+    for index in range(STAGE_COUNT - 1):
+        await apply(dut, 4 - index % 2)
+        assert stage(dut) == 1, index
+    step = await apply(dut, 3)
+    assert step["gear"] == 1
+    assert stage(dut) == 0
+
+    # normal gains hold whatever the code
+    for ones in (0, 8, 1, 7):
+        await apply(dut, ones)
+        assert stage(dut) == 0
+
+
+@cocotb.test()
+async def reset_returns_to_high_gear(dut):
+    await start_loop(dut, preset_fine=32)
+    await leave_gear(dut)
+    await start_loop(dut, preset_fine=32)
+    assert stage(dut) == 2
 
 
 # ---------------------------------------------------------------- lock
 
-async def lock_after(dut, lock_count):
+async def lock_after(dut, lock_count, pattern):
     await start_loop(dut, lock_count=lock_count)
-    await apply(dut, 5)
+    await apply(dut, 6)
     for index in range(lock_count - 1):
-        step = await apply(dut, 3 + index % 2)
+        step = await apply(dut, pattern[index % len(pattern)])
         assert step["lock"] == 0, index
-    step = await apply(dut, 4)
+    step = await apply(dut, pattern[(lock_count - 1) % len(pattern)])
     assert step["lock"] == 1
 
 
 @cocotb.test()
 async def lock_after_exact_count(dut):
-    await lock_after(dut, 64)
+    await lock_after(dut, 64, (3, 4))
 
 
 @cocotb.test()
 async def lock_after_short_count(dut):
-    await lock_after(dut, 9)
+    await lock_after(dut, 9, (4, 3))
+
+
+@cocotb.test()
+async def lock_window_two_steps(dut):
+    # Codes 2 and 5 count toward lock; the mean error is zero, so the
+    # integrator does not drift
+    await lock_after(dut, 40, (2, 5, 5, 2))
+
+    for outside in (1, 6):
+        await start_loop(dut, lock_count=12)
+        for _ in range(11):
+            step = await apply(dut, 5)
+            assert step["lock"] == 0
+        step = await apply(dut, outside)
+        assert step["lock"] == 0, outside
+        for index in range(11):
+            step = await apply(dut, 2 + 3 * (index % 2))
+            assert step["lock"] == 0, (outside, index)
+        step = await apply(dut, 2)
+        assert step["lock"] == 1, outside
 
 
 @cocotb.test()
@@ -201,6 +289,45 @@ async def broken_run_restarts_lock_count(dut):
         step = await apply(dut, 3)
         assert step["lock"] == 0
     step = await apply(dut, 3)
+    assert step["lock"] == 1
+
+
+async def drift_run(dut, lock_count, ones, cycles):
+    """Hold one code for a number of cycles; the first cycle with lock high, or None."""
+    await start_loop(dut, lock_count=lock_count)
+    for cycle in range(1, cycles + 1):
+        step = await apply(dut, ones)
+        if step["lock"]:
+            return cycle
+    return None
+
+
+@cocotb.test()
+async def integrator_drift_restarts_lock_count(dut):
+    # In high gear a code of 5 or 2 moves the integrator by 3/64 LSB a cycle,
+    # so it has moved 21 x 3/64 = 0.98 LSB on the 22nd counted cycle and
+    # 1.03 LSB on the 23rd, which starts a new count.
+    for ones, direction in ((5, -1), (2, 1)):
+        await start_loop(dut, lock_count=22)
+        first = int(dut.loop_filter.integrator.value.to_unsigned())
+        for _ in range(21):
+            step = await apply(dut, ones)
+            assert step["lock"] == 0
+        step = await apply(dut, ones)
+        assert step["lock"] == 1, ones
+        assert direction * (step["before"] - first / FRACTION) == 21 * 3 / 64
+
+        assert await drift_run(dut, 23, ones, 80) is None, ones
+
+    # The cycle that restarts the count is the first of the new count
+    await start_loop(dut, lock_count=30)
+    for _ in range(22):
+        step = await apply(dut, 5)
+        assert step["lock"] == 0
+    for index in range(29):
+        step = await apply(dut, 4 - index % 2)
+        assert step["lock"] == 0, index
+    step = await apply(dut, 4)
     assert step["lock"] == 1
 
 
@@ -231,14 +358,55 @@ async def short_saturation_keeps_lock(dut):
 
 
 @cocotb.test()
+async def no_lock_at_fine_rail(dut):
+    for preset_fine, ones, rail in ((63, 3, 63), (0, 4, 0)):
+        await start_loop(dut, preset_fine=preset_fine, lock_count=4)
+        for index in range(100):
+            step = await apply(dut, ones)
+            assert step["code"] == rail, (rail, index)
+            assert step["lock"] == 0, (rail, index)
+
+
+@cocotb.test()
 async def loss_at_fine_rail(dut):
-    await start_loop(dut, preset_fine=63, lock_count=4)
+    # Locked near the top, a code of 1 drives the fine code to 63 from the
+    # next cycle on, and the 16th cycle at the rail drops lock
+    await start_loop(dut, preset_fine=60, lock_count=8)
+    for index in range(8):
+        step = await apply(dut, 3 + index % 2)
+    assert step["lock"] == 1 and step["code"] < 63
+    step = await apply(dut, 1)
+    assert step["code"] == 63 and step["lock"] == 1
     for index in range(15):
-        step = await apply(dut, 3)
+        step = await apply(dut, 1)
         assert step["code"] == 63
-        assert step["lock"] == (1 if index >= 3 else 0), index
-    step = await apply(dut, 3)
+        assert step["lock"] == 1, index
+    step = await apply(dut, 1)
     assert step["lock"] == 0
+
+
+# ---------------------------------------------------------------- preset
+
+@cocotb.test()
+async def preset_fraction_starts_integrator(dut):
+    for preset_fine, preset_fraction in ((20, 0x800), (41, 0x123), (41, 0xfed)):
+        await start_loop(dut, preset_fine=preset_fine, preset_fraction=preset_fraction)
+        start = preset_fine + preset_fraction / FRACTION
+        step = await apply(dut, 4)
+        assert step["before"] == start, (preset_fine, preset_fraction)
+        assert step["after"] == start - HIGH_GEAR["ki"] * KI / 2
+
+    # Before the loop runs, the sigma-delta holds the mean at the preset
+    await reset(dut, preset_fine=20, preset_fraction=0xc00)
+    codes = []
+    for _ in range(3):
+        await RisingEdge(dut.clk_ref)
+    for _ in range(4):
+        await RisingEdge(dut.clk_ref)
+        await ReadOnly()
+        assert not int(dut.start_sequence.run.value)
+        codes.append(int(dut.sigma_delta.code.value.to_unsigned()))
+    assert sorted(codes) == [20, 21, 21, 21]
 
 
 # ---------------------------------------------------------------- codes
@@ -299,7 +467,7 @@ async def dither_sequence(dut):
 async def no_unknown_output_after_reset(dut):
     dut.rst_n.value = 1
     await Timer(2, unit="ns")
-    await reset(dut, preset_fine=17, dither_en=1)
+    await reset(dut, preset_fine=17, preset_fraction=0x9a5, dither_en=1)
     await Timer(1, unit="ns")
     dut.rst_n.value = 0
     await Timer(1, unit="ns")
