@@ -76,7 +76,8 @@ xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * The release waits 4 ns (trel) for the AC coupling and the self-biased
 * converter to settle from the operating point. Each point then runs 164 input
 * periods: 32 to the first fb rising edge, four fb periods to check, and room
-* for the chain latency.
+* for the chain latency. The duty of clk1600 and clk800 is averaged over the
+* same four fb periods of the 3.2 GHz point.
 .control
 set wr_singlescale
 set wr_vecnames

@@ -17,10 +17,14 @@ cwna    na    vss 0.5f     $ diffusion between stacked devices
 cwgated gated vss 1f       $ local net
 
 * ---------------------------------------------------------------- taper, about 3.5 a stage
-xm1n s1 gated vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+* The first inverter is skewed. A TSPC output falls one gate later after its
+* clock edge than it rises, which gave 59 to 64 % duty at the driver output.
+* The weak pull-up of s1 delays the rising output by about that gate delay and
+* tracks it over process and temperature.
+xm1n s1 gated vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15     $ fast s1 fall, out falls early
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1p s1 gated vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15     $ slow s1 rise, out rises one gate delay late
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm1p s1 gated vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm2n s2 s1    vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2p s2 s1    vdd vdd sky130_fd_pr__pfet_01v8 w=8   l=0.15
