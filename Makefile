@@ -5,16 +5,26 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest signoff loop loop-behavioural dco tdc divider tables resonator
+.PHONY: setup test pytest signoff loop loop-pilot loop-behavioural dco tdc divider tables resonator
 
 # ---------------------------------------------------------------- set-up
 setup:
 	bash .ci/setup
 
 # ---------------------------------------------------------------- main job
+# signoff sim exits non-zero when a row is missed, so the plot and the table
+# are kept first and its status is passed on at the end.
+LOOP_RUN := build/signoff/foscholder.sim.loop/spec
+
 loop: setup
-	signoff sim signoff/foscholder.toml loop --corner tt
-	cp build/signoff/foscholder.sim.loop/spec/loop/tt/lock_transient.png doc/lock_transient_tt.png
+	@status=0; signoff sim signoff/foscholder.toml loop --corner tt || status=$$?; \
+	cp $(LOOP_RUN)/loop/tt/lock_transient.png doc/lock_transient_tt.png || status=1; \
+	grep -E '^[a-z_]+ = ' $(LOOP_RUN)/loop/tt/command.log || status=1; \
+	cat $(LOOP_RUN)/table.md; \
+	exit $$status
+
+loop-pilot: setup
+	FOSCHOLDER_LOOP_CYCLES=10 signoff sim signoff/foscholder.toml loop --corner tt
 
 loop-behavioural: setup
 	$(PYTHON) -m benches.cosim.build

@@ -8,6 +8,7 @@
 * restarts, runs at fine 0 and then at fine 63. Coarse line b-1 is asserted
 * at the start of band b, while the tail is off.
 .param tailcode = 7
+.csparam tailcode = {tailcode}
 .param tband    = 24n
 .param toff     = 9n
 .param tstart   = 12n
@@ -141,9 +142,9 @@ cdiv    clk3200 vss 5f      $ first divider stage input
 .options method=trap
 .save v(p1) v(p2) v(s1) v(s2) v(tail) v(dco_en) v(fine_seg9)
 .tran 6.25p 768.5n 0 6.25p
-.meas tran tail_code param='tailcode'
 
 .control
+echo "setting: tail code $&tailcode"
 run
 rusage time
 set wr_singlescale

@@ -10,52 +10,42 @@ from pathlib import Path
 import numpy as np
 
 from benches.cosim.build import build
-from measure.loop import average_power_mw, lock_summary, phase_errors
+from benches.cosim.deck import CODE_LINES, PORTS, controller_subckt, start_levels, start_parameters
+from measure.loop import average_power_mw, in_loop_zero, lock_summary, phase_errors, sampled_bits
 from measure.waveform import MeasurementError, crossings, emit, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# ---------------------------------------------------------------- run plan
 F_TARGET      = 3.2e9
 REF_PERIOD    = 10e-9
-REF_DELAY     = 5e-9
-RESET_RELEASE = 12e-9
-KICK_TIME     = 40e-9       # after dco_en rises, before the divider is released
-DIV_RESET     = 16          # reference cycles for bias, vg and the DCO to settle
-START_ERROR   = 25e-12      # first feedback edge after the reference edge
+REF_DELAY     = 5e-9        # first reference edge at the pin
+RESET_ASSERT  = 0.5e-9
+RESET_RELEASE = 2e-9        # before the first reference edge
+DIV_RESET     = 2           # divider released on the fifth reference edge
+KICK_TIME     = 1e-9        # nominal, moved to set the start phase
+START_ERROR   = 30e-12      # first feedback edge after the reference edge
 RACE_MARGIN   = 50e-12      # from the release to the first counted DCO edge
-CYCLES        = 100
-PILOT_CYCLES  = 10
+START_CYCLES  = 6           # reference edges up to the first compared one
+CYCLES        = int(os.environ.get("FOSCHOLDER_LOOP_CYCLES", 130))
+POWER_CYCLES  = min(50, CYCLES // 2)
 LOCK_COUNT    = 64
 TAIL_CODE     = 7
-START_CYCLES  = 21          # reset and divider release before the first compared edge
+SAMPLE_DELAY  = REF_PERIOD / 2
 FIT_BAND      = 13
 FIT_FINE      = (16, 48)
-FIT_TIME      = 36e-9
+FIT_TIME      = 30e-9
 FIT_WINDOW    = 6e-9
 COARSE_STEP   = 20e6        # design value, used only to pick the next band to try
 TIME_STEP     = 1 / F_TARGET / 50
+FRACTION      = 4096
 
-CODE_LINES = ([f"coarse_th{bit}" for bit in range(31)] + [f"fine_seg{bit}" for bit in range(10)]
-              + [f"tail{bit}" for bit in range(5)] + ["dither0", "dither1"])
 ENABLES = ["bias_en", "dco_en", "div_rst", "tdc_arm", "out_en"]
 TDC_LINES = [f"q{bit}" for bit in range(8)]
+DITHER_LINES = ["dither0", "dither1"]
 
 
 # ---------------------------------------------------------------- codes
-
-def coarse_lines(band):
-    return [1 if bit < band else 0 for bit in range(31)]
-
-
-def tail_lines():
-    return [(TAIL_CODE >> bit) & 1 for bit in range(5)]
-
-
-def fine_lines(code):
-    binary = [(code >> bit) & 1 for bit in range(3)]
-    thermometer = [1 if line < code >> 3 else 0 for line in range(7)]
-    return binary + thermometer
-
 
 # ---------------------------------------------------------------- decks
 
@@ -65,38 +55,73 @@ def header(title, environment):
         f".include {environment['SIGNOFF_HEADER']}",
         f".include {environment['SIGNOFF_NETLIST']}",
         f".include {ROOT}/spice/divider.sp",
+        f".include {ROOT}/spice/clock_path.sp",
         f".include {ROOT}/spice/foscholder_analog.sp",
         ".options method=trap klu",
         "vsupply vdd 0 {vdd}",
+        f"vref ref_source 0 pulse(0 {{vdd}} {REF_DELAY:.4e} 30p 30p 4.97n 10n)",
+        "rref ref_source ref_pin 200",
         "",
     ])
 
 
-def analog_instance():
-    nodes = (["ref", "fb", "p1", "p2", "clk1600", "clk800"] + CODE_LINES + TDC_LINES
-             + ENABLES + ["vdd", "0"])
-    lines = ["xanalog"]
+def instance(name, nodes, subckt):
+    lines = [name]
     for start in range(0, len(nodes), 8):
         lines.append("+ " + " ".join(nodes[start:start + 8]))
-    lines.append("+ foscholder_analog")
-    return "\n".join(lines + [
-        "ctree1600 clk1600 0 200f",
-        "ctree800  clk800  0 200f",
-        "",
+    return "\n".join(lines + [f"+ {subckt}"])
+
+
+def clock_path_instance():
+    nodes = (["fb", "p1", "p2", "clk1600", "clk800"] + CODE_LINES
+             + ["bias_en", "dco_en", "div_rst", "out_en", "vdd", "0"])
+    return instance("xclock", nodes, "clock_path")
+
+
+def analog_instance():
+    nodes = (["ref_pin", "clk_ref", "fb", "p1", "p2", "clk1600", "clk800"] + CODE_LINES
+             + DITHER_LINES + TDC_LINES + ENABLES + ["vdd", "0"])
+    return instance("xanalog", nodes, "foscholder_analog")
+
+
+def controller_instance(levels):
+    return "\n".join([
+        controller_subckt(levels),
+        # Icarus takes a low rst_n at time zero as no edge, so reset is
+        # asserted by a falling edge once the run has started.
+        f"vreset rst_n 0 pwl(0 {{vdd}} {RESET_ASSERT:.4e} {{vdd}} {RESET_ASSERT + 100e-12:.4e} 0"
+        f" {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {{vdd}})",
+        instance("xcontroller", PORTS, "foscholder_ctrl_cosim"),
+        "clock lock 0 10f",
+        "cclkpin clk_ref 0 5f",    # the controller's clock pin
     ])
 
 
 def kick(time):
     # Devices are silent in a transient, so a small differential charge
     # starts the tank. Its time sets the DCO phase for the whole run.
-    return f"ikick p1 p2 pulse(0 200u {time:.6e} 20p 20p 30p 1)\n"
+    return f"ikick p1 p2 pulse(0 200u {time:.6e} 20p 20p 30p 1)"
+
+
+def control(stop, saved, table):
+    return "\n".join([
+        f".tran {TIME_STEP:.4e} {stop:.4e} 0 {TIME_STEP:.4e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {table} {' '.join(saved)}",
+        "shell cp /proc/$$/stat ngspice_stat.txt",
+        ".endc",
+        ".end",
+        "",
+    ])
 
 
 def fit_deck(environment, band):
-    """One run: the DCO at the first fit fine code for half the run, then at the second."""
+    """The clock path alone at one band, at the first fit fine code, then at the second."""
     half = FIT_TIME / 2
-    first, second = (dict(zip(CODE_LINES, coarse_lines(band) + fine_lines(fine) + tail_lines() + [0, 0]))
-                     for fine in FIT_FINE)
+    first, second = (start_levels(band, fine, TAIL_CODE) for fine in FIT_FINE)
     sources = []
     for line in CODE_LINES:
         low, high = ("{vdd}" if first[line] else "0"), ("{vdd}" if second[line] else "0")
@@ -105,74 +130,88 @@ def fit_deck(environment, band):
         else:
             sources.append(f"v_{line} s_{line} 0 pwl(0 {low} {half:.4e} {low} {half + 50e-12:.4e} {high})")
         sources.append(f"r_{line} s_{line} {line} 2k")
-    for line, level in {"bias_en": 1, "dco_en": 1, "div_rst": 0, "tdc_arm": 1, "out_en": 1}.items():
-        sources.append(f"v_{line} s_{line} 0 {'{vdd}' if level else 0}")
+    for line in ("bias_en", "dco_en", "div_rst", "out_en"):
+        sources.append(f"v_{line} s_{line} 0 {{vdd}}")
         sources.append(f"r_{line} s_{line} {line} 2k")
     return "\n".join([
         header(f"foscholder DCO fit at band {band}", environment),
-        "vref ref_source 0 pulse(0 {vdd} 5n 30p 30p 4.97n 10n)",
-        "rref ref_source ref 200",
         *sources,
-        analog_instance(),
-        kick(1e-9),
-        f".tran {TIME_STEP:.4e} {FIT_TIME:.4e} 0 {TIME_STEP:.4e}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata fit.txt v(p1)-v(p2)",
-        ".endc",
-        ".end",
-        "",
+        clock_path_instance(),
+        "ctree1600 clk1600 0 200f",
+        "ctree800  clk800  0 200f",
+        kick(KICK_TIME),
+        control(FIT_TIME, ["v(p1)-v(p2)"], "fit.txt"),
     ])
 
 
-def loop_deck(environment, cycles, kick_time):
-    controller = (["ref", "rst_n"] + TDC_LINES + CODE_LINES + ENABLES + ["lock"])
-    lines = ["xcontroller"]
-    for start in range(0, len(controller), 8):
-        lines.append("+ " + " ".join(controller[start:start + 8]))
-    lines.append("+ foscholder_ctrl_cosim")
+def start_deck(environment, levels, kick_time):
+    """The loop without its TDC, up to the first feedback edge after the release.
+
+    The reference buffer and the controller start exactly as in the loop, and
+    the TDC's own input cells load clk_ref and fb.
+    """
+    stop = REF_DELAY + START_CYCLES * REF_PERIOD - REF_PERIOD / 4
+    quiet = [f"v_{line} {line} 0 0" for line in TDC_LINES]
+    return "\n".join([
+        header("foscholder start phase, the loop without its TDC", environment),
+        "xrefbuf ref_pin vdd clk_ref vdd 0 ref_buffer",
+        "cwref clk_ref 0 20f",
+        "xinref clk_ref 0 line_ref vdd 0 tdc_input",
+        "xinfb  fb      0 line_fb  vdd 0 tdc_input",
+        "cline_ref line_ref 0 5f",
+        "cline_fb  line_fb  0 5f",
+        *quiet,
+        controller_instance(levels),
+        clock_path_instance(),
+        "ctree1600 clk1600 0 200f",
+        "ctree800  clk800  0 200f",
+        kick(kick_time),
+        control(stop, ["v(clk_ref)", "v(fb)", "v(div_rst)", "v(xclock.clk3200)"], "start.txt"),
+    ])
+
+
+def loop_deck(environment, levels, cycles, kick_time):
     stop = REF_DELAY + (cycles + START_CYCLES) * REF_PERIOD
-    saved = " ".join(["v(ref)", "v(fb)", "v(lock)", "v(dco_en)", "v(div_rst)", "v(xanalog.clk3200)",
-                      "i(vsupply)"]
-                     + [f"v(fine_seg{bit})" for bit in range(10)])
+    saved = (["v(clk_ref)", "v(fb)", "v(lock)", "v(div_rst)", "v(xanalog.xclock.clk3200)",
+              "i(vsupply)"]
+             + [f"v(fine_seg{bit})" for bit in range(10)]
+             + [f"v({line})" for line in TDC_LINES + DITHER_LINES])
     return "\n".join([
         header(f"foscholder closed loop, {cycles} reference cycles", environment),
-        f".include {ROOT}/benches/cosim/foscholder_ctrl_cosim.sp",
-        f"vref ref_source 0 pulse(0 {{vdd}} {REF_DELAY:.4e} 30p 30p 4.97n 10n)",
-        "rref ref_source ref 200",
-        f"vreset rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {{vdd}})",
-        *lines,
-        "clock lock 0 10f",
+        controller_instance(levels),
         analog_instance(),
+        "ctree1600 clk1600 0 200f",
+        "ctree800  clk800  0 200f",
         kick(kick_time),
-        f".tran {TIME_STEP:.4e} {stop:.4e} 0 {TIME_STEP:.4e}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata loop.txt {saved}",
-        ".endc",
-        ".end",
-        "",
+        control(stop, saved, "loop.txt"),
     ])
 
 
 # ---------------------------------------------------------------- runs
 
+def cpu_seconds(path):
+    """User and system time of a finished ngspice from its copied /proc stat."""
+    try:
+        fields = Path(path).read_text().rsplit(")", 1)[1].split()
+        ticks = int(fields[11]) + int(fields[12])
+    except (OSError, IndexError, ValueError) as error:
+        raise MeasurementError(f"cannot read the CPU time in {path}: {error}") from error
+    return ticks / os.sysconf("SC_CLK_TCK")
+
+
 def ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    stat = folder / "ngspice_stat.txt"
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    stat.unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
         tail = "\n".join(text.splitlines()[-20:])
         raise MeasurementError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
+    cpu = cpu_seconds(stat)
+    print(f"{name}: {cpu:.0f} CPU-s")
     return cpu
 
 
@@ -187,8 +226,9 @@ def frequency(time, value, start, stop):
 def fit_presets(folder, environment):
     """Band and fine code that put the DCO nearest 3.2 GHz, from one short run a band."""
     band = FIT_BAND
+    cpu = 0.0
     for _ in range(3):
-        ngspice(folder, f"fit_{band}", fit_deck(environment, band))
+        cpu += ngspice(folder, f"fit_{band}", fit_deck(environment, band))
         table = read_table(folder / "fit.txt")
         time, value = table["time"], table[list(table)[1]]
         half = FIT_TIME / 2
@@ -200,9 +240,9 @@ def fit_presets(folder, environment):
         fine = FIT_FINE[0] + (measured[0] - F_TARGET) / per_code
         print(f"fit: band {band}, f(fine {FIT_FINE[0]}) = {measured[0] / 1e9:.4f} GHz, "
               f"f(fine {FIT_FINE[1]}) = {measured[1] / 1e9:.4f} GHz, "
-              f"{per_code / 1e6:.3f} MHz a fine LSB, 3.2 GHz at fine {fine:.1f}")
+              f"{per_code / 1e6:.3f} MHz a fine LSB, 3.2 GHz at fine {fine:.2f}")
         if 12 <= fine <= 52:
-            return band, int(round(fine)), per_code
+            return band, fine, cpu
         band += int(round((fine - 32) * per_code / COARSE_STEP)) or (1 if fine > 32 else -1)
         band = min(max(band, 0), 31)
     raise MeasurementError("no band puts 3.2 GHz inside fine codes 12 to 52")
@@ -216,25 +256,14 @@ def release_time(table, vdd):
     return released[-1]
 
 
-def edges_and_errors(folder, vdd):
-    """Reference and feedback edges after the divider's release, and their errors."""
-    table = read_table(folder / "loop.txt")
+def edges_and_errors(table, vdd):
+    """Reference and feedback edges at the TDC pins after the release, and their errors."""
     time = table["time"]
     released = release_time(table, vdd)
-    ref = crossings(time, table["v(ref)"], vdd / 2, "rise")
+    ref = crossings(time, table["v(clk_ref)"], vdd / 2, "rise")
     fb = crossings(time, table["v(fb)"], vdd / 2, "rise")
     ref, fb = ref[ref > released], fb[fb > released]
-    return table, ref, fb, phase_errors(ref, fb, REF_PERIOD / 4)
-
-
-def first_clock_after_release(table, vdd):
-    """Delay from the divider's release to the converter's next rising edge."""
-    released = release_time(table, vdd)
-    clock = crossings(table["time"], table["v(xanalog.clk3200)"], vdd / 2, "rise")
-    clock = clock[clock > released]
-    if len(clock) == 0:
-        raise MeasurementError("no DCO edge after the divider's release")
-    return clock[0] - released
+    return ref, phase_errors(ref, fb, REF_PERIOD / 4)
 
 
 def first_error(errors):
@@ -244,25 +273,57 @@ def first_error(errors):
     return errors[valid[0]], valid[0]
 
 
+def kick_shift(error, lead, period):
+    """Move of the start kick that brings the first error to START_ERROR.
+
+    Moving the kick moves every DCO edge by the same time, as long as the
+    first DCO edge after the release stays the same one, so the move is
+    held inside the race margin on both sides.
+    """
+    return float(np.clip(START_ERROR - error, -lead + RACE_MARGIN, period - lead - RACE_MARGIN))
+
+
+def start_phase(folder, environment, levels, vdd, period):
+    cpu = ngspice(folder, "start", start_deck(environment, levels, KICK_TIME))
+    table = read_table(folder / "start.txt")
+    _, errors = edges_and_errors(table, vdd)
+    error, _ = first_error(errors)
+    released = release_time(table, vdd)
+    clock = crossings(table["time"], table["v(xclock.clk3200)"], vdd / 2, "rise")
+    clock = clock[clock > released]
+    if len(clock) == 0:
+        raise MeasurementError("no DCO edge after the divider's release")
+    lead = clock[0] - released
+    shift = kick_shift(error, lead, period)
+    print(f"start: first feedback edge {error * 1e12:.1f} ps after the reference edge, "
+          f"first DCO edge {lead * 1e12:.1f} ps after the release, kick moved {shift * 1e12:.1f} ps")
+    return KICK_TIME + shift, cpu
+
+
 # ---------------------------------------------------------------- plot
 
-def plot(path, errors, fine, lock_cycle):
+def plot(path, errors, codes, fine, lock_cycle):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     cycles = np.arange(len(errors))
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
     top.plot(cycles, errors * 1e12, ".-", markersize=3)
     top.set_ylabel("fb - ref (ps)")
-    top.grid(True, alpha=0.3)
+    middle.step(cycles, codes, where="post")
+    middle.set_ylabel("TDC code")
+    middle.set_ylim(-0.5, 8.5)
     bottom.step(cycles, fine, where="post")
     bottom.set_ylabel("fine code")
     bottom.set_xlabel("reference cycle")
-    bottom.grid(True, alpha=0.3)
-    if lock_cycle is not None:
-        for axis in (top, bottom):
+    for axis in (top, middle, bottom):
+        axis.grid(True, alpha=0.3)
+        if lock_cycle is not None:
             axis.axvline(lock_cycle, color="tab:red", linestyle="--", linewidth=1)
+    if lock_cycle is not None:
+        top.annotate("lock", (lock_cycle, 0.9), xycoords=("data", "axes fraction"),
+                     xytext=(3, 0), textcoords="offset points", color="tab:red", fontsize=8)
     top.set_title("closed loop on transistors, tt (schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
@@ -284,40 +345,31 @@ def main():
         return 2
     vdd = float(environment["SIGNOFF_VDD"])
 
-    band, fine, per_code = fit_presets(folder, environment)
-    emit("preset_band", band)
-    emit("preset_fine", fine)
+    # Presets
+    band, fine, fit_cpu = fit_presets(folder, environment)
+    preset = int(np.floor(fine))
+    fraction = int(round((fine - preset) * FRACTION)) % FRACTION
+    levels = start_levels(band, preset, TAIL_CODE)
+    print(f"setting: band {band}, fine {preset} and {fraction}/{FRACTION}, tail {TAIL_CODE}, "
+          f"lock count {LOCK_COUNT}, {CYCLES} cycles, dither on")
     build(folder / "build" / "cosim" / "foscholder_ctrl_cosim.vvp", PRESET_BAND=band,
-          PRESET_FINE=fine, PRESET_TAIL=TAIL_CODE, LOCK_COUNT=LOCK_COUNT, DITHER_EN=0,
-          DIV_RESET=DIV_RESET)
+          PRESET_FINE=preset, PRESET_FRACTION=fraction, PRESET_TAIL=TAIL_CODE,
+          LOCK_COUNT=LOCK_COUNT, DITHER_EN=1, DIV_RESET=DIV_RESET,
+          **start_parameters(band, preset, TAIL_CODE))
 
-    # Pilot: the time of a short run, and the start error it gives
-    pilot_cpu = ngspice(folder, "pilot", loop_deck(environment, PILOT_CYCLES, KICK_TIME))
-    emit("pilot_cpu_s", pilot_cpu)
-    table, _, _, errors = edges_and_errors(folder, vdd)
-    enabled = crossings(table["time"], table["v(dco_en)"], vdd / 2, "rise")
-    if len(enabled) == 0 or enabled[0] > KICK_TIME - 1e-9:
-        raise MeasurementError("dco_en does not rise a nanosecond before the start kick")
-    error, _ = first_error(errors)
-    lead = first_clock_after_release(table, vdd)
-    print(f"pilot: first feedback edge {error * 1e12:.1f} ps after the reference edge, "
-          f"first DCO edge {lead * 1e12:.1f} ps after the release")
+    # Start phase from the loop without its TDC
+    kick_time, start_cpu = start_phase(folder, environment, levels, vdd, 1 / F_TARGET)
 
-    # The kick sets the DCO phase, so shifting it moves every feedback edge
-    # by the same time, as long as the first DCO edge after the release
-    # stays the same one. The result is checked on the run itself.
-    shift = np.clip(START_ERROR - error, -lead + RACE_MARGIN, 1 / F_TARGET - lead - RACE_MARGIN)
-    kick_time = KICK_TIME + shift
-
-    cpu = ngspice(folder, "loop", loop_deck(environment, CYCLES, kick_time))
-    table, ref, fb, errors = edges_and_errors(folder, vdd)
+    # Closed loop
+    cpu = ngspice(folder, "loop", loop_deck(environment, levels, CYCLES, kick_time))
+    table = read_table(folder / "loop.txt")
+    ref, errors = edges_and_errors(table, vdd)
     error, first = first_error(errors)
-    emit("start_error_ps", abs(error) * 1e12)
     ref, errors = ref[first:], errors[first:]
+    emit("start_error_ps", error * 1e12)
     locked, lock_cycle = lock_summary(table["time"], table["v(lock)"], ref, vdd / 2)
-    stop = table["time"][-1]
-    power = average_power_mw(table["time"], table["i(vsupply)"], vdd,
-                             stop - 50 * REF_PERIOD, stop)
+    codes = sampled_bits(table, TDC_LINES, ref + SAMPLE_DELAY, vdd / 2).sum(axis=1)
+    dither = sampled_bits(table, DITHER_LINES, ref, vdd / 2) @ np.array([1, 2])
     fine_code = np.zeros(len(ref))
     for bit, weight in enumerate([1, 2, 4] + [8] * 7):
         level = np.interp(ref, table["time"], table[f"v(fine_seg{bit})"])
@@ -325,15 +377,24 @@ def main():
     settled = errors[-20:]
     if np.any(~np.isfinite(settled)):
         raise MeasurementError("feedback edges missing in the last 20 cycles")
+    stop = table["time"][-1]
+    power = average_power_mw(table["time"], table["i(vsupply)"], vdd,
+                             stop - POWER_CYCLES * REF_PERIOD, stop)
 
-    emit("cycles", len(ref))
     emit("locked", locked)
     if lock_cycle is not None:
         emit("lock_cycle", lock_cycle)
     emit("final_error_ps", np.max(np.abs(settled)) * 1e12)
+    zero = in_loop_zero(errors[dither == 0], codes[dither == 0])
+    emit("in_loop_zero_ps", zero * 1e12)
     emit("power_mw", power)
-    emit("cpu_s", cpu)
-    plot(folder / "lock_transient.png", errors, fine_code, lock_cycle)
+    emit("cpu_s", fit_cpu + start_cpu + cpu)
+    emit("cpu_per_cycle_s", cpu / (CYCLES + START_CYCLES))
+    print("cycle  error_ps  code  dither  fine")
+    for index in range(len(ref)):
+        print(f"{index:5d} {errors[index] * 1e12:9.2f} {codes[index]:5d} {dither[index]:7d} "
+              f"{fine_code[index]:5.0f}")
+    plot(folder / "lock_transient.png", errors, codes, fine_code, lock_cycle)
     return 0
 
 

@@ -40,7 +40,7 @@ vreset rst_n 0 pwl(0 0 12n 0 12.1n {vdd})
 
 * ---------------------------------------------------------------- controller
 
-.include benches/cosim/foscholder_ctrl_cosim.sp
+.include build/cosim/foscholder_ctrl_cosim.sp
 
 xcontroller
 + ref rst_n q0 q1 q2 q3 q4 q5 q6 q7 coarse_th0 coarse_th1 coarse_th2

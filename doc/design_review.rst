@@ -144,7 +144,7 @@ The findings on timing, power and CPU budgets are listed in the following table.
      - medium
      - At ff with 0.9 V of swing the off device sees 2.08 V from drain to gate.
      - One tail code that keeps the swing at or below 0.80 V at ff.
-     - dco bench prints tail_code, vds_peak_v and vdg_peak_v at every corner and temperature (rows dco_pair_vds and dco_pair_vdg).
+     - dco bench prints vds_peak_v and vdg_peak_v, with its tail code as a setting, at every corner and temperature (rows dco_pair_vds and dco_pair_vdg).
 
 5. Second reading of the plan
 =============================

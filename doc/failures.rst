@@ -85,6 +85,11 @@ The first divider bench released reset at 1 ns, while the AC-coupled converter w
 
 A second stage subcircuit in spice/tspc_div2.sp was reported as unknown, because sign-off copies only a cell's own subcircuit and what it instantiates. All five stages now use tspc_div2.
 
+4.5 Output duty 59 to 64 %
+--------------------------
+
+The 1.6 GHz output had 59.9 % duty at tt, 27 °C, 64.1 % at ss, 125 °C and 57.6 % at ff, -40 °C, and the 800 MHz output 54 to 57 %, read from the divider bench's waveforms. A TSPC stage's output rises one gate delay earlier after its clock edge than it falls, about 57 ps at tt. A tap with equal gate counts on both edges would need another flop at 3.2 GHz. The first inverter of the clock driver now has a weak pull-up (NMOS 2 µm, PMOS 1.5 µm), which delays the rising output by about one gate delay of the same devices. The divider bench prints duty_1600_pct and duty_800_pct, held to 45 to 55 % by project rows. They read 47.96 to 50.44 % and 49.38 to 50.21 % over every corner at -40, 27 and 125 °C.
+
 5. TDC
 ======
 
@@ -147,9 +152,33 @@ The chain with a 31-period first count clocked stage 2 from the complement outpu
 7.6 Start kick did not move the first edge as predicted
 -------------------------------------------------------
 
-The pilot's first feedback edge came 58.1 ps after the reference edge, and the bench moved the start kick by -33 ps to land at 25 ps. The run itself started at 60.7 ps. The kick comes 5 ns after dco_en rises, while the bias and the RC-filtered gate bias are still settling, so moving it changes the start-up itself and not only the DCO phase. This is open: the kick must come after the bias has settled, or the divider release must be timed from a measured DCO phase.
+The pilot's first feedback edge came 58.1 ps after the reference edge, and the bench moved the start kick by -33 ps to land at 25 ps. The run itself started at 60.7 ps. The kick comes 5 ns after dco_en rises, while the bias and the RC-filtered gate bias are still settling, so moving it changes the start-up itself and not only the DCO phase. The loop bench now starts from the enabled operating point, with the controller's start codes held from time zero, so the bias and vg are settled before the kick. A short run of the loop without its TDC finds the first feedback edge, and moving the kick then moves that edge by the same time. The tt loop run started 29.99 ps late against the 30 ps aimed at.
 
 7.7 Loop settles but never declares lock
 ----------------------------------------
 
 In the 100-cycle loop run at tt the fine code settled on 22 and 23 within 10 cycles and the phase at the TDC pins stayed between -19 and -34 ps, a spread of about 1.7 TDC steps, but the lock flag never rose. The controller asks for 64 consecutive cycles with 3 or 4 ones. The run saved no TDC code, so it is not yet known which cycles broke the count, and this is open (row lock_typical stands in signoff/pending). The next run records q0 to q7 at each sample.
+
+7.7 Lock never declared
+-----------------------
+
+The first tt loop settled within 10 cycles but never declared lock. Gear ended after 32 cycles in codes 3 and 4, whatever the integrator still held. The gear gains keep the phase on the 3/4 threshold for integrator errors up to 0.66 LSB, the normal gains only up to 0.16 LSB, so the phase then sat on the 2/3 threshold and each code 2 restarted the 64-cycle count. A controller test also expected lock with the fine code at a rail. Gear now steps down in two stages (Kp x 2 and Ki x 4, then the normal gains), each after 16 cycles in codes 3 and 4. Lock counts cycles in codes 2 to 5 with the fine code off its rails and the integrator moving less than one LSB over the count, and is never declared at a rail. Against a phase model in Icarus (tests/test_ctrl_phase_model.py and the lock-cycle cases), 100 starts over -60 to +60 ps lock at each corner's loop gain with a median of 66 to 67 cycles, and the tt transistor loop declared lock at cycle 67.
+
+7.8 Controller never left reset at the operating point
+-------------------------------------------------------
+
+With rst_n low from time zero, Icarus saw no falling edge on it, so the controller's registers stayed unknown and div_rst never fell. The deck now holds rst_n high in the operating point and pulls it low at 0.5 ns, before releasing it at 2 ns.
+
+8. Benches and CI
+=================
+
+8.1 Main job left no plot
+-------------------------
+
+``make loop`` ran the tt loop and then stopped with make's error and no plot, because ``signoff sim`` exits non-zero when a row is missed and the copy of the plot came after it. The target now keeps the exit status, copies the plot and prints the figures and the table, and then exits with that status.
+
+8.2 Settings printed as figures
+-------------------------------
+
+The dco bench printed its tail code, and the loop bench its preset band and fine code, in the form that sign-off judges as figures. They are now printed as settings. The tdc bench's cpu_s was wall time, and the loop bench's covered only the main run. Both are now CPU time, and the loop's covers every deck it runs.
+

@@ -56,3 +56,46 @@ def average_power_mw(time, supply_current, vdd, start, stop):
     power = -vdd * np.asarray(supply_current, dtype=float)[inside]
     energy = np.trapezoid(power, time[inside])
     return energy / (time[inside][-1] - time[inside][0]) * 1e3
+
+
+def sampled_bits(table, names, times, level):
+    """Logic level of each named line at each time, one row a time."""
+    time = table["time"]
+    times = np.asarray(times, dtype=float)
+    if len(times) and (times[0] < time[0] or times[-1] > time[-1]):
+        raise MeasurementError("a sample time lies outside the run")
+    missing = [name for name in names if f"v({name})" not in table]
+    if missing:
+        raise MeasurementError(f"no column for {', '.join(missing)}")
+    return np.array([[np.interp(sample, time, table[f"v({name})"]) > level for name in names]
+                     for sample in times], dtype=bool).reshape(len(times), len(names))
+
+
+def in_loop_zero(errors, codes, zero_code=4):
+    """Phase error of the threshold between codes zero_code - 1 and zero_code.
+
+    The threshold is placed midway across the gap that separates the errors
+    read below it from those read at or above it. Where the two groups
+    overlap, the split with the fewest errors on the wrong side is taken.
+    """
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes)
+    if errors.shape != codes.shape:
+        raise MeasurementError("codes do not match the phase errors")
+    valid = np.isfinite(errors)
+    errors, codes = errors[valid], codes[valid]
+    above = codes >= zero_code
+    if np.all(above) or not np.any(above):
+        raise MeasurementError(f"no cycles on both sides of the threshold below code {zero_code}")
+
+    order = np.argsort(errors)
+    errors, above = errors[order], above[order]
+    # wrong[k]: cycles misread when the threshold sits between errors k-1 and k
+    wrong = (np.concatenate(([0], np.cumsum(above)))
+             + np.concatenate((np.cumsum((~above)[::-1])[::-1], [0])))
+    best = np.flatnonzero(wrong == wrong.min())
+    best = best[(best > 0) & (best < len(errors))]
+    if len(best) == 0:
+        raise MeasurementError("the threshold lies outside the recorded errors")
+    lower, upper = errors[best[0] - 1], errors[best[-1]]
+    return 0.5 * (lower + upper)

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure.loop import average_power_mw, lock_summary, phase_errors
+from measure.loop import average_power_mw, in_loop_zero, lock_summary, phase_errors, sampled_bits
 from measure.waveform import MeasurementError
 
 
@@ -59,3 +59,45 @@ def test_power_window_outside_run_fails():
         average_power_mw(time, np.zeros_like(time), 1.8, 5e-9, 20e-9)
     with pytest.raises(MeasurementError):
         average_power_mw(time, np.zeros_like(time), 1.8, 5.1e-9, 5.2e-9)
+
+
+# ---------------------------------------------------------------- TDC codes
+
+def test_sampled_bits_known_levels():
+    time = np.linspace(0, 10e-9, 101)
+    table = {"time": time, "v(q0)": np.where(time > 4e-9, 1.8, 0.0), "v(q1)": np.full_like(time, 1.8)}
+    bits = sampled_bits(table, ["q0", "q1"], [2e-9, 6e-9], 0.9)
+    assert bits.tolist() == [[False, True], [True, True]]
+    assert (bits @ np.array([1, 2])).tolist() == [2, 3]
+
+
+def test_sampled_bits_missing_line_or_time_fails():
+    time = np.linspace(0, 10e-9, 101)
+    table = {"time": time, "v(q0)": np.zeros_like(time)}
+    with pytest.raises(MeasurementError):
+        sampled_bits(table, ["q0", "q1"], [2e-9], 0.9)
+    with pytest.raises(MeasurementError):
+        sampled_bits(table, ["q0"], [12e-9], 0.9)
+
+
+def test_in_loop_zero_between_codes_three_and_four():
+    errors = np.array([-7, -4, -1, 3, 5, 9]) * 1e-12
+    codes = np.array([2, 3, 3, 4, 4, 5])
+    assert in_loop_zero(errors, codes) == pytest.approx(1e-12)
+    assert in_loop_zero(errors[::-1], codes[::-1]) == pytest.approx(1e-12)
+    # the sign follows the errors
+    assert in_loop_zero(-errors[::-1], codes) == pytest.approx(-1e-12)
+
+
+def test_in_loop_zero_with_overlap_takes_fewest_misreads():
+    errors = np.array([-6, -4, -2, 0, 2, 4, 6, 8]) * 1e-12
+    codes = np.array([3, 3, 3, 4, 3, 4, 4, 4])
+    assert in_loop_zero(errors, codes) == pytest.approx(0.0, abs=2.1e-12)
+
+
+def test_in_loop_zero_needs_both_sides():
+    errors = np.array([1, 2, 3]) * 1e-12
+    with pytest.raises(MeasurementError):
+        in_loop_zero(errors, np.array([4, 4, 5]))
+    with pytest.raises(MeasurementError):
+        in_loop_zero(errors, np.array([3, 4]))
