@@ -28,7 +28,7 @@ The findings on normal locking and tracking are listed in the following table.
    * - O1
      - high
      - A saturated TDC moves the fine code by only four times Kp, so a 4 MHz resume or a 13 MHz band-search residual slips cycles for tens of microseconds.
-     - Gear (Kp × 4, Ki × 16) with the integrator in fine-LSB units, and a 1/8 LSB integrator step a cycle while the TDC reads full scale.
+     - Two-stage gear (Kp × 4, Ki × 16, then Kp × 2, Ki × 4, each ended by 16 cycles of codes 3 and 4) with the integrator in fine-LSB units, and a 1/8 LSB integrator step a cycle while the TDC reads full scale.
      - Gear and saturation step: tests/test_ctrl.py. Model rows resume and cold_start: not built yet.
    * - O2
      - high
@@ -44,7 +44,7 @@ The findings on normal locking and tracking are listed in the following table.
      - medium
      - A 40-cycle whole-loop run is shorter than the 64 qualifying cycles that lock needs.
      - Run at least 100 cycles, time a 10-cycle pilot first, print the lock cycle and its CPU time.
-     - loop bench at tt (row lock_typical), which prints pilot_cpu_s, cycles, lock_cycle and cpu_s. The run of 100 cycles settled but did not declare lock, so the row is pending.
+     - loop bench at tt (row lock_typical), 130 cycles after the release, which prints lock_cycle, cpu_s and cpu_per_cycle_s. The 10-cycle pilot is the make target loop-pilot, outside CI.
    * - O5
      - medium
      - Low-Vt PMOS has a 0.35 µm minimum length, so it would slow the first TSPC stages.
@@ -180,3 +180,69 @@ The cases of the second reading are listed in the following table.
      - One transient through all bands shows start-up only in the first band.
      - Turn the tail off in every band until the swing decays, restart through dco_en, and check the mode.
      - dco bench, row dco_lower_mode.
+
+6. Review of the first transistor loop
+======================================
+
+The first transistor loop at tt settled but never declared lock. Its netlists, benches, controller and waveforms were read, a bit-true cycle model of the controller was run, the TDC was simulated with the bench's drivers and with the loop's, and the loop deck was profiled block by block. A later reading of the revised plan added G1 to G4. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 36 30 22
+
+   * - No.
+     - Sev.
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - F1
+     - high
+     - Gear ended after 32 cycles whatever the integrator held, so the phase sat on the 2/3 threshold and each code 2 restarted the lock count. A controller test expected lock at a fine rail.
+     - Gear steps down in two stages. Lock counts codes 2 to 5 with the fine code off its rails and the integrator steady within one LSB, and never at a rail.
+     - Lock-cycle cases of tests/test_ctrl.py against tests/ctrl/phase_model.py, 100 starts at each corner's loop gain. tt loop bench (row lock_typical), which records q0 to q7.
+   * - F2
+     - high
+     - The TDC's zero moved with what drove its pins, so the trimmed offset was 2.2 steps off in the loop.
+     - Matched input cells inside the TDC, the block ref_buffer between the reference pin and both the TDC and clk_ref, the tdc bench driven through ref_buffer and a divider stage, and a new trim.
+     - tdc bench (offset_ps), and the tt loop bench's in_loop_zero_ps from the recorded codes.
+   * - F3
+     - high
+     - The loop bench preset no voltage, so 21 cycles passed before the first compared edge and the start kick did not set the phase. The dither was off.
+     - Start from the enabled operating point with the start codes held from time zero, release the divider on the fifth reference edge, preset the integrator with its fraction, dither on, aim the start at 30 ps from a run of the loop without its TDC, and move the pilot out of CI.
+     - tt loop bench, which prints start_error_ps and cpu_per_cycle_s. The pilot is the make target loop-pilot.
+   * - F4
+     - high
+     - One tail code gives half the planned swing in the lock band at ss, the divider bench drives 0.6 V at every corner, and the tank nodes carry no routing capacitance.
+     - Amplitude calibration of the tail code with amp_detect, the divider bench at the smallest swing, and routing capacitance on every tank node.
+     - Not built yet (cell amp_detect and the sequencer in signoff/pending).
+   * - F5
+     - medium
+     - The 1.6 GHz output had 59 to 64 % duty and nothing measured it.
+     - A skewed first inverter in the clock driver that delays the rising output by about one gate delay of the TSPC stage.
+     - divider bench, rows divider_duty_1600 and divider_duty_800 at every corner and at -40, 27 and 125 °C.
+   * - F6
+     - medium
+     - Pending reasons named only ss and ff, power left out blocks, a setting was printed as a figure, and the tdc bench's cpu_s was wall time.
+     - True reasons, power of the whole analog top, settings printed as settings, CPU time in cpu_s.
+     - signoff/pending, and the loop bench's power_mw from the supply of the whole analog top with ref_buffer. The controller's power is not in it.
+   * - G1
+     - high
+     - The designed coarse-to-fine ratio of 32.5 LSB is wrong for the built DCO (about 24 LSB), so the first drift swap lands 7 to 9 LSB off and drops lock.
+     - The default ratio is the dco bench's coarse step over its fine LSB, a register default.
+     - Not built yet (drift tracking; row temperature_ramp).
+   * - G2
+     - medium-high
+     - One swing calibration at mid band misses the lock band, and at a fixed code the swing rises 27 % from -40 to 125 °C.
+     - Calibrate again in the final band, and hold the swing over temperature by tracking in lock or by a compensated tail reference.
+     - Not built yet (cell amp_detect).
+   * - G3
+     - medium-high
+     - Recalibrating the tail at resume contradicts resuming on kept codes, because each tail code pushes the frequency by 2.5 to 3.9 MHz.
+     - Resume keeps the tail code.
+     - Not built yet (row resume).
+   * - G4
+     - medium
+     - The tt loop run cost 1106 CPU-s for 121 cycles and CI exceeded its 30-minute aim.
+     - Start from the operating point, time each bench alone, and keep CI's wall time and bench CPU in its log.
+     - CI prints its wall time and, for each configuration, the wall and CPU time of every bench run and their sum.
+

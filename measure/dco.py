@@ -143,10 +143,13 @@ def evaluate(table):
 
     results = [measure_band(table, *band) for band in schedule(table)]
     vds_peak, vdg_peak = pair_stress(table)
+    swings = [swing for result in results for swing in result["amplitude"]]
     figures = {
         "lower_mode": 1.0 if all(result["lower_mode"] for result in results) else 0.0,
         "vds_peak_v": vds_peak,
         "vdg_peak_v": vdg_peak,
+        "swing_min_v": min(swings),
+        "swing_max_v": max(swings),
         "f_low_ghz": None,
         "f_high_ghz": None,
         "band_overlap_pct": None,

@@ -53,7 +53,8 @@ def synthetic(fine_zero, fine_top, amplitude=0.6, silent=(), upper=(), ringing=(
             if band + 1 in ringing and end == stop:
                 end = stop + TOFF + 1e-9
             mask = (time >= start) & (time < end)
-            vp[mask] = amplitude * np.sin(2 * math.pi * frequency * time[mask])
+            peak = amplitude[band] if np.ndim(amplitude) else amplitude
+            vp[mask] = peak * np.sin(2 * math.pi * frequency * time[mask])
             if band in upper:
                 sign[mask] = -1.0
 
@@ -95,6 +96,17 @@ def test_pair_stress_of_known_swing():
     figures, _ = dco.evaluate(synthetic(fine_zero, fine_top, amplitude=0.6))
     assert figures["vds_peak_v"] == pytest.approx(VDD + 0.3 - TAIL, abs=2e-3)
     assert figures["vdg_peak_v"] == pytest.approx(VDD + 0.3 - VG + math.sqrt(2) * 0.3, abs=2e-3)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_swing_range_over_bands_in_either_order(rising):
+    fine_zero, fine_top = band_frequencies()
+    peaks = np.linspace(0.3, 0.9, dco.BANDS)
+    if not rising:
+        peaks = peaks[::-1]
+    figures, _ = dco.evaluate(synthetic(fine_zero, fine_top, amplitude=peaks))
+    assert figures["swing_min_v"] == pytest.approx(0.3, abs=3e-3)
+    assert figures["swing_max_v"] == pytest.approx(0.9, abs=3e-3)
 
 
 @pytest.mark.parametrize("offset", [0.1, -0.1])
