@@ -56,15 +56,20 @@ async def reset(dut, preset_fine=32, preset_fraction=0, preset_band=16, preset_t
     dut.rst_n.value = 1
 
 
-async def start_loop(dut, **settings):
-    """Reset, then return just after the reference edge that raises run."""
-    await reset(dut, **settings)
+async def wait_for_run(dut):
+    """Return just after the reference edge that raises run."""
     for _ in range(20):
         await RisingEdge(dut.clk_ref)
         await ReadOnly()
         if int(dut.start_sequence.run.value):
             return
     raise AssertionError("run never rose after reset")
+
+
+async def start_loop(dut, **settings):
+    """Reset, then return just after the reference edge that raises run."""
+    await reset(dut, **settings)
+    await wait_for_run(dut)
 
 
 async def apply(dut, ones):

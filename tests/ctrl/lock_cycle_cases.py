@@ -10,6 +10,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
+from tests.ctrl.ctrl_cases import wait_for_run
 from tests.ctrl.phase_model import (CORNERS, PhaseModel, fine_code, preset, start_phases,
                                     thermometer)
 
@@ -39,12 +40,7 @@ async def release(dut, preset_fine, preset_fraction):
     dut.tdc_q.value = thermometer(4)
     await Timer(25, unit="ns")
     dut.rst_n.value = 1
-    for _ in range(20):
-        await RisingEdge(dut.clk_ref)
-        await ReadOnly()
-        if int(dut.start_sequence.run.value):
-            return
-    raise AssertionError("run never rose after reset")
+    await wait_for_run(dut)
 
 
 async def lock_cycle(dut, corner, start):
