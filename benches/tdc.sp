@@ -4,38 +4,59 @@ TDC bench: fb swept against ref over +-80 ps, then a dither sweep
 * ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- sweep
-* fb runs at a period longer than ref by the slip, so its edge walks by the slip
-* every cycle. The dither run covers only the threshold between codes 3 and 4.
+* The divider stage's clock runs at half the period of ref plus the slip, so the
+* fb edge walks by the slip every cycle. Phase error is read at the TDC pins.
+* lead is the source-to-pin delay of the fb path less that of the ref path at
+* tt, which centres the sweep on zero error there. The dither run covers only
+* the threshold between codes 3 and 4.
 .param tref   = 10n
-.param first  = 2n
+.param first  = 7n
+.param trel   = 1n
+.param lead   = 59p
 .param dither = 0
 .param start  = {dither > 0 ? -21.5p : -82p}
 .param slip   = {dither > 0 ? 1.5p : 2p}
+.param tclk   = {(tref + slip) / 2}
 
 * ---------------------------------------------------------------- supplies
+* The TDC and the reference buffer have sources of their own, for their currents.
 vdd   vdd   0 {vdd}
 vtdc  vsup  0 {vdd}
 vmeas vsup  vtdc 0
+vrb   vrbs  0 {vdd}
+vrbm  vrbs  vrb 0
 
-* ---------------------------------------------------------------- clock drivers
-* Pulse sources through 200 ohm into a two-inverter buffer stand in for the
-* reference buffer and the divider's last stage.
+* ---------------------------------------------------------------- bench inverter
 .subckt tb_inv in out vdd vss wn=1 wp=2
 xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends tb_inv
 
-vsref sref 0 pulse(0 {vdd} {first} 60p 60p {tref/2 - 60p} {tref})
-rsref sref gref 200
-xbr1  gref refb vdd 0 tb_inv wn=1 wp=2
-xbr2  refb ref  vdd 0 tb_inv wn=2 wp=4
-cref  ref  0 5f
+* ---------------------------------------------------------------- reference
+* The reference pin is driven off chip through 200 ohm with 30 ps edges.
+vsref  sref   0 pulse(0 {vdd} {first} 30p 30p {tref/2 - 30p} {tref})
+rsref  sref   ref_in 200
+cwin   ref_in 0 5f     $ pin to buffer
+ven    sen    0 {vdd}
+ren    sen    en 1k
+xrb    ref_in en ref vrb 0 ref_buffer
+cwref  ref    0 20f    $ route to the TDC and the controller
+cclk   ref    0 5f     $ the controller's clk_ref pin
 
-vsfb  sfb  0 pulse(0 {vdd} {first + start} 60p 60p {tref/2 - 60p} {tref + slip})
-rsfb  sfb  gfb  200
-xbf1  gfb  fbb  vdd 0 tb_inv wn=1 wp=2
-xbf2  fbb  fb   vdd 0 tb_inv wn=2 wp=4
-cfb   fb   0 5f
+* ---------------------------------------------------------------- feedback
+* A divider stage as the last one of the chain, clocked through an inverter
+* sized as the output of the stage before it. rst holds q high until trel,
+* so fb rises on the second clock edge after release and on every second one
+* from then on.
+vsclk  sclk   0 pulse({vdd} 0 {first + start - lead - tclk} 50p 50p {tclk/2 - 50p} {tclk})
+rsclk  sclk   gclk 200
+xclk   gclk   clk vdd 0 tb_inv wn=1.5 wp=3
+cwclk  clk    0 3f     $ stage to stage
+vrst   srst   0 pulse({vdd} 0 {trel} 50p 50p 1 2)
+rrst   srst   rst 1k
+xdiv   clk    rst fb fbb vdd 0 tspc_div2
+cwfb   fb     0 15f    $ feedback route to the TDC
+cwfbb  fbb    0 0.5f   $ unused complement
 
 * ---------------------------------------------------------------- controls
 varm  sarm  0 {vdd}
@@ -76,18 +97,21 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-tran 10p 820n 0 100p
+tran 10p 825n 0 100p
 wrdata tdc_sweep.txt v(vdd) v(ref) v(fb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-meas tran supply_a avg i(vmeas) from=2n to=812n
+meas tran supply_a avg i(vmeas) from=7n to=817n
 let supply_ua = supply_a * 1e6
 print supply_ua
+meas tran refbuf_a avg i(vrbm) from=7n to=817n
+let refbuf_ua = refbuf_a * 1e6
+print refbuf_ua
 
 alterparam dither = 3
 reset
-tran 10p 320n 0 100p
+tran 10p 325n 0 100p
 wrdata tdc_dither.txt v(vdd) v(ref) v(fb) v(q3)
 
-rusage totalcputime
+shell cp /proc/$$/stat ngspice_stat.txt
 .endc
 
 .end

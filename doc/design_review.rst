@@ -214,7 +214,7 @@ The first transistor loop at tt settled but never declared lock. Its netlists, b
      - high
      - One tail code gives half the planned swing in the lock band at ss, the divider bench drives 0.6 V at every corner, and the tank nodes carry no routing capacitance.
      - Amplitude calibration of the tail code with amp_detect, the divider bench at the smallest swing, and routing capacitance on every tank node.
-     - Not built yet (cell amp_detect and the sequencer in signoff/pending).
+     - The dco bench prints swing_min_v and swing_max_v at every corner and temperature. Calibration, amp_detect, routing capacitance and the divider bench at the smallest swing: not built yet (cell amp_detect and the sequencer in signoff/pending).
    * - F5
      - medium
      - The 1.6 GHz output had 59 to 64 % duty and nothing measured it.

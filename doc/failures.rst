@@ -108,6 +108,16 @@ Four slow offset cells against four fast ones put zero error about 55 ps away fr
 
 With the default trtol and a 100 ps maximum step, the line delays read up to 14 % long and the step 8 % off. The TDC deck sets trtol=1, which brings the edges within about 0.1 ps.
 
+5.4 Zero moved with the drive
+-----------------------------
+
+The TDC's pins went straight into NAND gates, so its zero moved with the edges of what drove them: +0.97 ps with the bench's inverters and -19.6 ps with a 200 Ω reference and a divider stage on fb, about two steps. Identical input cells (tdc_input, a 4 µm low-Vt NMOS into a gated pull-up) now take both pins, the block ref_buffer drives the TDC and the controller's clock, and the tdc bench drives the TDC through ref_buffer and a TSPC stage. The zero now moves 2.8 ps over the same three drives, and the offset cell was trimmed to +0.63 ps at tt. The tt loop read its in-loop zero at -0.55 ps from the recorded codes.
+
+5.5 Mismatch rows missed on a new draw
+--------------------------------------
+
+With the reference buffer and a TSPC stage in the tdc bench, the eight mismatch samples draw other values for the line and flop devices. Sample 3 placed the thresholds of taps 0 and 1 within one 2 ps sweep bin, and sample 4 gave 1.08 LSB of INL. A copy of the bench that gives the line and flop devices the same draws in both designs showed the TDC before its input cells failing alike (worst 0.93 LSB against 0.98 LSB), so the earlier pass depended on the draw. The lines and flops scatter about 3.3 ps a step, of which a flop gives about 2.3 ps. Rows tdc_step_mismatch and tdc_inl_mismatch stand in signoff/pending. The fix is a wider flop input pair and longer bypass devices (1.5 ps in a 12-seed trial of one flop), with the lines re-sized for the added tap load.
+
 6. Controller and co-simulation
 ===============================
 

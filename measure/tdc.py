@@ -2,7 +2,6 @@
 # tdc.py -- TDC step, linearity and offset from the sweeps
 # ----------------------------------------------------------------------------
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -97,16 +96,30 @@ def linearity(levels):
     return step, float(np.max(np.abs(inl)))
 
 
-# ---------------------------------------------------------------- run log
+# ---------------------------------------------------------------- run time
 
-def cpu_seconds(log_text):
-    """Time of the whole deck from its closing rusage line."""
-    # This ngspice build prints its total as elapsed time. The deck runs on one
-    # thread, so it stands for CPU time on a host that is not overloaded.
-    values = re.findall(r"Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", log_text)
-    if not values:
-        raise MeasurementError("run log holds no ngspice time")
-    return float(values[-1])
+def cpu_seconds(path):
+    """User plus system time of ngspice from a copy of its /proc stat."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+
+    # ngspice expands $$ to its own process id. A copy made with the shell's id
+    # would name the shell and read almost no time.
+    opening, closing = text.find("("), text.rfind(")")
+    if opening < 0 or closing < opening:
+        raise MeasurementError(f"{path}: no process name")
+    name = text[opening + 1:closing]
+    if name != "ngspice":
+        raise MeasurementError(f"{path}: the stat of {name}, not of ngspice")
+
+    fields = text[closing + 1:].split()
+    try:
+        ticks = int(fields[11]) + int(fields[12])
+    except (IndexError, ValueError) as error:
+        raise MeasurementError(f"{path}: no user and system time ({error})") from error
+    return ticks / os.sysconf("SC_CLK_TCK")
 
 
 # ---------------------------------------------------------------- main
@@ -133,7 +146,7 @@ def main():
     dither_offset = thresholds(dither_errors, dither_codes, zero_output)[0]
     emit("dither_step_ps", (dither_offset - offset) / DITHER_CODE * 1e12)
 
-    emit("cpu_s", cpu_seconds((folder / "run.log").read_text()))
+    emit("cpu_s", cpu_seconds(folder / "ngspice_stat.txt"))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,29 @@
 * tdc.sp -- eight-stage vernier TDC with sense-amplifier flops
 * ----------------------------------------------------------------------------
 
+* ---------------------------------------------------------------- input cell
+* Only the rising pin edge is timed. The 4 um lvt NMOS, wide against the NOR
+* gate it drives, pulls inb down soon after the pin passes its low threshold.
+* That cancels most of the delay change with the pin's edge rate. The divider's
+* edge into fb and a 25 ps edge reach ft1 3 ps apart at tt and 8 ps apart at
+* ss, where a NAND gate on the pin puts them 19 and 25 ps apart.
+* With armb high the line rests low, no flop is clocked and q keeps its code.
+.subckt tdc_input in armb out vdd vss
+xin  inb   in   vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* minimum, the falling pin edge has the half period
+xip  inb   in   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 5 um in series gives ft0 the 76 ps edge of a line tap at tt, so that tap 0
+* steps like the others
+xpa  out   inb  stack vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpb  stack armb vdd  vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* light pull-downs, which only reset the line
+xna  out   inb  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnb  out   armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* local nets
+cinb   inb   vss 1f
+cstack stack vss 0.5f
+.ends tdc_input
+
 * ---------------------------------------------------------------- delay cells
 * Line inverters are 1 / 2 um, the tt inverter of tables/inverter_delay.csv
 * (25 ps at fanout 1), wider than minimum to keep delay mismatch under a step.
@@ -24,8 +47,8 @@ xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 
 .subckt tdc_offset in out mid vdd vss
 xcell in out mid vdd vss tdc_fast
-* 2.6 um, trimmed in the bench to put the threshold between codes 3 and 4 at zero error
-xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78
+* 1.3 um, trimmed in the bench to put the threshold between codes 3 and 4 at zero error
+xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 .ends tdc_offset
 
 * ---------------------------------------------------------------- NAND2
@@ -81,14 +104,12 @@ cqb   qb   vss 1f
 * ---------------------------------------------------------------- TDC
 .subckt tdc ref fb arm dither0 dither1 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
 
-* input gating
-* With arm low both lines rest low, no flop is clocked and q keeps its last code.
-xgr ref arm refn vdd vss tdc_nand
-xgf fb  arm fbn  vdd vss tdc_nand
-xnr r0 refn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpr r0 refn vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnf ft0 fbn  vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpf ft0 fbn  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* inputs
+* Both pins go through the same cell, so the lines see edges set inside the TDC.
+xar armb arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xap armb arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xir ref armb r0  vdd vss tdc_input
+xif fb  armb ft0 vdd vss tdc_input
 
 * offset delay
 xoff r0 rt0 rom vdd vss tdc_offset
@@ -128,9 +149,8 @@ xs2 ft2 rt2 rm2 q5 vdd vss tdc_flop
 xs1 ft1 rt1 rm1 q6 vdd vss tdc_flop
 xs0 ft0 rt0 rm0 q7 vdd vss tdc_flop
 
-* wire loads, 2 fF for a tap that runs to its flop, 1 fF otherwise
-crefn refn vss 1f
-cfbn  fbn  vss 1f
+* wire loads, 2 fF for a tap that runs to its flop or for armb, 1 fF otherwise
+carmb armb vss 2f
 cr0   r0   vss 1f
 cdl0  dl0  vss 0.5f
 cdl1  dl1  vss 0.5f

@@ -169,16 +169,44 @@ def test_hand_written_case_without_fb_fails():
         cycle_codes(table, ["v(q0)"])
 
 
-# ---------------------------------------------------------------- run log
+# ---------------------------------------------------------------- run time
 
-def test_cpu_seconds_takes_the_last_report():
-    text = "Total elapsed time (seconds) = 12.5\nnoise\nTotal elapsed time (seconds) = 30.25 \n"
-    assert cpu_seconds(text) == pytest.approx(30.25)
+def stat_line(name="ngspice", utime=300, stime=20):
+    """A /proc stat line with distinct values around the two time fields."""
+    fields = ["S", "1", "2", "3", "0", "-1", "4194304", "11", "0", "12", "0",
+              str(utime), str(stime), "5000", "7000", "20", "0", "1", "0", "153292"]
+    return f"4242 ({name}) " + " ".join(fields) + "\n"
 
 
-def test_cpu_seconds_missing_fails():
+def test_cpu_seconds_of_the_case_copy():
+    assert cpu_seconds(CASES / "tdc_ngspice_stat.txt") == pytest.approx((11211 + 48) / os.sysconf("SC_CLK_TCK"))
+
+
+def test_cpu_seconds_adds_user_and_system_time(tmp_path):
+    path = tmp_path / "ngspice_stat.txt"
+    path.write_text(stat_line(utime=300, stime=20))
+    assert cpu_seconds(path) == pytest.approx(320 / os.sysconf("SC_CLK_TCK"))
+
+
+def test_cpu_seconds_of_another_process_fails(tmp_path):
+    path = tmp_path / "ngspice_stat.txt"
+    path.write_text(stat_line(name="sh"))
     with pytest.raises(MeasurementError):
-        cpu_seconds("Total analysis time (seconds) = 1.0\n")
+        cpu_seconds(path)
+
+
+@pytest.mark.parametrize("text", ["", "4242 (ngspice S 1 2\n", "4242 (ngspice) S 1 2 3\n",
+                                  stat_line().replace(" 300 ", " x ")])
+def test_cpu_seconds_of_a_garbled_copy_fails(tmp_path, text):
+    path = tmp_path / "ngspice_stat.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        cpu_seconds(path)
+
+
+def test_cpu_seconds_missing_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        cpu_seconds(tmp_path / "ngspice_stat.txt")
 
 
 # ---------------------------------------------------------------- whole script
@@ -196,7 +224,7 @@ def test_script_prints_figures(tmp_path):
     dither_errors = np.arange(-7, 17) * PS
     dither_codes = sweep_codes(levels + 7.5 * PS, dither_errors)
     write_sweep(tmp_path / "tdc_dither.txt", dither_errors, dither_codes)
-    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 42.0\n")
+    (tmp_path / "ngspice_stat.txt").write_text(stat_line(utime=4000, stime=200))
 
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -206,11 +234,11 @@ def test_script_prints_figures(tmp_path):
     assert float(figures["offset_ps"]) == pytest.approx(1.0, abs=0.01)
     assert float(figures["dither_step_ps"]) == pytest.approx(2.5, abs=0.01)
     assert float(figures["valid_ns"]) == pytest.approx(1.0, abs=0.002)
-    assert float(figures["cpu_s"]) == pytest.approx(42.0)
+    assert float(figures["cpu_s"]) == pytest.approx(4200 / os.sysconf("SC_CLK_TCK"))
 
 
 def test_script_fails_without_tables(tmp_path):
-    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 42.0\n")
+    (tmp_path / "ngspice_stat.txt").write_text(stat_line())
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "step_ps" not in result.stdout
@@ -223,7 +251,17 @@ def test_script_fails_on_garbled_table(tmp_path):
     text[40] = text[40].replace("e", "x", 3)
     (tmp_path / "tdc_sweep.txt").write_text("\n".join(text) + "\n")
     write_sweep(tmp_path / "tdc_dither.txt", errors, sweep_codes(EVEN, errors))
-    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 42.0\n")
+    (tmp_path / "ngspice_stat.txt").write_text(stat_line())
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "step_ps" not in result.stdout
+
+
+def test_script_fails_without_cpu_time(tmp_path):
+    errors = np.arange(-82, 81, 2) * PS
+    write_sweep(tmp_path / "tdc_sweep.txt", errors, sweep_codes(EVEN, errors))
+    dither_errors = np.arange(-7, 17) * PS
+    write_sweep(tmp_path / "tdc_dither.txt", dither_errors, sweep_codes(EVEN + 7.5 * PS, dither_errors))
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "cpu_s" not in result.stdout
