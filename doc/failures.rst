@@ -116,7 +116,7 @@ The TDC's pins went straight into NAND gates, so its zero moved with the edges o
 5.5 Mismatch rows missed on a new draw
 --------------------------------------
 
-With the reference buffer and a TSPC stage in the tdc bench, the eight mismatch samples draw other values for the line and flop devices. Sample 3 placed the thresholds of taps 0 and 1 within one 2 ps sweep bin, and sample 4 gave 1.08 LSB of INL. A copy of the bench that gives the line and flop devices the same draws in both designs showed the TDC before its input cells failing alike (worst 0.93 LSB against 0.98 LSB), so the earlier pass depended on the draw. The lines and flops scatter about 3.3 ps a step, of which a flop gives about 2.3 ps. Rows tdc_step_mismatch and tdc_inl_mismatch stand in signoff/pending. The fix is a wider flop input pair and longer bypass devices (1.5 ps in a 12-seed trial of one flop), with the lines re-sized for the added tap load.
+With the reference buffer and a TSPC stage in the tdc bench, the eight mismatch samples draw other values for the line and flop devices. Sample 3 placed the thresholds of taps 0 and 1 within one 2 ps sweep bin, and samples 4 and 6 gave 1.08 and 1.002 LSB of INL. A copy of the bench that gives the line and flop devices the same draws in both designs showed the TDC before its input cells failing alike (worst 0.93 LSB against 0.98 LSB), so the earlier pass depended on the draw. The lines and flops scatter about 3.3 ps a step, of which a flop gives about 2.3 ps. Rows tdc_step_mismatch and tdc_inl_mismatch stand in signoff/pending. The fix is a wider flop input pair and longer bypass devices (1.5 ps in a 12-seed trial of one flop), with the lines re-sized for the added tap load.
 
 6. Controller and co-simulation
 ===============================

@@ -2,14 +2,14 @@
 
 foscholder is the clock generator of a SKY130 system-on-chip. It is an integer-N all-digital PLL that locks a 3.2 GHz two-port transformer DCO to a 100 MHz reference at N = 32 and drives 1.6 GHz and 800 MHz into the clock tree, from a 1.8 V ±5 % supply over -40 to 125 °C.
 
-The DCO is a cross-coupled NMOS pair with its drains on the primary of a 1:2 transformer and its gates on the secondary, run in the lower mode of the double-tuned resonator with ξ = 1 held by switched MIM banks on both windings. A TSPC chain divides it by 32, an eight-stage vernier TDC compares the feedback edge with the reference, and a SystemVerilog controller closes a proportional-integral loop that drives the fine bank through a first-order sigma-delta.
+The DCO is a cross-coupled NMOS pair with its drains on the primary of a 1:2 transformer and its gates on the secondary, run in the lower mode of the double-tuned resonator with ξ = 1 held by switched MIM banks on both windings. A TSPC chain divides it by 32, an eight-stage vernier TDC compares the feedback edge with the buffered reference, and a SystemVerilog controller closes a proportional-integral loop that drives the fine bank through a first-order sigma-delta.
 
 ```
- ref 100 MHz ──────────┬──────────────────────────► clk_ref (controller)
-                       ▼
-                 TDC, 8-stage vernier ── q[7:0] ──► controller (PI, sigma-delta, lock)
-                       ▲                                 │ coarse_th[30:0], fine_seg[9:0], tail[4:0]
- fb 100 MHz ───────────┘                                 ▼
+ ref 100 MHz ──► ref buffer ──┬───────────────────► clk_ref (controller)
+                              ▼
+                 TDC, 8-stage vernier ── q[7:0] ──► controller (PI, gear, sigma-delta, lock)
+                              ▲                          │ coarse_th[30:0], fine_seg[9:0], tail[4:0]
+ fb 100 MHz ──────────────────┘                          ▼
  ÷2 ◄ ÷2 ◄ ÷2 ◄ ÷2 (800 MHz) ◄ ÷2 (1.6 GHz) ◄ CML→CMOS ◄ CML buffer ◄ primary ┐ DCO pair
  TSPC chain          │              │                                         │ xfmr 1:2, banks
                      ▼              ▼                                secondary ┘ tail DAC, bias
@@ -18,7 +18,7 @@ The DCO is a cross-coupled NMOS pair with its drains on the primary of a 1:2 tra
 
 ## 1. Results
 
-The figures below come from the schematic (no block is drawn yet). Each names its run: `signoff sim signoff/foscholder.toml BENCH --corner C --at temp=T`, made while the blocks were designed, with the worst value over -40, 27 and 125 °C where the row is held at all three. CI repeats every run on each landing and prints its own figures in the sign-off table.
+The figures below come from the schematic (no block is drawn yet). The DCO, TDC and divider figures come from a CI trial, `.ci/run` in a fresh clone of commit fe0deeb, which runs `signoff run signoff/foscholder.toml`. Where a row is held at -40, 27 and 125 °C, the worst value over the three temperatures is given. The loop figures come from `make loop` on the same commit (`signoff sim signoff/foscholder.toml loop --corner tt`), and the CI trial repeated them. The results are given in the following table.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -29,32 +29,39 @@ The figures below come from the schematic (no block is drawn yet). Each names it
 | Lower mode after a restart in every band | 1 | 1 | 1 | 1 | dco, three temperatures |
 | Pair peak drain-source voltage (V) | at most 2.0 (project row) | 1.300 | 1.307 | 1.300 | dco, three temperatures |
 | Pair peak drain-gate voltage (V) | at most 2.0 (project row) | 1.504 | 1.151 | 1.877 | dco, three temperatures |
-| Tail code | | 7 | 7 | 7 | dco |
-| TDC step (ps) | at most 15 at ss | 9.49 | 11.54 | 8.60 | tdc, own temperature |
-| TDC INL (LSB) | at most 1 at ss | 0.19 | 0.26 | 0.26 | tdc, own temperature |
-| TDC step, 8 mismatch samples, worst (ps) | at most 15 | 10.05 | | | tdc, tt samples 1 to 8 |
-| TDC INL, 8 mismatch samples, worst (LSB) | at most 1 | 0.82 | | | tdc, tt samples 1 to 8 |
+| Primary swing, differential peak, least to greatest over bands (V) | | 0.319 to 0.752 | 0.197 to 0.503 | 0.523 to 0.985 | dco, three temperatures, tail code 7 |
+| TDC step (ps) | at most 15 at ss | 9.48 | 11.16 | 8.32 | tdc, own temperature |
+| TDC INL (LSB) | at most 1 at ss | 0.21 | 0.33 | 0.38 | tdc, own temperature |
+| TDC zero, threshold between codes 3 and 4 (ps) | | 0.63 | 1.21 | -2.64 | tdc, own temperature |
+| TDC step, 8 mismatch samples, worst (ps) | at most 15 | not met (sample 3 unmeasured, others 11.20 at most) | | | tdc, tt samples 1 to 8 |
+| TDC INL, 8 mismatch samples, worst (LSB) | at most 1 | 1.08 (not met, sample 3 unmeasured) | | | tdc, tt samples 1 to 8 |
 | Divider highest frequency (GHz) | at least 3.6 (project row) | 4.0 | 4.0 | 4.0 | divider, three temperatures, swept to 4.0 GHz |
-| Divider release to first feedback edge (ns) | | 10.46 | 10.61 | 10.38 | divider, three temperatures |
-| Closed loop locked on transistors | 1 at tt | 0 (not met) | | | loop, tt, 100 cycles |
-| Closed-loop power, analog blocks (mW) | at most 30 at tt | 9.95 | | | loop, tt, last 50 cycles |
+| 1.6 GHz output duty (%) | 45 to 55 (project row) | 48.3 to 50.1 | 48.0 to 50.4 | 48.5 to 49.8 | divider, three temperatures |
+| 800 MHz output duty (%) | 45 to 55 (project row) | 49.6 to 50.2 | 49.4 to 50.0 | 49.7 to 50.2 | divider, three temperatures |
+| Divider release to first feedback edge (ns) | | 9.99 | 10.19 | 9.87 | divider, three temperatures |
+| Closed loop locked on transistors | 1 at tt | 1 (lock at cycle 68) | | | loop, tt, 130 cycles |
+| Start error, first feedback edge after the reference edge (ps) | 20 to 40 aimed | 29.98 | | | loop, tt |
+| In-loop TDC zero, from the recorded codes (ps) | | -0.55 | | | loop, tt, cycles with dither 0 |
+| Closed-loop power, analog top (mW) | at most 30 at tt | 9.96 | | | loop, tt, last 50 cycles |
 
-The own temperatures of the corners are 27 °C (tt), 125 °C (ss) and -40 °C (ff). The closed-loop power is the analog supply of the transistor loop. The controller's own power is not in it, because the controller has not been through the flow yet. The rows of the loop model, the logic bench, the flow, standby and the settling and ten-cycle runs at ss and ff are not built yet and stand in signoff/pending.
+The own temperatures of the corners are 27 °C (tt), 125 °C (ss) and -40 °C (ff). The closed-loop power is the supply of the whole analog top, the reference buffer included. The controller's own power is not in it, because the controller has not been through the flow yet.
 
-The closed loop on transistors at tt settles but does not yet declare lock. In the loop run (signoff sim, tt, schematic, 100 reference cycles after a 10-cycle pilot that took 938 CPU-seconds, main run 3585 CPU-seconds) the first feedback edge came 60.7 ps after the reference edge, the fine code settled on 22 and 23 within 10 cycles, and the phase at the TDC pins then stayed between -19 and -34 ps. The lock flag never rose, so row lock_typical stands in signoff/pending with its best figure. The lock transient of that run is plotted below.
+The closed loop on transistors at tt starts from the enabled operating point with the controller's start codes held from time zero, releases the divider on the fifth reference edge, and runs 130 reference cycles after it with the TDC dither on. The start phase is set by a short run of the loop without its TDC. The first feedback edge came 29.98 ps after the reference edge, the phase at the TDC pins settled within 6 cycles, and lock was declared at cycle 68 and held to the end of the run, with the last 20 errors within 2.23 ps. The run cost 1246 CPU-seconds in all, 8.8 CPU-seconds a reference cycle. The lock transient of that run is plotted below.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
+Two mismatch rows of the TDC are not met on the present draw of samples and stand in signoff/pending with their figures (doc/failures.rst, 5.5). The primary swing at the fixed tail code 7 falls to 0.2 V at ss, and the amplitude calibration that is to hold it is not built yet. The rows of the loop model, the logic bench, the flow and standby, and the settling and ten-cycle runs, are not built yet. All of these stand in signoff/pending.
+
 ## 2. Use
 
-Two commands do all the set-up on a fresh machine (Debian with the machine's EDA tools and the `signoff` command) and run the work. The first runs the main job, the closed loop on transistors at the typical corner, and writes doc/lock_transient_tt.png. The second passes the tests: pytest, then `signoff run` on every configuration in signoff/, then it prints signoff/pending and the wall time of each bench.
+Two commands do all the set-up on a fresh machine (Debian with the machine's EDA tools and the `signoff` command) and run the work. The first runs the main job, the closed loop on transistors at the typical corner. It always writes doc/lock_transient_tt.png and prints the loop's figures and sign-off table, and it exits non-zero when a loop row is missed or not measured (at tt the settling, ten-cycle and model rows are not built yet, so it does now). The second passes the tests: pytest, then `signoff run` on every configuration in signoff/, then it prints signoff/pending and the wall and CPU time of each bench run.
 
 ```
 make loop
 make test
 ```
 
-`.ci/run` calls `make test`. A whole CI trial in a fresh clone took 5742 s on 8 cores, with a second copy of the loop bench running beside it. The tt loop bench alone needs about 75 CPU-minutes in sequence. Both targets first run `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
+`.ci/run` calls `make test` and prints its own wall time. The CI trial took 1592 s on 8 cores and ended SIGNOFF OPEN. Its benches used at least 78.7 CPU-minutes, of which the tt loop took 21 (the three runs that print no CPU time are the loop at ss and ff, which is not built there yet, and TDC mismatch sample 3). `make loop-pilot` runs a 10-cycle loop to time a change of the deck. Both targets first run `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
 
 ## 3. Sign-off
 
@@ -66,7 +73,7 @@ The sources are arranged as in the following table.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block, and the parents divider and foscholder_analog |
+| spice/ | one hand-written subcircuit a block, and the parents divider, clock_path and foscholder_analog |
 | rtl/ | the controller in SystemVerilog |
 | benches/ | ngspice decks, the closed-loop command bench and the d_cosim wrapper |
 | measure/ | the figures taken from bench waveforms |
