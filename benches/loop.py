@@ -2,7 +2,6 @@
 # loop.py -- closed loop on transistors with the controller in d_cosim
 # ----------------------------------------------------------------------------
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ import numpy as np
 from benches.cosim.build import build
 from benches.cosim.deck import CODE_LINES, PORTS, controller_subckt, start_levels, start_parameters
 from measure.loop import average_power_mw, in_loop_zero, lock_summary, phase_errors, sampled_bits
-from measure.waveform import MeasurementError, crossings, emit, read_table
+from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -188,16 +187,6 @@ def loop_deck(environment, levels, cycles, kick_time):
 
 
 # ---------------------------------------------------------------- runs
-
-def cpu_seconds(path):
-    """User and system time of a finished ngspice from its copied /proc stat."""
-    try:
-        fields = Path(path).read_text().rsplit(")", 1)[1].split()
-        ticks = int(fields[11]) + int(fields[12])
-    except (OSError, IndexError, ValueError) as error:
-        raise MeasurementError(f"cannot read the CPU time in {path}: {error}") from error
-    return ticks / os.sysconf("SC_CLK_TCK")
-
 
 def ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
@@ -385,8 +374,13 @@ def main():
     if lock_cycle is not None:
         emit("lock_cycle", lock_cycle)
     emit("final_error_ps", np.max(np.abs(settled)) * 1e12)
-    zero = in_loop_zero(errors[dither == 0], codes[dither == 0])
-    emit("in_loop_zero_ps", zero * 1e12)
+    # A pilot shorter than the lock count may not straddle the threshold yet
+    try:
+        emit("in_loop_zero_ps", in_loop_zero(errors[dither == 0], codes[dither == 0]) * 1e12)
+    except MeasurementError as error:
+        if CYCLES >= LOCK_COUNT:
+            raise
+        print(f"in-loop zero not measured in a {CYCLES}-cycle run: {error}")
     emit("power_mw", power)
     emit("cpu_s", fit_cpu + start_cpu + cpu)
     emit("cpu_per_cycle_s", cpu / (CYCLES + START_CYCLES))

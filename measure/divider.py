@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasurementError, crossings, emit, read_table
+from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
 
 RATIO = 32
 TAP_RATIOS = {"v(d1)": 2, "v(d2)": 4, "v(clk1600)": 2, "v(clk800)": 4}
@@ -130,17 +130,6 @@ def duty_percent(time, value, level, start, stop):
 def window_mean(time, value, start, stop):
     area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
     return (np.interp(stop, time, area) - np.interp(start, time, area)) / (stop - start)
-
-
-def cpu_seconds(path):
-    """utime plus stime of a /proc/PID/stat copy."""
-    try:
-        text = Path(path).read_text()
-        fields = text[text.rindex(")") + 1:].split()
-        ticks = int(fields[11]) + int(fields[12])
-    except (OSError, ValueError, IndexError) as error:
-        raise MeasurementError(f"cannot read CPU time from {path}: {error}") from error
-    return ticks / os.sysconf("SC_CLK_TCK")
 
 
 def sweep(files):

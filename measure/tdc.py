@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasurementError, crossings, emit, read_table
+from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
 
 STAGES = 8
 ZERO_STAGE = 3            # q3 flips where the code goes from 3 to 4 ones
@@ -94,32 +94,6 @@ def linearity(levels):
     line = levels[0] + step * np.arange(len(levels))
     inl = (levels - line) / step
     return step, float(np.max(np.abs(inl)))
-
-
-# ---------------------------------------------------------------- run time
-
-def cpu_seconds(path):
-    """User plus system time of ngspice from a copy of its /proc stat."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-
-    # ngspice expands $$ to its own process id. A copy made with the shell's id
-    # would name the shell and read almost no time.
-    opening, closing = text.find("("), text.rfind(")")
-    if opening < 0 or closing < opening:
-        raise MeasurementError(f"{path}: no process name")
-    name = text[opening + 1:closing]
-    if name != "ngspice":
-        raise MeasurementError(f"{path}: the stat of {name}, not of ngspice")
-
-    fields = text[closing + 1:].split()
-    try:
-        ticks = int(fields[11]) + int(fields[12])
-    except (IndexError, ValueError) as error:
-        raise MeasurementError(f"{path}: no user and system time ({error})") from error
-    return ticks / os.sysconf("SC_CLK_TCK")
 
 
 # ---------------------------------------------------------------- main

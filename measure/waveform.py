@@ -2,7 +2,9 @@
 # waveform.py -- read ngspice tables, find crossings
 # ----------------------------------------------------------------------------
 import math
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -62,3 +64,27 @@ def emit(name, value):
         raise MeasurementError(f"{name}: no finite value")
     print(f"{name} = {value:.6g}")
     sys.stdout.flush()
+
+
+def cpu_seconds(path):
+    """User plus system time of ngspice from a copy of its /proc stat."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+
+    # ngspice expands $$ to its own process id. A copy made with the shell's id
+    # would name the shell and read almost no time.
+    opening, closing = text.find("("), text.rfind(")")
+    if opening < 0 or closing < opening:
+        raise MeasurementError(f"{path}: no process name")
+    name = text[opening + 1:closing]
+    if name != "ngspice":
+        raise MeasurementError(f"{path}: the stat of {name}, not of ngspice")
+
+    fields = text[closing + 1:].split()
+    try:
+        ticks = int(fields[11]) + int(fields[12])
+    except (IndexError, ValueError) as error:
+        raise MeasurementError(f"{path}: no user and system time ({error})") from error
+    return ticks / os.sysconf("SC_CLK_TCK")
