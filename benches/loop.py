@@ -42,6 +42,7 @@ FRACTION      = 4096
 ENABLES = ["bias_en", "dco_en", "div_rst", "tdc_arm", "out_en"]
 TDC_LINES = [f"q{bit}" for bit in range(8)]
 DITHER_LINES = ["dither0", "dither1"]
+CLOCK_TREE = ["ctree1600 clk1600 0 200f", "ctree800  clk800  0 200f"]
 
 
 # ---------------------------------------------------------------- codes
@@ -136,8 +137,7 @@ def fit_deck(environment, band):
         header(f"foscholder DCO fit at band {band}", environment),
         *sources,
         clock_path_instance(),
-        "ctree1600 clk1600 0 200f",
-        "ctree800  clk800  0 200f",
+        *CLOCK_TREE,
         kick(KICK_TIME),
         control(FIT_TIME, ["v(p1)-v(p2)"], "fit.txt"),
     ])
@@ -162,8 +162,7 @@ def start_deck(environment, levels, kick_time):
         *quiet,
         controller_instance(levels),
         clock_path_instance(),
-        "ctree1600 clk1600 0 200f",
-        "ctree800  clk800  0 200f",
+        *CLOCK_TREE,
         kick(kick_time),
         control(stop, ["v(clk_ref)", "v(fb)", "v(div_rst)", "v(xclock.clk3200)"], "start.txt"),
     ])
@@ -179,8 +178,7 @@ def loop_deck(environment, levels, cycles, kick_time):
         header(f"foscholder closed loop, {cycles} reference cycles", environment),
         controller_instance(levels),
         analog_instance(),
-        "ctree1600 clk1600 0 200f",
-        "ctree800  clk800  0 200f",
+        *CLOCK_TREE,
         kick(kick_time),
         control(stop, saved, "loop.txt"),
     ])
@@ -353,9 +351,9 @@ def main():
     cpu = ngspice(folder, "loop", loop_deck(environment, levels, CYCLES, kick_time))
     table = read_table(folder / "loop.txt")
     ref, errors = edges_and_errors(table, vdd)
-    error, first = first_error(errors)
+    start_error, first = first_error(errors)
     ref, errors = ref[first:], errors[first:]
-    emit("start_error_ps", error * 1e12)
+    emit("start_error_ps", start_error * 1e12)
     locked, lock_cycle = lock_summary(table["time"], table["v(lock)"], ref, vdd / 2)
     codes = sampled_bits(table, TDC_LINES, ref + SAMPLE_DELAY, vdd / 2).sum(axis=1)
     dither = sampled_bits(table, DITHER_LINES, ref, vdd / 2) @ np.array([1, 2])
@@ -377,10 +375,10 @@ def main():
     # A pilot shorter than the lock count may not straddle the threshold yet
     try:
         emit("in_loop_zero_ps", in_loop_zero(errors[dither == 0], codes[dither == 0]) * 1e12)
-    except MeasurementError as error:
+    except MeasurementError as reason:
         if CYCLES >= LOCK_COUNT:
             raise
-        print(f"in-loop zero not measured in a {CYCLES}-cycle run: {error}")
+        print(f"in-loop zero not measured in a {CYCLES}-cycle run: {reason}")
     emit("power_mw", power)
     emit("cpu_s", fit_cpu + start_cpu + cpu)
     emit("cpu_per_cycle_s", cpu / (CYCLES + START_CYCLES))
