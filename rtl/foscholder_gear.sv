@@ -9,6 +9,7 @@ module foscholder_gear #(
     input  logic clk_ref,
     input  logic reset_n,
     input  logic run,
+    input  logic restart,
     input  logic near_zero,
     output logic high_gear,
     output logic low_gear
@@ -19,12 +20,13 @@ module foscholder_gear #(
     // The loop starts in high gear and steps down to low gear, then to the
     // normal gains, each on the STAGE_COUNT-th consecutive cycle with 3 or 4
     // ones. That cycle's own update still uses the gains of the stage it ends.
+    // restart re-enters high gear for a coarse swap while the loop runs.
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
             high_gear <= 1'b1;
             low_gear  <= 1'b0;
             count     <= '0;
-        end else if (!run) begin
+        end else if (!run || restart) begin
             high_gear <= 1'b1;
             low_gear  <= 1'b0;
             count     <= '0;

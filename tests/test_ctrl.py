@@ -37,6 +37,31 @@ CTRL_CASES = [
     "no_unknown_output_after_reset",
 ]
 
+SEQUENCE_CASES = [
+    "cold_start_order",
+    "amplitude_calibration_fails_at_top_code",
+    "band_search_above_mid_band",
+    "band_search_below_mid_band",
+    "band_search_fails_above_range",
+    "band_search_fails_below_range",
+]
+
+TRACKING_CASES = [
+    "gain_measured_at_tt",
+    "gain_measured_at_twice_the_fine_lsb",
+    "drift_swaps_both_ways",
+    "drift_waits_for_gain",
+    "standby_pin_keeps_codes",
+    "standby_bit_keeps_codes",
+]
+
+REGISTER_CASES = [
+    "registers_reset_values",
+    "registers_write_and_read",
+    "registers_refuse_illegal_writes",
+    "registers_report_lock_and_loss",
+]
+
 SIGMA_DELTA_CASES = ["mean_follows_fraction", "top_code_clamps"]
 
 LOCK_CYCLE_CASES = ["lock_cycles_tt", "lock_cycles_ss", "lock_cycles_ff",
@@ -70,6 +95,39 @@ def sigma_delta_runner():
 def test_ctrl(ctrl_runner, case):
     ctrl_runner.test(
         test_module="tests.ctrl.ctrl_cases",
+        hdl_toplevel="foscholder_ctrl",
+        testcase=case,
+        build_dir=BUILD / "foscholder_ctrl",
+        test_dir=BUILD / "foscholder_ctrl",
+    )
+
+
+@pytest.mark.parametrize("case", SEQUENCE_CASES)
+def test_sequence(ctrl_runner, case):
+    ctrl_runner.test(
+        test_module="tests.ctrl.sequence_cases",
+        hdl_toplevel="foscholder_ctrl",
+        testcase=case,
+        build_dir=BUILD / "foscholder_ctrl",
+        test_dir=BUILD / "foscholder_ctrl",
+    )
+
+
+@pytest.mark.parametrize("case", TRACKING_CASES)
+def test_tracking(ctrl_runner, case):
+    ctrl_runner.test(
+        test_module="tests.ctrl.tracking_cases",
+        hdl_toplevel="foscholder_ctrl",
+        testcase=case,
+        build_dir=BUILD / "foscholder_ctrl",
+        test_dir=BUILD / "foscholder_ctrl",
+    )
+
+
+@pytest.mark.parametrize("case", REGISTER_CASES)
+def test_registers(ctrl_runner, case):
+    ctrl_runner.test(
+        test_module="tests.ctrl.register_cases",
         hdl_toplevel="foscholder_ctrl",
         testcase=case,
         build_dir=BUILD / "foscholder_ctrl",
@@ -133,13 +191,17 @@ def test_lock_cycles(ctrl_runner, case, capsys):
 
 
 def test_every_case_is_listed():
-    from tests.ctrl import ctrl_cases, lock_cycle_cases, sigma_delta_cases
+    from tests.ctrl import (ctrl_cases, lock_cycle_cases, register_cases, sequence_cases,
+                            sigma_delta_cases, tracking_cases)
 
     def cases(module):
         return {name for name, item in vars(module).items()
                 if type(item).__name__ == "TestGenerator"}
 
     assert cases(ctrl_cases) == set(CTRL_CASES)
+    assert cases(sequence_cases) == set(SEQUENCE_CASES)
+    assert cases(tracking_cases) == set(TRACKING_CASES)
+    assert cases(register_cases) == set(REGISTER_CASES)
     assert cases(sigma_delta_cases) == set(SIGMA_DELTA_CASES)
     assert cases(lock_cycle_cases) == set(LOCK_CYCLE_CASES)
 

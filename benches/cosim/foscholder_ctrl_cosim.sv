@@ -48,28 +48,45 @@ module foscholder_ctrl_cosim #(
     logic        ctrl_div_rst;
     logic        hold;
 
+    // The loop bench starts from the preset registers with the gain
+    // measurement and drift tracking off, so the loop runs as it is set.
     foscholder_ctrl #(
-        .DIV_RESET_CYCLES (DIV_RESET)
+        .DIV_RESET_CYCLES (DIV_RESET),
+        .PRESET_MODE      (1),
+        .DITHER_EN        (DITHER_EN),
+        .GAIN_MEASURE     (0),
+        .DRIFT_TRACK      (0),
+        .PRESET_BAND      (PRESET_BAND),
+        .PRESET_FINE      (PRESET_FINE),
+        .PRESET_FRACTION  (PRESET_FRACTION),
+        .PRESET_TAIL      (PRESET_TAIL),
+        .LOCK_COUNT       (LOCK_COUNT)
     ) controller (
-        .clk_ref         (clk_ref),
-        .rst_n           (rst_n),
-        .tdc_q           (tdc_q),
-        .preset_band     (5'(PRESET_BAND)),
-        .preset_fine     (6'(PRESET_FINE)),
-        .preset_fraction (12'(PRESET_FRACTION)),
-        .preset_tail     (5'(PRESET_TAIL)),
-        .lock_count      (8'(LOCK_COUNT)),
-        .dither_en       (DITHER_EN != 0),
-        .coarse_th       (ctrl_coarse),
-        .fine_seg        (ctrl_fine),
-        .tail            (ctrl_tail),
-        .tdc_dither      (tdc_dither),
-        .bias_en         (ctrl_enables[3]),
-        .dco_en          (ctrl_enables[2]),
-        .div_rst         (ctrl_div_rst),
-        .tdc_arm         (ctrl_enables[1]),
-        .out_en          (ctrl_enables[0]),
-        .lock            (lock)
+        .clk_ref    (clk_ref),
+        .rst_n      (rst_n),
+        .clk_fb     (1'b0),
+        .tdc_q      (tdc_q),
+        .standby    (1'b0),
+        .amp_ok     (1'b1),
+        .psel       (1'b0),
+        .penable    (1'b0),
+        .pwrite     (1'b0),
+        .paddr      (6'd0),
+        .pwdata     (32'd0),
+        .prdata     (),
+        .pready     (),
+        .coarse_th  (ctrl_coarse),
+        .fine_seg   (ctrl_fine),
+        .tail       (ctrl_tail),
+        .tdc_dither (tdc_dither),
+        .bias_en    (ctrl_enables[3]),
+        .dco_en     (ctrl_enables[2]),
+        .div_rst    (ctrl_div_rst),
+        .tdc_arm    (ctrl_enables[1]),
+        .out_en     (ctrl_enables[0]),
+        .lock       (lock),
+        .band_fail  (),
+        .cal_fail   ()
     );
 
     // ------------------------------------------------------------ hold

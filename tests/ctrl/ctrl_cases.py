@@ -18,8 +18,30 @@ CLOCK = {}
 
 OUTPUTS = [
     "coarse_th", "fine_seg", "tail", "tdc_dither", "bias_en", "dco_en",
-    "div_rst", "tdc_arm", "out_en", "lock",
+    "div_rst", "tdc_arm", "out_en", "lock", "band_fail", "cal_fail", "prdata", "pready",
 ]
+
+# ---------------------------------------------------------------- registers
+CONTROL         = 0x00
+STATUS          = 0x04
+FLAGS           = 0x08
+PRESET          = 0x0c
+PRESET_FRACTION = 0x10
+LOCK_COUNT      = 0x14
+GAINS           = 0x18
+RATIO           = 0x1c
+CODES           = 0x20
+INTEGRATOR      = 0x24
+LOOP_GAIN       = 0x28
+STEP            = 0x2c
+BAND_COUNT      = 0x30
+
+ENABLE       = 1 << 0
+PRESET_MODE  = 1 << 1
+STANDBY      = 1 << 2
+DITHER       = 1 << 3
+GAIN_MEASURE = 1 << 4
+DRIFT_TRACK  = 1 << 5
 
 
 def thermometer(ones):
@@ -40,20 +62,74 @@ def start_clock(dut):
         CLOCK["task"] = Clock(dut.clk_ref, 10, unit="ns").start()
 
 
-async def reset(dut, preset_fine=32, preset_fraction=0, preset_band=16, preset_tail=14,
-                lock_count=64, dither_en=0, ones=4):
+def idle_inputs(dut, amp_ok=1):
+    dut.clk_fb.value = 0
+    dut.standby.value = 0
+    dut.amp_ok.value = amp_ok
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+    dut.paddr.value = 0
+    dut.pwdata.value = 0
+
+
+async def apb_write(dut, address, data):
+    """One APB write; returns 1 ns after the edge that takes it."""
+    await RisingEdge(dut.clk_ref)
+    await Timer(1, unit="ns")
+    dut.psel.value = 1
+    dut.pwrite.value = 1
+    dut.penable.value = 0
+    dut.paddr.value = address
+    dut.pwdata.value = data
+    await RisingEdge(dut.clk_ref)
+    await Timer(1, unit="ns")
+    dut.penable.value = 1
+    await RisingEdge(dut.clk_ref)
+    await Timer(1, unit="ns")
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+
+
+async def apb_read(dut, address):
+    """Read data of one address, taken between clock edges."""
+    await Timer(1, unit="ns")
+    dut.psel.value = 1
+    dut.pwrite.value = 0
+    dut.paddr.value = address
+    await Timer(1, unit="ns")
+    assert int(dut.pready.value) == 1
+    data = int(dut.prdata.value.to_unsigned())
+    dut.psel.value = 0
+    return data
+
+
+async def hard_reset(dut, ones=4, amp_ok=1):
+    """Pulse rst_n and return once the registers have left reset."""
     await Timer(1, unit="ns")
     dut.rst_n.value = 0
+    idle_inputs(dut, amp_ok)
     dut.tdc_q.value = thermometer(ones)
-    dut.preset_band.value = preset_band
-    dut.preset_fine.value = preset_fine
-    dut.preset_fraction.value = preset_fraction
-    dut.preset_tail.value = preset_tail
-    dut.lock_count.value = lock_count
-    dut.dither_en.value = dither_en
     start_clock(dut)
     await Timer(33, unit="ns")
     dut.rst_n.value = 1
+    for _ in range(3):
+        await RisingEdge(dut.clk_ref)
+
+
+async def reset(dut, preset_fine=32, preset_fraction=0, preset_band=16, preset_tail=14,
+                lock_count=64, dither_en=0, ones=4, control=0):
+    """Reset, park the sequencer, load the presets and start in preset mode.
+
+    Returns 1 ns after the edge that takes the enabling write.
+    """
+    await hard_reset(dut, ones)
+    await apb_write(dut, CONTROL, PRESET_MODE)
+    await apb_write(dut, PRESET, preset_band | preset_fine << 8 | preset_tail << 16)
+    await apb_write(dut, PRESET_FRACTION, preset_fraction)
+    await apb_write(dut, LOCK_COUNT, lock_count)
+    await apb_write(dut, CONTROL, ENABLE | PRESET_MODE | (DITHER if dither_en else 0) | control)
 
 
 async def wait_for_run(dut):
@@ -61,7 +137,7 @@ async def wait_for_run(dut):
     for _ in range(20):
         await RisingEdge(dut.clk_ref)
         await ReadOnly()
-        if int(dut.start_sequence.run.value):
+        if int(dut.sequencer.run.value):
             return
     raise AssertionError("run never rose after reset")
 
@@ -404,12 +480,10 @@ async def preset_fraction_starts_integrator(dut):
     # Before the loop runs, the sigma-delta holds the mean at the preset
     await reset(dut, preset_fine=20, preset_fraction=0xc00)
     codes = []
-    for _ in range(3):
-        await RisingEdge(dut.clk_ref)
     for _ in range(4):
         await RisingEdge(dut.clk_ref)
         await ReadOnly()
-        assert not int(dut.start_sequence.run.value)
+        assert not int(dut.sequencer.run.value)
         codes.append(int(dut.sigma_delta.code.value.to_unsigned()))
     assert sorted(codes) == [20, 21, 21, 21]
 
@@ -433,15 +507,15 @@ async def code_lines_follow_codes(dut):
 async def start_sequence(dut):
     await reset(dut)
     edges = []
-    for _ in range(10):
+    for _ in range(8):
         await RisingEdge(dut.clk_ref)
         await ReadOnly()
         edges.append((int(dut.bias_en.value), int(dut.div_rst.value),
-                      int(dut.start_sequence.run.value)))
-    # Two edges of reset synchroniser, one to enable, four cycles of divider reset
-    assert edges[2] == (1, 1, 0)
-    assert [edge[1] for edge in edges[2:]] == [1, 1, 1, 1, 0, 0, 0, 0]
-    assert [edge[2] for edge in edges[2:]] == [0, 0, 0, 0, 0, 1, 1, 1]
+                      int(dut.sequencer.run.value)))
+    # One edge to enable, four cycles of divider reset, run one edge later
+    assert edges[0] == (1, 1, 0)
+    assert [edge[1] for edge in edges] == [1, 1, 1, 1, 0, 0, 0, 0]
+    assert [edge[2] for edge in edges] == [0, 0, 0, 0, 0, 1, 1, 1]
     assert int(dut.dco_en.value) and int(dut.out_en.value) and int(dut.tdc_arm.value)
 
 
@@ -452,8 +526,7 @@ async def dither_sequence(dut):
         await FallingEdge(dut.clk_ref)
         await ReadOnly()
         assert int(dut.tdc_dither.value.to_unsigned()) == 0
-    await Timer(1, unit="ns")
-    dut.dither_en.value = 1
+    await apb_write(dut, CONTROL, ENABLE | PRESET_MODE | DITHER)
     states = set()
     values = []
     for _ in range(254):
@@ -486,4 +559,5 @@ async def no_unknown_output_after_reset(dut):
         if cycle == 3:
             dut.rst_n.value = 1
         dut.tdc_q.value = thermometer(cycle % 9)
+        dut.clk_fb.value = cycle % 2
     assert not unknown, unknown[:5]

@@ -7,10 +7,9 @@ import pathlib
 import random
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-from tests.ctrl.ctrl_cases import wait_for_run
+from tests.ctrl.ctrl_cases import reset, wait_for_run
 from tests.ctrl.phase_model import (CORNERS, PhaseModel, fine_code, preset, start_phases,
                                     thermometer)
 
@@ -32,25 +31,20 @@ def starts():
 
 # ---------------------------------------------------------------- one start
 
-async def release(dut, preset_fine, preset_fraction):
-    await Timer(1, unit="ns")
-    dut.rst_n.value = 0
-    dut.preset_fine.value = preset_fine
-    dut.preset_fraction.value = preset_fraction
-    dut.tdc_q.value = thermometer(4)
-    await Timer(25, unit="ns")
-    dut.rst_n.value = 1
+async def release(dut, preset_fine, preset_fraction, dither):
+    await reset(dut, preset_fine=preset_fine, preset_fraction=preset_fraction,
+                lock_count=LOCK_COUNT, dither_en=dither)
     await wait_for_run(dut)
 
 
-async def lock_cycle(dut, corner, start):
+async def lock_cycle(dut, corner, start, dither):
     """Cycle in which lock rose and cycle in which it fell, None for either that did not happen.
 
     Cycle m is the reference edge m edges after the one on which run rose,
     so it follows m filter updates.
     """
     model = PhaseModel(corner, start["start_error"], start["lock_code"])
-    await release(dut, *preset(start["lock_code"], start["offset"]))
+    await release(dut, *preset(start["lock_code"], start["offset"]), dither)
     rose = fell = None
     for cycle in range(1, CYCLES + 1):
         code = fine_code(int(dut.fine_seg.value.to_unsigned()))
@@ -73,16 +67,9 @@ async def lock_cycle(dut, corner, start):
 async def sweep(dut, name, dither=1):
     results = pathlib.Path(os.environ["LOCK_CYCLE_RESULTS"])
     corner = CORNERS[name]
-    dut.rst_n.value = 0
-    dut.preset_band.value = 16
-    dut.preset_tail.value = 14
-    dut.lock_count.value = LOCK_COUNT
-    dut.dither_en.value = dither
-    Clock(dut.clk_ref, 10, unit="ns").start()
-
     records = []
     for index, start in enumerate(starts()):
-        rose, fell = await lock_cycle(dut, corner, start)
+        rose, fell = await lock_cycle(dut, corner, start, dither)
         records.append({"start": index,
                         "start_error_ps": start["start_error"] * 1e12,
                         "offset_lsb": start["offset"],

@@ -1,0 +1,186 @@
+// ----------------------------------------------------------------------------
+// foscholder_band_search.sv -- binary coarse band search on feedback counts
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module foscholder_band_search #(
+    parameter int COARSE_WINDOW = 128,   // reference cycles, bits 4 to 2
+    parameter int FINE_WINDOW   = 512,   // reference cycles, bits 1 and 0
+    parameter int SETTLE        = 6,     // cycles before and after a window
+    parameter int MISS_COUNT    = 4      // counts off target that fail
+) (
+    input  logic        clk_ref,
+    input  logic        reset_n,
+    input  logic        start,
+    input  logic        stop,
+    input  logic [11:0] count_fb,        // clk_fb domain, static in DECIDE
+    input  logic [7:0]  fine_per_count,  // 1/16 LSB a count of FINE_WINDOW
+    output logic [4:0]  band,
+    output logic        window,
+    output logic        busy,
+    output logic        done,
+    output logic        fail,
+    output logic [11:0] last_count,
+    output logic [11:0] chosen_count,
+    output logic [17:0] fine_preset
+);
+
+    typedef enum logic [1:0] {GAP, OPEN, DRAIN, DECIDE} phase_t;
+
+    localparam logic [17:0]        MID_FINE = 18'(32 << 12);
+    localparam logic signed [31:0] FULL     = 32'((1 << 18) - 1);
+
+    phase_t             phase;
+    logic [9:0]         timer;
+    logic [2:0]         trial;
+    logic [9:0]         window_cycles;
+    logic [11:0]        target;
+    logic               fast;
+    logic [4:0]         bit_mask;
+    logic [4:0]         decided;
+    logic [4:0]         previous_band;
+    logic [11:0]        previous_count;
+    logic signed [12:0] error_now;
+    logic signed [12:0] error_previous;
+    logic [12:0]        miss_now;
+    logic [12:0]        miss_previous;
+    logic               take_now;
+    logic [4:0]         chosen_band;
+    logic [11:0]        chosen;
+    logic signed [12:0] chosen_error;
+    logic [12:0]        chosen_miss;
+    logic signed [31:0] preset_sum;
+
+    // ------------------------------------------------------------ trial
+    // Trials 0 to 4 set bits 4 to 0 in turn. Trial 5 counts the other band
+    // of the pair that brackets the reference.
+
+    assign window_cycles = (trial < 3'd3) ? 10'(COARSE_WINDOW - 1) : 10'(FINE_WINDOW - 1);
+    assign target        = (trial < 3'd3) ? 12'(COARSE_WINDOW) : 12'(FINE_WINDOW);
+    assign fast          = count_fb >= target;
+    assign bit_mask      = 5'b10000 >> trial;
+    assign decided       = fast ? band : (band & ~bit_mask);
+
+    // ------------------------------------------------------------ pair
+    // More coarse units mean more capacitance and a lower frequency, so a
+    // fast count keeps the trial bit.
+
+    assign error_now      = $signed({1'b0, count_fb}) - $signed(13'(FINE_WINDOW));
+    assign error_previous = $signed({1'b0, previous_count}) - $signed(13'(FINE_WINDOW));
+    assign miss_now       = (error_now < 0) ? 13'(-error_now) : 13'(error_now);
+    assign miss_previous  = (error_previous < 0) ? 13'(-error_previous) : 13'(error_previous);
+
+    // Ties go to the lower band
+    assign take_now = (miss_now < miss_previous)
+                   || (miss_now == miss_previous && band < previous_band);
+
+    always_comb begin
+        if (trial == 3'd5) begin
+            chosen_band = take_now ? band : previous_band;
+            chosen      = take_now ? count_fb : previous_count;
+        end else begin
+            chosen_band = band;
+            chosen      = count_fb;
+        end
+    end
+
+    // ------------------------------------------------------------ fine preset
+    // A fast count needs more fine capacitance, so the preset rises with it.
+
+    assign chosen_error = $signed({1'b0, chosen}) - $signed(13'(FINE_WINDOW));
+    assign chosen_miss  = (chosen_error < 0) ? 13'(-chosen_error) : 13'(chosen_error);
+    assign preset_sum   = $signed({14'd0, MID_FINE})
+                        + ((32'(chosen_error) * $signed({24'd0, fine_per_count})) <<< 8);
+
+    // ------------------------------------------------------------ sequence
+
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            phase          <= GAP;
+            timer          <= '0;
+            trial          <= '0;
+            band           <= 5'd16;
+            window         <= 1'b0;
+            busy           <= 1'b0;
+            done           <= 1'b0;
+            fail           <= 1'b0;
+            last_count     <= '0;
+            chosen_count   <= '0;
+            previous_band  <= '0;
+            previous_count <= '0;
+            fine_preset    <= MID_FINE;
+        end else begin
+            done <= 1'b0;
+
+            if (stop) begin
+                busy   <= 1'b0;
+                window <= 1'b0;
+            end else if (start) begin
+                phase       <= GAP;
+                timer       <= '0;
+                trial       <= '0;
+                band        <= 5'd16;
+                window      <= 1'b0;
+                busy        <= 1'b1;
+                fail        <= 1'b0;
+                fine_preset <= MID_FINE;
+            end else if (busy) begin
+                case (phase)
+                    GAP: begin
+                        timer <= timer + 10'd1;
+                        if (timer == 10'(SETTLE - 1)) begin
+                            phase  <= OPEN;
+                            timer  <= '0;
+                            window <= 1'b1;
+                        end
+                    end
+
+                    OPEN: begin
+                        timer <= timer + 10'd1;
+                        if (timer == window_cycles) begin
+                            phase  <= DRAIN;
+                            timer  <= '0;
+                            window <= 1'b0;
+                        end
+                    end
+
+                    DRAIN: begin
+                        timer <= timer + 10'd1;
+                        if (timer == 10'(SETTLE - 1)) begin
+                            phase <= DECIDE;
+                            timer <= '0;
+                        end
+                    end
+
+                    DECIDE: begin
+                        last_count     <= count_fb;
+                        previous_band  <= band;
+                        previous_count <= count_fb;
+                        phase          <= GAP;
+
+                        if (trial < 3'd4) begin
+                            band  <= decided | (bit_mask >> 1);
+                            trial <= trial + 3'd1;
+                        end else if (trial == 3'd4 && !(fast && band == 5'd31)) begin
+                            band  <= fast ? band + 5'd1 : decided;
+                            trial <= 3'd5;
+                        end else begin
+                            band         <= chosen_band;
+                            chosen_count <= chosen;
+                            busy         <= 1'b0;
+                            done         <= 1'b1;
+                            fail         <= chosen_miss > 13'(MISS_COUNT);
+                            if (preset_sum < 0)
+                                fine_preset <= '0;
+                            else if (preset_sum > FULL)
+                                fine_preset <= FULL[17:0];
+                            else
+                                fine_preset <= preset_sum[17:0];
+                        end
+                    end
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,128 @@
+// ----------------------------------------------------------------------------
+// foscholder_drift.sv -- coarse swaps that recentre the fine code
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module foscholder_drift #(
+    parameter int FINE_LOW  = 12,
+    parameter int FINE_HIGH = 52,
+    parameter int STEP_MIN  = 128,    // 8 LSB in 1/16 LSB
+    parameter int STEP_MAX  = 767     // 48 LSB - 1/16
+) (
+    input  logic               clk_ref,
+    input  logic               reset_n,
+    input  logic               clear,
+    input  logic               run,
+    input  logic               enable,
+    input  logic               gain_valid,
+    input  logic               lock,
+    input  logic               normal_gear,
+    input  logic [17:0]        integrator,
+    input  logic [4:0]         band,
+    input  logic [9:0]         ratio,         // designed step, 1/16 LSB
+    output logic               swap,
+    output logic               swap_up,       // band + 1, fine code down
+    output logic signed [23:0] adjust,
+    output logic [9:0]         step,          // learned step, 1/16 LSB
+    output logic               step_valid,
+    output logic               limit,
+    output logic               reject
+);
+
+    typedef enum logic [1:0] {TRACK, SWAP, RELOCK} state_t;
+
+    state_t             state;
+    logic [17:0]        start_point;
+    logic [9:0]         step_used;
+    logic signed [23:0] step_wide;
+    logic signed [18:0] moved;
+    logic signed [18:0] moved_rounded;
+    logic [9:0]         measured;
+    logic               measured_legal;
+    logic [5:0]         fine;
+    logic               ready;
+
+    assign fine  = integrator[17:12];
+    assign ready = enable && gain_valid && lock && normal_gear;
+
+    // ------------------------------------------------------------ swap
+    // The swap cycle moves the band, shifts the integrator by the step and
+    // restarts gear, all on the same edge.
+
+    assign swap      = (state == SWAP);
+    assign step_used = step_valid ? step : ratio;
+    assign step_wide = $signed({14'd0, step_used}) <<< 8;
+    assign adjust    = !swap ? 24'sd0 : swap_up ? -step_wide : step_wide;
+
+    // ------------------------------------------------------------ learning
+    // The step is the integrator's whole move from just before the swap to the
+    // end of gear, which has by then taken up the frequency error.
+
+    assign moved          = swap_up ? $signed({1'b0, start_point}) - $signed({1'b0, integrator})
+                                    : $signed({1'b0, integrator}) - $signed({1'b0, start_point});
+    assign moved_rounded  = (moved + 19'sd128) >>> 8;
+    assign measured       = moved_rounded[9:0];
+    assign measured_legal = (moved_rounded >= 19'(STEP_MIN)) && (moved_rounded <= 19'(STEP_MAX));
+
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            state      <= TRACK;
+            swap_up    <= 1'b0;
+            start_point     <= '0;
+            step       <= '0;
+            step_valid <= 1'b0;
+            limit      <= 1'b0;
+            reject     <= 1'b0;
+        end else begin
+            limit  <= 1'b0;
+            reject <= 1'b0;
+
+            if (clear) begin
+                state      <= TRACK;
+                step_valid <= 1'b0;
+            end else if (!run) begin
+                state <= TRACK;
+            end else begin
+                case (state)
+                    TRACK: begin
+                        if (ready && fine > 6'(FINE_HIGH)) begin
+                            if (band == 5'd31) begin
+                                limit <= 1'b1;
+                            end else begin
+                                state   <= SWAP;
+                                swap_up <= 1'b1;
+                            end
+                        end else if (ready && fine < 6'(FINE_LOW)) begin
+                            if (band == 5'd0) begin
+                                limit <= 1'b1;
+                            end else begin
+                                state   <= SWAP;
+                                swap_up <= 1'b0;
+                            end
+                        end
+                    end
+
+                    SWAP: begin
+                        state  <= RELOCK;
+                        start_point <= integrator;
+                    end
+
+                    RELOCK: begin
+                        if (normal_gear) begin
+                            state <= TRACK;
+                            if (measured_legal) begin
+                                step       <= measured;
+                                step_valid <= 1'b1;
+                            end else begin
+                                reject <= 1'b1;
+                            end
+                        end
+                    end
+
+                    default: state <= TRACK;
+                endcase
+            end
+        end
+    end
+
+endmodule

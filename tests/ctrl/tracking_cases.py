@@ -1,0 +1,228 @@
+# ----------------------------------------------------------------------------
+# tracking_cases.py -- gain measurement, drift tracking and standby
+# ----------------------------------------------------------------------------
+import cocotb
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
+
+from tests.ctrl.ctrl_cases import (CONTROL, DITHER, DRIFT_TRACK, ENABLE, GAIN_MEASURE, GAINS,
+                                   LOOP_GAIN, PRESET_MODE, STANDBY, STEP, apb_read, apb_write,
+                                   reset)
+from tests.ctrl.phase_model import (CORNERS, F0, REFERENCE_PERIOD, Corner, PhaseModel,
+                                    fine_code, preset, thermometer)
+
+KP_TARGET   = 2687
+DESIGN_STEP = 384     # 24 LSB in 1/16 LSB
+WAKE_CYCLES = 20
+DIV_RESET   = 4
+
+
+def loop_gain(corner):
+    """TDC codes a cycle per fine LSB, 2^-9 units."""
+    edge_shift = REFERENCE_PERIOD * corner.fine_lsb / F0
+    return 512 * edge_shift / corner.tdc_step
+
+
+# ---------------------------------------------------------------- loop model
+
+class Loop:
+    """Phase model around the controller; a band step moves the lock code by coarse LSB."""
+
+    def __init__(self, corner, lock_code, coarse=22.0, start_error=0.0):
+        self.model = PhaseModel(corner, start_error, lock_code)
+        self.base = lock_code
+        self.coarse = coarse
+        self.ramp = 0.0
+        self.band = None
+        self.cycle = 0
+        self.records = []
+
+    def lock_code(self, band):
+        return self.base - self.coarse * (band - self.band)
+
+    async def run(self, dut):
+        while True:
+            await RisingEdge(dut.clk_ref)
+            await ReadOnly()
+            running = int(dut.sequencer.run.value)
+            code = fine_code(int(dut.fine_seg.value.to_unsigned()))
+            band = bin(int(dut.coarse_th.value.to_unsigned())).count("1")
+            dither = int(dut.tdc_dither.value.to_unsigned())
+            record = {"cycle": self.cycle, "run": running, "code": code, "band": band,
+                      "integrator": int(dut.loop_filter.integrator.value.to_unsigned()),
+                      "hold": int(dut.loop_filter.hold.value), "lock": int(dut.lock.value),
+                      "swap": int(dut.drift.swap.value),
+                      "gear": 2 * int(dut.gear_control.high_gear.value)
+                      + int(dut.gear_control.low_gear.value)}
+            self.records.append(record)
+            await Timer(1, unit="ns")
+            if self.band is None:
+                self.band = band
+            if running:
+                self.base += self.ramp
+                self.model.lock_code = self.lock_code(band)
+                dut.tdc_q.value = thermometer(self.model.tdc_ones(dither))
+                self.model.advance(code)
+            else:
+                dut.tdc_q.value = thermometer(4)
+            self.cycle += 1
+
+
+async def start(dut, corner, lock_code, control):
+    fine, fraction = preset(lock_code, 0.0)
+    await reset(dut, preset_fine=fine, preset_fraction=fraction, control=control)
+    loop = Loop(corner, lock_code)
+    cocotb.start_soon(loop.run(dut))
+    return loop
+
+
+async def wait_for(dut, test, cycles, what):
+    for cycle in range(cycles):
+        await RisingEdge(dut.clk_ref)
+        await ReadOnly()
+        if test():
+            return cycle
+    raise AssertionError(f"{what} not reached in {cycles} cycles")
+
+
+# ---------------------------------------------------------------- gain
+
+async def measure(dut, corner):
+    loop = await start(dut, corner, 32.4, GAIN_MEASURE)
+    await wait_for(dut, lambda: int(dut.lock.value), 300, "lock")
+    await wait_for(dut, lambda: int(dut.gain_measure.gain_valid.value), 1500, "gain")
+    for _ in range(2):
+        await RisingEdge(dut.clk_ref)
+    gain = await apb_read(dut, LOOP_GAIN)
+    gains = await apb_read(dut, GAINS)
+
+    # the integrator stands still in every open-loop cycle
+    held = [index for index, record in enumerate(loop.records) if record["hold"]]
+    assert len(held) >= 32 * 6
+    for index in held:
+        assert loop.records[index + 1]["integrator"] == loop.records[index]["integrator"], index
+    return gain, gains & 0x7f, gains >> 8 & 0xf, loop
+
+
+@cocotb.test()
+async def gain_measured_at_tt(dut):
+    expected = loop_gain(CORNERS["tt"])
+    gain, kp_num, ki_shift, loop = await measure(dut, CORNERS["tt"])
+    assert abs(gain - expected) < 0.1 * expected, (gain, expected)
+    assert kp_num == int(KP_TARGET / gain + 0.5) and ki_shift == 9
+    assert int(dut.lock.value)
+    dut._log.info(f"tt: K {gain / 512:.4f} against {expected / 512:.4f}, Kp {kp_num}/64")
+
+
+@cocotb.test()
+async def gain_measured_at_twice_the_fine_lsb(dut):
+    corner = Corner("double", CORNERS["tt"].tdc_step, 2 * CORNERS["tt"].fine_lsb)
+    expected = loop_gain(corner)
+    gain, kp_num, ki_shift, loop = await measure(dut, corner)
+    assert abs(gain - expected) < 0.1 * expected, (gain, expected)
+    assert kp_num == int(KP_TARGET / gain + 0.5) and 9 <= kp_num <= 11
+    assert ki_shift == 10
+    dut._log.info(f"double: K {gain / 512:.4f} against {expected / 512:.4f}, Kp {kp_num}/64")
+
+
+# ---------------------------------------------------------------- drift
+
+@cocotb.test()
+async def drift_swaps_both_ways(dut):
+    loop = await start(dut, CORNERS["tt"], 51.5, GAIN_MEASURE | DRIFT_TRACK | DITHER)
+    await wait_for(dut, lambda: int(dut.gain_measure.gain_valid.value), 2000, "gain")
+    band = int(dut.band.value)
+
+    # Rising lock code: band up, fine code down by the designed ratio. The
+    # ramps stay below the 0.009 LSB a cycle that the integrator can follow.
+    loop.ramp = 0.002
+    await wait_for(dut, lambda: int(dut.drift.swap.value), 2000, "first swap")
+    swap = len(loop.records)
+    await wait_for(dut, lambda: int(dut.drift.step_valid.value), 500, "learned step")
+    before, after = loop.records[swap - 1], loop.records[swap]
+    assert after["swap"] and before["integrator"] >> 12 == 53
+    assert abs(loop.records[swap + 1]["integrator"] - before["integrator"] + DESIGN_STEP * 256) < 64
+    assert loop.records[swap + 2]["band"] == band + 1 and loop.records[swap + 1]["gear"] == 2
+    step = await apb_read(dut, STEP)
+    assert abs(step / 16 - 22) <= 1, step / 16
+
+    # Falling lock code: band down, fine code up by the learned step
+    loop.ramp = -0.004
+    await wait_for(dut, lambda: int(dut.drift.swap.value), 8000, "second swap")
+    swap = len(loop.records)
+    await wait_for(dut, lambda: int(dut.gear_control.low_gear.value) == 0
+                   and int(dut.gear_control.high_gear.value) == 0, 500, "end of gear")
+    before = loop.records[swap - 1]
+    assert before["integrator"] >> 12 == 11
+    assert abs(loop.records[swap + 1]["integrator"] - before["integrator"] - step * 256) < 64
+    assert loop.records[swap + 2]["band"] == band
+    assert int(dut.lock.value)
+    assert all(record["lock"] for record in loop.records[swap:])
+
+
+@cocotb.test()
+async def drift_waits_for_gain(dut):
+    loop = await start(dut, CORNERS["tt"], 50.0, DRIFT_TRACK)
+    loop.ramp = 0.03
+    await wait_for(dut, lambda: loop.records and loop.records[-1]["integrator"] >> 12 >= 55, 1500,
+                   "fine code 55")
+    assert not any(record["swap"] for record in loop.records)
+    assert int(dut.band.value) == 16
+
+
+# ---------------------------------------------------------------- standby
+
+async def standby_cycle(dut, through_pin):
+    loop = await start(dut, CORNERS["tt"], 30.0, DITHER)
+    await wait_for(dut, lambda: int(dut.lock.value), 300, "lock")
+    for _ in range(40):
+        await RisingEdge(dut.clk_ref)
+    await Timer(1, unit="ns")
+    if through_pin:
+        dut.standby.value = 1
+    else:
+        await apb_write(dut, CONTROL, ENABLE | PRESET_MODE | DITHER | STANDBY)
+    await wait_for(dut, lambda: int(dut.sequencer.state.value) == 8, 10, "standby")
+    await RisingEdge(dut.clk_ref)
+    await ReadOnly()
+    kept = {name: int(getattr(dut, name).value) for name in ("coarse_th", "tail")}
+    kept["integrator"] = int(dut.loop_filter.integrator.value)
+    for _ in range(50):
+        await RisingEdge(dut.clk_ref)
+        await ReadOnly()
+        assert (int(dut.dco_en.value), int(dut.tdc_arm.value), int(dut.out_en.value),
+                int(dut.div_rst.value), int(dut.bias_en.value), int(dut.lock.value)) == (0, 0, 0, 1, 1, 0)
+        assert int(dut.loop_filter.integrator.value) == kept["integrator"]
+        for name in ("coarse_th", "tail"):
+            assert int(getattr(dut, name).value) == kept[name], name
+
+    # resume after a shift of 4 MHz, about 5 fine LSB
+    loop.base += 4e6 / CORNERS["tt"].fine_lsb
+    loop.model.error = 30e-12
+    await Timer(1, unit="ns")
+    if through_pin:
+        dut.standby.value = 0
+    else:
+        await apb_write(dut, CONTROL, ENABLE | PRESET_MODE | DITHER)
+    wake = await wait_for(dut, lambda: int(dut.dco_en.value), 10, "wake")
+    release = await wait_for(dut, lambda: int(dut.tdc_arm.value), 40, "release")
+    assert release == WAKE_CYCLES - 1
+    assert int(dut.div_rst.value) and int(dut.tail.value) == kept["tail"]
+    run = await wait_for(dut, lambda: int(dut.sequencer.run.value), 10, "run")
+    assert run == DIV_RESET
+    assert int(dut.loop_filter.integrator.value) == kept["integrator"]
+    assert int(dut.gear_control.high_gear.value)
+    cycles = await wait_for(dut, lambda: int(dut.lock.value), 200, "relock")
+    assert cycles <= 200
+    return wake, cycles
+
+
+@cocotb.test()
+async def standby_pin_keeps_codes(dut):
+    wake, cycles = await standby_cycle(dut, through_pin=True)
+    dut._log.info(f"pin: relock {cycles} cycles after run")
+
+
+@cocotb.test()
+async def standby_bit_keeps_codes(dut):
+    wake, cycles = await standby_cycle(dut, through_pin=False)
+    dut._log.info(f"register: relock {cycles} cycles after run")
