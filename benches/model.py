@@ -1,0 +1,665 @@
+# ----------------------------------------------------------------------------
+# model.py -- block decks, fits and the edge-by-edge loop model
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from measure.model import (bandwidth_and_peaking, integrated_jitter, integrated_rms, log_interpolate,
+                           spectrum, tone_response)
+from measure.tdc import cycle_codes
+from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
+from model.blocks import (Blocks, DcoPoint, DcoTable, Divider, FitError, PhaseNoise, Tdc, budget_noise,
+                          fit_dco, fit_thresholds)
+from model.controller import LFSR_SEED, Gains, lfsr_next
+from model.loop import (F_TARGET, REFERENCE_PERIOD, LoopModel, phase_noise_cycles,
+                        reference_tone)
+
+ROOT           = Path(__file__).resolve().parents[1]
+
+# ---------------------------------------------------------------- DCO decks
+TEMPERATURES   = (-40.0, 27.0, 125.0)
+FIRST_BAND     = 13
+TAIL_CODE      = 7
+FIT_FINE       = (16, 48)
+BAND_SPREAD    = 2             # bands either side of the lock band, at the low fine code
+RISE_TIME      = 6e-9          # kick to a settled swing, before the first segment
+SEGMENT        = 7e-9
+WINDOW         = 4e-9          # frequency read over the end of each segment
+DCO_STEP       = 1 / F_TARGET / 50
+
+# ---------------------------------------------------------------- divider deck
+RELEASE        = 7e-9
+COUNTED_EDGE   = 30            # fb first rises on the 30th clock after release
+
+# ---------------------------------------------------------------- TDC decks
+TDC_FIRST      = 7e-9
+TDC_LEAD       = 59e-12        # fb path delay less the ref path's at tt, centres the sweep there
+SWEEP_START    = -70e-12
+SWEEP_SLIP     = 2.5e-12
+SWEEP_CYCLES   = 57
+DITHER_CYCLES  = 16            # after the sweep, with the controller's dither
+OFFSET_NODE    = "v(xdut.rt0)"  # output of the offset cell, which the dither loads
+SAMPLE_DELAY   = 5e-9          # controller samples on the ref falling edge
+PAIR_WINDOW    = 1e-9
+
+# ---------------------------------------------------------------- loop runs
+GAINS          = Gains()
+START_ERROR    = 20e-12
+LOCK_CYCLES    = 3000
+SETTLE_CYCLES  = 3000
+TONE_CYCLES    = 1 << 18
+TONE_RECORDS   = 24            # at most, each of TONE_CYCLES
+TONE_SPREAD    = 0.01          # noise of a response, relative, that ends its records
+TONE_AMPLITUDE = 0.8e-12
+TONE_SWEEP     = np.geomspace(0.1e6, 12e6, 12)
+REFINE_POINTS  = 3
+JITTER_CYCLES  = 1 << 20
+JITTER_SEGMENT = 1 << 16
+JITTER_BAND    = (10e3, 50e6)
+LOCK_FRACTIONS = (0.1, 0.3, 0.5, 0.7, 0.9)
+SEED           = 1
+NOISE_CORNERS  = ("ss",)       # where the impulse sensitivity function is run
+
+
+# ---------------------------------------------------------------- decks
+
+def header(environment, folder, temperature):
+    """The corner's header with its temperature set to temperature."""
+    text = Path(environment["SIGNOFF_HEADER"]).read_text()
+    lines = [line for line in text.splitlines() if re.match(r"\s*\.temp\b", line, re.IGNORECASE)]
+    if len(lines) != 1:
+        raise MeasurementError(f"the header sets the temperature {len(lines)} times, expected once")
+    path = folder / f"header_{temperature:+.0f}.spice"
+    path.write_text(text.replace(lines[0], f".temp {temperature:g}"))
+    return path
+
+
+def deck_top(title, environment, folder, temperature, includes=()):
+    lines = [title,
+             f".include {header(environment, folder, temperature)}",
+             f".include {environment['SIGNOFF_NETLIST']}"]
+    lines += [f".include {ROOT}/spice/{name}.sp" for name in includes]
+    return lines + ["vsupply vdd 0 {vdd}", ""]
+
+
+def driven(line, levels, changes, edge=100e-12):
+    """A control line through 2 kOhm, about a small standard-cell driver, stepping at changes."""
+    if len(set(levels)) == 1:
+        source = f"v_{line} s_{line} 0 {'{vdd}' if levels[0] else '0'}"
+    else:
+        points = [f"0 {'{vdd}' if levels[0] else '0'}"]
+        for when, before, after in zip(changes, levels[:-1], levels[1:]):
+            if before != after:
+                points.append(f"{when:.4e} {'{vdd}' if before else '0'}")
+                points.append(f"{when + edge:.4e} {'{vdd}' if after else '0'}")
+        source = f"v_{line} s_{line} 0 pwl({' '.join(points)})"
+    return [source, f"r_{line} s_{line} {line} 2k"]
+
+
+def code_lines(band, fine):
+    coarse = [1 if bit < band else 0 for bit in range(31)]
+    segments = [(fine >> bit) & 1 for bit in range(3)] + [1 if line < fine >> 3 else 0 for line in range(7)]
+    return ([(f"coarse_th{bit}", level) for bit, level in enumerate(coarse)]
+            + [(f"fine_seg{bit}", level) for bit, level in enumerate(segments)]
+            + [(f"tail{bit}", (TAIL_CODE >> bit) & 1) for bit in range(5)])
+
+
+def schedule_sources(codes, changes):
+    """Every code line stepping through codes (band, fine) at the change times."""
+    per_line = [code_lines(band, fine) for band, fine in codes]
+    lines = []
+    for index, (name, _) in enumerate(per_line[0]):
+        lines += driven(name, [setting[index][1] for setting in per_line], changes)
+    return lines
+
+
+def control(stop, step, saved, table, maximum=None):
+    return [f".tran {step:.4e} {stop:.4e} 0 {maximum or step:.4e}",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "run",
+            f"wrdata {table} {' '.join(saved)}",
+            "shell cp /proc/$$/stat ngspice_stat.txt",
+            ".endc",
+            ".end",
+            ""]
+
+
+OSCILLATOR     = """\
+xbias   iref_tail iref_cml vg bias_en vdd 0 bias
+xxfmr   p1 vdd p2 s1 vg s2 0 xfmr
+xcore   p1 p2 s1 s2 tail 0 dco_core
+xcoarse p1 p2 s1 s2
++ coarse_th0 coarse_th1 coarse_th2 coarse_th3 coarse_th4 coarse_th5 coarse_th6 coarse_th7
++ coarse_th8 coarse_th9 coarse_th10 coarse_th11 coarse_th12 coarse_th13 coarse_th14 coarse_th15
++ coarse_th16 coarse_th17 coarse_th18 coarse_th19 coarse_th20 coarse_th21 coarse_th22 coarse_th23
++ coarse_th24 coarse_th25 coarse_th26 coarse_th27 coarse_th28 coarse_th29 coarse_th30
++ vdd 0 coarse_bank
+xfine   p1 p2 fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4 fine_seg5 fine_seg6 fine_seg7
++ fine_seg8 fine_seg9 vdd 0 fine_bank
+xtail   tail iref_tail dco_en tail0 tail1 tail2 tail3 tail4 0 tail_dac
+cwvg    vg        0 5f     $ route to the centre tap
+cwitail iref_tail 0 5f     $ reference route to the tail mirror
+cwicml  iref_cml  0 5f     $ reference route to the buffer
+cwtail  tail      0 10f    $ common-source strap
+xcml    p1 p2 cml_p cml_n iref_cml dco_en vdd 0 cml_buffer
+cwcmlp  cml_p 0 5f
+cwcmln  cml_n 0 5f
+xconv   cml_p cml_n clk3200 dco_en vdd 0 cml2cmos
+cwclk   clk3200 0 5f
+cdiv    clk3200 0 5f       $ first divider stage input
+"""
+
+CLOCK_PATH     = """\
+xclock fb p1 p2 clk1600 clk800
++ coarse_th0 coarse_th1 coarse_th2 coarse_th3 coarse_th4 coarse_th5 coarse_th6 coarse_th7
++ coarse_th8 coarse_th9 coarse_th10 coarse_th11 coarse_th12 coarse_th13 coarse_th14 coarse_th15
++ coarse_th16 coarse_th17 coarse_th18 coarse_th19 coarse_th20 coarse_th21 coarse_th22 coarse_th23
++ coarse_th24 coarse_th25 coarse_th26 coarse_th27 coarse_th28 coarse_th29 coarse_th30
++ fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4 fine_seg5 fine_seg6 fine_seg7 fine_seg8 fine_seg9
++ tail0 tail1 tail2 tail3 tail4 bias_en dco_en div_rst out_en vdd 0 clock_path
+ctree1600 clk1600 0 200f
+ctree800  clk800  0 200f
+cwfbtdc   fb      0 5f     $ TDC input cell
+"""
+
+# Devices are silent in a transient, so a small differential charge starts the tank.
+KICK           = "ikick p1 p2 pulse(0 200u 0.3n 20p 20p 30p 1)"
+
+
+def dco_codes(band):
+    low, high = FIT_FINE
+    bands = [band + offset for offset in range(-BAND_SPREAD, BAND_SPREAD + 1)]
+    codes = [(value, low) for value in bands if 0 <= value <= 31]
+    codes.insert(codes.index((band, low)) + 1, (band, high))
+    return codes
+
+
+def dco_deck(environment, folder, temperature, codes):
+    changes = [RISE_TIME + SEGMENT * (index + 1) for index in range(len(codes) - 1)]
+    stop = RISE_TIME + SEGMENT * len(codes)
+    enables = []
+    for line in ("bias_en", "dco_en"):
+        enables += driven(line, [1], [])
+    return "\n".join(deck_top(f"foscholder model: DCO codes at {temperature:g} C",
+                              environment, folder, temperature)
+                     + schedule_sources(codes, changes) + enables
+                     + [OSCILLATOR, KICK, ".options method=trap"]
+                     + control(stop, DCO_STEP, ["v(p1)-v(p2)"], "dco_codes.txt"))
+
+
+def divider_deck(environment, folder, temperature, band, fine):
+    stop = RELEASE + 33 / F_TARGET + 1e-9
+    lines = schedule_sources([(band, fine)], [])
+    for line in ("bias_en", "dco_en", "out_en"):
+        lines += driven(line, [1], [])
+    lines += driven("div_rst", [1, 0], [RELEASE])
+    return "\n".join(deck_top(f"foscholder model: divider release at {temperature:g} C",
+                              environment, folder, temperature, ["divider", "clock_path"])
+                     + lines + [CLOCK_PATH, KICK, ".options method=trap klu"]
+                     + control(stop, DCO_STEP, ["v(p1)-v(p2)", "v(div_rst)", "v(fb)"],
+                               "divider_release.txt"))
+
+
+def dither_sequence(cycles):
+    """The controller's dither at each reference edge after reset, from its LFSR."""
+    values, lfsr = [0], LFSR_SEED
+    for _ in range(cycles - 1):
+        lfsr = int(lfsr_next(lfsr))
+        values.append(lfsr & 3)
+    return values
+
+
+def dither_source(bit, sequence, tref):
+    """One dither line stepping half a cycle before each reference edge, as the controller's."""
+    points = ["0 0"]
+    for edge, (before, after) in enumerate(zip(sequence[:-1], sequence[1:]), start=1):
+        low, high = (before >> bit) & 1, (after >> bit) & 1
+        if low != high:
+            when = TDC_FIRST + (edge - 0.5) * tref
+            points += [f"{when:.4e} {'{vdd}' if low else '0'}", f"{when + 100e-12:.4e} {'{vdd}' if high else '0'}"]
+    return f"vd{bit}    sd{bit}    0 pwl({' '.join(points)})" if len(points) > 1 else f"vd{bit}    sd{bit}    0 0"
+
+
+def tdc_deck(environment, folder, temperature, start, slip, cycles, dither, table):
+    """The TDC bench's drive: ref through the reference buffer, fb from a divider stage.
+
+    dither holds the dither at each reference edge, or is None for none.
+    """
+    tref = REFERENCE_PERIOD
+    tclk = (tref + slip) / 2
+    stop = TDC_FIRST + (cycles - 1) * tref + 6e-9     # reference edges 0 to cycles - 1 sampled
+    sequence = dither or [0] * cycles
+    bits = [f"v(q{bit})" for bit in range(8)]
+    body = f"""\
+.subckt tb_inv in out vdd vss wn=1 wp=2
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={{wn}} l=0.15 ad={{0.29*wn}} as={{0.29*wn}} pd={{2*wn+0.58}} ps={{2*wn+0.58}}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l=0.15 ad={{0.29*wp}} as={{0.29*wp}} pd={{2*wp+0.58}} ps={{2*wp+0.58}}
+.ends tb_inv
+vsref  sref   0 pulse(0 {{vdd}} {TDC_FIRST:.4e} 30p 30p {tref / 2 - 30e-12:.4e} {tref:.4e})
+rsref  sref   ref_in 200
+cwin   ref_in 0 5f     $ pin to buffer
+ven    sen    0 {{vdd}}
+ren    sen    en 1k
+xrb    ref_in en ref vdd 0 ref_buffer
+cwref  ref    0 20f    $ route to the TDC and the controller
+cclk   ref    0 5f     $ the controller's clk_ref pin
+vsclk  sclk   0 pulse({{vdd}} 0 {TDC_FIRST + start - TDC_LEAD - tclk:.5e} 50p 50p {tclk / 2 - 50e-12:.5e} {tclk:.5e})
+rsclk  sclk   gclk 200
+xclk   gclk   clk vdd 0 tb_inv wn=1.5 wp=3
+cwclk  clk    0 3f     $ stage to stage
+vrst   srst   0 pulse({{vdd}} 0 1n 50p 50p 1 2)
+rrst   srst   rst 1k
+xdiv   clk    rst fb fbb vdd 0 tspc_div2
+cwfb   fb     0 15f    $ feedback route to the TDC
+cwfbb  fbb    0 0.5f   $ unused complement
+varm   sarm   0 {{vdd}}
+rarm   sarm   arm  1k
+{dither_source(0, sequence, tref)}
+rd0    sd0    dither0 1k
+{dither_source(1, sequence, tref)}
+rd1    sd1    dither1 1k
+xdut ref fb arm dither0 dither1 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 tdc
+"""
+    loads = []
+    for bit in range(8):
+        loads += [f"xl{bit} q{bit} l{bit} vdd 0 tb_inv wn=0.42 wp=0.84", f"cw{bit} q{bit} 0 5f"]
+    # Edge timing needs trtol=1, as in the TDC bench.
+    return "\n".join(deck_top(f"foscholder model: TDC at {temperature:g} C"
+                              + (", LFSR dither" if dither else ""),
+                              environment, folder, temperature)
+                     + [body] + loads + [".options method=trap trtol=1"]
+                     + control(stop, 10e-12, ["v(vdd)", "v(ref)", "v(fb)", OFFSET_NODE] + bits, table, 100e-12))
+
+
+# ---------------------------------------------------------------- runs
+
+def ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    stat = folder / "ngspice_stat.txt"
+    deck.write_text(text)
+    stat.unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
+                            stdout=subprocess.DEVNULL)
+    output = log.read_text(errors="replace") if log.exists() else ""
+    if result.returncode != 0 or "error" in output.lower().replace("reltol", ""):
+        tail = "\n".join(output.splitlines()[-20:])
+        raise MeasurementError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
+    cpu = cpu_seconds(stat)
+    print(f"{name}: {cpu:.1f} CPU-s")
+    return cpu
+
+
+def segment_frequencies(table, count):
+    time_axis = table["time"]
+    edges = crossings(time_axis, table["v(p1)-v(p2)"], 0.0, "rise")
+    result = []
+    for index in range(count):
+        stop = RISE_TIME + SEGMENT * (index + 1)
+        inside = edges[(edges > stop - WINDOW) & (edges <= stop)]
+        if len(inside) < 8:
+            raise MeasurementError(f"the DCO did not oscillate in segment {index}")
+        result.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return result
+
+
+def dco_points(environment, folder, temperature, band):
+    codes = dco_codes(band)
+    cpu = ngspice(folder, f"dco_{temperature:+.0f}_b{band}", dco_deck(environment, folder, temperature, codes))
+    table = read_table(folder / "dco_codes.txt", ["time", "v(p1)-v(p2)"])
+    points = [DcoPoint(temperature, code_band, fine, frequency)
+              for (code_band, fine), frequency in zip(codes, segment_frequencies(table, len(codes)))]
+    for point in points:
+        print(f"dco: {temperature:+4.0f} C, band {point.band:2d}, fine {point.fine:2d}: "
+              f"{point.frequency / 1e9:.5f} GHz")
+    return points, cpu
+
+
+def lock_band(points, temperature):
+    """Band that puts the target nearest mid fine range, from a fit at one temperature."""
+    design = np.array([[1.0, point.band, point.fine] for point in points])
+    target = np.array([1 / point.frequency ** 2 for point in points])
+    a, b, c = np.linalg.lstsq(design, target, rcond=None)[0]
+    if b <= 0 or c <= 0:
+        raise MeasurementError(f"the DCO frequency does not fall as a code rises at {temperature:g} C")
+    band = int(round((1 / F_TARGET ** 2 - a - c * 31.5) / b))
+    return min(max(band, 0), 31)
+
+
+def measure_dco(environment, folder, corner_temperature):
+    if corner_temperature not in TEMPERATURES:
+        raise MeasurementError(f"the corner's temperature {corner_temperature:g} C is not one of the fit's")
+    points, cpu = dco_points(environment, folder, corner_temperature, FIRST_BAND)
+    band = lock_band(points, corner_temperature)
+    if abs(band - FIRST_BAND) > 1:
+        points, more = dco_points(environment, folder, corner_temperature, band)
+        cpu += more
+        band = lock_band(points, corner_temperature)
+    for temperature in TEMPERATURES:
+        if temperature != corner_temperature:
+            more_points, more = dco_points(environment, folder, temperature, band)
+            points += more_points
+            cpu += more
+    return fit_dco(points), cpu
+
+
+def measure_divider(environment, folder, temperature, band, fine):
+    cpu = ngspice(folder, "divider_release", divider_deck(environment, folder, temperature, band, fine))
+    table = read_table(folder / "divider_release.txt", ["time", "v(p1)-v(p2)", "v(div_rst)", "v(fb)"])
+    vdd = float(environment["SIGNOFF_VDD"])
+    falls = crossings(table["time"], table["v(div_rst)"], vdd / 2, "fall")
+    if len(falls) != 1:
+        raise MeasurementError(f"div_rst falls {len(falls)} times, expected once")
+    release = falls[0]
+    feedback = crossings(table["time"], table["v(fb)"], vdd / 2, "rise")
+    feedback = feedback[feedback > release]
+    oscillator = crossings(table["time"], table["v(p1)-v(p2)"], 0.0, "rise")
+    oscillator = oscillator[oscillator > release]
+    if len(feedback) == 0 or len(oscillator) < COUNTED_EDGE:
+        raise MeasurementError("no feedback edge after the divider's release")
+    divider = Divider(float(feedback[0] - release), float(feedback[0] - oscillator[COUNTED_EDGE - 1]))
+    print(f"divider: first feedback edge {divider.release_delay * 1e9:.4f} ns after release, "
+          f"{divider.latency * 1e12:.1f} ps after DCO edge {COUNTED_EDGE}")
+    return divider, cpu
+
+
+def ref_path_delays(table, count):
+    """Delay from each sampled reference edge to the offset cell's output, which the dither loads."""
+    time_axis = table["time"]
+    level = 0.5 * float(np.median(table["v(vdd)"]))
+    ref = crossings(time_axis, table["v(ref)"], level, "rise")[1:]
+    ref = ref[ref + SAMPLE_DELAY < time_axis[-1]]
+    if len(ref) != count:
+        raise MeasurementError(f"{len(ref)} sampled reference edges, {count} expected")
+    offset = crossings(time_axis, table[OFFSET_NODE], level, "both")
+    delays = []
+    for edge in ref:
+        after = offset[(offset > edge) & (offset < edge + PAIR_WINDOW)]
+        if len(after) == 0:
+            raise MeasurementError(f"the offset cell does not switch within 1 ns of the ref edge at {edge:.4e} s")
+        delays.append(after[0] - edge)
+    return np.array(delays)
+
+
+def measure_tdc(environment, folder, temperature):
+    """Thresholds from a sweep without dither, then the dither step under the controller's sequence.
+
+    The dither loads the offset cell, so its step is read each cycle as the
+    delay change at that cell's output, against the dither of the cycle.
+    """
+    outputs = [f"v(q{bit})" for bit in range(8)]
+    sequence = [0] * (SWEEP_CYCLES + 1) + dither_sequence(DITHER_CYCLES + 1)[1:]
+    cpu = ngspice(folder, "tdc_sweep", tdc_deck(environment, folder, temperature, SWEEP_START,
+                                                SWEEP_SLIP, len(sequence), sequence, "tdc_sweep.txt"))
+    table = read_table(folder / "tdc_sweep.txt", ["time", "v(vdd)", "v(ref)", "v(fb)", OFFSET_NODE] + outputs)
+    errors, codes, _ = cycle_codes(table, outputs)
+    if len(errors) != len(sequence) - 1:
+        raise MeasurementError(f"the sweep read {len(errors)} cycles, not {len(sequence) - 1}")
+    thresholds = fit_thresholds(errors[:SWEEP_CYCLES], codes[:SWEEP_CYCLES])
+
+    dither = np.array(sequence[1 + SWEEP_CYCLES:])
+    delays = ref_path_delays(table, len(errors))[SWEEP_CYCLES:]
+    if set(dither) != {0, 1, 2, 3}:
+        raise MeasurementError("the dither run does not hold every dither value")
+    slope, intercept = np.polyfit(dither, delays, 1)
+    spread = float(np.std(delays - intercept - slope * dither))
+    tdc = Tdc(thresholds, float(slope))
+    means = [float(np.mean(delays[dither == value])) for value in range(4)]
+    print("tdc: offset cell output delay by dither " + " ".join(f"{value * 1e12:.2f}" for value in means)
+          + f" ps, {spread * 1e12:.2f} ps rms off the line")
+    print("tdc: thresholds " + " ".join(f"{value * 1e12:.2f}" for value in thresholds)
+          + f" ps, step {tdc.step * 1e12:.3f} ps, INL {tdc.inl:.3f} LSB, "
+          f"dither {tdc.dither_step * 1e12:.3f} ps a unit")
+    return tdc, cpu
+
+
+def measure_noise(environment, folder, band, fine):
+    """DCO phase noise from the impulse sensitivity function and .noise, in the lock band."""
+    from benches.dco_noise import measure_dco_noise
+    noise = measure_dco_noise(environment, folder / "dco_noise", band, fine, TAIL_CODE)
+    if not (np.isfinite(noise.white) and noise.white > 0 and np.isfinite(noise.flicker) and noise.flicker >= 0):
+        raise MeasurementError(f"DCO noise white {noise.white} and flicker {noise.flicker} are not usable")
+    return PhaseNoise(float(noise.white), float(noise.flicker),
+                      "impulse sensitivity function and .noise (schematic)"), float(noise.cpu_s)
+
+
+# ---------------------------------------------------------------- loop model
+
+def locked_state(model, band, fine, noise, quiet=False):
+    preset = int(np.floor(fine))
+    fraction = int(round((fine - preset) * 4096)) % 4096
+    state = model.start(band, preset, fraction, START_ERROR)
+    trace = model.step(state, LOCK_CYCLES, noise=phase_noise_cycles(noise, LOCK_CYCLES, SEED))
+    first = np.nonzero(trace.lock)[0]
+    if len(first) == 0 or not trace.lock[-1]:
+        raise MeasurementError(f"the model did not lock within {LOCK_CYCLES} cycles")
+    if not quiet:
+        print(f"model: locked at cycle {first[0]}, fine code {trace.fine[-200:].mean():.2f}, "
+              f"codes {np.bincount(trace.ones[-1000:], minlength=9).tolist()} over the last 1000 cycles")
+    return state
+
+
+def tone_run(model, locked, noise, frequency, seed):
+    """Response to one reference tone, read over records until its noise is low enough."""
+    state = locked.copy()
+    bins = max(1, round(frequency * TONE_CYCLES * REFERENCE_PERIOD))
+    frequency = bins / (TONE_CYCLES * REFERENCE_PERIOD)
+    ref = reference_tone(SETTLE_CYCLES, TONE_AMPLITUDE, frequency, first=state.cycle)
+    model.step(state, SETTLE_CYCLES, noise=phase_noise_cycles(noise, SETTLE_CYCLES, [seed, 0]), ref_times=ref)
+
+    responses, spreads = [], []
+    for record in range(1, TONE_RECORDS + 1):
+        ref = reference_tone(TONE_CYCLES, TONE_AMPLITUDE, frequency, first=state.cycle)
+        ideal = (state.cycle + np.arange(TONE_CYCLES)) * REFERENCE_PERIOD
+        trace = model.step(state, TONE_CYCLES, noise=phase_noise_cycles(noise, TONE_CYCLES, [seed, record]),
+                           ref_times=ref)
+        response, spread = tone_response(trace.ref - ideal, trace.errors + trace.ref - ideal,
+                                         frequency, REFERENCE_PERIOD)
+        responses.append(response)
+        spreads.append(spread)
+        if np.sqrt(np.mean(np.square(spreads)) / record) < TONE_SPREAD:
+            break
+    return frequency, complex(np.mean(responses)), float(np.sqrt(np.mean(np.square(spreads)) / len(spreads)))
+
+
+def tone_sweep(model, locked, noise):
+    results = {}
+    for index, frequency in enumerate(TONE_SWEEP):
+        tone, response, spread = tone_run(model, locked, noise, frequency, SEED + 1 + index)
+        results[tone] = (response, spread)
+
+    # More tones about the -3 dB crossing and the highest point
+    frequencies = np.array(sorted(results))
+    gains = np.array([abs(results[value][0]) for value in frequencies])
+    crossing = int(np.nonzero(gains < 10 ** (-3 / 20))[0][0]) if np.any(gains < 10 ** (-3 / 20)) else len(gains) - 1
+    highest = int(np.argmax(gains))
+    extra = []
+    for centre in {crossing, highest}:
+        low = frequencies[max(centre - 1, 0)]
+        high = frequencies[min(centre + 1, len(frequencies) - 1)]
+        extra += list(np.geomspace(low, high, REFINE_POINTS + 2)[1:-1])
+    for index, frequency in enumerate(extra):
+        if np.min(np.abs(np.array(sorted(results)) / frequency - 1)) < 0.02:
+            continue
+        tone, response, spread = tone_run(model, locked, noise, frequency, SEED + 100 + index)
+        results.setdefault(tone, (response, spread))
+
+    frequencies = np.array(sorted(results))
+    responses = np.array([results[value][0] for value in frequencies])
+    spreads = np.array([results[value][1] for value in frequencies])
+    for frequency, response, spread in zip(frequencies, responses, spreads):
+        print(f"tone {frequency / 1e6:8.4f} MHz: {20 * np.log10(abs(response)):+7.3f} dB, "
+              f"{np.degrees(np.angle(response)):+7.1f} deg, noise {spread:.3f}")
+    return frequencies, responses, spreads
+
+
+def jitter_run(model, locked, noise, dither=True):
+    """Time error of the feedback edges and the TDC's own error, one a cycle, with no tone."""
+    state = locked.copy()
+    trace = model.step(state, JITTER_CYCLES, noise=phase_noise_cycles(noise, JITTER_CYCLES, SEED + 500),
+                       dither=dither)
+    tdc = model.blocks.tdc
+    decoded = tdc.zero + (trace.ones - 3.5) * tdc.step
+    return trace.errors, decoded - trace.errors, trace.ones
+
+
+def at_fraction(blocks, fraction):
+    """The same blocks with the lock code's fraction in the lock band moved, by an offset on 1/f^2."""
+    temperature = blocks.temperature
+    _, fine = blocks.dco.lock_codes(F_TARGET, temperature)
+    coefficients = blocks.dco.coefficients.copy()
+    slope = blocks.dco.terms(temperature)[2]
+    coefficients[0, 0] -= slope * (np.floor(fine) + fraction - fine)
+    dco = DcoTable(coefficients, blocks.dco.temperatures, blocks.dco.residual)
+    return Blocks(dco, blocks.divider, blocks.tdc, temperature)
+
+
+def fraction_sweep(blocks, noise):
+    """Integrated jitter with the lock code's fraction swept, as the sigma-delta pattern follows it."""
+    low, high = JITTER_BAND
+    results = {}
+    band, _ = blocks.dco.lock_codes(F_TARGET, blocks.temperature)
+    for fraction in LOCK_FRACTIONS:
+        shifted = at_fraction(blocks, fraction)
+        model = LoopModel(shifted, GAINS)
+        fine = shifted.dco.fine_code(band, F_TARGET, shifted.temperature)
+        output, _, ones = jitter_run(model, locked_state(model, band, fine, noise, quiet=True), noise)
+        results[fraction] = integrated_jitter(output, REFERENCE_PERIOD, low, high, JITTER_SEGMENT)
+        print(f"jitter at lock fraction {fine % 1:.2f}: {results[fraction] * 1e12:.3f} ps rms (estimate), "
+              f"codes {np.bincount(ones, minlength=9).tolist()}")
+    return results
+
+
+def by_source(frequencies, responses, spreads, noise, output, quantisation):
+    """Phase noise of the output and the share of each source, rad^2/Hz at the carrier.
+
+    The sources are shaped by the measured tone responses. The error
+    response 1 - H is used only where it stands three times clear of its
+    noise, and falls as f^2 below that, as in any type-2 loop.
+    """
+    scale = (2 * np.pi * F_TARGET) ** 2
+    grid, total = spectrum(output, REFERENCE_PERIOD, JITTER_SEGMENT)
+    _, tdc_input = spectrum(quantisation, REFERENCE_PERIOD, JITTER_SEGMENT)
+    grid, total, tdc_input = grid[1:], total[1:] * scale, tdc_input[1:] * scale
+    passed = log_interpolate(grid, frequencies, np.abs(responses) ** 2, 0.0, -2.0)
+    clear = np.abs(1 - responses) > 3 * spreads
+    if np.count_nonzero(clear) < 2:
+        raise MeasurementError("the error response stands clear of its noise at fewer than two tones")
+    first = np.nonzero(clear)[0][0]
+    rejected = log_interpolate(grid, frequencies[first:][clear[first:]],
+                               np.abs(1 - responses[first:][clear[first:]]) ** 2, 4.0, 0.0)
+    return grid, {"total": total, "DCO": noise.psd(grid) * rejected,
+                  "TDC quantisation": tdc_input * passed, "DCO free running": noise.psd(grid)}
+
+
+def plot(path, grid, curves, corner, jitter, source):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6, 4))
+    styles = {"total": "-", "DCO": "--", "TDC quantisation": "-.", "DCO free running": ":"}
+    for name, curve in curves.items():
+        axis.semilogx(grid, 10 * np.log10(curve / 2), styles[name], label=name, linewidth=1)
+    low, high = JITTER_BAND
+    axis.axvspan(low, high, color="0.9", zorder=0)
+    axis.set_xlim(grid[0], grid[-1])
+    top = 10 * np.log10(np.max(curves["total"]) / 2)
+    axis.set_ylim(top - 60, top + 20)
+    axis.set_xlabel("offset from 3.2 GHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"loop model at {corner}, {jitter * 1e12:.2f} ps rms 10 kHz to 50 MHz (estimate)\n"
+                   f"DCO noise: {source}", fontsize=8)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    environment = os.environ
+    corner = environment.get("SIGNOFF_CORNER")
+    folder = Path(environment.get("SIGNOFF_DIR", ""))
+    if not corner or not folder.is_dir():
+        print("model: SIGNOFF_CORNER and SIGNOFF_DIR must be set", file=sys.stderr)
+        return 2
+    temperature = float(environment["SIGNOFF_TEMP"])
+    started = time.process_time()
+
+    # Blocks at the corner
+    dco, deck_cpu = measure_dco(environment, folder, temperature)
+    band, fine = dco.lock_codes(F_TARGET, temperature)
+    print(f"dco fit: worst error {dco.residual * 1e6:.0f} ppm, lock band {band} at fine {fine:.2f}, "
+          f"{dco.fine_lsb(band, fine, temperature) / 1e6:.3f} MHz a fine LSB, "
+          f"{dco.coarse_step(band, fine, temperature) / 1e6:.2f} MHz a band")
+    divider, cpu = measure_divider(environment, folder, temperature, band, int(round(fine)))
+    deck_cpu += cpu
+    tdc, cpu = measure_tdc(environment, folder, temperature)
+    deck_cpu += cpu
+    blocks = Blocks(dco, divider, tdc, temperature)
+    model = LoopModel(blocks, GAINS)
+    gain = dco.fine_lsb(band, fine, temperature) * REFERENCE_PERIOD / (F_TARGET * tdc.step)
+    print(f"setting: Kp {GAINS.kp_num}/64, Ki 2^-{GAINS.ki_shift}, dither on, "
+          f"K {gain:.3f} codes a fine LSB")
+
+    # Bandwidth and peaking from reference tones into the noisy loop
+    noise, noise_cpu, noise_error = budget_noise(), 0.0, None
+    if corner in NOISE_CORNERS:
+        try:
+            noise, noise_cpu = measure_noise(environment, folder, band, int(round(fine)))
+        except (ImportError, MeasurementError, subprocess.CalledProcessError, OSError) as error:
+            print(f"model: DCO noise not measured: {error}", file=sys.stderr)
+            noise_error = error
+    print(f"setting: DCO noise white {noise.white:.4g} rad^2 Hz, flicker {noise.flicker:.4g} rad^2 Hz^2 "
+          f"({noise.source})")
+    locked = locked_state(model, band, fine, noise)
+    frequencies, responses, spreads = tone_sweep(model, locked, noise)
+    bandwidth, peaking = bandwidth_and_peaking(frequencies, responses)
+    emit("bandwidth_mhz", bandwidth / 1e6)
+    emit("peaking_db", peaking)
+    emit("release_edge_ns", divider.release_delay * 1e9)
+
+    # Integrated jitter, an estimate from simulated sensitivities and device noise
+    output, quantisation, ones = jitter_run(model, locked, noise)
+    print(f"jitter run at lock fraction {fine % 1:.2f}: codes {np.bincount(ones, minlength=9).tolist()}")
+    grid, curves = by_source(frequencies, responses, spreads, noise, output, quantisation)
+    low, high = JITTER_BAND
+    jitter = integrated_rms(grid, curves["total"], low, high) / (2 * np.pi * F_TARGET)
+    for name in ("DCO", "TDC quantisation"):
+        share = integrated_rms(grid, curves[name], low, high) / (2 * np.pi * F_TARGET)
+        print(f"jitter from {name}: {share * 1e12:.3f} ps rms (estimate)")
+    plot(folder / "phase_noise.png", grid, curves, corner, jitter, noise.source)
+    undithered, _, _ = jitter_run(model, locked, noise, dither=False)
+    print(f"jitter with the TDC dither off: "
+          f"{integrated_jitter(undithered, REFERENCE_PERIOD, low, high, JITTER_SEGMENT) * 1e12:.3f} ps rms "
+          "(estimate, not a figure)")
+    swept = fraction_sweep(blocks, noise) if corner in NOISE_CORNERS and noise_error is None else {}
+    own_cpu = time.process_time() - started
+    emit("cpu_s", deck_cpu + noise_cpu + own_cpu)
+    print(f"cpu: decks {deck_cpu:.1f} s, noise {noise_cpu:.1f} s, model {own_cpu:.1f} s")
+    if noise_error is not None:
+        raise MeasurementError(f"the DCO noise could not be measured ({noise_error}), so jitter is not given")
+    if corner in NOISE_CORNERS:
+        emit("jitter_ps", max([jitter] + list(swept.values())) * 1e12)
+    else:
+        print(f"jitter with the DCO budget noise: {jitter * 1e12:.3f} ps rms (estimate, not a figure)")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasurementError, FitError, subprocess.CalledProcessError, OSError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

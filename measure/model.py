@@ -1,0 +1,152 @@
+# ----------------------------------------------------------------------------
+# model.py -- loop bandwidth, peaking and integrated jitter
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from measure.waveform import MeasurementError
+
+NOISE_BINS   = (2, 3, 4, 5, 6)    # bins either side that estimate the noise under a tone
+LEAST_TONE   = 0.1                # drive tone amplitude over its rms that counts as a tone
+SIGN_LIMIT   = 45.0               # degrees off zero of the lowest tone
+
+
+def _series(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise MeasurementError(f"{name} is not a series of samples")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} holds a non-finite sample")
+    return values
+
+
+def _component(values, frequency, period):
+    index = np.arange(len(values))
+    return np.sum(values * np.exp(-2j * np.pi * frequency * period * index)) * 2 / len(values)
+
+
+# ---------------------------------------------------------------- transfer
+
+def tone_response(drive, response, frequency, period):
+    """Complex response over drive at a tone, by correlation, and its noise.
+
+    Both series are sampled once a period and must hold a whole number of
+    tone cycles. The noise is the rms of the response a few bins either side,
+    over the drive's tone amplitude.
+    """
+    drive = _series("drive", drive)
+    response = _series("response", response)
+    if len(drive) != len(response):
+        raise MeasurementError(f"drive has {len(drive)} samples, response {len(response)}")
+    cycles = frequency * period * len(drive)
+    if not 0 < frequency < 0.5 / period:
+        raise MeasurementError(f"tone at {frequency:g} Hz lies outside 0 to Nyquist")
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 2:
+        raise MeasurementError(f"the record holds {cycles:.4g} tone cycles, not a whole number of 2 or more")
+
+    drive = drive - np.mean(drive)
+    response = response - np.mean(response)
+    tone = _component(drive, frequency, period)
+    rms = np.std(drive)
+    if rms == 0 or abs(tone) < LEAST_TONE * np.sqrt(2) * rms:
+        raise MeasurementError(f"the drive holds no tone at {frequency:g} Hz")
+
+    bin_width = 1 / (period * len(drive))
+    neighbours = [_component(response, frequency + side * offset * bin_width, period)
+                  for offset in NOISE_BINS for side in (-1, 1)
+                  if 0 < frequency + side * offset * bin_width < 0.5 / period]
+    noise = float(np.sqrt(np.mean(np.abs(neighbours) ** 2)) / abs(tone)) if neighbours else np.inf
+    return _component(response, frequency, period) / tone, noise
+
+
+def bandwidth_and_peaking(frequencies, responses):
+    """-3 dB frequency and peaking (dB) of a closed-loop transfer from its tone sweep.
+
+    The lowest tone must read in phase with the drive. The bandwidth is the
+    first fall below -3 dB, interpolated in dB against log frequency. Peaking
+    is the highest rise above 0 dB, and an overdamped loop reads 0.
+    """
+    frequencies = _series("frequencies", frequencies)
+    responses = np.asarray(responses, dtype=complex)
+    if responses.shape != frequencies.shape:
+        raise MeasurementError("one response is needed a tone frequency")
+    if not np.all(np.isfinite(responses)) or np.any(frequencies <= 0):
+        raise MeasurementError("a tone frequency or response is not finite and positive")
+    order = np.argsort(frequencies)
+    frequencies, responses = frequencies[order], responses[order]
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError("a tone frequency is repeated")
+
+    angle = np.degrees(np.angle(responses[0]))
+    if abs(angle) > SIGN_LIMIT:
+        raise MeasurementError(f"the lowest tone reads {angle:.0f} degrees from the drive, a sign is swapped")
+    gain_db = 20 * np.log10(np.maximum(np.abs(responses), 1e-30))
+    if gain_db[0] < -3:
+        raise MeasurementError(f"the lowest tone already reads {gain_db[0]:.1f} dB")
+
+    below = np.nonzero(gain_db < -3)[0]
+    if len(below) == 0:
+        raise MeasurementError(f"the response stays above -3 dB up to {frequencies[-1]:g} Hz")
+    upper = below[0]
+    lower = upper - 1
+    share = (-3 - gain_db[lower]) / (gain_db[upper] - gain_db[lower])
+    logs = np.log(frequencies[[lower, upper]])
+    bandwidth = float(np.exp(logs[0] + share * (logs[1] - logs[0])))
+    peaking = float(max(0.0, np.max(gain_db)))
+    return bandwidth, peaking
+
+
+# ---------------------------------------------------------------- noise
+
+def spectrum(samples, period, segment):
+    """One-sided PSD of samples (unit^2/Hz) by Hann-windowed segments with half overlap."""
+    samples = _series("samples", samples)
+    if segment < 16 or segment > len(samples) // 2:
+        raise MeasurementError(f"segment of {segment} does not fit two into {len(samples)} samples")
+    window = np.hanning(segment)
+    scale = 2 * period / np.sum(window ** 2)
+    starts = range(0, len(samples) - segment + 1, segment // 2)
+    total = np.zeros(segment // 2 + 1)
+    for start in starts:
+        piece = samples[start:start + segment]
+        total += np.abs(np.fft.rfft((piece - np.mean(piece)) * window)) ** 2
+    density = total * scale / len(starts)
+    density[0] /= 2
+    if segment % 2 == 0:
+        density[-1] /= 2
+    return np.fft.rfftfreq(segment, period), density
+
+
+def integrated_rms(frequencies, density, low, high):
+    """Root of the PSD summed over low to high, whose bins must resolve low."""
+    frequencies = _series("frequencies", frequencies)
+    density = _series("density", density)
+    if len(frequencies) != len(density):
+        raise MeasurementError("density does not match its frequencies")
+    width = frequencies[1] - frequencies[0]
+    if not 0 < low < high or width > low / 4:
+        raise MeasurementError(f"bins of {width:g} Hz do not resolve {low:g} to {high:g} Hz")
+    if high > frequencies[-1] * (1 + 1e-9):
+        raise MeasurementError(f"the spectrum ends at {frequencies[-1]:g} Hz, below {high:g} Hz")
+    inside = (frequencies >= low) & (frequencies <= high * (1 + 1e-9))
+    return float(np.sqrt(np.sum(density[inside]) * width))
+
+
+def integrated_jitter(samples, period, low, high, segment):
+    """Rms of a time deviation sampled once a period, over low to high."""
+    frequencies, density = spectrum(samples, period, segment)
+    return integrated_rms(frequencies, density, low, high)
+
+
+def log_interpolate(frequency, known_frequencies, known_values, low_power, high_power):
+    """Power-law interpolation of a positive curve, extended past its ends by given powers."""
+    known_frequencies = _series("known frequencies", known_frequencies)
+    known_values = _series("known values", known_values)
+    if np.any(known_values <= 0) or np.any(np.diff(known_frequencies) <= 0):
+        raise MeasurementError("the curve must be positive over rising frequencies")
+    frequency = np.asarray(frequency, dtype=float)
+    logs = np.interp(np.log(frequency), np.log(known_frequencies), np.log(known_values))
+    below = frequency < known_frequencies[0]
+    above = frequency > known_frequencies[-1]
+    logs[below] = np.log(known_values[0]) + low_power * np.log(frequency[below] / known_frequencies[0])
+    logs[above] = np.log(known_values[-1]) + high_power * np.log(frequency[above] / known_frequencies[-1])
+    return np.exp(logs)

@@ -1,0 +1,867 @@
+# ----------------------------------------------------------------------------
+# sequencer.py -- bit-true twin of the whole controller
+# ----------------------------------------------------------------------------
+import copy
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import controller as core
+
+# ---------------------------------------------------------------- sequencer states
+OFF       = 0
+BIAS      = 1
+AMP_MID   = 2
+SEARCH    = 3
+AMP_FINAL = 4
+RELEASE   = 5
+ARM       = 6
+RUN       = 7
+STANDBY   = 8
+WAKE      = 9
+
+STATE_NAMES = {OFF: "OFF", BIAS: "BIAS", AMP_MID: "AMP_MID", SEARCH: "SEARCH",
+               AMP_FINAL: "AMP_FINAL", RELEASE: "RELEASE", ARM: "ARM", RUN: "RUN",
+               STANDBY: "STANDBY", WAKE: "WAKE"}
+
+# ---------------------------------------------------------------- register map
+CONTROL    = 0x00
+STATUS     = 0x04
+FLAGS      = 0x08
+PRESET     = 0x0c
+FRACTION   = 0x10
+LOCK_CNT   = 0x14
+GAINS      = 0x18
+RATIO      = 0x1c
+CODES      = 0x20
+INTEGRATOR = 0x24
+LOOP_GAIN  = 0x28
+STEP       = 0x2c
+BAND_COUNT = 0x30
+
+WRITABLE_BITS = {
+    CONTROL:  0x0000_003f,
+    FLAGS:    0x0000_007f,
+    PRESET:   0x001f_3f1f,
+    FRACTION: 0x0000_0fff,
+    LOCK_CNT: 0x0000_00ff,
+    GAINS:    0x0000_0f7f,
+    RATIO:    0x00ff_03ff,
+}
+
+BAND_FAIL   = 1 << 0
+CAL_FAIL    = 1 << 1
+GAIN_FAIL   = 1 << 2
+LOCK_LOST   = 1 << 3
+DRIFT_LIMIT = 1 << 4
+STEP_REJECT = 1 << 5
+BAD_WRITE   = 1 << 6
+
+# ---------------------------------------------------------------- block phases
+GAP, OPEN, DRAIN, DECIDE       = range(4)    # band search
+IDLE, SETTLE, EXCURSION, SCALE = range(4)    # gain measurement
+TRACK, SWAP, RELOCK            = range(3)    # drift tracking
+
+MID_FINE    = 32 << core.FRACTION
+COUNT_TOP   = 0xfff
+STEP_MIN    = 128
+STEP_MAX    = 767
+SETTLE_GAIN = 8
+
+OUTPUTS = ("coarse_th", "fine_seg", "tail", "tdc_dither", "bias_en", "dco_en", "div_rst",
+           "tdc_arm", "out_en", "lock", "band_fail", "cal_fail", "prdata", "pready")
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """Parameters of foscholder_ctrl, RTL defaults."""
+    kp_num:             int = 21
+    ki_shift:           int = 9
+    high_gear_kp_shift: int = 2
+    high_gear_ki_shift: int = 4
+    low_gear_kp_shift:  int = 1
+    low_gear_ki_shift:  int = 2
+    gear_stage_count:   int = 16
+    sat_step:           int = 512
+    drift_limit:        int = 4096
+    loss_count:         int = 16
+    div_reset_cycles:   int = 4
+    enable:             int = 1
+    preset_mode:        int = 0
+    dither_en:          int = 0
+    gain_measure:       int = 1
+    drift_track:        int = 1
+    preset_band:        int = 16
+    preset_fine:        int = 32
+    preset_fraction:    int = 0
+    preset_tail:        int = 14
+    lock_count:         int = 64
+    coarse_ratio:       int = 384
+    fine_per_count:     int = 123
+    bias_cycles:        int = 100
+    wake_cycles:        int = 20
+    tail_start:         int = 4
+    amp_settle:         int = 20
+    coarse_window:      int = 128
+    fine_window:        int = 512
+    count_settle:       int = 6
+    miss_count:         int = 4
+    excursion_cycles:   int = 2
+    excursion_pairs:    int = 32
+    kp_target:          int = 2687
+    fine_low:           int = 12
+    fine_high:          int = 52
+
+    def gains(self):
+        return core.Gains(self.kp_num, self.ki_shift, self.high_gear_kp_shift,
+                          self.high_gear_ki_shift, self.low_gear_kp_shift, self.low_gear_ki_shift,
+                          self.sat_step, self.gear_stage_count, self.lock_count,
+                          self.drift_limit, self.loss_count).array()
+
+
+@dataclass
+class Inputs:
+    """Pins driven during one reference cycle.
+
+    The falling edge of the cycle samples tdc_q, fb_edges counts the rising
+    clk_fb edges inside the cycle, and the rising edge that ends it samples
+    amp_ok, standby and the APB signals. rst_n acts at once.
+    """
+    tdc_q:    int = 0
+    fb_edges: int = 0
+    amp_ok:   int = 1
+    standby:  int = 0
+    rst_n:    int = 1
+    psel:     int = 0
+    penable:  int = 0
+    pwrite:   int = 0
+    paddr:    int = 0
+    pwdata:   int = 0
+
+
+def signed(value, bits):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+# ---------------------------------------------------------------- blocks
+
+class Registers:
+    """foscholder_apb."""
+
+    def __init__(self, parameters):
+        self.enable          = int(parameters.enable != 0)
+        self.preset_mode     = int(parameters.preset_mode != 0)
+        self.standby         = 0
+        self.dither_en       = int(parameters.dither_en != 0)
+        self.measure_en      = int(parameters.gain_measure != 0)
+        self.track_en        = int(parameters.drift_track != 0)
+        self.preset_band     = parameters.preset_band & 0x1f
+        self.preset_fine     = parameters.preset_fine & 0x3f
+        self.preset_tail     = parameters.preset_tail & 0x1f
+        self.preset_fraction = parameters.preset_fraction & 0xfff
+        self.lock_count      = parameters.lock_count & 0xff
+        self.kp_num          = parameters.kp_num & 0x7f
+        self.ki_shift        = parameters.ki_shift & 0xf
+        self.ratio           = parameters.coarse_ratio & 0x3ff
+        self.fine_per_count  = parameters.fine_per_count & 0xff
+        self.flags           = 0
+
+    def control_word(self):
+        return (self.enable | self.preset_mode << 1 | self.standby << 2 | self.dither_en << 3
+                | self.measure_en << 4 | self.track_en << 5)
+
+
+def legal_write(address, data):
+    """The APB block's check of one write."""
+    if address not in WRITABLE_BITS or data & ~WRITABLE_BITS[address] & 0xffff_ffff:
+        return False
+    if address == LOCK_CNT:
+        return data & 0xff != 0
+    if address == GAINS:
+        return data & 0x7f != 0 and 4 <= (data >> 8) & 0xf <= 11
+    if address == RATIO:
+        return 128 <= data & 0x3ff <= 767 and (data >> 16) & 0xff != 0
+    return True
+
+
+class Sequence:
+    """foscholder_sequencer."""
+
+    def __init__(self):
+        self.state        = OFF
+        self.count        = 0
+        self.amp_start    = 0
+        self.search_start = 0
+        self.bias_en      = 0
+        self.dco_en       = 0
+        self.div_rst      = 1
+        self.tdc_arm      = 0
+        self.out_en       = 0
+        self.run          = 0
+        self.keep         = 0
+
+
+class AmplitudeCal:
+    """foscholder_amp_cal."""
+
+    def __init__(self, parameters):
+        self.tail_code = parameters.tail_start
+        self.busy      = 0
+        self.done      = 0
+        self.fail      = 0
+        self.count     = 0
+
+
+class FeedbackCounter:
+    """foscholder_fb_counter, in the clk_fb domain."""
+
+    def __init__(self):
+        self.stage       = 0
+        self.window_sync = 0
+        self.window_last = 0
+        self.count       = 0
+
+    def edge(self, window):
+        if self.window_sync and not self.window_last:
+            self.count = 1
+        elif self.window_sync and self.count != COUNT_TOP:
+            self.count += 1
+        self.window_last = self.window_sync
+        self.window_sync = self.stage
+        self.stage = window
+
+
+class BandSearch:
+    """foscholder_band_search."""
+
+    def __init__(self):
+        self.phase          = GAP
+        self.timer          = 0
+        self.trial          = 0
+        self.band           = 16
+        self.window         = 0
+        self.busy           = 0
+        self.done           = 0
+        self.fail           = 0
+        self.last_count     = 0
+        self.chosen_count   = 0
+        self.previous_band  = 0
+        self.previous_count = 0
+        self.fine_preset    = MID_FINE
+
+
+class GainMeasure:
+    """foscholder_gain_measure."""
+
+    def __init__(self, parameters):
+        self.state            = IDLE
+        self.tried            = 0
+        self.count            = 0
+        self.pairs            = 0
+        self.attempts         = 0
+        self.first_error      = 0
+        self.middle_error     = 0
+        self.middle_saturated = 0
+        self.sum              = 0
+        self.remainder        = 0
+        self.quotient         = 0
+        self.gain             = 0
+        self.gain_valid       = 0
+        self.gain_fail        = 0
+        self.load             = 0
+        self.kp_num           = parameters.kp_num
+        self.ki_shift         = parameters.ki_shift
+
+
+class Drift:
+    """foscholder_drift."""
+
+    def __init__(self):
+        self.state       = TRACK
+        self.swap_up     = 0
+        self.start_point = 0
+        self.step        = 0
+        self.step_valid  = 0
+        self.limit       = 0
+        self.reject      = 0
+
+
+def gain_thresholds(parameters):
+    """Sum thresholds of the Ki shift, from the design Kp."""
+    nominal = parameters.kp_target // parameters.kp_num
+    return (nominal * 181 // 128, nominal * 181 // 64, nominal * 128 // 181, nominal * 64 // 181)
+
+
+# ---------------------------------------------------------------- controller
+
+class Controller:
+    """foscholder_ctrl, one reference cycle a step.
+
+    The loop core (decode, filter, sigma-delta, gear, lock and dither) runs
+    through model.controller on its own register array.
+    """
+
+    def __init__(self, parameters=None):
+        self.parameters = Parameters() if parameters is None else parameters
+        self.gains = self.parameters.gains()
+        self.thresholds = gain_thresholds(self.parameters)
+        self.rst_n = 1
+        self.reset()
+
+    # ------------------------------------------------------------ reset
+
+    def reset(self):
+        """Every register held in reset, synchroniser included."""
+        parameters = self.parameters
+        self.reset_stage   = 0
+        self.reset_n       = 0
+        self.amp_stage     = 0
+        self.amp_ok_sync   = 0
+        self.standby_stage = 0
+        self.standby_sync  = 0
+        self.registers     = Registers(parameters)
+        self.sequence      = Sequence()
+        self.amplitude     = AmplitudeCal(parameters)
+        self.counter       = FeedbackCounter()
+        self.search        = BandSearch()
+        self.measure       = GainMeasure(parameters)
+        self.drift         = Drift()
+        self.core          = core.reset_state(0)
+        self.lock_last     = 0
+        self.band          = 0
+        self.coarse_th     = 0
+        self.fine_seg      = 0
+        self.tail          = 0
+        self.pending       = Inputs()
+
+    # ------------------------------------------------------------ combinational
+
+    def measure_offset(self):
+        measure = self.measure
+        if measure.state != EXCURSION:
+            return 0
+        if measure.count <= self.parameters.excursion_cycles:
+            return 2
+        if measure.count <= 2 * self.parameters.excursion_cycles:
+            return -2
+        return 0
+
+    def measure_active(self):
+        return int(self.measure.state != IDLE)
+
+    def adjust(self):
+        drift = self.drift
+        if drift.state != SWAP:
+            return 0
+        used = drift.step if drift.step_valid else self.registers.ratio
+        return -(used << 8) if drift.swap_up else used << 8
+
+    def start_fine(self):
+        registers = self.registers
+        if registers.preset_mode:
+            return registers.preset_fine << core.FRACTION | registers.preset_fraction
+        return self.search.fine_preset
+
+    def prdata(self, psel, paddr):
+        """Read data for the address on the bus, from the registers as they stand."""
+        return int(self.read_word(paddr)) if psel else 0
+
+    def read_word(self, paddr):
+        registers, state = self.registers, self.core
+        if paddr == CONTROL:
+            return registers.control_word()
+        if paddr == STATUS:
+            return (self.sequence.state << 8 | state[core.HIGH_GEAR] << 5 | state[core.LOW_GEAR] << 4
+                    | self.drift.step_valid << 3 | self.measure.gain_valid << 2
+                    | self.sequence.run << 1 | state[core.LOCK])
+        if paddr == FLAGS:
+            return registers.flags
+        if paddr == PRESET:
+            return registers.preset_tail << 16 | registers.preset_fine << 8 | registers.preset_band
+        if paddr == FRACTION:
+            return registers.preset_fraction
+        if paddr == LOCK_CNT:
+            return registers.lock_count
+        if paddr == GAINS:
+            return registers.ki_shift << 8 | registers.kp_num
+        if paddr == RATIO:
+            return registers.fine_per_count << 16 | registers.ratio
+        if paddr == CODES:
+            return self.amplitude.tail_code << 16 | state[core.CODE] << 8 | self.band
+        if paddr == INTEGRATOR:
+            return int(state[core.INTEGRATOR])
+        if paddr == LOOP_GAIN:
+            return self.measure.gain
+        if paddr == STEP:
+            return self.drift.step
+        if paddr == BAND_COUNT:
+            return self.search.chosen_count << 16 | self.search.last_count
+        return 0
+
+    # ------------------------------------------------------------ rising edge
+
+    def rising_edge(self, pins):
+        registers, sequence, amplitude = self.registers, self.sequence, self.amplitude
+        search, measure, drift = self.search, self.measure, self.drift
+        state = self.core
+
+        off = sequence.state == OFF
+        error_half, near_zero, in_window, saturated = core.tdc_decode(state[core.SAMPLE])
+        high_gear, low_gear = int(state[core.HIGH_GEAR]), int(state[core.LOW_GEAR])
+        normal_gear = not high_gear and not low_gear
+        lock = int(state[core.LOCK])
+        run = sequence.run
+        swap = drift.state == SWAP
+        hold = bool(sequence.keep or measure.state == EXCURSION)
+
+        # band and code lines
+        if off:
+            band_next = registers.preset_band if registers.preset_mode else 16
+        elif sequence.state == SEARCH:
+            band_next = search.band
+        elif swap:
+            band_next = (self.band + (1 if drift.swap_up else -1)) & 0x1f
+        else:
+            band_next = self.band
+
+        # loop core
+        self.gains[core.KP_NUM] = registers.kp_num
+        self.gains[core.KI_SHIFT] = registers.ki_shift
+        self.gains[core.LOCK_COUNT] = registers.lock_count
+        integrator, value = core.loop_filter(state[core.INTEGRATOR], error_half, saturated,
+                                             high_gear, low_gear, bool(run), hold,
+                                             self.start_fine(), self.measure_offset(),
+                                             self.adjust(), self.gains)
+        accumulator, code_next = core.sigma_delta(state[core.ACCUMULATOR], value)
+        gear = core.gear(high_gear, low_gear, state[core.GEAR_COUNT], bool(run), swap,
+                         near_zero, self.gains[core.STAGE_COUNT])
+
+        # other blocks, from the registers before the edge
+        following = {
+            "sequence":  self.next_sequence(),
+            "amplitude": self.next_amplitude(off),
+            "search":    self.next_search(off),
+            "measure":   self.next_measure(off, run, lock, normal_gear, near_zero, saturated,
+                                           error_half),
+            "drift":     self.next_drift(off, run, lock, normal_gear),
+            "registers": self.next_registers(pins, lock, run),
+        }
+
+        core.lock_detect(state, bool(run), in_window, saturated, self.gains)
+        state[core.INTEGRATOR] = integrator
+        state[core.ACCUMULATOR] = accumulator
+        state[core.CODE] = code_next
+        state[core.HIGH_GEAR], state[core.LOW_GEAR], state[core.GEAR_COUNT] = gear
+
+        self.coarse_th, self.fine_seg = (int(word) for word in core.code_map(band_next, code_next))
+        self.tail = amplitude.tail_code
+        self.band = band_next
+        self.lock_last = lock
+        for name, block in following.items():
+            setattr(self, name, block)
+
+        self.amp_stage, self.amp_ok_sync = int(pins.amp_ok), self.amp_stage
+        self.standby_stage, self.standby_sync = int(pins.standby), self.standby_stage
+
+    def next_sequence(self):
+        parameters, registers = self.parameters, self.registers
+        old = self.sequence
+        standby = self.standby_sync or registers.standby
+        state = old.state
+        if not registers.enable:
+            state = OFF
+        elif old.state == OFF:
+            state = RELEASE if registers.preset_mode else BIAS
+        elif old.state == BIAS:
+            if old.count == (parameters.bias_cycles - 1) & 0xff:
+                state = AMP_MID
+        elif old.state == AMP_MID:
+            if self.amplitude.done:
+                state = SEARCH
+        elif old.state == SEARCH:
+            if self.search.done:
+                state = AMP_FINAL
+        elif old.state == AMP_FINAL:
+            if self.amplitude.done:
+                state = RELEASE
+        elif old.state == RELEASE:
+            if old.count == (parameters.div_reset_cycles - 1) & 0xff:
+                state = ARM
+        elif old.state == ARM:
+            state = RUN
+        elif old.state == RUN:
+            if standby:
+                state = STANDBY
+        elif old.state == STANDBY:
+            if not standby:
+                state = WAKE
+        elif old.state == WAKE:
+            if old.count == (parameters.wake_cycles - 1) & 0xff:
+                state = RELEASE
+        else:
+            state = OFF
+
+        new = copy.copy(old)
+        changed = state != old.state
+        new.state        = state
+        new.count        = 0 if changed else (old.count + 1) & 0xff
+        new.amp_start    = int(changed and state in (AMP_MID, AMP_FINAL))
+        new.search_start = int(changed and state == SEARCH)
+        new.bias_en      = int(state != OFF)
+        new.dco_en       = int(state not in (OFF, BIAS, STANDBY))
+        new.div_rst      = int(state not in (SEARCH, ARM, RUN))
+        new.tdc_arm      = int(state in (RELEASE, ARM, RUN))
+        new.out_en       = int(state in (RELEASE, ARM, RUN))
+        new.run          = int(state == RUN)
+        if state in (STANDBY, WAKE):
+            new.keep = 1
+        elif state not in (RELEASE, ARM):
+            new.keep = 0
+        return new
+
+    def next_amplitude(self, off):
+        parameters = self.parameters
+        old = self.amplitude
+        new = copy.copy(old)
+        new.done = 0
+        new.fail = 0
+        if off:
+            new.tail_code = self.registers.preset_tail if self.registers.preset_mode \
+                else parameters.tail_start
+            new.busy = 0
+            new.count = 0
+        elif self.sequence.amp_start:
+            new.tail_code = parameters.tail_start
+            new.busy = 1
+            new.count = 0
+        elif old.busy:
+            if old.count != (parameters.amp_settle - 1) & 0xff:
+                new.count = (old.count + 1) & 0xff
+            elif self.amp_ok_sync:
+                new.busy = 0
+                new.done = 1
+            elif old.tail_code == 31:
+                new.busy = 0
+                new.done = 1
+                new.fail = 1
+            else:
+                new.tail_code = old.tail_code + 1
+                new.count = 0
+        return new
+
+    def next_search(self, off):
+        parameters = self.parameters
+        old = self.search
+        new = copy.copy(old)
+        new.done = 0
+        if off:
+            new.busy = 0
+            new.window = 0
+            return new
+        if self.sequence.search_start:
+            new.phase = GAP
+            new.timer = 0
+            new.trial = 0
+            new.band = 16
+            new.window = 0
+            new.busy = 1
+            new.fail = 0
+            new.fine_preset = MID_FINE
+            return new
+        if not old.busy:
+            return new
+
+        settle_last = (parameters.count_settle - 1) & 0x3ff
+        if old.phase == GAP:
+            new.timer = (old.timer + 1) & 0x3ff
+            if old.timer == settle_last:
+                new.phase, new.timer, new.window = OPEN, 0, 1
+        elif old.phase == OPEN:
+            new.timer = (old.timer + 1) & 0x3ff
+            coarse = old.trial < 3
+            window_last = ((parameters.coarse_window if coarse else parameters.fine_window) - 1) & 0x3ff
+            if old.timer == window_last:
+                new.phase, new.timer, new.window = DRAIN, 0, 0
+        elif old.phase == DRAIN:
+            new.timer = (old.timer + 1) & 0x3ff
+            if old.timer == settle_last:
+                new.phase, new.timer = DECIDE, 0
+        else:
+            self.decide(old, new)
+        return new
+
+    def decide(self, old, new):
+        parameters = self.parameters
+        count = self.counter.count
+        target = (parameters.coarse_window if old.trial < 3 else parameters.fine_window) & 0xfff
+        fast = count >= target
+        bit_mask = (0b10000 >> old.trial) & 0x1f
+        decided = old.band if fast else old.band & ~bit_mask & 0x1f
+
+        miss_now = abs(count - parameters.fine_window)
+        miss_previous = abs(old.previous_count - parameters.fine_window)
+        take_now = miss_now < miss_previous or (miss_now == miss_previous
+                                                and old.band < old.previous_band)
+        if old.trial == 5 and not take_now:
+            chosen_band, chosen = old.previous_band, old.previous_count
+        else:
+            chosen_band, chosen = old.band, count
+
+        new.last_count = count
+        new.previous_band = old.band
+        new.previous_count = count
+        new.phase = GAP
+        if old.trial < 4:
+            new.band = decided | bit_mask >> 1
+            new.trial = old.trial + 1
+        elif old.trial == 4 and not (fast and old.band == 31):
+            new.band = (old.band + 1) & 0x1f if fast else decided
+            new.trial = 5
+        else:
+            chosen_error = chosen - parameters.fine_window
+            preset = MID_FINE + ((chosen_error * self.registers.fine_per_count) << 8)
+            new.band = chosen_band
+            new.chosen_count = chosen
+            new.busy = 0
+            new.done = 1
+            new.fail = int(abs(chosen_error) > parameters.miss_count)
+            new.fine_preset = min(max(preset, 0), core.FULL)
+
+    def next_measure(self, off, run, lock, normal_gear, near_zero, saturated, error_half):
+        parameters = self.parameters
+        old = self.measure
+        new = copy.copy(old)
+        new.gain_fail = 0
+        new.load = 0
+        if off:
+            new.state, new.tried, new.gain_valid = IDLE, 0, 0
+            return new
+        if not run or not lock:
+            new.state, new.tried = IDLE, 0
+            return new
+
+        cycles = parameters.excursion_cycles
+        if old.state == IDLE:
+            if self.registers.measure_en and normal_gear and not old.gain_valid and not old.tried:
+                new.state, new.tried = SETTLE, 1
+                new.count = new.pairs = new.attempts = new.sum = 0
+        elif old.state == SETTLE:
+            if old.count != SETTLE_GAIN - 1:
+                new.count = (old.count + 1) & 0xff
+            elif near_zero:
+                new.state, new.count = EXCURSION, 1
+        elif old.state == EXCURSION:
+            new.count = (old.count + 1) & 0xff
+            if old.count == 2:
+                new.first_error = error_half
+            if old.count == cycles + 2:
+                new.middle_error = error_half
+                new.middle_saturated = int(saturated)
+            if old.count == 2 * cycles + 2:
+                pair_valid = int(not old.middle_saturated and not saturated)
+                pair_sum = signed(2 * old.middle_error - old.first_error - error_half, 14)
+                sum_next = signed(old.sum + pair_sum, 14) if pair_valid else old.sum
+                pairs = (old.pairs + pair_valid) & 0x3f
+                new.sum = sum_next
+                new.pairs = pairs
+                new.attempts = (old.attempts + 1) & 0x3f
+                new.count = 0
+                if pairs == parameters.excursion_pairs & 0x3f:
+                    if sum_next > 0:
+                        new.state = SCALE
+                        new.remainder = (parameters.kp_target + (sum_next >> 1)) & 0x3fff
+                        new.quotient = 0
+                    else:
+                        new.state = IDLE
+                        new.gain_fail = 1
+                elif (old.attempts + 1) & 0x3f == (2 * parameters.excursion_pairs) & 0x3f:
+                    new.state = IDLE
+                    new.gain_fail = 1
+                else:
+                    new.state = SETTLE
+        elif old.state == SCALE:
+            divisor = old.sum & 0x3fff
+            if old.remainder >= divisor and old.quotient != 127:
+                new.remainder = (old.remainder - divisor) & 0x3fff
+                new.quotient = old.quotient + 1
+            else:
+                new.state = IDLE
+                new.gain = old.sum & 0xfff
+                new.gain_valid = 1
+                new.load = 1
+                new.kp_num = old.quotient if old.quotient else 1
+                new.ki_shift = self.ki_shift(old.sum)
+        return new
+
+    def ki_shift(self, total):
+        up_one, up_two, down_one, down_two = self.thresholds
+        shift = self.parameters.ki_shift
+        shift += (total >= up_one) + (total >= up_two) - (total < down_one) - (total < down_two)
+        return min(max(shift, 4), 11)
+
+    def next_drift(self, off, run, lock, normal_gear):
+        parameters = self.parameters
+        old = self.drift
+        new = copy.copy(old)
+        new.limit = 0
+        new.reject = 0
+        if off:
+            new.state, new.step_valid = TRACK, 0
+            return new
+        if not run:
+            new.state = TRACK
+            return new
+
+        integrator = int(self.core[core.INTEGRATOR])
+        fine = integrator >> core.FRACTION
+        ready = self.registers.track_en and self.measure.gain_valid and lock and normal_gear
+        if old.state == TRACK:
+            if ready and fine > parameters.fine_high:
+                if self.band == 31:
+                    new.limit = 1
+                else:
+                    new.state, new.swap_up = SWAP, 1
+            elif ready and fine < parameters.fine_low:
+                if self.band == 0:
+                    new.limit = 1
+                else:
+                    new.state, new.swap_up = SWAP, 0
+        elif old.state == SWAP:
+            new.state = RELOCK
+            new.start_point = integrator
+        elif old.state == RELOCK:
+            if normal_gear:
+                new.state = TRACK
+                moved = old.start_point - integrator if old.swap_up else integrator - old.start_point
+                rounded = (moved + 128) >> 8
+                if STEP_MIN <= rounded <= STEP_MAX:
+                    new.step = rounded & 0x3ff
+                    new.step_valid = 1
+                else:
+                    new.reject = 1
+        else:
+            new.state = TRACK
+        return new
+
+    def next_registers(self, pins, lock, run):
+        old = self.registers
+        new = copy.copy(old)
+        write = pins.psel and pins.penable and pins.pwrite
+        address, data = pins.paddr & 0x3f, pins.pwdata & 0xffff_ffff
+        legal = legal_write(address, data)
+
+        flags_set = ((self.search.done and self.search.fail) * BAND_FAIL
+                     | self.amplitude.fail * CAL_FAIL
+                     | self.measure.gain_fail * GAIN_FAIL
+                     | (self.lock_last and not lock and run) * LOCK_LOST
+                     | self.drift.limit * DRIFT_LIMIT
+                     | self.drift.reject * STEP_REJECT
+                     | (write and not legal) * BAD_WRITE)
+        flags_clear = data & 0x7f if write and legal and address == FLAGS else 0
+        new.flags = (old.flags & ~flags_clear | flags_set) & 0x7f
+
+        if self.measure.load:
+            new.kp_num, new.ki_shift = self.measure.kp_num, self.measure.ki_shift
+
+        if write and legal:
+            if address == CONTROL:
+                (new.enable, new.preset_mode, new.standby, new.dither_en, new.measure_en,
+                 new.track_en) = ((data >> bit) & 1 for bit in range(6))
+            elif address == PRESET:
+                new.preset_band = data & 0x1f
+                new.preset_fine = (data >> 8) & 0x3f
+                new.preset_tail = (data >> 16) & 0x1f
+            elif address == FRACTION:
+                new.preset_fraction = data & 0xfff
+            elif address == LOCK_CNT:
+                new.lock_count = data & 0xff
+            elif address == GAINS:
+                new.kp_num = data & 0x7f
+                new.ki_shift = (data >> 8) & 0xf
+            elif address == RATIO:
+                new.ratio = data & 0x3ff
+                new.fine_per_count = (data >> 16) & 0xff
+        return new
+
+    # ------------------------------------------------------------ one cycle
+
+    def step(self, inputs=None):
+        """One reference cycle: its rising edge, its falling edge and its clk_fb edges.
+
+        Returns the outputs as they stand after the falling edge, with prdata
+        for this cycle's bus.
+        """
+        self.edge()
+        self.drive(Inputs() if inputs is None else inputs)
+        return self.fall()
+
+    def edge(self):
+        """Rising edge that opens a cycle, on the pins driven in the cycle before."""
+        if self.rst_n and self.reset_n:
+            self.rising_edge(self.pending)
+        elif self.rst_n:
+            self.reset_stage, self.reset_n = 1, self.reset_stage
+        return self.outputs(self.pending)
+
+    def drive(self, pins):
+        """Pins of the present cycle. rst_n acts at once; the rest wait for the next edge."""
+        check(pins)
+        self.rst_n = int(pins.rst_n)
+        if not self.rst_n:
+            self.reset()
+        self.pending = copy.copy(pins)
+
+    def fall(self):
+        """Falling edge, which samples tdc_q, then the cycle's clk_fb edges."""
+        pins = self.pending
+        if self.reset_n:
+            core.falling_edge(self.core, pins.tdc_q,
+                              bool(self.registers.dither_en or self.measure_active()))
+            for _ in range(pins.fb_edges):
+                self.counter.edge(self.search.window)
+        return self.outputs(pins)
+
+    def outputs(self, pins):
+        sequence = self.sequence
+        return {
+            "coarse_th":  self.coarse_th,
+            "fine_seg":   self.fine_seg,
+            "tail":       self.tail,
+            "tdc_dither": int(self.core[core.DITHER]),
+            "bias_en":    sequence.bias_en,
+            "dco_en":     sequence.dco_en,
+            "div_rst":    sequence.div_rst,
+            "tdc_arm":    sequence.tdc_arm,
+            "out_en":     sequence.out_en,
+            "lock":       int(self.core[core.LOCK]),
+            "band_fail":  self.registers.flags & 1,
+            "cal_fail":   (self.registers.flags >> 1) & 1,
+            "prdata":     self.prdata(pins.psel, pins.paddr & 0x3f),
+            "pready":     1,
+        }
+
+    # ------------------------------------------------------------ views
+
+    @property
+    def state(self):
+        return self.sequence.state
+
+    @property
+    def fine_code(self):
+        return int(self.core[core.CODE])
+
+    @property
+    def integrator(self):
+        return int(self.core[core.INTEGRATOR])
+
+
+def check(pins):
+    limits = {"tdc_q": 0xff, "amp_ok": 1, "standby": 1, "rst_n": 1, "psel": 1, "penable": 1,
+              "pwrite": 1, "paddr": 0x3f, "pwdata": 0xffff_ffff}
+    for name, top in limits.items():
+        value = getattr(pins, name)
+        if not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+            raise ValueError(f"input {name} = {value!r} is not a {top.bit_length()}-bit value")
+    if not isinstance(pins.fb_edges, (int, np.integer)) or not 0 <= pins.fb_edges <= 64:
+        raise ValueError(f"fb_edges = {pins.fb_edges!r} is not a count of 0 to 64 edges")

@@ -1,0 +1,185 @@
+# ----------------------------------------------------------------------------
+# test_logic_sequencer.py -- controller twin
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from model import controller as core
+from model import sequencer as seq
+from model.logic_plant import TwinLoop, load_setting
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def held_in_reset(parameters=None):
+    """A twin after four cycles of rst_n low; the next step raises rst_n."""
+    twin = seq.Controller(parameters)
+    for _ in range(4):
+        twin.step(seq.Inputs(rst_n=0, amp_ok=0))
+    return twin
+
+
+def running(parameters=None):
+    """A twin just past its first edge out of reset."""
+    twin = held_in_reset(parameters)
+    for _ in range(3):
+        twin.step(seq.Inputs(amp_ok=0))
+    return twin
+
+
+def write(twin, address, data):
+    twin.step(seq.Inputs(psel=1, pwrite=1, paddr=address, pwdata=data))
+    twin.step(seq.Inputs(psel=1, penable=1, pwrite=1, paddr=address, pwdata=data))
+
+
+def read(twin, address):
+    twin.step(seq.Inputs(psel=1, paddr=address))
+    return twin.step(seq.Inputs(psel=1, penable=1, paddr=address))["prdata"]
+
+
+# ---------------------------------------------------------------- sequence
+
+def test_cold_enables_after_reset():
+    twin = held_in_reset()
+    steps = [twin.step(seq.Inputs(amp_ok=0)) for _ in range(200)]
+    assert [step["bias_en"] for step in steps].index(1) == 3
+    assert [step["dco_en"] for step in steps].index(1) == 3 + 100
+
+
+def test_preset_enables_after_reset():
+    twin = held_in_reset(seq.Parameters(preset_mode=1))
+    steps, states = [], []
+    for _ in range(12):
+        steps.append(twin.step(seq.Inputs()))
+        states.append(twin.state)
+    assert [step["dco_en"] for step in steps].index(1) == 3
+    assert [step["div_rst"] for step in steps].index(0) == 7
+    assert states.index(seq.RUN) == 8
+
+
+def test_amplitude_calibration_steps_every_20_cycles():
+    twin = running()
+    tails = [twin.step(seq.Inputs(amp_ok=0))["tail"] for _ in range(300)]
+    start = tails.index(5)
+    assert tails[start:start + 20] == [5] * 20
+    assert tails[start + 20] == 6
+
+
+# ---------------------------------------------------------------- band search
+
+def decide(count, previous_count, band, previous_band):
+    """Run the last decision of a search and return the search block after it."""
+    twin = running()
+    twin.sequence.state = seq.SEARCH
+    search = twin.search
+    search.phase, search.busy, search.trial = seq.DECIDE, 1, 5
+    search.band, search.previous_band, search.previous_count = band, previous_band, previous_count
+    twin.counter.count = count
+    twin.step(seq.Inputs())
+    return twin.search
+
+
+def test_search_takes_the_nearer_count_and_presets_fine():
+    nearer = decide(514, 500, 10, 11)
+    assert (nearer.band, nearer.chosen_count, nearer.fail) == (10, 514, 0)
+    assert nearer.fine_preset == (32 << 12) + ((2 * 123) << 8)
+
+    other = decide(500, 514, 10, 11)
+    assert (other.band, other.chosen_count) == (11, 514)
+
+
+def test_search_tie_goes_to_the_lower_band_and_fails_far_off():
+    tie = decide(510, 514, 10, 11)
+    assert (tie.band, tie.chosen_count) == (10, 510)
+    assert tie.fine_preset == (32 << 12) - ((2 * 123) << 8)
+    tie = decide(514, 510, 12, 11)
+    assert tie.band == 11
+
+    far = decide(506, 400, 10, 11)
+    assert far.fail == 1 and far.band == 10
+
+
+@pytest.mark.parametrize("shift, band, fail", [(0.0, None, 0), (+0.03, 0, 1), (-0.03, 31, 1)])
+def test_cold_start_in_and_out_of_range(shift, band, fail):
+    setting = load_setting(CASES / "logic_corner_ss.toml")
+    lowest, highest = setting.span()
+    period = 10e-9 if shift == 0 else 32 / ((highest if shift > 0 else lowest) * (1 + shift))
+    loop = TwinLoop(setting, seq.Controller(), period)
+    for _ in range(4):
+        loop.step(seq.Inputs(rst_n=0))
+    for _ in range(3000):
+        outputs = loop.step(seq.Inputs())
+        if loop.controller.state == seq.RUN:
+            break
+    assert loop.controller.state == seq.RUN
+    assert outputs["band_fail"] == fail
+    chosen = loop.controller.band
+    assert chosen in (3, 4) if band is None else chosen == band
+
+
+# ---------------------------------------------------------------- registers
+
+def test_illegal_write_flags_and_changes_nothing():
+    twin = running()
+    write(twin, seq.CONTROL, 0)
+    write(twin, seq.RATIO, 800 | 123 << 16)
+    assert read(twin, seq.RATIO) == 384 | 123 << 16
+    assert read(twin, seq.FLAGS) == seq.BAD_WRITE
+    write(twin, seq.FLAGS, seq.BAD_WRITE)
+    assert read(twin, seq.FLAGS) == 0
+    write(twin, seq.RATIO, 500 | 100 << 16)
+    assert read(twin, seq.RATIO) == 500 | 100 << 16
+    assert read(twin, seq.FLAGS) == 0
+    write(twin, seq.GAINS, 21 | 12 << 8)
+    assert read(twin, seq.GAINS) == 21 | 9 << 8
+    assert read(twin, seq.FLAGS) == seq.BAD_WRITE
+
+
+def test_illegal_flag_write_clears_nothing():
+    twin = running()
+    write(twin, seq.CONTROL, 0)
+    twin.registers.flags = seq.BAND_FAIL
+    write(twin, seq.FLAGS, seq.BAND_FAIL | 1 << 8)
+    assert read(twin, seq.FLAGS) == seq.BAND_FAIL | seq.BAD_WRITE
+    write(twin, seq.FLAGS, seq.BAND_FAIL)
+    assert read(twin, seq.FLAGS) == seq.BAD_WRITE
+
+
+def test_read_needs_psel():
+    twin = running()
+    assert twin.step(seq.Inputs(psel=0, paddr=seq.RATIO))["prdata"] == 0
+    assert twin.step(seq.Inputs(psel=1, paddr=seq.RATIO))["prdata"] == 384 | 123 << 16
+
+
+# ---------------------------------------------------------------- gain scaling
+
+def test_ki_thresholds():
+    assert seq.gain_thresholds(seq.Parameters()) == (179, 359, 89, 44)
+
+
+@pytest.mark.parametrize("total, kp_num, ki_shift", [(150, 18, 9), (136, 20, 9), (400, 7, 11),
+                                                       (60, 45, 8)])
+def test_gain_scaling(total, kp_num, ki_shift):
+    twin = running()
+    twin.sequence.state, twin.sequence.run = seq.RUN, 1
+    twin.core[core.LOCK] = 1
+    measure = twin.measure
+    measure.state, measure.sum, measure.quotient = seq.SCALE, total, 0
+    measure.remainder = 2687 + (total >> 1)
+    for _ in range(130):
+        twin.step(seq.Inputs(tdc_q=0x0f))
+        twin.core[core.LOCK] = 1
+        if twin.measure.gain_valid:
+            break
+    assert (twin.measure.kp_num, twin.measure.ki_shift, twin.measure.gain) == (kp_num, ki_shift, total)
+
+
+# ---------------------------------------------------------------- inputs
+
+@pytest.mark.parametrize("pins", [dict(tdc_q=256), dict(fb_edges=-1), dict(amp_ok=2),
+                                  dict(paddr=64), dict(rst_n=None)])
+def test_bad_inputs_raise(pins):
+    twin = running()
+    with pytest.raises(ValueError):
+        twin.step(seq.Inputs(**pins))

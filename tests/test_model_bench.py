@@ -1,0 +1,119 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py -- deck helpers and readings of the model bench
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import model as bench
+from measure.waveform import MeasurementError
+from model.blocks import DcoPoint, PhaseNoise
+
+
+def test_header_gets_the_requested_temperature(tmp_path):
+    source = tmp_path / "header.spice"
+    source.write_text("* run at tt\n.option seed=1\n.temp 27\n.param vdd=1.8\n")
+    path = bench.header({"SIGNOFF_HEADER": str(source)}, tmp_path, -40.0)
+    text = path.read_text()
+    assert ".temp -40\n" in text and ".temp 27" not in text and ".param vdd=1.8" in text
+
+
+@pytest.mark.parametrize("text", ["* no temperature\n", ".temp 27\n.TEMP 125\n"])
+def test_header_without_one_temperature_raises(tmp_path, text):
+    source = tmp_path / "header.spice"
+    source.write_text(text)
+    with pytest.raises(MeasurementError, match="temperature"):
+        bench.header({"SIGNOFF_HEADER": str(source)}, tmp_path, 125.0)
+
+
+def test_dco_codes_put_the_high_fine_code_after_the_lock_band():
+    assert bench.dco_codes(13) == [(11, 16), (12, 16), (13, 16), (13, 48), (14, 16), (15, 16)]
+    assert bench.dco_codes(0) == [(0, 16), (0, 48), (1, 16), (2, 16)]
+
+
+def test_code_lines_follow_the_bank_decode():
+    levels = dict(bench.code_lines(3, 27))
+    assert [levels[f"coarse_th{bit}"] for bit in range(5)] == [1, 1, 1, 0, 0]
+    assert [levels[f"fine_seg{bit}"] for bit in range(10)] == [1, 1, 0, 1, 1, 1, 0, 0, 0, 0]
+    assert [levels[f"tail{bit}"] for bit in range(5)] == [1, 1, 1, 0, 0]
+
+
+def test_driven_line_steps_only_where_its_level_changes():
+    steady, _ = bench.driven("bias_en", [1, 1], [5e-9])
+    assert steady == "v_bias_en s_bias_en 0 {vdd}"
+    stepped, resistor = bench.driven("div_rst", [1, 0, 0], [7e-9, 9e-9])
+    assert stepped == "v_div_rst s_div_rst 0 pwl(0 {vdd} 7.0000e-09 {vdd} 7.1000e-09 0)"
+    assert resistor == "r_div_rst s_div_rst div_rst 2k"
+
+
+def test_segment_frequencies_read_each_window():
+    time = np.arange(0, bench.RISE_TIME + 2 * bench.SEGMENT, 2e-12)
+    first = bench.RISE_TIME + bench.SEGMENT
+    frequency = np.where(time < first, 3.1e9, 3.3e9)
+    phase = np.cumsum(frequency) * 2e-12
+    table = {"time": time, "v(p1)-v(p2)": np.sin(2 * np.pi * phase)}
+    found = bench.segment_frequencies(table, 2)
+    assert found == pytest.approx([3.1e9, 3.3e9], rel=2e-4)
+    table["v(p1)-v(p2)"] = np.where(time < first, table["v(p1)-v(p2)"], 0.0)
+    with pytest.raises(MeasurementError, match="segment 1"):
+        bench.segment_frequencies(table, 2)
+
+
+def test_lock_band_from_one_temperature():
+    points = [DcoPoint(27.0, band, fine, 1 / np.sqrt(9.0e-20 + 1.1e-21 * band + 5e-23 * fine))
+              for band, fine in ((4, 16), (5, 16), (5, 48), (6, 16))]
+    target = (1 / bench.F_TARGET ** 2 - 9.0e-20 - 5e-23 * 31.5) / 1.1e-21
+    assert bench.lock_band(points, 27.0) == int(round(target))
+    rising = [DcoPoint(p.temperature, p.band, p.fine, 1e20 / p.frequency) for p in points]
+    with pytest.raises(MeasurementError, match="fall"):
+        bench.lock_band(rising, 27.0)
+
+
+def test_sources_need_a_clear_error_response():
+    frequencies = np.geomspace(1e5, 1e7, 5)
+    responses = np.ones(5, dtype=complex)
+    output = np.random.default_rng(2).standard_normal(1 << 17) * 1e-12
+    with pytest.raises(MeasurementError, match="clear"):
+        bench.by_source(frequencies, responses, np.full(5, 0.01), PhaseNoise(1.0, 0.0, "test"),
+                        output, output)
+
+
+def test_tdc_deck_samples_exactly_its_cycles(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": "cells.spice"}
+    text = bench.tdc_deck(environment, tmp_path, 27.0, -10e-12, 1e-12, 5, [0, 3, 2, 1, 3], "t.txt")
+    stop = float(text.split(".tran ")[1].split()[1])
+    last_sample = bench.TDC_FIRST + 4 * bench.REFERENCE_PERIOD + 5e-9
+    assert last_sample < stop < last_sample + bench.REFERENCE_PERIOD
+    assert "vd0    sd0    0 pwl(" in text and "vd1    sd1    0 pwl(" in text
+
+
+def test_ref_path_delays_read_each_sampled_edge():
+    step = 1e-12
+    time = np.arange(0, 48e-9, step)
+    edges = 7e-9 + 10e-9 * np.arange(5)
+    delays = np.array([0, 31e-12, 24e-12, 36e-12, 29e-12])
+    ramp = lambda at: np.clip((time - at) / 30e-12, 0, 1)
+    ref = sum(ramp(edge) - ramp(edge + 5e-9) for edge in edges) * 1.8
+    offset = sum(ramp(edge + delay) - ramp(edge + 5e-9) for edge, delay in zip(edges, delays)) * 1.8
+    table = {"time": time, "v(vdd)": np.full(len(time), 1.8), "v(ref)": ref, bench.OFFSET_NODE: offset}
+    found = bench.ref_path_delays(table, 3)
+    assert found == pytest.approx(delays[1:4], abs=1e-15)
+    with pytest.raises(MeasurementError, match="expected"):
+        bench.ref_path_delays(table, 4)
+    table[bench.OFFSET_NODE] = np.zeros(len(time))
+    with pytest.raises(MeasurementError, match="does not switch"):
+        bench.ref_path_delays(table, 3)
+
+
+def test_fraction_moves_the_lock_code_and_nothing_else():
+    from model.blocks import Blocks, Divider, Tdc, fit_dco
+    points = [DcoPoint(t, band, fine, 1 / np.sqrt(9.0e-20 * (1 + 1e-4 * t) + 1.1e-21 * band + 5e-23 * fine))
+              for t in (-40.0, 27.0, 125.0) for band, fine in ((4, 16), (5, 16), (5, 48), (6, 16))]
+    blocks = Blocks(fit_dco(points), Divider(1e-8, 7e-10), Tdc(np.arange(8) * 1e-11, 2e-12), 125.0)
+    band, fine = blocks.dco.lock_codes(bench.F_TARGET, 125.0)
+    for fraction in (0.1, 0.9):
+        moved = bench.at_fraction(blocks, fraction)
+        assert moved.dco.fine_code(band, bench.F_TARGET, 125.0) == pytest.approx(np.floor(fine) + fraction)
+        assert moved.dco.fine_lsb(band, fine, 125.0) == pytest.approx(blocks.dco.fine_lsb(band, fine, 125.0),
+                                                                     rel=1e-3)

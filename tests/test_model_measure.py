@@ -1,0 +1,175 @@
+# ----------------------------------------------------------------------------
+# test_model_measure.py -- bandwidth, peaking and jitter of known signals
+# ----------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from measure.model import (bandwidth_and_peaking, integrated_jitter, integrated_rms, log_interpolate,
+                           spectrum, tone_response)
+from measure.waveform import MeasurementError
+
+PERIOD = 10e-9
+CYCLES = 1 << 14
+AMPLITUDE = 0.5e-12
+
+
+def second_order(frequency, natural, damping):
+    """Closed-loop transfer of a type-2 loop with a zero, (2 z wn s + wn^2) / (s^2 + 2 z wn s + wn^2)."""
+    s = 2j * np.pi * frequency
+    wn = 2 * np.pi * natural
+    return (2 * damping * wn * s + wn ** 2) / (s ** 2 + 2 * damping * wn * s + wn ** 2)
+
+
+def exact_bandwidth(natural, damping):
+    a = 1 + 2 * damping ** 2
+    return natural * math.sqrt(a + math.sqrt(a ** 2 + 1))
+
+
+def exact_peaking(natural, damping):
+    grid = np.geomspace(natural / 100, natural * 100, 200001)
+    return 20 * math.log10(np.max(np.abs(second_order(grid, natural, damping))))
+
+
+def on_bin(frequency):
+    return round(frequency * CYCLES * PERIOD) / (CYCLES * PERIOD)
+
+
+def sweep(natural, damping, sign=1, noise=0.0, seed=1, tones=None):
+    generator = np.random.default_rng(seed)
+    index = np.arange(CYCLES)
+    frequencies, responses = [], []
+    for frequency in tones if tones is not None else np.geomspace(natural / 20, natural * 8, 30):
+        frequency = on_bin(frequency)
+        transfer = sign * second_order(frequency, natural, damping)
+        phase = 2 * np.pi * frequency * index * PERIOD
+        drive = AMPLITUDE * np.sin(phase)
+        response = AMPLITUDE * np.abs(transfer) * np.sin(phase + np.angle(transfer))
+        response += noise * generator.standard_normal(CYCLES)
+        frequencies.append(frequency)
+        responses.append(tone_response(drive, response, frequency, PERIOD)[0])
+    return np.array(frequencies), np.array(responses)
+
+
+# ---------------------------------------------------------------- transfer
+
+@pytest.mark.parametrize("natural, damping", [(0.5e6, 1.6), (0.8e6, 0.7), (1.0e6, 1.0)])
+def test_bandwidth_and_peaking_of_a_known_second_order_loop(natural, damping):
+    frequencies, responses = sweep(natural, damping, noise=0.02e-12)
+    bandwidth, peaking = bandwidth_and_peaking(frequencies, responses)
+    assert bandwidth == pytest.approx(exact_bandwidth(natural, damping), rel=0.03)
+    assert peaking == pytest.approx(exact_peaking(natural, damping), abs=0.1)
+
+
+def test_order_of_the_tones_does_not_matter():
+    frequencies, responses = sweep(0.8e6, 0.7)
+    forward = bandwidth_and_peaking(frequencies, responses)
+    backward = bandwidth_and_peaking(frequencies[::-1], responses[::-1])
+    assert forward == pytest.approx(backward)
+
+
+def test_overdamped_loop_reads_no_peaking_and_the_first_crossing():
+    frequencies = np.array([1e5, 1e6, 2e6, 4e6, 8e6])
+    gains = 10 ** (np.array([0.0, -1.0, -4.0, -2.0, -6.0]) / 20)
+    bandwidth, peaking = bandwidth_and_peaking(frequencies, gains.astype(complex))
+    assert peaking == 0.0
+    assert bandwidth == pytest.approx(1e6 * 2 ** (2 / 3), rel=1e-9)
+    reordered = bandwidth_and_peaking(frequencies[[3, 0, 4, 2, 1]], gains[[3, 0, 4, 2, 1]].astype(complex))
+    assert reordered == pytest.approx((bandwidth, peaking))
+
+
+def test_response_matches_gain_and_phase():
+    frequency = on_bin(1.3e6)
+    phase = 2 * np.pi * frequency * np.arange(CYCLES) * PERIOD
+    response, noise = tone_response(np.sin(phase), 0.5 * np.sin(phase - np.pi / 3), frequency, PERIOD)
+    assert abs(response) == pytest.approx(0.5, rel=1e-6)
+    assert np.angle(response) == pytest.approx(-np.pi / 3, abs=1e-6)
+    assert noise < 1e-6
+
+
+def test_swapped_sign_raises():
+    frequencies, responses = sweep(0.8e6, 0.7, sign=-1)
+    with pytest.raises(MeasurementError, match="sign"):
+        bandwidth_and_peaking(frequencies, responses)
+
+
+def test_missing_tone_raises():
+    generator = np.random.default_rng(3)
+    drive = generator.standard_normal(CYCLES)
+    with pytest.raises(MeasurementError, match="no tone"):
+        tone_response(drive, drive, on_bin(1e6), PERIOD)
+    with pytest.raises(MeasurementError, match="no tone"):
+        tone_response(np.zeros(CYCLES), drive, on_bin(1e6), PERIOD)
+
+
+@pytest.mark.parametrize("drive, response, frequency", [
+    (np.ones(CYCLES), np.ones(CYCLES - 1), on_bin(1e6)),
+    (np.ones(CYCLES), np.full(CYCLES, np.nan), on_bin(1e6)),
+    (np.ones(CYCLES), np.ones(CYCLES), on_bin(1e6) * 1.0001),
+    (np.ones(CYCLES), np.ones(CYCLES), 60e6),
+    (np.ones((2, 8)), np.ones((2, 8)), 1e6),
+])
+def test_garbled_tone_inputs_raise(drive, response, frequency):
+    with pytest.raises(MeasurementError):
+        tone_response(drive, response, frequency, PERIOD)
+
+
+def test_sweep_without_crossing_or_with_bad_points_raises():
+    frequencies = np.array([1e5, 1e6, 2e6])
+    with pytest.raises(MeasurementError, match="stays above"):
+        bandwidth_and_peaking(frequencies, np.ones(3, dtype=complex))
+    with pytest.raises(MeasurementError, match="already"):
+        bandwidth_and_peaking(frequencies, np.full(3, 0.5 + 0j))
+    with pytest.raises(MeasurementError):
+        bandwidth_and_peaking(frequencies, np.array([1, np.nan, 0.1], dtype=complex))
+    with pytest.raises(MeasurementError):
+        bandwidth_and_peaking(np.array([1e5, 1e5, 2e6]), np.array([1, 0.5, 0.1], dtype=complex))
+    with pytest.raises(MeasurementError):
+        bandwidth_and_peaking(frequencies, np.ones(2, dtype=complex))
+
+
+# ---------------------------------------------------------------- jitter
+
+SEGMENT = 1 << 16
+
+
+def test_white_noise_integrates_to_its_variance():
+    samples = np.random.default_rng(5).standard_normal(1 << 18) * 1e-12
+    assert integrated_jitter(samples, PERIOD, 10e3, 50e6, SEGMENT) == pytest.approx(1e-12, rel=0.02)
+    half = integrated_jitter(samples, PERIOD, 25e6, 50e6, SEGMENT)
+    assert half == pytest.approx(1e-12 / math.sqrt(2), rel=0.03)
+
+
+def test_tone_inside_counts_and_tone_below_does_not():
+    index = np.arange(1 << 18)
+    inside = 2e-12 * np.sin(2 * np.pi * 1e6 * index * PERIOD)
+    below = 2e-12 * np.sin(2 * np.pi * 1.2e3 * index * PERIOD)
+    assert integrated_jitter(inside, PERIOD, 10e3, 50e6, SEGMENT) == pytest.approx(2e-12 / math.sqrt(2), rel=0.02)
+    assert integrated_jitter(below, PERIOD, 10e3, 50e6, SEGMENT) < 0.02e-12
+    both = integrated_jitter(inside + 0.5 * inside[::-1], PERIOD, 10e3, 50e6, SEGMENT)
+    assert both > integrated_jitter(inside, PERIOD, 10e3, 50e6, SEGMENT)
+
+
+def test_jitter_inputs_that_cannot_be_measured_raise():
+    samples = np.random.default_rng(6).standard_normal(1 << 17)
+    with pytest.raises(MeasurementError, match="resolve"):
+        integrated_jitter(samples, PERIOD, 10e3, 50e6, 1 << 10)
+    with pytest.raises(MeasurementError):
+        integrated_jitter(samples[:100], PERIOD, 10e3, 50e6, SEGMENT)
+    with pytest.raises(MeasurementError):
+        integrated_jitter(np.append(samples, np.inf), PERIOD, 10e3, 50e6, SEGMENT)
+    frequencies, density = spectrum(samples, PERIOD, SEGMENT)
+    with pytest.raises(MeasurementError, match="ends"):
+        integrated_rms(frequencies, density, 10e3, 60e6)
+    with pytest.raises(MeasurementError):
+        integrated_rms(frequencies, density[:-1], 10e3, 50e6)
+
+
+def test_power_law_interpolation_and_its_extensions():
+    known = np.array([1e5, 1e6, 1e7])
+    values = np.array([1.0, 0.1, 0.01])
+    result = log_interpolate(np.array([1e4, 3e5, 1e8]), known, values, 2.0, -2.0)
+    assert result == pytest.approx([0.01, 1 / 3, 1e-4], rel=1e-9)
+    with pytest.raises(MeasurementError):
+        log_interpolate(np.array([1e5]), known, np.array([1.0, 0.0, 1.0]), 0, 0)
