@@ -413,6 +413,7 @@ class Controller:
         lock = int(state[core.LOCK])
         run = sequence.run
         swap = drift.state == SWAP
+        lock_lost = bool(self.lock_last and not lock and run)
         hold = bool(sequence.keep or measure.state == EXCURSION)
 
         # band and code lines
@@ -434,8 +435,8 @@ class Controller:
                                              self.start_fine(), self.measure_offset(),
                                              self.adjust(), self.gains)
         accumulator, code_next = core.sigma_delta(state[core.ACCUMULATOR], value)
-        gear = core.gear(high_gear, low_gear, state[core.GEAR_COUNT], bool(run), swap,
-                         near_zero, self.gains[core.STAGE_COUNT])
+        gear = core.gear(high_gear, low_gear, state[core.GEAR_COUNT], bool(run),
+                         swap or lock_lost, near_zero, self.gains[core.STAGE_COUNT])
 
         # other blocks, from the registers before the edge
         following = {
@@ -603,14 +604,16 @@ class Controller:
         miss_previous = abs(old.previous_count - parameters.fine_window)
         take_now = miss_now < miss_previous or (miss_now == miss_previous
                                                 and old.band < old.previous_band)
-        if old.trial == 5 and not take_now:
+        if old.trial >= 5 and not take_now:
             chosen_band, chosen = old.previous_band, old.previous_count
         else:
             chosen_band, chosen = old.band, count
+        outward_up = old.band > old.previous_band if take_now else old.previous_band > old.band
+        outward_open = chosen_band != (31 if outward_up else 0)
 
         new.last_count = count
-        new.previous_band = old.band
-        new.previous_count = count
+        new.previous_band = chosen_band
+        new.previous_count = chosen
         new.phase = GAP
         if old.trial < 4:
             new.band = decided | bit_mask >> 1
@@ -618,6 +621,9 @@ class Controller:
         elif old.trial == 4 and not (fast and old.band == 31):
             new.band = (old.band + 1) & 0x1f if fast else decided
             new.trial = 5
+        elif old.trial == 5 and outward_open:
+            new.band = chosen_band + 1 if outward_up else chosen_band - 1
+            new.trial = 6
         else:
             chosen_error = chosen - parameters.fine_window
             preset = MID_FINE + ((chosen_error * self.registers.fine_per_count) << 8)
@@ -642,6 +648,9 @@ class Controller:
             return new
 
         cycles = parameters.excursion_cycles
+        attempt_limit = 2 * parameters.excursion_pairs
+        pair_mask = (1 << parameters.excursion_pairs.bit_length()) - 1
+        attempt_mask = (1 << attempt_limit.bit_length()) - 1
         if old.state == IDLE:
             if self.registers.measure_en and normal_gear and not old.gain_valid and not old.tried:
                 new.state, new.tried = SETTLE, 1
@@ -662,12 +671,12 @@ class Controller:
                 pair_valid = int(not old.middle_saturated and not saturated)
                 pair_sum = signed(2 * old.middle_error - old.first_error - error_half, 14)
                 sum_next = signed(old.sum + pair_sum, 14) if pair_valid else old.sum
-                pairs = (old.pairs + pair_valid) & 0x3f
+                pairs = (old.pairs + pair_valid) & pair_mask
                 new.sum = sum_next
                 new.pairs = pairs
-                new.attempts = (old.attempts + 1) & 0x3f
+                new.attempts = (old.attempts + 1) & attempt_mask
                 new.count = 0
-                if pairs == parameters.excursion_pairs & 0x3f:
+                if pairs == parameters.excursion_pairs:
                     if sum_next > 0:
                         new.state = SCALE
                         new.remainder = (parameters.kp_target + (sum_next >> 1)) & 0x3fff
@@ -675,7 +684,7 @@ class Controller:
                     else:
                         new.state = IDLE
                         new.gain_fail = 1
-                elif (old.attempts + 1) & 0x3f == (2 * parameters.excursion_pairs) & 0x3f:
+                elif old.attempts == attempt_limit - 1:
                     new.state = IDLE
                     new.gain_fail = 1
                 else:

@@ -5,7 +5,7 @@
 
 module foscholder_band_search #(
     parameter int COARSE_WINDOW = 128,   // reference cycles, bits 4 to 2
-    parameter int FINE_WINDOW   = 512,   // reference cycles, bits 1 and 0
+    parameter int FINE_WINDOW   = 512,   // reference cycles, bits 1, 0 and neighbours
     parameter int SETTLE        = 6,     // cycles before and after a window
     parameter int MISS_COUNT    = 4      // counts off target that fail
 ) (
@@ -47,13 +47,18 @@ module foscholder_band_search #(
     logic               take_now;
     logic [4:0]         chosen_band;
     logic [11:0]        chosen;
+    logic               outward_up;
+    logic               outward_open;
     logic signed [12:0] chosen_error;
     logic [12:0]        chosen_miss;
     logic signed [31:0] preset_sum;
 
     // ------------------------------------------------------------ trial
     // Trials 0 to 4 set bits 4 to 0 in turn. Trial 5 counts the other band
-    // of the pair that brackets the reference.
+    // of the pair that brackets the reference, and trial 6 the band beyond
+    // the nearer of the two. A 128-cycle count is only good to about one
+    // band, so a wrong bit 2, 3 or 4 can leave the best band one step
+    // outside the pair.
 
     assign window_cycles = (trial < 3'd3) ? 10'(COARSE_WINDOW - 1) : 10'(FINE_WINDOW - 1);
     assign target        = (trial < 3'd3) ? 12'(COARSE_WINDOW) : 12'(FINE_WINDOW);
@@ -75,7 +80,7 @@ module foscholder_band_search #(
                    || (miss_now == miss_previous && band < previous_band);
 
     always_comb begin
-        if (trial == 3'd5) begin
+        if (trial >= 3'd5) begin
             chosen_band = take_now ? band : previous_band;
             chosen      = take_now ? count_fb : previous_count;
         end else begin
@@ -83,6 +88,10 @@ module foscholder_band_search #(
             chosen      = count_fb;
         end
     end
+
+    // The outward band lies past the nearer band, away from the other one
+    assign outward_up   = take_now ? (band > previous_band) : (previous_band > band);
+    assign outward_open = outward_up ? (chosen_band != 5'd31) : (chosen_band != 5'd0);
 
     // ------------------------------------------------------------ fine preset
     // A fast count needs more fine capacitance, so the preset rises with it.
@@ -154,8 +163,8 @@ module foscholder_band_search #(
 
                     DECIDE: begin
                         last_count     <= count_fb;
-                        previous_band  <= band;
-                        previous_count <= count_fb;
+                        previous_band  <= chosen_band;
+                        previous_count <= chosen;
                         phase          <= GAP;
 
                         if (trial < 3'd4) begin
@@ -164,6 +173,9 @@ module foscholder_band_search #(
                         end else if (trial == 3'd4 && !(fast && band == 5'd31)) begin
                             band  <= fast ? band + 5'd1 : decided;
                             trial <= 3'd5;
+                        end else if (trial == 3'd5 && outward_open) begin
+                            band  <= outward_up ? chosen_band + 5'd1 : chosen_band - 5'd1;
+                            trial <= 3'd6;
                         end else begin
                             band         <= chosen_band;
                             chosen_count <= chosen;

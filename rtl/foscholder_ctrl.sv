@@ -134,6 +134,7 @@ module foscholder_ctrl #(
     logic [5:0]         fine_code_next;
     logic [5:0]         fine_code;
     logic               lock_last;
+    logic               lock_lost;
 
     logic               measure_hold;
     logic signed [2:0]  measure_offset;
@@ -223,7 +224,7 @@ module foscholder_ctrl #(
         .set_band_fail     (search_done && search_fail),
         .set_cal_fail      (amp_fail),
         .set_gain_fail     (gain_fail),
-        .set_lock_lost     (lock_last && !lock && run),
+        .set_lock_lost     (lock_lost),
         .set_drift_limit   (drift_limit),
         .set_step_reject   (step_reject),
         .load_gains        (load_gains),
@@ -347,6 +348,8 @@ module foscholder_ctrl #(
     );
 
     // ------------------------------------------------------------ loop
+    // A loss of lock restarts the gear as a coarse swap does, so the loop
+    // pulls back in at the high gains.
 
     foscholder_gear #(
         .STAGE_COUNT (GEAR_STAGE_COUNT)
@@ -354,7 +357,7 @@ module foscholder_ctrl #(
         .clk_ref   (clk_ref),
         .reset_n   (reset_n),
         .run       (run),
-        .restart   (swap),
+        .restart   (swap || lock_lost),
         .near_zero (near_zero),
         .high_gear (high_gear),
         .low_gear  (low_gear)
@@ -423,6 +426,8 @@ module foscholder_ctrl #(
         else
             lock_last <= lock;
     end
+
+    assign lock_lost = lock_last && !lock && run;
 
     // ------------------------------------------------------------ gain
 

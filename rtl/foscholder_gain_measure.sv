@@ -36,33 +36,40 @@ module foscholder_gain_measure #(
 
     // 2 e1 - e0 - e2 is 8 K N half steps a pair, so with N x M = 64 the sum
     // over M pairs is K in units of 2^-9.
-    localparam int LAST     = 2 * EXCURSION_CYCLES + 2;
-    localparam int NOMINAL  = KP_TARGET / KP_NUM;
-    localparam int UP_ONE   = NOMINAL * 181 / 128;
-    localparam int UP_TWO   = NOMINAL * 181 / 64;
-    localparam int DOWN_ONE = NOMINAL * 128 / 181;
-    localparam int DOWN_TWO = NOMINAL * 64 / 181;
+    localparam int LAST          = 2 * EXCURSION_CYCLES + 2;
+    localparam int NOMINAL       = KP_TARGET / KP_NUM;
+    localparam int UP_ONE        = NOMINAL * 181 / 128;
+    localparam int UP_TWO        = NOMINAL * 181 / 64;
+    localparam int DOWN_ONE      = NOMINAL * 128 / 181;
+    localparam int DOWN_TWO      = NOMINAL * 64 / 181;
+
+    // A measurement gives up after 2 M attempts. Both counters can hold their
+    // limits, so neither test rests on a wrap to zero.
+    localparam int ATTEMPT_LIMIT = 2 * PAIRS;
+    localparam int PAIR_BITS     = $clog2(PAIRS + 1);
+    localparam int ATTEMPT_BITS  = $clog2(ATTEMPT_LIMIT + 1);
 
     initial begin
         if (EXCURSION_CYCLES * PAIRS != 64)
             $fatal(1, "EXCURSION_CYCLES x PAIRS must be 64");
     end
 
-    state_t             state;
-    logic               tried;
-    logic [7:0]         count;
-    logic [5:0]         pairs;
-    logic [5:0]         attempts;
-    logic signed [5:0]  first_error;
-    logic signed [5:0]  middle_error;
-    logic               middle_saturated;
-    logic signed [13:0] sum;
-    logic signed [13:0] pair_sum;
-    logic signed [13:0] sum_next;
-    logic               pair_valid;
-    logic [13:0]        remainder;
-    logic [6:0]         quotient;
-    logic signed [5:0]  shift_sum;
+    state_t                  state;
+    logic                    tried;
+    logic [7:0]              count;
+    logic [PAIR_BITS-1:0]    pairs;
+    logic [PAIR_BITS-1:0]    pairs_next;
+    logic [ATTEMPT_BITS-1:0] attempts;
+    logic signed [5:0]       first_error;
+    logic signed [5:0]       middle_error;
+    logic                    middle_saturated;
+    logic signed [13:0]      sum;
+    logic signed [13:0]      pair_sum;
+    logic signed [13:0]      sum_next;
+    logic                    pair_valid;
+    logic [13:0]             remainder;
+    logic [6:0]              quotient;
+    logic signed [5:0]       shift_sum;
 
     // ------------------------------------------------------------ excursion
     // count 1 to N holds the integrator plus 2 LSB, N+1 to 2N minus 2 LSB,
@@ -88,6 +95,7 @@ module foscholder_gain_measure #(
     assign pair_sum   = 14'(2 * middle_error) - 14'(first_error) - 14'(error_half);
     assign pair_valid = !middle_saturated && !saturated;
     assign sum_next   = pair_valid ? sum + pair_sum : sum;
+    assign pairs_next = pairs + PAIR_BITS'(pair_valid);
 
     // ------------------------------------------------------------ scaling
     // Kp = round(KP_TARGET / K) by repeated subtraction, at most 127 cycles.
@@ -169,10 +177,10 @@ module foscholder_gain_measure #(
                         end
                         if (count == 8'(LAST)) begin
                             sum      <= sum_next;
-                            pairs    <= pairs + 6'(pair_valid);
-                            attempts <= attempts + 6'd1;
+                            pairs    <= pairs_next;
+                            attempts <= attempts + 1'b1;
                             count    <= '0;
-                            if (pairs + 6'(pair_valid) == 6'(PAIRS)) begin
+                            if (pairs_next == PAIR_BITS'(PAIRS)) begin
                                 if (sum_next > 0) begin
                                     state     <= SCALE;
                                     remainder <= 14'(KP_TARGET) + 14'(sum_next >>> 1);
@@ -181,7 +189,7 @@ module foscholder_gain_measure #(
                                     state     <= IDLE;
                                     gain_fail <= 1'b1;
                                 end
-                            end else if (attempts + 6'd1 == 6'(2 * PAIRS)) begin
+                            end else if (attempts == ATTEMPT_BITS'(ATTEMPT_LIMIT - 1)) begin
                                 state     <= IDLE;
                                 gain_fail <= 1'b1;
                             end else begin

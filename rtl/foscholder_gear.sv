@@ -20,7 +20,7 @@ module foscholder_gear #(
     // The loop starts in high gear and steps down to low gear, then to the
     // normal gains, each on the STAGE_COUNT-th consecutive cycle with 3 or 4
     // ones. That cycle's own update still uses the gains of the stage it ends.
-    // restart re-enters high gear for a coarse swap while the loop runs.
+    // restart re-enters high gear for a coarse swap or a loss of lock.
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
             high_gear <= 1'b1;

@@ -42,6 +42,7 @@ SEQUENCE_CASES = [
     "amplitude_calibration_fails_at_top_code",
     "band_search_above_mid_band",
     "band_search_below_mid_band",
+    "band_search_recovers_a_wrong_coarse_trial",
     "band_search_fails_above_range",
     "band_search_fails_below_range",
 ]
@@ -49,6 +50,8 @@ SEQUENCE_CASES = [
 TRACKING_CASES = [
     "gain_measured_at_tt",
     "gain_measured_at_twice_the_fine_lsb",
+    "gain_gives_up_after_64_attempts",
+    "loss_of_lock_restarts_gear",
     "drift_swaps_both_ways",
     "drift_waits_for_gain",
     "standby_pin_keeps_codes",

@@ -68,12 +68,12 @@ def test_amplitude_calibration_steps_every_20_cycles():
 
 # ---------------------------------------------------------------- band search
 
-def decide(count, previous_count, band, previous_band):
-    """Run the last decision of a search and return the search block after it."""
+def decide(count, previous_count, band, previous_band, trial=6):
+    """Run one decision of a search's last trials and return the search block after it."""
     twin = running()
     twin.sequence.state = seq.SEARCH
     search = twin.search
-    search.phase, search.busy, search.trial = seq.DECIDE, 1, 5
+    search.phase, search.busy, search.trial = seq.DECIDE, 1, trial
     search.band, search.previous_band, search.previous_count = band, previous_band, previous_count
     twin.counter.count = count
     twin.step(seq.Inputs())
@@ -82,7 +82,7 @@ def decide(count, previous_count, band, previous_band):
 
 def test_search_takes_the_nearer_count_and_presets_fine():
     nearer = decide(514, 500, 10, 11)
-    assert (nearer.band, nearer.chosen_count, nearer.fail) == (10, 514, 0)
+    assert (nearer.band, nearer.chosen_count, nearer.fail, nearer.busy) == (10, 514, 0, 0)
     assert nearer.fine_preset == (32 << 12) + ((2 * 123) << 8)
 
     other = decide(500, 514, 10, 11)
@@ -100,6 +100,26 @@ def test_search_tie_goes_to_the_lower_band_and_fails_far_off():
     assert far.fail == 1 and far.band == 10
 
 
+@pytest.mark.parametrize("count, previous_count, band, previous_band, outward",
+                         [(510, 507, 4, 5, 3), (507, 510, 4, 5, 6),
+                          (513, 516, 12, 11, 13), (516, 513, 12, 11, 10)])
+def test_search_counts_the_band_past_the_nearer_of_the_pair(count, previous_count, band,
+                                                            previous_band, outward):
+    search = decide(count, previous_count, band, previous_band, trial=5)
+    nearer = band if abs(count - 512) < abs(previous_count - 512) else previous_band
+    assert (search.trial, search.band, search.busy, search.done) == (6, outward, 1, 0)
+    assert search.previous_band == nearer
+    assert search.previous_count == min(count, previous_count, key=lambda value: abs(value - 512))
+
+
+@pytest.mark.parametrize("count, previous_count, band, previous_band",
+                         [(513, 509, 0, 1), (516, 511, 30, 31)])
+def test_search_ends_at_a_rail_without_an_outward_count(count, previous_count, band, previous_band):
+    search = decide(count, previous_count, band, previous_band, trial=5)
+    assert (search.busy, search.done, search.trial) == (0, 1, 5)
+    assert search.band == (band if abs(count - 512) < abs(previous_count - 512) else previous_band)
+
+
 @pytest.mark.parametrize("shift, band, fail", [(0.0, None, 0), (+0.03, 0, 1), (-0.03, 31, 1)])
 def test_cold_start_in_and_out_of_range(shift, band, fail):
     setting = load_setting(CASES / "logic_corner_ss.toml")
@@ -115,7 +135,67 @@ def test_cold_start_in_and_out_of_range(shift, band, fail):
     assert loop.controller.state == seq.RUN
     assert outputs["band_fail"] == fail
     chosen = loop.controller.band
-    assert chosen in (3, 4) if band is None else chosen == band
+    assert chosen == (3 if band is None else band)
+
+
+# ---------------------------------------------------------------- loss of lock
+
+def locked_in_normal_gear():
+    """A preset-mode twin in RUN, locked and in normal gear."""
+    twin = held_in_reset(seq.Parameters(preset_mode=1))
+    while twin.state != seq.RUN:
+        twin.step(seq.Inputs(tdc_q=0x0f))
+    twin.step(seq.Inputs(tdc_q=0x0f))
+    twin.core[core.LOCK], twin.lock_last = 1, 1
+    twin.core[core.HIGH_GEAR], twin.core[core.LOW_GEAR] = 0, 0
+    return twin
+
+
+def gear_trace(twin, words):
+    trace = []
+    for word in words:
+        twin.step(seq.Inputs(tdc_q=word))
+        trace.append((int(twin.core[core.LOCK]), int(twin.core[core.HIGH_GEAR])))
+    return trace
+
+
+def test_loss_of_lock_restarts_the_gear():
+    trace = gear_trace(locked_in_normal_gear(), [0xff] * 24)
+    lost = [lock for lock, _ in trace].index(0)
+    assert all(high == 0 for _, high in trace[:lost + 1])
+    assert all(high == 1 for _, high in trace[lost + 1:])
+
+
+def test_short_saturation_keeps_the_normal_gear():
+    trace = gear_trace(locked_in_normal_gear(), [0xff] * 10 + [0x0f] * 20)
+    assert all(lock == 1 and high == 0 for lock, high in trace)
+
+
+# ---------------------------------------------------------------- gain attempts
+
+def last_excursion_cycle(parameters, attempts, pairs):
+    """A twin on the last cycle of a gain pair whose third reading is saturated."""
+    twin = running(parameters)
+    twin.sequence.state, twin.sequence.run = seq.RUN, 1
+    twin.core[core.LOCK] = 1
+    measure = twin.measure
+    measure.state, measure.tried = seq.EXCURSION, 1
+    measure.count = 2 * twin.parameters.excursion_cycles + 2
+    measure.attempts, measure.pairs, measure.sum = attempts, pairs, 100
+    twin.core[core.SAMPLE] = 0xff
+    twin.step(seq.Inputs(tdc_q=0x0f))
+    return twin.measure
+
+
+@pytest.mark.parametrize("parameters, limit", [(None, 64),
+                                               (seq.Parameters(excursion_cycles=1,
+                                                               excursion_pairs=64), 128)])
+def test_gain_gives_up_after_twice_the_pairs(parameters, limit):
+    last = last_excursion_cycle(parameters, limit - 1, 0)
+    assert (last.state, last.gain_fail, last.attempts, last.pairs) == (seq.IDLE, 1, limit, 0)
+
+    before = last_excursion_cycle(parameters, limit - 2, 0)
+    assert (before.state, before.gain_fail, before.attempts) == (seq.SETTLE, 0, limit - 1)
 
 
 # ---------------------------------------------------------------- registers

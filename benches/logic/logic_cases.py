@@ -20,13 +20,16 @@ PERIOD_PS         = 10000
 LOGGED_MISMATCHES = 8
 
 # ---------------------------------------------------------------- cycle limits
-SEARCH_CYCLES     = 3 * (6 + 128 + 6 + 1) + 3 * (6 + 512 + 6 + 1)
+SEARCH_CYCLES     = 3 * (6 + 128 + 6 + 1) + 4 * (6 + 512 + 6 + 1)
 AMP_CYCLES        = (31 - 4 + 1) * 20 + 3          # every tail code, and the sync
 COLD_LOCK_LIMIT   = 100 + 2 * AMP_CYCLES + SEARCH_CYCLES + 4 + 1 + 400
 GAIN_LIMIT        = COLD_LOCK_LIMIT + 64 * 16 + 128 + 100
 RUN_LIMIT         = 100 + 2 * AMP_CYCLES + SEARCH_CYCLES + 4 + 1 + 2
 PRESET_LOCK_LIMIT = 400
+COLD_START_SPEC   = 4000                           # 40 us of reference
 LOSS_LIMIT        = 16 + 3
+RELOCK_LIMIT      = 600
+ATTEMPT_LIMIT     = 64
 OUT_OF_RANGE      = 0.03
 
 ENABLE       = 1 << 0
@@ -92,6 +95,7 @@ class Harness:
         self.facts = {}
         self.clock = None
         self.released = 0
+        self.tdc_fault = None   # word forced in place of the plant's, or None
 
     async def start(self):
         dut = self.dut
@@ -142,6 +146,9 @@ class Harness:
                                    dco_en, div_rst, temperature)
         word = self.plant.word(now * 1e-12, self.armed_before, self.dither_before,
                                self.period_ps * 1e-12)
+        forced = self.tdc_fault(self) if self.tdc_fault is not None else None
+        if forced is not None:
+            word = forced
         for rise in rises:
             rise_ps = round(rise * 1e12)
             if (rise_ps - now) % self.period_ps == 0:
@@ -311,6 +318,8 @@ async def cold_start(harness):
     locked = await harness.run(COLD_LOCK_LIMIT, until=lambda outputs: outputs["lock"] == 1)
     harness.expect(locked is not None, f"no lock within {COLD_LOCK_LIMIT} cycles of reset")
     harness.facts["lock_cycles_after_reset"] = harness.cycle - harness.released if locked else None
+    harness.expect(harness.cycle - harness.released <= COLD_START_SPEC,
+                   f"lock later than {COLD_START_SPEC} cycles after reset")
     outputs = harness.outputs
     harness.expect(outputs["band_fail"] == 0, "band_fail raised in range")
     harness.expect(outputs["cal_fail"] == 0, "cal_fail raised")
@@ -321,7 +330,10 @@ async def cold_start(harness):
     await harness.run(50)
     words = await harness.read_all()
     harness.expect(words[seq.STATUS] & 1, "lock not held after the gain measurement")
-    harness.facts.update(band=words[seq.CODES] & 0x1f, fine=(words[seq.CODES] >> 8) & 0x3f,
+    band = words[seq.CODES] & 0x1f
+    centre = centre_band(lock_codes(harness.setting))
+    harness.expect(band == centre, f"search chose band {band}, not the centre band {centre}")
+    harness.facts.update(band=band, fine=(words[seq.CODES] >> 8) & 0x3f,
                          tail=(words[seq.CODES] >> 16) & 0x1f, gain=words[seq.LOOP_GAIN],
                          kp_num=words[seq.GAINS] & 0x7f, ki_shift=(words[seq.GAINS] >> 8) & 0xf,
                          chosen_count=words[seq.BAND_COUNT] >> 16)
@@ -499,8 +511,10 @@ async def drift_at_band_31(dut):
 # ---------------------------------------------------------------- stopped feedback
 # The divider output is held low in lock while the DCO and the reference run
 # on. Lock must fall within LOSS_LIMIT cycles, the lock lost flag must rise,
-# and the codes must stay on legal lines. The run after clk_fb returns is
-# logged and not judged, because no relock is specified after a loss.
+# and the codes must stay on legal lines. The loss must put the gear back in
+# high gear on the next edge, and the loop must lock again within
+# RELOCK_LIMIT cycles of clk_fb returning, starting from wherever the
+# integrator ran while the feedback was missing.
 
 async def stopped_feedback(harness):
     await harness.start()
@@ -513,12 +527,18 @@ async def stopped_feedback(harness):
     harness.plant.stopped = True
     lost = await harness.run(LOSS_LIMIT, until=lambda outputs: outputs["lock"] == 0)
     harness.expect(lost is not None, f"lock held {LOSS_LIMIT} cycles after clk_fb stopped")
-    await harness.run(200)
+    await harness.run(1)
+    restarted = harness.probe("gear_control.high_gear")
+    harness.expect(restarted == 1, "gear not back in high gear after the loss")
+    await harness.run(199)
     flags = await harness.read_register(seq.FLAGS)
     harness.expect(flags & seq.LOCK_LOST, "lock lost flag not raised")
     harness.plant.stopped = False
     relocked = await harness.run(2000, until=lambda outputs: outputs["lock"] == 1)
-    harness.facts.update(loss_cycles=lost, relock_cycles_after_return=relocked, flags=flags)
+    harness.expect(relocked is not None and relocked <= RELOCK_LIMIT,
+                   f"no relock within {RELOCK_LIMIT} cycles of clk_fb returning")
+    harness.facts.update(loss_cycles=lost, high_gear_after_loss=restarted,
+                         relock_cycles_after_return=relocked, flags=flags)
 
 
 @cocotb.test()
@@ -583,6 +603,48 @@ async def stuck_coarse_bank(harness):
 @cocotb.test()
 async def coarse_bank_stuck(dut):
     await guarded(Harness(dut, "coarse_bank_stuck", setting("ss")), stuck_coarse_bank)
+
+
+# ---------------------------------------------------------------- dropped gain pairs
+# The TDC word of every pair's third reading is forced saturated, so every
+# pair is dropped. The measurement must give up once, on its 64th attempt,
+# raise gain_fail, keep no gain and leave the loop locked.
+
+def third_reading_saturated(harness):
+    if harness.probe("gain_measure.state") == seq.EXCURSION \
+            and harness.probe("gain_measure.count") == 2 * harness.twin.parameters.excursion_cycles + 2:
+        harness.facts["forced_readings"] = harness.facts.get("forced_readings", 0) + 1
+        return 0xff
+    return None
+
+
+async def dropped_pairs(harness):
+    await harness.start()
+    codes = lock_codes(harness.setting)
+    band = centre_band(codes)
+    await preset_start(harness, band, codes[band], MEASURE)
+    locked = await harness.run(PRESET_LOCK_LIMIT, until=lambda outputs: outputs["lock"] == 1)
+    harness.expect(locked is not None, "no lock from the preset codes")
+    harness.tdc_fault = third_reading_saturated
+    failed = await harness.run(ATTEMPT_LIMIT * 40,
+                               until=lambda outputs: harness.probe("gain_measure.gain_fail"))
+    harness.expect(failed is not None, "no gain_fail with every pair dropped")
+    attempts = harness.probe("gain_measure.attempts")
+    harness.expect(attempts == ATTEMPT_LIMIT == harness.twin.measure.attempts,
+                   f"gave up after {attempts} attempts, not {ATTEMPT_LIMIT}")
+    await harness.run(300)
+    words = await harness.read_all()
+    harness.expect(harness.facts.get("forced_readings") == ATTEMPT_LIMIT,
+                   "a measurement ran again after gain_fail")
+    harness.expect(words[seq.FLAGS] & seq.GAIN_FAIL, "gain fail flag not raised")
+    harness.expect(not words[seq.STATUS] & 4, "gain valid with every pair dropped")
+    harness.expect(words[seq.STATUS] & 1, "lock not held through the measurement")
+    harness.facts.update(fail_cycles_after_lock=failed, attempts=attempts, flags=words[seq.FLAGS])
+
+
+@cocotb.test()
+async def gain_pairs_all_dropped(dut):
+    await guarded(Harness(dut, "gain_pairs_all_dropped", setting("tt")), dropped_pairs)
 
 
 # ---------------------------------------------------------------- no swing

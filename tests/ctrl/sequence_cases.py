@@ -17,7 +17,7 @@ BIAS_CYCLES   = 100
 TAIL_START    = 4
 AMP_SETTLE    = 20
 DIV_RESET     = 4
-SEARCH_CYCLES = 3 * (6 + 128 + 6 + 1) + 3 * (6 + 512 + 6 + 1)
+SEARCH_CYCLES = 3 * (6 + 128 + 6 + 1) + 4 * (6 + 512 + 6 + 1)
 
 
 # ---------------------------------------------------------------- DCO model
@@ -218,6 +218,30 @@ async def band_search_below_mid_band(dut):
     assert band == 11 and not fail
     assert count in (510, 511)
     assert fine == 32 + (count - 512) * 123 / 16
+
+
+@cocotb.test()
+async def band_search_recovers_a_wrong_coarse_trial(dut):
+    # Band 19 lies 2 MHz fast of the reference and band 20 17 MHz slow. The
+    # 128-cycle count of band 20 reads 128, so bit 2 is kept, and the pair
+    # after bit 0 is bands 20 and 21. The count past band 20 finds band 19.
+    oscillator = Oscillator(60e6)
+    counts = {}
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.clk_ref)
+            await ReadOnly()
+            if int(dut.band_search.busy.value) and int(dut.band_search.phase.value) == 3:
+                trial = int(dut.band_search.trial.value)
+                counts[trial] = (int(dut.band_search.band.value), int(dut.count_fb.value))
+
+    watcher = cocotb.start_soon(watch())
+    band, fine, fail, count = await search(dut, oscillator)
+    watcher.cancel()
+    assert counts[2] == (20, 128) and counts[5][0] == 20 and counts[6][0] == 19
+    assert band == oscillator.best_band() == 19 and not fail
+    assert count in (512, 513)
 
 
 @cocotb.test()

@@ -35,6 +35,7 @@ class Loop:
         self.band = None
         self.cycle = 0
         self.records = []
+        self.fault = None       # TDC word forced in place of the model's, or None
 
     def lock_code(self, band):
         return self.base - self.coarse * (band - self.band)
@@ -60,7 +61,9 @@ class Loop:
             if running:
                 self.base += self.ramp
                 self.model.lock_code = self.lock_code(band)
-                dut.tdc_q.value = thermometer(self.model.tdc_ones(dither))
+                word = thermometer(self.model.tdc_ones(dither))
+                forced = self.fault(dut) if self.fault is not None else None
+                dut.tdc_q.value = word if forced is None else forced
                 self.model.advance(code)
             else:
                 dut.tdc_q.value = thermometer(4)
@@ -122,6 +125,79 @@ async def gain_measured_at_twice_the_fine_lsb(dut):
     assert kp_num == int(KP_TARGET / gain + 0.5) and 9 <= kp_num <= 11
     assert ki_shift == 10
     dut._log.info(f"double: K {gain / 512:.4f} against {expected / 512:.4f}, Kp {kp_num}/64")
+
+
+# The third reading of every pair is saturated, so every pair is dropped and
+# the measurement must give up on its 64th attempt, once, and keep no gain.
+
+EXCURSION      = 2
+LAST_EXCURSION = 6     # 2N + 2
+
+
+class ThirdReadingSaturated:
+    """Forces a saturated word for the third reading of every pair and counts them."""
+
+    def __init__(self):
+        self.forced = 0
+
+    def __call__(self, dut):
+        if int(dut.gain_measure.state.value) == EXCURSION \
+                and int(dut.gain_measure.count.value) == LAST_EXCURSION:
+            self.forced += 1
+            return thermometer(8)
+        return None
+
+
+@cocotb.test()
+async def gain_gives_up_after_64_attempts(dut):
+    loop = await start(dut, CORNERS["tt"], 32.4, GAIN_MEASURE)
+    await wait_for(dut, lambda: int(dut.lock.value), 300, "lock")
+    fault = ThirdReadingSaturated()
+    loop.fault = fault
+    await wait_for(dut, lambda: int(dut.gain_measure.gain_fail.value), 64 * 40, "gain_fail")
+    assert (int(dut.gain_measure.attempts.value), int(dut.gain_measure.pairs.value)) == (64, 0)
+    assert fault.forced == 64
+
+    # no retry within the same lock
+    for _ in range(300):
+        await RisingEdge(dut.clk_ref)
+        await ReadOnly()
+        assert not int(dut.gain_measure.gain_fail.value)
+        assert int(dut.gain_measure.state.value) == 0
+    assert fault.forced == 64
+    assert not int(dut.gain_measure.gain_valid.value) and int(dut.lock.value)
+
+
+# ---------------------------------------------------------------- loss of lock
+# The TDC reads a very late edge in lock until lock falls. The gear must go
+# back to high gear on the next edge and step down through low gear while
+# the loop pulls back in.
+
+def gear(dut):
+    return 2 * int(dut.gear_control.high_gear.value) + int(dut.gear_control.low_gear.value)
+
+
+@cocotb.test()
+async def loss_of_lock_restarts_gear(dut):
+    loop = await start(dut, CORNERS["tt"], 30.0, DITHER)
+    await wait_for(dut, lambda: int(dut.lock.value), 300, "lock")
+    await wait_for(dut, lambda: gear(dut) == 0, 300, "normal gear")
+    loop.fault = lambda dut: thermometer(8)
+    await wait_for(dut, lambda: not int(dut.lock.value), 20, "loss of lock")
+    assert gear(dut) == 0
+    loop.fault = None
+
+    gears = []
+    for _ in range(400):
+        await RisingEdge(dut.clk_ref)
+        await ReadOnly()
+        gears.append(gear(dut))
+        if int(dut.lock.value):
+            break
+    assert int(dut.lock.value), "no relock"
+    assert gears[0] == 2 and 1 in gears
+    assert set(gears[:gears.index(1)]) == {2}
+    dut._log.info(f"relock {len(gears)} cycles after the loss")
 
 
 # ---------------------------------------------------------------- drift
