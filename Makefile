@@ -5,7 +5,8 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest signoff loop loop-pilot loop-behavioural dco tdc divider tables resonator
+.PHONY: setup test pytest signoff loop loop-pilot loop-behavioural loop-ss loop-ff loop-crossings
+.PHONY: dco tdc divider tables resonator
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -29,6 +30,35 @@ loop-pilot: setup
 loop-behavioural: setup
 	$(PYTHON) -m benches.cosim.build
 	ngspice -b benches/loop_behavioural.sp
+
+# ---------------------------------------------------------------- loop at ss and ff, out of CI
+# FOSCHOLDER_LOOP_WHOLE adds the whole transistor loop at a corner other than
+# tt. Each corner has its own run folder, so the two targets can run at once.
+CORNER_RUNS := build/loop_corners
+
+loop-ss loop-ff: setup
+	@corner=$(@:loop-%=%); out=$(CORNER_RUNS)/$$corner; status=0; \
+	FOSCHOLDER_LOOP_WHOLE=1 signoff sim signoff/foscholder.toml loop --corner $$corner \
+	    --out $$out || status=$$?; \
+	grep -E '^[a-z_]+ = ' $$out/spec/loop/$$corner/command.log || status=1; \
+	cat $$out/spec/table.md; \
+	exit $$status
+
+# Settling run and ten cycles off the corners: slow and cold, fast and hot at
+# the low supply, and fast transistors with the slow corner's coil. --at sets
+# only the supply, the temperature or a deck parameter, so the kit's resistor
+# and MIM corners can't be crossed with the transistors here.
+CROSSINGS := "slow_cold ss --at temp=-40" \
+             "fast_hot_low_supply ff --at temp=125 --at vdd=1.71" \
+             "fast_slow_coil ff --at qcoil=10"
+
+loop-crossings: setup
+	@status=0; for crossing in $(CROSSINGS); do \
+	    set -- $$crossing; name=$$1; corner=$$2; shift 2; \
+	    signoff sim signoff/foscholder.toml loop --corner $$corner "$$@" \
+	        --out $(CORNER_RUNS)/$$name || status=1; \
+	    cat $(CORNER_RUNS)/$$name/spec/table.md; \
+	done; exit $$status
 
 # ---------------------------------------------------------------- tests
 test: setup pytest signoff

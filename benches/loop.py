@@ -8,9 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import loop_settle
 from benches.cosim.build import build
 from benches.cosim.deck import CODE_LINES, PORTS, controller_subckt, start_levels, start_parameters
-from measure.loop import average_power_mw, in_loop_zero, lock_summary, phase_errors, sampled_bits
+from measure.loop import (average_power_mw, count_ok, fine_codes, in_loop_zero,
+                          lock_summary, periods_per_feedback, phase_errors, rise_time,
+                          sampled_bits, settle_summary, sign_ok, write_cycle_table)
 from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,25 +27,31 @@ RESET_RELEASE = 2e-9        # before the first reference edge
 DIV_RESET     = 2           # divider released on the fifth reference edge
 KICK_TIME     = 1e-9        # nominal, moved to set the start phase
 START_ERROR   = 30e-12      # first feedback edge after the reference edge
-RACE_MARGIN   = 50e-12      # from the release to the first counted DCO edge
+LEAD_MIN      = 90e-12      # release to the first counted DCO edge, at least
+RELEASE_GUARD = 10e-12      # the DCO edge before the release stays this far ahead of it
+CHECK_STEP    = 40e-12      # later first DCO edge after a start check that missed it
+CHECK_TRIES   = 5
 START_CYCLES  = 6           # reference edges up to the first compared one
 CYCLES        = int(os.environ.get("FOSCHOLDER_LOOP_CYCLES", 130))
+SHORT_CYCLES  = 10
 POWER_CYCLES  = min(50, CYCLES // 2)
 LOCK_COUNT    = 64
 TAIL_CODE     = 7
 SAMPLE_DELAY  = REF_PERIOD / 2
 FIT_BAND      = 13
 FIT_FINE      = (16, 48)
-FIT_TIME      = 30e-9
-FIT_WINDOW    = 6e-9
+FIT_SEGMENT   = 15e-9       # band and fine code held, then the next pair
+FIT_WINDOW    = 6e-9        # measured at the end of each segment
 COARSE_STEP   = 20e6        # design value, used only to pick the next band to try
 TIME_STEP     = 1 / F_TARGET / 50
+SETTLE_STEP   = 25e-12      # no transistor DCO in the settling run
 FRACTION      = 4096
 
 ENABLES = ["bias_en", "dco_en", "div_rst", "tdc_arm", "out_en"]
 TDC_LINES = [f"q{bit}" for bit in range(8)]
 DITHER_LINES = ["dither0", "dither1"]
 CLOCK_TREE = ["ctree1600 clk1600 0 200f", "ctree800  clk800  0 200f"]
+DCO_NODES = ["v(p1)", "v(p2)"]
 
 
 # ---------------------------------------------------------------- codes
@@ -118,17 +127,27 @@ def control(stop, saved, table):
     ])
 
 
+def fit_segments(band):
+    """Band and fine code of each fit segment: two fine codes, then the next band."""
+    neighbour = band + 1 if band < 31 else band - 1
+    return [(band, FIT_FINE[0]), (band, FIT_FINE[1]), (neighbour, FIT_FINE[1])]
+
+
 def fit_deck(environment, band):
-    """The clock path alone at one band, at the first fit fine code, then at the second."""
-    half = FIT_TIME / 2
-    first, second = (start_levels(band, fine, TAIL_CODE) for fine in FIT_FINE)
+    """The clock path alone, stepping through the fit segments."""
+    segments = fit_segments(band)
+    levels = [start_levels(code_band, fine, TAIL_CODE) for code_band, fine in segments]
     sources = []
     for line in CODE_LINES:
-        low, high = ("{vdd}" if first[line] else "0"), ("{vdd}" if second[line] else "0")
-        if low == high:
-            sources.append(f"v_{line} s_{line} 0 {low}")
+        values = ["{vdd}" if level[line] else "0" for level in levels]
+        if len(set(values)) == 1:
+            sources.append(f"v_{line} s_{line} 0 {values[0]}")
         else:
-            sources.append(f"v_{line} s_{line} 0 pwl(0 {low} {half:.4e} {low} {half + 50e-12:.4e} {high})")
+            points = [f"0 {values[0]}"]
+            for index in range(1, len(values)):
+                step = index * FIT_SEGMENT
+                points.append(f"{step:.4e} {values[index - 1]} {step + 50e-12:.4e} {values[index]}")
+            sources.append(f"v_{line} s_{line} 0 pwl({' '.join(points)})")
         sources.append(f"r_{line} s_{line} {line} 2k")
     for line in ("bias_en", "dco_en", "div_rst", "out_en"):
         sources.append(f"v_{line} s_{line} 0 {{vdd}}")
@@ -139,7 +158,7 @@ def fit_deck(environment, band):
         clock_path_instance(),
         *CLOCK_TREE,
         kick(KICK_TIME),
-        control(FIT_TIME, ["v(p1)-v(p2)"], "fit.txt"),
+        control(len(segments) * FIT_SEGMENT, ["v(p1)-v(p2)"], "fit.txt"),
     ])
 
 
@@ -168,19 +187,19 @@ def start_deck(environment, levels, kick_time):
     ])
 
 
-def loop_deck(environment, levels, cycles, kick_time):
+def loop_deck(environment, levels, cycles, kick_time, extra=(), table="loop.txt"):
     stop = REF_DELAY + (cycles + START_CYCLES) * REF_PERIOD
     saved = (["v(clk_ref)", "v(fb)", "v(lock)", "v(div_rst)", "v(xanalog.xclock.clk3200)",
               "i(vsupply)"]
              + [f"v(fine_seg{bit})" for bit in range(10)]
-             + [f"v({line})" for line in TDC_LINES + DITHER_LINES])
+             + [f"v({line})" for line in TDC_LINES + DITHER_LINES] + list(extra))
     return "\n".join([
         header(f"foscholder closed loop, {cycles} reference cycles", environment),
         controller_instance(levels),
         analog_instance(),
         *CLOCK_TREE,
         kick(kick_time),
-        control(stop, saved, "loop.txt"),
+        control(stop, saved, table),
     ])
 
 
@@ -211,25 +230,32 @@ def frequency(time, value, start, stop):
 
 
 def fit_presets(folder, environment):
-    """Band and fine code that put the DCO nearest 3.2 GHz, from one short run a band."""
+    """Band and fine code that put the DCO nearest 3.2 GHz, from one short run a band.
+
+    Also returns the frequency change a fine code and a band there, signed.
+    """
     band = FIT_BAND
     cpu = 0.0
     for _ in range(3):
         cpu += ngspice(folder, f"fit_{band}", fit_deck(environment, band))
         table = read_table(folder / "fit.txt")
         time, value = table["time"], table[list(table)[1]]
-        half = FIT_TIME / 2
-        measured = [frequency(time, value, half - FIT_WINDOW, half),
-                    frequency(time, value, FIT_TIME - FIT_WINDOW, FIT_TIME)]
+        segments = fit_segments(band)
+        measured = [frequency(time, value, (index + 1) * FIT_SEGMENT - FIT_WINDOW,
+                              (index + 1) * FIT_SEGMENT) for index in range(len(segments))]
         per_code = (measured[0] - measured[1]) / (FIT_FINE[1] - FIT_FINE[0])
         if per_code <= 0:
             raise MeasurementError("the DCO frequency does not fall as the fine code rises")
+        per_band = (measured[2] - measured[1]) / (segments[2][0] - band)
         fine = FIT_FINE[0] + (measured[0] - F_TARGET) / per_code
         print(f"fit: band {band}, f(fine {FIT_FINE[0]}) = {measured[0] / 1e9:.4f} GHz, "
               f"f(fine {FIT_FINE[1]}) = {measured[1] / 1e9:.4f} GHz, "
-              f"{per_code / 1e6:.3f} MHz a fine LSB, 3.2 GHz at fine {fine:.2f}")
+              f"{per_code / 1e6:.3f} MHz a fine LSB, 3.2 GHz at fine {fine:.2f}, "
+              f"f(band {segments[2][0]}, fine {FIT_FINE[1]}) = {measured[2] / 1e9:.4f} GHz, "
+              f"{per_band / 1e6:+.2f} MHz a band")
         if 12 <= fine <= 52:
-            return band, fine, cpu
+            return {"band": band, "fine": FIT_FINE[0], "f_hz": measured[0],
+                    "hz_per_fine": -per_code, "hz_per_band": per_band, "lock_fine": fine}, cpu
         band += int(round((fine - 32) * per_code / COARSE_STEP)) or (1 if fine > 32 else -1)
         band = min(max(band, 0), 31)
     raise MeasurementError("no band puts 3.2 GHz inside fine codes 12 to 52")
@@ -253,6 +279,16 @@ def edges_and_errors(table, vdd):
     return ref, phase_errors(ref, fb, REF_PERIOD / 4)
 
 
+def release_lag(table, vdd):
+    """From the reference edge at the TDC pin to the divider's release."""
+    released = release_time(table, vdd)
+    ref = crossings(table["time"], table["v(clk_ref)"], vdd / 2, "rise")
+    ref = ref[ref < released]
+    if len(ref) == 0:
+        raise MeasurementError("no reference edge before the release")
+    return released - ref[-1]
+
+
 def first_error(errors):
     valid = np.nonzero(np.isfinite(errors))[0]
     if len(valid) == 0:
@@ -260,36 +296,219 @@ def first_error(errors):
     return errors[valid[0]], valid[0]
 
 
-def kick_shift(error, lead, period):
-    """Move of the start kick that brings the first error to START_ERROR.
+def kick_shift(error, lead, period, aim=START_ERROR, lead_min=LEAD_MIN):
+    """Move of the start kick that brings the first error to aim.
 
     Moving the kick moves every DCO edge by the same time, as long as the
-    first DCO edge after the release stays the same one, so the move is
-    held inside the race margin on both sides.
+    first DCO edge after the release stays the same one. The divider's reset
+    lets go some time after div_rst crosses half supply, so the first edge
+    is kept lead_min after the crossing. An edge just ahead of the crossing
+    is never counted.
     """
-    return float(np.clip(START_ERROR - error, -lead + RACE_MARGIN, period - lead - RACE_MARGIN))
+    return float(np.clip(aim - error, lead_min - lead, period - RELEASE_GUARD - lead))
 
 
 def start_phase(folder, environment, levels, vdd, period):
+    """First error, DCO lead, release-to-edge delay and fb edge of the loop without its TDC."""
     cpu = ngspice(folder, "start", start_deck(environment, levels, KICK_TIME))
     table = read_table(folder / "start.txt")
-    _, errors = edges_and_errors(table, vdd)
-    error, _ = first_error(errors)
+    ref, errors = edges_and_errors(table, vdd)
+    error, first = first_error(errors)
     released = release_time(table, vdd)
     clock = crossings(table["time"], table["v(xclock.clk3200)"], vdd / 2, "rise")
     clock = clock[clock > released]
     if len(clock) == 0:
         raise MeasurementError("no DCO edge after the divider's release")
     lead = clock[0] - released
-    shift = kick_shift(error, lead, period)
+    edge = ref[first] + error
+    start = {"error": error, "lead": lead, "delay": edge - released,
+             "lag": release_lag(table, vdd),
+             "rise": rise_time(table["time"], table["v(fb)"], 0.1 * vdd, 0.9 * vdd, edge),
+             "cpu": cpu}
     print(f"start: first feedback edge {error * 1e12:.1f} ps after the reference edge, "
-          f"first DCO edge {lead * 1e12:.1f} ps after the release, kick moved {shift * 1e12:.1f} ps")
-    return KICK_TIME + shift, cpu
+          f"{start['delay'] * 1e9:.4f} ns after the release, {start['rise'] * 1e12:.1f} ps "
+          f"from 10 to 90 %, first DCO edge {lead * 1e12:.1f} ps after the release")
+    return start
+
+
+def checked_kick(folder, environment, levels, vdd, start, period):
+    """Kick for START_ERROR, checked by running the start deck again.
+
+    A first DCO edge that comes before the divider's reset has let go is
+    not counted, and the error then comes out a DCO period late. At ss
+    (schematic) edges 90 and 130 ps after the crossing were missed and one
+    170 ps after it was counted, so after a miss the check moves the first
+    edge CHECK_STEP later and tries again.
+    """
+    lead_min = LEAD_MIN
+    cpu = 0.0
+    for _ in range(CHECK_TRIES):
+        shift = kick_shift(start["error"], start["lead"], period, START_ERROR, lead_min)
+        aimed = start["error"] + shift
+        cpu += ngspice(folder, "start_check", start_deck(environment, levels, KICK_TIME + shift))
+        _, errors = edges_and_errors(read_table(folder / "start.txt"), vdd)
+        error, _ = first_error(errors)
+        print(f"start check: kick moved {shift * 1e12:.1f} ps, first DCO edge "
+              f"{(start['lead'] + shift) * 1e12:.1f} ps after the release, "
+              f"first error {error * 1e12:.1f} ps against {aimed * 1e12:.1f} ps aimed")
+        if abs(error - aimed) < period / 4:
+            return KICK_TIME + shift, cpu
+        lead_min = start["lead"] + shift + CHECK_STEP
+    raise MeasurementError("the divider missed the first DCO edge at every start tried")
+
+
+# ---------------------------------------------------------------- settling run
+
+def settle_deck(environment, levels, fit, delay, rise, cycles=loop_settle.SETTLE_LIMIT,
+                table="settle.txt"):
+    stop = REF_DELAY + (START_CYCLES + cycles) * REF_PERIOD
+    saved = ["v(clk_ref)", "v(fb)", "v(lock)", "v(div_rst)"]
+    return "\n".join([
+        header("foscholder settling run, fitted DCO and divider, TDC on transistors", environment),
+        "xrefbuf ref_pin vdd clk_ref vdd 0 ref_buffer",
+        "cwref clk_ref 0 20f",
+        instance("xtdc", ["clk_ref", "fb", "tdc_arm"] + DITHER_LINES + TDC_LINES + ["vdd", "0"],
+                 "tdc"),
+        controller_instance(levels),
+        *loop_settle.line_loads(),
+        loop_settle.dco_divider(fit, delay, rise, F_TARGET),
+        instance("xdco", CODE_LINES + ["dco_en", "div_rst", "fb", "vdd", "0"],
+                 "dco_divider_fitted"),
+        f"cwfb fb 0 {loop_settle.FB_LOAD}",
+        *loop_settle.lock_monitor(),
+        f".tran {SETTLE_STEP:.4e} {stop:.4e} 0 {SETTLE_STEP:.4e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=15",
+        loop_settle.stop_line(),
+        "run",
+        f"wrdata {table} {' '.join(saved)}",
+        "shell cp /proc/$$/stat ngspice_stat.txt",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def settling_run(folder, environment, levels, fit, start, vdd):
+    # The fitted divider has no race with the DCO at its release, so it takes
+    # the delay that gives the aimed start error whatever the kick could reach.
+    # The release itself comes at another time than in the start run (14.5 ps
+    # early at ff, 125 C, 1.71 V with 20 fF on div_rst, schematic), so a run
+    # up to the release measures it first.
+    delay = start["delay"] + START_ERROR - start["error"]
+    cpu = ngspice(folder, "settle_release", settle_deck(environment, levels, fit, delay,
+                                                        start["rise"], 0, "release.txt"))
+    lag = release_lag(read_table(folder / "release.txt"), vdd)
+    delay += start["lag"] - lag
+    print(f"settle: release {lag * 1e12:.1f} ps after the reference edge, "
+          f"{start['lag'] * 1e12:.1f} ps in the start run")
+    print(f"settle: fitted divider, first feedback edge {delay * 1e9:.4f} ns after the release, "
+          f"{start['rise'] * 1e12:.1f} ps edge, {fit['hz_per_fine'] / 1e6:.3f} MHz a fine code, "
+          f"{fit['hz_per_band'] / 1e6:.2f} MHz a band, lock must hold "
+          f"{loop_settle.HOLD_CYCLES} cycles")
+    cpu += ngspice(folder, "settle", settle_deck(environment, levels, fit, delay, start["rise"]))
+    table = read_table(folder / "settle.txt")
+    ref, errors = edges_and_errors(table, vdd)
+    start_error, first = first_error(errors)
+    ref = ref[first:]
+    settled, lock_cycle = settle_summary(table["time"], table["v(lock)"], ref, vdd / 2,
+                                         loop_settle.HOLD_CYCLES, REF_PERIOD)
+    emit("settle_start_error_ps", start_error * 1e12)
+    emit("settled", settled)
+    if lock_cycle is not None:
+        emit("settle_lock_cycle", lock_cycle)
+    print(f"settle: {len(ref)} reference cycles simulated")
+    return cpu
+
+
+# ---------------------------------------------------------------- ten cycles in lock
+
+def ten_cycles(folder, environment, levels, kick_time):
+    cpu = ngspice(folder, "short", loop_deck(environment, levels, SHORT_CYCLES, kick_time,
+                                             DCO_NODES, "short.txt"))
+    return cpu, read_table(folder / "short.txt")
+
+
+def ten_cycle_figures(folder, table, vdd, fit):
+    """count_ok and sign_ok from the first ten cycles after the first compared edge."""
+    time = table["time"]
+    ref, errors = edges_and_errors(table, vdd)
+    start_error, first = first_error(errors)
+    ref, errors = ref[first:first + SHORT_CYCLES + 1], errors[first:first + SHORT_CYCLES + 1]
+    emit("ten_start_error_ps", start_error * 1e12)
+
+    # DCO periods in every feedback period
+    dco = crossings(time, table["v(p1)"] - table["v(p2)"], 0.0, "rise")
+    fb = crossings(time, table["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > ref[0] - REF_PERIOD / 4][:SHORT_CYCLES + 1]
+    counts = periods_per_feedback(dco, fb)
+    print(f"ten cycles: DCO periods a feedback period {' '.join(str(count) for count in counts)}")
+    emit("count_ok", count_ok(counts, ratio=32, least=SHORT_CYCLES))
+
+    # Each code is answered on the next reference edge
+    codes = sampled_bits(table, TDC_LINES, ref + SAMPLE_DELAY, vdd / 2).sum(axis=1)
+    dither = sampled_bits(table, DITHER_LINES, ref, vdd / 2) @ np.array([1, 2])
+    answered = ref + REF_PERIOD + SAMPLE_DELAY
+    inside = answered < time[-1]
+    fine_set = np.full(len(ref), np.nan)
+    fine_set[inside] = fine_codes(table, answered[inside], vdd / 2)
+    emit("sign_ok", sign_ok(codes, fine_set, fit["hz_per_fine"]))
+
+    write_cycle_table(folder / "ten_cycles.csv", {
+        "cycle": np.arange(len(ref)), "error_ps": errors * 1e12, "tdc_code": codes,
+        "dither": dither, "fine_set": fine_set})
+    print(f"cycle  error_ps  code  dither  fine_set (lock code {fit['lock_fine']:.2f})")
+    for index in range(len(ref)):
+        print(f"{index:5d} {errors[index] * 1e12:9.2f} {codes[index]:5d} {dither[index]:7d} "
+              f"{fine_set[index]:9.0f}")
+
+
+# ---------------------------------------------------------------- whole loop
+
+def whole_loop(folder, environment, levels, kick_time, vdd, corner):
+    cpu = ngspice(folder, "loop", loop_deck(environment, levels, CYCLES, kick_time, DCO_NODES))
+    table = read_table(folder / "loop.txt")
+    ref, errors = edges_and_errors(table, vdd)
+    start_error, first = first_error(errors)
+    ref, errors = ref[first:], errors[first:]
+    emit("start_error_ps", start_error * 1e12)
+    locked, lock_cycle = lock_summary(table["time"], table["v(lock)"], ref, vdd / 2)
+    codes = sampled_bits(table, TDC_LINES, ref + SAMPLE_DELAY, vdd / 2).sum(axis=1)
+    dither = sampled_bits(table, DITHER_LINES, ref, vdd / 2) @ np.array([1, 2])
+    fine_code = fine_codes(table, ref, vdd / 2)
+    settled = errors[-20:]
+    if np.any(~np.isfinite(settled)):
+        raise MeasurementError("feedback edges missing in the last 20 cycles")
+    stop = table["time"][-1]
+    power = average_power_mw(table["time"], table["i(vsupply)"], vdd,
+                             stop - POWER_CYCLES * REF_PERIOD, stop)
+
+    emit("locked", locked)
+    if lock_cycle is not None:
+        emit("lock_cycle", lock_cycle)
+    emit("final_error_ps", np.max(np.abs(settled)) * 1e12)
+    # A pilot shorter than the lock count may not straddle the threshold yet
+    try:
+        emit("in_loop_zero_ps", in_loop_zero(errors[dither == 0], codes[dither == 0]) * 1e12)
+    except MeasurementError as reason:
+        if CYCLES >= LOCK_COUNT:
+            raise
+        print(f"in-loop zero not measured in a {CYCLES}-cycle run: {reason}")
+    emit("power_mw", power)
+    emit("cpu_per_cycle_s", cpu / (CYCLES + START_CYCLES))
+    print("cycle  error_ps  code  dither  fine")
+    for index in range(len(ref)):
+        print(f"{index:5d} {errors[index] * 1e12:9.2f} {codes[index]:5d} {dither[index]:7d} "
+              f"{fine_code[index]:5.0f}")
+    plot(folder / "lock_transient.png", corner, errors, codes, fine_code, lock_cycle)
+    return cpu, table
 
 
 # ---------------------------------------------------------------- plot
 
-def plot(path, errors, codes, fine, lock_cycle):
+def plot(path, corner, errors, codes, fine, lock_cycle):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -311,7 +530,7 @@ def plot(path, errors, codes, fine, lock_cycle):
     if lock_cycle is not None:
         top.annotate("lock", (lock_cycle, 0.9), xycoords=("data", "axes fraction"),
                      xytext=(3, 0), textcoords="offset points", color="tab:red", fontsize=8)
-    top.set_title("closed loop on transistors, tt (schematic)", fontsize=9)
+    top.set_title(f"closed loop on transistors, {corner} (schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
@@ -326,67 +545,38 @@ def main():
     if not corner or not folder.is_dir():
         print("loop: SIGNOFF_CORNER and SIGNOFF_DIR must be set", file=sys.stderr)
         return 2
-    if corner != "tt":
-        print(f"loop: at {corner} the settling run and the ten-cycle transistor run are not "
-              "built yet", file=sys.stderr)
-        return 2
     vdd = float(environment["SIGNOFF_VDD"])
+    whole = environment.get("FOSCHOLDER_LOOP_WHOLE", "1" if corner == "tt" else "0") == "1"
 
     # Presets
-    band, fine, fit_cpu = fit_presets(folder, environment)
-    preset = int(np.floor(fine))
-    fraction = int(round((fine - preset) * FRACTION)) % FRACTION
-    levels = start_levels(band, preset, TAIL_CODE)
-    print(f"setting: band {band}, fine {preset} and {fraction}/{FRACTION}, tail {TAIL_CODE}, "
-          f"lock count {LOCK_COUNT}, {CYCLES} cycles, dither on")
-    build(folder / "build" / "cosim" / "foscholder_ctrl_cosim.vvp", PRESET_BAND=band,
+    fit, cpu = fit_presets(folder, environment)
+    preset = int(np.floor(fit["lock_fine"]))
+    fraction = int(round((fit["lock_fine"] - preset) * FRACTION)) % FRACTION
+    levels = start_levels(fit["band"], preset, TAIL_CODE)
+    print(f"setting: band {fit['band']}, fine {preset} and {fraction}/{FRACTION}, "
+          f"tail {TAIL_CODE}, lock count {LOCK_COUNT}, dither on, "
+          f"whole loop {'on' if whole else 'off'} ({CYCLES} cycles)")
+    build(folder / "build" / "cosim" / "foscholder_ctrl_cosim.vvp", PRESET_BAND=fit["band"],
           PRESET_FINE=preset, PRESET_FRACTION=fraction, PRESET_TAIL=TAIL_CODE,
           LOCK_COUNT=LOCK_COUNT, DITHER_EN=1, DIV_RESET=DIV_RESET,
-          **start_parameters(band, preset, TAIL_CODE))
+          **start_parameters(fit["band"], preset, TAIL_CODE))
 
     # Start phase from the loop without its TDC
-    kick_time, start_cpu = start_phase(folder, environment, levels, vdd, 1 / F_TARGET)
+    start = start_phase(folder, environment, levels, vdd, 1 / F_TARGET)
+    cpu += start["cpu"]
 
-    # Closed loop
-    cpu = ngspice(folder, "loop", loop_deck(environment, levels, CYCLES, kick_time))
-    table = read_table(folder / "loop.txt")
-    ref, errors = edges_and_errors(table, vdd)
-    start_error, first = first_error(errors)
-    ref, errors = ref[first:], errors[first:]
-    emit("start_error_ps", start_error * 1e12)
-    locked, lock_cycle = lock_summary(table["time"], table["v(lock)"], ref, vdd / 2)
-    codes = sampled_bits(table, TDC_LINES, ref + SAMPLE_DELAY, vdd / 2).sum(axis=1)
-    dither = sampled_bits(table, DITHER_LINES, ref, vdd / 2) @ np.array([1, 2])
-    fine_code = np.zeros(len(ref))
-    for bit, weight in enumerate([1, 2, 4] + [8] * 7):
-        level = np.interp(ref, table["time"], table[f"v(fine_seg{bit})"])
-        fine_code += weight * (level > vdd / 2)
-    settled = errors[-20:]
-    if np.any(~np.isfinite(settled)):
-        raise MeasurementError("feedback edges missing in the last 20 cycles")
-    stop = table["time"][-1]
-    power = average_power_mw(table["time"], table["i(vsupply)"], vdd,
-                             stop - POWER_CYCLES * REF_PERIOD, stop)
+    cpu += settling_run(folder, environment, levels, fit, start, vdd)
 
-    emit("locked", locked)
-    if lock_cycle is not None:
-        emit("lock_cycle", lock_cycle)
-    emit("final_error_ps", np.max(np.abs(settled)) * 1e12)
-    # A pilot shorter than the lock count may not straddle the threshold yet
-    try:
-        emit("in_loop_zero_ps", in_loop_zero(errors[dither == 0], codes[dither == 0]) * 1e12)
-    except MeasurementError as reason:
-        if CYCLES >= LOCK_COUNT:
-            raise
-        print(f"in-loop zero not measured in a {CYCLES}-cycle run: {reason}")
-    emit("power_mw", power)
-    emit("cpu_s", fit_cpu + start_cpu + cpu)
-    emit("cpu_per_cycle_s", cpu / (CYCLES + START_CYCLES))
-    print("cycle  error_ps  code  dither  fine")
-    for index in range(len(ref)):
-        print(f"{index:5d} {errors[index] * 1e12:9.2f} {codes[index]:5d} {dither[index]:7d} "
-              f"{fine_code[index]:5.0f}")
-    plot(folder / "lock_transient.png", errors, codes, fine_code, lock_cycle)
+    # The ten cycles are the first ten of the whole loop where that runs
+    kick_time, check_cpu = checked_kick(folder, environment, levels, vdd, start, 1 / F_TARGET)
+    cpu += check_cpu
+    if whole:
+        loop_cpu, table = whole_loop(folder, environment, levels, kick_time, vdd, corner)
+    else:
+        loop_cpu, table = ten_cycles(folder, environment, levels, kick_time)
+    cpu += loop_cpu
+    ten_cycle_figures(folder, table, vdd, fit)
+    emit("cpu_s", cpu)
     return 0
 
 

@@ -71,6 +71,25 @@ def sampled_bits(table, names, times, level):
                      for sample in times], dtype=bool).reshape(len(times), len(names))
 
 
+FINE_WEIGHTS = [1, 2, 4] + [8] * 7
+
+
+def fine_codes(table, times, level):
+    """Fine code from the ten fine_seg lines at each time: three binary, seven of eight."""
+    bits = sampled_bits(table, [f"fine_seg{bit}" for bit in range(10)], times, level)
+    return bits @ np.array(FINE_WEIGHTS)
+
+
+def rise_time(time, value, low, high, near):
+    """Time from low to high of the rising edge that passes `near`."""
+    below = crossings(time, value, low, "rise")
+    above = crossings(time, value, high, "rise")
+    below, above = below[below <= near], above[above >= near]
+    if len(below) == 0 or len(above) == 0:
+        raise MeasurementError(f"no rising edge through {low:g} and {high:g} around {near:g} s")
+    return above[0] - below[-1]
+
+
 def in_loop_zero(errors, codes, zero_code=4):
     """Phase error of the threshold between codes zero_code - 1 and zero_code.
 
@@ -99,3 +118,111 @@ def in_loop_zero(errors, codes, zero_code=4):
         raise MeasurementError("the threshold lies outside the recorded errors")
     lower, upper = errors[best[0] - 1], errors[best[-1]]
     return 0.5 * (lower + upper)
+
+
+# ---------------------------------------------------------------- settling run
+
+def settle_summary(time, lock, ref_edges, level, hold_cycles, period):
+    """Lock flag of a run that stops once lock has held for hold_cycles.
+
+    Returns (settled, lock_cycle). settled is 1 when the flag rose, never
+    fell, and was high for at least hold_cycles reference periods before
+    the run ended.
+    """
+    time = np.asarray(time, dtype=float)
+    if len(time) < 2 or len(lock) != len(time):
+        raise MeasurementError("the lock flag does not match the time axis")
+    locked, cycle = lock_summary(time, lock, ref_edges, level)
+    if not locked:
+        return 0, cycle
+    first_rise = crossings(time, lock, level, "rise")[0]
+    held = (time[-1] - first_rise) / period
+    # The monitor that stops the run starts a little after the flag's crossing
+    return (1 if held >= hold_cycles - 0.5 else 0), cycle
+
+
+# ---------------------------------------------------------------- ten cycles in lock
+
+def periods_per_feedback(dco_edges, fb_edges):
+    """DCO rising edges in each feedback period [fb_k, fb_k+1)."""
+    dco_edges = np.asarray(dco_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if len(fb_edges) < 2:
+        raise MeasurementError("fewer than two feedback edges")
+    if len(dco_edges) == 0 or dco_edges[0] > fb_edges[0] or dco_edges[-1] < fb_edges[-1]:
+        raise MeasurementError("the DCO waveform does not span the feedback edges")
+    return np.diff(np.searchsorted(dco_edges, fb_edges))
+
+
+def count_ok(counts, ratio=32, least=10):
+    """1 when every one of at least `least` feedback periods holds `ratio` DCO periods."""
+    counts = np.asarray(counts)
+    if len(counts) < least:
+        raise MeasurementError(f"{len(counts)} feedback periods counted, {least} needed")
+    return int(np.all(counts == ratio))
+
+
+def sign_ok(codes, fine, hz_per_code, least=2):
+    """1 when every change of the TDC code moves the fine code the way that shrinks the error.
+
+    fine[n] is the fine code set in answer to codes[n]. A rise of the code
+    is a later feedback edge, which needs a faster DCO, so between two
+    cycles whose codes differ the frequency change of the fine code must
+    take the sign of the code change. A fine code that stays put is not
+    counted either way, but at least one change must go the right way.
+    """
+    codes = np.asarray(codes, dtype=float)
+    fine = np.asarray(fine, dtype=float)
+    if codes.shape != fine.shape:
+        raise MeasurementError("codes and fine codes differ in length")
+    if not np.isfinite(hz_per_code) or hz_per_code == 0:
+        raise MeasurementError("no frequency change per fine code")
+    code_step, fine_step = np.diff(codes), np.diff(fine)
+    judged = np.isfinite(code_step) & np.isfinite(fine_step) & (code_step != 0)
+    if np.count_nonzero(judged) < least:
+        raise MeasurementError(f"the TDC code changed {np.count_nonzero(judged)} times, "
+                               f"{least} needed to judge the correction")
+    moved = fine_step[judged] * hz_per_code * code_step[judged]
+    return int(np.all(moved >= 0) and np.any(moved > 0))
+
+
+# ---------------------------------------------------------------- cycle tables
+
+CYCLE_COLUMNS = ["cycle", "error_ps", "tdc_code", "dither", "fine_set"]
+
+
+def write_cycle_table(path, columns):
+    """Write one row a reference cycle, columns as CYCLE_COLUMNS."""
+    missing = [name for name in CYCLE_COLUMNS if name not in columns]
+    if missing:
+        raise MeasurementError(f"no column {', '.join(missing)}")
+    length = {len(columns[name]) for name in CYCLE_COLUMNS}
+    if len(length) != 1:
+        raise MeasurementError("cycle columns of unequal length")
+    with open(path, "w") as handle:
+        handle.write(",".join(CYCLE_COLUMNS) + "\n")
+        for row in zip(*(columns[name] for name in CYCLE_COLUMNS)):
+            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+
+
+def read_cycle_table(path):
+    """Read a table written by write_cycle_table, one array a column."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not lines or lines[0].split(",") != CYCLE_COLUMNS:
+        raise MeasurementError(f"{path}: header is not {','.join(CYCLE_COLUMNS)}")
+    if len(lines) < 2:
+        raise MeasurementError(f"{path}: no cycles")
+    try:
+        rows = [[float(word) for word in line.split(",")] for line in lines[1:]]
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unparsed row ({error})") from error
+    if any(len(row) != len(CYCLE_COLUMNS) for row in rows):
+        raise MeasurementError(f"{path}: a row does not hold {len(CYCLE_COLUMNS)} values")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) != 1):
+        raise MeasurementError(f"{path}: cycles are not consecutive")
+    return {name: data[:, index] for index, name in enumerate(CYCLE_COLUMNS)}

@@ -4,8 +4,11 @@
 import numpy as np
 import pytest
 
+import math
+
 from benches.cosim.deck import OUTPUTS, coarse_lines, controller_subckt, fine_lines, start_levels
-from benches.loop import START_ERROR, cpu_seconds, first_error, frequency, kick_shift
+from benches.loop import START_ERROR, cpu_seconds, first_error, fit_segments, frequency, kick_shift
+from benches.loop_settle import dco_divider, edge_gain, held_phase, line_loads
 from measure.waveform import MeasurementError
 
 
@@ -55,9 +58,63 @@ def test_kick_shift_aims_at_the_start_error():
 
 def test_kick_shift_keeps_the_first_dco_edge():
     period = 312.5e-12
-    # the first edge after the release may not move closer to it than the margin
-    assert kick_shift(START_ERROR + 200e-12, 150e-12, period) == pytest.approx(-100e-12)
-    assert kick_shift(START_ERROR - 200e-12, 150e-12, period) == pytest.approx(112.5e-12)
+    # the first edge after the release may not come sooner than LEAD_MIN after it
+    assert kick_shift(START_ERROR + 200e-12, 150e-12, period) == pytest.approx(-60e-12)
+    # nor may the edge before it come closer than the guard
+    assert kick_shift(START_ERROR - 200e-12, 150e-12, period) == pytest.approx(152.5e-12)
+
+
+def test_kick_shift_takes_any_aim_and_a_later_first_edge():
+    period = 312.5e-12
+    assert kick_shift(START_ERROR - 20e-12, 150e-12, period, lead_min=190e-12) == \
+        pytest.approx(40e-12)
+    assert kick_shift(40e-12, 150e-12, period, aim=15e-12) == pytest.approx(-25e-12)
+    assert kick_shift(-10e-12, 150e-12, period, aim=15e-12) == pytest.approx(25e-12)
+
+
+# ---------------------------------------------------------------- fit
+
+def test_fit_segments_step_fine_then_band():
+    assert fit_segments(13) == [(13, 16), (13, 48), (14, 48)]
+    assert fit_segments(31) == [(31, 16), (31, 48), (30, 48)]
+
+
+# ---------------------------------------------------------------- fitted DCO and divider
+
+def test_held_phase_puts_the_first_edge_at_the_delay():
+    # 3.2 GHz over 32 is 100 MHz: 9.9 ns is 0.99 of a feedback cycle
+    assert held_phase(9.9e-9, 3.2e9) == pytest.approx(0.01)
+    assert held_phase(9.0e-9, 3.2e9) == pytest.approx(0.10)
+
+
+def test_held_phase_outside_its_range_fails():
+    with pytest.raises(ValueError):
+        held_phase(10.1e-9, 3.2e9)          # past one period, fb would rise at the release
+    with pytest.raises(ValueError):
+        held_phase(4e-9, 3.2e9)             # fb would start low and rise too soon
+
+
+def test_edge_gain_gives_the_rise_time():
+    frequency = 3.2e9
+    gain = edge_gain(100e-12, frequency)
+    phase = np.linspace(-0.05, 0.05, 200001)
+    level = 0.5 * (1 + np.tanh(gain * np.sin(2 * math.pi * phase)))
+    time = phase / (frequency / 32)
+    rise = np.interp(0.9, level, time) - np.interp(0.1, level, time)
+    assert rise == pytest.approx(100e-12, rel=0.01)
+    assert edge_gain(50e-12, frequency) == pytest.approx(2 * gain)
+
+
+def test_fitted_dco_reads_its_fit():
+    fit = {"band": 3, "fine": 16, "f_hz": 3.222e9, "hz_per_fine": -1.02e6,
+           "hz_per_band": -23.2e6}
+    text = dco_divider(fit, 9.9e-9, 130e-12, 3.2e9)
+    assert "3.222000e+09 + -2.320000e+07*(v(band) - 3) + -1.020000e+06*(v(fine) - 16)" in text
+    assert "0.010000 - v(phase)" in text
+    assert text.count("v(coarse_th") == 31
+    loads = line_loads()
+    assert len(loads) == 46 + 5
+    assert "cload_div_rst div_rst 0 20f" in loads
 
 
 def test_start_levels_hold_presets_and_enables():

@@ -1,11 +1,17 @@
 # ----------------------------------------------------------------------------
 # test_measure_loop.py -- lock, phase error and power figures
 # ----------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from measure.loop import average_power_mw, in_loop_zero, lock_summary, phase_errors, sampled_bits
-from measure.waveform import MeasurementError
+from measure.loop import (average_power_mw, count_ok, fine_codes, in_loop_zero,
+                          lock_summary, periods_per_feedback, phase_errors, read_cycle_table,
+                          rise_time, sampled_bits, settle_summary, sign_ok, write_cycle_table)
+from measure.waveform import MeasurementError, crossings
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_phase_error_sign_and_value():
@@ -101,3 +107,171 @@ def test_in_loop_zero_needs_both_sides():
         in_loop_zero(errors, np.array([4, 4, 5]))
     with pytest.raises(MeasurementError):
         in_loop_zero(errors, np.array([3, 4]))
+
+
+# ---------------------------------------------------------------- fine code and edges
+
+def test_fine_codes_weigh_the_lines():
+    time = np.linspace(0, 10e-9, 11)
+    high, low = np.full_like(time, 1.8), np.zeros_like(time)
+    levels = [high, low, high, high, high] + [low] * 5      # 1 + 4 + 8 + 8
+    table = {"time": time, **{f"v(fine_seg{bit})": levels[bit] for bit in range(10)}}
+    assert fine_codes(table, [5e-9], 0.9).tolist() == [21]
+    del table["v(fine_seg9)"]
+    with pytest.raises(MeasurementError):
+        fine_codes(table, [5e-9], 0.9)
+
+
+def test_rise_time_of_a_ramp():
+    time = np.linspace(0, 2e-9, 2001)
+    value = np.clip((time - 1e-9) / 125e-12, 0, 1) * 1.8     # 100 ps from 10 to 90 %
+    assert rise_time(time, value, 0.18, 1.62, 1.06e-9) == pytest.approx(100e-12, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        rise_time(time, value, 0.18, 1.62, 0.5e-9)
+
+
+# ---------------------------------------------------------------- settling run
+
+def lock_flag(time, rise, fall=None):
+    lock = np.where(time > rise, 1.8, 0.0)
+    if fall is not None:
+        lock[(time > fall[0]) & (time < fall[1])] = 0.0
+    return lock
+
+
+def test_settled_when_lock_holds_its_cycles():
+    time = np.linspace(0, 900e-9, 90001)
+    ref = np.arange(90) * 10e-9 + 1e-9
+    settled, cycle = settle_summary(time, lock_flag(time, 682e-9), ref, 0.9, 20, 10e-9)
+    assert (settled, cycle) == (1, 69)
+
+
+def test_not_settled_when_lock_drops():
+    time = np.linspace(0, 900e-9, 90001)
+    ref = np.arange(90) * 10e-9 + 1e-9
+    lock = lock_flag(time, 400e-9, fall=(500e-9, 520e-9))
+    assert settle_summary(time, lock, ref, 0.9, 20, 10e-9) == (0, 40)
+
+
+def test_not_settled_when_the_run_ends_too_soon_or_never_locks():
+    time = np.linspace(0, 900e-9, 90001)
+    ref = np.arange(90) * 10e-9 + 1e-9
+    assert settle_summary(time, lock_flag(time, 850e-9), ref, 0.9, 20, 10e-9)[0] == 0
+    assert settle_summary(time, np.zeros_like(time), ref, 0.9, 20, 10e-9) == (0, None)
+    with pytest.raises(MeasurementError):
+        settle_summary(time, np.zeros(10), ref, 0.9, 20, 10e-9)
+
+
+# ---------------------------------------------------------------- count of 32
+
+def dco_and_feedback(counts, period=312.5e-12):
+    """A DCO sine and feedback edges that hold the given DCO periods each."""
+    total = sum(counts) + 2
+    time = np.linspace(0, total * period, total * 64 + 1)
+    dco = np.sin(2 * np.pi * (time / period - 0.25))         # rises through 0 at 0.25 period
+    fb = (0.5 + np.concatenate(([0], np.cumsum(counts)))) * period
+    return crossings(time, dco, 0.0, "rise"), fb
+
+
+def test_count_of_32_in_every_period():
+    dco, fb = dco_and_feedback([32] * 10)
+    counts = periods_per_feedback(dco, fb)
+    assert counts.tolist() == [32] * 10
+    assert count_ok(counts) == 1
+
+
+@pytest.mark.parametrize("wrong", [[31, 33], [33, 31]])
+def test_count_of_31_or_33_fails(wrong):
+    dco, fb = dco_and_feedback([32] * 4 + wrong + [32] * 4)
+    counts = periods_per_feedback(dco, fb)
+    assert counts.tolist() == [32] * 4 + wrong + [32] * 4
+    assert count_ok(counts) == 0
+
+
+def test_count_needs_its_periods_and_the_waveform():
+    dco, fb = dco_and_feedback([32] * 10)
+    with pytest.raises(MeasurementError):
+        count_ok(periods_per_feedback(dco, fb[:6]))
+    with pytest.raises(MeasurementError):
+        periods_per_feedback(dco, fb[:1])
+    with pytest.raises(MeasurementError):
+        periods_per_feedback(dco[dco > fb[3]], fb)
+    with pytest.raises(MeasurementError):
+        periods_per_feedback(np.array([]), fb)
+
+
+# ---------------------------------------------------------------- sign of the correction
+# Every fine code lowers the frequency by 0.8 MHz here, so a rising code
+# must lower the fine code.
+
+CODES = np.array([8, 8, 8, 6, 4, 3, 2, 2, 3, 4])
+RIGHT = np.array([35, 34, 33, 37, 39, 40, 42, 42, 41, 39])
+
+
+def test_sign_right_when_each_code_change_is_answered():
+    assert sign_ok(CODES, RIGHT, -0.8e6) == 1
+    assert sign_ok(CODES[::-1], RIGHT[::-1], -0.8e6) == 1
+
+
+def test_sign_wrong_when_the_code_moves_the_other_way():
+    wrong = 80 - RIGHT
+    assert sign_ok(CODES, wrong, -0.8e6) == 0
+    assert sign_ok(CODES[::-1], wrong[::-1], -0.8e6) == 0
+    # a DCO that rises with its code takes the other direction
+    assert sign_ok(CODES, wrong, 0.8e6) == 1
+    assert sign_ok(CODES, RIGHT, 0.8e6) == 0
+
+
+def test_one_wrong_correction_fails():
+    late = RIGHT.astype(float)
+    late[5] = 38                     # code 4 to 3 answered with a lower code
+    assert sign_ok(CODES, late, -0.8e6) == 0
+
+
+def test_a_fine_code_that_never_moves_fails():
+    assert sign_ok(CODES, np.full(len(CODES), 40.0), -0.8e6) == 0
+
+
+def test_sign_needs_code_changes_matching_lengths_and_a_gain():
+    with pytest.raises(MeasurementError):
+        sign_ok(np.full(10, 8), RIGHT, -0.8e6)
+    with pytest.raises(MeasurementError):
+        sign_ok(CODES, RIGHT[:-1], -0.8e6)
+    with pytest.raises(MeasurementError):
+        sign_ok(CODES, RIGHT, 0.0)
+    missing = RIGHT.astype(float)
+    missing[2:] = np.nan
+    with pytest.raises(MeasurementError):
+        sign_ok(CODES, missing, -0.8e6)
+
+
+# ---------------------------------------------------------------- cycle table
+
+def cycle_columns():
+    return {"cycle": np.arange(4), "error_ps": np.array([15.2, 9.8, np.nan, -1.5]),
+            "tdc_code": np.array([5, 5, 4, 3]), "dither": np.array([0, 2, 1, 3]),
+            "fine_set": np.array([36, 37, 37, np.nan])}
+
+
+def test_cycle_table_round_trip(tmp_path):
+    path = tmp_path / "ten_cycles.csv"
+    write_cycle_table(path, cycle_columns())
+    table = read_cycle_table(path)
+    assert table["error_ps"][0] == pytest.approx(15.2)
+    assert np.isnan(table["error_ps"][2]) and np.isnan(table["fine_set"][3])
+    assert table["tdc_code"].tolist() == [5, 5, 4, 3]
+
+
+def test_cycle_table_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_cycle_table(tmp_path / "missing.csv")
+    with pytest.raises(MeasurementError):
+        read_cycle_table(CASES / "loop_cycles_garbled.csv")
+    with pytest.raises(MeasurementError):
+        read_cycle_table(CASES / "loop_cycles_header.csv")
+    with pytest.raises(MeasurementError):
+        read_cycle_table(CASES / "loop_cycles_gap.csv")
+    columns = cycle_columns()
+    del columns["fine_set"]
+    with pytest.raises(MeasurementError):
+        write_cycle_table(tmp_path / "short.csv", columns)
