@@ -3,9 +3,13 @@ divider bench: CML buffer, converter, TSPC chain and clock drivers
 * divider.sp -- divide-by-32 testbench swept from 2.8 to 4 GHz
 * ----------------------------------------------------------------------------
 .include spice/divider.sp
+.include spice/tdc.sp
 
 .param fin   = 3.2
 .param trel  = 4n
+* The least swing of the dco bench runs is 0.565 V (band 31 at the mid-band
+* tail code, tt -40 C run of the dco bench).
+.param swing = 0.56    $ V, differential peak
 
 * ---------------------------------------------------------------- supplies
 * One source a block, so the post script can split the supply current.
@@ -19,14 +23,15 @@ ven    en        0 {vdd}
 
 * ---------------------------------------------------------------- bias block
 xbias iref_tail iref_cml vg en vdd_bias 0 bias
-xmtailref iref_tail iref_tail 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5    $ as the tail_dac reference diode
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtailref iref_tail iref_tail 0 0 sky130_fd_pr__nfet_01v8 w=5.1 l=0.5  $ as the tail_dac reference diode
++ ad=1.479 as=1.479 pd=10.78 ps=10.78
 cvg vg 0 2f     $ stub, the secondary centre tap is not in this bench
 
 * ---------------------------------------------------------------- DCO primary
-* Sinusoid centred on vdd, 0.6 V differential peak, 150 ohm a side.
-vinp srcp 0 dc {vdd} sin({vdd} 0.3 {fin*1e9} 0 0 0)   ac 1
-vinn srcn 0 dc {vdd} sin({vdd} 0.3 {fin*1e9} 0 0 180) ac 1 180
+* Sinusoid centred on vdd at the smallest swing that the dco bench shows,
+* 150 ohm a side.
+vinp srcp 0 dc {vdd} sin({vdd} {swing/2} {fin*1e9} 0 0 0)   ac 1
+vinn srcn 0 dc {vdd} sin({vdd} {swing/2} {fin*1e9} 0 0 180) ac 1 180
 rsp  srcp p1 150
 rsn  srcn p2 150
 cwp1 p1 0 2f     $ tap from the primary
@@ -49,9 +54,9 @@ cwd1 d1 0 4f     $ tap to driver
 cwd2 d2 0 4f
 
 * ---------------------------------------------------------------- feedback load
-* A few fF of route and an inverter stand in for the TDC input.
-cwfb fb 0 5f
-xfbload fb fb_tdc vdd_bench 0 bench_inverter
+* The TDC's own input cell, armed, behind 15 fF of route.
+cwfb fb 0 15f
+xfbload fb 0 fb_tdc vdd_bench 0 tdc_input
 cfbtdc fb_tdc 0 3f
 
 * ---------------------------------------------------------------- reset

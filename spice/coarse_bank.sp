@@ -6,6 +6,14 @@
 + coarse_th16 coarse_th17 coarse_th18 coarse_th19 coarse_th20 coarse_th21 coarse_th22 coarse_th23 coarse_th24 coarse_th25 coarse_th26 coarse_th27 coarse_th28 coarse_th29 coarse_th30
 + vdd vss
 
+* ---------------------------------------------------------------- rails
+* 250 um rails along the 31 units, 2 um of metal 4 on the primary and 1.5 um
+* on the secondary.
+cwrp1 p1 vss 20f
+cwrp2 p2 vss 20f
+cwrs1 s1 vss 14f
+cwrs2 s2 vss 14f
+
 * ---------------------------------------------------------------- units
 * Band b asserts coarse_th0 to coarse_th(b-1). vdd is not used inside the bank.
 xunit0  p1 p2 s1 s2 coarse_th0  vss coarse_bank_unit

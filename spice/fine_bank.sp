@@ -5,6 +5,11 @@
 + fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4 fine_seg5 fine_seg6 fine_seg7 fine_seg8 fine_seg9
 + vdd vss
 
+* ---------------------------------------------------------------- rails
+* 60 um rails along the ten lines.
+cwrp1 p1 vss 6f
+cwrp2 p2 vss 6f
+
 * ---------------------------------------------------------------- lines
 * Each line is one switched element scaled to its unit count, which keeps
 * the transient light. Layout repeats the unit cell. vdd is not used inside

@@ -4,10 +4,9 @@
 .subckt tail_dac tail iref dco_en tail0 tail1 tail2 tail3 tail4 vss
 
 * ---------------------------------------------------------------- reference diode
-* The narrow reference has a higher threshold than the wide bit devices, so it
-* is 4.4 um rather than 4 um to give 0.25 mA a step with tail at 0.7 V.
-xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.5    $ 25 uA, 5.7 uA/um, gm/ID about 13 (gmid_targets nfet_01v8 l=0.5)
-+ ad=1.276 as=1.276 pd=9.38 ps=9.38
+* 5.1 um gives 0.25 mA a step from the 32 uA reference with tail at 0.6 V.
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=5.1 l=0.5    $ 32 uA, 6.3 uA/um, gm/ID about 13 (gmid_targets nfet_01v8 l=0.5)
++ ad=1.479 as=1.479 pd=10.78 ps=10.78
 cwref iref vss 20f      $ gate line along the mirror row
 
 * ---------------------------------------------------------------- binary mirror

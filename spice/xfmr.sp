@@ -55,4 +55,13 @@ Rsbs1 bs1   vss   400
 Coxs2 s2    bs2   8f
 Rsbs2 bs2   vss   400
 
+* -------------------------------------------------------------- lead routing
+* About 40 um of top-metal lead from each winding end to the core and banks.
+Clp1  p1    vss   3f
+Clp2  p2    vss   3f
+Cls1  s1    vss   3f
+Cls2  s2    vss   3f
+Clp1ct p1ct vss   2f
+Cls2ct s2ct vss   2f
+
 .ends xfmr
