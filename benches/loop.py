@@ -11,10 +11,16 @@ import numpy as np
 from benches import loop_settle
 from benches.cosim.build import build
 from benches.cosim.deck import CODE_LINES, PORTS, controller_subckt, start_levels, start_parameters
+from benches.model import measure_divider, measure_tdc
 from measure.loop import (average_power_mw, count_ok, fine_codes, in_loop_zero,
                           lock_summary, periods_per_feedback, phase_errors, rise_time,
-                          sampled_bits, settle_summary, sign_ok, write_cycle_table)
+                          sampled_bits, settle_summary, sign_ok, step_error_pct, worst_figure,
+                          write_cycle_table, write_step_table)
 from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
+from model import controller as ctrl
+from model.blocks import Blocks, DcoTable, FitError
+from model.controller import Gains
+from model.loop import LoopModel
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -46,6 +52,8 @@ COARSE_STEP   = 20e6        # design value, used only to pick the next band to t
 TIME_STEP     = 1 / F_TARGET / 50
 SETTLE_STEP   = 25e-12      # no transistor DCO in the settling run
 FRACTION      = 4096
+STEP_WINDOW   = 60          # whole-loop cycles compared with the model, at most
+PRESET_SUMS   = 2           # fractions in the sigma-delta at the first compared edge
 
 ENABLES = ["bias_en", "dco_en", "div_rst", "tdc_arm", "out_en"]
 TDC_LINES = [f"q{bit}" for bit in range(8)]
@@ -254,8 +262,11 @@ def fit_presets(folder, environment):
               f"f(band {segments[2][0]}, fine {FIT_FINE[1]}) = {measured[2] / 1e9:.4f} GHz, "
               f"{per_band / 1e6:+.2f} MHz a band")
         if 12 <= fine <= 52:
+            points = [(code_band, code_fine, value)
+                      for (code_band, code_fine), value in zip(segments, measured)]
             return {"band": band, "fine": FIT_FINE[0], "f_hz": measured[0],
-                    "hz_per_fine": -per_code, "hz_per_band": per_band, "lock_fine": fine}, cpu
+                    "hz_per_fine": -per_code, "hz_per_band": per_band, "lock_fine": fine,
+                    "points": points}, cpu
         band += int(round((fine - 32) * per_code / COARSE_STEP)) or (1 if fine > 32 else -1)
         band = min(max(band, 0), 31)
     raise MeasurementError("no band puts 3.2 GHz inside fine codes 12 to 52")
@@ -506,7 +517,164 @@ def whole_loop(folder, environment, levels, kick_time, vdd, corner):
     return cpu, table
 
 
+# ---------------------------------------------------------------- model against transistors
+
+def fitted_dco(points, temperature):
+    """DCO table through the three fit points, 1/f^2 linear in band and fine code."""
+    design = np.array([[1.0, band, fine] for band, fine, _ in points])
+    target = np.array([1.0 / value ** 2 for _, _, value in points])
+    if design.shape != (3, 3) or abs(np.linalg.det(design)) < 1e-9:
+        raise MeasurementError("the DCO fit needs three points that vary both codes")
+    a, b, c = np.linalg.solve(design, target)
+    if b <= 0 or c <= 0:
+        raise MeasurementError("the fitted DCO frequency does not fall as a code rises")
+    coefficients = np.array([[a, 0.0, 0.0], [b, 0.0, 0.0], [c, 0.0, 0.0]])
+    return DcoTable(coefficients, (float(temperature),), 0.0)
+
+
+def lfsr_start(dither):
+    """Dither LFSR state whose sequence of low two bits is dither, one value a cycle."""
+    dither = [int(value) for value in dither]
+    if any(value not in (0, 1, 2, 3) for value in dither):
+        raise MeasurementError(f"dither values {dither} are not two-bit")
+    matches = []
+    for seed in range(1, ctrl.LFSR_MASK + 1):
+        lfsr, agrees = seed, True
+        for value in dither:
+            if lfsr & 3 != value:
+                agrees = False
+                break
+            lfsr = int(ctrl.lfsr_next(lfsr))
+        if agrees:
+            matches.append(seed)
+    if len(matches) != 1:
+        raise MeasurementError(f"{len(matches)} LFSR states give the dither {dither}, one needed")
+    return matches[0]
+
+
+def model_blocks(folder, environment, fit, preset, temperature):
+    """Loop model blocks at the corner: the bench's own DCO fit, the divider and TDC decks."""
+    dco = fitted_dco(fit["points"], temperature)
+    try:
+        divider, cpu = measure_divider(environment, folder, temperature, fit["band"], preset)
+        tdc, more = measure_tdc(environment, folder, temperature)
+    except FitError as error:
+        raise MeasurementError(f"model blocks: {error}") from error
+    return Blocks(dco, divider, tdc, temperature), cpu + more
+
+
+def transistor_cycles(table, vdd, count):
+    """Error, TDC code, dither and the fine code set on each of count reference edges."""
+    ref, errors = edges_and_errors(table, vdd)
+    _, first = first_error(errors)
+    ref, errors = ref[first:first + count], errors[first:first + count]
+    if len(ref) < count:
+        raise MeasurementError(f"{len(ref)} compared reference edges, {count} needed")
+    return {"errors": errors,
+            "codes": sampled_bits(table, TDC_LINES, ref + SAMPLE_DELAY, vdd / 2).sum(axis=1),
+            "dither": sampled_bits(table, DITHER_LINES, ref, vdd / 2) @ np.array([1, 2]),
+            "fine": fine_codes(table, ref + SAMPLE_DELAY, vdd / 2)}
+
+
+def model_cycles(blocks, band, preset, fraction, transistors):
+    """The loop model run from the transistor run's codes, phase step and dither."""
+    model = LoopModel(blocks, Gains(lock_count=LOCK_COUNT))
+    state = model.start(band, preset, fraction, float(transistors["errors"][0]), gear="high")
+    seed = lfsr_start(transistors["dither"])
+    state.controller[ctrl.LFSR] = seed
+    state.controller[ctrl.DITHER] = seed & 3
+    # The sigma-delta has added the fraction on the two edges before the first
+    # compared one, and run rises on that edge, so it still applies the preset
+    # and only the next edge answers the TDC (codes 23, 23, 24 on reference
+    # edges 4 to 6 with 1808/4096 in the tt whole loop, schematic).
+    state.controller[ctrl.ACCUMULATOR] = (PRESET_SUMS * fraction) % FRACTION
+    count = len(transistors["errors"])
+    held = model.step(state, 1, run=False)
+    running = model.step(state, count - 1)
+    return {"errors": np.concatenate([held.errors, running.errors]),
+            "codes": np.concatenate([held.ones, running.ones]),
+            "fine": np.concatenate([held.fine, running.fine])}
+
+
+def write_comparison(path, transistors, model):
+    write_step_table(path, {
+        "cycle": np.arange(len(transistors["errors"])),
+        "transistor_ps": transistors["errors"] * 1e12, "model_ps": model["errors"] * 1e12,
+        "difference_ps": (model["errors"] - transistors["errors"]) * 1e12,
+        "transistor_code": transistors["codes"], "model_code": model["codes"],
+        "transistor_fine": transistors["fine"], "model_fine": model["fine"],
+        "dither": transistors["dither"]})
+    print("cycle  transistor_ps  model_ps  code  model  fine  model  dither")
+    for index in range(len(transistors["errors"])):
+        print(f"{index:5d} {transistors['errors'][index] * 1e12:14.2f} "
+              f"{model['errors'][index] * 1e12:9.2f} {transistors['codes'][index]:5d} "
+              f"{model['codes'][index]:6d} {transistors['fine'][index]:5.0f} "
+              f"{model['fine'][index]:6d} {transistors['dither'][index]:7d}")
+
+
+def model_agreement(folder, environment, table, vdd, fit, preset, fraction, temperature,
+                    corner, whole):
+    """step_error_pct: model against transistors after the same phase step.
+
+    The figure is the RMS, over the cycles after the step, of the model's
+    phase error less the transistors', in percent of the step (the
+    transistors' error on the first compared edge). At tt the whole loop is
+    compared up to its lock cycle, at most STEP_WINDOW cycles, and over its
+    first ten cycles, and the worse is taken. Elsewhere the ten cycles are.
+    """
+    blocks, cpu = model_blocks(folder, environment, fit, preset, temperature)
+    tdc = blocks.tdc
+    print(f"model: {blocks.dco.frequency(fit['band'], preset, temperature) / 1e9:.5f} GHz at fine "
+          f"{preset}, divider latency {blocks.divider.latency * 1e12:.1f} ps, TDC zero "
+          f"{tdc.zero * 1e12:.2f} ps, step {tdc.step * 1e12:.3f} ps, dither "
+          f"{tdc.dither_step * 1e12:.3f} ps a unit")
+
+    count = SHORT_CYCLES + 1
+    if whole:
+        ref, errors = edges_and_errors(table, vdd)
+        _, first = first_error(errors)
+        _, lock_cycle = lock_summary(table["time"], table["v(lock)"], ref[first:], vdd / 2)
+        count = max(count, min(lock_cycle or STEP_WINDOW, STEP_WINDOW) + 1)
+    transistors = transistor_cycles(table, vdd, count)
+    model = model_cycles(blocks, fit["band"], preset, fraction, transistors)
+    write_comparison(folder / "step_cycles.csv", transistors, model)
+
+    ten = SHORT_CYCLES + 1
+    figures = {"ten cycles": step_error_pct(model["errors"][:ten], transistors["errors"][:ten])}
+    if whole:
+        figures[f"{count - 1} cycles"] = step_error_pct(model["errors"], transistors["errors"])
+        plot_step(folder / "step_overlay.png", corner, transistors, model)
+    for name, value in figures.items():
+        print(f"model against transistors over {name}: {value:.2f} % of the step")
+    _, worst = worst_figure(figures)
+    emit("step_error_pct", worst)
+    return cpu
+
+
 # ---------------------------------------------------------------- plot
+
+def plot_step(path, corner, transistors, model):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    cycles = np.arange(len(transistors["errors"]))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    top.plot(cycles, transistors["errors"] * 1e12, ".-", markersize=3, label="transistors")
+    top.plot(cycles, model["errors"] * 1e12, ".--", markersize=3, label="model")
+    top.set_ylabel("fb - ref (ps)")
+    top.legend(fontsize=8)
+    bottom.step(cycles, transistors["fine"], where="post", label="transistors")
+    bottom.step(cycles, model["fine"], where="post", linestyle="--", label="model")
+    bottom.set_ylabel("fine code")
+    bottom.set_xlabel("reference cycle")
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+    top.set_title(f"phase step, model against transistors, {corner} (schematic)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
 
 def plot(path, corner, errors, codes, fine, lock_cycle):
     import matplotlib
@@ -576,6 +744,10 @@ def main():
         loop_cpu, table = ten_cycles(folder, environment, levels, kick_time)
     cpu += loop_cpu
     ten_cycle_figures(folder, table, vdd, fit)
+
+    # Model against transistors
+    cpu += model_agreement(folder, environment, table, vdd, fit, preset, fraction,
+                           float(environment["SIGNOFF_TEMP"]), corner, whole)
     emit("cpu_s", cpu)
     return 0
 

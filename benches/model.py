@@ -10,15 +10,20 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.model import (bandwidth_and_peaking, integrated_jitter, integrated_rms, log_interpolate,
-                           spectrum, tone_response)
+from measure.model import (bandwidth_and_peaking, count_drops, first_rise, integrated_jitter,
+                           integrated_rms, log_interpolate, settle_cycles, spectrum, tone_response,
+                           worst_case)
 from measure.tdc import cycle_codes
 from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
 from model.blocks import (Blocks, DcoPoint, DcoTable, Divider, FitError, PhaseNoise, Tdc, budget_noise,
                           fit_dco, fit_thresholds)
-from model.controller import LFSR_SEED, Gains, lfsr_next
+from model import drift
+from model.controller import LFSR_SEED, LOCK, Gains, lfsr_next
 from model.loop import (F_TARGET, REFERENCE_PERIOD, LoopModel, phase_noise_cycles,
                         reference_tone)
+from model.sequence_runs import (TRIP_TAIL, SequenceError, cold_start, locked_and_measured,
+                                 preset_start, ramp, ramp_temperatures, resume)
+from model.sequencer import Parameters
 
 ROOT           = Path(__file__).resolve().parents[1]
 
@@ -31,6 +36,10 @@ BAND_SPREAD    = 2             # bands either side of the lock band, at the low 
 RISE_TIME      = 6e-9          # kick to a settled swing, before the first segment
 SEGMENT        = 7e-9
 WINDOW         = 4e-9          # frequency read over the end of each segment
+# At tt (model bench, schematic) the frequency took about 5 ns to settle after
+# a tail step and then crept by 0.2 to 0.35 MHz over the next 7 ns, so the
+# tail steps get longer segments than the codes.
+PUSH_SEGMENT   = 12e-9
 DCO_STEP       = 1 / F_TARGET / 50
 
 # ---------------------------------------------------------------- divider deck
@@ -65,6 +74,20 @@ JITTER_BAND    = (10e3, 50e6)
 LOCK_FRACTIONS = (0.1, 0.3, 0.5, 0.7, 0.9)
 SEED           = 1
 NOISE_CORNERS  = ("ss",)       # where the impulse sensitivity function is run
+
+# ---------------------------------------------------------------- sequence runs
+START_PHASES   = 8             # first feedback edge over a reference period
+COLD_LIMIT     = 6000
+TWIN_CYCLES    = 1 << 14       # phase noise record of a controller twin run
+MEASURE_LIMIT  = 3000
+SETTLE_GAINS   = 500           # cycles in the measured gains before standby or the ramp
+RESUME_SHIFTS  = (20.0, -20.0)
+RESUME_PHASES  = 9             # release moved by up to one DCO period plus the divider latency either way
+RESUME_CYCLES  = 1000
+RESUME_HOLD    = 200
+RAMP_CYCLES    = 1_000_000     # each way, 10 ms
+RATIO_FACTORS  = (0.85, 1.0, 1.15)
+RAMP_STARTS    = (-40.0, 125.0)
 
 
 # ---------------------------------------------------------------- decks
@@ -102,17 +125,17 @@ def driven(line, levels, changes, edge=100e-12):
     return [source, f"r_{line} s_{line} {line} 2k"]
 
 
-def code_lines(band, fine):
+def code_lines(band, fine, tail=TAIL_CODE):
     coarse = [1 if bit < band else 0 for bit in range(31)]
     segments = [(fine >> bit) & 1 for bit in range(3)] + [1 if line < fine >> 3 else 0 for line in range(7)]
     return ([(f"coarse_th{bit}", level) for bit, level in enumerate(coarse)]
             + [(f"fine_seg{bit}", level) for bit, level in enumerate(segments)]
-            + [(f"tail{bit}", (TAIL_CODE >> bit) & 1) for bit in range(5)])
+            + [(f"tail{bit}", (tail >> bit) & 1) for bit in range(5)])
 
 
 def schedule_sources(codes, changes):
-    """Every code line stepping through codes (band, fine) at the change times."""
-    per_line = [code_lines(band, fine) for band, fine in codes]
+    """Every code line stepping through codes (band, fine) or (band, fine, tail) at the change times."""
+    per_line = [code_lines(*setting) for setting in codes]
     lines = []
     for index, (name, _) in enumerate(per_line[0]):
         lines += driven(name, [setting[index][1] for setting in per_line], changes)
@@ -182,13 +205,13 @@ def dco_codes(band):
     return codes
 
 
-def dco_deck(environment, folder, temperature, codes):
-    changes = [RISE_TIME + SEGMENT * (index + 1) for index in range(len(codes) - 1)]
-    stop = RISE_TIME + SEGMENT * len(codes)
+def dco_deck(environment, folder, temperature, codes, what="codes", segment=SEGMENT):
+    changes = [RISE_TIME + segment * (index + 1) for index in range(len(codes) - 1)]
+    stop = RISE_TIME + segment * len(codes)
     enables = []
     for line in ("bias_en", "dco_en"):
         enables += driven(line, [1], [])
-    return "\n".join(deck_top(f"foscholder model: DCO codes at {temperature:g} C",
+    return "\n".join(deck_top(f"foscholder model: DCO {what} at {temperature:g} C",
                               environment, folder, temperature)
                      + schedule_sources(codes, changes) + enables
                      + [OSCILLATOR, KICK, ".options method=trap"]
@@ -298,12 +321,12 @@ def ngspice(folder, name, text):
     return cpu
 
 
-def segment_frequencies(table, count):
+def segment_frequencies(table, count, segment=SEGMENT):
     time_axis = table["time"]
     edges = crossings(time_axis, table["v(p1)-v(p2)"], 0.0, "rise")
     result = []
     for index in range(count):
-        stop = RISE_TIME + SEGMENT * (index + 1)
+        stop = RISE_TIME + segment * (index + 1)
         inside = edges[(edges > stop - WINDOW) & (edges <= stop)]
         if len(inside) < 8:
             raise MeasurementError(f"the DCO did not oscillate in segment {index}")
@@ -349,6 +372,20 @@ def measure_dco(environment, folder, corner_temperature):
             points += more_points
             cpu += more
     return fit_dco(points), cpu
+
+
+def measure_pushing(environment, folder, temperature, band, fine):
+    """Frequency moved by one tail code either side of the decks' code, in the lock band (Hz)."""
+    codes = [(band, fine, TAIL_CODE), (band, fine, TAIL_CODE + 1), (band, fine, TAIL_CODE - 1)]
+    cpu = ngspice(folder, "dco_pushing", dco_deck(environment, folder, temperature, codes, "tail pushing",
+                                                  PUSH_SEGMENT))
+    table = read_table(folder / "dco_codes.txt", ["time", "v(p1)-v(p2)"])
+    base, up, down = segment_frequencies(table, len(codes), PUSH_SEGMENT)
+    pushing = {1: up - base, -1: down - base}
+    print(f"dco pushing: band {band}, fine {fine}, tail {TAIL_CODE} at {base / 1e9:.5f} GHz, "
+          f"{pushing[1] / 1e6:+.3f} MHz at tail {TAIL_CODE + 1}, "
+          f"{pushing[-1] / 1e6:+.3f} MHz at tail {TAIL_CODE - 1}")
+    return pushing, cpu
 
 
 def measure_divider(environment, folder, temperature, band, fine):
@@ -585,6 +622,136 @@ def plot(path, grid, curves, corner, jitter, source):
     plt.close(figure)
 
 
+# ---------------------------------------------------------------- cold start, resume and ramp
+
+def cold_starts(blocks, noise):
+    """Cold start to lock with the first feedback edge swept over a reference period.
+
+    Returns the worst time (s) and the run of the first start phase.
+    """
+    print(f"cold start: amp_ok taken to rise at tail code {TRIP_TAIL}, the code the DCO decks run; "
+          "TDC dither on only while the gain is measured (register default)")
+    times, first_run = {}, None
+    phase_noise = phase_noise_cycles(noise, TWIN_CYCLES, SEED + 600)
+    for index in range(START_PHASES):
+        offset = index * REFERENCE_PERIOD / START_PHASES
+        run, first = cold_start(blocks, phase_noise, offset, COLD_LIMIT)
+        cycles = first_rise(run.lock, first)
+        times[offset] = cycles * REFERENCE_PERIOD
+        controller = run.controller
+        print(f"cold start, first feedback edge {offset * 1e9:+.2f} ns: lock after {cycles} cycles, "
+              f"band {controller.band}, fine {controller.fine_code}, tail {controller.amplitude.tail_code}, "
+              f"band count {controller.search.chosen_count}, flags {controller.registers.flags:#04x}")
+        if first_run is None:
+            first_run = run
+    offset, worst = worst_case(times)
+    print(f"cold start: worst {worst * 1e6:.2f} us at {offset * 1e9:+.2f} ns of {START_PHASES} start phases")
+    return worst, first_run
+
+
+def measured_loop(run, label):
+    """The run carried on until its loop gain is measured and loaded, then settled in the new gains."""
+    if not run.until(locked_and_measured, MEASURE_LIMIT):
+        raise MeasurementError(f"the loop gain was not measured within {MEASURE_LIMIT} cycles of lock")
+    for _ in range(SETTLE_GAINS):
+        run.step()
+    controller = run.controller
+    print(f"{label}: gain measurement sum {controller.measure.gain}, Kp {controller.registers.kp_num}/64, "
+          f"Ki 2^-{controller.registers.ki_shift}, lock {int(controller.core[LOCK])}")
+    return run
+
+
+def resumes(blocks, run, pushing):
+    """Resume from standby after a 20 C shift and a one-code tail push, start phase swept.
+
+    Returns the worst time (s) to within 2 TDC steps.
+    """
+    base = measured_loop(run, "resume")
+    tdc = blocks.tdc
+    shifts = [shift for shift in RESUME_SHIFTS if TEMPERATURES[0] <= blocks.temperature + shift <= TEMPERATURES[-1]]
+    span = 1 / F_TARGET + blocks.divider.latency
+    settled, locked = {}, {}
+    for shift in shifts:
+        for tail_step, push in sorted(pushing.items()):
+            for index in range(RESUME_PHASES):
+                offset = (2 * index / (RESUME_PHASES - 1) - 1) * span
+                case = (shift, tail_step, offset)
+                resumed, first = resume(base, shift, push, offset, RESUME_CYCLES)
+                settled[case] = settle_cycles(resumed.errors, tdc.zero, 2 * tdc.step, first,
+                                              RESUME_HOLD) * REFERENCE_PERIOD
+                locked[case] = first_rise(resumed.lock, first) * REFERENCE_PERIOD
+                print(f"resume, {shift:+.0f} C, tail {tail_step:+d} ({push / 1e6:+.2f} MHz), release "
+                      f"{(blocks.divider.release_delay + offset) * 1e9:.3f} ns: within 2 TDC steps after "
+                      f"{settled[case] * 1e6:.2f} us, lock after {locked[case] * 1e6:.2f} us")
+    case, worst = worst_case(settled)
+    print(f"resume: worst {worst * 1e6:.2f} us to within 2 TDC steps ({case[0]:+.0f} C, tail {case[1]:+d}, "
+          f"release {(blocks.divider.release_delay + case[2]) * 1e9:.3f} ns), "
+          f"worst lock {worst_case(locked)[1] * 1e6:.2f} us, {len(settled)} cases")
+    return worst
+
+
+def neighbour_codes(blocks, band, temperature):
+    """The other band that reaches the target at temperature with its fine code inside the tracking window."""
+    parameters = Parameters()
+    found = []
+    for other in (band - 1, band + 1):
+        if 0 <= other <= 31:
+            fine = float(blocks.dco.fine_code(other, F_TARGET, temperature))
+            if parameters.fine_low <= fine <= parameters.fine_high:
+                found.append((abs(fine - 32), other, fine))
+    return min(found)[1:] if found else None
+
+
+def ramp_starts(blocks, noise):
+    """Locked runs at each end of the ramp: one from the band search, one from the neighbouring band.
+
+    A ramp from the band search's codes may need no swap at all, so the
+    neighbouring band, which does, is started from preset codes.
+    """
+    starts = []
+    for index, temperature in enumerate(RAMP_STARTS):
+        phase_noise = phase_noise_cycles(noise, TWIN_CYCLES, SEED + 650 + index)
+        run, first = cold_start(blocks, phase_noise, 0.0, COLD_LIMIT, temperature)
+        first_rise(run.lock, first)
+        starts.append((temperature, "band search",
+                       measured_loop(run, f"ramp from {temperature:+.0f} C, band search")))
+        codes = neighbour_codes(blocks, run.controller.band, temperature)
+        if codes is None:
+            print(f"ramp from {temperature:+.0f} C: no band next to {run.controller.band} holds the target "
+                  "inside the tracking window")
+            continue
+        phase_noise = phase_noise_cycles(noise, TWIN_CYCLES, SEED + 660 + index)
+        run, first = preset_start(blocks, phase_noise, codes[0], codes[1], COLD_LIMIT, temperature)
+        first_rise(run.lock, first)
+        origin = f"preset band {codes[0]}, fine {codes[1]:.2f}"
+        starts.append((temperature, origin, measured_loop(run, f"ramp from {temperature:+.0f} C, {origin}")))
+    return starts
+
+
+def temperature_ramps(blocks, noise, band, fine):
+    """Lock flag drops over the ramp and back, the designed ratio scaled about the bench's own."""
+    dco = blocks.dco
+    own = dco.coarse_step(band, fine, blocks.temperature) / dco.fine_lsb(band, fine, blocks.temperature)
+    drops = {}
+    for index, (start, origin, base) in enumerate(ramp_starts(blocks, noise)):
+        temperatures = ramp_temperatures(RAMP_CYCLES, start)
+        phase_noise = phase_noise_cycles(noise, len(temperatures), SEED + 700 + index)
+        for factor in RATIO_FACTORS:
+            ratio = int(round(16 * factor * own))
+            lock, bands, codes, track = ramp(base.copy(), ratio, phase_noise, temperatures)
+            drops[start, origin, factor] = count_drops(lock)
+            learned = f"{track[drift.STEP] / 16:.2f} LSB" if track[drift.STEP_VALID] else "none"
+            print(f"ramp from {start:+.0f} C, {origin}, ratio {factor:.2f} x {own:.2f} LSB ({ratio}/16): "
+                  f"{drops[start, origin, factor]} lock drops, {track[drift.SWAPS]} swaps, "
+                  f"learned step {learned}, bands {bands.min()} to {bands.max()}, "
+                  f"fine {codes.min()} to {codes.max()}, flags {track[drift.FLAGS]:#04x}, "
+                  f"locked at the end {lock[-1]}")
+    case, worst = worst_case(drops)
+    print(f"ramp: worst {worst:.0f} lock drops (from {case[0]:+.0f} C, {case[1]}, ratio {case[2]:.2f}), "
+          f"{len(drops)} runs")
+    return int(worst)
+
+
 # ---------------------------------------------------------------- main
 
 def main():
@@ -604,6 +771,8 @@ def main():
           f"{dco.fine_lsb(band, fine, temperature) / 1e6:.3f} MHz a fine LSB, "
           f"{dco.coarse_step(band, fine, temperature) / 1e6:.2f} MHz a band")
     divider, cpu = measure_divider(environment, folder, temperature, band, int(round(fine)))
+    deck_cpu += cpu
+    pushing, cpu = measure_pushing(environment, folder, temperature, band, int(round(fine)))
     deck_cpu += cpu
     tdc, cpu = measure_tdc(environment, folder, temperature)
     deck_cpu += cpu
@@ -645,6 +814,21 @@ def main():
           f"{integrated_jitter(undithered, REFERENCE_PERIOD, low, high, JITTER_SEGMENT) * 1e12:.3f} ps rms "
           "(estimate, not a figure)")
     swept = fraction_sweep(blocks, noise) if corner in NOISE_CORNERS and noise_error is None else {}
+
+    # Cold start, resume and the temperature ramp, on the controller's twin
+    sequence_errors = []
+    try:
+        worst, first_run = cold_starts(blocks, noise)
+        emit("cold_start_us", worst * 1e6)
+        emit("resume_us", resumes(blocks, first_run, pushing) * 1e6)
+    except (MeasurementError, SequenceError, drift.HandoverError) as error:
+        sequence_errors.append(f"cold start or resume: {error}")
+        print(f"model: cold start or resume: {error}", file=sys.stderr)
+    try:
+        emit("ramp_drops", temperature_ramps(blocks, noise, band, fine))
+    except (MeasurementError, SequenceError, drift.HandoverError) as error:
+        sequence_errors.append(f"temperature ramp: {error}")
+        print(f"model: temperature ramp: {error}", file=sys.stderr)
     own_cpu = time.process_time() - started
     emit("cpu_s", deck_cpu + noise_cpu + own_cpu)
     print(f"cpu: decks {deck_cpu:.1f} s, noise {noise_cpu:.1f} s, model {own_cpu:.1f} s")
@@ -654,6 +838,8 @@ def main():
         emit("jitter_ps", max([jitter] + list(swept.values())) * 1e12)
     else:
         print(f"jitter with the DCO budget noise: {jitter * 1e12:.3f} ps rms (estimate, not a figure)")
+    if sequence_errors:
+        raise MeasurementError("; ".join(sequence_errors))
     return 0
 
 

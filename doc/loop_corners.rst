@@ -43,6 +43,14 @@ The loop bench (``python3 -m benches.loop``, bench ``loop``) closes the loop aro
      - whole analog top on transistors, controller
      - 130 reference cycles after the first compared edge
      - ``locked``, ``lock_cycle``, ``final_error_ps``, ``in_loop_zero_ps``, ``power_mw``
+   * - divider release
+     - clock path with the divider, code lines from sources
+     - 33 DCO periods after the release
+     - the divider latency of the loop model
+   * - TDC sweep
+     - reference buffer, TDC, a divider stage driving fb
+     - 57 swept cycles and 16 with the controller's dither
+     - the TDC thresholds and dither step of the loop model, then ``step_error_pct``
 
 The whole loop runs at tt in every sign-off. At ss and ff it runs outside CI, through ``make loop-ss`` and ``make loop-ff``, which set ``FOSCHOLDER_LOOP_WHOLE=1`` and give each corner its own run folder under build/loop_corners. Every run prints its CPU seconds, and the bench prints ``cpu_s`` for all of its decks.
 
@@ -243,3 +251,66 @@ The bench as CI runs it was run on the schematic at tt, ss and ff, and with the 
      - 483
 
 Every run counted exactly 32 DCO periods in each of its ten feedback periods. The CPU seconds were read while up to nine other simulations shared the eight cores, and at ss and ff the bench stays under 10 CPU-minutes in all.
+
+7. Model against transistors
+============================
+
+The loop bench compares the edge-by-edge loop model with the transistor loop after the same phase step and prints ``step_error_pct``. The model's blocks are fitted at the bench's corner and temperature. Its DCO passes through the three frequencies of the bench's own fit run, with 1/f² linear in the band and the fine code. Its divider latency comes from the divider release deck and its TDC thresholds and dither step from the TDC sweep deck of the model bench, both run again in the loop bench's folder at the corner. The model starts from the transistor run's band, fine code and fraction, in high gear, from the transistor's error on the first compared edge, with the dither LFSR in the one state that gives the transistor run's dither sequence. The controller's run flag rises on the first compared edge, so the model holds the preset code on that edge and answers the TDC from the next one, and its sigma-delta holds two fractions at that edge, as the RTL's reset and sequencer leave it. The model's TDC saturates where its thresholds end, so it sees the same saturated cycles as the transistors at ss and ff.
+
+``step_error_pct`` is the RMS over cycles 1 to N of the model's phase error less the transistors', in percent of the magnitude of the transistors' error in cycle 0 (the phase step). At tt the whole transistor loop is compared up to its lock cycle, at most 60 cycles, and over its first ten cycles, and the worse of the two is printed. At ss and ff the ten cycles are compared. A model cycle 0 more than 1 % of the step away from the transistors', a missing edge or an LFSR state that is not unique fails the bench. Both sequences are written to step_cycles.csv in the run folder, and at tt an overlay of the two is drawn in step_overlay.png. Its columns are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Column
+     - Content
+   * - cycle
+     - reference cycle, 0 at the first compared edge
+   * - transistor_ps, model_ps
+     - feedback minus reference edge at the TDC pins
+   * - difference_ps
+     - model less transistors
+   * - transistor_code, model_code
+     - number of TDC outputs high
+   * - transistor_fine, model_fine
+     - fine code set on the cycle's reference edge
+   * - dither
+     - the TDC dither bits at the reference edge
+
+The bench was run on the schematic with ``signoff sim signoff/foscholder.toml loop --corner tt`` (and ss, ff), the three corners at once. The results are given in the following table. The model decks' CPU seconds include the divider release and the TDC sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (loop bench, schematic and model)
+     - tt
+     - ss
+     - ff
+   * - Phase step (ps)
+     - 29.93
+     - 119.45
+     - -33.62
+   * - Ten cycles (% of the step)
+     - 2.67
+     - 2.55
+     - 17.72
+   * - Cycles 1 to 60 (% of the step)
+     - 11.25
+     -
+     -
+   * - ``step_error_pct``
+     - 11.25
+     - 2.55
+     - 17.72
+   * - TDC zero of the model, q3 threshold (ps)
+     - 1.22
+     - 2.06
+     - -2.15
+   * - CPU seconds, model decks
+     - 102
+     - 78
+     - 94
+
+At tt and ss the model and the transistors set the same fine code on every one of the first ten edges. Over 60 cycles at tt the two agree to cycle 14, after which both settle into small limit cycles of the dither and the sigma-delta, and the model's settles about 3 ps later. That offset matches the difference between the model's TDC zero (1.22 ps, TDC sweep deck) and the in-loop zero of the transistor run (-0.73 ps). At ff the model's error rises about 2.2 ps a cycle faster than the transistors' while both hold fine codes 44 to 46. A clock path deck at ff with fine codes 40, 42 and 46 in band 24 read 3.20085, 3.19926 and 3.19666 GHz, 0.4 to 0.6 MHz above the line through fine codes 16 and 48 that the bench fits. The model with its DCO fitted through fine codes 40 and 46 instead gives 4.63 % at ff from the same transistor cycles.

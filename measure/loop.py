@@ -189,40 +189,98 @@ def sign_ok(codes, fine, hz_per_code, least=2):
 # ---------------------------------------------------------------- cycle tables
 
 CYCLE_COLUMNS = ["cycle", "error_ps", "tdc_code", "dither", "fine_set"]
+STEP_COLUMNS  = ["cycle", "transistor_ps", "model_ps", "difference_ps", "transistor_code",
+                 "model_code", "transistor_fine", "model_fine", "dither"]
 
 
-def write_cycle_table(path, columns):
-    """Write one row a reference cycle, columns as CYCLE_COLUMNS."""
-    missing = [name for name in CYCLE_COLUMNS if name not in columns]
+def write_rows(path, columns, names):
+    """Write one row a reference cycle, the columns in the order of names."""
+    missing = [name for name in names if name not in columns]
     if missing:
         raise MeasurementError(f"no column {', '.join(missing)}")
-    length = {len(columns[name]) for name in CYCLE_COLUMNS}
+    length = {len(columns[name]) for name in names}
     if len(length) != 1:
         raise MeasurementError("cycle columns of unequal length")
     with open(path, "w") as handle:
-        handle.write(",".join(CYCLE_COLUMNS) + "\n")
-        for row in zip(*(columns[name] for name in CYCLE_COLUMNS)):
+        handle.write(",".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
             handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
 
 
-def read_cycle_table(path):
-    """Read a table written by write_cycle_table, one array a column."""
+def read_rows(path, names):
+    """Read a table written by write_rows, one array a column."""
     try:
         with open(path) as handle:
             lines = [line.strip() for line in handle if line.strip()]
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
-    if not lines or lines[0].split(",") != CYCLE_COLUMNS:
-        raise MeasurementError(f"{path}: header is not {','.join(CYCLE_COLUMNS)}")
+    if not lines or lines[0].split(",") != names:
+        raise MeasurementError(f"{path}: header is not {','.join(names)}")
     if len(lines) < 2:
         raise MeasurementError(f"{path}: no cycles")
     try:
         rows = [[float(word) for word in line.split(",")] for line in lines[1:]]
     except ValueError as error:
         raise MeasurementError(f"{path}: unparsed row ({error})") from error
-    if any(len(row) != len(CYCLE_COLUMNS) for row in rows):
-        raise MeasurementError(f"{path}: a row does not hold {len(CYCLE_COLUMNS)} values")
+    if any(len(row) != len(names) for row in rows):
+        raise MeasurementError(f"{path}: a row does not hold {len(names)} values")
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) != 1):
         raise MeasurementError(f"{path}: cycles are not consecutive")
-    return {name: data[:, index] for index, name in enumerate(CYCLE_COLUMNS)}
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def write_cycle_table(path, columns):
+    write_rows(path, columns, CYCLE_COLUMNS)
+
+
+def read_cycle_table(path):
+    return read_rows(path, CYCLE_COLUMNS)
+
+
+def write_step_table(path, columns):
+    write_rows(path, columns, STEP_COLUMNS)
+
+
+def read_step_table(path):
+    return read_rows(path, STEP_COLUMNS)
+
+
+# ---------------------------------------------------------------- model against transistors
+
+def step_error_pct(model, transistors, first=1):
+    """RMS of model less transistor phase error over the response, in percent of the step.
+
+    Both sequences hold one error a reference cycle, and cycle 0 is the phase
+    step itself, which both runs start from. The RMS is taken over cycles
+    first onwards and divided by the magnitude of the transistors' cycle-0
+    error. A model cycle 0 more than 1 % of the step away from the
+    transistors' means the runs were not started alike, and fails.
+    """
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.ndim != 1 or model.shape != transistors.shape:
+        raise MeasurementError("the model and transistor sequences differ in length")
+    if len(model) < first + 1:
+        raise MeasurementError(f"{len(model)} cycles, at least {first + 1} needed")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise MeasurementError("a phase error is missing from the compared cycles")
+    step = abs(transistors[0])
+    if step == 0:
+        raise MeasurementError("no phase step at cycle 0")
+    if abs(model[0] - transistors[0]) > 0.01 * step:
+        raise MeasurementError(f"the model starts from {model[0]:g}, the transistors "
+                               f"from {transistors[0]:g}")
+    difference = model[first:] - transistors[first:]
+    return float(np.sqrt(np.mean(difference ** 2)) / step * 100)
+
+
+def worst_figure(figures):
+    """Name and value of the largest of several figures."""
+    if not figures:
+        raise MeasurementError("no figures to choose from")
+    values = {name: float(value) for name, value in figures.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasurementError("a figure is not finite")
+    name = max(values, key=values.get)
+    return name, values[name]

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
-# model.py -- loop bandwidth, peaking and integrated jitter
+# model.py -- loop bandwidth, jitter and sequence timing
 # ----------------------------------------------------------------------------
+import math
+
 import numpy as np
 
 from measure.waveform import MeasurementError
@@ -150,3 +152,63 @@ def log_interpolate(frequency, known_frequencies, known_values, low_power, high_
     logs[below] = np.log(known_values[0]) + low_power * np.log(frequency[below] / known_frequencies[0])
     logs[above] = np.log(known_values[-1]) + high_power * np.log(frequency[above] / known_frequencies[-1])
     return np.exp(logs)
+
+
+# ---------------------------------------------------------------- sequences
+
+def _flags(name, values):
+    values = np.asarray(values)
+    if values.ndim != 1 or len(values) == 0:
+        raise MeasurementError(f"{name} is not a series of flags")
+    if not np.all((values == 0) | (values == 1)):
+        raise MeasurementError(f"{name} holds a value other than 0 and 1")
+    return values.astype(np.int64)
+
+
+def first_rise(flags, start):
+    """Cycles from start to the first set flag at or after it."""
+    flags = _flags("flags", flags)
+    if not 0 <= start < len(flags):
+        raise MeasurementError(f"start {start} lies outside the {len(flags)} cycles")
+    found = np.nonzero(flags[start:])[0]
+    if len(found) == 0:
+        raise MeasurementError(f"the flag never rises in the {len(flags) - start} cycles after {start}")
+    return int(found[0])
+
+
+def settle_cycles(errors, centre, limit, start, hold):
+    """Cycles from start to the first cycle from which every error stays within limit of centre.
+
+    An error of inf stands for a cycle with no feedback edge. At least hold
+    cycles must lie within at the end of the record.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) == 0 or np.any(np.isnan(errors)):
+        raise MeasurementError("the phase errors are not a series of numbers")
+    if not (math.isfinite(centre) and math.isfinite(limit) and limit > 0):
+        raise MeasurementError(f"centre {centre} and limit {limit} are not usable")
+    if not 0 <= start < len(errors) or hold < 1:
+        raise MeasurementError(f"start {start} or hold {hold} does not fit {len(errors)} cycles")
+    outside = np.nonzero(~(np.abs(errors[start:] - centre) <= limit))[0]
+    settled = 0 if len(outside) == 0 else int(outside[-1]) + 1
+    if len(errors) - start - settled < hold:
+        raise MeasurementError(f"the phase error does not stay within {limit:.3g} of {centre:.3g} "
+                               f"for {hold} cycles before the record ends")
+    return settled
+
+
+def count_drops(flags):
+    """Falls of a flag from 1 to 0."""
+    flags = _flags("flags", flags)
+    return int(np.count_nonzero((flags[:-1] == 1) & (flags[1:] == 0)))
+
+
+def worst_case(results):
+    """Case and value of the largest of results, a mapping of case to figure."""
+    if not results:
+        raise MeasurementError("no case to take the worst of")
+    values = {case: float(value) for case, value in results.items()}
+    if not all(math.isfinite(value) for value in values.values()):
+        raise MeasurementError("a case's figure is not finite")
+    case = max(values, key=values.get)
+    return case, values[case]

@@ -250,14 +250,16 @@ def code_map(band, fine):
 # ---------------------------------------------------------------- clock edges
 
 @njit(cache=False)
-def rising_edge(state, gains, run, hold=False, restart=False, offset=0, adjust=0):
+def rising_edge(state, gains, run, hold=False, restart=False, offset=0, adjust=0, preset=-1):
     """Every register on the rising edge of clk_ref. Returns the new fine code.
 
     All right-hand sides read the registers as they stand before the edge, as
-    in the RTL's nonblocking updates.
+    in the RTL's nonblocking updates. While run is low the integrator loads
+    preset, the start code with its fraction; a negative preset keeps it.
     """
     error_half, near_zero, in_window, saturated = tdc_decode(state[SAMPLE])
-    preset = state[INTEGRATOR]
+    if preset < 0:
+        preset = state[INTEGRATOR]
     integrator, value = loop_filter(state[INTEGRATOR], error_half, saturated,
                                     state[HIGH_GEAR], state[LOW_GEAR], run, hold,
                                     preset, offset, adjust, gains)

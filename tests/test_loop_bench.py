@@ -7,9 +7,13 @@ import pytest
 import math
 
 from benches.cosim.deck import OUTPUTS, coarse_lines, controller_subckt, fine_lines, start_levels
-from benches.loop import START_ERROR, cpu_seconds, first_error, fit_segments, frequency, kick_shift
+from benches.loop import (START_ERROR, cpu_seconds, first_error, fit_segments, fitted_dco, frequency,
+                          kick_shift, lfsr_start, model_cycles)
 from benches.loop_settle import dco_divider, edge_gain, held_phase, line_loads
+from measure.loop import step_error_pct
 from measure.waveform import MeasurementError
+from model.blocks import Blocks, Divider, Tdc
+from model.controller import LFSR_SEED, lfsr_next
 
 
 def test_coarse_lines_fill_from_bit_zero():
@@ -154,3 +158,78 @@ def test_cpu_seconds_from_stat(tmp_path):
         cpu_seconds(stat)
     with pytest.raises(MeasurementError):
         cpu_seconds(tmp_path / "missing")
+
+
+# ---------------------------------------------------------------- model against transistors
+
+def dither_from(seed, cycles):
+    values, lfsr = [], seed
+    for _ in range(cycles):
+        values.append(lfsr & 3)
+        lfsr = int(lfsr_next(lfsr))
+    return values
+
+
+@pytest.mark.parametrize("seed", [59, LFSR_SEED, 1, 127])
+def test_lfsr_state_found_from_its_dither(seed):
+    assert lfsr_start(dither_from(seed, 11)) == seed
+
+
+def test_lfsr_state_needs_a_unique_two_bit_sequence():
+    with pytest.raises(MeasurementError):
+        lfsr_start([3])
+    with pytest.raises(MeasurementError):
+        lfsr_start([3, 3, 2, 4, 1])
+    with pytest.raises(MeasurementError):
+        lfsr_start([0] * 11)
+
+
+FIT_POINTS = [(13, 16, 3.2064e9), (13, 48, 3.1789e9), (14, 48, 3.1594e9)]
+
+
+def test_fitted_dco_passes_through_its_points():
+    table = fitted_dco(FIT_POINTS, 27.0)
+    for band, fine, value in FIT_POINTS:
+        assert table.frequency(band, fine, 27.0) == pytest.approx(value, rel=1e-12)
+    assert table.fine_lsb(13, 23, 27.0) == pytest.approx(0.859e6, rel=0.02)
+
+
+def test_fitted_dco_with_a_rising_code_or_too_few_codes_fails():
+    rising = [(13, 16, 3.1789e9), (13, 48, 3.2064e9), (14, 48, 3.1594e9)]
+    with pytest.raises(MeasurementError):
+        fitted_dco(rising, 27.0)
+    with pytest.raises(MeasurementError):
+        fitted_dco([(13, 16, 3.2064e9), (13, 48, 3.1789e9), (13, 32, 3.19e9)], 27.0)
+    with pytest.raises(MeasurementError):
+        fitted_dco(FIT_POINTS[:2], 27.0)
+
+
+def blocks():
+    thresholds = np.array([-26.37, -19.24, -9.34, 1.22, 8.31, 18.55, 29.02, 39.08]) * 1e-12
+    return Blocks(fitted_dco(FIT_POINTS, 27.0), Divider(10.05e-9, 724.6e-12),
+                  Tdc(thresholds, 2.221e-12), 27.0)
+
+
+def test_model_holds_the_preset_on_the_first_edge_and_answers_on_the_next():
+    # tt whole loop, schematic: code 6 on the first edge, fine 24 there and 20 after it
+    transistors = {"errors": np.full(11, np.nan), "dither": dither_from(59, 11)}
+    transistors["errors"][0] = 29.93e-12
+    model = model_cycles(blocks(), 13, 23, 1808, transistors)
+    assert model["errors"][0] == pytest.approx(29.93e-12, abs=1e-15)
+    assert model["codes"][0] == 6
+    assert model["fine"][:2].tolist() == [24, 20]
+    assert np.all(np.diff(model["errors"][1:5]) < 0)
+
+
+def test_model_against_itself_agrees_and_a_shifted_dither_fails():
+    transistors = {"errors": np.r_[29.93e-12, np.zeros(10)], "dither": dither_from(59, 11)}
+    model = model_cycles(blocks(), 13, 23, 1808, transistors)
+    assert step_error_pct(model["errors"], model["errors"]) == 0.0
+    flipped = np.r_[model["errors"][0], -model["errors"][1:]]
+    assert step_error_pct(flipped, model["errors"]) > 50
+    transistors["dither"] = dither_from(59, 12)[1:]
+    shifted = model_cycles(blocks(), 13, 23, 1808, transistors)
+    assert not np.array_equal(shifted["errors"], model["errors"])
+    transistors["dither"] = [3, 3, 2, 0, 1, 3, 2, 0, 1, 2, 4]
+    with pytest.raises(MeasurementError):
+        model_cycles(blocks(), 13, 23, 1808, transistors)

@@ -8,7 +8,8 @@ import pytest
 
 from measure.loop import (average_power_mw, count_ok, fine_codes, in_loop_zero,
                           lock_summary, periods_per_feedback, phase_errors, read_cycle_table,
-                          rise_time, sampled_bits, settle_summary, sign_ok, write_cycle_table)
+                          read_step_table, rise_time, sampled_bits, settle_summary, sign_ok,
+                          step_error_pct, worst_figure, write_cycle_table, write_step_table)
 from measure.waveform import MeasurementError, crossings
 
 CASES = Path(__file__).parent / "cases"
@@ -275,3 +276,90 @@ def test_cycle_table_missing_or_garbled_fails(tmp_path):
     del columns["fine_set"]
     with pytest.raises(MeasurementError):
         write_cycle_table(tmp_path / "short.csv", columns)
+
+
+# ---------------------------------------------------------------- model against transistors
+
+MEASURED = np.array([30.0, 20.0, 10.0, -5.0])
+
+
+def test_identical_sequences_agree_exactly():
+    assert step_error_pct(MEASURED, MEASURED) == 0.0
+    assert step_error_pct(MEASURED * 1e-12, MEASURED * 1e-12) == 0.0
+
+
+def test_doubled_response_gives_its_rms_over_the_step():
+    doubled = np.array([30.0, 40.0, 20.0, -10.0])
+    expected = np.sqrt((20.0 ** 2 + 10.0 ** 2 + 5.0 ** 2) / 3) / 30 * 100
+    assert step_error_pct(doubled, MEASURED) == pytest.approx(expected)
+    assert step_error_pct(doubled * 1e-12, MEASURED * 1e-12) == pytest.approx(expected)
+    assert expected == pytest.approx(44.096, abs=1e-3)
+
+
+def test_flipped_response_is_caught():
+    flipped = np.array([30.0, -20.0, -10.0, 5.0])
+    expected = np.sqrt((40.0 ** 2 + 20.0 ** 2 + 10.0 ** 2) / 3) / 30 * 100
+    assert step_error_pct(flipped, MEASURED) == pytest.approx(expected)
+    assert expected > 80
+
+
+def test_negative_step_is_scaled_by_its_magnitude():
+    measured = -MEASURED
+    shifted = measured + np.array([0.0, 3.0, 3.0, 3.0])
+    assert step_error_pct(shifted, measured) == pytest.approx(10.0)
+
+
+def test_unlike_starts_or_missing_cycles_fail():
+    with pytest.raises(MeasurementError):
+        step_error_pct(np.array([20.0, 20.0, 10.0, -5.0]), MEASURED)
+    with pytest.raises(MeasurementError):
+        step_error_pct(MEASURED[:3], MEASURED)
+    with pytest.raises(MeasurementError):
+        step_error_pct(MEASURED[:1], MEASURED[:1])
+    gap = MEASURED.copy()
+    gap[2] = np.nan
+    with pytest.raises(MeasurementError):
+        step_error_pct(MEASURED, gap)
+    with pytest.raises(MeasurementError):
+        step_error_pct(np.zeros(4), np.zeros(4))
+
+
+def test_worst_figure_in_either_order():
+    assert worst_figure({"ten": 2.5, "sixty": 10.2}) == ("sixty", 10.2)
+    assert worst_figure({"sixty": 10.2, "ten": 2.5}) == ("sixty", 10.2)
+    assert worst_figure({"ten": 12.0, "sixty": 3.0}) == ("ten", 12.0)
+    with pytest.raises(MeasurementError):
+        worst_figure({})
+    with pytest.raises(MeasurementError):
+        worst_figure({"ten": np.nan, "sixty": 1.0})
+
+
+def step_columns():
+    return {"cycle": np.arange(3), "transistor_ps": np.array([29.9, 31.9, 24.0]),
+            "model_ps": np.array([29.9, 31.4, 23.2]), "difference_ps": np.array([0.0, -0.5, -0.8]),
+            "transistor_code": np.array([6, 6, 6]), "model_code": np.array([6, 6, 6]),
+            "transistor_fine": np.array([24, 20, 20]), "model_fine": np.array([24, 20, 20]),
+            "dither": np.array([3, 3, 2])}
+
+
+def test_step_table_round_trip(tmp_path):
+    path = tmp_path / "step_cycles.csv"
+    write_step_table(path, step_columns())
+    table = read_step_table(path)
+    assert table["model_ps"][1] == pytest.approx(31.4)
+    assert table["transistor_fine"].tolist() == [24, 20, 20]
+
+
+def test_step_table_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_step_table(tmp_path / "missing.csv")
+    with pytest.raises(MeasurementError):
+        read_step_table(CASES / "loop_step_garbled.csv")
+    with pytest.raises(MeasurementError):
+        read_step_table(CASES / "loop_step_header.csv")
+    with pytest.raises(MeasurementError):
+        read_step_table(CASES / "loop_step_gap.csv")
+    columns = step_columns()
+    del columns["model_ps"]
+    with pytest.raises(MeasurementError):
+        write_step_table(tmp_path / "short.csv", columns)

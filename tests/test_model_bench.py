@@ -1,12 +1,15 @@
 # ----------------------------------------------------------------------------
 # test_model_bench.py -- deck helpers and readings of the model bench
 # ----------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import model as bench
 from measure.waveform import MeasurementError
-from model.blocks import DcoPoint, PhaseNoise
+from model.blocks import Blocks, DcoPoint, Divider, PhaseNoise, Tdc
+from model.logic_plant import load_setting
 
 
 def test_header_gets_the_requested_temperature(tmp_path):
@@ -117,3 +120,93 @@ def test_fraction_moves_the_lock_code_and_nothing_else():
         assert moved.dco.fine_code(band, bench.F_TARGET, 125.0) == pytest.approx(np.floor(fine) + fraction)
         assert moved.dco.fine_lsb(band, fine, 125.0) == pytest.approx(blocks.dco.fine_lsb(band, fine, 125.0),
                                                                      rel=1e-3)
+
+
+# ---------------------------------------------------------------- tail pushing
+
+def test_code_lines_carry_a_tail_code():
+    levels = dict(bench.code_lines(3, 27, 8))
+    assert [levels[f"tail{bit}"] for bit in range(5)] == [0, 0, 0, 1, 0]
+
+
+def segment_table(path, frequencies, step=1e-12):
+    time = np.arange(0, bench.RISE_TIME + len(frequencies) * bench.PUSH_SEGMENT, step)
+    segment = np.clip(((time - bench.RISE_TIME) // bench.PUSH_SEGMENT).astype(int), 0, len(frequencies) - 1)
+    phase = np.cumsum(np.array(frequencies)[segment]) * step
+    rows = "\n".join(f"{when:.6e} {value:.6e}" for when, value in zip(time, np.sin(2 * np.pi * phase)))
+    path.write_text("time v(p1)-v(p2)\n" + rows + "\n")
+
+
+def test_pushing_reads_each_tail_against_the_decks_code(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": "cells.spice"}
+    decks = []
+
+    def ngspice(folder, name, text):
+        decks.append(text)
+        segment_table(folder / "dco_codes.txt", [3.2e9, 3.2e9 + 3e6, 3.2e9 - 2.5e6])
+        return 1.5
+
+    monkeypatch.setattr(bench, "ngspice", ngspice)
+    pushing, cpu = bench.measure_pushing(environment, tmp_path, 27.0, 13, 23)
+    assert cpu == 1.5
+    assert pushing[1] == pytest.approx(3e6, abs=0.2e6)
+    assert pushing[-1] == pytest.approx(-2.5e6, abs=0.2e6)
+    assert "DCO tail pushing at 27 C" in decks[0]
+    assert "v_tail3 s_tail3 0 pwl(" in decks[0] and "v_tail4 s_tail4 0 0" in decks[0]
+
+
+def test_pushing_without_oscillation_raises(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": "cells.spice"}
+
+    def ngspice(folder, name, text):
+        (folder / "dco_codes.txt").write_text("time v(p1)-v(p2)\n0 0\n1e-9 0\n4e-8 0\n")
+        return 1.0
+
+    monkeypatch.setattr(bench, "ngspice", ngspice)
+    with pytest.raises(MeasurementError, match="oscillate"):
+        bench.measure_pushing(environment, tmp_path, 27.0, 13, 23)
+
+
+# ---------------------------------------------------------------- resume cases
+
+class FakeRun:
+    def __init__(self, settle, lock):
+        self.errors = [1.0] * (100 + settle) + [0.0] * 300
+        self.lock = [0] * (100 + lock) + [1] * 300
+
+
+def test_resume_cases_stay_in_range_and_give_the_worst(monkeypatch):
+    tdc = Tdc(np.array([-3.5, -2.5, -1.5, -0.5, 0.5, 1.5, 2.5, 3.5]) * 0.1, 0.01)
+    blocks = Blocks(None, Divider(10e-9, 0.7e-9), tdc, 125.0)
+    cases = []
+
+    def resume(base, shift, push, offset, cycles):
+        cases.append((shift, push, offset))
+        settle = 40 + len(cases) * 3 if push > 0 else 20
+        return FakeRun(settle, settle + 50), 100
+
+    monkeypatch.setattr(bench, "resume", resume)
+    monkeypatch.setattr(bench, "measured_loop", lambda run, label: run)
+    worst = bench.resumes(blocks, None, {1: 4e6, -1: -5e6})
+    assert {shift for shift, _, _ in cases} == {-20.0}
+    assert len(cases) == 2 * bench.RESUME_PHASES
+    span = 1 / bench.F_TARGET + 0.7e-9
+    assert max(offset for _, _, offset in cases) == pytest.approx(span)
+    assert min(offset for _, _, offset in cases) == pytest.approx(-span)
+    # the last +1 case settles latest, after 40 + 3 x its number of cycles
+    assert worst == pytest.approx((40 + 3 * len(cases)) * bench.REFERENCE_PERIOD)
+
+
+def test_neighbour_band_must_hold_the_target_inside_the_tracking_window():
+    setting = load_setting(Path(__file__).resolve().parent / "cases" / "logic_corner_tt.toml")
+    blocks = Blocks(setting.dco, setting.divider, setting.tdc, 27.0)
+    # band 13 locks near fine 23 at 27 C, band 12 one coarse step (about 23 LSB) higher
+    band, fine = bench.neighbour_codes(blocks, 13, 27.0)
+    assert band == 12 and 44 < fine < 48
+    band, fine = bench.neighbour_codes(blocks, 12, 27.0)
+    assert band == 13 and 21 < fine < 25
+    assert bench.neighbour_codes(blocks, 20, 27.0) is None

@@ -114,6 +114,21 @@ def test_run_low_holds_the_preset_and_hold_adds_the_offset():
     assert held[ctrl.INTEGRATOR] == 20 << 12
 
 
+def test_run_low_loads_the_preset_on_every_edge():
+    state = running(fine=20, fraction=2048)
+    state[ctrl.SAMPLE] = 0
+    preset = (40 << 12) | 1024
+    # value is the integrator before the edge, the register takes the preset
+    assert ctrl.rising_edge(state, GAINS, False, preset=preset) == 20
+    assert state[ctrl.INTEGRATOR] == preset
+    assert ctrl.rising_edge(state, GAINS, False, preset=preset) == 40
+    assert state[ctrl.INTEGRATOR] == preset
+    running_state = running(fine=20)
+    running_state[ctrl.SAMPLE] = 0b0000_1111
+    ctrl.rising_edge(running_state, GAINS, True, preset=preset)
+    assert running_state[ctrl.INTEGRATOR] >> 12 in (19, 20)
+
+
 # ---------------------------------------------------------------- gear
 
 def test_gear_steps_down_after_16_cycles_near_zero():

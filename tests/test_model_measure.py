@@ -6,8 +6,9 @@ import math
 import numpy as np
 import pytest
 
-from measure.model import (bandwidth_and_peaking, integrated_jitter, integrated_rms, log_interpolate,
-                           spectrum, tone_response)
+from measure.model import (bandwidth_and_peaking, count_drops, first_rise, integrated_jitter,
+                           integrated_rms, log_interpolate, settle_cycles, spectrum, tone_response,
+                           worst_case)
 from measure.waveform import MeasurementError
 
 PERIOD = 10e-9
@@ -173,3 +174,72 @@ def test_power_law_interpolation_and_its_extensions():
     assert result == pytest.approx([0.01, 1 / 3, 1e-4], rel=1e-9)
     with pytest.raises(MeasurementError):
         log_interpolate(np.array([1e5]), known, np.array([1.0, 0.0, 1.0]), 0, 0)
+
+
+# ---------------------------------------------------------------- sequences
+
+def test_first_rise_counts_from_the_start():
+    flags = [0, 0, 1, 1, 0, 0, 1]
+    assert first_rise(flags, 0) == 2
+    assert first_rise(flags, 4) == 2
+    assert first_rise(np.array(flags), 3) == 0
+
+
+@pytest.mark.parametrize("flags, start", [([0, 0, 0], 0), ([1, 0, 0], 1), ([0, 2, 1], 0),
+                                          ([0, 1], 2), ([], 0), ([[0, 1]], 0)])
+def test_first_rise_without_a_rise_or_with_garbled_flags_raises(flags, start):
+    with pytest.raises(MeasurementError):
+        first_rise(flags, start)
+
+
+def test_settle_counts_to_the_last_excursion():
+    errors = [math.inf, 4.0, 2.5, 1.9, 0.4, 2.2, 1.7, 0.6, 1.0, 1.2]
+    # centre 1, limit 1: 2.2 at index 5 is the last one outside
+    assert settle_cycles(errors, 1.0, 1.0, 0, 4) == 6
+    assert settle_cycles(errors, 1.0, 1.0, 2, 4) == 4
+    # a limit half as wide or a centre of the other sign settles elsewhere
+    assert settle_cycles(errors, 1.0, 0.5, 0, 3) == 7
+    with pytest.raises(MeasurementError):
+        settle_cycles(errors, -1.0, 1.0, 0, 1)
+
+
+def test_settle_needs_the_hold_before_the_record_ends():
+    errors = [3.0, 0.1, 0.2, 0.1]
+    assert settle_cycles(errors, 0.0, 0.5, 0, 3) == 1
+    with pytest.raises(MeasurementError):
+        settle_cycles(errors, 0.0, 0.5, 0, 4)
+
+
+@pytest.mark.parametrize("errors, centre, limit", [([0.1, math.nan, 0.1], 0.0, 1.0),
+                                                   ([], 0.0, 1.0),
+                                                   ([[0.1, 0.1]], 0.0, 1.0),
+                                                   ([0.1, 0.1], 0.0, 0.0),
+                                                   ([0.1, 0.1], math.nan, 1.0)])
+def test_settle_with_garbled_input_raises(errors, centre, limit):
+    with pytest.raises(MeasurementError):
+        settle_cycles(errors, centre, limit, 0, 1)
+
+
+def test_drops_count_falls_only():
+    assert count_drops([1, 1, 0, 1, 0, 0, 1]) == 2
+    assert count_drops([0, 1, 1, 1]) == 0
+    assert count_drops(np.ones(5, dtype=int)) == 0
+
+
+@pytest.mark.parametrize("flags", [[], [1, 2, 0], [[1, 0]], [1.0, 0.5]])
+def test_drops_with_garbled_flags_raise(flags):
+    with pytest.raises(MeasurementError):
+        count_drops(flags)
+
+
+def test_worst_case_takes_the_largest_in_either_order():
+    assert worst_case({"a": 1.5, "b": 3.0}) == ("b", 3.0)
+    assert worst_case({"b": 3.0, "a": 1.5}) == ("b", 3.0)
+    assert worst_case({(20, 1): 2.0, (-20, -1): 0.5}) == ((20, 1), 2.0)
+    assert worst_case({(-20, -1): 0.5, (20, 1): 2.0}) == ((20, 1), 2.0)
+
+
+@pytest.mark.parametrize("results", [{}, {"a": math.inf}, {"a": 1.0, "b": math.nan}])
+def test_worst_case_with_nothing_usable_raises(results):
+    with pytest.raises(MeasurementError):
+        worst_case(results)
