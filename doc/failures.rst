@@ -131,6 +131,26 @@ With one 54-bit output vector the co-simulation crawled near 40 ns and no output
 
 Lock rises almost exactly a whole number of reference periods after release, so truncating the time difference gave 67 or 68 for the same run. The cycle is now found by counting reference edges up to the rise of the flag.
 
+6.3 Loop-gain estimate biased, then saturated
+---------------------------------------------
+
+The first loop-gain measurement read its zero-error sample at the start of each excursion, so its two intervals were N + 2 and N cycles long and an offset in the integrator did not cancel. Reading that sample two cycles in made the intervals equal. With excursions of four cycles the TDC saturated at twice the tt fine LSB, so they were cut to two cycles, with 32 pairs averaged. In the controller tests the measured K is 0.281 at tt against 0.267 from the phase model, and 0.523 against 0.534 at twice the fine LSB.
+
+6.4 Band one step off at ss
+---------------------------
+
+In the logic bench's cold start at ss the band search chose band 4, where the loop locks at fine code 17.8, although band 3 would lock at 41.0, nearer mid range. A 128-cycle count resolves only about one band. Trial 2 read 128 at band 4, where the true count is 127.42, and the last comparison looked only at bands 4 and 5. A seventh trial now counts the band beyond the nearer of the pair over 512 cycles, and the search keeps the nearer of the two, so the search takes 2523 cycles. The ss cold start in the logic bench now ends on band 3 at fine code 41.
+
+6.5 Relock after a loss of lock at normal gains
+-----------------------------------------------
+
+With the feedback clock stopped and restarted in lock, the loop relocked 875 cycles after the feedback returned, because only a coarse swap restarted the gear. A loss of lock now also restarts the gear, and the same case relocks in 473 cycles.
+
+6.6 Attempt limit reached only by wrap-around
+---------------------------------------------
+
+The gain measurement stopped after 64 attempts only because a six-bit counter wrapped to zero. The counters are now sized from the limit, which is compared explicitly, and a test drops every pair and checks that gain_fail rises after 64 attempts.
+
 7. Closed loop
 ==============
 
@@ -164,11 +184,6 @@ The chain with a 31-period first count clocked stage 2 from the complement outpu
 
 The pilot's first feedback edge came 58.1 ps after the reference edge, and the bench moved the start kick by -33 ps to land at 25 ps. The run itself started at 60.7 ps. The kick comes 5 ns after dco_en rises, while the bias and the RC-filtered gate bias are still settling, so moving it changes the start-up itself and not only the DCO phase. The loop bench now starts from the enabled operating point, with the controller's start codes held from time zero, so the bias and vg are settled before the kick. A short run of the loop without its TDC finds the first feedback edge, and moving the kick then moves that edge by the same time. The tt loop run started 29.99 ps late against the 30 ps aimed at.
 
-7.7 Loop settles but never declares lock
-----------------------------------------
-
-In the 100-cycle loop run at tt the fine code settled on 22 and 23 within 10 cycles and the phase at the TDC pins stayed between -19 and -34 ps, a spread of about 1.7 TDC steps, but the lock flag never rose. The controller asks for 64 consecutive cycles with 3 or 4 ones. The run saved no TDC code, so it is not yet known which cycles broke the count, and this is open (row lock_typical stands in signoff/pending). The next run records q0 to q7 at each sample.
-
 7.7 Lock never declared
 -----------------------
 
@@ -178,6 +193,16 @@ The first tt loop settled within 10 cycles but never declared lock. Gear ended a
 -------------------------------------------------------
 
 With rst_n low from time zero, Icarus saw no falling edge on it, so the controller's registers stayed unknown and div_rst never fell. The deck now holds rst_n high in the operating point and pulls it low at 0.5 ns, before releasing it at 2 ns.
+
+7.9 Start race at the divider's release
+---------------------------------------
+
+At ss the divider counted a first DCO edge only if it came at least about 130 ps after div_rst crossed half the supply, and 170 ps at ss and -40 °C. An earlier edge was missed, so the first feedback edge came one DCO period late and the loop started 342 ps off in place of the aimed 30 ps. The bench now reruns the start deck with the kick moved 40 ps later after such a miss, up to five times, and starts from the checked kick.
+
+7.10 Start error of 20 to 40 ps out of reach at ss and ff
+---------------------------------------------------------
+
+The delay from the divider's release to the first feedback edge, less the reference period, is -50.6 ps at ss, -215.5 ps at tt and -336.0 ps at ff, and the DCO's start phase moves the first edge only within one DCO period. The start errors that the transistor runs can reach therefore begin at 79 ps at ss and end at about -24 ps at ff. The ten-cycle runs start at 119.5 ps (ss) and -33.6 ps (ff), so at ss the TDC saturates for their first cycles, and the runs are not the small-error start in lock that the plan names. The whole loops at ss and ff still locked, at cycles 71 and 68 (doc/loop_corners.rst). The settling runs, whose fitted divider is released from the bench, start at 29.1 to 32.4 ps at every corner. This is open.
 
 8. Benches and CI
 =================
@@ -192,3 +217,26 @@ With rst_n low from time zero, Icarus saw no falling edge on it, so the controll
 
 The dco bench printed its tail code, and the loop bench its preset band and fine code, in the form that sign-off judges as figures. They are now printed as settings. The tdc bench's cpu_s was wall time, and the loop bench's covered only the main run. Both are now CPU time, and the loop's covers every deck it runs.
 
+
+9. Loop model and phase noise
+=============================
+
+9.1 Every charge kick read the same phase shift
+-----------------------------------------------
+
+The first impulse-sensitivity run gave a positive shift of about 10 mrad on every kick, and about 14 mrad even for kicks of zero charge. With kicks evenly spaced, a period fitted to the kicked run cannot be told apart from a shift on every kick, and the slow settling of the bias filled that gap. Each kick's shift is now read against an unkicked run with the same sources, with a step and one exponential recovery fitted to the edge delay. Kicks of twice the charge then give 2.00 times the shift.
+
+9.2 Tail-current noise sets the DCO phase noise
+-----------------------------------------------
+
+The DCO phase noise estimated from the impulse sensitivity function and .noise at 24 bias points is -98.3 dBc/Hz at 1 MHz at ss and -97.5 dBc/Hz at tt (band 13, tail code 7, schematic), against the plan's budget of -121 dBc/Hz. The tank and the pair alone give -117.8 dBc/Hz at ss. The rest is the noise of the beta multiplier and the tail mirror's reference, mirrored about 70 times into the tail, which the oscillator turns into frequency noise through its pushing of about -17.6 MHz/mA. The fix is to filter the tail reference ahead of the mirror and to bring the swing to its target by the amplitude calibration. It is not built yet. The model bench's integrated jitter at ss, 1.875 ps, already includes this estimate.
+
+9.3 Tone response scattered by one noisy record
+-----------------------------------------------
+
+The first tone measurements of the model bench scattered by about 0.3 dB, so the peaking was mostly noise. Each tone is now averaged over records of 2^18 cycles until its scatter is under 1 %, with at most 24 records.
+
+9.4 TDC dither step read three ways
+-----------------------------------
+
+The model's bandwidth depends strongly on the TDC's dither step, and three ways of reading it disagree at tt: the threshold shift under a static dither gives 1.97 ps a quarter-step unit, the output delay of the offset cell under the LFSR sequence gives 2.22 ps, and the flop decisions under a dither that changes every cycle give about 1.2 ps, poorly constrained. With 2.22 ps the bandwidth at tt is 2.14 MHz, and with 1.2 ps it would be 4.33 MHz. The model bench uses the offset cell's delay. The lower flop-based reading is not explained, and a fine sweep of the flop thresholds under a changing dither is still to be run.
