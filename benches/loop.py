@@ -91,13 +91,13 @@ def instance(name, nodes, subckt):
 
 def clock_path_instance():
     nodes = (["fb", "p1", "p2", "clk1600", "clk800"] + CODE_LINES
-             + ["bias_en", "dco_en", "div_rst", "out_en", "vdd", "0"])
+             + ["bias_en", "dco_en", "div_rst", "out_en", "amp_ok", "vdd", "0"])
     return instance("xclock", nodes, "clock_path")
 
 
 def analog_instance():
     nodes = (["ref_pin", "clk_ref", "fb", "p1", "p2", "clk1600", "clk800"] + CODE_LINES
-             + DITHER_LINES + TDC_LINES + ENABLES + ["vdd", "0"])
+             + DITHER_LINES + TDC_LINES + ENABLES + ["amp_ok", "vdd", "0"])
     return instance("xanalog", nodes, "foscholder_analog")
 
 

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # model.py -- block decks, fits and the edge-by-edge loop model
 # ----------------------------------------------------------------------------
+import dataclasses
 import os
 import re
 import subprocess
@@ -172,6 +173,8 @@ cwvg    vg        0 5f     $ route to the centre tap
 cwitail iref_tail 0 5f     $ reference route to the tail mirror
 cwicml  iref_cml  0 5f     $ reference route to the buffer
 cwtail  tail      0 10f    $ common-source strap
+xamp    p1 p2 dco_en amp_ok vdd 0 amp_detect
+cwamp   amp_ok    0 10f    $ route to the controller
 xcml    p1 p2 cml_p cml_n iref_cml dco_en vdd 0 cml_buffer
 cwcmlp  cml_p 0 5f
 cwcmln  cml_n 0 5f
@@ -187,7 +190,7 @@ xclock fb p1 p2 clk1600 clk800
 + coarse_th16 coarse_th17 coarse_th18 coarse_th19 coarse_th20 coarse_th21 coarse_th22 coarse_th23
 + coarse_th24 coarse_th25 coarse_th26 coarse_th27 coarse_th28 coarse_th29 coarse_th30
 + fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4 fine_seg5 fine_seg6 fine_seg7 fine_seg8 fine_seg9
-+ tail0 tail1 tail2 tail3 tail4 bias_en dco_en div_rst out_en vdd 0 clock_path
++ tail0 tail1 tail2 tail3 tail4 bias_en dco_en div_rst out_en amp_ok vdd 0 clock_path
 ctree1600 clk1600 0 200f
 ctree800  clk800  0 200f
 cwfbtdc   fb      0 5f     $ TDC input cell
@@ -559,14 +562,14 @@ def at_fraction(blocks, fraction):
     return Blocks(dco, blocks.divider, blocks.tdc, temperature)
 
 
-def fraction_sweep(blocks, noise):
+def fraction_sweep(blocks, gains, noise):
     """Integrated jitter with the lock code's fraction swept, as the sigma-delta pattern follows it."""
     low, high = JITTER_BAND
     results = {}
     band, _ = blocks.dco.lock_codes(F_TARGET, blocks.temperature)
     for fraction in LOCK_FRACTIONS:
         shifted = at_fraction(blocks, fraction)
-        model = LoopModel(shifted, GAINS)
+        model = LoopModel(shifted, gains)
         fine = shifted.dco.fine_code(band, F_TARGET, shifted.temperature)
         output, _, ones = jitter_run(model, locked_state(model, band, fine, noise, quiet=True), noise)
         results[fraction] = integrated_jitter(output, REFERENCE_PERIOD, low, high, JITTER_SEGMENT)
@@ -661,12 +664,12 @@ def measured_loop(run, label):
     return run
 
 
-def resumes(blocks, run, pushing):
+def resumes(blocks, base, pushing):
     """Resume from standby after a 20 C shift and a one-code tail push, start phase swept.
 
-    Returns the worst time (s) to within 2 TDC steps.
+    base is a locked run in its measured gains. Returns the worst time (s)
+    to within 2 TDC steps.
     """
-    base = measured_loop(run, "resume")
     tdc = blocks.tdc
     shifts = [shift for shift in RESUME_SHIFTS if TEMPERATURES[0] <= blocks.temperature + shift <= TEMPERATURES[-1]]
     span = 1 / F_TARGET + blocks.divider.latency
@@ -777,12 +780,10 @@ def main():
     tdc, cpu = measure_tdc(environment, folder, temperature)
     deck_cpu += cpu
     blocks = Blocks(dco, divider, tdc, temperature)
-    model = LoopModel(blocks, GAINS)
     gain = dco.fine_lsb(band, fine, temperature) * REFERENCE_PERIOD / (F_TARGET * tdc.step)
-    print(f"setting: Kp {GAINS.kp_num}/64, Ki 2^-{GAINS.ki_shift}, dither on, "
-          f"K {gain:.3f} codes a fine LSB")
+    print(f"setting: dither on, K {gain:.3f} codes a fine LSB")
 
-    # Bandwidth and peaking from reference tones into the noisy loop
+    # DCO noise in the lock band
     noise, noise_cpu, noise_error = budget_noise(), 0.0, None
     if corner in NOISE_CORNERS:
         try:
@@ -792,38 +793,58 @@ def main():
             noise_error = error
     print(f"setting: DCO noise white {noise.white:.4g} rad^2 Hz, flicker {noise.flicker:.4g} rad^2 Hz^2 "
           f"({noise.source})")
-    locked = locked_state(model, band, fine, noise)
-    frequencies, responses, spreads = tone_sweep(model, locked, noise)
-    bandwidth, peaking = bandwidth_and_peaking(frequencies, responses)
-    emit("bandwidth_mhz", bandwidth / 1e6)
-    emit("peaking_db", peaking)
-    emit("release_edge_ns", divider.release_delay * 1e9)
 
-    # Integrated jitter, an estimate from simulated sensitivities and device noise
-    output, quantisation, ones = jitter_run(model, locked, noise)
-    print(f"jitter run at lock fraction {fine % 1:.2f}: codes {np.bincount(ones, minlength=9).tolist()}")
-    grid, curves = by_source(frequencies, responses, spreads, noise, output, quantisation)
-    low, high = JITTER_BAND
-    jitter = integrated_rms(grid, curves["total"], low, high) / (2 * np.pi * F_TARGET)
-    for name in ("DCO", "TDC quantisation"):
-        share = integrated_rms(grid, curves[name], low, high) / (2 * np.pi * F_TARGET)
-        print(f"jitter from {name}: {share * 1e12:.3f} ps rms (estimate)")
-    plot(folder / "phase_noise.png", grid, curves, corner, jitter, noise.source)
-    undithered, _, _ = jitter_run(model, locked, noise, dither=False)
-    print(f"jitter with the TDC dither off: "
-          f"{integrated_jitter(undithered, REFERENCE_PERIOD, low, high, JITTER_SEGMENT) * 1e12:.3f} ps rms "
-          "(estimate, not a figure)")
-    swept = fraction_sweep(blocks, noise) if corner in NOISE_CORNERS and noise_error is None else {}
-
-    # Cold start, resume and the temperature ramp, on the controller's twin
-    sequence_errors = []
+    # Cold start on the controller's twin, and the gains it measures and loads
+    sequence_errors, gains, measured = [], None, None
     try:
         worst, first_run = cold_starts(blocks, noise)
         emit("cold_start_us", worst * 1e6)
-        emit("resume_us", resumes(blocks, first_run, pushing) * 1e6)
+        measured = measured_loop(first_run, "loop gains")
+        registers = measured.controller.registers
+        gains = dataclasses.replace(GAINS, kp_num=registers.kp_num, ki_shift=registers.ki_shift)
     except (MeasurementError, SequenceError, drift.HandoverError) as error:
-        sequence_errors.append(f"cold start or resume: {error}")
-        print(f"model: cold start or resume: {error}", file=sys.stderr)
+        sequence_errors.append(f"cold start: {error}")
+        print(f"model: cold start: {error}", file=sys.stderr)
+
+    # Bandwidth, peaking and jitter in the measured gains
+    # The chip runs in the gains its own measurement loads, never in the
+    # register defaults, so with no measured gains nothing is given here.
+    swept = {}
+    if gains is not None:
+        model = LoopModel(blocks, gains)
+        print(f"setting: Kp {gains.kp_num}/64, Ki 2^-{gains.ki_shift} as measured and loaded, "
+              f"against defaults Kp {GAINS.kp_num}/64, Ki 2^-{GAINS.ki_shift}")
+        locked = locked_state(model, band, fine, noise)
+        frequencies, responses, spreads = tone_sweep(model, locked, noise)
+        bandwidth, peaking = bandwidth_and_peaking(frequencies, responses)
+        emit("bandwidth_mhz", bandwidth / 1e6)
+        emit("peaking_db", peaking)
+
+        # Integrated jitter, an estimate from simulated sensitivities and device noise
+        output, quantisation, ones = jitter_run(model, locked, noise)
+        print(f"jitter run at lock fraction {fine % 1:.2f}: codes {np.bincount(ones, minlength=9).tolist()}")
+        grid, curves = by_source(frequencies, responses, spreads, noise, output, quantisation)
+        low, high = JITTER_BAND
+        jitter = integrated_rms(grid, curves["total"], low, high) / (2 * np.pi * F_TARGET)
+        for name in ("DCO", "TDC quantisation"):
+            share = integrated_rms(grid, curves[name], low, high) / (2 * np.pi * F_TARGET)
+            print(f"jitter from {name}: {share * 1e12:.3f} ps rms (estimate)")
+        plot(folder / "phase_noise.png", grid, curves, corner, jitter, noise.source)
+        undithered, _, _ = jitter_run(model, locked, noise, dither=False)
+        print(f"jitter with the TDC dither off: "
+              f"{integrated_jitter(undithered, REFERENCE_PERIOD, low, high, JITTER_SEGMENT) * 1e12:.3f} ps rms "
+              "(estimate, not a figure)")
+        if corner in NOISE_CORNERS and noise_error is None:
+            swept = fraction_sweep(blocks, gains, noise)
+    emit("release_edge_ns", divider.release_delay * 1e9)
+
+    # Resume and the temperature ramp, on the controller's twin
+    if measured is not None:
+        try:
+            emit("resume_us", resumes(blocks, measured, pushing) * 1e6)
+        except (MeasurementError, SequenceError, drift.HandoverError) as error:
+            sequence_errors.append(f"resume: {error}")
+            print(f"model: resume: {error}", file=sys.stderr)
     try:
         emit("ramp_drops", temperature_ramps(blocks, noise, band, fine))
     except (MeasurementError, SequenceError, drift.HandoverError) as error:
@@ -834,9 +855,9 @@ def main():
     print(f"cpu: decks {deck_cpu:.1f} s, noise {noise_cpu:.1f} s, model {own_cpu:.1f} s")
     if noise_error is not None:
         raise MeasurementError(f"the DCO noise could not be measured ({noise_error}), so jitter is not given")
-    if corner in NOISE_CORNERS:
+    if gains is not None and corner in NOISE_CORNERS:
         emit("jitter_ps", max([jitter] + list(swept.values())) * 1e12)
-    else:
+    elif gains is not None:
         print(f"jitter with the DCO budget noise: {jitter * 1e12:.3f} ps rms (estimate, not a figure)")
     if sequence_errors:
         raise MeasurementError("; ".join(sequence_errors))
