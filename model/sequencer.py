@@ -96,7 +96,7 @@ class Parameters:
     preset_fraction:    int = 0
     preset_tail:        int = 14
     lock_count:         int = 64
-    coarse_ratio:       int = 384
+    coarse_ratio:       int = 375
     fine_per_count:     int = 123
     bias_cycles:        int = 100
     wake_cycles:        int = 20

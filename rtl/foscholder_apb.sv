@@ -16,7 +16,7 @@ module foscholder_apb #(
     parameter int LOCK_COUNT      = 64,
     parameter int KP_NUM          = 21,
     parameter int KI_SHIFT        = 9,
-    parameter int COARSE_RATIO    = 384,   // 24 LSB in 1/16 LSB
+    parameter int COARSE_RATIO    = 375,   // 23.4 LSB in 1/16 LSB, dco bench at tt and 27 C
     parameter int FINE_PER_COUNT  = 123    // 7.7 LSB in 1/16 LSB
 ) (
     input  logic        clk_ref,

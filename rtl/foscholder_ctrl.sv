@@ -28,7 +28,7 @@ module foscholder_ctrl #(
     parameter int PRESET_FRACTION    = 0,
     parameter int PRESET_TAIL        = 14,
     parameter int LOCK_COUNT         = 64,
-    parameter int COARSE_RATIO       = 384,    // 24 LSB a coarse unit, in 1/16 LSB
+    parameter int COARSE_RATIO       = 375,    // 23.4 LSB a coarse unit, in 1/16 LSB
     parameter int FINE_PER_COUNT     = 123,    // 7.7 LSB a 512-cycle count, in 1/16 LSB
 
     // sequence and calibrations

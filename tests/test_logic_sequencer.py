@@ -204,7 +204,7 @@ def test_illegal_write_flags_and_changes_nothing():
     twin = running()
     write(twin, seq.CONTROL, 0)
     write(twin, seq.RATIO, 800 | 123 << 16)
-    assert read(twin, seq.RATIO) == 384 | 123 << 16
+    assert read(twin, seq.RATIO) == 375 | 123 << 16
     assert read(twin, seq.FLAGS) == seq.BAD_WRITE
     write(twin, seq.FLAGS, seq.BAD_WRITE)
     assert read(twin, seq.FLAGS) == 0
@@ -229,7 +229,7 @@ def test_illegal_flag_write_clears_nothing():
 def test_read_needs_psel():
     twin = running()
     assert twin.step(seq.Inputs(psel=0, paddr=seq.RATIO))["prdata"] == 0
-    assert twin.step(seq.Inputs(psel=1, paddr=seq.RATIO))["prdata"] == 384 | 123 << 16
+    assert twin.step(seq.Inputs(psel=1, paddr=seq.RATIO))["prdata"] == 375 | 123 << 16
 
 
 # ---------------------------------------------------------------- gain scaling

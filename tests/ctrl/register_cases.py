@@ -19,7 +19,7 @@ RESET_VALUES = {
     PRESET_FRACTION:   0,
     LOCK_COUNT:        64,
     GAINS:             21 | 9 << 8,
-    RATIO:             384 | 123 << 16,
+    RATIO:             375 | 123 << 16,
     LOOP_GAIN:         0,
     STEP:              0,
 }

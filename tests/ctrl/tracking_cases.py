@@ -11,7 +11,7 @@ from tests.ctrl.phase_model import (CORNERS, F0, REFERENCE_PERIOD, Corner, Phase
                                     fine_code, preset, thermometer)
 
 KP_TARGET   = 2687
-DESIGN_STEP = 384     # 24 LSB in 1/16 LSB
+DESIGN_STEP = 375     # 23.4 LSB in 1/16 LSB
 WAKE_CYCLES = 20
 DIV_RESET   = 4
 
