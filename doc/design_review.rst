@@ -29,17 +29,17 @@ The findings on normal locking and tracking are listed in the following table.
      - high
      - A saturated TDC moves the fine code by only four times Kp, so a 4 MHz resume or a 13 MHz band-search residual slips cycles for tens of microseconds.
      - Two-stage gear (Kp × 4, Ki × 16, then Kp × 2, Ki × 4, each ended by 16 cycles of codes 3 and 4) with the integrator in fine-LSB units, and a 1/8 LSB integrator step a cycle while the TDC reads full scale.
-     - Gear and saturation step: tests/test_ctrl.py. Model rows resume and cold_start: not built yet.
+     - Gear and saturation step: tests/test_ctrl.py. Model bench, rows resume and cold_start.
    * - O2
      - high
      - At ss nothing dithers a 14 ps TDC step, so the loop hunts between codes and reaches 4 to 5 ps rms.
      - First-order sigma-delta on the fine fraction and a two-bit dither on the TDC offset.
-     - Sigma-delta mean: tests/test_ctrl.py. TDC dither bits: tdc bench. Model row jitter: not built yet.
+     - Sigma-delta mean: tests/test_ctrl.py. TDC dither bits: tdc bench. Model bench, row jitter at ss, an estimate from simulated sensitivities and device noise.
    * - O3
      - high
      - Loop gain and coarse step read before the divider is aligned see only saturated codes, and a 1 MHz swap error dropped lock.
      - Measure both in lock and hold drift tracking until both exist.
-     - Not built yet (calibrations come with the sequencer).
+     - rtl/foscholder_gain_measure.sv and rtl/foscholder_drift.sv, which holds tracking until the gain is measured. Logic bench, cold-start and ramp cases, against the twin.
    * - O4
      - medium
      - A 40-cycle whole-loop run is shorter than the 64 qualifying cycles that lock needs.
@@ -54,17 +54,17 @@ The findings on normal locking and tracking are listed in the following table.
      - high
      - With code 4 as zero error the loop is open inside one TDC bin and the phase walks across it.
      - Mid-rise decode (error = 2q - 7 half steps), so zero phase sits on the 3/4 threshold.
-     - Decode in both signs: tests/test_ctrl.py. Model row jitter: not built yet.
+     - Decode in both signs: tests/test_ctrl.py. Model bench, row jitter at ss.
    * - O7
      - high
      - Releasing the divider on a reference edge leaves 100 to 300 ps of phase on top of the frequency residual, so resume took 5 to 9 µs.
      - Frequency correction before the loop closes, with the saturation step of O1.
-     - Release-to-edge delay: divider bench (release_edge_ns). Model rows resume and cold_start: not built yet.
+     - Release-to-edge delay: divider bench (release_edge_ns). Model bench, rows resume and cold_start.
    * - O8
      - medium
      - At ss and ff ten transistor cycles are shorter than the loop's fast time constant, so a whole step response can't be compared there.
      - Compare the ten-cycle transistor response with the model cycle by cycle.
-     - Row model_agreement: not built yet.
+     - Loop bench at every corner, row model_agreement (step_error_pct from the ten transistor cycles).
 
 3. Limits, errors and mode changes
 ==================================
@@ -84,17 +84,17 @@ The findings on saturation, search and calibration are listed in the following t
      - high
      - Gearing Ki on the running sum scales the whole integral, and resume at ff railed the fine code.
      - Accumulate Ki times the code in LSB units, keep the fraction through standby, and leave gear on a zero-error cycle.
-     - Integrator in LSB units and gear exit: tests/test_ctrl.py. Model row resume: not built yet.
+     - Integrator in LSB units and gear exit: tests/test_ctrl.py. Model bench, row resume.
    * - L2
      - high
      - A 128-cycle count leaves up to 13 MHz that the saturated loop can't pull in within 40 µs.
      - 512-cycle windows for the two lower bits and the nearer neighbouring band.
-     - Not built yet (band search).
+     - rtl/foscholder_band_search.sv. Logic bench, cold-start cases at the three corners' fits, and model bench, row cold_start.
    * - L3
      - high
      - The fine code drifts over 40 LSB across the temperature range, so at least one coarse swap happens while locked.
      - As O3, with each swap in gear and the step relearned at every swap.
-     - Not built yet (drift tracking; row temperature_ramp).
+     - rtl/foscholder_drift.sv. Logic bench, cases cooling_ramp and drift_at_band_31, and model bench, row temperature_ramp.
    * - L4
      - high
      - As O2.
@@ -104,7 +104,7 @@ The findings on saturation, search and calibration are listed in the following t
      - medium
      - A binary search never counts band 0, so a reference beyond that end returns code 0 with no flag.
      - Count the end band and raise band_fail if it still misses.
-     - Not built yet (row logic_out_of_range).
+     - Logic bench, cases reference_above_range and reference_below_range (figure out_of_range_flagged).
 
 4. Budgets
 ==========
@@ -124,17 +124,17 @@ The findings on timing, power and CPU budgets are listed in the following table.
      - high
      - Resume needed 300 cycles to move the integrator 4.3 LSB, and the fine-LSB column was reversed.
      - Saturation step of 1/8 LSB a cycle, and the column corrected.
-     - Saturation step: tests/test_ctrl.py. Model row resume: not built yet.
+     - Saturation step: tests/test_ctrl.py. Model bench, row resume.
    * - B2
      - high
      - Cold start with one count of search error took 50 to 108 µs, and never locked at ff.
      - As L2, with the fine code preset from the last count and calibration after lock.
-     - Not built yet (row cold_start).
+     - Model bench, row cold_start, band search included and the start phase swept.
    * - B3
      - high
      - As O2, 4.6 to 5.5 ps rms at ss.
      - As O2.
-     - Not built yet (row jitter, with a known-answer case without dither).
+     - Model bench, row jitter at ss. The jitter integration has known-answer tests in tests/test_model_measure.py. A case without dither was not built.
    * - B4
      - medium
      - The locked rows at the planned bench times need about 250 CPU-minutes.
@@ -164,17 +164,17 @@ The cases of the second reading are listed in the following table.
      - high
      - Learning the coarse step at lock moves the fine code by 32.5 LSB, beyond its rail when lock sits near code 20, so lock drops after it was declared.
      - Start from the designed coarse-to-fine ratio, move the fine code with the coarse unit, and learn the step at the first drift swap where the fine code has room.
-     - Not built yet (calibrations).
+     - Drift tracking in rtl/foscholder_drift.sv. The controller cases of tests/test_ctrl.py check the first swap at the designed ratio and the learned step after it, and the model bench's row temperature_ramp runs the ramp with the ratio at 0.85 and 1.15 times the dco bench's own.
    * - R2
      - high
      - In lock the TDC acts as a bang-bang detector, so the real loop gain is several times the linear one and the bandwidth is far above 2.5 MHz.
      - Measure bandwidth and peaking by injecting a sub-picosecond phase tone into the quantised model, keep dither on in lock, and set Kp from the measured gain.
-     - Not built yet (rows loop_bandwidth and loop_peaking).
+     - Model bench, rows loop_bandwidth and loop_peaking, from a phase tone under 1 ps at the reference in the noisy, quantised loop with the dither on, in the gains that the controller's twin measures and loads after a cold start. The gain measurement in lock (rtl/foscholder_gain_measure.sv) runs in the logic bench's cold-start cases against its twin.
    * - R3
      - medium
      - The divider's restart phase is undefined, so the first feedback edge can land 5 ns off and resume exceed 4 µs.
      - Define the chain's reset state and clocking edge, measure release-to-edge delay, and start the model's resume from its worst value.
-     - Reset holds every stage high and stage 3 clocks on the falling edge of stage 2, so the first feedback period after release is 30 DCO periods, which cancels the converter, chain and reset delay (spice/divider.sp). The divider bench prints release_edge_ns, and the tt loop bench prints the first edge's error (start_error_ps). Model row resume: not built yet.
+     - Reset holds every stage high and stage 3 clocks on the falling edge of stage 2, so the first feedback period after release is 30 DCO periods, which cancels the converter, chain and reset delay (spice/divider.sp). The divider bench prints release_edge_ns, and the tt loop bench prints the first edge's error (start_error_ps). The model bench's row resume starts from the divider's worst release delay over -40, 27 and 125 °C.
    * - R4
      - medium
      - One transient through all bands shows start-up only in the first band.
@@ -214,7 +214,7 @@ The first transistor loop at tt settled but never declared lock. Its netlists, b
      - high
      - One tail code gives half the planned swing in the lock band at ss, the divider bench drives 0.6 V at every corner, and the tank nodes carry no routing capacitance.
      - Amplitude calibration of the tail code with amp_detect, the divider bench at the smallest swing, and routing capacitance on every tank node.
-     - The dco bench prints swing_min_v and swing_max_v at every corner and temperature. Calibration, amp_detect, routing capacitance and the divider bench at the smallest swing: not built yet (cell amp_detect and the sequencer in signoff/pending).
+     - The dco bench emulates the calibration with amp_detect on transistors and prints swing_min_v and swing_max_v at every corner and temperature. Every tank node carries its routing capacitance, and spice/clock_path.sp holds amp_detect. The divider bench drives the buffer at the least calibrated swing that the dco bench gives (0.56 V). The controller's calibration steps are in rtl/foscholder_amp_cal.sv and rtl/foscholder_sequencer.sv, run by the logic bench.
    * - F5
      - medium
      - The 1.6 GHz output had 59 to 64 % duty and nothing measured it.
@@ -229,17 +229,17 @@ The first transistor loop at tt settled but never declared lock. Its netlists, b
      - high
      - The designed coarse-to-fine ratio of 32.5 LSB is wrong for the built DCO (about 24 LSB), so the first drift swap lands 7 to 9 LSB off and drops lock.
      - The default ratio is the dco bench's coarse step over its fine LSB, a register default.
-     - Not built yet (drift tracking; row temperature_ramp).
+     - COARSE_RATIO of 375 (23.4 LSB in 1/16 LSB) from the dco bench at tt and 27 °C (coarse_step_mhz 20.166 over fine_lsb_mhz 0.86041, schematic, signoff sim of 2026-12-22). The model bench's row temperature_ramp runs at 0.85 and 1.15 times the ratio that it measures itself.
    * - G2
      - medium-high
      - One swing calibration at mid band misses the lock band, and at a fixed code the swing rises 27 % from -40 to 125 °C.
      - Calibrate again in the final band, and hold the swing over temperature by tracking in lock or by a compensated tail reference.
-     - Not built yet (cell amp_detect).
+     - The calibration runs at mid band and again in the final band. The tail reference uses an N+ diffusion resistor, whose temperature coefficient holds the swing at a fixed code, in place of tracking in lock. The dco bench prints swing_ramp_v and vdg_ramp_v in the lock band at each end of the temperature range with the code calibrated at the other end.
    * - G3
      - medium-high
      - Recalibrating the tail at resume contradicts resuming on kept codes, because each tail code pushes the frequency by 2.5 to 3.9 MHz.
      - Resume keeps the tail code.
-     - Not built yet (row resume).
+     - Standby and resume keep the tail code in rtl/foscholder_sequencer.sv (logic bench, case standby_and_resume). The model bench's row resume adds a one-code tail step.
    * - G4
      - medium
      - The tt loop run cost 1106 CPU-s for 121 cycles and CI exceeded its 30-minute aim.

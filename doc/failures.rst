@@ -49,6 +49,11 @@ With a 4 µm reference device the tail step was 0.28 mA, because the narrow devi
 
 With the tail off for 6.5 ns between bands, the tank kept 5 to 6 % of its swing before each restart, so the bench could not show a start from rest and printed lower_mode = 0. The off time is now 9 ns.
 
+2.7 Calibrated swing below the divider bench's drive in a mismatch sample
+-------------------------------------------------------------------------
+
+The dco bench at tt (signoff sim of 2026-12-22, schematic, 3 mismatch samples) calibrated the tail so that the least swing over bands was 0.653 to 0.713 V at the three temperatures, but 0.471 V in mismatch sample 2 and 0.583 V in sample 3. The divider bench drives the buffer at 0.56 V, the least swing of the corner runs, so sample 2 lies below every swing the divider chain has been run at. The likely cause is the offset between the rectifier and its replica in amp_detect, which sets the threshold, but no run has yet split the spread between the detector, the ladder and the tail mirror. The next step is that split, then the detector sized for matching, and the divider bench run at the least swing over the mismatch samples. None of it is done yet, and no row holds the swing.
+
 3. Sizing tables
 ================
 
@@ -229,7 +234,7 @@ The first impulse-sensitivity run gave a positive shift of about 10 mrad on ever
 9.2 Tail-current noise sets the DCO phase noise
 -----------------------------------------------
 
-The DCO phase noise estimated from the impulse sensitivity function and .noise at 24 bias points is -98.3 dBc/Hz at 1 MHz at ss and -97.5 dBc/Hz at tt (band 13, tail code 7, schematic), against the plan's budget of -121 dBc/Hz. The tank and the pair alone give -117.8 dBc/Hz at ss. The rest is the noise of the beta multiplier and the tail mirror's reference, mirrored about 70 times into the tail, which the oscillator turns into frequency noise through its pushing of about -17.6 MHz/mA. The fix is to filter the tail reference ahead of the mirror and to bring the swing to its target by the amplitude calibration. It is not built yet. The model bench's integrated jitter at ss, 1.875 ps, already includes this estimate.
+The DCO phase noise estimated from the impulse sensitivity function and .noise at 24 bias points is -98.3 dBc/Hz at 1 MHz at ss and -97.5 dBc/Hz at tt (band 13, tail code 7, schematic), against the plan's budget of -121 dBc/Hz. The tank and the pair alone give -117.8 dBc/Hz at ss. The rest is the noise of the beta multiplier and the tail mirror's reference, mirrored about 70 times into the tail, which the oscillator turns into frequency noise through its pushing of about -17.6 MHz/mA. The fix is to filter the tail reference ahead of the mirror and to bring the swing to its target by the amplitude calibration. It is not built yet. The model bench's integrated jitter at ss, 1.844 ps (signoff sim at ss of 2026-12-22, schematic), already includes this estimate.
 
 9.3 Tone response scattered by one noisy record
 -----------------------------------------------
@@ -240,3 +245,8 @@ The first tone measurements of the model bench scattered by about 0.3 dB, so the
 -----------------------------------
 
 The model's bandwidth depends strongly on the TDC's dither step, and three ways of reading it disagree at tt: the threshold shift under a static dither gives 1.97 ps a quarter-step unit, the output delay of the offset cell under the LFSR sequence gives 2.22 ps, and the flop decisions under a dither that changes every cycle give about 1.2 ps, poorly constrained. With 2.22 ps the bandwidth at tt is 2.14 MHz, and with 1.2 ps it would be 4.33 MHz. The model bench uses the offset cell's delay. The lower flop-based reading is not explained, and a fine sweep of the flop thresholds under a changing dither is still to be run.
+
+9.5 Bandwidth read in the register defaults
+-------------------------------------------
+
+The model bench measured bandwidth, peaking and jitter in the default gains (Kp 21/64, Ki 2^-9), while the controller measures the loop gain in lock and loads scaled gains, so the rows described a loop that the chip never runs. A fine bank with 60 % more capacitance a code moved the bandwidth from 2.23 to 5.37 MHz in the defaults, though the controller had loaded Kp 10 to 11/64 for it. The bench now takes the gains from the twin's cold start after its measurement and measures the tone response and jitter in them. The runs of 2026-12-22 (signoff sim, schematic) load Kp 17/64 at tt, 19/64 at ss and 26/64 at ff, and give a bandwidth of 1.70, 1.82 and 2.34 MHz in place of 2.23, 2.01 and 1.82 MHz. So the gain measurement spreads the bandwidth over the corners rather than evening it out. The rows stay met. Why it does so has not been analysed yet. One candidate is that the measurement sets a linear gain, while in lock the dithered TDC acts partly as a bang-bang detector whose gain follows its step and the phase noise.

@@ -187,7 +187,7 @@ An earlier pair of whole-loop runs at ss and ff, on commit b1065c0 with a start 
 6. Settling run and ten cycles at every corner and crossing
 ===========================================================
 
-The bench as CI runs it was run on the schematic at tt, ss and ff, and with the commands of ``make loop-crossings`` off the corners. The crossings are ss at -40 °C, ff at 125 °C with the supply at 1.71 V, and ff with the coil quality factor of ss (``--at qcoil=10``). ``signoff sim`` sets only the supply, the temperature or a deck parameter with ``--at``, and the kit's resistor and MIM corners follow the corner's own ``res`` and ``cap``, so the passives can't be crossed with the transistors beyond the coil. The results are given in the following table.
+The bench as CI runs it was run on the schematic at tt, ss and ff on 2026-12-22, with amp_detect in the clock path, and earlier, before amp_detect joined the clock path, with the commands of ``make loop-crossings`` off the corners. The crossings are ss at -40 °C, ff at 125 °C with the supply at 1.71 V, and ff with the coil quality factor of ss (``--at qcoil=10``). ``signoff sim`` sets only the supply, the temperature or a deck parameter with ``--at``, and the kit's resistor and MIM corners follow the corner's own ``res`` and ``cap``, so the passives can't be crossed with the transistors beyond the coil. The results are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -203,29 +203,29 @@ The bench as CI runs it was run on the schematic at tt, ss and ff, and with the 
      - cpu_s
    * - tt (with the whole loop)
      - 1
-     - 68
-     - 30.02
-     - 29.93
+     - 67
+     - 29.78
+     - 29.92
      - 1
      - 1
-     - 1556
+     - 1470
    * - ss
      - 1
      - 65
-     - 29.92
-     - 119.45
+     - 30.04
+     - 119.16
      - 1
      - 1
-     - 421
+     - 440
    * - ff
      - 1
      - 69
-     - 29.07
-     - -33.62
+     - 29.35
+     - -32.62
      - 1
      - 1
-     - 465
-   * - ss, -40 °C
+     - 485
+   * - ss, -40 °C, before amp_detect
      - 1
      - 67
      - 31.83
@@ -233,7 +233,7 @@ The bench as CI runs it was run on the schematic at tt, ss and ff, and with the 
      - 1
      - 1
      - 432
-   * - ff, 125 °C, 1.71 V
+   * - ff, 125 °C, 1.71 V, before amp_detect
      - 1
      - 69
      - 32.38
@@ -241,7 +241,7 @@ The bench as CI runs it was run on the schematic at tt, ss and ff, and with the 
      - 1
      - 1
      - 384
-   * - ff, coil Q of 10
+   * - ff, coil Q of 10, before amp_detect
      - 1
      - 68
      - 30.83
@@ -250,7 +250,7 @@ The bench as CI runs it was run on the schematic at tt, ss and ff, and with the 
      - 1
      - 483
 
-Every run counted exactly 32 DCO periods in each of its ten feedback periods. The CPU seconds were read while up to nine other simulations shared the eight cores, and at ss and ff the bench stays under 10 CPU-minutes in all.
+Every run counted exactly 32 DCO periods in each of its ten feedback periods. The CPU seconds of the tt, ss and ff runs were read while five to seven other simulations shared the eight cores, and at ss and ff the bench stays under 10 CPU-minutes in all. The whole tt loop locked at cycle 67 and held lock to its end, with the last 20 errors within 6.06 ps, an in-loop TDC zero of -1.03 ps and 10.49 mW from the analog supply.
 
 7. Model against transistors
 ============================
@@ -278,7 +278,7 @@ The loop bench compares the edge-by-edge loop model with the transistor loop aft
    * - dither
      - the TDC dither bits at the reference edge
 
-The bench was run on the schematic with ``signoff sim signoff/foscholder.toml loop --corner tt`` (and ss, ff), the three corners at once. The results are given in the following table. The model decks' CPU seconds include the divider release and the TDC sweep.
+The bench was run on the schematic with ``signoff sim signoff/foscholder.toml loop --corner tt`` (and ss, ff) on 2026-12-22, with amp_detect in the clock path. The results are given in the following table, with those of an earlier run before amp_detect joined the clock path in parentheses. The model decks' CPU seconds include the divider release and the TDC sweep.
 
 .. list-table::
    :header-rows: 1
@@ -289,28 +289,28 @@ The bench was run on the schematic with ``signoff sim signoff/foscholder.toml lo
      - ss
      - ff
    * - Phase step (ps)
-     - 29.93
-     - 119.45
-     - -33.62
+     - 29.92 (29.93)
+     - 119.16 (119.45)
+     - -32.62 (-33.62)
    * - Ten cycles (% of the step)
-     - 2.67
-     - 2.55
-     - 17.72
+     - 11.98 (2.67)
+     - 4.25 (2.55)
+     - 15.91 (17.72)
    * - Cycles 1 to 60 (% of the step)
-     - 11.25
+     - 18.96 (11.25)
      -
      -
    * - ``step_error_pct``
-     - 11.25
-     - 2.55
-     - 17.72
+     - 18.96 (11.25)
+     - 4.25 (2.55)
+     - 15.91 (17.72)
    * - TDC zero of the model, q3 threshold (ps)
      - 1.22
      - 2.06
      - -2.15
    * - CPU seconds, model decks
-     - 102
-     - 78
-     - 94
+     - 73
+     - 76
+     - 97
 
-At tt and ss the model and the transistors set the same fine code on every one of the first ten edges. Over 60 cycles at tt the two agree to cycle 14, after which both settle into small limit cycles of the dither and the sigma-delta, and the model's settles about 3 ps later. That offset matches the difference between the model's TDC zero (1.22 ps, TDC sweep deck) and the in-loop zero of the transistor run (-0.73 ps). At ff the model's error rises about 2.2 ps a cycle faster than the transistors' while both hold fine codes 44 to 46. A clock path deck at ff with fine codes 40, 42 and 46 in band 24 read 3.20085, 3.19926 and 3.19666 GHz, 0.4 to 0.6 MHz above the line through fine codes 16 and 48 that the bench fits. The model with its DCO fitted through fine codes 40 and 46 instead gives 4.63 % at ff from the same transistor cycles.
+In the run before amp_detect, the model and the transistors set the same fine code on every one of the first ten edges at tt and ss, and over 60 cycles at tt the two agreed to cycle 14, after which both settled into small limit cycles of the dither and the sigma-delta, with the model's about 3 ps later. That offset matched the difference between the model's TDC zero (1.22 ps, TDC sweep deck) and the in-loop zero of the transistor run (-0.73 ps). With amp_detect the two still set the same fine code on the first ten edges at tt, but from cycle 6 the model's error drifts up by about 1.4 ps a cycle at fine code 23, against 0.4 ps for the transistors, so it settles about 5 ps later and the 60-cycle figure of 18.96 % is close to its limit of 20 %. The drift matches a model DCO about 0.4 fine LSB off at the lock code. Longer fit segments (30 and 60 ns in place of 15 ns, same deck at tt) moved the fitted lock code by 0.2 and 0.3 LSB the other way, so the settling of amp_detect in the fit run is not the cause. At ff, in the run before amp_detect, the model's error rose about 2.2 ps a cycle faster than the transistors' while both held fine codes 44 to 46. A clock path deck at ff with fine codes 40, 42 and 46 in band 24 read 3.20085, 3.19926 and 3.19666 GHz, 0.4 to 0.6 MHz above the line through fine codes 16 and 48 that the bench fits. The model with its DCO fitted through fine codes 40 and 46 instead gives 4.63 % at ff from the same transistor cycles.
