@@ -2,6 +2,7 @@
 # model.py -- block decks, fits and the edge-by-edge loop model
 # ----------------------------------------------------------------------------
 import dataclasses
+import math
 import os
 import re
 import subprocess
@@ -11,9 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.model import (bandwidth_and_peaking, count_drops, first_rise, integrated_jitter,
-                           integrated_rms, log_interpolate, settle_cycles, spectrum, tone_response,
-                           worst_case)
+from measure.model import (NotSettled, bandwidth_and_peaking, count_drops, first_rise,
+                           integrated_jitter, integrated_rms, log_interpolate, settle_cycles, spectrum,
+                           tone_response, worst_case)
 from measure.tdc import cycle_codes
 from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
 from model.blocks import (Blocks, DcoPoint, DcoTable, Divider, FitError, PhaseNoise, Tdc, budget_noise,
@@ -680,16 +681,27 @@ def resumes(blocks, base, pushing):
                 offset = (2 * index / (RESUME_PHASES - 1) - 1) * span
                 case = (shift, tail_step, offset)
                 resumed, first = resume(base, shift, push, offset, RESUME_CYCLES)
-                settled[case] = settle_cycles(resumed.errors, tdc.zero, 2 * tdc.step, first,
-                                              RESUME_HOLD) * REFERENCE_PERIOD
+                label = (f"resume, {shift:+.0f} C, tail {tail_step:+d} ({push / 1e6:+.2f} MHz), release "
+                         f"{(blocks.divider.release_delay + offset) * 1e9:.3f} ns")
+
+                # A case that never settles takes at least the record less the
+                # hold, 8 us, so it enters the worst case as that bound.
+                try:
+                    settled[case] = settle_cycles(resumed.errors, tdc.zero, 2 * tdc.step, first,
+                                                  RESUME_HOLD) * REFERENCE_PERIOD
+                except NotSettled as error:
+                    settled[case] = error.bound * REFERENCE_PERIOD
+                    print(f"{label}: not within 2 TDC steps by the end of the record, "
+                          f"at least {settled[case] * 1e6:.2f} us")
+                    continue
                 locked[case] = first_rise(resumed.lock, first) * REFERENCE_PERIOD
-                print(f"resume, {shift:+.0f} C, tail {tail_step:+d} ({push / 1e6:+.2f} MHz), release "
-                      f"{(blocks.divider.release_delay + offset) * 1e9:.3f} ns: within 2 TDC steps after "
-                      f"{settled[case] * 1e6:.2f} us, lock after {locked[case] * 1e6:.2f} us")
+                print(f"{label}: within 2 TDC steps after {settled[case] * 1e6:.2f} us, "
+                      f"lock after {locked[case] * 1e6:.2f} us")
     case, worst = worst_case(settled)
     print(f"resume: worst {worst * 1e6:.2f} us to within 2 TDC steps ({case[0]:+.0f} C, tail {case[1]:+d}, "
           f"release {(blocks.divider.release_delay + case[2]) * 1e9:.3f} ns), "
-          f"worst lock {worst_case(locked)[1] * 1e6:.2f} us, {len(settled)} cases")
+          f"worst lock {worst_case(locked)[1] * 1e6 if locked else math.inf:.2f} us, {len(settled)} cases, "
+          f"{len(settled) - len(locked)} not settled")
     return worst
 
 

@@ -250,3 +250,8 @@ The model's bandwidth depends strongly on the TDC's dither step, and three ways 
 -------------------------------------------
 
 The model bench measured bandwidth, peaking and jitter in the default gains (Kp 21/64, Ki 2^-9), while the controller measures the loop gain in lock and loads scaled gains, so the rows described a loop that the chip never runs. A fine bank with 60 % more capacitance a code moved the bandwidth from 2.23 to 5.37 MHz in the defaults, though the controller had loaded Kp 10 to 11/64 for it. The bench now takes the gains from the twin's cold start after its measurement and measures the tone response and jitter in them. The runs of 2026-12-22 (signoff sim, schematic) load Kp 17/64 at tt, 19/64 at ss and 26/64 at ff, and give a bandwidth of 1.70, 1.82 and 2.34 MHz in place of 2.23, 2.01 and 1.82 MHz. So the gain measurement spreads the bandwidth over the corners rather than evening it out. The rows stay met. Why it does so has not been analysed yet. One candidate is that the measurement sets a linear gain, while in lock the dithered TDC acts partly as a bang-bang detector whose gain follows its step and the phase noise.
+
+9.6 A resume that never settled gave no figure
+----------------------------------------------
+
+With bit 3 of the tail mirror drawn at bit 1's width (tests/faults/tail_bit3_narrow.patch), the one-code tail push at ff lowered the DCO by 36 MHz, and nine of the resume cases did not come within 2 TDC steps before the 1000-cycle record ended. The bench then stopped with an error in place of a figure, so the faults check of the CI trial of commit 3e0b0ba saw a missing value at ff and did not count the fault as caught, although the same patch gave 7.45 µs at tt. A case that does not settle now enters the worst case as the least time it can take, the record less the 200 held cycles (8.0 µs), and the bench prints resume_us. With the patch the model bench at ff prints 8.0 µs (signoff sim of 2026-12-22, schematic).

@@ -12,6 +12,14 @@ LEAST_TONE   = 0.1                # drive tone amplitude over its rms that count
 SIGN_LIMIT   = 45.0               # degrees off zero of the lowest tone
 
 
+class NotSettled(MeasurementError):
+    """The record ends before the series settles, so only a lower bound is known."""
+
+    def __init__(self, message, bound):
+        super().__init__(message)
+        self.bound = bound
+
+
 def _series(name, values):
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or len(values) < 2:
@@ -192,8 +200,8 @@ def settle_cycles(errors, centre, limit, start, hold):
     outside = np.nonzero(~(np.abs(errors[start:] - centre) <= limit))[0]
     settled = 0 if len(outside) == 0 else int(outside[-1]) + 1
     if len(errors) - start - settled < hold:
-        raise MeasurementError(f"the phase error does not stay within {limit:.3g} of {centre:.3g} "
-                               f"for {hold} cycles before the record ends")
+        raise NotSettled(f"the phase error does not stay within {limit:.3g} of {centre:.3g} "
+                         f"for {hold} cycles before the record ends", len(errors) - start - hold + 1)
     return settled
 
 

@@ -201,6 +201,27 @@ def test_resume_cases_stay_in_range_and_give_the_worst(monkeypatch):
     assert worst == pytest.approx((40 + 3 * len(cases)) * bench.REFERENCE_PERIOD)
 
 
+class UnsettledRun:
+    def __init__(self, cycles):
+        self.errors = [1.0] * cycles
+        self.lock = [0] * cycles
+
+
+def test_resume_that_never_settles_enters_as_its_lower_bound(monkeypatch):
+    tdc = Tdc(np.array([-3.5, -2.5, -1.5, -0.5, 0.5, 1.5, 2.5, 3.5]) * 0.1, 0.01)
+    blocks = Blocks(None, Divider(10e-9, 0.7e-9), tdc, 125.0)
+
+    def resume(base, shift, push, offset, cycles):
+        if push > 0:
+            return UnsettledRun(1000), 100
+        return FakeRun(20, 70), 100
+
+    monkeypatch.setattr(bench, "resume", resume)
+    worst = bench.resumes(blocks, None, {1: 4e6, -1: -5e6})
+    # 1000 cycles from edge 100 with 200 to hold: at least 701 cycles
+    assert worst == pytest.approx((1000 - 100 - bench.RESUME_HOLD + 1) * bench.REFERENCE_PERIOD)
+
+
 def test_neighbour_band_must_hold_the_target_inside_the_tracking_window():
     setting = load_setting(Path(__file__).resolve().parent / "cases" / "logic_corner_tt.toml")
     blocks = Blocks(setting.dco, setting.divider, setting.tdc, 27.0)

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.model import (bandwidth_and_peaking, count_drops, first_rise, integrated_jitter,
+from measure.model import (NotSettled, bandwidth_and_peaking, count_drops, first_rise, integrated_jitter,
                            integrated_rms, log_interpolate, settle_cycles, spectrum, tone_response,
                            worst_case)
 from measure.waveform import MeasurementError
@@ -206,8 +206,15 @@ def test_settle_counts_to_the_last_excursion():
 def test_settle_needs_the_hold_before_the_record_ends():
     errors = [3.0, 0.1, 0.2, 0.1]
     assert settle_cycles(errors, 0.0, 0.5, 0, 3) == 1
-    with pytest.raises(MeasurementError):
+    with pytest.raises(NotSettled) as raised:
         settle_cycles(errors, 0.0, 0.5, 0, 4)
+    assert raised.value.bound == 1
+
+    # never inside: settling needs more than the record less the hold
+    errors = [3.0, 2.0, 1.5, 1.0, 0.9, 0.8]
+    with pytest.raises(NotSettled) as raised:
+        settle_cycles(errors, 0.0, 0.5, 1, 2)
+    assert raised.value.bound == 4
 
 
 @pytest.mark.parametrize("errors, centre, limit", [([0.1, math.nan, 0.1], 0.0, 1.0),
@@ -216,8 +223,9 @@ def test_settle_needs_the_hold_before_the_record_ends():
                                                    ([0.1, 0.1], 0.0, 0.0),
                                                    ([0.1, 0.1], math.nan, 1.0)])
 def test_settle_with_garbled_input_raises(errors, centre, limit):
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError) as raised:
         settle_cycles(errors, centre, limit, 0, 1)
+    assert not isinstance(raised.value, NotSettled)
 
 
 def test_drops_count_falls_only():
