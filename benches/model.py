@@ -867,10 +867,11 @@ def main():
     print(f"cpu: decks {deck_cpu:.1f} s, noise {noise_cpu:.1f} s, model {own_cpu:.1f} s")
     if noise_error is not None:
         raise MeasurementError(f"the DCO noise could not be measured ({noise_error}), so jitter is not given")
-    if gains is not None and corner in NOISE_CORNERS:
-        emit("jitter_ps", max([jitter] + list(swept.values())) * 1e12)
-    elif gains is not None:
-        print(f"jitter with the DCO budget noise: {jitter * 1e12:.3f} ps rms (estimate, not a figure)")
+    if gains is not None:
+        if corner in NOISE_CORNERS:
+            emit("jitter_ps", max([jitter] + list(swept.values())) * 1e12)
+        else:
+            print(f"jitter with the DCO budget noise: {jitter * 1e12:.3f} ps rms (estimate, not a figure)")
     if sequence_errors:
         raise MeasurementError("; ".join(sequence_errors))
     return 0
