@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# divider.py -- divide ratio sweep, release delay, duty and power
+# divider.py -- divide ratio sweep, release delay and power
 # ----------------------------------------------------------------------------
 import os
 from pathlib import Path
@@ -12,8 +12,6 @@ RATIO = 32
 TAP_RATIOS = {"v(d1)": 2, "v(d2)": 4, "v(clk1600)": 2, "v(clk800)": 4}
 CHECKED_PERIODS = 4
 POWER_GHZ = 3.2
-DUTY_TAPS = {"v(clk1600)": "duty_1600_pct", "v(clk800)": "duty_800_pct"}
-MIN_DUTY_CYCLES = 8
 SUPPLIES = {"i_buf": "buffer_ma", "i_conv": "converter_ma", "i_div": "chain_ma", "i_drv": "drivers_ma"}
 COLUMNS = ["vin", "v(rst)", *TAP_RATIOS, "v(fb)", *SUPPLIES, "v_rail"]
 
@@ -107,26 +105,6 @@ def highest_passing(results):
     return best
 
 
-def duty_percent(time, value, level, start, stop):
-    """Mean high time over period, in %, of the whole cycles that start and end between start and stop."""
-    rises = crossings(time, value, level, "rise")
-    rises = rises[(rises >= start) & (rises <= stop)]
-    if len(rises) < MIN_DUTY_CYCLES + 1:
-        raise MeasurementError(f"{max(len(rises) - 1, 0)} whole cycles, at least {MIN_DUTY_CYCLES} needed")
-    periods = np.diff(rises)
-    if np.any(np.abs(periods / np.median(periods) - 1) > 0.25):
-        raise MeasurementError("cycles differ by more than 25 % in length, the clock is not clean")
-    falls = crossings(time, value, level, "fall")
-
-    ratios = []
-    for begin, end in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > begin) & (falls < end)]
-        if len(inside) != 1:
-            raise MeasurementError(f"{len(inside)} falling edges in the cycle from {begin * 1e9:.4g} ns")
-        ratios.append((inside[0] - begin) / (end - begin))
-    return 100 * float(np.mean(ratios))
-
-
 def window_mean(time, value, start, stop):
     area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
     return (np.interp(stop, time, area) - np.interp(start, time, area)) / (stop - start)
@@ -164,10 +142,6 @@ def figures(results, nominal, nominal_first, folder):
     yield "power_mw", rail * sum(currents.values()) * 1e3
     for name, label in SUPPLIES.items():
         yield label, currents[name] * 1e3
-
-    # duty at the driver outputs over the same settled window
-    for name, label in DUTY_TAPS.items():
-        yield label, duty_percent(nominal["time"], nominal[name], level, start, stop)
 
     yield "cpu_s", cpu_seconds(Path(folder) / "ngspice_stat.txt")
 

@@ -18,17 +18,16 @@ LATENCY = 0.35e-9
 
 # ---------------------------------------------------------------- synthetic runs
 
-def square(time, first_rise, period, high_first=True, duty=0.5):
+def square(time, first_rise, period, high_first=True):
     """Clock of the given period whose first rising edge after release is first_rise."""
     phase = np.mod(time - first_rise, period) / period
-    wave = np.where(phase < duty, RAIL, 0.0)
+    wave = np.where(phase < 0.5, RAIL, 0.0)
     if high_first:
         wave = np.where(time < first_rise - period / 2, RAIL, wave)
     return wave
 
 
-def synthetic_table(f_ghz, ratio=32, tap_ratios=(2, 4), periods=6, currents=(1e-3, 0.5e-3, 0.3e-3, 1.2e-3),
-                    duties=(0.5, 0.5)):
+def synthetic_table(f_ghz, ratio=32, tap_ratios=(2, 4), periods=6, currents=(1e-3, 0.5e-3, 0.3e-3, 1.2e-3)):
     period = 1e-9 / f_ghz
     stop = RELEASE + (divider.RATIO * periods + 4) * period
     time = np.linspace(0.0, stop, int(stop / period * 50) + 1)
@@ -40,9 +39,9 @@ def synthetic_table(f_ghz, ratio=32, tap_ratios=(2, 4), periods=6, currents=(1e-
         "v(fb)": square(time, first_input + (ratio - 1) * period + LATENCY, ratio * period),
         "v_rail": np.full_like(time, RAIL),
     }
-    for names, tap, duty in zip((("v(d1)", "v(clk1600)"), ("v(d2)", "v(clk800)")), tap_ratios, duties):
+    for names, tap in zip((("v(d1)", "v(clk1600)"), ("v(d2)", "v(clk800)")), tap_ratios):
         table[names[0]] = square(time, first_input + (tap - 1) * period + LATENCY, tap * period)
-        table[names[1]] = square(time, first_input + (tap - 1) * period + LATENCY + 0.1e-9, tap * period, duty=duty)
+        table[names[1]] = square(time, first_input + (tap - 1) * period + LATENCY + 0.1e-9, tap * period)
     for name, current in zip(divider.SUPPLIES, currents):
         table[name] = np.full_like(time, current)
     return table
@@ -126,56 +125,7 @@ def test_highest_passing_in_any_order(results, expected):
     assert divider.highest_passing(results) == expected
 
 
-# ---------------------------------------------------------------- duty
-
-def trapezoid(time, period, high, rise, fall):
-    """Clock from 0 to RAIL whose edges are linear ramps; high is the time from mid-rise to mid-fall."""
-    phase = np.mod(time, period)
-    up = np.clip((phase + rise / 2) / rise, 0, 1)
-    down = np.clip((phase - high + fall / 2) / fall, 0, 1)
-    return RAIL * (up - down)
-
-
-@pytest.mark.parametrize("high", [0.4e-9, 0.6e-9])
-def test_duty_of_slow_edges_at_half_supply(high):
-    time = np.linspace(0.0, 20e-9, 200001)
-    wave = trapezoid(time - 0.3e-9, 1e-9, high, 200e-12, 40e-12)
-    duty = divider.duty_percent(time, wave, RAIL / 2, 1e-9, 19e-9)
-    assert duty == pytest.approx(high / 1e-9 * 100, abs=0.05)
-
-
-@pytest.mark.parametrize("duties", [(0.4, 0.6), (0.6, 0.4), (0.45, 0.55)])
-def test_duty_figures_follow_their_taps(tmp_path, duties):
-    folder = write_run(tmp_path / "run", {3.2: synthetic_table(3.2, duties=duties)})
-    figures, _ = divider.measure(folder)
-    assert figures["duty_1600_pct"] == pytest.approx(duties[0] * 100, abs=0.2)
-    assert figures["duty_800_pct"] == pytest.approx(duties[1] * 100, abs=0.2)
-
-
-def test_duty_window_too_short_raises():
-    time = np.linspace(0.0, 20e-9, 20001)
-    wave = square(time, 0.3e-9, 1e-9)
-    with pytest.raises(MeasurementError):
-        divider.duty_percent(time, wave, RAIL / 2, 1e-9, 1e-9 + divider.MIN_DUTY_CYCLES * 1e-9 - 0.1e-9)
-
-
-@pytest.mark.parametrize("start, stop, level", [(10.35e-9, 10.4e-9, 0.0), (10.9e-9, 10.95e-9, RAIL)])
-def test_duty_of_glitched_clock_raises(start, stop, level):
-    time = np.linspace(0.0, 20e-9, 20001)
-    wave = square(time, 0.3e-9, 1e-9)
-    wave[(time > start) & (time < stop)] = level
-    with pytest.raises(MeasurementError):
-        divider.duty_percent(time, wave, RAIL / 2, 1e-9, 19e-9)
-
-
-@pytest.mark.parametrize("name", ["v(clk1600)", "v(clk800)"])
-def test_stuck_driver_has_no_duty(tmp_path, name):
-    table = synthetic_table(3.2)
-    table[name] = np.full_like(table["time"], RAIL)
-    folder = write_run(tmp_path / "run", {3.2: table})
-    with pytest.raises(MeasurementError):
-        divider.measure(folder)
-
+# ---------------------------------------------------------------- supply
 
 def test_window_mean_of_ramp():
     time = np.array([0.0, 1.0, 3.0, 4.0])
@@ -194,6 +144,7 @@ def test_whole_run(tmp_path):
     assert figures["power_mw"] == pytest.approx(RAIL * 3.0, rel=1e-3)
     assert figures["chain_ma"] == pytest.approx(0.3, rel=1e-3)
     assert figures["cpu_s"] == pytest.approx((1250 + 34) / os.sysconf("SC_CLK_TCK"))
+    assert not any(name.startswith("duty") for name in figures)
 
 
 def test_missing_point_file_raises(tmp_path):
