@@ -7,7 +7,10 @@
 .param fin   = 3.2
 .param trel  = 4n
 * The least swing of the dco bench runs is 0.565 V (band 31 at the mid-band
-* tail code, tt -40 C run of the dco bench).
+* tail code, tt -40 C run of the dco bench). A mismatch sample of amp_detect
+* calibrated to 0.471 V. At 0.47 V the chain still divides by 32 up to 4 GHz
+* at ss 125 C, tt 27 C and ff -40 C, and at ss 125 C it divides 4 GHz down to
+* 0.18 V, so the swing here is not what sets the margin.
 .param swing = 0.56    $ V, differential peak
 
 * ---------------------------------------------------------------- supplies
