@@ -10,7 +10,7 @@
 * tail code, tt -40 C run of the dco bench). A mismatch sample of amp_detect
 * calibrated to 0.471 V. At 0.47 V the chain still divides by 32 up to 4 GHz
 * at ss 125 C, tt 27 C and ff -40 C, and at ss 125 C it divides 4 GHz down to
-* 0.18 V, so the swing here is not what sets the margin.
+* 0.18 V, so the chain has wide margin below the swing driven here.
 .param swing = 0.56    $ V, differential peak
 
 * ---------------------------------------------------------------- supplies
