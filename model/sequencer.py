@@ -68,8 +68,8 @@ STEP_MIN    = 128
 STEP_MAX    = 767
 SETTLE_GAIN = 8
 
-OUTPUTS = ("coarse_th", "fine_seg", "tail", "tdc_dither", "bias_en", "dco_en", "div_rst",
-           "tdc_arm", "out_en", "lock", "band_fail", "cal_fail", "prdata", "pready")
+OUTPUTS = ("coarse_th", "fine_seg", "tail", "tail_fast", "tdc_dither", "bias_en", "dco_en",
+           "div_rst", "tdc_arm", "out_en", "lock", "band_fail", "cal_fail", "prdata", "pready")
 
 
 @dataclass(frozen=True)
@@ -837,6 +837,7 @@ class Controller:
             "coarse_th":  self.coarse_th,
             "fine_seg":   self.fine_seg,
             "tail":       self.tail,
+            "tail_fast":  1 - int(self.core[core.LOCK]),
             "tdc_dither": int(self.core[core.DITHER]),
             "bias_en":    sequence.bias_en,
             "dco_en":     sequence.dco_en,

@@ -62,6 +62,7 @@ module foscholder_ctrl #(
     output logic [30:0] coarse_th,
     output logic [9:0]  fine_seg,
     output logic [4:0]  tail,
+    output logic        tail_fast,
     output logic [1:0]  tdc_dither,
     output logic        bias_en,
     output logic        dco_en,
@@ -428,6 +429,11 @@ module foscholder_ctrl #(
     end
 
     assign lock_lost = lock_last && !lock && run;
+
+    // The tail reference filter is bypassed in every state but lock, so a
+    // restart or a calibration step settles on the gate line at once. lock
+    // is a flop, so the line never glitches.
+    assign tail_fast = !lock;
 
     // ------------------------------------------------------------ gain
 

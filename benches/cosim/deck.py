@@ -8,11 +8,12 @@ INPUTS = ["clk_ref", "rst_n"] + [f"q{bit}" for bit in range(7, -1, -1)]
 OUTPUTS = ([f"coarse_th{bit}" for bit in range(30, -1, -1)]
            + [f"fine_seg{bit}" for bit in range(9, -1, -1)]
            + [f"tail{bit}" for bit in range(4, -1, -1)]
-           + ["dither1", "dither0", "bias_en", "dco_en", "div_rst", "tdc_arm", "out_en", "lock"])
+           + ["tail_fast", "dither1", "dither0", "bias_en", "dco_en", "div_rst", "tdc_arm", "out_en",
+              "lock"])
 CODE_LINES = ([f"coarse_th{bit}" for bit in range(31)] + [f"fine_seg{bit}" for bit in range(10)]
               + [f"tail{bit}" for bit in range(5)])
 PORTS = (["clk_ref", "rst_n"] + [f"q{bit}" for bit in range(8)] + CODE_LINES
-         + ["dither0", "dither1", "bias_en", "dco_en", "div_rst", "tdc_arm", "out_en", "lock"])
+         + ["tail_fast", "dither0", "dither1", "bias_en", "dco_en", "div_rst", "tdc_arm", "out_en", "lock"])
 
 # Each line leaves through 2 kOhm, the output resistance of a standard cell.
 LINE_RESISTANCE = "2k"
@@ -40,10 +41,13 @@ def as_word(bits):
 
 
 def start_levels(band, fine, tail):
-    """Every controller output at time zero: presets loaded, enables on, divider held."""
+    """Every controller output at time zero: presets loaded, enables on, divider held.
+
+    The loop is not locked yet, so the tail filter is bypassed.
+    """
     levels = dict(zip(CODE_LINES, coarse_lines(band) + fine_lines(fine) + tail_lines(tail)))
-    levels.update({"bias_en": 1, "dco_en": 1, "div_rst": 1, "tdc_arm": 1, "out_en": 1,
-                   "dither0": 0, "dither1": 0, "lock": 0})
+    levels.update({"tail_fast": 1, "bias_en": 1, "dco_en": 1, "div_rst": 1, "tdc_arm": 1,
+                   "out_en": 1, "dither0": 0, "dither1": 0, "lock": 0})
     return levels
 
 

@@ -32,6 +32,7 @@ module foscholder_ctrl_cosim #(
     output logic [30:0] coarse_th,
     output logic [9:0]  fine_seg,
     output logic [4:0]  tail,
+    output logic        tail_fast,
     output logic [1:0]  tdc_dither,
     output logic        bias_en,
     output logic        dco_en,
@@ -44,6 +45,7 @@ module foscholder_ctrl_cosim #(
     logic [30:0] ctrl_coarse;
     logic [9:0]  ctrl_fine;
     logic [4:0]  ctrl_tail;
+    logic        ctrl_tail_fast;
     logic [3:0]  ctrl_enables;
     logic        ctrl_div_rst;
     logic        hold;
@@ -78,6 +80,7 @@ module foscholder_ctrl_cosim #(
         .coarse_th  (ctrl_coarse),
         .fine_seg   (ctrl_fine),
         .tail       (ctrl_tail),
+        .tail_fast  (ctrl_tail_fast),
         .tdc_dither (tdc_dither),
         .bias_en    (ctrl_enables[3]),
         .dco_en     (ctrl_enables[2]),
@@ -97,12 +100,13 @@ module foscholder_ctrl_cosim #(
             hold <= 1'b0;
 
     // ------------------------------------------------------------ outputs
-    // div_rst, lock and the dither start at the controller's own reset
-    // levels, so they are never held.
+    // div_rst, tail_fast, lock and the dither start at the controller's own
+    // reset levels, so they are never held. div_rst and tail_fast start high.
     assign coarse_th = hold ? '0 : ctrl_coarse ^ START_COARSE;
     assign fine_seg  = hold ? '0 : ctrl_fine ^ START_FINE;
     assign tail      = hold ? '0 : ctrl_tail ^ START_TAIL;
     assign {bias_en, dco_en, tdc_arm, out_en} = hold ? 4'b0000 : ~ctrl_enables;
     assign div_rst   = ~ctrl_div_rst;
+    assign tail_fast = ~ctrl_tail_fast;
 
 endmodule

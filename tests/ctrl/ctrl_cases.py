@@ -17,7 +17,7 @@ SATURATION_STEP = 1 / 8
 CLOCK = {}
 
 OUTPUTS = [
-    "coarse_th", "fine_seg", "tail", "tdc_dither", "bias_en", "dco_en",
+    "coarse_th", "fine_seg", "tail", "tail_fast", "tdc_dither", "bias_en", "dco_en",
     "div_rst", "tdc_arm", "out_en", "lock", "band_fail", "cal_fail", "prdata", "pready",
 ]
 

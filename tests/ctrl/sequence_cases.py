@@ -108,7 +108,7 @@ async def cold_start_order(dut):
     cocotb.start_soon(drive_swing(dut, oscillator))
     await apb_write(dut, CONTROL, ENABLE | GAIN_MEASURE | DRIFT_TRACK)
 
-    names = ["bias_en", "dco_en", "div_rst", "tdc_arm", "out_en", "lock"]
+    names = ["bias_en", "dco_en", "div_rst", "tdc_arm", "out_en", "lock", "tail_fast"]
     trace = []
     for cycle in range(BIAS_CYCLES + 2 * 400 + SEARCH_CYCLES + 200):
         await RisingEdge(dut.clk_ref)
@@ -159,6 +159,9 @@ async def cold_start_order(dut):
     assert trace[release]["out_en"] and not trace[release - 1]["out_en"]
     assert not int(dut.band_fail.value) and not int(dut.cal_fail.value)
 
+    # tail filter bypassed from reset through calibration, search and release
+    assert all(levels["tail_fast"] for levels in trace)
+
     # lock on a settled code
     for index in range(80):
         await Timer(1, unit="ns")
@@ -167,7 +170,7 @@ async def cold_start_order(dut):
         await ReadOnly()
         if int(dut.lock.value):
             break
-    assert int(dut.lock.value)
+    assert int(dut.lock.value) and not int(dut.tail_fast.value)
     assert get_sim_time("us") < 40
 
 

@@ -182,9 +182,10 @@ async def loss_of_lock_restarts_gear(dut):
     loop = await start(dut, CORNERS["tt"], 30.0, DITHER)
     await wait_for(dut, lambda: int(dut.lock.value), 300, "lock")
     await wait_for(dut, lambda: gear(dut) == 0, 300, "normal gear")
+    assert not int(dut.tail_fast.value)
     loop.fault = lambda dut: thermometer(8)
     await wait_for(dut, lambda: not int(dut.lock.value), 20, "loss of lock")
-    assert gear(dut) == 0
+    assert gear(dut) == 0 and int(dut.tail_fast.value)
     loop.fault = None
 
     gears = []
@@ -195,6 +196,7 @@ async def loss_of_lock_restarts_gear(dut):
         if int(dut.lock.value):
             break
     assert int(dut.lock.value), "no relock"
+    assert not int(dut.tail_fast.value)
     assert gears[0] == 2 and 1 in gears
     assert set(gears[:gears.index(1)]) == {2}
     dut._log.info(f"relock {len(gears)} cycles after the loss")
@@ -252,6 +254,8 @@ async def standby_cycle(dut, through_pin):
     await wait_for(dut, lambda: int(dut.lock.value), 300, "lock")
     for _ in range(40):
         await RisingEdge(dut.clk_ref)
+        await ReadOnly()
+        assert not int(dut.tail_fast.value)
     await Timer(1, unit="ns")
     if through_pin:
         dut.standby.value = 1
@@ -266,7 +270,8 @@ async def standby_cycle(dut, through_pin):
         await RisingEdge(dut.clk_ref)
         await ReadOnly()
         assert (int(dut.dco_en.value), int(dut.tdc_arm.value), int(dut.out_en.value),
-                int(dut.div_rst.value), int(dut.bias_en.value), int(dut.lock.value)) == (0, 0, 0, 1, 1, 0)
+                int(dut.div_rst.value), int(dut.bias_en.value), int(dut.lock.value),
+                int(dut.tail_fast.value)) == (0, 0, 0, 1, 1, 0, 1)
         assert int(dut.loop_filter.integrator.value) == kept["integrator"]
         for name in ("coarse_th", "tail"):
             assert int(getattr(dut, name).value) == kept[name], name
@@ -283,12 +288,13 @@ async def standby_cycle(dut, through_pin):
     release = await wait_for(dut, lambda: int(dut.tdc_arm.value), 40, "release")
     assert release == WAKE_CYCLES - 1
     assert int(dut.div_rst.value) and int(dut.tail.value) == kept["tail"]
+    assert int(dut.tail_fast.value)
     run = await wait_for(dut, lambda: int(dut.sequencer.run.value), 10, "run")
     assert run == DIV_RESET
     assert int(dut.loop_filter.integrator.value) == kept["integrator"]
     assert int(dut.gear_control.high_gear.value)
     cycles = await wait_for(dut, lambda: int(dut.lock.value), 200, "relock")
-    assert cycles <= 200
+    assert cycles <= 200 and not int(dut.tail_fast.value)
     return wake, cycles
 
 
