@@ -85,6 +85,9 @@ vss vss 0 0
 * once the tank has rung down, so its bias has settled by the first tick.
 vbias_en drv_bias_en vss {vdd}
 rbias_en drv_bias_en bias_en 2k
+* Every step of this run is a calibration, which the chip runs with the tail filter bypassed.
+vtail_fast drv_tail_fast vss {vdd}
+rtail_fast drv_tail_fast tail_fast 2k
 bdco_en  drv_dco_en  vss v = {vdd * (edge(tau(time) - toff) - edge(tau(time) - toff - tson(time) - tfine + 200p))}
 rdco_en  drv_dco_en  dco_en 2k
 bamp_en  drv_amp_en  vss v = {vdd * (edge(tau(time) - toff + 4n) - edge(tau(time) - toff - tson(time) - tfine + 200p))}
@@ -200,7 +203,7 @@ xcoarse p1 p2 s1 s2
 + coarse_th16 coarse_th17 coarse_th18 coarse_th19 coarse_th20 coarse_th21 coarse_th22 coarse_th23 coarse_th24 coarse_th25 coarse_th26 coarse_th27 coarse_th28 coarse_th29 coarse_th30
 + vdd vss coarse_bank
 xfine   p1 p2 fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4 fine_seg5 fine_seg6 fine_seg7 fine_seg8 fine_seg9 vdd vss fine_bank
-xtail   tail iref_tail dco_en tail0 tail1 tail2 tail3 tail4 vss tail_dac
+xtail   tail iref_tail dco_en tail_fast tail0 tail1 tail2 tail3 tail4 vss tail_dac
 xamp    p1 p2 amp_en amp_ok vdd vss amp_detect
 cwvg    vg        vss 5f     $ route to the centre tap
 cwitail iref_tail vss 5f     $ reference route to the tail mirror

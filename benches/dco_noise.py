@@ -66,6 +66,7 @@ def code_sources(band, fine, tail):
     for line in CODE_LINES + ["bias_en", "dco_en"]:
         lines.append(f"v_{line} s_{line} 0 {'{vdd}' if levels[line] else '0'}")
         lines.append(f"r_{line} s_{line} {line} 2k")
+    lines += ["v_tail_fast s_tail_fast 0 0", "r_tail_fast s_tail_fast tail_fast 2k"]
     return lines
 
 
@@ -90,7 +91,7 @@ def oscillator():
         "xcore    p1 p2 s1 s2 tail 0 dco_core",
         *wrapped("xcoarse  p1 p2 s1 s2", coarse, "vdd 0 coarse_bank"),
         *wrapped("xfine    p1 p2", fine, "vdd 0 fine_bank"),
-        *wrapped("xtail    tail iref_tail dco_en", tail, "0 tail_dac"),
+        *wrapped("xtail    tail iref_tail dco_en tail_fast", tail, "0 tail_dac"),
         "cw_tail  tail 0 10f",
         "xcml     p1 p2 cml_p cml_n iref_cml dco_en vdd 0 cml_buffer",
         "* route and the converter's coupled gate",

@@ -91,13 +91,13 @@ def instance(name, nodes, subckt):
 
 def clock_path_instance():
     nodes = (["fb", "p1", "p2", "clk1600", "clk800"] + CODE_LINES
-             + ["bias_en", "dco_en", "div_rst", "out_en", "amp_ok", "vdd", "0"])
+             + ["tail_fast", "bias_en", "dco_en", "div_rst", "out_en", "amp_ok", "vdd", "0"])
     return instance("xclock", nodes, "clock_path")
 
 
 def analog_instance():
     nodes = (["ref_pin", "clk_ref", "fb", "p1", "p2", "clk1600", "clk800"] + CODE_LINES
-             + DITHER_LINES + TDC_LINES + ENABLES + ["amp_ok", "vdd", "0"])
+             + ["tail_fast"] + DITHER_LINES + TDC_LINES + ENABLES + ["amp_ok", "vdd", "0"])
     return instance("xanalog", nodes, "foscholder_analog")
 
 
@@ -157,7 +157,7 @@ def fit_deck(environment, band):
                 points.append(f"{step:.4e} {values[index - 1]} {step + 50e-12:.4e} {values[index]}")
             sources.append(f"v_{line} s_{line} 0 pwl({' '.join(points)})")
         sources.append(f"r_{line} s_{line} {line} 2k")
-    for line in ("bias_en", "dco_en", "div_rst", "out_en"):
+    for line in ("bias_en", "dco_en", "div_rst", "out_en", "tail_fast"):
         sources.append(f"v_{line} s_{line} 0 {{vdd}}")
         sources.append(f"r_{line} s_{line} {line} 2k")
     return "\n".join([

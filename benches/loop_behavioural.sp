@@ -50,8 +50,8 @@ xcontroller
 + coarse_th21 coarse_th22 coarse_th23 coarse_th24 coarse_th25 coarse_th26
 + coarse_th27 coarse_th28 coarse_th29 coarse_th30 fine_seg0 fine_seg1
 + fine_seg2 fine_seg3 fine_seg4 fine_seg5 fine_seg6 fine_seg7 fine_seg8
-+ fine_seg9 tail0 tail1 tail2 tail3 tail4 dither0 dither1 bias_en dco_en
-+ div_rst tdc_arm out_en lock
++ fine_seg9 tail0 tail1 tail2 tail3 tail4 tail_fast dither0 dither1 bias_en
++ dco_en div_rst tdc_arm out_en lock
 + foscholder_ctrl_cosim
 
 * ---------------------------------------------------------------- control loads
@@ -103,6 +103,7 @@ cload_tail1       tail1       0 10f
 cload_tail2       tail2       0 10f
 cload_tail3       tail3       0 10f
 cload_tail4       tail4       0 10f
+cload_tail_fast   tail_fast   0 10f
 cload_dither0     dither0     0 10f
 cload_dither1     dither1     0 10f
 cload_bias_en     bias_en     0 10f

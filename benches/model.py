@@ -169,7 +169,7 @@ xcoarse p1 p2 s1 s2
 + vdd 0 coarse_bank
 xfine   p1 p2 fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4 fine_seg5 fine_seg6 fine_seg7
 + fine_seg8 fine_seg9 vdd 0 fine_bank
-xtail   tail iref_tail dco_en tail0 tail1 tail2 tail3 tail4 0 tail_dac
+xtail   tail iref_tail dco_en tail_fast tail0 tail1 tail2 tail3 tail4 0 tail_dac
 cwvg    vg        0 5f     $ route to the centre tap
 cwitail iref_tail 0 5f     $ reference route to the tail mirror
 cwicml  iref_cml  0 5f     $ reference route to the buffer
@@ -191,7 +191,7 @@ xclock fb p1 p2 clk1600 clk800
 + coarse_th16 coarse_th17 coarse_th18 coarse_th19 coarse_th20 coarse_th21 coarse_th22 coarse_th23
 + coarse_th24 coarse_th25 coarse_th26 coarse_th27 coarse_th28 coarse_th29 coarse_th30
 + fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4 fine_seg5 fine_seg6 fine_seg7 fine_seg8 fine_seg9
-+ tail0 tail1 tail2 tail3 tail4 bias_en dco_en div_rst out_en amp_ok vdd 0 clock_path
++ tail0 tail1 tail2 tail3 tail4 tail_fast bias_en dco_en div_rst out_en amp_ok vdd 0 clock_path
 ctree1600 clk1600 0 200f
 ctree800  clk800  0 200f
 cwfbtdc   fb      0 5f     $ TDC input cell
@@ -213,7 +213,7 @@ def dco_deck(environment, folder, temperature, codes, what="codes", segment=SEGM
     changes = [RISE_TIME + segment * (index + 1) for index in range(len(codes) - 1)]
     stop = RISE_TIME + segment * len(codes)
     enables = []
-    for line in ("bias_en", "dco_en"):
+    for line in ("bias_en", "dco_en", "tail_fast"):
         enables += driven(line, [1], [])
     return "\n".join(deck_top(f"foscholder model: DCO {what} at {temperature:g} C",
                               environment, folder, temperature)
@@ -225,7 +225,7 @@ def dco_deck(environment, folder, temperature, codes, what="codes", segment=SEGM
 def divider_deck(environment, folder, temperature, band, fine):
     stop = RELEASE + 33 / F_TARGET + 1e-9
     lines = schedule_sources([(band, fine)], [])
-    for line in ("bias_en", "dco_en", "out_en"):
+    for line in ("bias_en", "dco_en", "out_en", "tail_fast"):
         lines += driven(line, [1], [])
     lines += driven("div_rst", [1, 0], [RELEASE])
     return "\n".join(deck_top(f"foscholder model: divider release at {temperature:g} C",

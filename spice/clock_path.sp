@@ -4,7 +4,7 @@
 .subckt clock_path fb p1 p2 clk1600 clk800
 + coarse_th0 coarse_th1 coarse_th2 coarse_th3 coarse_th4 coarse_th5 coarse_th6 coarse_th7 coarse_th8 coarse_th9 coarse_th10 coarse_th11 coarse_th12 coarse_th13 coarse_th14 coarse_th15 coarse_th16 coarse_th17 coarse_th18 coarse_th19 coarse_th20 coarse_th21 coarse_th22 coarse_th23 coarse_th24 coarse_th25 coarse_th26 coarse_th27 coarse_th28 coarse_th29 coarse_th30
 + fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4 fine_seg5 fine_seg6 fine_seg7 fine_seg8 fine_seg9
-+ tail0 tail1 tail2 tail3 tail4
++ tail0 tail1 tail2 tail3 tail4 tail_fast
 + bias_en dco_en div_rst out_en amp_ok vdd vss
 
 * ---------------------------------------------------------------- bias
@@ -22,7 +22,7 @@ Xcoarse  p1 p2 s1 s2
 Xfine    p1 p2
 + fine_seg0 fine_seg1 fine_seg2 fine_seg3 fine_seg4 fine_seg5 fine_seg6 fine_seg7 fine_seg8 fine_seg9
 + vdd vss fine_bank
-Xtail    tail iref_tail dco_en tail0 tail1 tail2 tail3 tail4 vss tail_dac
+Xtail    tail iref_tail dco_en tail_fast tail0 tail1 tail2 tail3 tail4 vss tail_dac
 Cw_tail  tail vss 10f          $ common-source strap under the pair
 Xamp     p1 p2 dco_en amp_ok vdd vss amp_detect
 Cw_amp   amp_ok vss 10f        $ route to the controller
