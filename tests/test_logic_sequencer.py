@@ -166,6 +166,18 @@ def test_loss_of_lock_restarts_the_gear():
     assert all(high == 1 for _, high in trace[lost + 1:])
 
 
+def test_tail_filter_bypassed_except_in_lock():
+    twin = held_in_reset()
+    cold = [twin.step(seq.Inputs(amp_ok=0)) for _ in range(200)]
+    assert all(step["tail_fast"] == 1 and step["lock"] == 0 for step in cold)
+
+    twin = locked_in_normal_gear()
+    steps = [twin.step(seq.Inputs(tdc_q=word)) for word in [0x0f] * 4 + [0xff] * 24]
+    assert [step["tail_fast"] for step in steps[:4]] == [0] * 4
+    assert all(step["tail_fast"] == 1 - step["lock"] for step in steps)
+    assert steps[-1]["tail_fast"] == 1
+
+
 def test_short_saturation_keeps_the_normal_gear():
     trace = gear_trace(locked_in_normal_gear(), [0xff] * 10 + [0x0f] * 20)
     assert all(lock == 1 and high == 0 for lock, high in trace)
