@@ -11,11 +11,12 @@ xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=1.5      $ 32 uA, 8.2 uA
 cwref iref vss 20f      $ route to the filter
 
 * ---------------------------------------------------------------- reference filter
-* The mirror multiplies the reference's noise about 100 times, so its gate
-* line sits behind an RC with its corner near 8 kHz. Above the corner the
-* resistor's own noise at the gate falls as C*sqrt(R), which is about
-* 1.8e-8 here with 7.3 pF of MIM and about 10 pF of mirror gates. The
-* resistor carries no DC current, so its spread only moves the corner.
+* The mirror multiplies the reference's noise current about 100 times at
+* the calibrated codes, so its gate line sits behind an RC with its corner
+* near 8 kHz. Above the corner the resistor's own noise at the gate falls
+* as C*sqrt(R), which is about 1.8e-8 here with 7.3 pF of MIM and about
+* 10 pF of mirror gates. The resistor carries no DC current, so its spread
+* only moves the corner.
 xrf  iref gate vss sky130_fd_pr__res_high_po w=0.35 l=1000     $ 1 Mohm at 325 ohm/sq
 xcf0 gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ 1.8 pF a plate
 xcf1 gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -24,8 +25,8 @@ xcf3 gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * tail_fast shorts the resistor whenever the loop is not locked, so a code
 * step or a restart settles through the diode in a few hundred ns rather
-* than the filter's 20 us. The diode holds its source near 0.9 V, so a
-* low-Vt device keeps enough overdrive against its body effect.
+* than the filter's 20 us. Both its terminals sit at the diode's 0.9 V, so
+* a low-Vt device keeps enough overdrive against its body effect.
 xmfast iref tail_fast gate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 cwgate gate vss 20f     $ gate line along the mirror row
