@@ -4,92 +4,97 @@
 * ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- schedule
-* Every slot starts with the tail off until the tank has rung down, then
-* restarts, runs at fine 0 and then at fine 63. Slots 0 to 31 are the bands in
-* order, each calibrated as the final band would be. Slot 32 is band 0 and
-* slot 33 is band 31, both at the mid-band code, as during band search.
-* Slot 34 is the lock band at the code calibrated at the other end of the
-* temperature range, one code higher for its last 8 ns at fine 0.
-.param toff     = 7n
-.param tstart   = 16n
+* At a corner every slot is its own transient, started at rest from the
+* operating point of its band and code with the tail on, so the mode that
+* the oscillator starts in is seen in every band. Slots 0 to 31 are the
+* bands in order, each calibrated as the final band would be, at fine 0 and
+* then at fine 63. Slot 32 is band 0 and slot 33 is band 31, both at the
+* mid-band code, as during band search.
+*
+* A mismatch sample (the kit's mismatch section sets MC_MM_SWITCH) runs one
+* transient, because only the band overlap and the pair stress are judged
+* there. Slot 0 calibrates the mid band from rest, as the controller does
+* before its band search, and slots 1 to 32 step through bands 0 to 31 at
+* that code under the running tank, each at fine 0 and then at fine 63.
+* The search in band 0 swings more than any band at its own code, so these
+* slots hold the pair's peak stress.
+.param sample   = {MC_MM_SWITCH > 0.5}
+.param bands    = 32
+.param tkick    = 300p
+.param ttick    = 12n
+.param tcal     = 6n
 .param tfine    = 3n
-.param tband    = 26n
-.param tstart0  = 118n
-.param tband0   = {toff + tstart0 + tfine}
-.param tstartr  = 24n
-.param tloop    = {tband0 + 31*tband}
-.param tramp    = {tloop + 2*tband}
-.param tstop    = {tramp + toff + tstartr + tfine + 0.5n}
-.csparam tloop  = {tloop}
+.param tfirst   = {ttick + 18*tcal + tfine}
+.param tsweep0  = 14n
+.param tsweep   = 8n
+.param tstop    = {tfirst + tsweep0 + (bands - 1)*tsweep}
+.csparam sample = {sample}
+.csparam ttick  = {ttick}
+.csparam tcal   = {tcal}
+.csparam tfine  = {tfine}
+.csparam bands  = {bands}
 
 * ---------------------------------------------------------------- calibration
-* The controller's calibration is emulated here. It starts from startcode
-* in band 0 and raises the tail code by one at each tick while amp_ok is low,
-* 18 ticks 6 ns apart in band 0 and one in every later band, the first 10 ns
-* after the restart. The swing at one code falls from band to band, so the
-* code that band b - 1 ends on is never too high for band b, and each band
-* ends on its own lowest passing code.
+* The controller's calibration is emulated here. It raises the tail code by
+* one at each tick while amp_ok is low, 18 ticks 6 ns apart from startcode in
+* the first slot and one tick in every later band of a corner run. The first
+* tick comes 12 ns after a start from rest, when the swing has settled within
+* about 1 %. The swing at one code falls from band to band, so the code that
+* band b - 1 ends on is never too high for band b, and each band ends on its
+* own lowest passing code.
+*
+* amp_detect must see the swing rise to its threshold, as it does after a
+* start from rest and in the controller's search from a low code. Stepped
+* down under a running tank, it held amp_ok high down to about 0.64 V at tt
+* against a trip near 0.70 V from rest, so one transient does not carry the
+* calibration from band to band.
 .param startcode = 6
 .param midband   = 16
 .csparam startcode = {startcode}
 .csparam midband   = {midband}
 
-* ---------------------------------------------------------------- temperature ramp
-* Lock band at this corner and temperature, and the lock-band tail code
-* calibrated at the other end of the range (-40 C for 27 and 125 C runs,
-* 125 C for -40 C runs), each from the run of this bench named beside it.
-.param rampband_ss_cold = 5     $ ss, -40 C run
-.param rampband_ss_room = 5     $ ss, 27 C run
-.param rampband_ss_hot  = 4     $ ss, 125 C run
-.param rampband_tt_cold = 14    $ tt, -40 C run
-.param rampband_tt_room = 13    $ tt, 27 C run
-.param rampband_tt_hot  = 13    $ tt, 125 C run
-.param rampband_ff_cold = 25    $ ff, -40 C run
-.param rampband_ff_room = 25    $ ff, 27 C run
-.param rampband_ff_hot  = 24    $ ff, 125 C run
-.param rampcode_ss_cold = 13    $ ss, -40 C run
-.param rampcode_ss_hot  = 13    $ ss, 125 C run
-.param rampcode_tt_cold = 11    $ tt, -40 C run
-.param rampcode_tt_hot  = 11    $ tt, 125 C run
-.param rampcode_ff_cold = 9     $ ff, -40 C run
-.param rampcode_ff_hot  = 10    $ ff, 125 C run
-
 * ---------------------------------------------------------------- schedule functions
-* The corner is told by its coil Q (ss 10, tt 11, ff 12).
+* slot and tau serve the one transient of a mismatch sample.
 .func edge(x)      = {min(1, max(0, x/100p))}
-.func slot(t)      = {(t >= tband0) * (1 + floor((t - tband0)/tband))}
-.func slotstart(t) = {(t >= tband0) * (t < tramp) * (tband0 + (slot(t) - 1)*tband) + (t >= tramp) * tramp}
-.func tau(t)       = {t - slotstart(t)}
-.func tson(t)      = {(t < tband0)*tstart0 + (t >= tband0)*(t < tramp)*tstart + (t >= tramp)*tstartr}
-.func ticks(t)     = {(t < tband0)*18 + (t >= tband0)*(t < tloop)}
-.func phase(t)     = {tau(t) - toff - 10n}
-.func tickon(t)    = {(phase(t) >= 0) * (floor(phase(t)/6n) < ticks(t)) * (phase(t) - 6n*floor(phase(t)/6n) < 80p)}
-.func midwin(t)    = {(t > tband0 + (midband - 1)*tband + toff + tstart - 2n) * (t < tband0 + (midband - 1)*tband + toff + tstart - 0.1n)}
-.func pick(cold, room, hot) = {(temper < -10)*cold + (temper >= -10)*(temper < 76)*room + (temper >= 76)*hot}
-.func bycorner(ss, tt, ff)  = {(qcoil < 10.5)*ss + (qcoil >= 10.5)*(qcoil < 11.5)*tt + (qcoil >= 11.5)*ff}
-.func rampband()   = {bycorner(pick(rampband_ss_cold, rampband_ss_room, rampband_ss_hot),
-+                              pick(rampband_tt_cold, rampband_tt_room, rampband_tt_hot),
-+                              pick(rampband_ff_cold, rampband_ff_room, rampband_ff_hot))}
-.func rampcode()   = {bycorner(pick(rampcode_ss_hot, rampcode_ss_cold, rampcode_ss_cold),
-+                              pick(rampcode_tt_hot, rampcode_tt_cold, rampcode_tt_cold),
-+                              pick(rampcode_ff_hot, rampcode_ff_cold, rampcode_ff_cold))}
-.func line(k, t)   = {(t < tloop)*edge(t - tband0 - k*tband) + (t >= tloop + tband)*(t < tramp) + (t >= tramp)*(k < rampband())}
+.func slot(t)      = {(t >= tfirst) * (1 + (t >= tfirst + tsweep0) * (1 + floor((t - tfirst - tsweep0)/tsweep)))}
+.func slotstart(s) = {(s >= 1)*tfirst + (s >= 2)*(tsweep0 + (s - 2)*tsweep)}
+.func slotlength(s) = {(s < 1)*tfirst + (s >= 1)*(s < 2)*tsweep0 + (s >= 2)*tsweep}
+.func tau(t)       = {t - slotstart(slot(t))}
+.func bandof(s)    = {(s < 1)*midband + (s >= 1)*(s - 1)}
+.func tickon(x, n) = {(x >= 0) * (floor(x/tcal) < n) * (x - tcal*floor(x/tcal) < 80p)}
 
 * ---------------------------------------------------------------- supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
 
+* ---------------------------------------------------------------- slot settings
+* band is the coarse code and base the tail code that a slot starts from.
+* A restarted slot takes its band, base and number of ticks from the
+* parameters that the control section alters before each reset, and
+* switches the fine bank one interval after its last tick, or after its
+* first tick's time if it has none.
+.param bandset  = 0
+.param ticksset = 18
+.param baseset  = {startcode}
+vband_set  band_set  vss {bandset}
+vticks_set ticks_set vss {ticksset}
+vbase      base      vss {baseset}
+bband band vss v = {sample * (bandof(slot(time))*edge(tau(time)) + bandof(slot(time) - 1)*(1 - edge(tau(time))))
++                   + (1 - sample) * v(band_set)}
+btick tick vss v = {sample * tickon(time - ttick, 18 * (slot(time) < 1))
++                   + (1 - sample) * tickon(time - ttick, floor(v(ticks_set) + 0.5))}
+bfine drv_fine vss v = {vdd * sample * (edge(tau(time) - slotlength(slot(time)) + tfine) + (slot(time) >= 1)*(1 - edge(tau(time))))
++                       + vdd * (1 - sample) * edge(time - ttick - max(1, floor(v(ticks_set) + 0.5))*tcal)}
+
 * ---------------------------------------------------------------- enables and codes
 * Every control reaches its block through 2 kohm, about a small standard-cell
-* driver, with 100 ps edges. amp_detect is enabled 4 ns before each restart,
-* once the tank has rung down, so its bias has settled by the first tick.
+* driver, with 100 ps edges.
 vbias_en drv_bias_en vss {vdd}
 rbias_en drv_bias_en bias_en 2k
-bdco_en  drv_dco_en  vss v = {vdd * (edge(tau(time) - toff) - edge(tau(time) - toff - tson(time) - tfine + 200p))}
+vdco_en  drv_dco_en  vss {vdd}
 rdco_en  drv_dco_en  dco_en 2k
-bamp_en  drv_amp_en  vss v = {vdd * (edge(tau(time) - toff + 4n) - edge(tau(time) - toff - tson(time) - tfine + 200p))}
+vamp_en  drv_amp_en  vss {vdd}
 ramp_en  drv_amp_en  amp_en 2k
-bfine    drv_fine    vss v = {vdd * (edge(tau(time) - toff - tson(time)) - edge(tau(time) - toff - tson(time) - tfine + 100p))}
 rfine0 drv_fine fine_seg0 2k
 rfine1 drv_fine fine_seg1 2k
 rfine2 drv_fine fine_seg2 2k
@@ -100,96 +105,91 @@ rfine6 drv_fine fine_seg6 2k
 rfine7 drv_fine fine_seg7 2k
 rfine8 drv_fine fine_seg8 2k
 rfine9 drv_fine fine_seg9 2k
-bcoarse0  drv_coarse0  vss v = {vdd * line(0, time)}
+bcoarse0  drv_coarse0  vss v = {vdd * min(1, max(0, v(band) - 0))}
 rcoarse0  drv_coarse0  coarse_th0  2k
-bcoarse1  drv_coarse1  vss v = {vdd * line(1, time)}
+bcoarse1  drv_coarse1  vss v = {vdd * min(1, max(0, v(band) - 1))}
 rcoarse1  drv_coarse1  coarse_th1  2k
-bcoarse2  drv_coarse2  vss v = {vdd * line(2, time)}
+bcoarse2  drv_coarse2  vss v = {vdd * min(1, max(0, v(band) - 2))}
 rcoarse2  drv_coarse2  coarse_th2  2k
-bcoarse3  drv_coarse3  vss v = {vdd * line(3, time)}
+bcoarse3  drv_coarse3  vss v = {vdd * min(1, max(0, v(band) - 3))}
 rcoarse3  drv_coarse3  coarse_th3  2k
-bcoarse4  drv_coarse4  vss v = {vdd * line(4, time)}
+bcoarse4  drv_coarse4  vss v = {vdd * min(1, max(0, v(band) - 4))}
 rcoarse4  drv_coarse4  coarse_th4  2k
-bcoarse5  drv_coarse5  vss v = {vdd * line(5, time)}
+bcoarse5  drv_coarse5  vss v = {vdd * min(1, max(0, v(band) - 5))}
 rcoarse5  drv_coarse5  coarse_th5  2k
-bcoarse6  drv_coarse6  vss v = {vdd * line(6, time)}
+bcoarse6  drv_coarse6  vss v = {vdd * min(1, max(0, v(band) - 6))}
 rcoarse6  drv_coarse6  coarse_th6  2k
-bcoarse7  drv_coarse7  vss v = {vdd * line(7, time)}
+bcoarse7  drv_coarse7  vss v = {vdd * min(1, max(0, v(band) - 7))}
 rcoarse7  drv_coarse7  coarse_th7  2k
-bcoarse8  drv_coarse8  vss v = {vdd * line(8, time)}
+bcoarse8  drv_coarse8  vss v = {vdd * min(1, max(0, v(band) - 8))}
 rcoarse8  drv_coarse8  coarse_th8  2k
-bcoarse9  drv_coarse9  vss v = {vdd * line(9, time)}
+bcoarse9  drv_coarse9  vss v = {vdd * min(1, max(0, v(band) - 9))}
 rcoarse9  drv_coarse9  coarse_th9  2k
-bcoarse10 drv_coarse10 vss v = {vdd * line(10, time)}
+bcoarse10 drv_coarse10 vss v = {vdd * min(1, max(0, v(band) - 10))}
 rcoarse10 drv_coarse10 coarse_th10 2k
-bcoarse11 drv_coarse11 vss v = {vdd * line(11, time)}
+bcoarse11 drv_coarse11 vss v = {vdd * min(1, max(0, v(band) - 11))}
 rcoarse11 drv_coarse11 coarse_th11 2k
-bcoarse12 drv_coarse12 vss v = {vdd * line(12, time)}
+bcoarse12 drv_coarse12 vss v = {vdd * min(1, max(0, v(band) - 12))}
 rcoarse12 drv_coarse12 coarse_th12 2k
-bcoarse13 drv_coarse13 vss v = {vdd * line(13, time)}
+bcoarse13 drv_coarse13 vss v = {vdd * min(1, max(0, v(band) - 13))}
 rcoarse13 drv_coarse13 coarse_th13 2k
-bcoarse14 drv_coarse14 vss v = {vdd * line(14, time)}
+bcoarse14 drv_coarse14 vss v = {vdd * min(1, max(0, v(band) - 14))}
 rcoarse14 drv_coarse14 coarse_th14 2k
-bcoarse15 drv_coarse15 vss v = {vdd * line(15, time)}
+bcoarse15 drv_coarse15 vss v = {vdd * min(1, max(0, v(band) - 15))}
 rcoarse15 drv_coarse15 coarse_th15 2k
-bcoarse16 drv_coarse16 vss v = {vdd * line(16, time)}
+bcoarse16 drv_coarse16 vss v = {vdd * min(1, max(0, v(band) - 16))}
 rcoarse16 drv_coarse16 coarse_th16 2k
-bcoarse17 drv_coarse17 vss v = {vdd * line(17, time)}
+bcoarse17 drv_coarse17 vss v = {vdd * min(1, max(0, v(band) - 17))}
 rcoarse17 drv_coarse17 coarse_th17 2k
-bcoarse18 drv_coarse18 vss v = {vdd * line(18, time)}
+bcoarse18 drv_coarse18 vss v = {vdd * min(1, max(0, v(band) - 18))}
 rcoarse18 drv_coarse18 coarse_th18 2k
-bcoarse19 drv_coarse19 vss v = {vdd * line(19, time)}
+bcoarse19 drv_coarse19 vss v = {vdd * min(1, max(0, v(band) - 19))}
 rcoarse19 drv_coarse19 coarse_th19 2k
-bcoarse20 drv_coarse20 vss v = {vdd * line(20, time)}
+bcoarse20 drv_coarse20 vss v = {vdd * min(1, max(0, v(band) - 20))}
 rcoarse20 drv_coarse20 coarse_th20 2k
-bcoarse21 drv_coarse21 vss v = {vdd * line(21, time)}
+bcoarse21 drv_coarse21 vss v = {vdd * min(1, max(0, v(band) - 21))}
 rcoarse21 drv_coarse21 coarse_th21 2k
-bcoarse22 drv_coarse22 vss v = {vdd * line(22, time)}
+bcoarse22 drv_coarse22 vss v = {vdd * min(1, max(0, v(band) - 22))}
 rcoarse22 drv_coarse22 coarse_th22 2k
-bcoarse23 drv_coarse23 vss v = {vdd * line(23, time)}
+bcoarse23 drv_coarse23 vss v = {vdd * min(1, max(0, v(band) - 23))}
 rcoarse23 drv_coarse23 coarse_th23 2k
-bcoarse24 drv_coarse24 vss v = {vdd * line(24, time)}
+bcoarse24 drv_coarse24 vss v = {vdd * min(1, max(0, v(band) - 24))}
 rcoarse24 drv_coarse24 coarse_th24 2k
-bcoarse25 drv_coarse25 vss v = {vdd * line(25, time)}
+bcoarse25 drv_coarse25 vss v = {vdd * min(1, max(0, v(band) - 25))}
 rcoarse25 drv_coarse25 coarse_th25 2k
-bcoarse26 drv_coarse26 vss v = {vdd * line(26, time)}
+bcoarse26 drv_coarse26 vss v = {vdd * min(1, max(0, v(band) - 26))}
 rcoarse26 drv_coarse26 coarse_th26 2k
-bcoarse27 drv_coarse27 vss v = {vdd * line(27, time)}
+bcoarse27 drv_coarse27 vss v = {vdd * min(1, max(0, v(band) - 27))}
 rcoarse27 drv_coarse27 coarse_th27 2k
-bcoarse28 drv_coarse28 vss v = {vdd * line(28, time)}
+bcoarse28 drv_coarse28 vss v = {vdd * min(1, max(0, v(band) - 28))}
 rcoarse28 drv_coarse28 coarse_th28 2k
-bcoarse29 drv_coarse29 vss v = {vdd * line(29, time)}
+bcoarse29 drv_coarse29 vss v = {vdd * min(1, max(0, v(band) - 29))}
 rcoarse29 drv_coarse29 coarse_th29 2k
-bcoarse30 drv_coarse30 vss v = {vdd * line(30, time)}
+bcoarse30 drv_coarse30 vss v = {vdd * min(1, max(0, v(band) - 30))}
 rcoarse30 drv_coarse30 coarse_th30 2k
 
 * ---------------------------------------------------------------- calibration register
 * count holds the steps taken. A tick adds one while amp_ok is low, and
 * between ticks count is pulled onto the nearest integer.
 ccount count vss 1p
-bcount vss count i = {12.5m * tickon(time) * (v(amp_ok) < vdd/2) * (v(count) < 30.5 - startcode)
-+                     + 10m * (1 - tickon(time)) * (floor(v(count) + 0.5) - v(count))}
-cmid   mid   vss 1p
-rmid   mid   vss 1g
-bmid   vss mid   i = {10m * midwin(time) * (v(count) - v(mid))}
-.func code(t) = {min(31, (t < tloop)*(startcode + floor(v(count) + 0.5))
-+                + (t >= tloop)*(t < tramp)*(startcode + floor(v(mid) + 0.5))
-+                + (t >= tramp)*(rampcode() + (tau(t) >= toff + tstartr - 8n)))}
-btail0 drv_tail0 vss v = {vdd * (floor(code(time)/1)  - 2*floor(code(time)/2))}
+bcount vss count i = {12.5m * v(tick) * (v(amp_ok) < vdd/2) * (v(count) < 30.5 - floor(v(base) + 0.5))
++                     + 10m * (1 - v(tick)) * (floor(v(count) + 0.5) - v(count))}
+.func code() = {min(31, floor(v(base) + 0.5) + floor(v(count) + 0.5))}
+btail0 drv_tail0 vss v = {vdd * (floor(code()/1)  - 2*floor(code()/2))}
 rtail0 drv_tail0 tail0 2k
-btail1 drv_tail1 vss v = {vdd * (floor(code(time)/2)  - 2*floor(code(time)/4))}
+btail1 drv_tail1 vss v = {vdd * (floor(code()/2)  - 2*floor(code()/4))}
 rtail1 drv_tail1 tail1 2k
-btail2 drv_tail2 vss v = {vdd * (floor(code(time)/4)  - 2*floor(code(time)/8))}
+btail2 drv_tail2 vss v = {vdd * (floor(code()/4)  - 2*floor(code()/8))}
 rtail2 drv_tail2 tail2 2k
-btail3 drv_tail3 vss v = {vdd * (floor(code(time)/8)  - 2*floor(code(time)/16))}
+btail3 drv_tail3 vss v = {vdd * (floor(code()/8)  - 2*floor(code()/16))}
 rtail3 drv_tail3 tail3 2k
-btail4 drv_tail4 vss v = {vdd * (floor(code(time)/16) - 2*floor(code(time)/32))}
+btail4 drv_tail4 vss v = {vdd * (floor(code()/16) - 2*floor(code()/32))}
 rtail4 drv_tail4 tail4 2k
 
 * ---------------------------------------------------------------- start-up seed
 * Devices are silent in a transient, so a 20 fC differential kick just after
-* each restart stands in for the noise that starts a real oscillator.
-bkick p1 p2 i = {400u * (tau(time) >= toff + 300p) * (tau(time) < toff + 350p)}
+* each start stands in for the noise that starts a real oscillator.
+bkick p1 p2 i = {400u * (time >= tkick) * (time < tkick + 50p)}
 
 * ---------------------------------------------------------------- oscillator
 xbias   iref_tail iref_cml vg bias_en vdd vss bias
@@ -217,20 +217,64 @@ cwclk   clk3200 vss 5f
 cdiv    clk3200 vss 5f      $ first divider stage input
 
 * ---------------------------------------------------------------- analysis
-.options method=trap
+.options method=trap noinit
 .save v(p1) v(p2) v(s1) v(s2) v(tail) v(dco_en) v(fine_seg9) v(amp_ok)
-+ v(tail0) v(tail1) v(tail2) v(tail3) v(tail4) v(mid)
++ v(tail0) v(tail1) v(tail2) v(tail3) v(tail4) v(count)
 .tran 6.25p {tstop} 0 6.25p
 
 .control
-run
-rusage time
-meas tran midcode find v(mid) at=tloop
-let midtail = floor(midcode + 0.5) + startcode
-echo "setting: tail code $&midtail at mid band $&midband"
 set wr_singlescale
 set wr_vecnames
-wrdata dco_wave.txt v(dco_en) v(fine_seg9) v(p1) v(p2) v(s1) v(s2) v(tail) v(amp_ok)
-+ v(tail0) v(tail1) v(tail2) v(tail3) v(tail4)
+
+if sample
+  echo "schedule: one transient"
+  run
+  let midcode = startcode + floor(v(count)[length(v(count)) - 1] + 0.5)
+  echo "setting: tail code $&midcode at mid band $&midband"
+  wrdata dco_wave.txt v(dco_en) v(fine_seg9) v(p1) v(p2) v(s1) v(s2) v(tail) v(amp_ok)
+  + v(tail0) v(tail1) v(tail2) v(tail3) v(tail4)
+else
+  echo "schedule: restart in every slot"
+
+  * Each band starts from the code the band before ended on, and the
+  * search slots from the code that the mid band ended on. A second
+  * transient of the same circuit starts from the first one's inductor
+  * currents, not from its operating point, so each slot is reset first.
+  let slotnumber = 0
+  let slotcode = startcode
+  let midcode = startcode
+  while slotnumber < bands + 2
+    let slotband = slotnumber
+    let slotticks = 1
+    if slotnumber = 0
+      let slotticks = 18
+    end
+    if slotnumber >= bands
+      let slotband = (bands - 1) * (slotnumber - bands)
+      let slotticks = 0
+      let slotcode = midcode
+    end
+    let slotstop = ttick + tcal * slotticks + tfine
+    if slotticks = 0
+      let slotstop = ttick + tcal + tfine
+    end
+    alterparam bandset = $&slotband
+    alterparam baseset = $&slotcode
+    alterparam ticksset = $&slotticks
+    reset
+    tran 6.25p $&slotstop 0 6.25p
+    wrdata dco_slot{$&slotnumber}.txt v(dco_en) v(fine_seg9) v(p1) v(p2) v(s1) v(s2) v(tail) v(amp_ok)
+    + v(tail0) v(tail1) v(tail2) v(tail3) v(tail4)
+    let slotcode = slotcode + floor(v(count)[length(v(count)) - 1] + 0.5)
+    if slotnumber = midband
+      let midcode = slotcode
+    end
+    destroy all
+    let slotnumber = slotnumber + 1
+  end
+  echo "setting: tail code $&midcode at mid band $&midband"
+end
+
+shell cp /proc/$$/stat ngspice_stat.txt
 .endc
 .end

@@ -2,38 +2,40 @@
 # dco.py -- DCO bands, tail calibration, pushing and pair stress
 # ----------------------------------------------------------------------------
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasurementError, crossings, emit, read_table
+from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
 
 # ---------------------------------------------------------------- bench facts
 BANDS = 32
 MID_BAND = 16
 SEARCH_SLOTS = {BANDS: 0, BANDS + 1: BANDS - 1}   # slot: band, both at the mid-band code
-RAMP_SLOT = BANDS + 2
-SLOTS = BANDS + 3
-CODE_STEP = 8.0e-9            # the ramp slot runs one code higher for this long before fine 63
+SLOTS = BANDS + 2             # restarted slots of a corner run
+SWEEP_SLOTS = BANDS + 1       # mid-band calibration and every band at its code, in one transient
 FINE_STEPS = 63
 LOCK_GHZ = 3.2
-WAVE_FILE = "dco_wave.txt"
+KICK = 0.3e-9                 # start-up kick after each start from rest
+WAVE_FILE = "dco_wave.txt"    # one transient
+SLOT_FILE = "dco_slot{}.txt"  # one transient a slot
 LOG_FILE = "run.log"
+STAT_FILE = "ngspice_stat.txt"
+RESTART = "schedule: restart in every slot"
+ONE_RUN = "schedule: one transient"
 TAIL_BITS = [f"v(tail{bit})" for bit in range(5)]
 COLUMNS = ["v(dco_en)", "v(fine_seg9)", "v(p1)", "v(p2)", "v(s1)", "v(s2)", "v(tail)", "v(amp_ok)", *TAIL_BITS]
 
 # ---------------------------------------------------------------- judgement
 WINDOW = 2.0e-9               # measured span before each code change
 GUARD = 0.1e-9                # kept clear of the edge itself
-REST_WINDOW = 1.0e-9          # span before each restart that must be quiet
+REST_WINDOW = 0.25e-9         # span after each start, before the kick, that must be quiet
 REST_FRACTION = 0.05          # of the running amplitude, still counts as rest
 RUN_LIMIT = 0.1               # V, differential peak that counts as running
 MIN_CYCLES = 4
 LOWER_MODE_GHZ = (2.0, 4.5)   # the upper mode sits 2.65 times higher
 IN_PHASE_LIMIT = 0.5          # correlation of primary and secondary
-RAMP_BAND_SLACK = 1           # bands between the typed ramp band and the lock band
 SETTLED_WINDOW = 5.9e-9       # after a band's last tick; amp_ok must be high in it at least once
 
 
@@ -66,34 +68,67 @@ def correlation(first, second):
     return float(np.sum(first * second) / norm)
 
 
-def edges(table, name):
-    """Rising and falling edges of a CMOS control column."""
-    value = table[name]
-    level = 0.5 * (np.max(value) + np.min(value))
-    if np.max(value) - np.min(value) < 0.5:
-        raise MeasurementError(f"{name} never switches")
+def logic_level(table):
+    """Half of the enable's level, which must hold high through the whole run."""
+    enable = table["v(dco_en)"]
+    high = float(np.max(enable))
+    if high < 0.5 or np.min(enable) < 0.5 * high:
+        raise MeasurementError("dco_en does not stay high through the run")
+    return 0.5 * high
+
+
+def fine_edges(table):
+    value = table["v(fine_seg9)"]
+    level = logic_level(table)
+    if np.max(value) < level:
+        raise MeasurementError("the fine bank never switches")
     return crossings(table["time"], value, level, "rise"), crossings(table["time"], value, level, "fall")
 
 
-def schedule(table):
-    """Restart, fine switch and stop time of every slot."""
-    enable_rise, enable_fall = edges(table, "v(dco_en)")
-    fine_rise, _ = edges(table, "v(fine_seg9)")
-    if len(enable_rise) != SLOTS or len(enable_fall) != SLOTS or len(fine_rise) != SLOTS:
-        raise MeasurementError(
-            f"expected {SLOTS} restarts, found {len(enable_rise)} rises, "
-            f"{len(enable_fall)} falls of dco_en and {len(fine_rise)} fine switches")
+def prepared(table):
+    table = dict(table)
+    table["vp"] = table["v(p1)"] - table["v(p2)"]
+    table["vs"] = table["v(s1)"] - table["v(s2)"]
+    return table
+
+
+# ---------------------------------------------------------------- schedules
+def restart_slots(tables):
+    """One table a slot, each from rest: start, fine switch and stop of every slot."""
+    if len(tables) != SLOTS:
+        raise MeasurementError(f"expected {SLOTS} slot tables, found {len(tables)}")
     slots = []
-    for restart, switch, stop in zip(enable_rise, fine_rise, enable_fall):
-        if not restart < switch < stop:
-            raise MeasurementError(f"slot schedule out of order near {restart:.3e} s")
-        slots.append((restart, switch, stop))
+    for number, table in enumerate(tables):
+        try:
+            rises, falls = fine_edges(table)
+        except MeasurementError as error:
+            raise MeasurementError(f"slot {number}: {error}") from error
+        if len(rises) != 1 or len(falls) != 0:
+            raise MeasurementError(f"slot {number}: the fine bank switches {len(rises)} times up "
+                                   f"and {len(falls)} times down, not once up")
+        slots.append((table, table["time"][0], rises[0], table["time"][-1]))
+    return slots
+
+
+def one_run_slots(table):
+    """One table: each slot runs from a band step to the next, the first from rest."""
+    rises, falls = fine_edges(table)
+    if len(rises) != SWEEP_SLOTS or len(falls) != SWEEP_SLOTS - 1:
+        raise MeasurementError(f"expected {SWEEP_SLOTS} slots, found {len(rises)} fine switches up "
+                               f"and {len(falls)} down")
+    starts = [table["time"][0], *falls]
+    stops = [*falls, table["time"][-1]]
+    slots = []
+    for start, switch, stop in zip(starts, rises, stops):
+        if not start < switch < stop:
+            raise MeasurementError(f"slot schedule out of order near {start:.3e} s")
+        slots.append((table, start, switch, stop))
     return slots
 
 
 def tail_code(table, time):
     """Tail code that the DAC's bit lines hold at time."""
-    level = 0.5 * float(np.max(table["v(dco_en)"]))
+    level = logic_level(table)
     code = 0
     for bit, name in enumerate(TAIL_BITS):
         if np.interp(time, table["time"], table[name]) > level:
@@ -107,14 +142,14 @@ def ever_high(table, name, start, stop):
     amp_ok may toggle with the detector's ripple when the swing sits on the
     threshold, so one high sample counts.
     """
-    level = 0.5 * float(np.max(table["v(dco_en)"]))
     span = window(table, start, stop)
-    return bool(np.any(span[name] > level))
+    return bool(np.any(span[name] > logic_level(table)))
 
 
-def measure_band(table, restart, switch, stop):
-    """Frequencies at fine 0 and fine 63, and whether the slot started in its lower mode."""
-    result = {"lower_mode": True, "frequency": [], "amplitude": [],
+def measure_band(table, start, switch, stop, from_rest):
+    """Frequencies at fine 0 and fine 63, and whether the slot runs, or started, in its lower mode."""
+    result = {"lower_mode": True, "frequency": [], "amplitude": [], "rest": None,
+              "start_code": tail_code(table, start),
               "code": tail_code(table, switch - GUARD),
               "amp_ok": ever_high(table, "v(amp_ok)", switch - GUARD - SETTLED_WINDOW, switch - GUARD)}
 
@@ -132,10 +167,11 @@ def measure_band(table, restart, switch, stop):
         if correlation(span["vp"], span["vs"]) < IN_PHASE_LIMIT:
             result["lower_mode"] = False
 
-    quiet = window(table, restart - REST_WINDOW, restart)
-    result["rest"] = amplitude(quiet["vp"])
-    if result["rest"] > REST_FRACTION * running[0]:
-        result["lower_mode"] = False
+    if from_rest:
+        quiet = window(table, start, start + REST_WINDOW)
+        result["rest"] = amplitude(quiet["vp"])
+        if result["rest"] > REST_FRACTION * running[0]:
+            result["lower_mode"] = False
     return result
 
 
@@ -174,27 +210,22 @@ def coarse_step(fine_zero, fine_top, codes, band, pushing):
     return 0.5 * ((zero[low] - zero[high]) + (top[low] - top[high])) / (high - low)
 
 
-def pair_stress(table):
-    """Peak drain-source and drain-gate voltage of either pair device."""
-    vds = np.maximum(table["v(p1)"] - table["v(tail)"], table["v(p2)"] - table["v(tail)"])
-    vdg = np.maximum(table["v(p1)"] - table["v(s2)"], table["v(p2)"] - table["v(s1)"])
-    return float(np.max(vds)), float(np.max(vdg))
-
-
-def cpu_seconds(log_path):
-    try:
-        text = Path(log_path).read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {log_path}: {error}") from error
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
-    if not found:
-        raise MeasurementError(f"{log_path}: no analysis time")
-    return float(found[-1])
+def pair_stress(tables):
+    """Peak drain-source and drain-gate voltage of either pair device over every table."""
+    vds, vdg = [], []
+    for table in tables:
+        vds.append(np.max(np.maximum(table["v(p1)"] - table["v(tail)"], table["v(p2)"] - table["v(tail)"])))
+        vdg.append(np.max(np.maximum(table["v(p1)"] - table["v(s2)"], table["v(p2)"] - table["v(s1)"])))
+    return float(max(vds)), float(max(vdg))
 
 
 # ---------------------------------------------------------------- calibration
-def check_calibration(results):
-    """Every band must end its calibration with amp_ok high, and the search slots at the mid-band code."""
+def check_calibration(results, carried):
+    """Every band must end its calibration with amp_ok high, and the search slots at the mid-band code.
+
+    Where each slot is its own run, each must also start on the code that the
+    band before it ended on.
+    """
     for band, result in enumerate(results[:BANDS]):
         if not result["amp_ok"]:
             raise MeasurementError(f"band {band}: amp_ok low throughout at tail code {result['code']}")
@@ -202,13 +233,18 @@ def check_calibration(results):
     for slot in SEARCH_SLOTS:
         if results[slot]["code"] != mid_code:
             raise MeasurementError(f"slot {slot} runs tail code {results[slot]['code']}, not the mid-band {mid_code}")
+    if carried:
+        for band in range(1, BANDS):
+            if results[band]["start_code"] != results[band - 1]["code"]:
+                raise MeasurementError(f"band {band} starts at tail code {results[band]['start_code']}, "
+                                       f"band {band - 1} ended on {results[band - 1]['code']}")
     return mid_code
 
 
-def threshold_bracket(table, restart, switch):
-    """Swing just below and at the code that band 0's calibration stopped on."""
+def threshold_bracket(table, start, switch):
+    """Swing just below and at the code that the first slot's calibration stopped on."""
     time = table["time"]
-    inside = (time > restart) & (time < switch - GUARD)
+    inside = (time > start) & (time < switch - GUARD)
     codes = np.array([tail_code(table, moment) for moment in time[inside][::40]])
     moments = time[inside][::40]
     changed = np.nonzero(np.diff(codes) != 0)[0]
@@ -220,109 +256,182 @@ def threshold_bracket(table, restart, switch):
     return codes[changed[-1]], amplitude(below["vp"]), codes[-1], amplitude(at["vp"])
 
 
-def ramp_figures(table, slot, result, fine_top, lock):
-    """Pushing, swing and drain-gate peak of the ramp slot, which must run in the lock band."""
-    restart, switch, stop = slot
-    step = switch - CODE_STEP
-    before = window(table, step - GUARD - WINDOW, step - GUARD)
-    code = tail_code(table, step - GUARD)
-    if result["code"] != code + 1:
-        raise MeasurementError(f"ramp slot steps from tail code {code} to {result['code']}, not by one")
-    first = frequency(before["time"], before["vp"])
-    second = result["frequency"][0]
-    if first is None or second is None:
-        raise MeasurementError("the ramp slot does not oscillate")
+def end_pushing(results, mid_code):
+    """Frequency moved by one tail code at band 0 and band 31, from the search slots, in Hz.
 
-    band = int(np.argmin(np.abs(np.asarray(fine_top, dtype=float) - result["frequency"][1])))
-    if abs(band - lock) > RAMP_BAND_SLACK:
-        raise MeasurementError(f"the ramp slot runs in band {band}, the lock band is {lock}")
+    A band whose own code equals the mid-band code gives none.
+    """
+    found = {}
+    for slot, band in SEARCH_SLOTS.items():
+        steps = mid_code - results[band]["code"]
+        search, own = results[slot]["frequency"], results[band]["frequency"]
+        if steps == 0 or None in search or None in own:
+            continue
+        found[band] = float(np.mean([(moved - base) / steps for moved, base in zip(search, own)]))
+    return found
 
-    running = window(table, restart, step)
-    vdg = np.maximum(running["v(p1)"] - running["v(s2)"], running["v(p2)"] - running["v(s1)"])
-    return {"code": code, "band": band, "pushing": second - first,
-            "swing": amplitude(before["vp"]), "vdg": float(np.max(vdg))}
+
+def pushing_at(found, band):
+    """Pushing at band, interpolated between the band ends, or None where neither end gives one."""
+    if len(found) == 2:
+        low, high = found[0], found[BANDS - 1]
+        return low + (high - low) * band / (BANDS - 1)
+    if found:
+        return next(iter(found.values()))
+    return None
+
+
+def step_figures(fine_zero, fine_top, codes, lock, pushing):
+    """Coarse step, fine LSB and their ratio at the lock band, or None where the step can't be read.
+
+    Pushing is needed only when a neighbour of the lock band runs another tail code.
+    """
+    low, high = max(lock - 1, 0), min(lock + 1, BANDS - 1)
+    if pushing is None:
+        if codes[low] != codes[lock] or codes[high] != codes[lock]:
+            return None
+        pushing = 0.0
+    step = coarse_step(fine_zero, fine_top, codes, lock, pushing)
+    lsb = (fine_zero[lock] - fine_top[lock]) / FINE_STEPS
+    return {"coarse_step_mhz": step / 1e6, "fine_lsb_mhz": lsb / 1e6, "coarse_fine_ratio": step / lsb}
 
 
 # ---------------------------------------------------------------- figures
-def evaluate(table):
-    table = dict(table)
-    table["vp"] = table["v(p1)"] - table["v(p2)"]
-    table["vs"] = table["v(s1)"] - table["v(s2)"]
-
-    slots = schedule(table)
-    results = [measure_band(table, *slot) for slot in slots]
-    bands = results[:BANDS]
-    search = [results[slot] for slot in SEARCH_SLOTS]
-    vds_peak, vdg_peak = pair_stress(table)
-    swings = [swing for result in bands for swing in result["amplitude"]]
-    search_swings = [swing for result in search for swing in result["amplitude"]]
-    figures = {
-        "lower_mode": 1.0 if all(result["lower_mode"] for result in results) else 0.0,
-        "vds_peak_v": vds_peak,
-        "vdg_peak_v": vdg_peak,
-        "swing_min_v": min(swings),
-        "swing_max_v": max(swings),
-        "swing_search_min_v": min(search_swings),
-        "swing_search_max_v": max(search_swings),
-    }
-    calibration = {"mid_code": check_calibration(results), "codes": [result["code"] for result in bands]}
-
-    # A band that never ran leaves the frequency figures unmeasured, so they fail
+def band_figures(figures, bands, running):
+    """Band ends and overlap into figures, and the lock band, or None where a band is unmeasured."""
     fine_zero = [result["frequency"][0] for result in bands]
     fine_top = [result["frequency"][1] for result in bands]
-    if None in fine_zero or None in fine_top:
+    if None in fine_zero or None in fine_top or not running:
         figures.update(f_low_ghz=None, f_high_ghz=None, band_overlap_pct=None)
-        return figures, results, calibration
+        return None
     figures["f_low_ghz"] = min(fine_zero + fine_top) / 1e9
     figures["f_high_ghz"] = max(fine_zero + fine_top) / 1e9
     figures["band_overlap_pct"] = band_overlap(fine_zero, fine_top)
+    return fine_zero, fine_top, lock_band(fine_zero, fine_top)
 
-    lock = lock_band(fine_zero, fine_top)
-    ramp = ramp_figures(table, slots[RAMP_SLOT], results[RAMP_SLOT], fine_top, lock)
-    step = coarse_step(fine_zero, fine_top, calibration["codes"], lock, ramp["pushing"])
-    lsb = (fine_zero[lock] - fine_top[lock]) / FINE_STEPS
-    figures.update(coarse_step_mhz=step / 1e6, fine_lsb_mhz=lsb / 1e6, coarse_fine_ratio=step / lsb,
-                   pushing_mhz_per_code=ramp["pushing"] / 1e6,
-                   swing_ramp_v=ramp["swing"], vdg_ramp_v=ramp["vdg"])
-    calibration.update(lock_band=lock, lock_code=bands[lock]["code"], ramp=ramp,
-                       bracket=threshold_bracket(table, *slots[0][:2]))
+
+def evaluate(slots, from_rest):
+    """Figures of a run whose slots are (table, start, switch, stop), each started from rest or all in one."""
+    slots = [(prepared(table), start, switch, stop) for table, start, switch, stop in slots]
+    results = [measure_band(table, start, switch, stop, from_rest or number == 0)
+               for number, (table, start, switch, stop) in enumerate(slots)]
+    tables = list({id(table): table for table, *_ in slots}.values())
+    vds_peak, vdg_peak = pair_stress(tables)
+    figures = {}
+    if from_rest:
+        figures["lower_mode"] = 1.0 if all(result["lower_mode"] for result in results) else 0.0
+    figures.update(vds_peak_v=vds_peak, vdg_peak_v=vdg_peak)
+    if from_rest:
+        return restart_figures(figures, slots, results)
+    return sweep_figures(figures, slots, results)
+
+
+def restart_figures(figures, slots, results):
+    bands = results[:BANDS]
+    search = [results[slot] for slot in SEARCH_SLOTS]
+    swings = [swing for result in bands for swing in result["amplitude"]]
+    search_swings = [swing for result in search for swing in result["amplitude"]]
+    figures.update(swing_min_v=min(swings), swing_max_v=max(swings),
+                   swing_search_min_v=min(search_swings), swing_search_max_v=max(search_swings))
+    calibration = {"mid_code": check_calibration(results, True), "codes": [result["code"] for result in bands],
+                   "names": [f"band {band:2d}" for band in range(BANDS)]
+                   + [f"search, band {band:2d}" for band in SEARCH_SLOTS.values()]}
+
+    # A band that never ran leaves the frequency figures unmeasured, so they fail
+    measured = band_figures(figures, bands, True)
+    if measured is None:
+        return figures, results, calibration
+    fine_zero, fine_top, lock = measured
+    ends = end_pushing(results, calibration["mid_code"])
+    pushing = pushing_at(ends, lock)
+    steps = step_figures(fine_zero, fine_top, calibration["codes"], lock, pushing)
+    if steps:
+        figures.update(steps)
+    calibration.update(lock_band=lock, lock_code=bands[lock]["code"], end_pushing=ends, pushing=pushing,
+                       bracket=threshold_bracket(*slots[0][:3]))
+    return figures, results, calibration
+
+
+def sweep_figures(figures, slots, results):
+    """Mid-band calibration from rest, then every band at the mid-band code."""
+    calibrated, bands = results[0], results[1:]
+    if not calibrated["amp_ok"]:
+        raise MeasurementError(f"mid band: amp_ok low throughout at tail code {calibrated['code']}")
+    mid_code = calibrated["code"]
+    for band, result in enumerate(bands):
+        if result["code"] != mid_code:
+            raise MeasurementError(f"band {band} runs tail code {result['code']}, not the mid-band {mid_code}")
+    swings = [swing for result in bands for swing in result["amplitude"]]
+    figures.update(swing_mid_v=calibrated["amplitude"][0],
+                   swing_search_min_v=min(swings), swing_search_max_v=max(swings))
+    calibration = {"mid_code": mid_code, "codes": [mid_code] * BANDS,
+                   "names": [f"mid band {MID_BAND}, calibrated"] + [f"search, band {band:2d}" for band in range(BANDS)]}
+
+    # No row judges the mode here, so a band out of the lower mode leaves the
+    # frequency figures unmeasured
+    measured = band_figures(figures, bands, all(result["lower_mode"] for result in results))
+    if measured is None:
+        return figures, results, calibration
+    fine_zero, fine_top, lock = measured
+    figures.update(step_figures(fine_zero, fine_top, calibration["codes"], lock, 0.0))
+    calibration.update(lock_band=lock, lock_code=mid_code, end_pushing={}, pushing=0.0,
+                       bracket=threshold_bracket(*slots[0][:3]))
     return figures, results, calibration
 
 
 def report(results, calibration):
-    for slot, result in enumerate(results):
+    for name, result in zip(calibration["names"], results):
         text = [f"{value / 1e9:.4f} GHz" if value else "none" for value in result["frequency"]]
-        if slot < BANDS:
-            name = f"band {slot:2d}"
-        elif slot in SEARCH_SLOTS:
-            name = f"search, band {SEARCH_SLOTS[slot]:2d}"
-        else:
-            name = "ramp slot"
+        rest = f", rest {result['rest']:.3f} V" if result["rest"] is not None else ""
         print(f"{name}: tail code {result['code']:2d}, fine 0 {text[0]}, fine 63 {text[1]}, "
-              f"swing {min(result['amplitude']):.3f} V, rest {result['rest']:.3f} V, "
-              f"lower mode {result['lower_mode']}")
+              f"swing {min(result['amplitude']):.3f} V{rest}, lower mode {result['lower_mode']}")
     print(f"setting: calibrated tail code {calibration['mid_code']} at mid band {MID_BAND}")
     if "lock_band" in calibration:
         print(f"setting: calibrated tail code {calibration['lock_code']} in the lock band {calibration['lock_band']}")
-        ramp = calibration["ramp"]
-        print(f"setting: ramp slot at tail code {ramp['code']} in band {ramp['band']}")
+        for band, value in sorted(calibration["end_pushing"].items()):
+            print(f"pushing in band {band}: {value / 1e6:.3f} MHz a tail code, from its search slot")
+        if calibration["pushing"] is None:
+            print("pushing: not measured, both band ends calibrate to the mid-band code")
     if calibration.get("bracket"):
         below_code, below, at_code, at = calibration["bracket"]
-        print(f"amp_ok threshold in band 0: low at tail code {below_code} ({below:.3f} V), "
+        print(f"amp_ok threshold in the first slot: low at tail code {below_code} ({below:.3f} V), "
               f"high at {at_code} ({at:.3f} V)")
+
+
+# ---------------------------------------------------------------- files
+def schedule(log_path):
+    """Whether the deck restarted every slot (True) or ran one transient (False), from its log."""
+    try:
+        lines = Path(log_path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {log_path}: {error}") from error
+    found = {line.strip() for line in lines} & {RESTART, ONE_RUN}
+    if len(found) != 1:
+        raise MeasurementError(f"{log_path}: no single schedule line")
+    return found.pop() == RESTART
+
+
+def load(folder, from_rest):
+    if from_rest:
+        tables = [read_table(folder / SLOT_FILE.format(slot), COLUMNS) for slot in range(SLOTS)]
+        return restart_slots(tables)
+    if (folder / SLOT_FILE.format(0)).exists():
+        raise MeasurementError("slot tables beside a one-transient run")
+    return one_run_slots(read_table(folder / WAVE_FILE, COLUMNS))
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set")
-    table = read_table(Path(folder) / WAVE_FILE, COLUMNS)
+    folder = Path(folder)
+    from_rest = schedule(folder / LOG_FILE)
 
-    figures, results, calibration = evaluate(table)
+    figures, results, calibration = evaluate(load(folder, from_rest), from_rest)
     report(results, calibration)
     for name, value in figures.items():
         emit(name, value)
-    emit("cpu_s", cpu_seconds(Path(folder) / LOG_FILE))
+    emit("cpu_s", cpu_seconds(folder / STAT_FILE))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 # test_measure_dco.py -- DCO bench measurement on synthetic bursts
 # ----------------------------------------------------------------------------
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -14,19 +15,17 @@ CASES = Path(__file__).parent / "cases"
 
 # ---------------------------------------------------------------- synthetic bench
 STEP = 5e-12
-TOFF = 7e-9
-TSTART = 16e-9
-TSTART_FIRST = 118e-9
-TSTART_RAMP = 24e-9
-TFINE = 3e-9
-TBAND = TOFF + TSTART + TFINE
-TBAND_FIRST = TOFF + TSTART_FIRST + TFINE
-FIRST_TICK = 50e-9            # after band 0's restart, where its code last rises
+TICK = 12e-9                  # first tick after a start from rest
+CAL = 6e-9
+FINE = 3e-9
+SWEEP_FIRST = 14e-9           # band 0 after the step from the mid band, in one transient
+SWEEP = 8e-9                  # every later band in one transient
+FIRST_TICK = 50e-9            # after band 0's start, where its code last rises
 VDD = 1.8
 VG = 1.1
 TAIL = 0.5
 LOCK = 14                     # band centred nearest 3.2 GHz in band_frequencies
-PUSHING = 3e6
+STAT_CPU = 138.82             # user and system time in dco_ngspice_stat.txt
 
 
 def band_frequencies():
@@ -41,85 +40,109 @@ def band_codes():
     return [10 + (band + 1) // 4 for band in range(dco.BANDS)]
 
 
-def slot_times(slot):
-    start = 0.0 if slot == 0 else TBAND_FIRST + (slot - 1) * TBAND
-    span = TSTART_FIRST if slot == 0 else TSTART_RAMP if slot == dco.RAMP_SLOT else TSTART
-    restart = start + TOFF
-    return restart, restart + span, restart + span + TFINE
+def slot_plan(one_run):
+    """Start, fine switch and stop of every slot, in the time of its own table."""
+    first = (0.0, TICK + 18 * CAL, TICK + 18 * CAL + FINE)
+    if not one_run:
+        return [first] + [(0.0, TICK + CAL, TICK + CAL + FINE)] * (dco.SLOTS - 1)
+    plan, start = [first], first[2]
+    for length in [SWEEP_FIRST] + [SWEEP] * (dco.BANDS - 1):
+        plan.append((start, start + length - FINE, start + length))
+        start += length
+    return plan
 
 
-def synthetic(fine_zero, fine_top, amplitude=0.6, codes=None, silent=(), upper=(), ringing=(), p1_offset=0.0,
-              search_amplitude=(0.8, 0.5), search_codes=None, ramp=None, amp_low=(), amp_toggle=(), below=0.45):
-    """Columns of the bench: every slot restarts, runs at fine 0, then at fine 63."""
+def slot_settings(one_run, codes, search_codes, search_amplitude, amplitude, pushing):
+    """Band, code before the tick, code, peak and frequency offset of every slot."""
+    peaks = [amplitude[band] if np.ndim(amplitude) else amplitude for band in range(dco.BANDS)]
+    mid = codes[dco.MID_BAND]
+    if one_run:
+        sweep = search_codes or [mid] * dco.BANDS
+        return [(dco.MID_BAND, mid - 1, mid, peaks[dco.MID_BAND], 0.0)] + \
+            [(band, sweep[band], sweep[band], peaks[band], 0.0) for band in range(dco.BANDS)]
+    search_codes = search_codes or (mid, mid)
+    settings = [(band, codes[band - 1] if band else codes[0] - 1, codes[band], peaks[band], 0.0)
+                for band in range(dco.BANDS)]
+    for index, (slot, band) in enumerate(dco.SEARCH_SLOTS.items()):
+        offset = pushing[index] * (search_codes[index] - codes[band])
+        settings.append((band, search_codes[index], search_codes[index], search_amplitude[index], offset))
+    return settings
+
+
+def synthetic(fine_zero, fine_top, one_run=False, amplitude=0.6, codes=None, silent=(), upper=(), ringing=(),
+              p1_offset=0.0, search_amplitude=(0.8, 0.5), search_codes=None, pushing=(0.0, 0.0),
+              amp_low=(), amp_toggle=(), below=0.45, carried_from=None):
+    """Tables of the bench, one a slot from rest or one for the whole run: fine 0, then fine 63."""
     codes = band_codes() if codes is None else codes
-    search_codes = search_codes or (codes[dco.MID_BAND], codes[dco.MID_BAND])
-    ramp = {"band": LOCK, "code": 13, "step": 1, "pushing": PUSHING, "swing": 0.55, **(ramp or {})}
-    time = np.arange(0.0, slot_times(dco.RAMP_SLOT)[2] + 0.5e-9, STEP)
-    enable = np.zeros_like(time)
-    fine = np.zeros_like(time)
-    ok = np.zeros_like(time)
-    code = np.zeros_like(time)
-    vp = np.zeros_like(time)
-    sign = np.ones_like(time)
+    plan = slot_plan(one_run)
+    settings = slot_settings(one_run, codes, search_codes, search_amplitude, amplitude, pushing)
+    spans = [(0.0, plan[-1][2])] if one_run else [(0.0, stop) for _, _, stop in plan]
+    tables = []
+    for start_time, stop_time in spans:
+        time = np.arange(start_time, stop_time + STEP / 2, STEP)
+        tables.append({"time": time, "fine": np.zeros_like(time), "ok": np.zeros_like(time),
+                       "code": np.zeros_like(time), "vp": np.zeros_like(time), "sign": np.ones_like(time)})
 
-    def burst(start, end, peak, frequency, flip=False):
-        mask = (time >= start) & (time < end)
-        vp[mask] = peak * np.sin(2 * math.pi * frequency * time[mask])
-        if flip:
-            sign[mask] = -1.0
-
-    for slot in range(dco.SLOTS):
-        restart, switch, stop = slot_times(slot)
-        enable[(time >= restart) & (time < stop)] = VDD
-        fine[(time >= switch) & (time < stop)] = VDD
-        running = (time >= restart) & (time < stop)
-        band = slot if slot < dco.BANDS else dco.SEARCH_SLOTS.get(slot, ramp["band"])
-        if slot < dco.BANDS:
-            code[running] = codes[slot]
-            peak = amplitude[slot] if np.ndim(amplitude) else amplitude
-            if slot in amp_toggle:
-                ok[(time >= switch - 4e-9) & (time < switch - 3.9e-9)] = VDD
-            elif slot not in amp_low:
-                ok[(time >= switch - 3e-9) & (time < stop)] = VDD
-        elif slot in dco.SEARCH_SLOTS:
-            code[running] = search_codes[slot - dco.BANDS]
-            peak = search_amplitude[slot - dco.BANDS]
-        else:
-            code[running] = ramp["code"]
-            code[(time >= switch - dco.CODE_STEP) & (time < stop)] = ramp["code"] + ramp["step"]
-            peak = 0.6
-
+    for slot, ((start, switch, stop), (band, before, code, peak, offset)) in enumerate(zip(plan, settings)):
+        table = tables[0] if one_run else tables[slot]
+        time = table["time"]
+        last = not one_run or slot == len(plan) - 1
+        running = (time >= start) & ((time < stop) | last)
+        table["fine"][(time >= switch) & running] = VDD
+        table["code"][running] = code
+        if slot:
+            if carried_from and slot < len(carried_from):
+                before = carried_from[slot]
+            table["code"][running & (time < start + (0.0 if one_run else TICK))] = before
+        if slot in amp_toggle:
+            table["ok"][(time >= switch - 4e-9) & (time < switch - 3.9e-9)] = VDD
+        elif slot not in amp_low:
+            table["ok"][(time >= switch - 3e-9) & running] = VDD
         if slot in silent:
             continue
-        top = fine_top[band] * (2.65 if slot in upper else 1.0)
-        zero = fine_zero[band] * (2.65 if slot in upper else 1.0)
-        end = stop + TOFF + 1e-9 if slot + 1 in ringing else stop
-        if slot == 0:
-            burst(restart + 1e-9, restart + FIRST_TICK, below, zero)
-            burst(restart + FIRST_TICK, switch, peak, zero)
-            code[(time >= restart) & (time < restart + FIRST_TICK)] = codes[0] - 1
-        elif slot == dco.RAMP_SLOT:
-            burst(restart + 1e-9, switch - dco.CODE_STEP, ramp["swing"], zero - ramp["pushing"])
-            burst(switch - dco.CODE_STEP, switch, peak, zero)
-        else:
-            burst(restart + 1e-9, switch, peak, zero, slot in upper)
-        burst(switch, end, peak, top, slot in upper)
 
-    vs = sign * math.sqrt(2) * vp
-    table = {
-        "time": time,
-        "v(dco_en)": enable,
-        "v(fine_seg9)": fine,
+        scale = 2.65 if slot in upper else 1.0
+        zero, top = (fine_zero[band] + offset) * scale, (fine_top[band] + offset) * scale
+        begin = start if slot in ringing or (one_run and slot) else start + 1e-9
+
+        def burst(first, final, level, frequency):
+            mask = (time >= first) & (time < final)
+            table["vp"][mask] = level * np.sin(2 * math.pi * frequency * time[mask])
+            if slot in upper:
+                table["sign"][mask] = -1.0
+
+        if slot == 0:
+            burst(begin, start + FIRST_TICK, below, zero)
+            burst(start + FIRST_TICK, switch, peak, zero)
+            table["code"][(time >= start) & (time < start + FIRST_TICK)] = before
+        else:
+            burst(begin, switch, peak, zero)
+        burst(switch, stop + STEP / 2, peak, top)
+
+    return [columns(table, p1_offset) for table in tables]
+
+
+def columns(table, p1_offset):
+    vp, vs = table["vp"], table["sign"] * math.sqrt(2) * table["vp"]
+    result = {
+        "time": table["time"],
+        "v(dco_en)": np.full_like(table["time"], VDD),
+        "v(fine_seg9)": table["fine"],
         "v(p1)": VDD + vp / 2 + p1_offset,
         "v(p2)": VDD - vp / 2,
         "v(s1)": VG + vs / 2,
         "v(s2)": VG - vs / 2,
-        "v(tail)": np.full_like(time, TAIL),
-        "v(amp_ok)": ok,
+        "v(tail)": np.full_like(table["time"], TAIL),
+        "v(amp_ok)": table["ok"],
     }
     for bit, name in enumerate(dco.TAIL_BITS):
-        table[name] = VDD * (np.floor(code / 2 ** bit) % 2)
-    return table
+        result[name] = VDD * (np.floor(table["code"] / 2 ** bit) % 2)
+    return result
+
+
+def evaluate(tables, one_run=False):
+    slots = dco.one_run_slots(tables[0]) if one_run else dco.restart_slots(tables)
+    return dco.evaluate(slots, not one_run)
 
 
 def write_table(path, table):
@@ -128,29 +151,62 @@ def write_table(path, table):
     np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
 
 
+def write_run(folder, tables, one_run=False):
+    if one_run:
+        write_table(folder / dco.WAVE_FILE, tables[0])
+        shutil.copy(CASES / "dco_run_one.log", folder / dco.LOG_FILE)
+    else:
+        for slot, table in enumerate(tables):
+            write_table(folder / dco.SLOT_FILE.format(slot), table)
+        shutil.copy(CASES / "dco_run.log", folder / dco.LOG_FILE)
+    shutil.copy(CASES / "dco_ngspice_stat.txt", folder / dco.STAT_FILE)
+
+
 def vdg_of(swing):
     return VDD + swing / 2 - VG + math.sqrt(2) * swing / 2
 
 
 # ---------------------------------------------------------------- known answers
-def test_band_edges_and_overlap_of_known_bursts():
+@pytest.mark.parametrize("one_run", [False, True])
+def test_band_edges_and_overlap_of_known_bursts(one_run):
     fine_zero, fine_top = band_frequencies()
-    figures, results, _ = dco.evaluate(synthetic(fine_zero, fine_top))
-    measured_zero = [result["frequency"][0] for result in results[:dco.BANDS]]
-    measured_top = [result["frequency"][1] for result in results[:dco.BANDS]]
+    figures, results, _ = evaluate(synthetic(fine_zero, fine_top, one_run), one_run)
+    bands = results[1:] if one_run else results[:dco.BANDS]
+    measured_zero = [result["frequency"][0] for result in bands]
+    measured_top = [result["frequency"][1] for result in bands]
     assert figures["f_high_ghz"] == pytest.approx(3.5, abs=1e-3)
     assert figures["f_low_ghz"] == pytest.approx((3.5e9 - 20e6 * 31 - 50e6) / 1e9, abs=1e-3)
     assert figures["band_overlap_pct"] == pytest.approx(60.0, abs=1.5)
-    assert figures["lower_mode"] == 1.0
     assert np.allclose(measured_zero, fine_zero, rtol=2e-4)
     assert np.allclose(measured_top, fine_top, rtol=2e-4)
 
 
-def test_pair_stress_of_known_swing():
+def test_lower_mode_is_judged_on_restarts_only():
     fine_zero, fine_top = band_frequencies()
-    figures, _, _ = dco.evaluate(synthetic(fine_zero, fine_top, amplitude=0.6, search_amplitude=(0.6, 0.5)))
+    figures, _, _ = evaluate(synthetic(fine_zero, fine_top))
+    assert figures["lower_mode"] == 1.0
+    figures, _, _ = evaluate(synthetic(fine_zero, fine_top, one_run=True), one_run=True)
+    assert "lower_mode" not in figures
+
+
+@pytest.mark.parametrize("one_run", [False, True])
+def test_pair_stress_of_known_swing(one_run):
+    fine_zero, fine_top = band_frequencies()
+    tables = synthetic(fine_zero, fine_top, one_run, amplitude=0.6, search_amplitude=(0.6, 0.5))
+    figures, _, _ = evaluate(tables, one_run)
     assert figures["vds_peak_v"] == pytest.approx(VDD + 0.3 - TAIL, abs=2e-3)
     assert figures["vdg_peak_v"] == pytest.approx(vdg_of(0.6), abs=2e-3)
+
+
+@pytest.mark.parametrize("one_run", [False, True])
+def test_pair_stress_sees_band_zero_at_the_mid_band_code(one_run):
+    # Band 0 at the mid-band code swings most, as in the bench
+    fine_zero, fine_top = band_frequencies()
+    peaks = [0.9] + [0.6] * (dco.BANDS - 1) if one_run else 0.6
+    tables = synthetic(fine_zero, fine_top, one_run, amplitude=peaks, search_amplitude=(0.9, 0.5))
+    figures, _, _ = evaluate(tables, one_run)
+    assert figures["vdg_peak_v"] == pytest.approx(vdg_of(0.9), abs=2e-3)
+    assert figures["swing_search_max_v"] == pytest.approx(0.9, abs=3e-3)
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -159,7 +215,7 @@ def test_swing_range_over_bands_in_either_order(rising):
     peaks = np.linspace(0.3, 0.9, dco.BANDS)
     if not rising:
         peaks = peaks[::-1]
-    figures, _, _ = dco.evaluate(synthetic(fine_zero, fine_top, amplitude=peaks))
+    figures, _, _ = evaluate(synthetic(fine_zero, fine_top, amplitude=peaks))
     assert figures["swing_min_v"] == pytest.approx(0.3, abs=3e-3)
     assert figures["swing_max_v"] == pytest.approx(0.9, abs=3e-3)
 
@@ -167,7 +223,7 @@ def test_swing_range_over_bands_in_either_order(rising):
 @pytest.mark.parametrize("search", [(0.8, 0.5), (0.5, 0.8)])
 def test_search_swing_range_in_either_order(search):
     fine_zero, fine_top = band_frequencies()
-    figures, _, _ = dco.evaluate(synthetic(fine_zero, fine_top, search_amplitude=search))
+    figures, _, _ = evaluate(synthetic(fine_zero, fine_top, search_amplitude=search))
     assert figures["swing_search_min_v"] == pytest.approx(0.5, abs=3e-3)
     assert figures["swing_search_max_v"] == pytest.approx(0.8, abs=3e-3)
     assert figures["swing_min_v"] == pytest.approx(0.6, abs=3e-3)
@@ -176,8 +232,8 @@ def test_search_swing_range_in_either_order(search):
 @pytest.mark.parametrize("offset", [0.1, -0.1])
 def test_pair_stress_takes_the_worse_device(offset):
     fine_zero, fine_top = band_frequencies()
-    table = synthetic(fine_zero, fine_top, amplitude=0.6, p1_offset=offset, search_amplitude=(0.6, 0.5))
-    figures, _, _ = dco.evaluate(table)
+    tables = synthetic(fine_zero, fine_top, amplitude=0.6, p1_offset=offset, search_amplitude=(0.6, 0.5))
+    figures, _, _ = evaluate(tables)
     assert figures["vds_peak_v"] == pytest.approx(VDD + 0.3 - TAIL + max(offset, 0.0), abs=2e-3)
 
 
@@ -200,19 +256,31 @@ def test_overlap_sign_follows_the_gap():
 # ---------------------------------------------------------------- calibration and lock band
 def test_calibrated_codes_and_lock_band():
     fine_zero, fine_top = band_frequencies()
-    _, results, calibration = dco.evaluate(synthetic(fine_zero, fine_top))
+    _, _, calibration = evaluate(synthetic(fine_zero, fine_top))
     assert calibration["codes"] == band_codes()
     assert calibration["mid_code"] == band_codes()[dco.MID_BAND]
     assert calibration["lock_band"] == LOCK
     assert calibration["lock_code"] == band_codes()[LOCK]
-    assert results[dco.RAMP_SLOT]["code"] == 14
 
 
-def test_threshold_bracket_of_band_zero():
+def test_one_run_holds_the_mid_band_code_in_every_band():
     fine_zero, fine_top = band_frequencies()
-    _, _, calibration = dco.evaluate(synthetic(fine_zero, fine_top, below=0.45))
+    figures, _, calibration = evaluate(synthetic(fine_zero, fine_top, one_run=True, amplitude=0.7), one_run=True)
+    mid = band_codes()[dco.MID_BAND]
+    assert calibration["mid_code"] == mid
+    assert calibration["codes"] == [mid] * dco.BANDS
+    assert calibration["lock_band"] == LOCK
+    assert figures["swing_mid_v"] == pytest.approx(0.7, abs=3e-3)
+    assert figures["coarse_step_mhz"] == pytest.approx(20.0, abs=0.15)
+
+
+@pytest.mark.parametrize("one_run", [False, True])
+def test_threshold_bracket_of_the_first_slot(one_run):
+    fine_zero, fine_top = band_frequencies()
+    _, _, calibration = evaluate(synthetic(fine_zero, fine_top, one_run, below=0.45), one_run)
     below_code, below, at_code, at = calibration["bracket"]
-    assert (below_code, at_code) == (band_codes()[0] - 1, band_codes()[0])
+    calibrated = band_codes()[dco.MID_BAND if one_run else 0]
+    assert (below_code, at_code) == (calibrated - 1, calibrated)
     assert below == pytest.approx(0.45, abs=3e-3)
     assert at == pytest.approx(0.6, abs=3e-3)
 
@@ -238,35 +306,40 @@ def test_coarse_step_moves_neighbours_to_the_lock_code(pushing, expected):
     assert step == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("pushing", [3e6, -2e6])
-def test_pushing_lsb_and_ratio_of_known_bursts(pushing):
+@pytest.mark.parametrize("pushing", [(3e6, 1e6), (1e6, 3e6), (-2e6, -2e6)])
+def test_pushing_from_the_search_slots_of_known_bursts(pushing):
     fine_zero, fine_top = band_frequencies()
-    figures, _, _ = dco.evaluate(synthetic(fine_zero, fine_top, ramp={"pushing": pushing}))
-    assert figures["pushing_mhz_per_code"] == pytest.approx(pushing / 1e6, abs=0.15)
+    figures, _, calibration = evaluate(synthetic(fine_zero, fine_top, pushing=pushing))
+    assert calibration["end_pushing"][0] == pytest.approx(pushing[0], abs=0.1e6)
+    assert calibration["end_pushing"][dco.BANDS - 1] == pytest.approx(pushing[1], abs=0.1e6)
+    at_lock = pushing[0] + (pushing[1] - pushing[0]) * LOCK / (dco.BANDS - 1)
+    assert calibration["pushing"] == pytest.approx(at_lock, abs=0.1e6)
     assert figures["fine_lsb_mhz"] == pytest.approx(50 / 63, rel=2e-3)
-    assert figures["coarse_step_mhz"] == pytest.approx(20 + pushing / 2e6, abs=0.15)
+    assert figures["coarse_step_mhz"] == pytest.approx(20 + at_lock / 2e6, abs=0.15)
     assert figures["coarse_fine_ratio"] == pytest.approx(figures["coarse_step_mhz"] / figures["fine_lsb_mhz"])
 
 
-def test_ramp_swing_and_stress_before_the_code_step():
+def test_pushing_unmeasured_leaves_the_step_out_where_codes_differ():
+    # Both band ends run the mid-band code, so no slot measures pushing
     fine_zero, fine_top = band_frequencies()
-    figures, _, _ = dco.evaluate(synthetic(fine_zero, fine_top, amplitude=0.5, search_amplitude=(0.5, 0.5),
-                                           ramp={"swing": 0.7}))
-    assert figures["swing_ramp_v"] == pytest.approx(0.7, abs=3e-3)
-    assert figures["vdg_ramp_v"] == pytest.approx(vdg_of(0.7), abs=2e-3)
-    # After the step the slot runs at 0.6 V, which the ramp figures must not see
-    assert figures["vdg_peak_v"] == pytest.approx(vdg_of(0.7), abs=2e-3)
+    codes = [14] * dco.BANDS
+    codes[LOCK + 1] = 15
+    figures, _, calibration = evaluate(synthetic(fine_zero, fine_top, codes=codes))
+    assert calibration["pushing"] is None
+    assert "coarse_step_mhz" not in figures
+    assert dco.step_figures(fine_zero, fine_top, [14] * dco.BANDS, LOCK, None)["coarse_step_mhz"] == \
+        pytest.approx(20.0)
 
 
 def test_band_ending_with_amp_ok_low_fails():
     fine_zero, fine_top = band_frequencies()
     with pytest.raises(MeasurementError, match="band 9"):
-        dco.evaluate(synthetic(fine_zero, fine_top, amp_low=(9,)))
+        evaluate(synthetic(fine_zero, fine_top, amp_low=(9,)))
 
 
 def test_band_whose_amp_ok_toggles_on_the_threshold_passes():
     fine_zero, fine_top = band_frequencies()
-    _, _, calibration = dco.evaluate(synthetic(fine_zero, fine_top, amp_toggle=(9,)))
+    _, _, calibration = evaluate(synthetic(fine_zero, fine_top, amp_toggle=(9,)))
     assert calibration["codes"][9] == band_codes()[9]
 
 
@@ -274,79 +347,143 @@ def test_search_slot_off_the_mid_band_code_fails():
     fine_zero, fine_top = band_frequencies()
     mid = band_codes()[dco.MID_BAND]
     with pytest.raises(MeasurementError):
-        dco.evaluate(synthetic(fine_zero, fine_top, search_codes=(mid, mid + 1)))
+        evaluate(synthetic(fine_zero, fine_top, search_codes=(mid, mid + 1)))
 
 
-def test_ramp_slot_outside_the_lock_band_fails():
+def test_one_run_band_off_the_mid_band_code_fails():
     fine_zero, fine_top = band_frequencies()
-    with pytest.raises(MeasurementError, match="lock band"):
-        dco.evaluate(synthetic(fine_zero, fine_top, ramp={"band": LOCK + 3}))
+    codes = [band_codes()[dco.MID_BAND]] * dco.BANDS
+    codes[20] += 1
+    with pytest.raises(MeasurementError, match="band 20"):
+        evaluate(synthetic(fine_zero, fine_top, one_run=True, search_codes=codes), one_run=True)
 
 
-@pytest.mark.parametrize("step", [0, 2])
-def test_ramp_code_step_other_than_one_fails(step):
+def test_one_run_calibration_ending_with_amp_ok_low_fails():
     fine_zero, fine_top = band_frequencies()
-    with pytest.raises(MeasurementError):
-        dco.evaluate(synthetic(fine_zero, fine_top, ramp={"step": step}))
+    with pytest.raises(MeasurementError, match="mid band"):
+        evaluate(synthetic(fine_zero, fine_top, one_run=True, amp_low=(0,)), one_run=True)
+
+
+@pytest.mark.parametrize("shift", [1, -1])
+def test_restart_off_the_previous_band_code_fails(shift):
+    fine_zero, fine_top = band_frequencies()
+    carried = [band_codes()[band - 1] if band else band_codes()[0] for band in range(dco.BANDS)]
+    carried[9] += shift
+    with pytest.raises(MeasurementError, match="band 9 starts"):
+        evaluate(synthetic(fine_zero, fine_top, carried_from=carried))
 
 
 # ---------------------------------------------------------------- mode and start-up
 def test_band_that_never_starts_clears_lower_mode():
     fine_zero, fine_top = band_frequencies()
-    figures, _, _ = dco.evaluate(synthetic(fine_zero, fine_top, silent=(7,)))
+    figures, _, _ = evaluate(synthetic(fine_zero, fine_top, silent=(7,)))
     assert figures["lower_mode"] == 0.0
     assert figures["f_low_ghz"] is None
     with pytest.raises(MeasurementError):
         dco.emit("f_low_ghz", figures["f_low_ghz"])
 
 
-def test_upper_mode_band_clears_lower_mode():
+@pytest.mark.parametrize("one_run", [False, True])
+def test_upper_mode_band(one_run):
     fine_zero, fine_top = band_frequencies()
-    figures, _, _ = dco.evaluate(synthetic(fine_zero, fine_top, upper=(5,)))
+    figures, _, _ = evaluate(synthetic(fine_zero, fine_top, one_run, upper=(5,)), one_run)
+    if one_run:
+        assert figures["band_overlap_pct"] is None
+    else:
+        assert figures["lower_mode"] == 0.0
+
+
+def test_band_that_does_not_start_at_rest_clears_lower_mode():
+    fine_zero, fine_top = band_frequencies()
+    figures, _, _ = evaluate(synthetic(fine_zero, fine_top, ringing=(12,)))
     assert figures["lower_mode"] == 0.0
 
 
-def test_band_that_did_not_ring_down_clears_lower_mode():
+def test_slot_without_its_fine_switch_fails():
     fine_zero, fine_top = band_frequencies()
-    figures, _, _ = dco.evaluate(synthetic(fine_zero, fine_top, ringing=(12,)))
-    assert figures["lower_mode"] == 0.0
+    tables = synthetic(fine_zero, fine_top)
+    tables[4]["v(fine_seg9)"][:] = 0.0
+    with pytest.raises(MeasurementError, match="slot 4"):
+        evaluate(tables)
+
+
+def test_disabled_oscillator_fails():
+    fine_zero, fine_top = band_frequencies()
+    tables = synthetic(fine_zero, fine_top, one_run=True)
+    tables[0]["v(dco_en)"][1000:2000] = 0.0
+    with pytest.raises(MeasurementError, match="dco_en"):
+        evaluate(tables, one_run=True)
 
 
 # ---------------------------------------------------------------- files
-def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("one_run", [False, True])
+def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, one_run):
     fine_zero, fine_top = band_frequencies()
-    write_table(tmp_path / dco.WAVE_FILE, synthetic(fine_zero, fine_top))
-    (tmp_path / dco.LOG_FILE).write_text((CASES / "dco_run.log").read_text())
+    write_run(tmp_path, synthetic(fine_zero, fine_top, one_run, pushing=(3e6, 3e6)), one_run)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     dco.main()
     output = capsys.readouterr().out
     printed = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
     assert float(printed["f_high_ghz"]) == pytest.approx(3.5, abs=1e-3)
-    assert float(printed["lower_mode"]) == 1.0
-    assert float(printed["pushing_mhz_per_code"]) == pytest.approx(3.0, abs=0.15)
-    assert float(printed["cpu_s"]) == pytest.approx(287.5)
-    assert "tail_code" not in printed
-    assert f"calibrated tail code {band_codes()[LOCK]} in the lock band {LOCK}" in output
+    assert float(printed["coarse_step_mhz"]) == pytest.approx(20.0 if one_run else 21.5, abs=0.15)
+    assert float(printed["cpu_s"]) == pytest.approx(STAT_CPU)
+    assert ("lower_mode" in printed) != one_run
+    lock_code = band_codes()[dco.MID_BAND if one_run else LOCK]
+    assert f"calibrated tail code {lock_code} in the lock band {LOCK}" in output
 
 
-def test_cpu_seconds_from_log():
-    assert dco.cpu_seconds(CASES / "dco_run.log") == pytest.approx(287.5)
+def test_schedule_is_read_from_the_log(tmp_path):
+    assert dco.schedule(CASES / "dco_run.log") is True
+    assert dco.schedule(CASES / "dco_run_one.log") is False
+    both = (CASES / "dco_run.log").read_text() + (CASES / "dco_run_one.log").read_text()
+    (tmp_path / "both.log").write_text(both)
+    with pytest.raises(MeasurementError):
+        dco.schedule(tmp_path / "both.log")
+    (tmp_path / "none.log").write_text("Total analysis time (seconds) = 287.5\n")
+    with pytest.raises(MeasurementError):
+        dco.schedule(tmp_path / "none.log")
 
 
 def test_missing_inputs_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
         dco.main()
+    shutil.copy(CASES / "dco_run.log", tmp_path / dco.LOG_FILE)
     with pytest.raises(MeasurementError):
-        dco.cpu_seconds(tmp_path / dco.LOG_FILE)
-    (tmp_path / dco.LOG_FILE).write_text("tail_code = 6\n")
+        dco.main()
+
+
+def test_missing_slot_table_fails(tmp_path, monkeypatch):
+    fine_zero, fine_top = band_frequencies()
+    write_run(tmp_path, synthetic(fine_zero, fine_top))
+    (tmp_path / dco.SLOT_FILE.format(20)).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
-        dco.cpu_seconds(tmp_path / dco.LOG_FILE)
+        dco.main()
+
+
+def test_slot_tables_beside_one_run_fail(tmp_path, monkeypatch):
+    fine_zero, fine_top = band_frequencies()
+    write_run(tmp_path, synthetic(fine_zero, fine_top, one_run=True), one_run=True)
+    write_table(tmp_path / dco.SLOT_FILE.format(0), synthetic(fine_zero, fine_top)[0])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        dco.main()
+
+
+def test_missing_cpu_time_fails(tmp_path, monkeypatch):
+    fine_zero, fine_top = band_frequencies()
+    write_run(tmp_path, synthetic(fine_zero, fine_top, one_run=True), one_run=True)
+    (tmp_path / dco.STAT_FILE).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        dco.main()
 
 
 def test_garbled_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / dco.WAVE_FILE).write_text((CASES / "dco_wave_garbled.txt").read_text())
+    shutil.copy(CASES / "dco_run_one.log", tmp_path / dco.LOG_FILE)
+    shutil.copy(CASES / "dco_wave_garbled.txt", tmp_path / dco.WAVE_FILE)
     with pytest.raises(MeasurementError):
         dco.main()
 
@@ -354,9 +491,9 @@ def test_garbled_table_fails(tmp_path, monkeypatch):
 @pytest.mark.parametrize("column", ["v(tail)", "v(amp_ok)", "v(tail3)"])
 def test_missing_column_fails(tmp_path, monkeypatch, column):
     fine_zero, fine_top = band_frequencies()
-    table = synthetic(fine_zero, fine_top)
-    del table[column]
-    write_table(tmp_path / dco.WAVE_FILE, table)
+    tables = synthetic(fine_zero, fine_top, one_run=True)
+    del tables[0][column]
+    write_run(tmp_path, tables, one_run=True)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
         dco.main()
@@ -364,7 +501,9 @@ def test_missing_column_fails(tmp_path, monkeypatch, column):
 
 def test_short_run_fails():
     fine_zero, fine_top = band_frequencies()
-    table = synthetic(fine_zero, fine_top)
-    keep = table["time"] < slot_times(dco.BANDS)[0]
+    table = synthetic(fine_zero, fine_top, one_run=True)[0]
+    keep = table["time"] < slot_plan(True)[dco.BANDS][0]
     with pytest.raises(MeasurementError):
-        dco.evaluate({name: values[keep] for name, values in table.items()})
+        evaluate([{name: values[keep] for name, values in table.items()}], one_run=True)
+    with pytest.raises(MeasurementError):
+        evaluate(synthetic(fine_zero, fine_top)[:dco.BANDS])
