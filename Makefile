@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test pytest signoff loop loop-pilot loop-behavioural loop-ss loop-ff loop-crossings
-.PHONY: dco tdc divider tables resonator
+.PHONY: dco tdc divider tables resonator dco-ramp dco-mismatch-ss
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -59,6 +59,32 @@ loop-crossings: setup
 	        --out $(CORNER_RUNS)/$$name || status=1; \
 	    cat $(CORNER_RUNS)/$$name/spec/table.md; \
 	done; exit $$status
+
+# ---------------------------------------------------------------- dco records, out of CI
+# The lock band at the tail code calibrated at the other end of the
+# temperature range, at every corner and temperature, and the dco bench's
+# mismatch samples at ss and 125 C.
+DCO_RUNS := build/dco_records
+
+dco-ramp: setup
+	@status=0; for corner in tt ss ff; do \
+	    out=$(DCO_RUNS)/ramp_$$corner; \
+	    signoff sim signoff/foscholder.toml dco_ramp --corner $$corner --at temp=-40,27,125 \
+	        --out $$out || status=1; \
+	    for log in $$out/spec/dco_ramp/*/post.log; do \
+	        echo "---- $$log"; grep -E '^(setting|[a-z_]+ = )' $$log || status=1; \
+	    done; \
+	done; exit $$status
+
+dco-mismatch-ss: setup
+	@out=$(DCO_RUNS)/mismatch_ss; status=0; \
+	signoff sim signoff/foscholder.toml dco --corner ss --at temp=125 --samples 3 -j 2 \
+	    --out $$out || status=$$?; \
+	for log in $$out/spec/dco/*/post.log; do \
+	    echo "---- $$log"; grep -E '^(setting|[a-z_]+ = )' $$log || status=1; \
+	done; \
+	cat $$out/spec/table.md; \
+	exit $$status
 
 # ---------------------------------------------------------------- tests
 test: setup pytest signoff
