@@ -55,13 +55,13 @@
 
 * ---------------------------------------------------------------- schedule functions
 * slot and tau serve the one transient of a mismatch sample.
-.func edge(x)      = {min(1, max(0, x/100p))}
-.func slot(t)      = {(t >= tfirst) * (1 + (t >= tfirst + tsweep0) * (1 + floor((t - tfirst - tsweep0)/tsweep)))}
-.func slotstart(s) = {(s >= 1)*tfirst + (s >= 2)*(tsweep0 + (s - 2)*tsweep)}
+.func edge(x)       = {min(1, max(0, x/100p))}
+.func slot(t)       = {(t >= tfirst) * (1 + (t >= tfirst + tsweep0) * (1 + floor((t - tfirst - tsweep0)/tsweep)))}
+.func slotstart(s)  = {(s >= 1)*tfirst + (s >= 2)*(tsweep0 + (s - 2)*tsweep)}
 .func slotlength(s) = {(s < 1)*tfirst + (s >= 1)*(s < 2)*tsweep0 + (s >= 2)*tsweep}
-.func tau(t)       = {t - slotstart(slot(t))}
-.func bandof(s)    = {(s < 1)*midband + (s >= 1)*(s - 1)}
-.func tickon(x, n) = {(x >= 0) * (floor(x/tcal) < n) * (x - tcal*floor(x/tcal) < 80p)}
+.func tau(t)        = {t - slotstart(slot(t))}
+.func bandof(s)     = {(s < 1)*midband + (s >= 1)*(s - 1)}
+.func tickon(x, n)  = {(x >= 0) * (floor(x/tcal) < n) * (x - tcal*floor(x/tcal) < 80p)}
 
 * ---------------------------------------------------------------- supplies
 vdd vdd 0 {vdd}

@@ -126,9 +126,9 @@ def one_run_slots(table):
     return slots
 
 
-def tail_code(table, time):
+def tail_code(table, time, level=None):
     """Tail code that the DAC's bit lines hold at time."""
-    level = logic_level(table)
+    level = logic_level(table) if level is None else level
     code = 0
     for bit, name in enumerate(TAIL_BITS):
         if np.interp(time, table["time"], table[name]) > level:

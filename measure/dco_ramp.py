@@ -21,15 +21,18 @@ def evaluate(table):
     table = dict(table)
     table["vp"] = table["v(p1)"] - table["v(p2)"]
     time = table["time"]
-    level = 0.5 * float(np.max(table["v(dco_en)"]))
+    enable = table["v(dco_en)"]
+    level = 0.5 * float(np.max(enable))
     switches = crossings(time, table["v(fine_seg9)"], level, "rise")
     if len(switches) != 1:
         raise MeasurementError(f"expected one fine switch, found {len(switches)}")
     switch, stop = switches[0], time[-1]
     step = switch - CODE_STEP
+    if level < 0.25 or np.any(enable[time >= step - GUARD - WINDOW] < level):
+        raise MeasurementError("dco_en is not high through the measured spans")
 
-    code = tail_code(table, step - GUARD)
-    stepped = tail_code(table, switch - GUARD)
+    code = tail_code(table, step - GUARD, level)
+    stepped = tail_code(table, switch - GUARD, level)
     if stepped != code + 1:
         raise MeasurementError(f"the slot steps from tail code {code} to {stepped}, not by one")
 

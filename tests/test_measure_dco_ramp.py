@@ -37,7 +37,7 @@ def synthetic(swing=0.7, stepped_swing=0.75, pushing=2e6, code=11, step=1, fine_
     vs = math.sqrt(2) * vp
     table = {
         "time": time,
-        "v(dco_en)": np.full_like(time, VDD),
+        "v(dco_en)": VDD * np.clip(time / 100e-12, 0.0, 1.0),
         "v(fine_seg9)": np.where(time >= SWITCH, VDD, 0.0),
         "v(p1)": VDD + vp / 2,
         "v(p2)": VDD - vp / 2,
@@ -91,6 +91,13 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert set(printed) == {"swing_ramp_v", "vdg_ramp_v", "pushing_mhz_per_code", "cpu_s"}
     assert float(printed["cpu_s"]) == pytest.approx(STAT_CPU)
+
+
+def test_oscillator_disabled_in_the_measured_spans_fails():
+    table = synthetic()
+    table["v(dco_en)"][table["time"] > 20e-9] = 0.0
+    with pytest.raises(MeasurementError, match="dco_en"):
+        dco_ramp.evaluate(table)
 
 
 @pytest.mark.parametrize("missing", ["v(band)", "v(tail2)", dco_ramp.WAVE_FILE])
