@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.cosim.deck import CODE_LINES, start_levels
+from benches.tail_cal import calibrate_tail
 from measure.isf import device_density, flicker_sum, kick_shifts, read_noise_raw, sample_cycle
 from measure.waveform import MeasurementError, cpu_seconds, read_table
 from model.phase_noise import (BOLTZMANN, GRID, DcoNoise, Source, combine, gamma_dc, gamma_rms,
@@ -21,7 +22,6 @@ from model.resonator import (F_DCO, K_DCO, L1_DCO, L2_DCO, QCOIL_DCO, XI_DCO, Co
 F_CARRIER     = 3.2e9
 BAND          = 13
 FINE          = 22
-TAIL_CODE     = 7
 START_KICK    = 1e-9
 SETTLE        = 15e-9       # earliest kick
 SAMPLE_CYCLES = 4           # settled cycles that give the period and the bias points
@@ -96,6 +96,9 @@ def oscillator():
         "* route and the converter's coupled gate",
         "cw_cmlp  cml_p 0 15f",
         "cw_cmln  cml_n 0 15f",
+        "* the swing detector loads the primary as in the chip",
+        "xamp     p1 p2 dco_en amp_ok vdd 0 amp_detect",
+        "cw_amp   amp_ok 0 10f",
     ]
 
 
@@ -221,7 +224,7 @@ def ngspice(folder, name, text):
     stat = folder / "ngspice_stat.txt"
     deck.write_text(text)
     stat.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder)
+    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder, stdout=subprocess.DEVNULL)
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
         tail = "\n".join(text.splitlines()[-20:])
@@ -349,7 +352,7 @@ def noise_sources(fit_phases, sensitivity, bias_phases, m1, tail, tank):
 
 # ---------------------------------------------------------------- measurement
 
-def measure_dco_noise(environment, folder, band=BAND, fine=FINE, tail=TAIL_CODE):
+def measure_dco_noise(environment, folder, band, fine, tail):
     """White and flicker FM of the DCO at one setting, stated at the 3.2 GHz carrier."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -527,7 +530,10 @@ def main(arguments):
         print("usage: python3 -m benches.dco_noise RUN_FOLDER (a signoff run folder), "
               "or with SIGNOFF_HEADER and SIGNOFF_NETLIST set", file=sys.stderr)
         return 2
-    result = measure_dco_noise(environment, folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    tail, _ = calibrate_tail(environment, folder, BAND)
+    print(f"setting: tail code {tail} in band {BAND} from the calibration deck")
+    result = measure_dco_noise(environment, folder, BAND, FINE, tail)
     plot(folder / "phase_noise.png", result)
     return 0
 

@@ -556,7 +556,7 @@ def model_blocks(folder, environment, fit, preset, temperature):
     """Loop model blocks at the corner: the bench's own DCO fit, the divider and TDC decks."""
     dco = fitted_dco(fit["points"], temperature)
     try:
-        divider, cpu = measure_divider(environment, folder, temperature, fit["band"], preset)
+        divider, cpu = measure_divider(environment, folder, temperature, fit["band"], preset, TAIL_CODE)
         tdc, more = measure_tdc(environment, folder, temperature)
     except FitError as error:
         raise MeasurementError(f"model blocks: {error}") from error

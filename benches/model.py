@@ -23,18 +23,22 @@ from model import drift
 from model.controller import LFSR_SEED, LOCK, Gains, lfsr_next
 from model.loop import (F_TARGET, REFERENCE_PERIOD, LoopModel, phase_noise_cycles,
                         reference_tone)
-from model.sequence_runs import (TRIP_TAIL, SequenceError, cold_start, locked_and_measured,
-                                 preset_start, ramp, ramp_temperatures, resume)
+from model.sequence_runs import (SequenceError, cold_start, locked_and_measured, preset_start, ramp,
+                                 ramp_temperatures, resume)
 from model.sequencer import Parameters
+from benches.tail_cal import MID_BAND, calibration
 
 ROOT           = Path(__file__).resolve().parents[1]
 
 # ---------------------------------------------------------------- DCO decks
 TEMPERATURES   = (-40.0, 27.0, 125.0)
 FIRST_BAND     = 13
-TAIL_CODE      = 7
-FIT_FINE       = (16, 48)
+LOCATE_FINE    = (16, 48)      # fine codes of the deck that finds the lock band
+# A line through fine codes 16 and 48 drifted 1.43 ps a cycle at code 23 (tt)
+# where the transistors drift 0.37, so the fit spans the lock code alone.
+FIT_SPAN       = 4             # fine codes either side of the lock code
 BAND_SPREAD    = 2             # bands either side of the lock band, at the low fine code
+BAND_ATTEMPTS  = 3
 RISE_TIME      = 6e-9          # kick to a settled swing, before the first segment
 SEGMENT        = 7e-9
 WINDOW         = 4e-9          # frequency read over the end of each segment
@@ -75,7 +79,7 @@ JITTER_SEGMENT = 1 << 16
 JITTER_BAND    = (10e3, 50e6)
 LOCK_FRACTIONS = (0.1, 0.3, 0.5, 0.7, 0.9)
 SEED           = 1
-NOISE_CORNERS  = ("ss",)       # where the impulse sensitivity function is run
+JITTER_CORNERS = ("ss",)       # where the jitter row is judged and the lock fraction swept
 
 # ---------------------------------------------------------------- sequence runs
 START_PHASES   = 8             # first feedback edge over a reference period
@@ -127,7 +131,7 @@ def driven(line, levels, changes, edge=100e-12):
     return [source, f"r_{line} s_{line} {line} 2k"]
 
 
-def code_lines(band, fine, tail=TAIL_CODE):
+def code_lines(band, fine, tail):
     coarse = [1 if bit < band else 0 for bit in range(31)]
     segments = [(fine >> bit) & 1 for bit in range(3)] + [1 if line < fine >> 3 else 0 for line in range(7)]
     return ([(f"coarse_th{bit}", level) for bit, level in enumerate(coarse)]
@@ -136,7 +140,7 @@ def code_lines(band, fine, tail=TAIL_CODE):
 
 
 def schedule_sources(codes, changes):
-    """Every code line stepping through codes (band, fine) or (band, fine, tail) at the change times."""
+    """Every code line stepping through codes (band, fine, tail) at the change times."""
     per_line = [code_lines(*setting) for setting in codes]
     lines = []
     for index, (name, _) in enumerate(per_line[0]):
@@ -201,12 +205,18 @@ cwfbtdc   fb      0 5f     $ TDC input cell
 KICK           = "ikick p1 p2 pulse(0 200u 0.3n 20p 20p 30p 1)"
 
 
-def dco_codes(band):
-    low, high = FIT_FINE
+def dco_codes(band, low, high, tail):
+    """Bands about band at fine code low, and band at high, all at one tail code."""
     bands = [band + offset for offset in range(-BAND_SPREAD, BAND_SPREAD + 1)]
-    codes = [(value, low) for value in bands if 0 <= value <= 31]
-    codes.insert(codes.index((band, low)) + 1, (band, high))
+    codes = [(value, low, tail) for value in bands if 0 <= value <= 31]
+    codes.insert(codes.index((band, low, tail)) + 1, (band, high, tail))
     return codes
+
+
+def fit_fine(fine):
+    """Fine codes FIT_SPAN either side of the lock code, kept inside the bank."""
+    low = min(max(int(round(fine)) - FIT_SPAN, 0), 63 - 2 * FIT_SPAN)
+    return low, low + 2 * FIT_SPAN
 
 
 def dco_deck(environment, folder, temperature, codes, what="codes", segment=SEGMENT):
@@ -222,9 +232,9 @@ def dco_deck(environment, folder, temperature, codes, what="codes", segment=SEGM
                      + control(stop, DCO_STEP, ["v(p1)-v(p2)"], "dco_codes.txt"))
 
 
-def divider_deck(environment, folder, temperature, band, fine):
+def divider_deck(environment, folder, temperature, band, fine, tail):
     stop = RELEASE + 33 / F_TARGET + 1e-9
-    lines = schedule_sources([(band, fine)], [])
+    lines = schedule_sources([(band, fine, tail)], [])
     for line in ("bias_en", "dco_en", "out_en"):
         lines += driven(line, [1], [])
     lines += driven("div_rst", [1, 0], [RELEASE])
@@ -338,62 +348,114 @@ def segment_frequencies(table, count, segment=SEGMENT):
     return result
 
 
-def dco_points(environment, folder, temperature, band):
-    codes = dco_codes(band)
-    cpu = ngspice(folder, f"dco_{temperature:+.0f}_b{band}", dco_deck(environment, folder, temperature, codes))
+class TailCodes:
+    """Tail codes of the amplitude calibration, each run in its own deck when first asked for.
+
+    Called with a band and a temperature it gives the lowest tail code at
+    which amp_ok rises there, as the controller's calibration finds it.
+    """
+
+    def __init__(self, environment, folder):
+        self.environment = environment
+        self.folder = folder
+        self.found = {}
+        self.cpu = 0.0
+
+    def calibrated(self, band, temperature):
+        key = (int(band), float(temperature))
+        if key not in self.found:
+            result = calibration(self.environment, self.folder, int(band), float(temperature))
+            self.found[key] = result
+            self.cpu += result.cpu_s
+            print(f"setting: tail code {result.code} in band {band} at {temperature:+.0f} C "
+                  f"(calibration deck, {result.swing:.3f} V primary peak), {result.mid_code} at mid band")
+        return self.found[key]
+
+    def __call__(self, band, temperature):
+        key = (int(band), float(temperature))
+        if key not in self.found and band == MID_BAND:
+            for (_, other), result in self.found.items():
+                if other == float(temperature):
+                    return result.mid_code
+        return self.calibrated(band, temperature).code
+
+
+def dco_points(environment, folder, temperature, codes, label):
+    cpu = ngspice(folder, f"dco_{temperature:+.0f}_{label}", dco_deck(environment, folder, temperature, codes))
     table = read_table(folder / "dco_codes.txt", ["time", "v(p1)-v(p2)"])
-    points = [DcoPoint(temperature, code_band, fine, frequency)
-              for (code_band, fine), frequency in zip(codes, segment_frequencies(table, len(codes)))]
-    for point in points:
-        print(f"dco: {temperature:+4.0f} C, band {point.band:2d}, fine {point.fine:2d}: "
+    points = [DcoPoint(temperature, band, fine, frequency)
+              for (band, fine, _), frequency in zip(codes, segment_frequencies(table, len(codes)))]
+    for point, (_, _, tail) in zip(points, codes):
+        print(f"dco: {temperature:+4.0f} C, band {point.band:2d}, fine {point.fine:2d}, tail {tail:2d}: "
               f"{point.frequency / 1e9:.5f} GHz")
     return points, cpu
 
 
 def lock_band(points, temperature):
-    """Band that puts the target nearest mid fine range, from a fit at one temperature."""
+    """Band that puts the target nearest mid fine range, and its fine code, from a fit at one temperature."""
     design = np.array([[1.0, point.band, point.fine] for point in points])
     target = np.array([1 / point.frequency ** 2 for point in points])
     a, b, c = np.linalg.lstsq(design, target, rcond=None)[0]
     if b <= 0 or c <= 0:
         raise MeasurementError(f"the DCO frequency does not fall as a code rises at {temperature:g} C")
-    band = int(round((1 / F_TARGET ** 2 - a - c * 31.5) / b))
-    return min(max(band, 0), 31)
+    band = min(max(int(round((1 / F_TARGET ** 2 - a - c * 31.5) / b)), 0), 31)
+    return band, float((1 / F_TARGET ** 2 - a - b * band) / c)
 
 
-def measure_dco(environment, folder, corner_temperature):
+def measure_dco(environment, folder, corner_temperature, tail_codes):
+    """DCO points about the lock code at each temperature, at the lock band's calibrated tail code.
+
+    The lock band is found at the corner's temperature first, and its tail
+    code moves the frequency by a few fine codes, so the band is found again
+    at its own code until it holds.
+    """
     if corner_temperature not in TEMPERATURES:
         raise MeasurementError(f"the corner's temperature {corner_temperature:g} C is not one of the fit's")
-    points, cpu = dco_points(environment, folder, corner_temperature, FIRST_BAND)
-    band = lock_band(points, corner_temperature)
-    if abs(band - FIRST_BAND) > 1:
-        points, more = dco_points(environment, folder, corner_temperature, band)
+    tail = tail_codes(FIRST_BAND, corner_temperature)
+    points, cpu = dco_points(environment, folder, corner_temperature,
+                             dco_codes(FIRST_BAND, *LOCATE_FINE, tail), "locate")
+    band, fine = lock_band(points, corner_temperature)
+    for _ in range(BAND_ATTEMPTS):
+        tail = tail_codes(band, corner_temperature)
+        low, high = fit_fine(fine)
+        codes = dco_codes(band, low, high, tail)
+        points, more = dco_points(environment, folder, corner_temperature, codes, f"b{band}_f{low}")
         cpu += more
-        band = lock_band(points, corner_temperature)
+        found, fine = lock_band(points, corner_temperature)
+        if found == band and low <= fine <= high:
+            break
+        band = found
+    else:
+        raise MeasurementError(f"the lock band or its fine code moved out of the fitted span on each of "
+                               f"{BAND_ATTEMPTS} decks at the band's calibrated tail code")
+    print(f"setting: lock band {band} at {corner_temperature:+.0f} C, fit at fine codes {low} and {high}")
     for temperature in TEMPERATURES:
         if temperature != corner_temperature:
-            more_points, more = dco_points(environment, folder, temperature, band)
+            codes = dco_codes(band, low, high, tail_codes(band, temperature))
+            more_points, more = dco_points(environment, folder, temperature, codes, f"b{band}_f{low}")
             points += more_points
             cpu += more
     return fit_dco(points), cpu
 
 
-def measure_pushing(environment, folder, temperature, band, fine):
-    """Frequency moved by one tail code either side of the decks' code, in the lock band (Hz)."""
-    codes = [(band, fine, TAIL_CODE), (band, fine, TAIL_CODE + 1), (band, fine, TAIL_CODE - 1)]
+def measure_pushing(environment, folder, temperature, band, fine, tail):
+    """Frequency moved by one tail code either side of the calibrated code, in the lock band (Hz)."""
+    if not 0 < tail < 31:
+        raise MeasurementError(f"tail code {tail} leaves no code on either side")
+    codes = [(band, fine, tail), (band, fine, tail + 1), (band, fine, tail - 1)]
     cpu = ngspice(folder, "dco_pushing", dco_deck(environment, folder, temperature, codes, "tail pushing",
                                                   PUSH_SEGMENT))
     table = read_table(folder / "dco_codes.txt", ["time", "v(p1)-v(p2)"])
     base, up, down = segment_frequencies(table, len(codes), PUSH_SEGMENT)
     pushing = {1: up - base, -1: down - base}
-    print(f"dco pushing: band {band}, fine {fine}, tail {TAIL_CODE} at {base / 1e9:.5f} GHz, "
-          f"{pushing[1] / 1e6:+.3f} MHz at tail {TAIL_CODE + 1}, "
-          f"{pushing[-1] / 1e6:+.3f} MHz at tail {TAIL_CODE - 1}")
+    print(f"dco pushing: band {band}, fine {fine}, tail {tail} at {base / 1e9:.5f} GHz, "
+          f"{pushing[1] / 1e6:+.3f} MHz at tail {tail + 1}, "
+          f"{pushing[-1] / 1e6:+.3f} MHz at tail {tail - 1}")
     return pushing, cpu
 
 
-def measure_divider(environment, folder, temperature, band, fine):
-    cpu = ngspice(folder, "divider_release", divider_deck(environment, folder, temperature, band, fine))
+def measure_divider(environment, folder, temperature, band, fine, tail):
+    cpu = ngspice(folder, "divider_release", divider_deck(environment, folder, temperature, band, fine, tail))
     table = read_table(folder / "divider_release.txt", ["time", "v(p1)-v(p2)", "v(div_rst)", "v(fb)"])
     vdd = float(environment["SIGNOFF_VDD"])
     falls = crossings(table["time"], table["v(div_rst)"], vdd / 2, "fall")
@@ -462,14 +524,18 @@ def measure_tdc(environment, folder, temperature):
     return tdc, cpu
 
 
-def measure_noise(environment, folder, band, fine):
-    """DCO phase noise from the impulse sensitivity function and .noise, in the lock band."""
+def measure_noise(environment, folder, band, fine, tail):
+    """DCO phase noise from the impulse sensitivity function and .noise, in the lock band.
+
+    Returns the noise, its level at 1 MHz (dBc/Hz) and the CPU time.
+    """
     from benches.dco_noise import measure_dco_noise
-    noise = measure_dco_noise(environment, folder / "dco_noise", band, fine, TAIL_CODE)
+    noise = measure_dco_noise(environment, folder / "dco_noise", band, fine, tail)
     if not (np.isfinite(noise.white) and noise.white > 0 and np.isfinite(noise.flicker) and noise.flicker >= 0):
         raise MeasurementError(f"DCO noise white {noise.white} and flicker {noise.flicker} are not usable")
-    return PhaseNoise(float(noise.white), float(noise.flicker),
-                      "impulse sensitivity function and .noise (schematic)"), float(noise.cpu_s)
+    source = f"impulse sensitivity function and .noise at tail code {tail} (schematic)"
+    return (PhaseNoise(float(noise.white), float(noise.flicker), source), float(noise.dbc(1e6)),
+            float(noise.cpu_s))
 
 
 # ---------------------------------------------------------------- loop model
@@ -628,18 +694,18 @@ def plot(path, grid, curves, corner, jitter, source):
 
 # ---------------------------------------------------------------- cold start, resume and ramp
 
-def cold_starts(blocks, noise):
+def cold_starts(blocks, noise, tail_codes):
     """Cold start to lock with the first feedback edge swept over a reference period.
 
     Returns the worst time (s) and the run of the first start phase.
     """
-    print(f"cold start: amp_ok taken to rise at tail code {TRIP_TAIL}, the code the DCO decks run; "
+    print("cold start: amp_ok rises at the tail code that the calibration deck finds in each band; "
           "TDC dither on only while the gain is measured (register default)")
     times, first_run = {}, None
     phase_noise = phase_noise_cycles(noise, TWIN_CYCLES, SEED + 600)
     for index in range(START_PHASES):
         offset = index * REFERENCE_PERIOD / START_PHASES
-        run, first = cold_start(blocks, phase_noise, offset, COLD_LIMIT)
+        run, first = cold_start(blocks, tail_codes, phase_noise, offset, COLD_LIMIT)
         cycles = first_rise(run.lock, first)
         times[offset] = cycles * REFERENCE_PERIOD
         controller = run.controller
@@ -717,7 +783,7 @@ def neighbour_codes(blocks, band, temperature):
     return min(found)[1:] if found else None
 
 
-def ramp_starts(blocks, noise):
+def ramp_starts(blocks, noise, tail_codes):
     """Locked runs at each end of the ramp: one from the band search, one from the neighbouring band.
 
     A ramp from the band search's codes may need no swap at all, so the
@@ -726,7 +792,7 @@ def ramp_starts(blocks, noise):
     starts = []
     for index, temperature in enumerate(RAMP_STARTS):
         phase_noise = phase_noise_cycles(noise, TWIN_CYCLES, SEED + 650 + index)
-        run, first = cold_start(blocks, phase_noise, 0.0, COLD_LIMIT, temperature)
+        run, first = cold_start(blocks, tail_codes, phase_noise, 0.0, COLD_LIMIT, temperature)
         first_rise(run.lock, first)
         starts.append((temperature, "band search",
                        measured_loop(run, f"ramp from {temperature:+.0f} C, band search")))
@@ -736,19 +802,23 @@ def ramp_starts(blocks, noise):
                   "inside the tracking window")
             continue
         phase_noise = phase_noise_cycles(noise, TWIN_CYCLES, SEED + 660 + index)
-        run, first = preset_start(blocks, phase_noise, codes[0], codes[1], COLD_LIMIT, temperature)
+        # The preset keeps the code that the band search's calibration found, as
+        # firmware would, and the model's DCO does not depend on it.
+        tail = run.controller.amplitude.tail_code
+        run, first = preset_start(blocks, tail_codes, phase_noise, codes[0], codes[1], tail, COLD_LIMIT,
+                                  temperature)
         first_rise(run.lock, first)
         origin = f"preset band {codes[0]}, fine {codes[1]:.2f}"
         starts.append((temperature, origin, measured_loop(run, f"ramp from {temperature:+.0f} C, {origin}")))
     return starts
 
 
-def temperature_ramps(blocks, noise, band, fine):
+def temperature_ramps(blocks, noise, band, fine, tail_codes):
     """Lock flag drops over the ramp and back, the designed ratio scaled about the bench's own."""
     dco = blocks.dco
     own = dco.coarse_step(band, fine, blocks.temperature) / dco.fine_lsb(band, fine, blocks.temperature)
     drops = {}
-    for index, (start, origin, base) in enumerate(ramp_starts(blocks, noise)):
+    for index, (start, origin, base) in enumerate(ramp_starts(blocks, noise, tail_codes)):
         temperatures = ramp_temperatures(RAMP_CYCLES, start)
         phase_noise = phase_noise_cycles(noise, len(temperatures), SEED + 700 + index)
         for factor in RATIO_FACTORS:
@@ -779,15 +849,20 @@ def main():
     temperature = float(environment["SIGNOFF_TEMP"])
     started = time.process_time()
 
-    # Blocks at the corner
-    dco, deck_cpu = measure_dco(environment, folder, temperature)
+    # Blocks at the corner, at the calibrated tail code of the lock band
+    tail_codes = TailCodes(environment, folder)
+    dco, deck_cpu = measure_dco(environment, folder, temperature, tail_codes)
     band, fine = dco.lock_codes(F_TARGET, temperature)
+    tail = tail_codes(band, temperature)
     print(f"dco fit: worst error {dco.residual * 1e6:.0f} ppm, lock band {band} at fine {fine:.2f}, "
           f"{dco.fine_lsb(band, fine, temperature) / 1e6:.3f} MHz a fine LSB, "
           f"{dco.coarse_step(band, fine, temperature) / 1e6:.2f} MHz a band")
-    divider, cpu = measure_divider(environment, folder, temperature, band, int(round(fine)))
+    for other in TEMPERATURES:
+        print(f"setting: tail code {tail_codes(band, other)} in the lock band {band} at {other:+.0f} C, "
+              f"{tail_codes(MID_BAND, other)} at mid band")
+    divider, cpu = measure_divider(environment, folder, temperature, band, int(round(fine)), tail)
     deck_cpu += cpu
-    pushing, cpu = measure_pushing(environment, folder, temperature, band, int(round(fine)))
+    pushing, cpu = measure_pushing(environment, folder, temperature, band, int(round(fine)), tail)
     deck_cpu += cpu
     tdc, cpu = measure_tdc(environment, folder, temperature)
     deck_cpu += cpu
@@ -795,21 +870,21 @@ def main():
     gain = dco.fine_lsb(band, fine, temperature) * REFERENCE_PERIOD / (F_TARGET * tdc.step)
     print(f"setting: dither on, K {gain:.3f} codes a fine LSB")
 
-    # DCO noise in the lock band
+    # DCO noise in the lock band at its calibrated tail code
     noise, noise_cpu, noise_error = budget_noise(), 0.0, None
-    if corner in NOISE_CORNERS:
-        try:
-            noise, noise_cpu = measure_noise(environment, folder, band, int(round(fine)))
-        except (ImportError, MeasurementError, subprocess.CalledProcessError, OSError) as error:
-            print(f"model: DCO noise not measured: {error}", file=sys.stderr)
-            noise_error = error
+    try:
+        noise, level, noise_cpu = measure_noise(environment, folder, band, int(round(fine)), tail)
+        emit("dco_noise_1mhz_dbc", level)
+    except (ImportError, MeasurementError, subprocess.CalledProcessError, OSError) as error:
+        print(f"model: DCO noise not measured: {error}", file=sys.stderr)
+        noise_error = error
     print(f"setting: DCO noise white {noise.white:.4g} rad^2 Hz, flicker {noise.flicker:.4g} rad^2 Hz^2 "
           f"({noise.source})")
 
     # Cold start on the controller's twin, and the gains it measures and loads
     sequence_errors, gains, measured = [], None, None
     try:
-        worst, first_run = cold_starts(blocks, noise)
+        worst, first_run = cold_starts(blocks, noise, tail_codes)
         emit("cold_start_us", worst * 1e6)
         measured = measured_loop(first_run, "loop gains")
         registers = measured.controller.registers
@@ -846,7 +921,7 @@ def main():
         print(f"jitter with the TDC dither off: "
               f"{integrated_jitter(undithered, REFERENCE_PERIOD, low, high, JITTER_SEGMENT) * 1e12:.3f} ps rms "
               "(estimate, not a figure)")
-        if corner in NOISE_CORNERS and noise_error is None:
+        if corner in JITTER_CORNERS and noise_error is None:
             swept = fraction_sweep(blocks, gains, noise)
     emit("release_edge_ns", divider.release_delay * 1e9)
 
@@ -858,20 +933,22 @@ def main():
             sequence_errors.append(f"resume: {error}")
             print(f"model: resume: {error}", file=sys.stderr)
     try:
-        emit("ramp_drops", temperature_ramps(blocks, noise, band, fine))
+        emit("ramp_drops", temperature_ramps(blocks, noise, band, fine, tail_codes))
     except (MeasurementError, SequenceError, drift.HandoverError) as error:
         sequence_errors.append(f"temperature ramp: {error}")
         print(f"model: temperature ramp: {error}", file=sys.stderr)
     own_cpu = time.process_time() - started
-    emit("cpu_s", deck_cpu + noise_cpu + own_cpu)
-    print(f"cpu: decks {deck_cpu:.1f} s, noise {noise_cpu:.1f} s, model {own_cpu:.1f} s")
+    emit("cpu_s", deck_cpu + tail_codes.cpu + noise_cpu + own_cpu)
+    print(f"cpu: decks {deck_cpu:.1f} s, tail calibration {tail_codes.cpu:.1f} s "
+          f"({len(tail_codes.found)} decks), noise {noise_cpu:.1f} s, model {own_cpu:.1f} s")
     if noise_error is not None:
         raise MeasurementError(f"the DCO noise could not be measured ({noise_error}), so jitter is not given")
     if gains is not None:
-        if corner in NOISE_CORNERS:
+        if corner in JITTER_CORNERS:
             emit("jitter_ps", max([jitter] + list(swept.values())) * 1e12)
         else:
-            print(f"jitter with the DCO budget noise: {jitter * 1e12:.3f} ps rms (estimate, not a figure)")
+            print(f"jitter at one lock fraction: {jitter * 1e12:.3f} ps rms (estimate, not a figure; "
+                  f"the jitter row is judged at {' and '.join(JITTER_CORNERS)})")
     if sequence_errors:
         raise MeasurementError("; ".join(sequence_errors))
     return 0

@@ -14,9 +14,7 @@ from model.logic_plant import Plant, Setting, TwinLoop
 from model.loop import REFERENCE_PERIOD, dco_frequency
 
 # ---------------------------------------------------------------- run settings
-# The DCO decks run tail code 7 and the model has no swing of its own, so
-# amp_ok is taken to rise at tail code 7 in every band and at every temperature.
-TRIP_TAIL        = 7
+MID_BAND         = 16
 RESET_CYCLES     = 3
 STANDBY_CYCLES   = 50
 TEMPERATURE_LOW  = -40.0
@@ -30,16 +28,23 @@ class SequenceError(ValueError):
 # ---------------------------------------------------------------- plant with phase noise
 
 class NoisyPlant(Plant):
-    """The logic bench's plant with the model's seeded DCO phase noise.
+    """The logic bench's plant with the model's seeded DCO phase noise and a swing by band.
 
     Each cycle's noise moves the DCO phase at the start of the cycle, which
-    shifts every later feedback edge by that many DCO cycles.
+    shifts every later feedback edge by that many DCO cycles. trip(band,
+    temperature) is the lowest tail code at which amp_ok rises, and it is
+    asked for only while calibrating() holds, so that the band search's
+    passing bands need no code of their own.
     """
 
-    def __init__(self, setting, noise):
+    def __init__(self, setting, noise, trip, calibrating):
         super().__init__(setting)
         self.noise = np.asarray(noise, dtype=float)
         self.cycle = 0
+        self.trip = trip
+        self.calibrating = calibrating
+        self.band = MID_BAND
+        self.temperature = setting.temperature
 
     def advance(self, start, stop, band, fine, dco_en, div_rst, temperature):
         if self.cycle >= len(self.noise):
@@ -47,19 +52,25 @@ class NoisyPlant(Plant):
         if dco_en:
             self.phase += self.noise[self.cycle]
         self.cycle += 1
+        self.band, self.temperature = band, temperature
         return super().advance(start, stop, band, fine, dco_en, div_rst, temperature)
 
+    def amp_ok(self, dco_en, tail):
+        if not (dco_en and self.calibrating()):
+            return 0
+        return int(tail >= self.trip(self.band, self.temperature))
 
-def model_setting(blocks, temperature=None, release_offset=0.0, trip_tail=TRIP_TAIL):
+
+def model_setting(blocks, trip, temperature=None, release_offset=0.0):
     """A logic_plant setting from the model's fitted blocks, with the divider's release moved."""
     release = blocks.divider.release_delay + release_offset
     if not blocks.divider.latency < release:
         raise SequenceError(f"release delay {release:.4g} s falls below the divider latency")
     temperature = blocks.temperature if temperature is None else temperature
     runs = {part: "model bench blocks at this corner" for part in ("dco", "tdc", "divider")}
-    runs["swing"] = f"amp_ok taken to rise at tail code {trip_tail}"
+    runs["swing"] = "amp_ok from the tail calibration at each band and temperature"
     return Setting("model", blocks.dco, Divider(release, blocks.divider.latency), blocks.tdc,
-                   trip_tail, float(temperature), runs)
+                   int(trip(MID_BAND, temperature)), float(temperature), runs)
 
 
 # ---------------------------------------------------------------- controller round the plant
@@ -71,16 +82,19 @@ class Run:
     edge, and inf when no feedback edge lies within half a period.
     """
 
-    def __init__(self, setting, noise, parameters=None):
+    def __init__(self, setting, noise, trip, parameters=None):
         self.controller = seq.Controller(parameters)
         self.twin = TwinLoop(setting, self.controller, REFERENCE_PERIOD)
-        self.twin.plant = NoisyPlant(setting, noise)
+        self.twin.plant = NoisyPlant(setting, noise, trip, self.calibrating)
         self.lock = []
         self.errors = []
 
     @property
     def cycle(self):
         return self.twin.cycle
+
+    def calibrating(self):
+        return bool(self.controller.amplitude.busy)
 
     def step(self, pins=None):
         now = self.twin.cycle * REFERENCE_PERIOD
@@ -116,26 +130,27 @@ def locked_and_measured(run):
 
 # ---------------------------------------------------------------- cold start
 
-def cold_start(blocks, noise, release_offset, limit, temperature=None):
+def cold_start(blocks, trip, noise, release_offset, limit, temperature=None):
     """Cold start from reset with the first feedback edge moved by release_offset.
 
+    trip(band, temperature) gives the tail code at which amp_ok rises.
     Returns the run and the cycle of the first reference edge after reset.
     """
-    run = Run(model_setting(blocks, temperature, release_offset), noise)
+    run = Run(model_setting(blocks, trip, temperature, release_offset), noise, trip)
     first = run.reset()
     run.until(lambda done: done.lock[-1] == 1, limit)
     return run, first
 
 
-def preset_start(blocks, noise, band, fine, limit, temperature=None):
-    """Start in preset mode from band and a real fine code, stepped until lock.
+def preset_start(blocks, trip, noise, band, fine, tail, limit, temperature=None):
+    """Start in preset mode from band, a real fine code and a tail code, stepped until lock.
 
     Returns the run and the cycle of the first reference edge after reset.
     """
     whole = int(math.floor(fine))
     parameters = seq.Parameters(preset_mode=1, preset_band=band, preset_fine=whole,
-                                preset_fraction=int((fine - whole) * 4096), preset_tail=TRIP_TAIL)
-    run = Run(model_setting(blocks, temperature), noise, parameters)
+                                preset_fraction=int((fine - whole) * 4096), preset_tail=tail)
+    run = Run(model_setting(blocks, trip, temperature), noise, trip, parameters)
     first = run.reset()
     run.until(lambda done: done.lock[-1] == 1, limit)
     return run, first

@@ -29,12 +29,50 @@ def test_header_without_one_temperature_raises(tmp_path, text):
 
 
 def test_dco_codes_put_the_high_fine_code_after_the_lock_band():
-    assert bench.dco_codes(13) == [(11, 16), (12, 16), (13, 16), (13, 48), (14, 16), (15, 16)]
-    assert bench.dco_codes(0) == [(0, 16), (0, 48), (1, 16), (2, 16)]
+    assert bench.dco_codes(13, 19, 27, 11) == [(11, 19, 11), (12, 19, 11), (13, 19, 11), (13, 27, 11),
+                                               (14, 19, 11), (15, 19, 11)]
+    assert bench.dco_codes(0, 16, 48, 9) == [(0, 16, 9), (0, 48, 9), (1, 16, 9), (2, 16, 9)]
+
+
+@pytest.mark.parametrize("fine, codes", [(23.4, (19, 27)), (22.6, (19, 27)), (1.2, (0, 8)), (62.0, (55, 63))])
+def test_fit_spans_the_lock_code_inside_the_bank(fine, codes):
+    assert bench.fit_fine(fine) == codes
+
+
+def test_lock_band_and_fit_follow_the_calibrated_tail_code(tmp_path, monkeypatch):
+    # Each tail code above 8 raises the target's fine code by 5, 22 fine codes
+    # a band. At code 11 band 13 holds the target at fine 46, so the lock band
+    # is 14 at fine 24; its own code 12 moves that to fine 29, outside the
+    # first span of 20 to 28, so the span is taken again about 29.
+    coarse, slope = 1.1e-21, 5e-23
+    offset = 1 / bench.F_TARGET ** 2 - 13 * coarse - 31 * slope
+    calibrated = {(13, 27.0): 11, (14, 27.0): 12, (14, -40.0): 10, (14, 125.0): 13}
+    asked, decks = [], []
+
+    def tail_codes(band, temperature):
+        asked.append((band, temperature))
+        return calibrated[band, temperature]
+
+    def dco_points(environment, folder, temperature, codes, label):
+        decks.append((temperature, codes))
+        points = [DcoPoint(temperature, band, fine,
+                           1 / np.sqrt(offset + coarse * band + slope * (fine - 5 * (tail - 8))))
+                  for band, fine, tail in codes]
+        return points, 2.0
+
+    monkeypatch.setattr(bench, "dco_points", dco_points)
+    dco, cpu = bench.measure_dco({}, tmp_path, 27.0, tail_codes)
+    assert asked[0] == (13, 27.0) and {band for band, _ in asked[1:]} == {14}
+    assert [codes[0][2] for _, codes in decks] == [11, 12, 12, 10, 13]
+    assert [temperature for temperature, _ in decks] == [27.0, 27.0, 27.0, -40.0, 125.0]
+    assert [(codes[2][1], codes[3][1]) for _, codes in decks[1:]] == [(20, 28)] + [(25, 33)] * 3
+    band, fine = dco.lock_codes(bench.F_TARGET, 27.0)
+    assert band == 14 and fine == pytest.approx(29.0, abs=1e-6)
+    assert cpu == 10.0
 
 
 def test_code_lines_follow_the_bank_decode():
-    levels = dict(bench.code_lines(3, 27))
+    levels = dict(bench.code_lines(3, 27, 7))
     assert [levels[f"coarse_th{bit}"] for bit in range(5)] == [1, 1, 1, 0, 0]
     assert [levels[f"fine_seg{bit}"] for bit in range(10)] == [1, 1, 0, 1, 1, 1, 0, 0, 0, 0]
     assert [levels[f"tail{bit}"] for bit in range(5)] == [1, 1, 1, 0, 0]
@@ -65,7 +103,9 @@ def test_lock_band_from_one_temperature():
     points = [DcoPoint(27.0, band, fine, 1 / np.sqrt(9.0e-20 + 1.1e-21 * band + 5e-23 * fine))
               for band, fine in ((4, 16), (5, 16), (5, 48), (6, 16))]
     target = (1 / bench.F_TARGET ** 2 - 9.0e-20 - 5e-23 * 31.5) / 1.1e-21
-    assert bench.lock_band(points, 27.0) == int(round(target))
+    band, fine = bench.lock_band(points, 27.0)
+    assert band == int(round(target))
+    assert 1 / np.sqrt(9.0e-20 + 1.1e-21 * band + 5e-23 * fine) == pytest.approx(bench.F_TARGET)
     rising = [DcoPoint(p.temperature, p.band, p.fine, 1e20 / p.frequency) for p in points]
     with pytest.raises(MeasurementError, match="fall"):
         bench.lock_band(rising, 27.0)
@@ -149,7 +189,7 @@ def test_pushing_reads_each_tail_against_the_decks_code(tmp_path, monkeypatch):
         return 1.5
 
     monkeypatch.setattr(bench, "ngspice", ngspice)
-    pushing, cpu = bench.measure_pushing(environment, tmp_path, 27.0, 13, 23)
+    pushing, cpu = bench.measure_pushing(environment, tmp_path, 27.0, 13, 23, 7)
     assert cpu == 1.5
     assert pushing[1] == pytest.approx(3e6, abs=0.2e6)
     assert pushing[-1] == pytest.approx(-2.5e6, abs=0.2e6)
@@ -168,7 +208,7 @@ def test_pushing_without_oscillation_raises(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench, "ngspice", ngspice)
     with pytest.raises(MeasurementError, match="oscillate"):
-        bench.measure_pushing(environment, tmp_path, 27.0, 13, 23)
+        bench.measure_pushing(environment, tmp_path, 27.0, 13, 23, 7)
 
 
 # ---------------------------------------------------------------- resume cases

@@ -20,7 +20,7 @@ RAMP  = ((0, 27.0), (8000, 140.0), (24000, -60.0))
 def measured():
     setting = load_setting(CASES / "logic_corner_tt.toml")
     blocks = Blocks(setting.dco, setting.divider, setting.tdc, 27.0)
-    run, _ = runs.cold_start(blocks, np.zeros(1 << 16), 0.0, 8000)
+    run, _ = runs.cold_start(blocks, lambda band, temperature: 7, np.zeros(1 << 16), 0.0, 8000)
     assert run.until(runs.locked_and_measured, 3000)
     return run
 

@@ -15,6 +15,13 @@ from model.loop import dco_frequency
 
 CASES  = Path(__file__).resolve().parent / "cases"
 PERIOD = 10e-9
+SETTLE = seq.Parameters().amp_settle
+START  = seq.Parameters().tail_start
+
+
+def trip_codes(mid, final):
+    """amp_ok at tail code mid in band 16 and at final in every other band."""
+    return lambda band, temperature: mid if band == runs.MID_BAND else final
 
 
 @pytest.fixture(scope="module")
@@ -25,7 +32,7 @@ def blocks():
 
 @pytest.fixture(scope="module")
 def measured(blocks):
-    run, first = runs.cold_start(blocks, np.zeros(1 << 14), 0.0, 6000)
+    run, first = runs.cold_start(blocks, trip_codes(7, 7), np.zeros(1 << 14), 0.0, 6000)
     assert run.until(runs.locked_and_measured, 3000)
     return run, first
 
@@ -33,17 +40,17 @@ def measured(blocks):
 # ---------------------------------------------------------------- plant
 
 def test_setting_moves_the_release_and_keeps_the_latency(blocks):
-    setting = runs.model_setting(blocks, -40.0, 2e-9)
+    setting = runs.model_setting(blocks, trip_codes(9, 7), -40.0, 2e-9)
     assert setting.divider.release_delay == pytest.approx(blocks.divider.release_delay + 2e-9)
     assert setting.divider.latency == blocks.divider.latency
-    assert setting.temperature == -40.0 and setting.trip_tail == runs.TRIP_TAIL
+    assert setting.temperature == -40.0 and setting.trip_tail == 9
     with pytest.raises(runs.SequenceError):
-        runs.model_setting(blocks, release_offset=-blocks.divider.release_delay)
+        runs.model_setting(blocks, trip_codes(7, 7), release_offset=-blocks.divider.release_delay)
 
 
 def test_noise_moves_the_feedback_edges_earlier(blocks):
-    setting = runs.model_setting(blocks)
-    quiet, noisy = Plant(setting), runs.NoisyPlant(setting, np.full(4, 0.5))
+    setting = runs.model_setting(blocks, trip_codes(7, 7))
+    quiet, noisy = Plant(setting), runs.NoisyPlant(setting, np.full(4, 0.5), trip_codes(7, 7), lambda: True)
     for cycle in range(4):
         edges = [plant.advance(cycle * PERIOD, (cycle + 1) * PERIOD, 13, 32, 1, 0, 27.0)
                  for plant in (quiet, noisy)]
@@ -54,10 +61,31 @@ def test_noise_moves_the_feedback_edges_earlier(blocks):
 
 
 def test_noise_record_that_runs_out_raises(blocks):
-    plant = runs.NoisyPlant(runs.model_setting(blocks), np.zeros(1))
+    plant = runs.NoisyPlant(runs.model_setting(blocks, trip_codes(7, 7)), np.zeros(1), trip_codes(7, 7),
+                            lambda: True)
     plant.advance(0.0, PERIOD, 13, 32, 1, 0, 27.0)
     with pytest.raises(runs.SequenceError):
         plant.advance(PERIOD, 2 * PERIOD, 13, 32, 1, 0, 27.0)
+
+
+def test_amp_ok_follows_the_band_temperature_and_calibration(blocks):
+    asked = []
+
+    def trip(band, temperature):
+        asked.append((band, temperature))
+        return 12 if temperature < 0 else 9
+
+    calibrating = [True]
+    plant = runs.NoisyPlant(runs.model_setting(blocks, trip), np.zeros(4), trip, lambda: calibrating[0])
+    plant.advance(0.0, PERIOD, 13, 32, 1, 1, 27.0)
+    assert [plant.amp_ok(1, code) for code in (8, 9, 12)] == [0, 1, 1]
+    assert plant.amp_ok(0, 31) == 0
+    plant.advance(PERIOD, 2 * PERIOD, 14, 32, 1, 1, -40.0)
+    assert [plant.amp_ok(1, code) for code in (11, 12)] == [0, 1]
+    assert asked[-1] == (14, -40.0)
+    calibrating[0] = False
+    count = len(asked)
+    assert plant.amp_ok(1, 31) == 0 and len(asked) == count
 
 
 def test_push_moves_the_frequency_by_its_own_amount(blocks):
@@ -77,8 +105,21 @@ def test_cold_start_locks_after_search_and_calibration(measured):
     cycles = first_rise(run.lock, first)
     # 100 bias, 2 x 4 tail codes of 20, a 1998-cycle search and the pull-in
     assert 100 + 160 + 1998 < cycles < 4000
-    assert run.controller.amplitude.tail_code == runs.TRIP_TAIL
+    assert run.controller.amplitude.tail_code == 7
     assert run.controller.band == 13 and run.controller.registers.flags == 0
+
+
+@pytest.mark.parametrize("mid, final", [(11, 7), (7, 11)])
+def test_cold_start_takes_each_calibrated_code_a_settle_time(blocks, mid, final):
+    runs_by_code = {}
+    for codes in ((START, START), (mid, final)):
+        run, first = runs.cold_start(blocks, trip_codes(*codes), np.zeros(1 << 14), 0.0, 6000)
+        runs_by_code[codes] = (run, first_rise(run.lock, first))
+    run, cycles = runs_by_code[mid, final]
+    assert run.controller.amplitude.tail_code == final and run.controller.band == 13
+    # Each code above the start costs one settle time, at mid band and in the final band
+    longer = cycles - runs_by_code[START, START][1]
+    assert abs(longer - SETTLE * (mid + final - 2 * START)) < SETTLE
 
 
 def test_resume_settles_and_relocks(blocks, measured):
@@ -121,9 +162,10 @@ def test_ramp_from_an_unlocked_loop_raises(measured):
 
 
 def test_preset_start_locks_from_its_codes(blocks):
-    run, first = runs.preset_start(blocks, np.zeros(4096), 12, 46.2, 3000)
+    run, first = runs.preset_start(blocks, trip_codes(9, 10), np.zeros(4096), 12, 46.2, 11, 3000)
     cycles = first_rise(run.lock, first)
     # run rises on the 8th edge, then the pull-in of a fraction of an LSB in gear
     assert 8 < cycles < 400
     assert run.controller.band == 12 and abs(run.controller.fine_code - 46) <= 2
     assert run.controller.state == seq.RUN and run.controller.search.done == 0
+    assert run.controller.amplitude.tail_code == 11
