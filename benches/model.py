@@ -34,6 +34,9 @@ ROOT           = Path(__file__).resolve().parents[1]
 TEMPERATURES   = (-40.0, 27.0, 125.0)
 FIRST_BAND     = 13
 LOCATE_FINE    = (16, 48)      # fine codes of the deck that finds the lock band
+# The band is found again at its own calibrated code, so the first deck runs
+# a code from the middle of those that the calibration picks (9 to 16).
+LOCATE_TAIL    = 12
 # A line through fine codes 16 and 48 drifted 1.43 ps a cycle at code 23 (tt)
 # where the transistors drift 0.37, so the fit spans the lock code alone.
 FIT_SPAN       = 4             # fine codes either side of the lock code
@@ -352,31 +355,38 @@ class TailCodes:
     """Tail codes of the amplitude calibration, each run in its own deck when first asked for.
 
     Called with a band and a temperature it gives the lowest tail code at
-    which amp_ok rises there, as the controller's calibration finds it.
+    which amp_ok rises there, as the controller's calibration finds it. A
+    deck runs the mid-band phase only at the temperatures where the twin
+    starts cold and only until that temperature has a mid-band code.
     """
 
-    def __init__(self, environment, folder):
+    def __init__(self, environment, folder, cold_temperatures):
         self.environment = environment
         self.folder = folder
+        self.cold_temperatures = {float(value) for value in cold_temperatures}
         self.found = {}
+        self.mid = {}
         self.cpu = 0.0
 
-    def calibrated(self, band, temperature):
+    def calibrated(self, band, temperature, mid=False):
         key = (int(band), float(temperature))
         if key not in self.found:
-            result = calibration(self.environment, self.folder, int(band), float(temperature))
+            mid = mid or (key[1] in self.cold_temperatures and key[1] not in self.mid)
+            result = calibration(self.environment, self.folder, key[0], key[1], mid)
             self.found[key] = result
             self.cpu += result.cpu_s
+            if result.mid_code is not None:
+                self.mid[key[1]] = result.mid_code
             print(f"setting: tail code {result.code} in band {band} at {temperature:+.0f} C "
-                  f"(calibration deck, {result.swing:.3f} V primary peak), {result.mid_code} at mid band")
+                  f"(calibration deck, {result.swing:.3f} V primary peak"
+                  + (f", {result.mid_code} at mid band)" if result.mid_code is not None else ")"))
         return self.found[key]
 
     def __call__(self, band, temperature):
-        key = (int(band), float(temperature))
-        if key not in self.found and band == MID_BAND:
-            for (_, other), result in self.found.items():
-                if other == float(temperature):
-                    return result.mid_code
+        if band == MID_BAND:
+            if float(temperature) not in self.mid:
+                self.calibrated(MID_BAND, temperature, mid=True)
+            return self.mid[float(temperature)]
         return self.calibrated(band, temperature).code
 
 
@@ -411,9 +421,8 @@ def measure_dco(environment, folder, corner_temperature, tail_codes):
     """
     if corner_temperature not in TEMPERATURES:
         raise MeasurementError(f"the corner's temperature {corner_temperature:g} C is not one of the fit's")
-    tail = tail_codes(FIRST_BAND, corner_temperature)
     points, cpu = dco_points(environment, folder, corner_temperature,
-                             dco_codes(FIRST_BAND, *LOCATE_FINE, tail), "locate")
+                             dco_codes(FIRST_BAND, *LOCATE_FINE, LOCATE_TAIL), "locate")
     band, fine = lock_band(points, corner_temperature)
     for _ in range(BAND_ATTEMPTS):
         tail = tail_codes(band, corner_temperature)
@@ -850,7 +859,7 @@ def main():
     started = time.process_time()
 
     # Blocks at the corner, at the calibrated tail code of the lock band
-    tail_codes = TailCodes(environment, folder)
+    tail_codes = TailCodes(environment, folder, {temperature, *RAMP_STARTS})
     dco, deck_cpu = measure_dco(environment, folder, temperature, tail_codes)
     band, fine = dco.lock_codes(F_TARGET, temperature)
     tail = tail_codes(band, temperature)
@@ -858,8 +867,9 @@ def main():
           f"{dco.fine_lsb(band, fine, temperature) / 1e6:.3f} MHz a fine LSB, "
           f"{dco.coarse_step(band, fine, temperature) / 1e6:.2f} MHz a band")
     for other in TEMPERATURES:
-        print(f"setting: tail code {tail_codes(band, other)} in the lock band {band} at {other:+.0f} C, "
-              f"{tail_codes(MID_BAND, other)} at mid band")
+        print(f"setting: tail code {tail_codes(band, other)} in the lock band {band} at {other:+.0f} C")
+    for other in sorted(tail_codes.cold_temperatures):
+        print(f"setting: tail code {tail_codes(MID_BAND, other)} at mid band at {other:+.0f} C")
     divider, cpu = measure_divider(environment, folder, temperature, band, int(round(fine)), tail)
     deck_cpu += cpu
     pushing, cpu = measure_pushing(environment, folder, temperature, band, int(round(fine)), tail)

@@ -25,7 +25,7 @@ TOLERANCE  = 0.1           # of a register's integer value
 
 @dataclass(frozen=True)
 class Calibration:
-    mid_code: int          # tail code at mid band
+    mid_code: int | None   # tail code at mid band, None where that phase was skipped
     code:     int          # tail code in the final band
     swing:    float        # V, primary differential peak over the last tick
     cpu_s:    float
@@ -57,9 +57,10 @@ def corner_header(environment, folder, temperature):
     return header
 
 
-def deck(environment, folder, band, temperature):
+def deck(environment, folder, band, temperature, mid=True):
     text = with_parameters(DECK.read_text(), {"band": band, "midband": MID_BAND,
                                               "startcode": Parameters().tail_start,
+                                              "skipmid": 0 if mid else 1,
                                               "fine": MID_FINE >> FRACTION})
     title, rest = text.split("\n", 1)
     includes = [f".include {corner_header(environment, folder, temperature)}",
@@ -77,10 +78,11 @@ def register(table, name):
     return int(round(value))
 
 
-def read_calibration(path, start, vdd, tick):
+def read_calibration(path, start, vdd, tick, mid_phase=True):
     """Mid-band code, final code and swing from the deck's table.
 
-    The run must end in the done phase with amp_ok high.
+    The run must end in the done phase with amp_ok high. Without its mid
+    phase the mid register must read 0, and no mid-band code is given.
     """
     table = read_table(path, COLUMNS)
     phase = register(table, "v(phase)")
@@ -92,8 +94,14 @@ def read_calibration(path, start, vdd, tick):
         raise MeasurementError("amp_ok is low where the calibration ended")
     mid = register(table, "v(mid)")
     code = start + register(table, "v(count)")
-    if not start <= mid <= 31 or not start <= code <= 31:
-        raise MeasurementError(f"codes {mid} and {code} lie outside {start} to 31")
+    if not mid_phase:
+        if mid != 0:
+            raise MeasurementError(f"the mid register reads {mid} in a run without the mid phase")
+        mid = None
+    elif not start <= mid <= 31:
+        raise MeasurementError(f"mid-band code {mid} lies outside {start} to 31")
+    if not start <= code <= 31:
+        raise MeasurementError(f"code {code} lies outside {start} to 31")
     time = table["time"]
     last = time > time[-1] - tick
     differential = table["v(p1)"][last] - table["v(p2)"][last]
@@ -110,14 +118,18 @@ def tick_length(text):
     return float(match.group(1)) * 1e-9
 
 
-def calibration(environment, folder, band, temperature=None):
-    """The controller's calibration at mid band and then in band, on transistors."""
+def calibration(environment, folder, band, temperature=None, mid=True):
+    """The controller's calibration at mid band and then in band, on transistors.
+
+    With mid false the run starts in band at the start code and gives no
+    mid-band code.
+    """
     if not isinstance(band, (int, np.integer)) or not 0 <= band <= 31:
         raise MeasurementError(f"band {band} is not a band")
     label = "" if temperature is None else f"_{temperature:+.0f}"
     work = Path(folder) / f"tail_cal_b{band}{label}"
     work.mkdir(parents=True, exist_ok=True)
-    text = deck(environment, work, int(band), temperature)
+    text = deck(environment, work, int(band), temperature, mid)
     (work / "tail_cal.sp").write_text(text)
     for name in (TABLE, "ngspice_stat.txt"):
         (work / name).unlink(missing_ok=True)
@@ -128,7 +140,7 @@ def calibration(environment, folder, band, temperature=None):
         tail = "\n".join(log.splitlines()[-20:])
         raise MeasurementError(f"ngspice failed on the tail calibration (exit {result.returncode}):\n{tail}")
     vdd = float(environment["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in environment else supply(environment)
-    mid, code, swing = read_calibration(work / TABLE, Parameters().tail_start, vdd, tick_length(text))
+    mid, code, swing = read_calibration(work / TABLE, Parameters().tail_start, vdd, tick_length(text), mid)
     return Calibration(mid, code, swing, cpu_seconds(work / "ngspice_stat.txt"))
 
 

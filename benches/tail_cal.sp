@@ -8,6 +8,7 @@
 .param band      = 13
 .param midband   = 16
 .param startcode = 4
+.param skipmid   = 0
 .param fine      = 32
 .param tick      = 6n
 .param tfirst    = 10n
@@ -19,7 +20,8 @@
 * amp_ok is low, first at mid band (phase 0). On amp_ok it moves to the final
 * band and loads startcode again (phase 1, one tick), then raises the code in
 * the final band (phase 2) until amp_ok ends the run (phase 3). A miss at code
-* 31 ends it in phase 5.
+* 31 ends it in phase 5. With skipmid = 1 the run starts in phase 1, in the
+* final band, and leaves the mid register at 0.
 *
 * The chip reads amp_ok 20 reference cycles after each step, by which time
 * the 26 ns hold of amp_detect has bled down to the lower swing of the new
@@ -66,6 +68,9 @@ bphase_s vss phase_s i = {50m * sampleon(time) * (floor(v(phase) + 0.5) - v(phas
 ccount_s count_s vss 1p
 bcount_s vss count_s i = {50m * sampleon(time) * (floor(v(count) + 0.5) - v(count_s))
 +                         + 10m * (1 - sampleon(time)) * rounded(v(count_s))}
+
+* ---------------------------------------------------------------- start phase
+.ic v(phase)={skipmid} v(phase_s)={skipmid}
 
 * ---------------------------------------------------------------- enables and codes
 * Every control reaches its block through 2 kohm, about a small standard-cell

@@ -41,12 +41,13 @@ def test_fit_spans_the_lock_code_inside_the_bank(fine, codes):
 
 def test_lock_band_and_fit_follow_the_calibrated_tail_code(tmp_path, monkeypatch):
     # Each tail code above 8 raises the target's fine code by 5, 22 fine codes
-    # a band. At code 11 band 13 holds the target at fine 46, so the lock band
-    # is 14 at fine 24; its own code 12 moves that to fine 29, outside the
-    # first span of 20 to 28, so the span is taken again about 29.
+    # a band. At the locating code 12 band 13 holds the target at fine 51, so
+    # the lock band is 14 at fine 29; its own code 13 moves that to fine 34,
+    # outside the first span of 25 to 33, so the span is taken again about 34.
+    assert bench.LOCATE_TAIL == 12
     coarse, slope = 1.1e-21, 5e-23
     offset = 1 / bench.F_TARGET ** 2 - 13 * coarse - 31 * slope
-    calibrated = {(13, 27.0): 11, (14, 27.0): 12, (14, -40.0): 10, (14, 125.0): 13}
+    calibrated = {(14, 27.0): 13, (14, -40.0): 10, (14, 125.0): 15}
     asked, decks = [], []
 
     def tail_codes(band, temperature):
@@ -62,12 +63,12 @@ def test_lock_band_and_fit_follow_the_calibrated_tail_code(tmp_path, monkeypatch
 
     monkeypatch.setattr(bench, "dco_points", dco_points)
     dco, cpu = bench.measure_dco({}, tmp_path, 27.0, tail_codes)
-    assert asked[0] == (13, 27.0) and {band for band, _ in asked[1:]} == {14}
-    assert [codes[0][2] for _, codes in decks] == [11, 12, 12, 10, 13]
+    assert {band for band, _ in asked} == {14}
+    assert [codes[0][2] for _, codes in decks] == [12, 13, 13, 10, 15]
     assert [temperature for temperature, _ in decks] == [27.0, 27.0, 27.0, -40.0, 125.0]
-    assert [(codes[2][1], codes[3][1]) for _, codes in decks[1:]] == [(20, 28)] + [(25, 33)] * 3
+    assert [(codes[2][1], codes[3][1]) for _, codes in decks[1:]] == [(25, 33)] + [(30, 38)] * 3
     band, fine = dco.lock_codes(bench.F_TARGET, 27.0)
-    assert band == 14 and fine == pytest.approx(29.0, abs=1e-6)
+    assert band == 14 and fine == pytest.approx(34.0, abs=1e-6)
     assert cpu == 10.0
 
 
@@ -271,3 +272,24 @@ def test_neighbour_band_must_hold_the_target_inside_the_tracking_window():
     band, fine = bench.neighbour_codes(blocks, 12, 27.0)
     assert band == 13 and 21 < fine < 25
     assert bench.neighbour_codes(blocks, 20, 27.0) is None
+
+
+# ---------------------------------------------------------------- tail codes
+
+def test_tail_codes_run_each_deck_once_and_the_mid_phase_where_needed(monkeypatch):
+    from benches.tail_cal import Calibration
+    runs = []
+
+    def calibration(environment, folder, band, temperature, mid):
+        runs.append((band, temperature, mid))
+        return Calibration(15 if mid else None, band - 1 if temperature > 0 else band - 3, 0.7, 2.5)
+
+    monkeypatch.setattr(bench, "calibration", calibration)
+    codes = bench.TailCodes({}, Path("."), {125.0, -40.0})
+    assert codes(4, 125.0) == 3 and codes(4, 27.0) == 3 and codes(5, 125.0) == 4
+    assert codes(bench.MID_BAND, 125.0) == 15
+    assert codes(4, -40.0) == 1 and codes(4, 125.0) == 3
+    assert runs == [(4, 125.0, True), (4, 27.0, False), (5, 125.0, False), (4, -40.0, True)]
+    assert codes(bench.MID_BAND, 27.0) == 15
+    assert runs[-1] == (bench.MID_BAND, 27.0, True)
+    assert codes.cpu == pytest.approx(5 * 2.5)

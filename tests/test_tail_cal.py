@@ -21,6 +21,15 @@ def test_codes_and_swing_of_a_finished_run():
     assert swing == pytest.approx(0.7, rel=1e-3)
 
 
+def test_run_without_its_mid_phase_gives_no_mid_code():
+    mid, code, _ = read_calibration(CASES / "tail_cal_no_mid.txt", START, VDD, TICK, mid_phase=False)
+    assert mid is None and code == 13
+    with pytest.raises(MeasurementError, match="mid register reads 11"):
+        read_calibration(CASES / "tail_cal_done.txt", START, VDD, TICK, mid_phase=False)
+    with pytest.raises(MeasurementError, match="mid-band code 0"):
+        read_calibration(CASES / "tail_cal_no_mid.txt", START, VDD, TICK)
+
+
 def test_start_code_is_added_to_the_count():
     _, code, _ = read_calibration(CASES / "tail_cal_done.txt", 6, VDD, TICK)
     assert code == 13
@@ -56,7 +65,8 @@ def test_deck_includes_the_corner_after_its_title(tmp_path):
     assert lines[1] == f".include {tmp_path / 'header_-40.spice'}"
     assert lines[2] == f".include {tmp_path / 'cells.spice'}"
     assert ".temp -40" in (tmp_path / "header_-40.spice").read_text()
-    assert ".param band = 7" in lines
+    assert ".param band = 7" in lines and ".param skipmid = 0" in lines
+    assert ".param skipmid = 1" in deck(environment, tmp_path, 7, None, mid=False).splitlines()
     assert tick_length(DECK.read_text()) == pytest.approx(6e-9)
 
 
