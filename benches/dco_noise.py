@@ -274,6 +274,14 @@ def bias_points(folder, name="settle.txt"):
     return period, reference, amplitude, phases, points
 
 
+def left_out(label, tables):
+    """Name the devices whose channel noise ngspice gave as non-finite in any of tables."""
+    devices = sorted({device.split(".m")[0] for table in tables for device in table.left_out})
+    if devices:
+        print(f"noise: {label}: ngspice gave no finite channel noise for {len(devices)} devices at Vds = 0, "
+              f"left out of the totals ({', '.join(devices[:4])}{', ...' if len(devices) > 4 else ''})")
+
+
 def pair_and_tail(folder):
     """Densities of M1 and of the tail current at each bias point.
 
@@ -282,9 +290,11 @@ def pair_and_tail(folder):
     """
     m1 = {"white": [], "low_white": [], "flicker": []}
     tail = {"white": [], "low_white": [], "flicker": []}
+    tables = []
     for index in range(NOISE_POINTS):
         at_p1 = read_noise_raw(folder / f"noise_p1_{index:02d}.raw")
         at_tail = read_noise_raw(folder / f"noise_tail_{index:02d}.raw")
+        tables += [at_p1, at_tail]
         for vectors in (at_p1, at_tail):
             if len(vectors.get("frequency", [])) != 2 or "onoise_spectrum" not in vectors:
                 raise MeasurementError(f"noise table {index} lacks its two frequencies")
@@ -300,6 +310,7 @@ def pair_and_tail(folder):
         tail["white"].append(total[1] - flicker[1])
         tail["low_white"].append(total[0] - flicker[0])
         tail["flicker"].append(flicker[0] * F_LOW)
+    left_out("pair and tail", tables)
     return ({key: np.clip(values, 0, None) for key, values in m1.items()},
             {key: np.clip(values, 0, None) for key, values in tail.items()})
 
@@ -308,6 +319,7 @@ def tank_density(folder, frequency):
     vectors = read_noise_raw(folder / "noise_tank.raw")
     if "inoise_spectrum" not in vectors or "frequency" not in vectors:
         raise MeasurementError("the tank noise table has no input-referred noise")
+    left_out("tank", [vectors])
     return float(np.interp(frequency, vectors["frequency"], vectors["inoise_spectrum"] ** 2))
 
 
@@ -320,6 +332,7 @@ def gate_bias_source(folder, pushing):
     vectors = read_noise_raw(folder / "noise_vg.raw")
     if len(vectors.get("frequency", [])) != 2 or "onoise_spectrum" not in vectors:
         raise MeasurementError("the gate bias noise table lacks its two frequencies")
+    left_out("gate bias", [vectors])
     flicker = flicker_sum(vectors)
     low_white = max(vectors["onoise_spectrum"][0] ** 2 - flicker[0], 0.0)
     grid = 2 * math.pi * np.arange(GRID) / GRID

@@ -954,11 +954,11 @@ def main():
     if noise_error is not None:
         raise MeasurementError(f"the DCO noise could not be measured ({noise_error}), so jitter is not given")
     if gains is not None:
+        print(f"jitter at lock fraction {fine % 1:.2f}, all sources: {jitter * 1e12:.3f} ps rms (estimate)")
         if corner in JITTER_CORNERS:
             emit("jitter_ps", max([jitter] + list(swept.values())) * 1e12)
         else:
-            print(f"jitter at one lock fraction: {jitter * 1e12:.3f} ps rms (estimate, not a figure; "
-                  f"the jitter row is judged at {' and '.join(JITTER_CORNERS)})")
+            print(f"jitter: not a figure here, the jitter row is judged at {' and '.join(JITTER_CORNERS)}")
     if sequence_errors:
         raise MeasurementError("; ".join(sequence_errors))
     return 0

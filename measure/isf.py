@@ -130,8 +130,22 @@ def sample_cycle(table, columns, phases, start, stop):
 
 # ---------------------------------------------------------------- .noise tables
 
+class NoiseTable(dict):
+    """Noise vectors by name, with the devices whose channel noise ngspice gave as non-finite."""
+
+    def __init__(self, vectors, left_out=()):
+        super().__init__(vectors)
+        self.left_out = tuple(left_out)
+
+
 def read_noise_raw(path):
-    """Vectors of an ngspice ASCII raw file, by name."""
+    """Vectors of an ngspice ASCII raw file, by name.
+
+    ngspice 45 gives NaN for the channel noise (.id) of a switch held at
+    Vds = 0, as the bank switches that are on at ff, and leaves it out of the
+    device's and the output's totals. Such a device is named in left_out,
+    and any other non-finite value fails.
+    """
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
@@ -165,13 +179,23 @@ def read_noise_raw(path):
         data = np.array(words, dtype=float).reshape(points, count + 1)
     except ValueError as error:
         raise MeasurementError(f"{path}: unparsed value ({error})") from error
-    if np.any(data[:, 0] != np.arange(points)) or not np.all(np.isfinite(data[:, 1:])):
-        raise MeasurementError(f"{path}: point index out of order or a non-finite value")
-    return {name: data[:, column + 1] for column, name in enumerate(names)}
+    if np.any(data[:, 0] != np.arange(points)):
+        raise MeasurementError(f"{path}: point index out of order")
+    finite = np.all(np.isfinite(data[:, 1:]), axis=0)
+    left_out = []
+    for column in np.nonzero(~finite)[0]:
+        name = names[column]
+        if not (name.startswith("onoise.m.") and name.endswith(".id")):
+            raise MeasurementError(f"{path}: {name} is not finite")
+        left_out.append(name[len("onoise.m."):-len(".id")])
+    return NoiseTable({name: data[:, column + 1] for column, name in enumerate(names) if finite[column]},
+                      left_out)
 
 
 def device_density(vectors, device):
     """Output noise power density of one device (A^2/Hz), whole and 1/f part."""
+    if any(name.startswith(f"{device}.") for name in getattr(vectors, "left_out", ())):
+        raise MeasurementError(f"ngspice gave no finite channel noise for {device}")
     name = next((key for key in vectors if key.startswith(f"onoise.m.{device}.")
                  and key.count(".") == device.count(".") + 3), None)
     if name is None:

@@ -162,3 +162,19 @@ def test_gate_bias_source_from_its_table(tmp_path):
     assert white_fm(source) == pytest.approx(pushing ** 2 * low, rel=1e-6)
     assert flicker_fm(source) == pytest.approx(pushing ** 2 * flicker_sum(vectors)[0] * dco_noise.F_LOW,
                                                rel=1e-6)
+
+
+def test_non_finite_channel_noise_names_its_device():
+    vectors = read_noise_raw(CASES / "noise_nan_channel.txt")
+    assert vectors.left_out == ("xm1.msky130_fd_pr__nfet_01v8_lvt",)
+    assert "onoise.m.xm1.msky130_fd_pr__nfet_01v8_lvt.id" not in vectors
+    assert vectors["onoise_r1_thermal"] ** 2 == pytest.approx(4 * 1.380649e-23 * 398.15 / 1e3, rel=1e-3)
+    assert flicker_sum(vectors)[0] > 0
+    with pytest.raises(MeasurementError, match="no finite channel noise for xm1"):
+        device_density(vectors, "xm1")
+    assert read_noise_raw(CASES / "noise_resistor_mosfet.txt").left_out == ()
+
+
+def test_non_finite_total_fails():
+    with pytest.raises(MeasurementError, match="onoise_spectrum is not finite"):
+        read_noise_raw(CASES / "noise_nan_total.txt")
