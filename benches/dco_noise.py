@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.cosim.deck import CODE_LINES, start_levels
+from benches.tail_cal import calibrate_tail
 from measure.isf import device_density, flicker_sum, kick_shifts, read_noise_raw, sample_cycle
 from measure.waveform import MeasurementError, cpu_seconds, read_table
 from model.phase_noise import (BOLTZMANN, GRID, DcoNoise, Source, combine, gamma_dc, gamma_rms,
@@ -21,7 +22,6 @@ from model.resonator import (F_DCO, K_DCO, L1_DCO, L2_DCO, QCOIL_DCO, XI_DCO, Co
 F_CARRIER     = 3.2e9
 BAND          = 13
 FINE          = 22
-TAIL_CODE     = 7
 START_KICK    = 1e-9
 SETTLE        = 15e-9       # earliest kick
 SAMPLE_CYCLES = 4           # settled cycles that give the period and the bias points
@@ -97,6 +97,9 @@ def oscillator():
         "* route and the converter's coupled gate",
         "cw_cmlp  cml_p 0 15f",
         "cw_cmln  cml_n 0 15f",
+        "* the swing detector loads the primary as in the chip",
+        "xamp     p1 p2 dco_en amp_ok vdd 0 amp_detect",
+        "cw_amp   amp_ok 0 10f",
     ]
 
 
@@ -222,7 +225,7 @@ def ngspice(folder, name, text):
     stat = folder / "ngspice_stat.txt"
     deck.write_text(text)
     stat.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder)
+    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder, stdout=subprocess.DEVNULL)
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
         tail = "\n".join(text.splitlines()[-20:])
@@ -272,6 +275,14 @@ def bias_points(folder, name="settle.txt"):
     return period, reference, amplitude, phases, points
 
 
+def left_out(label, tables):
+    """Name the devices whose channel noise ngspice gave as non-finite in any of tables."""
+    devices = sorted({device.split(".m")[0] for table in tables for device in table.left_out})
+    if devices:
+        print(f"noise: {label}: ngspice gave no finite channel noise for {len(devices)} devices at Vds = 0, "
+              f"left out of the totals ({', '.join(devices[:4])}{', ...' if len(devices) > 4 else ''})")
+
+
 def pair_and_tail(folder):
     """Densities of M1 and of the tail current at each bias point.
 
@@ -280,9 +291,11 @@ def pair_and_tail(folder):
     """
     m1 = {"white": [], "low_white": [], "flicker": []}
     tail = {"white": [], "low_white": [], "flicker": []}
+    tables = []
     for index in range(NOISE_POINTS):
         at_p1 = read_noise_raw(folder / f"noise_p1_{index:02d}.raw")
         at_tail = read_noise_raw(folder / f"noise_tail_{index:02d}.raw")
+        tables += [at_p1, at_tail]
         for vectors in (at_p1, at_tail):
             if len(vectors.get("frequency", [])) != 2 or "onoise_spectrum" not in vectors:
                 raise MeasurementError(f"noise table {index} lacks its two frequencies")
@@ -298,6 +311,7 @@ def pair_and_tail(folder):
         tail["white"].append(total[1] - flicker[1])
         tail["low_white"].append(total[0] - flicker[0])
         tail["flicker"].append(flicker[0] * F_LOW)
+    left_out("pair and tail", tables)
     return ({key: np.clip(values, 0, None) for key, values in m1.items()},
             {key: np.clip(values, 0, None) for key, values in tail.items()})
 
@@ -306,6 +320,7 @@ def tank_density(folder, frequency):
     vectors = read_noise_raw(folder / "noise_tank.raw")
     if "inoise_spectrum" not in vectors or "frequency" not in vectors:
         raise MeasurementError("the tank noise table has no input-referred noise")
+    left_out("tank", [vectors])
     return float(np.interp(frequency, vectors["frequency"], vectors["inoise_spectrum"] ** 2))
 
 
@@ -318,6 +333,7 @@ def gate_bias_source(folder, pushing):
     vectors = read_noise_raw(folder / "noise_vg.raw")
     if len(vectors.get("frequency", [])) != 2 or "onoise_spectrum" not in vectors:
         raise MeasurementError("the gate bias noise table lacks its two frequencies")
+    left_out("gate bias", [vectors])
     flicker = flicker_sum(vectors)
     low_white = max(vectors["onoise_spectrum"][0] ** 2 - flicker[0], 0.0)
     grid = 2 * math.pi * np.arange(GRID) / GRID
@@ -350,7 +366,7 @@ def noise_sources(fit_phases, sensitivity, bias_phases, m1, tail, tank):
 
 # ---------------------------------------------------------------- measurement
 
-def measure_dco_noise(environment, folder, band=BAND, fine=FINE, tail=TAIL_CODE):
+def measure_dco_noise(environment, folder, band, fine, tail):
     """White and flicker FM of the DCO at one setting, stated at the 3.2 GHz carrier."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -528,7 +544,10 @@ def main(arguments):
         print("usage: python3 -m benches.dco_noise RUN_FOLDER (a signoff run folder), "
               "or with SIGNOFF_HEADER and SIGNOFF_NETLIST set", file=sys.stderr)
         return 2
-    result = measure_dco_noise(environment, folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    tail, _ = calibrate_tail(environment, folder, BAND)
+    print(f"setting: tail code {tail} in band {BAND} from the calibration deck")
+    result = measure_dco_noise(environment, folder, BAND, FINE, tail)
     plot(folder / "phase_noise.png", result)
     return 0
 

@@ -25,8 +25,8 @@ ven    en        0 {vdd}
 
 * ---------------------------------------------------------------- bias block
 xbias iref_tail iref_cml vg en vdd_bias 0 bias
-xmtailref iref_tail iref_tail 0 0 sky130_fd_pr__nfet_01v8 w=5.1 l=0.5  $ as the tail_dac reference diode
-+ ad=1.479 as=1.479 pd=10.78 ps=10.78
+xmtailref iref_tail iref_tail 0 0 sky130_fd_pr__nfet_01v8 w=3.9 l=1.5  $ as the tail_dac reference diode
++ ad=1.131 as=1.131 pd=8.38 ps=8.38
 cvg vg 0 2f     $ stub, the secondary centre tap is not in this bench
 
 * ---------------------------------------------------------------- DCO primary
