@@ -18,19 +18,19 @@
 * calibrated at the other end of the range (-40 C for 27 and 125 C runs,
 * 125 C for -40 C runs), each from the run of the dco bench named beside it.
 .param rampband_ss_cold = 5     $ ss, -40 C run
-.param rampband_ss_room = 5     $ ss, 27 C run
+.param rampband_ss_room = 4     $ ss, 27 C run
 .param rampband_ss_hot  = 4     $ ss, 125 C run
-.param rampband_tt_cold = 14    $ tt, -40 C run
+.param rampband_tt_cold = 13    $ tt, -40 C run
 .param rampband_tt_room = 13    $ tt, 27 C run
 .param rampband_tt_hot  = 13    $ tt, 125 C run
 .param rampband_ff_cold = 25    $ ff, -40 C run
-.param rampband_ff_room = 25    $ ff, 27 C run
+.param rampband_ff_room = 24    $ ff, 27 C run
 .param rampband_ff_hot  = 24    $ ff, 125 C run
-.param rampcode_ss_cold = 13    $ ss, -40 C run
-.param rampcode_ss_hot  = 13    $ ss, 125 C run
+.param rampcode_ss_cold = 12    $ ss, -40 C run
+.param rampcode_ss_hot  = 12    $ ss, 125 C run
 .param rampcode_tt_cold = 11    $ tt, -40 C run
 .param rampcode_tt_hot  = 11    $ tt, 125 C run
-.param rampcode_ff_cold = 9     $ ff, -40 C run
+.param rampcode_ff_cold = 10    $ ff, -40 C run
 .param rampcode_ff_hot  = 10    $ ff, 125 C run
 
 * ---------------------------------------------------------------- schedule functions
