@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test pytest signoff loop loop-pilot loop-behavioural loop-ss loop-ff loop-crossings
-.PHONY: dco tdc divider tables resonator dco-ramp dco-mismatch-ss
+.PHONY: dco tdc divider duty tail_dac tables resonator dco-ramp dco-mismatch-ss
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -103,7 +103,7 @@ signoff:
 	done
 
 # ---------------------------------------------------------------- single benches at tt
-dco tdc divider:
+dco tdc divider duty tail_dac:
 	signoff sim signoff/foscholder.toml $@ --corner tt
 
 # ---------------------------------------------------------------- generators
