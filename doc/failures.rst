@@ -49,10 +49,70 @@ With a 4 µm reference device the tail step was 0.28 mA, because the narrow devi
 
 With the tail off for 6.5 ns between bands, the tank kept 5 to 6 % of its swing before each restart, so the bench could not show a start from rest and printed lower_mode = 0. The off time is now 9 ns.
 
-2.7 Calibrated swing below the divider bench's drive in a mismatch sample
--------------------------------------------------------------------------
+2.7 Calibrated swing spread with amp_detect's offset
+----------------------------------------------------
 
-The dco bench at tt (signoff sim of 2026-12-22, schematic, 3 mismatch samples) calibrated the tail so that the least swing over bands was 0.653 to 0.713 V at the three temperatures, but 0.471 V in mismatch sample 2 and 0.583 V in sample 3. The divider bench drives the buffer at 0.56 V, the least swing of the corner runs, so sample 2 lies below every swing the divider chain has been run at. The likely cause is the offset between the rectifier and its replica in amp_detect, which sets the threshold, but no run has yet split the spread between the detector, the ladder and the tail mirror. The next step is that split, then the detector sized for matching, and the divider bench run at the least swing over the mismatch samples. None of it is done yet, and no row holds the swing.
+The dco bench at tt (signoff sim of 2026-12-22, schematic, 3 mismatch samples) calibrated the least swing over bands to 0.653 to 0.713 V at the three temperatures, but to 0.471 V in mismatch sample 2 and 0.583 V in sample 3. An earlier version of this note said that 0.471 V lay below every swing the divider chain had been run at. That was wrong, because the ss transistor loop had run the chain at 0.38 V (tail code 7), and the divider bench at ss and 125 °C divides by 32 up to 4.0 GHz at 0.47 V, and at 3.2 GHz down to 0.05 V in a noiseless run. The spread came from the offset between amp_detect's minimum-length rectifiers and their replica. The rectifiers, replica and comparator pair are now 4/1 µm and the ladder is 1 µm wide (2.12 to 2.14). The mid-band swing of the three tt samples now reads 0.689 to 0.712 V, and at ss and 125 °C 0.517 to 0.770 V on the first draw of that schedule (dco bench, schematic).
+
+2.8 Filtered tail still 4.6 dB above tank and pair
+--------------------------------------------------
+
+With 1 MΩ and 20 pF between the reference diode and the tail mirror, the estimated DCO noise at ss and tail code 13 was -121.3 dBc/Hz at 1 MHz against -125.9 for tank and pair (benches/dco_noise.py on a model-bench run folder, schematic). Behind the filter the mirror's own flicker noise at L = 0.5 µm was 85 % of the tail's. The mirror is now L = 1.5 µm at a quarter of its W/L, in strong inversion, with 7.3 pF of MIM beside about 10 pF of mirror gates. The estimate is -123.7 dBc/Hz, 2.2 dB above tank and pair. At tt it is 3.4 dB above at code 13 and 3.1 dB at code 11.
+
+2.9 Device wider than the kit's bins
+------------------------------------
+
+A single nfet_01v8 of W = 1280 µm stopped the deck with "could not find a valid modelname", because the kit's bins end at 1010 µm. Wide devices are split into instances within the bins.
+
+2.10 Source degeneration in the tail mirror
+-------------------------------------------
+
+Degenerating the mirror (gm·Rs about 2) against its noise made the tail overshoot by 24 % after a restart and take about 500 ns to settle, because the diode's impedance tripled and the source nodes coupled onto the gate line through Cgs. It was dropped in favour of the longer mirror of 2.8.
+
+2.11 Slower tail restart
+------------------------
+
+With the filter bypassed, a restart after 0.5 µs off is still 3.4 % high after 200 ns and settles in about 400 ns at ss, against under 100 ns for the first tail DAC (tail DAC alone, ideal reference, schematic). The larger gate line and the lower diode gm cause it. At resume the divider is released 200 ns after dco_en, so the DCO starts about 1 MHz high and recovers in about 150 ns. The model's resume row does not include this. This is open.
+
+2.12 Larger rectifier gates saw half the swing
+----------------------------------------------
+
+Behind the 21 fF coupling capacitors the 4/1 µm rectifiers passed 0.535 of the swing, not the 0.65 expected, because their gates take about 18 fF at the crest, and the trip point rose from 0.664 to 0.89 V. The coupling capacitors are now 50 fF, which pass 0.72 of the swing, and the ladder was trimmed again. Each side now loads the primary with 16 fF and 10 kΩ at 3.2 GHz (2.5 fF and 25 kΩ before), and the high end at ss and 125 °C fell about 4 MHz, to 3.324 GHz.
+
+2.13 amp_detect too slow for the calibration tick
+-------------------------------------------------
+
+With 1 µm ladder strips at 10 µA and 20 kΩ gate-bias resistors, nbase took about 25 ns to charge the coupling capacitors and gates, and amp_ok rose 29 ns after enable against a first tick at 14 ns. The ladder now runs 30 µA, the gate-bias resistors are 5.1 kΩ, the hold is 50 fF with a 6 µA bleed, and the comparator pair is low-Vt with an 8/1 µm tail. amp_ok now rises 12.0, 16.0 and 9.8 ns after enable at tt, ss and ff, so at ss it is still about 2 ns late for the first tick of the dco bench. The ss runs calibrated normally, but this is open.
+
+2.14 Threshold drift over temperature
+-------------------------------------
+
+With the replica at a rectifier's mean current, the threshold rose about 8 % from -40 to 125 °C, because the rectifier's drop below the crest grows with kT/q. The replica now runs at 2.9 times the mean current, about 0.7 of the crest current, and the threshold holds within 2 %. Over the corners the threshold still spreads about -10 % (ss) to +11 % (ff), from the ladder being a fraction of vdd and from the coupling ratio under the MIM corners.
+
+2.15 Repeated transients without a reset
+----------------------------------------
+
+A second ``tran`` in one ngspice session started from the first one's inductor currents rather than from a new operating point, so p1 started at 4 to 5 V and vds read 4.75 V. Every slot of the dco bench now runs ``alterparam`` and ``reset`` before its transient.
+
+2.16 ``.if`` breaks the kit's parameters
+----------------------------------------
+
+A ``.if`` and ``.else`` in the dco deck broke the kit's parameters in ngspice 45 ("Undefined parameter rrdl"). The deck picks its corner or mismatch schedule by arithmetic on MC_MM_SWITCH instead.
+
+2.17 Calibration carried from band to band in one transient
+-----------------------------------------------------------
+
+The short schedule of the mismatch samples first stepped the bands under a running tank and carried the calibration along. amp_detect then held amp_ok high down to about 0.64 V, against a trip near 0.70 V from rest, and the codes came out about one low. Turning amp_detect off for 1 ns at each band step was worse, because it needs 5 to 8 ns to recover. A sample now calibrates the mid band from rest and steps every band at that code, as the band search does, so on samples the overlap is read at one code and each band's own calibrated swing is not measured.
+
+2.18 Restart overshoot in the old dco schedule
+----------------------------------------------
+
+Turning the tail off for 7 ns and restarting made the swing overshoot (band 1 at code 9 reached 0.764 V at 10 ns and 0.752 V at 16 ns), so the 10 ns tick passed marginal bands one code early and the stress peaks were read on a settling tank. Each band now starts from its own operating point and the first tick comes 12 ns after the start. At tt the vdg peak fell from 1.760 to 1.701 V and the least calibrated swing from 0.680 to 0.666 V.
+
+2.19 A start from standby overshoots unjudged
+---------------------------------------------
+
+Started with dco_en rising from a fully-off operating point (tt, band 13, code 11), the swing reached 0.844 V and vdg 1.676 V 14 to 16 ns after the start, against 0.729 V and 1.440 V settled, because the tail mirror's gate line recovers from the enable edge. The old dco schedule saw part of this in every restart. No bench judges it now. It stays open for the standby deck.
 
 3. Sizing tables
 ================
@@ -94,6 +154,11 @@ A second stage subcircuit in spice/tspc_div2.sp was reported as unknown, because
 --------------------------
 
 The 1.6 GHz output had 59.9 % duty at tt, 27 °C, 64.1 % at ss, 125 °C and 57.6 % at ff, -40 °C, and the 800 MHz output 54 to 57 %, read from the divider bench's waveforms. A TSPC stage's output rises one gate delay earlier after its clock edge than it falls, about 57 ps at tt. A tap with equal gate counts on both edges would need another flop at 3.2 GHz. The first inverter of the clock driver now has a weak pull-up (NMOS 2 µm, PMOS 1.5 µm), which delays the rising output by about one gate delay of the same devices. The divider bench prints duty_1600_pct and duty_800_pct, held to 45 to 55 % by project rows. They read 47.96 to 50.44 % and 49.38 to 50.21 % over every corner at -40, 27 and 125 °C.
+
+4.6 Duty read over an odd number of cycles
+------------------------------------------
+
+The clk1600 cycles alternate in length and duty (50.0 and 50.9 % at ss and 125 °C), because each TSPC stage loads its clock differently in its two states. A duty averaged over an odd number of cycles therefore reads up to about 0.4/N % off. The duty deck averages 16 clk1600 cycles and 8 clk800 cycles, which span whole clk800 periods, and a test of alternating cycles holds it.
 
 5. TDC
 ======
@@ -234,7 +299,7 @@ The first impulse-sensitivity run gave a positive shift of about 10 mrad on ever
 9.2 Tail-current noise sets the DCO phase noise
 -----------------------------------------------
 
-The DCO phase noise estimated from the impulse sensitivity function and .noise at 24 bias points is -98.3 dBc/Hz at 1 MHz at ss and -97.5 dBc/Hz at tt (band 13, tail code 7, schematic), against the plan's budget of -121 dBc/Hz. The tank and the pair alone give -117.8 dBc/Hz at ss. The rest is the noise of the beta multiplier and the tail mirror's reference, mirrored about 70 times into the tail, which the oscillator turns into frequency noise through its pushing of about -17.6 MHz/mA. The fix is to filter the tail reference ahead of the mirror and to bring the swing to its target by the amplitude calibration. It is not built yet. The model bench's integrated jitter at ss, 1.844 ps (signoff sim at ss of 2026-12-22, schematic), already includes this estimate.
+The model bench of the CI run of 5da4b2b estimated the DCO's phase noise from the impulse sensitivity function and .noise at 24 bias points at -98.8 dBc/Hz at 1 MHz, at ss only, in band 3 at tail code 7 (schematic). An earlier version of this note gave -98.3 dBc/Hz at ss and -97.5 dBc/Hz at tt in band 13, which no CI run had produced. The README also said that the model added the estimate at every corner, while at tt and ff it used the plan's budget of -121 dBc/Hz. The tank and the pair alone gave -119.9 dBc/Hz. Almost all the rest was the noise of the beta multiplier and the tail mirror's reference diode, mirrored 55 to 100 times into the tail with nothing to filter it below the gate line's pole near 16 MHz. An RC between the reference diode and the mirror gates, with a switch across the resistor that is closed whenever the loop is not locked, now filters it (2.8). The model bench estimates the noise at every corner at the calibrated tail code and uses the estimate at every corner.
 
 9.3 Tone response scattered by one noisy record
 -----------------------------------------------
@@ -255,3 +320,14 @@ The model bench measured bandwidth, peaking and jitter in the default gains (Kp 
 ----------------------------------------------
 
 With bit 3 of the tail mirror drawn at bit 1's width (tests/faults/tail_bit3_narrow.patch), the one-code tail push at ff lowered the DCO by 36 MHz, and nine of the resume cases did not come within 2 TDC steps before the 1000-cycle record ended. The bench then stopped with an error in place of a figure, so the faults check of the CI trial of commit 3e0b0ba saw a missing value at ff and did not count the fault as caught, although the same patch gave 7.45 µs at tt. A case that does not settle now enters the worst case as the least time it can take, the record less the 200 held cycles (8.0 µs), and the bench prints resume_us. With the patch the model bench at ff prints 8.0 µs (signoff sim of 2026-12-22, schematic).
+
+9.7 Every loop figure at a tail code the calibration never picks
+----------------------------------------------------------------
+
+The loop and model benches ran the DCO at tail code 7, while the calibration picks 11 (tt), 12 (ss) and 10 (ff) in the lock band and 9 to 15 at mid band. At ss the transistor DCO then ran at 0.38 V of swing, the cold start left out the calibration's own time, and the power row was read at the wrong current. The model, loop and noise decks now take the code of each corner, band and temperature from a calibration deck of their own (benches/tail_cal.sp), which follows the controller: mid band from TAIL_START, then the final band from TAIL_START again. The twin's amp_ok follows the same calibration, and its cold start grew by about 1.6 to 2.1 µs.
+
+9.8 NaN in the noise tables at ff
+---------------------------------
+
+At ff ngspice 45 gave NaN for the channel noise of the bank switches that are on at Vds = 0 (53 devices, also at -39.9 °C), so the model bench stopped and the resume and ramp rows went unmeasured. These devices are now named and left out of the totals, and any other value that is not finite fails the run. At tt the same switches carry 5.4 % of the tank's loss noise, so the ff tank share reads slightly low.
+
