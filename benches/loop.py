@@ -12,10 +12,10 @@ from benches import loop_settle
 from benches.cosim.build import build
 from benches.cosim.deck import CODE_LINES, PORTS, controller_subckt, start_levels, start_parameters
 from benches.model import measure_divider, measure_tdc
-from measure.loop import (average_power_mw, count_ok, fine_codes, in_loop_zero,
+from measure.loop import (average_power_mw, count_ok, fine_codes, in_loop_zero, in_steps,
                           lock_summary, periods_per_feedback, phase_errors, rise_time,
-                          sampled_bits, settle_summary, sign_ok, step_error_pct, worst_figure,
-                          write_cycle_table, write_step_table)
+                          sampled_bits, settle_summary, sign_ok, start_aim, step_error_pct,
+                          worst_figure, write_cycle_table, write_step_table)
 from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
 from model import controller as ctrl
 from model.blocks import Blocks, DcoTable, FitError
@@ -28,32 +28,48 @@ ROOT = Path(__file__).resolve().parents[1]
 F_TARGET      = 3.2e9
 REF_PERIOD    = 10e-9
 REF_DELAY     = 5e-9        # first reference edge at the pin
+REF_EDGE      = 30e-12
+REF_HIGH      = 4.97e-9
 RESET_ASSERT  = 0.5e-9
 RESET_RELEASE = 2e-9        # before the first reference edge
 DIV_RESET     = 2           # divider released on the fifth reference edge
-KICK_TIME     = 1e-9        # nominal, moved to set the start phase
-START_ERROR   = 30e-12      # first feedback edge after the reference edge
-LEAD_MIN      = 90e-12      # release to the first counted DCO edge, at least
-RELEASE_GUARD = 10e-12      # the DCO edge before the release stays this far ahead of it
-CHECK_STEP    = 40e-12      # later first DCO edge after a start check that missed it
-CHECK_TRIES   = 5
+KICK_TIME     = 1e-9        # nominal, moved to set the DCO phase at the release
+EDGE_BEFORE   = 40e-12      # the DCO edge ahead of the first counted one leads the release
+START_STEPS   = 2.5         # first compared error, in TDC steps above the TDC's zero
+CHECK_TRIES   = 3
 START_CYCLES  = 6           # reference edges up to the first compared one
 CYCLES        = int(os.environ.get("FOSCHOLDER_LOOP_CYCLES", 130))
 SHORT_CYCLES  = 10
 POWER_CYCLES  = min(50, CYCLES // 2)
 LOCK_COUNT    = 64
-TAIL_CODE     = 7
+TAIL_GUESS    = 12          # band search only, the middle of the codes the calibration picks
 SAMPLE_DELAY  = REF_PERIOD / 2
 FIT_BAND      = 13
-FIT_FINE      = (16, 48)
+FIT_FINE      = (16, 48)    # band search
+FIT_SPAN      = 4           # final fit, fine codes either side of the lock code
+FIT_RECENTRE  = 2           # final fit again when the lock code lands farther off its centre
 FIT_SEGMENT   = 15e-9       # band and fine code held, then the next pair
 FIT_WINDOW    = 6e-9        # measured at the end of each segment
+FINE_RANGE    = (12, 52)    # lock codes the drift tracking keeps
 COARSE_STEP   = 20e6        # design value, used only to pick the next band to try
 TIME_STEP     = 1 / F_TARGET / 50
 SETTLE_STEP   = 25e-12      # no transistor DCO in the settling run
 FRACTION      = 4096
 STEP_WINDOW   = 60          # whole-loop cycles compared with the model, at most
 PRESET_SUMS   = 2           # fractions in the sigma-delta at the first compared edge
+
+# CPU-s a 10 ns reference cycle of simulated time, by deck, for the start
+# lines. Read from a 10-cycle pilot at tt (schematic, tail code 7) while
+# other runs shared the cores, so they may read high. ss and ff run up to
+# 1.3 times longer.
+DECK_COST = {
+    "fit":       4.4,       # 20 CPU-s for 45 ns
+    "start":     5.4,       # 31 CPU-s for 57.5 ns
+    "settle":    1.2,       # 106 CPU-s for 93 cycles
+    "loop":      9.9,       # 159 CPU-s for 16 cycles
+    "tdc":       1.0,       # 73 CPU-s for 74 cycles
+    "divider":   4.8,       # 8.7 CPU-s for 18 ns
+}
 
 ENABLES = ["bias_en", "dco_en", "div_rst", "tdc_arm", "out_en"]
 TDC_LINES = [f"q{bit}" for bit in range(8)]
@@ -62,11 +78,32 @@ CLOCK_TREE = ["ctree1600 clk1600 0 200f", "ctree800  clk800  0 200f"]
 DCO_NODES = ["v(p1)", "v(p2)"]
 
 
-# ---------------------------------------------------------------- codes
-
 # ---------------------------------------------------------------- decks
 
-def header(title, environment):
+def reference_source(stop, shift=0.0, first=0):
+    """The 100 MHz reference at the pin, its edges from edge number first on moved by shift.
+
+    Moving only the edges after the divider's release sets the start phase
+    error without touching the race between the release and the DCO.
+    """
+    if shift == 0.0:
+        return (f"vref ref_source 0 pulse(0 {{vdd}} {REF_DELAY:.4e} {REF_EDGE:.4e} {REF_EDGE:.4e} "
+                f"{REF_HIGH:.4e} {REF_PERIOD:.4e})")
+    if first < 1:
+        raise ValueError(f"reference edge {first} can't be moved, the release needs an edge before it")
+    points = ["0 0"]
+    for edge in range(int((stop - REF_DELAY) / REF_PERIOD) + 1):
+        rise = REF_DELAY + edge * REF_PERIOD + (shift if edge >= first else 0.0)
+        fall = rise + REF_EDGE + REF_HIGH
+        points += [f"{rise:.6e} 0", f"{rise + REF_EDGE:.6e} {{vdd}}",
+                   f"{fall:.6e} {{vdd}}", f"{fall + REF_EDGE:.6e} 0"]
+    lines = ["vref ref_source 0 pwl("]
+    for start in range(0, len(points), 4):
+        lines.append("+ " + " ".join(points[start:start + 4]))
+    return "\n".join(lines + ["+ )"])
+
+
+def header(title, environment, reference):
     return "\n".join([
         title,
         f".include {environment['SIGNOFF_HEADER']}",
@@ -76,7 +113,7 @@ def header(title, environment):
         f".include {ROOT}/spice/foscholder_analog.sp",
         ".options method=trap klu",
         "vsupply vdd 0 {vdd}",
-        f"vref ref_source 0 pulse(0 {{vdd}} {REF_DELAY:.4e} 30p 30p 4.97n 10n)",
+        reference,
         "rref ref_source ref_pin 200",
         "",
     ])
@@ -135,16 +172,17 @@ def control(stop, saved, table):
     ])
 
 
-def fit_segments(band):
+def fit_segments(band, fine_codes):
     """Band and fine code of each fit segment: two fine codes, then the next band."""
     neighbour = band + 1 if band < 31 else band - 1
-    return [(band, FIT_FINE[0]), (band, FIT_FINE[1]), (neighbour, FIT_FINE[1])]
+    low, high = fine_codes
+    return [(band, low), (band, high), (neighbour, high)]
 
 
-def fit_deck(environment, band):
+def fit_deck(environment, band, fine_codes, tail):
     """The clock path alone, stepping through the fit segments."""
-    segments = fit_segments(band)
-    levels = [start_levels(code_band, fine, TAIL_CODE) for code_band, fine in segments]
+    segments = fit_segments(band, fine_codes)
+    levels = [start_levels(code_band, fine, tail) for code_band, fine in segments]
     sources = []
     for line in CODE_LINES:
         values = ["{vdd}" if level[line] else "0" for level in levels]
@@ -160,17 +198,19 @@ def fit_deck(environment, band):
     for line in ("bias_en", "dco_en", "div_rst", "out_en"):
         sources.append(f"v_{line} s_{line} 0 {{vdd}}")
         sources.append(f"r_{line} s_{line} {line} 2k")
+    stop = len(segments) * FIT_SEGMENT
     return "\n".join([
-        header(f"foscholder DCO fit at band {band}", environment),
+        header(f"foscholder DCO fit at band {band}, fine {fine_codes[0]} and {fine_codes[1]}, "
+               f"tail {tail}", environment, reference_source(stop)),
         *sources,
         clock_path_instance(),
         *CLOCK_TREE,
         kick(KICK_TIME),
-        control(len(segments) * FIT_SEGMENT, ["v(p1)-v(p2)"], "fit.txt"),
+        control(stop, ["v(p1)-v(p2)"], "fit.txt"),
     ])
 
 
-def start_deck(environment, levels, kick_time):
+def start_deck(environment, levels, kick_time, shift=0.0, first=0):
     """The loop without its TDC, up to the first feedback edge after the release.
 
     The reference buffer and the controller start exactly as in the loop, and
@@ -179,7 +219,8 @@ def start_deck(environment, levels, kick_time):
     stop = REF_DELAY + START_CYCLES * REF_PERIOD - REF_PERIOD / 4
     quiet = [f"v_{line} {line} 0 0" for line in TDC_LINES]
     return "\n".join([
-        header("foscholder start phase, the loop without its TDC", environment),
+        header("foscholder start phase, the loop without its TDC", environment,
+               reference_source(stop, shift, first)),
         "xrefbuf ref_pin vdd clk_ref vdd 0 ref_buffer",
         "cwref clk_ref 0 20f",
         "xinref clk_ref 0 line_ref vdd 0 tdc_input",
@@ -195,37 +236,47 @@ def start_deck(environment, levels, kick_time):
     ])
 
 
-def loop_deck(environment, levels, cycles, kick_time, extra=(), table="loop.txt"):
+def loop_deck(environment, levels, cycles, phase, extra=(), table="loop.txt"):
     stop = REF_DELAY + (cycles + START_CYCLES) * REF_PERIOD
     saved = (["v(clk_ref)", "v(fb)", "v(lock)", "v(div_rst)", "v(xanalog.xclock.clk3200)",
               "i(vsupply)"]
              + [f"v(fine_seg{bit})" for bit in range(10)]
              + [f"v({line})" for line in TDC_LINES + DITHER_LINES] + list(extra))
     return "\n".join([
-        header(f"foscholder closed loop, {cycles} reference cycles", environment),
+        header(f"foscholder closed loop, {cycles} reference cycles", environment,
+               reference_source(stop, phase["shift"], phase["first"])),
         controller_instance(levels),
         analog_instance(),
         *CLOCK_TREE,
-        kick(kick_time),
+        kick(phase["kick"]),
         control(stop, saved, table),
     ])
 
 
 # ---------------------------------------------------------------- runs
 
-def ngspice(folder, name, text):
+def announce(name, kind, cycles):
+    """One line as a deck starts, with its CPU time expected from its length."""
+    cost = DECK_COST[kind]
+    print(f"deck {name}: started, about {cycles * cost:.0f} CPU-s expected ({cycles:.1f} "
+          f"reference cycles at {cost:g} CPU-s each)", flush=True)
+
+
+def ngspice(folder, name, text, kind, cycles):
+    announce(name, kind, cycles)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     stat = folder / "ngspice_stat.txt"
     deck.write_text(text)
     stat.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder)
+    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
-        tail = "\n".join(text.splitlines()[-20:])
+        tail = "\n".join((result.stdout + text).splitlines()[-20:])
         raise MeasurementError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
     cpu = cpu_seconds(stat)
-    print(f"{name}: {cpu:.0f} CPU-s")
+    print(f"deck {name}: {cpu:.0f} CPU-s", flush=True)
     return cpu
 
 
@@ -237,39 +288,91 @@ def frequency(time, value, start, stop):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def fit_presets(folder, environment):
-    """Band and fine code that put the DCO nearest 3.2 GHz, from one short run a band.
+def fit_run(folder, environment, band, fine_codes, tail, name):
+    """Frequencies of the fit segments, the slopes and the fine code of 3.2 GHz.
 
-    Also returns the frequency change a fine code and a band there, signed.
+    The slopes are signed, per fine code and per band.
     """
-    band = FIT_BAND
-    cpu = 0.0
+    segments = fit_segments(band, fine_codes)
+    cpu = ngspice(folder, name, fit_deck(environment, band, fine_codes, tail), "fit",
+                  len(segments) * FIT_SEGMENT / REF_PERIOD)
+    table = read_table(folder / "fit.txt")
+    time, value = table["time"], table[list(table)[1]]
+    measured = [frequency(time, value, (index + 1) * FIT_SEGMENT - FIT_WINDOW,
+                          (index + 1) * FIT_SEGMENT) for index in range(len(segments))]
+    low, high = fine_codes
+    per_code = (measured[0] - measured[1]) / (high - low)
+    if per_code <= 0:
+        raise MeasurementError("the DCO frequency does not fall as the fine code rises")
+    per_band = (measured[2] - measured[1]) / (segments[2][0] - band)
+    fine = low + (measured[0] - F_TARGET) / per_code
+    print(f"fit: band {band}, tail {tail}, f(fine {low}) = {measured[0] / 1e9:.5f} GHz, "
+          f"f(fine {high}) = {measured[1] / 1e9:.5f} GHz, {per_code / 1e6:.3f} MHz a fine LSB, "
+          f"3.2 GHz at fine {fine:.2f}, f(band {segments[2][0]}, fine {high}) = "
+          f"{measured[2] / 1e9:.5f} GHz, {per_band / 1e6:+.2f} MHz a band")
+    points = [(code_band, code_fine, value)
+              for (code_band, code_fine), value in zip(segments, measured)]
+    return {"band": band, "fine": low, "f_hz": measured[0], "hz_per_fine": -per_code,
+            "hz_per_band": per_band, "lock_fine": fine, "points": points}, cpu
+
+
+def next_band(fit):
+    """The band that brings the lock code nearest mid range, and the lock code expected there."""
+    move = int(round((fit["lock_fine"] - 32) * -fit["hz_per_fine"] / COARSE_STEP))
+    band = fit["band"] + (move or (1 if fit["lock_fine"] > 32 else -1))
+    band = min(max(band, 0), 31)
+    expected = fit["lock_fine"] - (band - fit["band"]) * fit["hz_per_band"] / fit["hz_per_fine"]
+    return band, float(expected)
+
+
+def near_codes(lock_fine):
+    centre = int(np.clip(round(lock_fine), FIT_SPAN, 63 - FIT_SPAN))
+    return centre, (centre - FIT_SPAN, centre + FIT_SPAN)
+
+
+def in_fine_range(fine):
+    return FINE_RANGE[0] <= fine <= FINE_RANGE[1]
+
+
+def fit_presets(folder, environment):
+    """Band, calibrated tail code and the DCO fitted around the lock code.
+
+    The band is searched with fine codes 16 and 48 at a guessed tail code.
+    The tail code is then calibrated in that band, and the final fit steps
+    the fine code FIT_SPAN either side of the lock code, because the fine
+    bank bends enough that a line through 16 and 48 misses the slope at the
+    lock code by about a quarter.
+    """
+    from benches.tail_cal import calibrate_tail
+
+    band, cpu = FIT_BAND, 0.0
     for _ in range(3):
-        cpu += ngspice(folder, f"fit_{band}", fit_deck(environment, band))
-        table = read_table(folder / "fit.txt")
-        time, value = table["time"], table[list(table)[1]]
-        segments = fit_segments(band)
-        measured = [frequency(time, value, (index + 1) * FIT_SEGMENT - FIT_WINDOW,
-                              (index + 1) * FIT_SEGMENT) for index in range(len(segments))]
-        per_code = (measured[0] - measured[1]) / (FIT_FINE[1] - FIT_FINE[0])
-        if per_code <= 0:
-            raise MeasurementError("the DCO frequency does not fall as the fine code rises")
-        per_band = (measured[2] - measured[1]) / (segments[2][0] - band)
-        fine = FIT_FINE[0] + (measured[0] - F_TARGET) / per_code
-        print(f"fit: band {band}, f(fine {FIT_FINE[0]}) = {measured[0] / 1e9:.4f} GHz, "
-              f"f(fine {FIT_FINE[1]}) = {measured[1] / 1e9:.4f} GHz, "
-              f"{per_code / 1e6:.3f} MHz a fine LSB, 3.2 GHz at fine {fine:.2f}, "
-              f"f(band {segments[2][0]}, fine {FIT_FINE[1]}) = {measured[2] / 1e9:.4f} GHz, "
-              f"{per_band / 1e6:+.2f} MHz a band")
-        if 12 <= fine <= 52:
-            points = [(code_band, code_fine, value)
-                      for (code_band, code_fine), value in zip(segments, measured)]
-            return {"band": band, "fine": FIT_FINE[0], "f_hz": measured[0],
-                    "hz_per_fine": -per_code, "hz_per_band": per_band, "lock_fine": fine,
-                    "points": points}, cpu
-        band += int(round((fine - 32) * per_code / COARSE_STEP)) or (1 if fine > 32 else -1)
-        band = min(max(band, 0), 31)
-    raise MeasurementError("no band puts 3.2 GHz inside fine codes 12 to 52")
+        fit, more = fit_run(folder, environment, band, FIT_FINE, TAIL_GUESS, f"fit_{band}")
+        cpu += more
+        if in_fine_range(fit["lock_fine"]):
+            break
+        band, _ = next_band(fit)
+    else:
+        raise MeasurementError(f"no band puts 3.2 GHz inside fine codes {FINE_RANGE[0]} to "
+                               f"{FINE_RANGE[1]} at tail {TAIL_GUESS}")
+
+    tails, expected = {}, fit["lock_fine"]
+    for _ in range(4):
+        if band not in tails:
+            tails[band], more = calibrate_tail(environment, folder, band)
+            cpu += more
+            print(f"tail calibration: band {band}, tail code {tails[band]}, {more:.0f} CPU-s",
+                  flush=True)
+        centre, codes = near_codes(expected)
+        fit, more = fit_run(folder, environment, band, codes, tails[band],
+                            f"fit_{band}_{centre}")
+        cpu += more
+        expected = fit["lock_fine"]
+        if not in_fine_range(expected):
+            band, expected = next_band(fit)
+        elif abs(expected - centre) <= FIT_RECENTRE:
+            return fit, tails[band], cpu
+    raise MeasurementError("the fit around the lock code did not settle on a band and code")
 
 
 def release_time(table, vdd):
@@ -307,21 +410,24 @@ def first_error(errors):
     return errors[valid[0]], valid[0]
 
 
-def kick_shift(error, lead, period, aim=START_ERROR, lead_min=LEAD_MIN):
-    """Move of the start kick that brings the first error to aim.
+def first_moved_edge(ref_edge, released):
+    """Number of the source edge behind the first compared reference edge.
 
-    Moving the kick moves every DCO edge by the same time, as long as the
-    first DCO edge after the release stays the same one. The divider's reset
-    lets go some time after div_rst crosses half supply, so the first edge
-    is kept lead_min after the crossing. An edge just ahead of the crossing
-    is never counted.
+    That edge and every later one may move. The one before it releases the
+    divider and stays put.
     """
-    return float(np.clip(aim - error, lead_min - lead, period - RELEASE_GUARD - lead))
+    edge = int(round((ref_edge - REF_DELAY) / REF_PERIOD))
+    before = REF_DELAY + (edge - 1) * REF_PERIOD
+    if edge < 1 or not before < released < before + REF_PERIOD / 2:
+        raise MeasurementError(f"the release at {released:.4e} s does not follow the reference "
+                               f"edge before the first compared one at {ref_edge:.4e} s")
+    return edge
 
 
-def start_phase(folder, environment, levels, vdd, period):
+def start_phase(folder, environment, levels, vdd):
     """First error, DCO lead, release-to-edge delay and fb edge of the loop without its TDC."""
-    cpu = ngspice(folder, "start", start_deck(environment, levels, KICK_TIME))
+    cpu = ngspice(folder, "start", start_deck(environment, levels, KICK_TIME), "start",
+                  START_CYCLES - 0.25)
     table = read_table(folder / "start.txt")
     ref, errors = edges_and_errors(table, vdd)
     error, first = first_error(errors)
@@ -335,37 +441,46 @@ def start_phase(folder, environment, levels, vdd, period):
     start = {"error": error, "lead": lead, "delay": edge - released,
              "lag": release_lag(table, vdd),
              "rise": rise_time(table["time"], table["v(fb)"], 0.1 * vdd, 0.9 * vdd, edge),
-             "cpu": cpu}
+             "first": first_moved_edge(ref[first], released), "cpu": cpu}
     print(f"start: first feedback edge {error * 1e12:.1f} ps after the reference edge, "
           f"{start['delay'] * 1e9:.4f} ns after the release, {start['rise'] * 1e12:.1f} ps "
-          f"from 10 to 90 %, first DCO edge {lead * 1e12:.1f} ps after the release")
+          f"from 10 to 90 %, first DCO edge {lead * 1e12:.1f} ps after the release, "
+          f"first compared reference edge {start['first']}")
     return start
 
 
-def checked_kick(folder, environment, levels, vdd, start, period):
-    """Kick for START_ERROR, checked by running the start deck again.
+def checked_start(folder, environment, levels, vdd, start, period, aim):
+    """Kick and reference shift that start the compared cycles at aim, checked by a start run.
 
-    A first DCO edge that comes before the divider's reset has let go is
-    not counted, and the error then comes out a DCO period late. At ss
-    (schematic) edges 90 and 130 ps after the crossing were missed and one
-    170 ps after it was counted, so after a miss the check moves the first
-    edge CHECK_STEP later and tries again.
+    The divider counts DCO edges only once its reset has let go, some time
+    after div_rst crosses half supply. Edges 90 and 130 ps after the
+    crossing were missed at ss and one 170 ps after it at ss and -40 C
+    (schematic), so the kick puts the DCO edge before the first counted one
+    EDGE_BEFORE ahead of the crossing, as far from that race as the period
+    allows. The reference edges from the first compared one on then move to
+    bring the first error to aim, which leaves the release alone.
     """
-    lead_min = LEAD_MIN
+    move = period - EDGE_BEFORE - start["lead"]
+    kick_time = KICK_TIME + move
+    shift = start["error"] + move - aim
     cpu = 0.0
     for _ in range(CHECK_TRIES):
-        shift = kick_shift(start["error"], start["lead"], period, START_ERROR, lead_min)
-        aimed = start["error"] + shift
-        cpu += ngspice(folder, "start_check", start_deck(environment, levels, KICK_TIME + shift))
+        cpu += ngspice(folder, "start_check",
+                       start_deck(environment, levels, kick_time, shift, start["first"]),
+                       "start", START_CYCLES - 0.25)
         _, errors = edges_and_errors(read_table(folder / "start.txt"), vdd)
         error, _ = first_error(errors)
-        print(f"start check: kick moved {shift * 1e12:.1f} ps, first DCO edge "
-              f"{(start['lead'] + shift) * 1e12:.1f} ps after the release, "
-              f"first error {error * 1e12:.1f} ps against {aimed * 1e12:.1f} ps aimed")
-        if abs(error - aimed) < period / 4:
-            return KICK_TIME + shift, cpu
-        lead_min = start["lead"] + shift + CHECK_STEP
-    raise MeasurementError("the divider missed the first DCO edge at every start tried")
+        print(f"start check: kick moved {move * 1e12:.1f} ps, first DCO edge "
+              f"{(start['lead'] + move) * 1e12:.1f} ps after the release, reference moved "
+              f"{shift * 1e12:.1f} ps from edge {start['first']}, first error "
+              f"{error * 1e12:.2f} ps against {aim * 1e12:.2f} ps aimed", flush=True)
+        # A moved reference edge moves the error by exactly as much, so a small
+        # rest is taken up without another run. An error a DCO period off means
+        # the divider counted another first edge than in the start run.
+        shift += error - aim
+        if abs(error - aim) < period / 4:
+            return {"kick": kick_time, "shift": shift, "first": start["first"]}, cpu
+    raise MeasurementError("the start checks did not reach the aimed first error")
 
 
 # ---------------------------------------------------------------- settling run
@@ -375,7 +490,8 @@ def settle_deck(environment, levels, fit, delay, rise, cycles=loop_settle.SETTLE
     stop = REF_DELAY + (START_CYCLES + cycles) * REF_PERIOD
     saved = ["v(clk_ref)", "v(fb)", "v(lock)", "v(div_rst)"]
     return "\n".join([
-        header("foscholder settling run, fitted DCO and divider, TDC on transistors", environment),
+        header("foscholder settling run, fitted DCO and divider, TDC on transistors", environment,
+               reference_source(stop)),
         "xrefbuf ref_pin vdd clk_ref vdd 0 ref_buffer",
         "cwref clk_ref 0 20f",
         instance("xtdc", ["clk_ref", "fb", "tdc_arm"] + DITHER_LINES + TDC_LINES + ["vdd", "0"],
@@ -402,15 +518,16 @@ def settle_deck(environment, levels, fit, delay, rise, cycles=loop_settle.SETTLE
     ])
 
 
-def settling_run(folder, environment, levels, fit, start, vdd):
+def settling_run(folder, environment, levels, fit, start, vdd, aim):
     # The fitted divider has no race with the DCO at its release, so it takes
     # the delay that gives the aimed start error whatever the kick could reach.
     # The release itself comes at another time than in the start run (14.5 ps
     # early at ff, 125 C, 1.71 V with 20 fF on div_rst, schematic), so a run
     # up to the release measures it first.
-    delay = start["delay"] + START_ERROR - start["error"]
+    delay = start["delay"] + aim - start["error"]
     cpu = ngspice(folder, "settle_release", settle_deck(environment, levels, fit, delay,
-                                                        start["rise"], 0, "release.txt"))
+                                                        start["rise"], 0, "release.txt"),
+                  "settle", START_CYCLES)
     lag = release_lag(read_table(folder / "release.txt"), vdd)
     delay += start["lag"] - lag
     print(f"settle: release {lag * 1e12:.1f} ps after the reference edge, "
@@ -419,7 +536,10 @@ def settling_run(folder, environment, levels, fit, start, vdd):
           f"{start['rise'] * 1e12:.1f} ps edge, {fit['hz_per_fine'] / 1e6:.3f} MHz a fine code, "
           f"{fit['hz_per_band'] / 1e6:.2f} MHz a band, lock must hold "
           f"{loop_settle.HOLD_CYCLES} cycles")
-    cpu += ngspice(folder, "settle", settle_deck(environment, levels, fit, delay, start["rise"]))
+    # The run stops once lock has held, a few cycles after the lock count
+    expected = START_CYCLES + LOCK_COUNT + 3 + loop_settle.HOLD_CYCLES
+    cpu += ngspice(folder, "settle", settle_deck(environment, levels, fit, delay, start["rise"]),
+                   "settle", expected)
     table = read_table(folder / "settle.txt")
     ref, errors = edges_and_errors(table, vdd)
     start_error, first = first_error(errors)
@@ -436,19 +556,21 @@ def settling_run(folder, environment, levels, fit, start, vdd):
 
 # ---------------------------------------------------------------- ten cycles in lock
 
-def ten_cycles(folder, environment, levels, kick_time):
-    cpu = ngspice(folder, "short", loop_deck(environment, levels, SHORT_CYCLES, kick_time,
-                                             DCO_NODES, "short.txt"))
+def ten_cycles(folder, environment, levels, phase):
+    cpu = ngspice(folder, "short", loop_deck(environment, levels, SHORT_CYCLES, phase,
+                                             DCO_NODES, "short.txt"),
+                  "loop", SHORT_CYCLES + START_CYCLES)
     return cpu, read_table(folder / "short.txt")
 
 
-def ten_cycle_figures(folder, table, vdd, fit):
+def ten_cycle_figures(folder, table, vdd, fit, tdc):
     """count_ok and sign_ok from the first ten cycles after the first compared edge."""
     time = table["time"]
     ref, errors = edges_and_errors(table, vdd)
     start_error, first = first_error(errors)
     ref, errors = ref[first:first + SHORT_CYCLES + 1], errors[first:first + SHORT_CYCLES + 1]
     emit("ten_start_error_ps", start_error * 1e12)
+    emit("ten_start_steps", in_steps(start_error, tdc.zero, tdc.step))
 
     # DCO periods in every feedback period
     dco = crossings(time, table["v(p1)"] - table["v(p2)"], 0.0, "rise")
@@ -460,6 +582,7 @@ def ten_cycle_figures(folder, table, vdd, fit):
 
     # Each code is answered on the next reference edge
     codes = sampled_bits(table, TDC_LINES, ref + SAMPLE_DELAY, vdd / 2).sum(axis=1)
+    emit("ten_first_code", codes[0])
     dither = sampled_bits(table, DITHER_LINES, ref, vdd / 2) @ np.array([1, 2])
     answered = ref + REF_PERIOD + SAMPLE_DELAY
     inside = answered < time[-1]
@@ -478,8 +601,9 @@ def ten_cycle_figures(folder, table, vdd, fit):
 
 # ---------------------------------------------------------------- whole loop
 
-def whole_loop(folder, environment, levels, kick_time, vdd, corner):
-    cpu = ngspice(folder, "loop", loop_deck(environment, levels, CYCLES, kick_time, DCO_NODES))
+def whole_loop(folder, environment, levels, phase, vdd, corner):
+    cpu = ngspice(folder, "loop", loop_deck(environment, levels, CYCLES, phase, DCO_NODES),
+                  "loop", CYCLES + START_CYCLES)
     table = read_table(folder / "loop.txt")
     ref, errors = edges_and_errors(table, vdd)
     start_error, first = first_error(errors)
@@ -552,15 +676,25 @@ def lfsr_start(dither):
     return matches[0]
 
 
-def model_blocks(folder, environment, fit, preset, temperature):
-    """Loop model blocks at the corner: the bench's own DCO fit, the divider and TDC decks."""
+def corner_tdc(folder, environment, temperature):
+    """TDC thresholds and dither step from the model bench's sweep deck at the corner."""
+    from benches.model import DITHER_CYCLES, SWEEP_CYCLES
+    announce("tdc_sweep", "tdc", SWEEP_CYCLES + DITHER_CYCLES + 1)
+    try:
+        return measure_tdc(environment, folder, temperature)
+    except FitError as error:
+        raise MeasurementError(f"TDC at the corner: {error}") from error
+
+
+def model_blocks(folder, environment, fit, preset, tdc, temperature):
+    """Loop model blocks at the corner: the bench's own DCO fit and TDC, the divider deck."""
     dco = fitted_dco(fit["points"], temperature)
+    announce("divider_release", "divider", 2)
     try:
         divider, cpu = measure_divider(environment, folder, temperature, fit["band"], preset)
-        tdc, more = measure_tdc(environment, folder, temperature)
     except FitError as error:
         raise MeasurementError(f"model blocks: {error}") from error
-    return Blocks(dco, divider, tdc, temperature), cpu + more
+    return Blocks(dco, divider, tdc, temperature), cpu
 
 
 def transistor_cycles(table, vdd, count):
@@ -612,7 +746,7 @@ def write_comparison(path, transistors, model):
               f"{model['fine'][index]:6d} {transistors['dither'][index]:7d}")
 
 
-def model_agreement(folder, environment, table, vdd, fit, preset, fraction, temperature,
+def model_agreement(folder, environment, table, vdd, fit, preset, fraction, tdc, temperature,
                     corner, whole):
     """step_error_pct: model against transistors after the same phase step.
 
@@ -622,8 +756,7 @@ def model_agreement(folder, environment, table, vdd, fit, preset, fraction, temp
     compared up to its lock cycle, at most STEP_WINDOW cycles, and over its
     first ten cycles, and the worse is taken. Elsewhere the ten cycles are.
     """
-    blocks, cpu = model_blocks(folder, environment, fit, preset, temperature)
-    tdc = blocks.tdc
+    blocks, cpu = model_blocks(folder, environment, fit, preset, tdc, temperature)
     print(f"model: {blocks.dco.frequency(fit['band'], preset, temperature) / 1e9:.5f} GHz at fine "
           f"{preset}, divider latency {blocks.divider.latency * 1e12:.1f} ps, TDC zero "
           f"{tdc.zero * 1e12:.2f} ps, step {tdc.step * 1e12:.3f} ps, dither "
@@ -634,7 +767,7 @@ def model_agreement(folder, environment, table, vdd, fit, preset, fraction, temp
         ref, errors = edges_and_errors(table, vdd)
         _, first = first_error(errors)
         _, lock_cycle = lock_summary(table["time"], table["v(lock)"], ref[first:], vdd / 2)
-        count = max(count, min(lock_cycle or STEP_WINDOW, STEP_WINDOW) + 1)
+        count = max(count, min(lock_cycle or STEP_WINDOW, STEP_WINDOW, CYCLES) + 1)
     transistors = transistor_cycles(table, vdd, count)
     model = model_cycles(blocks, fit["band"], preset, fraction, transistors)
     write_comparison(folder / "step_cycles.csv", transistors, model)
@@ -715,39 +848,47 @@ def main():
         return 2
     vdd = float(environment["SIGNOFF_VDD"])
     whole = environment.get("FOSCHOLDER_LOOP_WHOLE", "1" if corner == "tt" else "0") == "1"
+    temperature = float(environment["SIGNOFF_TEMP"])
 
-    # Presets
-    fit, cpu = fit_presets(folder, environment)
+    # Presets at the calibrated tail code
+    fit, tail, cpu = fit_presets(folder, environment)
     preset = int(np.floor(fit["lock_fine"]))
     fraction = int(round((fit["lock_fine"] - preset) * FRACTION)) % FRACTION
-    levels = start_levels(fit["band"], preset, TAIL_CODE)
+    levels = start_levels(fit["band"], preset, tail)
     print(f"setting: band {fit['band']}, fine {preset} and {fraction}/{FRACTION}, "
-          f"tail {TAIL_CODE}, lock count {LOCK_COUNT}, dither on, "
+          f"tail {tail}, lock count {LOCK_COUNT}, dither on, "
           f"whole loop {'on' if whole else 'off'} ({CYCLES} cycles)")
+    emit("tail_code", tail)
     build(folder / "build" / "cosim" / "foscholder_ctrl_cosim.vvp", PRESET_BAND=fit["band"],
-          PRESET_FINE=preset, PRESET_FRACTION=fraction, PRESET_TAIL=TAIL_CODE,
+          PRESET_FINE=preset, PRESET_FRACTION=fraction, PRESET_TAIL=tail,
           LOCK_COUNT=LOCK_COUNT, DITHER_EN=1, DIV_RESET=DIV_RESET,
-          **start_parameters(fit["band"], preset, TAIL_CODE))
+          **start_parameters(fit["band"], preset, tail))
 
-    # Start phase from the loop without its TDC
-    start = start_phase(folder, environment, levels, vdd, 1 / F_TARGET)
+    # Start aim in the corner's own TDC steps
+    tdc, more = corner_tdc(folder, environment, temperature)
+    cpu += more
+    aim = start_aim(tdc.zero, tdc.step, START_STEPS)
+    print(f"start aim: {aim * 1e12:.2f} ps, {START_STEPS:g} TDC steps of {tdc.step * 1e12:.3f} ps "
+          f"above the TDC zero at {tdc.zero * 1e12:.2f} ps")
+
+    start = start_phase(folder, environment, levels, vdd)
     cpu += start["cpu"]
 
-    cpu += settling_run(folder, environment, levels, fit, start, vdd)
+    cpu += settling_run(folder, environment, levels, fit, start, vdd, aim)
 
     # The ten cycles are the first ten of the whole loop where that runs
-    kick_time, check_cpu = checked_kick(folder, environment, levels, vdd, start, 1 / F_TARGET)
+    phase, check_cpu = checked_start(folder, environment, levels, vdd, start, 1 / F_TARGET, aim)
     cpu += check_cpu
     if whole:
-        loop_cpu, table = whole_loop(folder, environment, levels, kick_time, vdd, corner)
+        loop_cpu, table = whole_loop(folder, environment, levels, phase, vdd, corner)
     else:
-        loop_cpu, table = ten_cycles(folder, environment, levels, kick_time)
+        loop_cpu, table = ten_cycles(folder, environment, levels, phase)
     cpu += loop_cpu
-    ten_cycle_figures(folder, table, vdd, fit)
+    ten_cycle_figures(folder, table, vdd, fit, tdc)
 
     # Model against transistors
-    cpu += model_agreement(folder, environment, table, vdd, fit, preset, fraction,
-                           float(environment["SIGNOFF_TEMP"]), corner, whole)
+    cpu += model_agreement(folder, environment, table, vdd, fit, preset, fraction, tdc,
+                           temperature, corner, whole)
     emit("cpu_s", cpu)
     return 0
 

@@ -120,6 +120,22 @@ def in_loop_zero(errors, codes, zero_code=4):
     return 0.5 * (lower + upper)
 
 
+# ---------------------------------------------------------------- start in TDC steps
+
+def start_aim(zero, step, steps):
+    """Phase error that lies steps TDC steps later than the TDC's zero."""
+    if not (np.isfinite(zero) and np.isfinite(step) and np.isfinite(steps)) or step <= 0:
+        raise MeasurementError(f"no start aim from a zero of {zero:g} s and a step of {step:g} s")
+    return zero + steps * step
+
+
+def in_steps(error, zero, step):
+    """Phase error in TDC steps from the TDC's zero, later positive."""
+    if not (np.isfinite(error) and np.isfinite(zero) and np.isfinite(step)) or step <= 0:
+        raise MeasurementError(f"{error:g} s can't be put in steps of {step:g} s from {zero:g} s")
+    return (error - zero) / step
+
+
 # ---------------------------------------------------------------- settling run
 
 def settle_summary(time, lock, ref_edges, level, hold_cycles, period):

@@ -7,8 +7,9 @@ import pytest
 import math
 
 from benches.cosim.deck import OUTPUTS, coarse_lines, controller_subckt, fine_lines, start_levels
-from benches.loop import (START_ERROR, cpu_seconds, first_error, fit_segments, fitted_dco, frequency,
-                          kick_shift, lfsr_start, model_cycles)
+from benches.loop import (REF_DELAY, REF_PERIOD, cpu_seconds, first_error, first_moved_edge,
+                          fit_segments, fitted_dco, frequency, lfsr_start, model_cycles,
+                          near_codes, next_band, reference_source)
 from benches.loop_settle import dco_divider, edge_gain, held_phase, line_loads
 from measure.loop import step_error_pct
 from measure.waveform import MeasurementError
@@ -54,33 +55,65 @@ def test_first_error_skips_missing_edges():
 
 # ---------------------------------------------------------------- start
 
-def test_kick_shift_aims_at_the_start_error():
-    period = 312.5e-12
-    assert kick_shift(START_ERROR - 40e-12, 150e-12, period) == pytest.approx(40e-12)
-    assert kick_shift(START_ERROR + 40e-12, 150e-12, period) == pytest.approx(-40e-12)
+def rises(source):
+    """Rising edge times of a reference source written as a pwl."""
+    words = source.replace("+", " ").replace("(", " ").replace(")", " ").split()[4:]
+    points = [(float(words[index]), words[index + 1]) for index in range(0, len(words), 2)]
+    return np.array([time for (time, level), (_, after) in zip(points, points[1:])
+                     if level == "0" and after == "{vdd}"])
 
 
-def test_kick_shift_keeps_the_first_dco_edge():
-    period = 312.5e-12
-    # the first edge after the release may not come sooner than LEAD_MIN after it
-    assert kick_shift(START_ERROR + 200e-12, 150e-12, period) == pytest.approx(-60e-12)
-    # nor may the edge before it come closer than the guard
-    assert kick_shift(START_ERROR - 200e-12, 150e-12, period) == pytest.approx(152.5e-12)
+def test_reference_source_moves_only_the_later_edges():
+    stop = REF_DELAY + 8 * REF_PERIOD
+    later = rises(reference_source(stop, 95e-12, 5))
+    assert len(later) == 9
+    assert later[:5] == pytest.approx(REF_DELAY + np.arange(5) * REF_PERIOD, abs=1e-16)
+    assert later[5:] == pytest.approx(REF_DELAY + np.arange(5, 9) * REF_PERIOD + 95e-12,
+                                      abs=1e-16)
+    sooner = rises(reference_source(stop, -60e-12, 3))
+    assert np.diff(sooner)[2] == pytest.approx(REF_PERIOD - 60e-12, abs=1e-16)
+    assert sooner[3] == pytest.approx(REF_DELAY + 3 * REF_PERIOD - 60e-12, abs=1e-16)
 
 
-def test_kick_shift_takes_any_aim_and_a_later_first_edge():
-    period = 312.5e-12
-    assert kick_shift(START_ERROR - 20e-12, 150e-12, period, lead_min=190e-12) == \
-        pytest.approx(40e-12)
-    assert kick_shift(40e-12, 150e-12, period, aim=15e-12) == pytest.approx(-25e-12)
-    assert kick_shift(-10e-12, 150e-12, period, aim=15e-12) == pytest.approx(25e-12)
+def test_reference_source_unmoved_is_the_pulse():
+    assert "pulse(0 {vdd} 5.0000e-09" in reference_source(50e-9)
+    with pytest.raises(ValueError):
+        reference_source(50e-9, 20e-12, 0)
+
+
+def test_first_moved_edge_follows_the_release():
+    # clk_ref edge 5 lags the pin by the buffer, the release follows edge 4
+    assert first_moved_edge(REF_DELAY + 5 * REF_PERIOD + 180e-12,
+                            REF_DELAY + 4 * REF_PERIOD + 320e-12) == 5
+    with pytest.raises(MeasurementError):
+        first_moved_edge(REF_DELAY + 5 * REF_PERIOD, REF_DELAY + 5 * REF_PERIOD + 300e-12)
+    with pytest.raises(MeasurementError):
+        first_moved_edge(REF_DELAY + 5 * REF_PERIOD, REF_DELAY + 3 * REF_PERIOD + 300e-12)
 
 
 # ---------------------------------------------------------------- fit
 
 def test_fit_segments_step_fine_then_band():
-    assert fit_segments(13) == [(13, 16), (13, 48), (14, 48)]
-    assert fit_segments(31) == [(31, 16), (31, 48), (30, 48)]
+    assert fit_segments(13, (16, 48)) == [(13, 16), (13, 48), (14, 48)]
+    assert fit_segments(31, (19, 27)) == [(31, 19), (31, 27), (30, 27)]
+
+
+def test_near_codes_centre_on_the_lock_code_inside_the_range():
+    assert near_codes(22.54) == (23, (19, 27))
+    assert near_codes(1.2) == (4, (0, 8))
+    assert near_codes(62.6) == (59, (55, 63))
+
+
+def test_next_band_moves_toward_mid_range():
+    # 20 codes low at 0.86 MHz a code is about one band up in frequency, a band lower
+    fit = {"band": 13, "lock_fine": 8.0, "hz_per_fine": -0.86e6, "hz_per_band": -19.4e6}
+    band, expected = next_band(fit)
+    assert band == 12
+    assert expected == pytest.approx(8.0 + 19.4 / 0.86)
+    fit["lock_fine"] = 56.0
+    band, expected = next_band(fit)
+    assert band == 14
+    assert expected == pytest.approx(56.0 - 19.4 / 0.86)
 
 
 # ---------------------------------------------------------------- fitted DCO and divider

@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.loop import (average_power_mw, count_ok, fine_codes, in_loop_zero,
+from measure.loop import (average_power_mw, count_ok, fine_codes, in_loop_zero, in_steps,
                           lock_summary, periods_per_feedback, phase_errors, read_cycle_table,
                           read_step_table, rise_time, sampled_bits, settle_summary, sign_ok,
-                          step_error_pct, worst_figure, write_cycle_table, write_step_table)
+                          start_aim, step_error_pct, worst_figure, write_cycle_table,
+                          write_step_table)
 from measure.waveform import MeasurementError, crossings
 
 CASES = Path(__file__).parent / "cases"
@@ -363,3 +364,31 @@ def test_step_table_missing_or_garbled_fails(tmp_path):
     del columns["model_ps"]
     with pytest.raises(MeasurementError):
         write_step_table(tmp_path / "short.csv", columns)
+
+
+# ---------------------------------------------------------------- start in TDC steps
+
+def test_start_aim_lies_steps_above_the_zero():
+    # ff sweep deck, schematic: zero -2.64 ps, step 8.32 ps
+    assert start_aim(-2.64e-12, 8.32e-12, 2.5) == pytest.approx(18.16e-12)
+    assert start_aim(1.22e-12, 9.48e-12, 2.0) == pytest.approx(20.18e-12)
+
+
+def test_start_aim_needs_a_rising_step():
+    with pytest.raises(MeasurementError):
+        start_aim(0.0, -9.5e-12, 2.5)
+    with pytest.raises(MeasurementError):
+        start_aim(float("nan"), 9.5e-12, 2.5)
+
+
+def test_in_steps_known_answer_and_sign():
+    assert in_steps(119.5e-12, 1.0e-12, 11.16e-12) == pytest.approx(10.618, rel=1e-3)
+    assert in_steps(-32.6e-12, -2.64e-12, 8.32e-12) == pytest.approx(-3.601, rel=1e-3)
+    assert in_steps(18.16e-12, -2.64e-12, 8.32e-12) == pytest.approx(2.5)
+
+
+def test_in_steps_of_a_missing_error_fails():
+    with pytest.raises(MeasurementError):
+        in_steps(float("nan"), 0.0, 9.5e-12)
+    with pytest.raises(MeasurementError):
+        in_steps(20e-12, 0.0, 0.0)
