@@ -14,13 +14,21 @@ setup:
 
 # ---------------------------------------------------------------- main job
 # signoff sim exits non-zero when a row is missed, so the plot and the table
-# are kept first and its status is passed on at the end.
-LOOP_RUN := build/signoff/foscholder.sim.loop/spec
+# are kept first and its status is passed on at the end. The bench's log is
+# followed while it runs, so a line shows as each deck starts, with the CPU
+# time expected for it.
+LOOP_RUN  := build/signoff/foscholder.sim.loop/spec
+LOOP_LOG  := $(LOOP_RUN)/loop/tt/command.log
+LOOP_SHOW := ^(deck [a-z0-9_]+|setting|tail calibration|start aim|start check|fit):
 
 loop: setup
-	@status=0; signoff sim signoff/foscholder.toml loop --corner tt || status=$$?; \
+	@mkdir -p build; rm -f $(LOOP_LOG); status=0; \
+	signoff sim signoff/foscholder.toml loop --corner tt > build/loop-sim.log 2>&1 & sim=$$!; \
+	tail -F -n +1 --pid=$$sim $(LOOP_LOG) 2>/dev/null | grep --line-buffered -E '$(LOOP_SHOW)'; \
+	wait $$sim || status=$$?; \
+	cat build/loop-sim.log; \
 	cp $(LOOP_RUN)/loop/tt/lock_transient.png doc/lock_transient_tt.png || status=1; \
-	grep -E '^[a-z_]+ = ' $(LOOP_RUN)/loop/tt/command.log || status=1; \
+	grep -E '^[a-z_]+ = ' $(LOOP_LOG) || status=1; \
 	cat $(LOOP_RUN)/table.md; \
 	exit $$status
 
