@@ -339,9 +339,10 @@ def fit_presets(folder, environment):
 
     The band is searched with fine codes 16 and 48 at a guessed tail code.
     The tail code is then calibrated in that band, and the final fit steps
-    the fine code FIT_SPAN either side of the lock code, because the fine
-    bank bends enough that a line through 16 and 48 misses the slope at the
-    lock code by about a quarter.
+    the fine code FIT_SPAN either side of the lock code. The fine bank bends
+    enough that a line through 16 and 48 put 3.2 GHz 0.35 codes low at tt
+    (schematic), and the model's phase error integrates that at about 1 ps a
+    reference cycle.
     """
     from benches.tail_cal import calibrate_tail
 
