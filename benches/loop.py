@@ -69,7 +69,11 @@ DECK_COST = {
     "loop":      9.9,       # 159 CPU-s for 16 cycles
     "tdc":       1.0,       # 73 CPU-s for 74 cycles
     "divider":   4.8,       # 8.7 CPU-s for 18 ns
+    "tail_cal":  3.2,       # 44 CPU-s for 139 ns at ss
 }
+# The calibration climbs from code 4 at mid band and again in band, 139 ns
+# to code 12 at ss
+TAIL_CAL_CYCLES = 14
 
 ENABLES = ["bias_en", "dco_en", "div_rst", "tdc_arm", "out_en"]
 TDC_LINES = [f"q{bit}" for bit in range(8)]
@@ -232,7 +236,8 @@ def start_deck(environment, levels, kick_time, shift=0.0, first=0):
         clock_path_instance(),
         *CLOCK_TREE,
         kick(kick_time),
-        control(stop, ["v(clk_ref)", "v(fb)", "v(div_rst)", "v(xclock.clk3200)"], "start.txt"),
+        control(stop, ["v(clk_ref)", "v(fb)", "v(div_rst)", "v(xclock.clk3200)"]
+                + [f"v({line})" for line in DITHER_LINES], "start.txt"),
     ])
 
 
@@ -360,6 +365,7 @@ def fit_presets(folder, environment):
     tails, expected = {}, fit["lock_fine"]
     for _ in range(4):
         if band not in tails:
+            announce(f"tail_cal_b{band}", "tail_cal", TAIL_CAL_CYCLES)
             tails[band], more = calibrate_tail(environment, folder, band)
             cpu += more
             print(f"tail calibration: band {band}, tail code {tails[band]}, {more:.0f} CPU-s",
@@ -442,11 +448,14 @@ def start_phase(folder, environment, levels, vdd):
     start = {"error": error, "lead": lead, "delay": edge - released,
              "lag": release_lag(table, vdd),
              "rise": rise_time(table["time"], table["v(fb)"], 0.1 * vdd, 0.9 * vdd, edge),
-             "first": first_moved_edge(ref[first], released), "cpu": cpu}
+             "first": first_moved_edge(ref[first], released),
+             "dither": int((sampled_bits(table, DITHER_LINES, ref[first:first + 1], vdd / 2)
+                            @ np.array([1, 2]))[0]),
+             "cpu": cpu}
     print(f"start: first feedback edge {error * 1e12:.1f} ps after the reference edge, "
           f"{start['delay'] * 1e9:.4f} ns after the release, {start['rise'] * 1e12:.1f} ps "
           f"from 10 to 90 %, first DCO edge {lead * 1e12:.1f} ps after the release, "
-          f"first compared reference edge {start['first']}")
+          f"first compared reference edge {start['first']} with dither {start['dither']}")
     return start
 
 
@@ -571,7 +580,6 @@ def ten_cycle_figures(folder, table, vdd, fit, tdc):
     start_error, first = first_error(errors)
     ref, errors = ref[first:first + SHORT_CYCLES + 1], errors[first:first + SHORT_CYCLES + 1]
     emit("ten_start_error_ps", start_error * 1e12)
-    emit("ten_start_steps", in_steps(start_error, tdc.zero, tdc.step))
 
     # DCO periods in every feedback period
     dco = crossings(time, table["v(p1)"] - table["v(p2)"], 0.0, "rise")
@@ -583,8 +591,12 @@ def ten_cycle_figures(folder, table, vdd, fit, tdc):
 
     # Each code is answered on the next reference edge
     codes = sampled_bits(table, TDC_LINES, ref + SAMPLE_DELAY, vdd / 2).sum(axis=1)
-    emit("ten_first_code", codes[0])
     dither = sampled_bits(table, DITHER_LINES, ref, vdd / 2) @ np.array([1, 2])
+    zero = tdc.zero + dither[0] * tdc.dither_step
+    print(f"ten cycles: start {in_steps(start_error, tdc.zero, tdc.step):.2f} TDC steps above "
+          f"its zero, dither {dither[0]} moves the zero to {zero * 1e12:.2f} ps")
+    emit("ten_start_steps", in_steps(start_error, zero, tdc.step))
+    emit("ten_first_code", codes[0])
     answered = ref + REF_PERIOD + SAMPLE_DELAY
     inside = answered < time[-1]
     fine_set = np.full(len(ref), np.nan)
@@ -865,15 +877,17 @@ def main():
           LOCK_COUNT=LOCK_COUNT, DITHER_EN=1, DIV_RESET=DIV_RESET,
           **start_parameters(fit["band"], preset, tail))
 
-    # Start aim in the corner's own TDC steps
+    # Start aim in the corner's own TDC steps, from the zero that the first
+    # compared cycle's dither sets, so that the first code sits mid-bin
     tdc, more = corner_tdc(folder, environment, temperature)
     cpu += more
-    aim = start_aim(tdc.zero, tdc.step, START_STEPS)
-    print(f"start aim: {aim * 1e12:.2f} ps, {START_STEPS:g} TDC steps of {tdc.step * 1e12:.3f} ps "
-          f"above the TDC zero at {tdc.zero * 1e12:.2f} ps")
-
     start = start_phase(folder, environment, levels, vdd)
     cpu += start["cpu"]
+    zero = tdc.zero + start["dither"] * tdc.dither_step
+    aim = start_aim(zero, tdc.step, START_STEPS)
+    print(f"start aim: {aim * 1e12:.2f} ps, {START_STEPS:g} TDC steps of {tdc.step * 1e12:.3f} ps "
+          f"above the TDC zero at {tdc.zero * 1e12:.2f} ps, moved to {zero * 1e12:.2f} ps by "
+          f"dither {start['dither']}", flush=True)
 
     cpu += settling_run(folder, environment, levels, fit, start, vdd, aim)
 
