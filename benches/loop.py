@@ -35,7 +35,7 @@ RESET_RELEASE = 2e-9        # before the first reference edge
 DIV_RESET     = 2           # divider released on the fifth reference edge
 KICK_TIME     = 1e-9        # nominal, moved to set the DCO phase at the release
 EDGE_BEFORE   = 40e-12      # the DCO edge ahead of the first counted one leads the release
-START_STEPS   = 2.5         # first compared error, in TDC steps above the TDC's zero
+START_STEPS   = 2.5         # first compared error, TDC steps above its cycle's dithered zero
 CHECK_TRIES   = 3
 START_CYCLES  = 6           # reference edges up to the first compared one
 CYCLES        = int(os.environ.get("FOSCHOLDER_LOOP_CYCLES", 130))
@@ -49,6 +49,7 @@ FIT_FINE      = (16, 48)    # band search
 FIT_SPAN      = 4           # final fit, fine codes either side of the lock code
 FIT_RECENTRE  = 2           # final fit again when the lock code lands farther off its centre
 FIT_SEGMENT   = 15e-9       # band and fine code held, then the next pair
+FIT_SETTLE    = 30e-9       # final fit, first pair held this much longer
 FIT_WINDOW    = 6e-9        # measured at the end of each segment
 FINE_RANGE    = (12, 52)    # lock codes the drift tracking keeps
 COARSE_STEP   = 20e6        # design value, used only to pick the next band to try
@@ -183,8 +184,8 @@ def fit_segments(band, fine_codes):
     return [(band, low), (band, high), (neighbour, high)]
 
 
-def fit_deck(environment, band, fine_codes, tail):
-    """The clock path alone, stepping through the fit segments."""
+def fit_deck(environment, band, fine_codes, tail, settle=0.0):
+    """The clock path alone, stepping through the fit segments after settle."""
     segments = fit_segments(band, fine_codes)
     levels = [start_levels(code_band, fine, tail) for code_band, fine in segments]
     sources = []
@@ -195,14 +196,14 @@ def fit_deck(environment, band, fine_codes, tail):
         else:
             points = [f"0 {values[0]}"]
             for index in range(1, len(values)):
-                step = index * FIT_SEGMENT
+                step = settle + index * FIT_SEGMENT
                 points.append(f"{step:.4e} {values[index - 1]} {step + 50e-12:.4e} {values[index]}")
             sources.append(f"v_{line} s_{line} 0 pwl({' '.join(points)})")
         sources.append(f"r_{line} s_{line} {line} 2k")
     for line in ("bias_en", "dco_en", "div_rst", "out_en"):
         sources.append(f"v_{line} s_{line} 0 {{vdd}}")
         sources.append(f"r_{line} s_{line} {line} 2k")
-    stop = len(segments) * FIT_SEGMENT
+    stop = settle + len(segments) * FIT_SEGMENT
     return "\n".join([
         header(f"foscholder DCO fit at band {band}, fine {fine_codes[0]} and {fine_codes[1]}, "
                f"tail {tail}", environment, reference_source(stop)),
@@ -293,18 +294,18 @@ def frequency(time, value, start, stop):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def fit_run(folder, environment, band, fine_codes, tail, name):
+def fit_run(folder, environment, band, fine_codes, tail, name, settle=0.0):
     """Frequencies of the fit segments, the slopes and the fine code of 3.2 GHz.
 
     The slopes are signed, per fine code and per band.
     """
     segments = fit_segments(band, fine_codes)
-    cpu = ngspice(folder, name, fit_deck(environment, band, fine_codes, tail), "fit",
-                  len(segments) * FIT_SEGMENT / REF_PERIOD)
+    cpu = ngspice(folder, name, fit_deck(environment, band, fine_codes, tail, settle), "fit",
+                  (settle + len(segments) * FIT_SEGMENT) / REF_PERIOD)
     table = read_table(folder / "fit.txt")
     time, value = table["time"], table[list(table)[1]]
-    measured = [frequency(time, value, (index + 1) * FIT_SEGMENT - FIT_WINDOW,
-                          (index + 1) * FIT_SEGMENT) for index in range(len(segments))]
+    ends = [settle + (index + 1) * FIT_SEGMENT for index in range(len(segments))]
+    measured = [frequency(time, value, end - FIT_WINDOW, end) for end in ends]
     low, high = fine_codes
     per_code = (measured[0] - measured[1]) / (high - low)
     if per_code <= 0:
@@ -347,7 +348,10 @@ def fit_presets(folder, environment):
     the fine code FIT_SPAN either side of the lock code. The fine bank bends
     enough that a line through 16 and 48 put 3.2 GHz 0.35 codes low at tt
     (schematic), and the model's phase error integrates that at about 1 ps a
-    reference cycle.
+    reference cycle. The tail and bias drift after the start for longer than
+    a segment (0.8 MHz at one code from 9-15 ns to 54-60 ns at ff), so the
+    final fit holds its first pair FIT_SETTLE longer, as the loop has by its
+    first compared edge.
     """
     from benches.tail_cal import calibrate_tail
 
@@ -372,7 +376,7 @@ def fit_presets(folder, environment):
                   flush=True)
         centre, codes = near_codes(expected)
         fit, more = fit_run(folder, environment, band, codes, tails[band],
-                            f"fit_{band}_{centre}")
+                            f"fit_{band}_{centre}", FIT_SETTLE)
         cpu += more
         expected = fit["lock_fine"]
         if not in_fine_range(expected):
