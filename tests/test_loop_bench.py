@@ -8,7 +8,7 @@ import math
 
 from benches.cosim.deck import OUTPUTS, coarse_lines, controller_subckt, fine_lines, start_levels
 from benches.loop import (REF_DELAY, REF_PERIOD, cpu_seconds, first_error, first_moved_edge,
-                          fit_segments, fitted_dco, frequency, lfsr_start, model_cycles,
+                          fit_deck, fit_segments, fitted_dco, frequency, lfsr_start, model_cycles,
                           near_codes, next_band, reference_source)
 from benches.loop_settle import dco_divider, edge_gain, held_phase, line_loads
 from measure.loop import step_error_pct
@@ -96,6 +96,24 @@ def test_first_moved_edge_follows_the_release():
 def test_fit_segments_step_fine_then_band():
     assert fit_segments(13, (16, 48)) == [(13, 16), (13, 48), (14, 48)]
     assert fit_segments(31, (19, 27)) == [(31, 19), (31, 27), (30, 27)]
+
+
+def source_line(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"v_{name} "))
+
+
+def test_fit_deck_holds_the_first_pair_through_the_settle():
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    # fine 19 to 27 raises the third thermometer line, band 13 to 14 the fourteenth coarse line
+    settled = fit_deck(environment, 13, (19, 27), 11, 30e-9)
+    assert "pwl(0 0 4.5000e-08 0 4.5050e-08 {vdd}" in source_line(settled, "fine_seg5")
+    assert "6.0000e-08 0 6.0050e-08 {vdd})" in source_line(settled, "coarse_th13")
+    assert ".tran 6.2500e-12 7.5000e-08" in settled
+    assert source_line(settled, "tail0") == "v_tail0 s_tail0 0 {vdd}"
+    assert source_line(settled, "tail2") == "v_tail2 s_tail2 0 0"
+    plain = fit_deck(environment, 13, (19, 27), 11)
+    assert "pwl(0 0 1.5000e-08 0 1.5050e-08 {vdd}" in source_line(plain, "fine_seg5")
+    assert ".tran 6.2500e-12 4.5000e-08" in plain
 
 
 def test_near_codes_centre_on_the_lock_code_inside_the_range():
