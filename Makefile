@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test pytest signoff loop loop-pilot loop-behavioural loop-ss loop-ff loop-crossings
-.PHONY: dco tdc divider tables resonator
+.PHONY: dco tdc tdc-dither divider tables resonator
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -79,6 +79,17 @@ signoff:
 # ---------------------------------------------------------------- single benches at tt
 dco tdc divider:
 	signoff sim signoff/foscholder.toml $@ --corner tt
+
+# ---------------------------------------------------------------- TDC dither step, out of CI
+# No row judges the dither step, so sign-off runs the tdc sweep alone. The
+# deck's dither parameter adds the run with both dither bits set.
+TDC_DITHER_RUN := build/tdc_dither
+
+tdc-dither: setup
+	@status=0; signoff sim signoff/foscholder.toml tdc --corner tt --samples 0 --at dither=1 \
+	    --out $(TDC_DITHER_RUN) || status=$$?; \
+	grep -E '^dither_step_ps = ' $(TDC_DITHER_RUN)/spec/tdc/tt_dither_1.0/post.log || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------- generators
 tables:

@@ -1,4 +1,4 @@
-TDC bench: fb swept against ref over +-80 ps, then a dither sweep
+TDC bench: fb swept against ref over +-80 ps, and a dither sweep on request
 * ----------------------------------------------------------------------------
 * tdc.sp -- TDC step, linearity, offset and dither
 * ----------------------------------------------------------------------------
@@ -7,16 +7,19 @@ TDC bench: fb swept against ref over +-80 ps, then a dither sweep
 * The divider stage's clock runs at half the period of ref plus the slip, so the
 * fb edge walks by the slip every cycle. Phase error is read at the TDC pins.
 * lead is the source-to-pin delay of the fb path less that of the ref path at
-* tt, which centres the sweep on zero error there. The dither run covers only
-* the threshold between codes 3 and 4.
+* tt, which centres the sweep on zero error there. With dither set to 1 (make
+* tdc-dither) a second run covers only the threshold between codes 3 and 4,
+* with both dither bits set. No row judges it, so sign-off runs the sweep alone.
 .param tref   = 10n
 .param first  = 7n
 .param trel   = 1n
 .param lead   = 59p
 .param dither = 0
-.param start  = {dither > 0 ? -21.5p : -82p}
-.param slip   = {dither > 0 ? 1.5p : 2p}
+.param bits   = 0
+.param start  = {bits > 0 ? -21.5p : -82p}
+.param slip   = {bits > 0 ? 1.5p : 2p}
 .param tclk   = {(tref + slip) / 2}
+.csparam dither = {dither}
 
 * ---------------------------------------------------------------- supplies
 * The TDC and the reference buffer have sources of their own, for their currents.
@@ -61,9 +64,9 @@ cwfbb  fbb    0 0.5f   $ unused complement
 * ---------------------------------------------------------------- controls
 varm  sarm  0 {vdd}
 rarm  sarm  arm  1k
-vd0   sd0   0 {dither > 0 ? vdd : 0}
+vd0   sd0   0 {bits > 0 ? vdd : 0}
 rd0   sd0   dither0 1k
-vd1   sd1   0 {dither > 0 ? vdd : 0}
+vd1   sd1   0 {bits > 0 ? vdd : 0}
 rd1   sd1   dither1 1k
 
 * ---------------------------------------------------------------- TDC
@@ -106,10 +109,12 @@ meas tran refbuf_a avg i(vrbm) from=7n to=817n
 let refbuf_ua = refbuf_a * 1e6
 print refbuf_ua
 
-alterparam dither = 3
-reset
-tran 10p 325n 0 100p
-wrdata tdc_dither.txt v(vdd) v(ref) v(fb) v(q3)
+if dither > 0
+  alterparam bits = 3
+  reset
+  tran 10p 325n 0 100p
+  wrdata tdc_dither.txt v(vdd) v(ref) v(fb) v(q3)
+end
 
 shell cp /proc/$$/stat ngspice_stat.txt
 .endc

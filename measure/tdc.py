@@ -98,6 +98,15 @@ def linearity(levels):
 
 # ---------------------------------------------------------------- main
 
+def dither_requested():
+    """True when the run was made with the deck's dither parameter set."""
+    value = os.environ.get("SIGNOFF_DITHER", "0")
+    try:
+        return float(value) > 0
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_DITHER is not a number: {value!r}") from None
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -114,11 +123,13 @@ def main():
     emit("offset_ps", offset * 1e12)
     emit("valid_ns", float(np.max(settle)) * 1e9)
 
-    zero_output = [OUTPUTS[ZERO_STAGE]]
-    dither = read_table(folder / "tdc_dither.txt", ["time", "v(vdd)", "v(ref)", "v(fb)"] + zero_output)
-    dither_errors, dither_codes, _ = cycle_codes(dither, zero_output)
-    dither_offset = thresholds(dither_errors, dither_codes, zero_output)[0]
-    emit("dither_step_ps", (dither_offset - offset) / DITHER_CODE * 1e12)
+    # The dither run is made only on request (make tdc-dither).
+    if dither_requested():
+        zero_output = [OUTPUTS[ZERO_STAGE]]
+        dither = read_table(folder / "tdc_dither.txt", ["time", "v(vdd)", "v(ref)", "v(fb)"] + zero_output)
+        dither_errors, dither_codes, _ = cycle_codes(dither, zero_output)
+        dither_offset = thresholds(dither_errors, dither_codes, zero_output)[0]
+        emit("dither_step_ps", (dither_offset - offset) / DITHER_CODE * 1e12)
 
     emit("cpu_s", cpu_seconds(folder / "ngspice_stat.txt"))
 

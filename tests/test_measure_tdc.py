@@ -211,30 +211,67 @@ def test_cpu_seconds_missing_fails(tmp_path):
 
 # ---------------------------------------------------------------- whole script
 
-def run_script(folder):
+def run_script(folder, dither=None):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    env.pop("SIGNOFF_DITHER", None)
+    if dither is not None:
+        env["SIGNOFF_DITHER"] = dither
     return subprocess.run([sys.executable, "-m", "measure.tdc"], cwd=ROOT, env=env,
                           capture_output=True, text=True)
 
 
-def test_script_prints_figures(tmp_path):
+def write_sweep_run(folder, dither=True):
     errors = np.arange(-82, 81, 2) * PS
     levels = EVEN + 0.75 * PS
-    write_sweep(tmp_path / "tdc_sweep.txt", errors, sweep_codes(levels, errors))
-    dither_errors = np.arange(-7, 17) * PS
-    dither_codes = sweep_codes(levels + 7.5 * PS, dither_errors)
-    write_sweep(tmp_path / "tdc_dither.txt", dither_errors, dither_codes)
-    (tmp_path / "ngspice_stat.txt").write_text(stat_line(utime=4000, stime=200))
+    write_sweep(folder / "tdc_sweep.txt", errors, sweep_codes(levels, errors))
+    if dither:
+        dither_errors = np.arange(-7, 17) * PS
+        write_sweep(folder / "tdc_dither.txt", dither_errors, sweep_codes(levels + 7.5 * PS, dither_errors))
+    (folder / "ngspice_stat.txt").write_text(stat_line(utime=4000, stime=200))
 
+
+def test_script_prints_figures(tmp_path):
+    write_sweep_run(tmp_path, dither=False)
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["step_ps"]) == pytest.approx(10.0, abs=0.05)
     assert float(figures["inl_lsb"]) < 0.05
     assert float(figures["offset_ps"]) == pytest.approx(1.0, abs=0.01)
-    assert float(figures["dither_step_ps"]) == pytest.approx(2.5, abs=0.01)
     assert float(figures["valid_ns"]) == pytest.approx(1.0, abs=0.002)
     assert float(figures["cpu_s"]) == pytest.approx(4200 / os.sysconf("SC_CLK_TCK"))
+    assert "dither_step_ps" not in figures
+
+
+def test_script_ignores_a_dither_table_not_asked_for(tmp_path):
+    write_sweep_run(tmp_path)
+    result = run_script(tmp_path, dither="0")
+    assert result.returncode == 0, result.stderr
+    assert "dither_step_ps" not in result.stdout
+
+
+def test_script_prints_dither_step_when_asked(tmp_path):
+    write_sweep_run(tmp_path)
+    result = run_script(tmp_path, dither="1.0")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["dither_step_ps"]) == pytest.approx(2.5, abs=0.01)
+    assert float(figures["offset_ps"]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_script_with_dither_asked_fails_without_its_table(tmp_path):
+    write_sweep_run(tmp_path, dither=False)
+    result = run_script(tmp_path, dither="1")
+    assert result.returncode != 0
+    assert "dither_step_ps" not in result.stdout
+    assert "cpu_s" not in result.stdout
+
+
+def test_script_with_garbled_dither_setting_fails(tmp_path):
+    write_sweep_run(tmp_path)
+    result = run_script(tmp_path, dither="yes")
+    assert result.returncode != 0
+    assert "dither_step_ps" not in result.stdout
 
 
 def test_script_fails_without_tables(tmp_path):
@@ -250,7 +287,6 @@ def test_script_fails_on_garbled_table(tmp_path):
     text = (tmp_path / "tdc_sweep.txt").read_text().splitlines()
     text[40] = text[40].replace("e", "x", 3)
     (tmp_path / "tdc_sweep.txt").write_text("\n".join(text) + "\n")
-    write_sweep(tmp_path / "tdc_dither.txt", errors, sweep_codes(EVEN, errors))
     (tmp_path / "ngspice_stat.txt").write_text(stat_line())
     result = run_script(tmp_path)
     assert result.returncode != 0
@@ -260,8 +296,6 @@ def test_script_fails_on_garbled_table(tmp_path):
 def test_script_fails_without_cpu_time(tmp_path):
     errors = np.arange(-82, 81, 2) * PS
     write_sweep(tmp_path / "tdc_sweep.txt", errors, sweep_codes(EVEN, errors))
-    dither_errors = np.arange(-7, 17) * PS
-    write_sweep(tmp_path / "tdc_dither.txt", dither_errors, sweep_codes(EVEN + 7.5 * PS, dither_errors))
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "cpu_s" not in result.stdout
