@@ -26,29 +26,38 @@ cstack stack vss 0.5f
 .ends tdc_input
 
 * ---------------------------------------------------------------- delay cells
-* Line inverters are 1 / 2 um, the tt inverter of tables/inverter_delay.csv
-* (25 ps at fanout 1), wider than minimum to keep delay mismatch under a step.
+* Line inverters are 2 / 4 um, twice the tt inverter of tables/inverter_delay.csv.
+* The flop's 2/0.3 um input pair loads every fast tap, so a 1 / 2 um line would
+* slow by about 22 ps a cell, and the wider devices also halve the delay mismatch.
 .subckt tdc_fast in out mid vdd vss
-xn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * local net
 cmid mid vss 1f
 .ends tdc_fast
 
-* A gate load on mid tracks the line devices over corners. The fanout rows of
-* tables/inverter_delay.csv give about 4.7 ps a um of gate at tt.
+* A gate load on mid tracks the line devices over corners, about 2.2 ps a um
+* of gate with the 2 / 4 um inverters at tt.
 .subckt tdc_slow in out mid vdd vss
 xcell in out mid vdd vss tdc_fast
-* 0.42 um, with the flop clock load on every fb tap sets the step near 10 ps at tt
-xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 4 um, with the flop clock load on every fb tap, sets the step near 8.3 ps at
+* tt and 10 ps at ss
+xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tdc_slow
 
+* The offset cell keeps the 1 / 2 um inverters, so the dither loads on its mid
+* node still move it by about a quarter step a unit.
 .subckt tdc_offset in out mid vdd vss
-xcell in out mid vdd vss tdc_fast
-* 1.3 um, trimmed in the bench to put the threshold between codes 3 and 4 at zero error
-xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.6 um, trimmed in the bench to put the threshold between codes 3 and 4 at zero error
+xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
+* local net
+cmid mid vss 1f
 .ends tdc_offset
 
 * ---------------------------------------------------------------- NAND2
@@ -66,21 +75,23 @@ cstack vss_a vss 0.5f
 * StrongARM latch sampling d against db on the rising edge of clk, then an SR
 * latch that holds q while the latch precharges.
 .subckt tdc_flop clk d db q vdd vss
-* 1 um tail and input pair, whose offset is well under 1 ps on a 45 mV/ps data edge
+* 1 um tail. The input pair, cross pairs and bypasses are at four times the
+* area of minimum-length devices, because their mismatch sets the offset of
+* each threshold (about 2.9 ps rms a threshold at 1/0.15 um, half that here).
 xtail tail clk vss  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin1  x1   d   tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin2  x2   db  tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.84 um cross pairs, which resolve in about 100 ps into the SR latch
-xnc1  outn outp x1  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnc2  outp outn x2  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpc1  outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpc2  outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin1  x1   d   tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin2  x2   db  tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.68/0.3 um cross pairs, which resolve in about 1 ns into the SR latch
+xnc1  outn outp x1  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnc2  outp outn x2  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpc1  outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpc2  outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * The data edge lands inside the evaluation near a threshold and turns off the
 * input device of the side that was falling. These clocked bypasses keep both
 * sides of the latch regenerating, or it can hang for nanoseconds.
-xby1  x1   clk tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xby2  x2   clk tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xby1  x1   clk tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xby2  x2   clk tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * precharge, minimum width with 5 ns to settle
 xpr1  outn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
