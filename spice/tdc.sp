@@ -13,8 +13,9 @@
 xin  inb   in   vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * minimum, the falling pin edge has the half period
 xip  inb   in   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 5 um in series gives ft0 the 76 ps edge of a line tap at tt, so that tap 0
-* steps like the others
+* 5 um in series gives ft0 a 105 ps edge at tt, where a line tap has 60 ps.
+* The first cell of either line is about 10 ps slower for it, so tap 0 still
+* steps within about 1.5 ps of the others.
 xpa  out   inb  stack vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpb  stack armb vdd  vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * light pull-downs, which only reset the line
@@ -27,8 +28,9 @@ cstack stack vss 0.5f
 
 * ---------------------------------------------------------------- delay cells
 * Line inverters are 2 / 4 um, twice the tt inverter of tables/inverter_delay.csv.
-* The flop's 2/0.3 um input pair loads every fast tap, so a 1 / 2 um line would
-* slow by about 22 ps a cell, and the wider devices also halve the delay mismatch.
+* The flop's 2/0.3 um input pair loads every fast tap, which slows a 1 / 2 um
+* line by about 22 ps a cell and reverses the step. The wider devices also cut
+* the delay mismatch of a cell by about 1.4.
 .subckt tdc_fast in out mid vdd vss
 xn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -42,13 +44,13 @@ cmid mid vss 1f
 * of gate with the 2 / 4 um inverters at tt.
 .subckt tdc_slow in out mid vdd vss
 xcell in out mid vdd vss tdc_fast
-* 4 um, with the flop clock load on every fb tap, sets the step near 8.3 ps at
-* tt and 10 ps at ss
+* 4 um, with the flop clock load on every fb tap, sets the step to 7.8 ps at
+* tt and 9.7 ps at ss, leaving room for the slower drawn lines under 15 ps
 xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tdc_slow
 
-* The offset cell keeps the 1 / 2 um inverters, so the dither loads on its mid
-* node still move it by about a quarter step a unit.
+* The offset cell keeps the 1 / 2 um inverters of the first line, which sets
+* the dither and trim per um of gate on its mid node.
 .subckt tdc_offset in out mid vdd vss
 xn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -75,13 +77,15 @@ cstack vss_a vss 0.5f
 * StrongARM latch sampling d against db on the rising edge of clk, then an SR
 * latch that holds q while the latch precharges.
 .subckt tdc_flop clk d db q vdd vss
-* 1 um tail. The input pair, cross pairs and bypasses are at four times the
-* area of minimum-length devices, because their mismatch sets the offset of
-* each threshold (about 2.9 ps rms a threshold at 1/0.15 um, half that here).
+* 1 um tail. The input, cross and bypass pairs have four times the gate area
+* of the first cut, because their mismatch sets each threshold's offset: about
+* 2.9 ps rms at 1/0.15 um, and about half that here. With the lines, the step
+* scatters about 2.1 ps rms over eight tt mismatch samples.
 xtail tail clk vss  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin1  x1   d   tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin2  x2   db  tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1.68/0.3 um cross pairs, which resolve in about 1 ns into the SR latch
+* 1.68/0.3 um cross pairs. The code is valid 0.94 ns after the reference edge
+* at tt and 1.29 ns at ss, well before the sample 5 ns after it.
 xnc1  outn outp x1  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xnc2  outp outn x2  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpc1  outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -125,11 +129,12 @@ xif fb  armb ft0 vdd vss tdc_input
 * offset delay
 xoff r0 rt0 rom vdd vss tdc_offset
 
-* dither loads, 0.6 and 1.2 um gates for one and two quarter steps
-xsw0 rom dither0 dl0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsw1 rom dither1 dl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcd0 vss dl0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xcd1 vss dl1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* Dither switches with no load behind them. Their own gate and drain on rom
+* give one and two quarter steps (1.87 ps a unit at tt). A minimum gate load
+* behind each switch gave 2.28 ps, a third of a step, where the second offset
+* inverter drives the heavier tap 0.
+xsw0 rom dither0 dl0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw1 rom dither1 dl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * vernier lines, fast on ref and slow on fb
 * xr7 and xf7 only load tap 7 like the taps before it, and xr7 also gives rm7.
@@ -163,8 +168,6 @@ xs0 ft0 rt0 rm0 q7 vdd vss tdc_flop
 * wire loads, 2 fF for a tap that runs to its flop or for armb, 1 fF otherwise
 carmb armb vss 2f
 cr0   r0   vss 1f
-cdl0  dl0  vss 0.5f
-cdl1  dl1  vss 0.5f
 crt0  rt0  vss 2f
 crt1  rt1  vss 2f
 crt2  rt2  vss 2f
