@@ -45,7 +45,7 @@ cmid mid vss 1f
 .subckt tdc_slow in out mid vdd vss
 xcell in out mid vdd vss tdc_fast
 * 4 um, with the flop clock load on every fb tap, sets the step to 7.8 ps at
-* tt and 9.7 ps at ss, leaving room for the slower drawn lines under 15 ps
+* tt and 9.8 ps at ss, leaving room for the slower drawn lines under 15 ps
 xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tdc_slow
 
@@ -84,8 +84,8 @@ cstack vss_a vss 0.5f
 xtail tail clk vss  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin1  x1   d   tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin2  x2   db  tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1.68/0.3 um cross pairs. The code is valid 0.94 ns after the reference edge
-* at tt and 1.29 ns at ss, well before the sample 5 ns after it.
+* 1.68/0.3 um cross pairs. The code is valid 0.96 ns after the reference edge
+* at tt and 1.41 ns at ss, well before the sample 5 ns after it.
 xnc1  outn outp x1  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xnc2  outp outn x2  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpc1  outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
