@@ -13,8 +13,9 @@
 xin  inb   in   vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * minimum, the falling pin edge has the half period
 xip  inb   in   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 5 um in series gives ft0 the 76 ps edge of a line tap at tt, so that tap 0
-* steps like the others
+* 5 um in series gives ft0 a 105 ps edge at tt, where a line tap has 60 ps.
+* The first cell of either line is about 10 ps slower for it, so tap 0 still
+* steps within about 1.5 ps of the others.
 xpa  out   inb  stack vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpb  stack armb vdd  vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * light pull-downs, which only reset the line
@@ -26,29 +27,39 @@ cstack stack vss 0.5f
 .ends tdc_input
 
 * ---------------------------------------------------------------- delay cells
-* Line inverters are 1 / 2 um, the tt inverter of tables/inverter_delay.csv
-* (25 ps at fanout 1), wider than minimum to keep delay mismatch under a step.
+* Line inverters are 2 / 4 um, twice the tt inverter of tables/inverter_delay.csv.
+* The flop's 2/0.3 um input pair loads every fast tap, which slows a 1 / 2 um
+* line by about 22 ps a cell and reverses the step. The wider devices also cut
+* the delay mismatch of a cell by about 1.4.
 .subckt tdc_fast in out mid vdd vss
-xn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * local net
 cmid mid vss 1f
 .ends tdc_fast
 
-* A gate load on mid tracks the line devices over corners. The fanout rows of
-* tables/inverter_delay.csv give about 4.7 ps a um of gate at tt.
+* A gate load on mid tracks the line devices over corners, about 2.2 ps a um
+* of gate with the 2 / 4 um inverters at tt.
 .subckt tdc_slow in out mid vdd vss
 xcell in out mid vdd vss tdc_fast
-* 0.42 um, with the flop clock load on every fb tap sets the step near 10 ps at tt
-xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 4 um, with the flop clock load on every fb tap, sets the step to 7.8 ps at
+* tt and 9.8 ps at ss, leaving room for the slower drawn lines under 15 ps
+xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tdc_slow
 
+* The offset cell keeps the 1 / 2 um inverters of the first line, which sets
+* the dither and trim per um of gate on its mid node.
 .subckt tdc_offset in out mid vdd vss
-xcell in out mid vdd vss tdc_fast
-* 1.3 um, trimmed in the bench to put the threshold between codes 3 and 4 at zero error
-xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.6 um, trimmed in the bench to put the threshold between codes 3 and 4 at zero error
+xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
+* local net
+cmid mid vss 1f
 .ends tdc_offset
 
 * ---------------------------------------------------------------- NAND2
@@ -66,21 +77,25 @@ cstack vss_a vss 0.5f
 * StrongARM latch sampling d against db on the rising edge of clk, then an SR
 * latch that holds q while the latch precharges.
 .subckt tdc_flop clk d db q vdd vss
-* 1 um tail and input pair, whose offset is well under 1 ps on a 45 mV/ps data edge
+* 1 um tail. The input, cross and bypass pairs have four times the gate area
+* of the first cut, because their mismatch sets each threshold's offset: about
+* 2.9 ps rms at 1/0.15 um, and about half that here. With the lines, the step
+* scatters about 2.1 ps rms over eight tt mismatch samples.
 xtail tail clk vss  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin1  x1   d   tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin2  x2   db  tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.84 um cross pairs, which resolve in about 100 ps into the SR latch
-xnc1  outn outp x1  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnc2  outp outn x2  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpc1  outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpc2  outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin1  x1   d   tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin2  x2   db  tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.68/0.3 um cross pairs. The code is valid 0.96 ns after the reference edge
+* at tt and 1.41 ns at ss, well before the sample 5 ns after it.
+xnc1  outn outp x1  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xnc2  outp outn x2  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpc1  outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpc2  outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * The data edge lands inside the evaluation near a threshold and turns off the
 * input device of the side that was falling. These clocked bypasses keep both
 * sides of the latch regenerating, or it can hang for nanoseconds.
-xby1  x1   clk tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xby2  x2   clk tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xby1  x1   clk tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xby2  x2   clk tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * precharge, minimum width with 5 ns to settle
 xpr1  outn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -114,11 +129,12 @@ xif fb  armb ft0 vdd vss tdc_input
 * offset delay
 xoff r0 rt0 rom vdd vss tdc_offset
 
-* dither loads, 0.6 and 1.2 um gates for one and two quarter steps
-xsw0 rom dither0 dl0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsw1 rom dither1 dl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcd0 vss dl0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xcd1 vss dl1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* Dither switches with no load behind them. Their own gate and drain on rom
+* give one and two quarter steps (1.87 ps a unit at tt). A minimum gate load
+* behind each switch gave 2.28 ps, a third of a step, where the second offset
+* inverter drives the heavier tap 0.
+xsw0 rom dither0 dl0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw1 rom dither1 dl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * vernier lines, fast on ref and slow on fb
 * xr7 and xf7 only load tap 7 like the taps before it, and xr7 also gives rm7.
@@ -152,8 +168,6 @@ xs0 ft0 rt0 rm0 q7 vdd vss tdc_flop
 * wire loads, 2 fF for a tap that runs to its flop or for armb, 1 fF otherwise
 carmb armb vss 2f
 cr0   r0   vss 1f
-cdl0  dl0  vss 0.5f
-cdl1  dl1  vss 0.5f
 crt0  rt0  vss 2f
 crt1  rt1  vss 2f
 crt2  rt2  vss 2f
