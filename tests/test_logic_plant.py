@@ -71,10 +71,10 @@ def test_divider_reset_and_dco_off_stop_the_edges(ss):
 
 # ---------------------------------------------------------------- TDC
 
-@pytest.mark.parametrize("error_ps, dither, word", [(0.0, 0, 0b111), (20.0, 0, 0b11111),
-                                                    (-25.0, 0, 0b1), (0.0, 3, 0b11)])
+@pytest.mark.parametrize("error_ps, dither, word", [(0.0, 0, 0b1111), (20.0, 0, 0b111111),
+                                                    (-25.0, 0, 0b1), (0.0, 3, 0b111)])
 def test_tdc_word(ss, error_ps, dither, word):
-    # ss thresholds -30.79 -20.94 -8.52 2.06 14.20 ... ps, 3.512 ps a dither unit
+    # ss thresholds -30.90 -23.33 -13.21 -3.24 7.07 17.24 ... ps, 3.43 ps a dither unit
     plant = Plant(ss)
     reference = 5 * PERIOD
     plant.edges = [reference - PERIOD, reference + error_ps * 1e-12, reference + PERIOD]

@@ -23,9 +23,9 @@ points = [
 ]
 
 [tdc]
-run            = "tdc bench at ff, schematic, sign-off run of commit fe0deeb, tdc_sweep.txt through measure.tdc's threshold function; step 8.318 ps, offset -2.641 ps, dither 2.486 ps"
-thresholds_ps  = [-24.46, -16.78, -8.79, -2.64, 7.06, 15.23, 23.63, 33.76]
-dither_step_ps = 2.486
+run            = "tdc bench at ff with its dither run (signoff sim signoff/foscholder.toml tdc --corner ff --at dither=1), schematic of the TDC sized for matching, tdc_sweep.txt through measure.tdc's threshold function; step 6.364 ps, offset 5.02 ps, dither 1.47 ps"
+thresholds_ps  = [-12.83, -6.76, -0.66, 5.02, 11.20, 17.29, 25.69, 31.71]
+dither_step_ps = 1.47
 
 [divider]
 # The loop bench prints the release delay at ff but not the divider latency,

@@ -35,9 +35,9 @@ points = [
 ]
 
 [tdc]
-run            = "model bench at ss, schematic, line 'tdc: thresholds'"
-thresholds_ps  = [-30.79, -20.94, -8.52, 2.06, 14.20, 24.29, 34.52, 49.70]
-dither_step_ps = 3.512
+run            = "tdc bench at ss with its dither run (signoff sim signoff/foscholder.toml tdc --corner ss --at dither=1), schematic of the TDC sized for matching, tdc_sweep.txt through measure.tdc's threshold function; step 9.767 ps, offset -3.24 ps, dither 3.43 ps"
+thresholds_ps  = [-30.90, -23.33, -13.21, -3.24, 7.07, 17.24, 27.06, 37.47]
+dither_step_ps = 3.43
 
 [divider]
 run              = "model bench at ss, schematic, line 'divider: first feedback edge'"

@@ -29,11 +29,9 @@ points = [
 ]
 
 [tdc]
-# That model bench run stopped before its TDC fit, so the thresholds are those
-# of the tdc bench's sweep, taken by measure.tdc's own threshold function.
-run            = "tdc bench at tt (signoff sim signoff/foscholder.toml tdc --corner tt), schematic, tdc_sweep.txt; step 9.476 ps, offset 0.628 ps, dither 2.181 ps"
-thresholds_ps  = [-26.98, -17.55, -9.25, 0.63, 8.95, 18.85, 29.34, 39.35]
-dither_step_ps = 2.181
+run            = "tdc bench at tt with its dither run (signoff sim signoff/foscholder.toml tdc --corner tt --at dither=1), schematic of the TDC sized for matching, tdc_sweep.txt through measure.tdc's threshold function; step 7.812 ps, offset 0.73 ps, dither 1.82 ps"
+thresholds_ps  = [-21.24, -13.54, -7.35, 0.73, 8.86, 16.84, 25.00, 33.45]
+dither_step_ps = 1.82
 
 [divider]
 run              = "model bench at tt, schematic, line 'divider: first feedback edge'"
