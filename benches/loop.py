@@ -49,7 +49,6 @@ FIT_FINE      = (16, 48)    # band search
 FIT_SPAN      = 4           # final fit, fine codes either side of the lock code
 FIT_RECENTRE  = 2           # final fit again when the lock code lands farther off its centre
 FIT_SEGMENT   = 15e-9       # band and fine code held, then the next pair
-FIT_SETTLE    = 30e-9       # final fit, first pair held this much longer
 FIT_WINDOW    = 6e-9        # measured at the end of each segment
 FINE_RANGE    = (12, 52)    # lock codes the drift tracking keeps
 COARSE_STEP   = 20e6        # design value, used only to pick the next band to try
@@ -184,8 +183,8 @@ def fit_segments(band, fine_codes):
     return [(band, low), (band, high), (neighbour, high)]
 
 
-def fit_deck(environment, band, fine_codes, tail, settle=0.0):
-    """The clock path alone, stepping through the fit segments after settle."""
+def fit_deck(environment, band, fine_codes, tail):
+    """The clock path alone, stepping through the fit segments."""
     segments = fit_segments(band, fine_codes)
     levels = [start_levels(code_band, fine, tail) for code_band, fine in segments]
     sources = []
@@ -196,14 +195,14 @@ def fit_deck(environment, band, fine_codes, tail, settle=0.0):
         else:
             points = [f"0 {values[0]}"]
             for index in range(1, len(values)):
-                step = settle + index * FIT_SEGMENT
+                step = index * FIT_SEGMENT
                 points.append(f"{step:.4e} {values[index - 1]} {step + 50e-12:.4e} {values[index]}")
             sources.append(f"v_{line} s_{line} 0 pwl({' '.join(points)})")
         sources.append(f"r_{line} s_{line} {line} 2k")
     for line in ("bias_en", "dco_en", "div_rst", "out_en"):
         sources.append(f"v_{line} s_{line} 0 {{vdd}}")
         sources.append(f"r_{line} s_{line} {line} 2k")
-    stop = settle + len(segments) * FIT_SEGMENT
+    stop = len(segments) * FIT_SEGMENT
     return "\n".join([
         header(f"foscholder DCO fit at band {band}, fine {fine_codes[0]} and {fine_codes[1]}, "
                f"tail {tail}", environment, reference_source(stop)),
@@ -294,17 +293,17 @@ def frequency(time, value, start, stop):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def fit_run(folder, environment, band, fine_codes, tail, name, settle=0.0):
+def fit_run(folder, environment, band, fine_codes, tail, name):
     """Frequencies of the fit segments, the slopes and the fine code of 3.2 GHz.
 
     The slopes are signed, per fine code and per band.
     """
     segments = fit_segments(band, fine_codes)
-    cpu = ngspice(folder, name, fit_deck(environment, band, fine_codes, tail, settle), "fit",
-                  (settle + len(segments) * FIT_SEGMENT) / REF_PERIOD)
+    cpu = ngspice(folder, name, fit_deck(environment, band, fine_codes, tail), "fit",
+                  len(segments) * FIT_SEGMENT / REF_PERIOD)
     table = read_table(folder / "fit.txt")
     time, value = table["time"], table[list(table)[1]]
-    ends = [settle + (index + 1) * FIT_SEGMENT for index in range(len(segments))]
+    ends = [(index + 1) * FIT_SEGMENT for index in range(len(segments))]
     measured = [frequency(time, value, end - FIT_WINDOW, end) for end in ends]
     low, high = fine_codes
     per_code = (measured[0] - measured[1]) / (high - low)
@@ -348,10 +347,10 @@ def fit_presets(folder, environment):
     the fine code FIT_SPAN either side of the lock code. The fine bank bends
     enough that a line through 16 and 48 put 3.2 GHz 0.35 codes low at tt
     (schematic), and the model's phase error integrates that at about 1 ps a
-    reference cycle. The tail and bias drift after the start for longer than
-    a segment (0.8 MHz at one code from 9-15 ns to 54-60 ns at ff), so the
-    final fit holds its first pair FIT_SETTLE longer, as the loop has by its
-    first compared edge.
+    reference cycle. Every segment is read 9 to 15 ns after a start or a code
+    step, as the loop sees its DCO. Held 30 ns longer, the first pair read a
+    settled frequency (0.8 MHz lower at ff), and at ff the model then set the
+    same codes as the transistors but drifted 1 to 2 ps a cycle behind them.
     """
     from benches.tail_cal import calibrate_tail
 
@@ -376,7 +375,7 @@ def fit_presets(folder, environment):
                   flush=True)
         centre, codes = near_codes(expected)
         fit, more = fit_run(folder, environment, band, codes, tails[band],
-                            f"fit_{band}_{centre}", FIT_SETTLE)
+                            f"fit_{band}_{centre}")
         cpu += more
         expected = fit["lock_fine"]
         if not in_fine_range(expected):

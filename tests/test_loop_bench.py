@@ -102,18 +102,15 @@ def source_line(text, name):
     return next(line for line in text.splitlines() if line.startswith(f"v_{name} "))
 
 
-def test_fit_deck_holds_the_first_pair_through_the_settle():
+def test_fit_deck_steps_codes_at_each_segment():
     environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
     # fine 19 to 27 raises the third thermometer line, band 13 to 14 the fourteenth coarse line
-    settled = fit_deck(environment, 13, (19, 27), 11, 30e-9)
-    assert "pwl(0 0 4.5000e-08 0 4.5050e-08 {vdd}" in source_line(settled, "fine_seg5")
-    assert "6.0000e-08 0 6.0050e-08 {vdd})" in source_line(settled, "coarse_th13")
-    assert ".tran 6.2500e-12 7.5000e-08" in settled
-    assert source_line(settled, "tail0") == "v_tail0 s_tail0 0 {vdd}"
-    assert source_line(settled, "tail2") == "v_tail2 s_tail2 0 0"
-    plain = fit_deck(environment, 13, (19, 27), 11)
-    assert "pwl(0 0 1.5000e-08 0 1.5050e-08 {vdd}" in source_line(plain, "fine_seg5")
-    assert ".tran 6.2500e-12 4.5000e-08" in plain
+    deck = fit_deck(environment, 13, (19, 27), 11)
+    assert "pwl(0 0 1.5000e-08 0 1.5050e-08 {vdd}" in source_line(deck, "fine_seg5")
+    assert "3.0000e-08 0 3.0050e-08 {vdd})" in source_line(deck, "coarse_th13")
+    assert ".tran 6.2500e-12 4.5000e-08" in deck
+    assert source_line(deck, "tail0") == "v_tail0 s_tail0 0 {vdd}"
+    assert source_line(deck, "tail2") == "v_tail2 s_tail2 0 0"
 
 
 def test_near_codes_centre_on_the_lock_code_inside_the_range():
