@@ -1,13 +1,12 @@
 # ----------------------------------------------------------------------------
 # dco.py -- DCO bands, tail calibration, pushing and pair stress
 # ----------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
+from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table, run_folder
 
 # ---------------------------------------------------------------- bench facts
 BANDS = 32
@@ -421,10 +420,7 @@ def load(folder, from_rest):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is not set")
-    folder = Path(folder)
+    folder = run_folder()
     from_rest = schedule(folder / LOG_FILE)
 
     figures, results, calibration = evaluate(load(folder, from_rest), from_rest)

@@ -1,14 +1,13 @@
 # ----------------------------------------------------------------------------
 # dco_ramp.py -- DCO swing and stress after a temperature ramp
 # ----------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from measure.dco import GUARD, LOCK_GHZ, TAIL_BITS, WINDOW, amplitude, frequency, tail_code, window
-from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
+from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table, run_folder
 
 WAVE_FILE = "dco_ramp_wave.txt"
 STAT_FILE = "ngspice_stat.txt"
@@ -55,10 +54,7 @@ def evaluate(table):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is not set")
-    folder = Path(folder)
+    folder = run_folder()
     figures, setting = evaluate(read_table(folder / WAVE_FILE, COLUMNS))
     print(f"setting: ramp slot at tail code {setting['code']} in band {setting['band']}, "
           f"fine 0 {setting['fine_zero'] / 1e9:.4f} GHz, fine 63 {setting['fine_top'] / 1e9:.4f} GHz")

@@ -1,13 +1,12 @@
 # ----------------------------------------------------------------------------
 # duty.py -- duty of the clock driver outputs at 3.2 GHz
 # ----------------------------------------------------------------------------
-import os
 from pathlib import Path
 
 import numpy as np
 
 from measure.divider import release_time
-from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
+from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table, run_folder
 
 INPUT_GHZ = 3.2
 SETTLE = 2e-9
@@ -85,10 +84,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is not set")
-    for name, value in measure(folder).items():
+    for name, value in measure(run_folder()).items():
         emit(name, value)
 
 

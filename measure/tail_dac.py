@@ -1,13 +1,12 @@
 # ----------------------------------------------------------------------------
 # tail_dac.py -- tail DAC steps and their linearity
 # ----------------------------------------------------------------------------
-import os
 import re
 from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasurementError, cpu_seconds, emit
+from measure.waveform import MeasurementError, cpu_seconds, emit, run_folder
 
 CODES = 32
 LINE = re.compile(r"^tail code (\d+) current (\S+) A\s*$", re.MULTILINE)
@@ -61,10 +60,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is not set")
-    for name, value in measure(folder).items():
+    for name, value in measure(run_folder()).items():
         emit(name, value)
 
 

@@ -13,6 +13,14 @@ class MeasurementError(Exception):
     pass
 
 
+def run_folder():
+    """The run folder that signoff names for a post script."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
 def read_table(path, names=None):
     """Read a wrdata file written with wr_singlescale and wr_vecnames set."""
     try:
