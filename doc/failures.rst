@@ -186,7 +186,22 @@ The TDC's pins went straight into NAND gates, so its zero moved with the edges o
 5.5 Mismatch rows missed on a new draw
 --------------------------------------
 
-With the reference buffer and a TSPC stage in the tdc bench, the eight mismatch samples draw other values for the line and flop devices. Sample 3 placed the thresholds of taps 0 and 1 within one 2 ps sweep bin, and samples 4 and 6 gave 1.08 and 1.002 LSB of INL. A copy of the bench that gives the line and flop devices the same draws in both designs showed the TDC before its input cells failing alike (worst 0.93 LSB against 0.98 LSB), so the earlier pass depended on the draw. The lines and flops scatter about 3.3 ps a step, of which a flop gives about 2.3 ps. Rows tdc_step_mismatch and tdc_inl_mismatch stand in signoff/pending. The fix is a wider flop input pair and longer bypass devices (1.5 ps in a 12-seed trial of one flop), with the lines re-sized for the added tap load.
+With the reference buffer and a TSPC stage in the tdc bench, the eight mismatch samples draw other values for the line and flop devices. Sample 3 placed the thresholds of taps 0 and 1 within one 2 ps sweep bin, and samples 4 and 6 gave 1.08 and 1.002 LSB of INL. A copy of the bench that gives the line and flop devices the same draws in both designs showed the TDC before its input cells failing alike (worst 0.93 LSB against 0.98 LSB), so the earlier pass depended on the draw. The lines and flops scatter about 3.3 ps a step, of which a flop gives about 2.3 ps. Rows tdc_step_mismatch and tdc_inl_mismatch stood in signoff/pending until the flops and lines were resized (5.6).
+
+5.6 Larger flop reversed the lines' delays
+------------------------------------------
+
+The flop's input, cross-coupled and bypass pairs were made four times larger (2/0.3, 1.68/0.3 and 0.84/0.3 µm) to cut their offset of about 2.9 ps a threshold. The input pair loads the fast line and the bypass pair the slow line, so the fast line slowed by 21.6 ps a cell and the slow line by 5 ps, the step fell to 2.3 ps and the thresholds came out of order. Both lines' inverters are now 2/4 µm and the slow line carries a 4 µm load. The tdc bench gives a step of 7.81, 9.77 and 6.36 ps and an INL of 0.22, 0.23 and 0.27 LSB at tt, ss and ff, and on the eight tt mismatch samples steps of 6.97 to 8.60 ps and at most 0.66 LSB of INL (signoff sim, schematic). The scatter of lines and flops together is 2.1 ps a step, against 3.3 ps before.
+
+5.7 Dither unit a third of a step
+---------------------------------
+
+With the 2/4 µm lines, the offset cell's second inverter drives a heavier tap 0, and the dither loads behind their switches then moved the zero by a third of a step a unit. The loads were removed and the switches alone (0.42 and 0.84 by 0.3 µm) give 1.87 ps a unit at tt, about a quarter of a step.
+
+5.8 In-loop zero read from a gap
+--------------------------------
+
+The whole ff loop read its in-loop TDC zero at -7.95 ps against the tdc bench's -2.64 ps, and with the resized TDC at -7.59 ps against 5.02 ps. No drive of the bench differs from the loop's. A fine sweep with 0.25 ps bins puts the 3/4 threshold at 4.41 ps with the bench's drive and at 4.40 ps with a deck that drives the TDC from the real divider chain and reference buffer as the loop does. The in-loop figure is the midpoint of the gap between the dither-0 cycles on either side of the threshold, and after the start no such cycle read below code 4, so the figure is the middle of a 22 ps gap. Taking every cycle with its dither shift removed puts the threshold at 2.2 ps, which leaves about 2.2 ps (0.35 of a step) unexplained. The tdc bench's zero is itself only as fine as its 2 ps sweep bins. The estimate in measure/loop.py has not been changed yet.
 
 6. Controller and co-simulation
 ===============================
@@ -272,7 +287,22 @@ At ss the divider counted a first DCO edge only if it came at least about 130 ps
 7.10 Start error of 20 to 40 ps out of reach at ss and ff
 ---------------------------------------------------------
 
-The delay from the divider's release to the first feedback edge, less the reference period, is -50.6 ps at ss, -215.5 ps at tt and -336.0 ps at ff, and the DCO's start phase moves the first edge only within one DCO period. The start errors that the transistor runs can reach therefore begin at 79 ps at ss and end at about -24 ps at ff. The ten-cycle runs start at 119.5 ps (ss) and -33.6 ps (ff), so at ss the TDC saturates for their first cycles, and the runs are not the small-error start in lock that the plan names. The whole loops at ss and ff still locked, at cycles 71 and 68 (doc/loop_corners.rst). The settling runs, whose fitted divider is released from the bench, start at 29.1 to 32.4 ps at every corner. This is open.
+The delay from the divider's release to the first feedback edge, less the reference period, is -50.6 ps at ss, -215.5 ps at tt and -336.0 ps at ff, and the DCO's start phase moves the first edge only within one DCO period. The start errors that the kick could reach began at 79 ps at ss and ended at about -24 ps at ff, so the ten cycles started at 119.5 ps at ss with the TDC saturated, at -33.6 ps at ff with code 0 for three cycles, and at ss and -40 °C 362 ps late with the TDC saturated throughout. The kick now puts the last DCO edge before the first counted one 40 ps ahead of the release, clear of the race of 7.9, and the reference source (a PWL) moves only the reference edges from the first compared one on. The aim is 2.5 of the corner's own TDC steps above the zero that the first compared cycle's dither sets, and the loop bench prints ten_start_error_ps, ten_start_steps and ten_first_code at every corner.
+
+7.11 Start aimed at the undithered zero
+---------------------------------------
+
+Aimed 2.5 steps above the undithered zero, the ss ten cycles gave a step_error_pct of 21.03 (tail code 7). The first compared cycle carries dither 3, which moves the thresholds 8.2 ps at ss, so the aim sat 1.7 ps below the model's 5/6 threshold and the model read 5 where the transistors read 6. The aim is now taken from the dithered zero, and the same run gave 13.56 %.
+
+7.12 Fit read while the DCO still drifts
+----------------------------------------
+
+At one code at ff the DCO drifts 0.8 MHz between 9 to 15 ns and 54 to 60 ns after the start, and two overlapping fits disagreed by 0.6 codes. Holding the fit's first codes 30 ns longer brought step_error_pct to 10.79 % (tt, ten cycles) and 6.70 % (ss), but at ff the model then fell 1 to 2 ps a cycle behind the transistors and gave 30.15 %. The hold was taken out, and every fit segment is now read 9 to 15 ns after its start or code step, as the loop sees its DCO. The fit's reading still scatters by 0.2 to 0.5 MHz between decks, which keeps step_error_pct at about 5 to 16 % on the ten cycles. Reading each segment just after a code step from a settled DCO, stepping every 10 ns as the loop does, is the next step.
+
+7.13 Pilot compared more edges than it ran
+------------------------------------------
+
+``make loop-pilot`` failed in its model comparison, which asked for 61 compared edges from an 11-edge run. The comparison window is now limited to the cycles run.
 
 8. Benches and CI
 =================
