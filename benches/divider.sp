@@ -10,7 +10,7 @@ divider bench: CML buffer, converter, TSPC chain and clock drivers
 .control
 set wr_singlescale
 set wr_vecnames
-set sweep = ( 2.8 3.2 3.4 3.6 3.8 4.0 )
+set sweep = ( 2.8 3.2 3.6 4.0 )
 echo $sweep > sweep.txt
 
 foreach f $sweep
