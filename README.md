@@ -21,46 +21,50 @@ The controller brings the loop up from reset in steps: the bias, the DCO at mid 
 
 ## 1. Results
 
-The figures below come from the schematic (no block is drawn yet) and, for the loop rows of the model bench, from the edge-by-edge loop model with its blocks measured on the schematic at the corner. They come from a CI trial, `.ci/run` in a fresh clone of commit 8d042e0 with an empty HOME, which runs `signoff run signoff/foscholder.toml`. Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
+The figures below come from the schematic (no block is drawn yet) and, for the loop rows of the model bench, from the edge-by-edge loop model with its blocks measured on the schematic at the corner. They come from a CI trial, `.ci/run` in a fresh clone of commit b7e4237 with an empty HOME, which runs `signoff run signoff/foscholder.toml`. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11, 11 and 10 in the lock band at tt, ss and ff, at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| DCO lowest frequency (GHz) | at most 3.12 | 2.884 | 2.706 | 3.083 | dco, three temperatures, worst |
-| DCO highest frequency (GHz) | at least 3.28 | 3.511 | 3.328 | 3.714 | dco, three temperatures, worst |
-| Least band overlap (%) | at least 30 | 61.6 | 61.9 | 61.3 | dco, three temperatures, worst |
-| Least band overlap, 3 mismatch samples (%) | at least 30 | 61.6 | | | dco, tt samples 1 to 3 |
-| Lower mode after a restart in every band | 1 | 1 | 1 | 1 | dco, three temperatures |
-| Pair peak drain-source voltage (V) | at most 2.0 (project row) | 1.351 | 1.384 | 1.307 | dco, three temperatures, worst |
-| Pair peak drain-gate voltage (V) | at most 2.0 (project row) | 1.798 | 1.848 | 1.827 | dco, three temperatures, worst |
-| Calibrated primary swing over bands, least to greatest (V) | | 0.653 to 0.851 | 0.596 to 0.861 | 0.651 to 0.868 | dco, three temperatures |
-| Swing in the lock band, calibrated at the other temperature end (V) | | 0.728 to 0.775 | 0.750 to 0.811 | 0.718 to 0.787 | dco, three temperatures |
-| Coarse step over fine LSB | | 23.15 to 23.44 | 23.05 to 23.20 | 22.93 to 23.24 | dco, three temperatures |
-| TDC step (ps) | at most 15 at ss | 9.48 | 11.16 | 8.32 | tdc, own temperature |
-| TDC INL (LSB) | at most 1 at ss | 0.21 | 0.33 | 0.38 | tdc, own temperature |
-| TDC step, 8 mismatch samples, worst (ps) | at most 15 | not met (sample 3 unmeasured, others 11.20 at most) | | | tdc, tt samples 1 to 8 |
-| TDC INL, 8 mismatch samples, worst (LSB) | at most 1 | 1.08 (not met, sample 3 unmeasured) | | | tdc, tt samples 1 to 8 |
+| DCO lowest frequency (GHz) | at most 3.12 | 2.885 | 2.705 | 3.084 | dco, three temperatures, worst |
+| DCO highest frequency (GHz) | at least 3.28 | 3.508 | 3.325 | 3.714 | dco, three temperatures, worst |
+| Least band overlap (%) | at least 30 | 61.5 | 61.5 | 61.2 | dco, three temperatures, worst |
+| Least band overlap, 3 mismatch samples (%) | at least 30 | 62.1 | | | dco, tt samples 1 to 3, one calibrated code |
+| Lower mode after a start from rest in every band | 1 | 1 | 1 | 1 | dco, three temperatures |
+| Pair peak drain-source voltage (V) | at most 2.0 (project row) | 1.351 | 1.363 | 1.329 | dco, three temperatures, worst |
+| Pair peak drain-gate voltage (V) | at most 2.0 (project row) | 1.737 | 1.689 | 1.817 | dco, three temperatures, worst |
+| Pair peak drain-source and drain-gate voltage, 3 mismatch samples (V) | at most 2.0 (project rows) | 1.363, 1.695 | | | dco, tt samples 1 to 3 |
+| Calibrated primary swing over bands, least to greatest (V) | | 0.668 to 0.763 | 0.612 to 0.716 | 0.720 to 0.835 | dco, three temperatures |
+| Mid-band calibrated swing, 3 mismatch samples (V) | | 0.689 to 0.712 | | | dco, tt samples 1 to 3 |
+| Coarse step over fine LSB | | 23.16 to 23.36 | 23.06 to 23.33 | 23.40 to 23.55 | dco, three temperatures |
+| Tail DAC worst step (LSB) | at most 0.5 (project row) | 0.015 | 0.022 | 0.013 | tail_dac, three temperatures, worst |
+| TDC step (ps) | at most 15 at ss | 7.81 | 9.77 | 6.36 | tdc, own temperature |
+| TDC INL (LSB) | at most 1 at ss | 0.22 | 0.23 | 0.27 | tdc, own temperature |
+| TDC step, 8 mismatch samples, worst (ps) | at most 15 | 8.60 | | | tdc, tt samples 1 to 8 |
+| TDC INL, 8 mismatch samples, worst (LSB) | at most 1 | 0.66 | | | tdc, tt samples 1 to 8 |
 | Divider highest frequency (GHz) | at least 3.6 (project row) | 4.0 | 4.0 | 4.0 | divider, three temperatures, swept to 4.0 GHz |
-| 1.6 GHz output duty (%) | 45 to 55 (project row) | 48.4 to 50.1 | 48.2 to 50.4 | 48.5 to 49.8 | divider, three temperatures |
-| 800 MHz output duty (%) | 45 to 55 (project row) | 49.6 to 50.2 | 49.4 to 50.0 | 49.7 to 50.2 | divider, three temperatures |
-| Closed loop locked on transistors | 1 at tt | 1 (lock at cycle 67) | | | loop, tt, 130 cycles |
-| Settling run locked | 1 | 1 (cycle 67) | 1 (cycle 65) | 1 (cycle 69) | loop |
+| 1.6 GHz output duty (%) | 45 to 55 (project row) | 48.4 to 50.1 | 48.2 to 50.4 | 48.5 to 49.8 | duty, three temperatures |
+| 800 MHz output duty (%) | 45 to 55 (project row) | 49.6 to 50.2 | 49.4 to 50.0 | 49.7 to 50.2 | duty, three temperatures |
+| Closed loop locked on transistors | 1 at tt | 1 (lock at cycle 69) | | | loop, tt, 130 cycles |
+| Settling run locked | 1 | 1 (cycle 68) | 1 (cycle 67) | 1 (cycle 67) | loop |
 | Ten transistor cycles count 32 | 1 | 1 | 1 | 1 | loop |
 | Ten transistor cycles correct with the right sign | 1 | 1 | 1 | 1 | loop |
-| Model against transistors, phase step (%) | at most 20 | 18.96 | 4.25 | 15.91 | loop, model and schematic |
-| Closed-loop power, analog top (mW) | at most 30 at tt | 10.49 | | | loop, tt, last 50 cycles |
-| Loop bandwidth (MHz) | 0.7 to 2.5 | 1.70 | 1.82 | 2.34 | model, in the measured gains |
-| Jitter peaking (dB) | at most 1.5 | 0.56 | 0.58 | 0.25 | model, in the measured gains |
-| Integrated jitter, 10 kHz to 50 MHz (ps, estimate) | at most 2.5, stretch 2.0, at ss | | 1.83 | | model |
-| Cold start to lock (µs) | at most 40 | 32.53 | 32.29 | 32.75 | model, 8 start phases |
-| Resume after standby and a 20 °C shift (µs) | at most 4 | 1.98 | 1.58 | 1.20 | model |
+| Ten-cycle start, in TDC steps above the dithered zero (first code) | | 2.50 (6) | 2.50 (6) | 2.49 (6) | loop |
+| Model against transistors, phase step (%) | at most 20 | 10.52 | 8.80 | 10.32 | loop, model and schematic |
+| Closed-loop power, analog top (mW) | at most 30 at tt | 12.57 | | | loop, tt, last 50 cycles, tail code 11 |
+| DCO phase noise at 1 MHz (dBc/Hz, estimate) | | -123.4 | -122.3 | -124.5 | model, lock band, calibrated tail code |
+| Loop bandwidth (MHz) | 0.7 to 2.5 | 1.53 | 1.79 | 1.74 | model, in the measured gains |
+| Jitter peaking (dB) | at most 1.5 | 0.78 | 0.45 | 0.40 | model, in the measured gains |
+| Integrated jitter, 10 kHz to 50 MHz (ps, estimate) | at most 2.5, stretch 2.0, at ss | | 1.56 | | model |
+| Cold start to lock (µs) | at most 40 | 34.21 | 33.98 | 34.32 | model, 8 start phases, calibration included |
+| Resume after standby and a 20 °C shift (µs) | at most 4 | 1.94 | 1.78 | 2.28 | model |
 | Lock drops over a -40 to 125 °C ramp in 10 ms | 0 | 0 | 0 | 0 | model, ratio at 0.85, 1 and 1.15 times |
 | Failed logic cases | 0 | 0 | | | logic, 15 cases |
 | Reference out of range flagged | 1 | 1 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 
-The own temperatures of the corners are 27 °C (tt), 125 °C (ss) and -40 °C (ff). The closed-loop power is the supply of the whole analog top, the reference buffer and amp_detect included. The controller's own power is not in it, because the controller has not been through the flow yet. The jitter is an estimate: ngspice's devices are silent in a transient, so the DCO's phase noise comes from the impulse sensitivity function and `.noise` at the cycle's bias points, and the loop model adds it as seeded noise. The loop rows of the model are measured in the gains that the controller's twin measures and loads after a cold start (Kp 17/64 at tt, 19/64 at ss and 26/64 at ff).
+The own temperatures of the corners are 27 °C (tt), 125 °C (ss) and -40 °C (ff). The closed-loop power is the supply of the whole analog top, the reference buffer and amp_detect included, at the calibrated tail code. The controller's own power is not in it, because the controller has not been through the flow yet. The jitter and the DCO's phase noise are estimates: ngspice's devices are silent in a transient, so the DCO's phase noise comes from the impulse sensitivity function and `.noise` at the cycle's bias points, at every corner, and the loop model adds it as seeded noise at every corner. Tank and pair alone give -126.8, -124.2 and -129.2 dBc/Hz at 1 MHz at tt, ss and ff, so the filtered tail reference adds 1.9 dB at ss, 3.4 dB at tt and 4.7 dB at ff. The loop rows of the model are measured in the gains that the controller's twin measures and loads after a cold start (Kp 15/64 at tt, 20/64 at ss and 13/64 with Ki 2^-10 at ff).
 
-The closed loop on transistors at tt starts from the enabled operating point with the controller's start codes held from time zero, releases the divider on the fifth reference edge, and runs 130 reference cycles after it with the TDC dither on. The first feedback edge came 29.92 ps after the reference edge, and lock was declared at cycle 67 and held to the end of the run, with the last 20 errors within 6.06 ps and an in-loop TDC zero of -1.03 ps. The lock transient of that run is plotted below, with the TDC code under the phase error.
+The closed loop on transistors at tt starts from the enabled operating point with the controller's start codes held from time zero, releases the divider on the fifth reference edge, and runs 130 reference cycles after it with the TDC dither on. The reference edges from the first compared one on are moved so that the first error is 2.5 TDC steps above the zero that the first cycle's dither sets (27.07 ps). Lock was declared at cycle 69 and held to the end of the run, with a final error of 11.19 ps and an in-loop TDC zero of -1.35 ps. The lock transient of that run is plotted below, with the TDC code under the phase error.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
@@ -68,9 +72,9 @@ The phase noise of the loop model at ss, by source, is plotted below (model benc
 
 ![Phase noise by source at ss](doc/phase_noise_ss.png)
 
-The loop at ss and ff and off the corners is described in doc/loop_corners.rst. The DCO's phase noise is set by the noise of the tail reference, -98.3 dBc/Hz at 1 MHz at ss against a budget of -121 dBc/Hz (doc/failures.rst, 9.2). The jitter row is met with it, but the filter that is to bring it down is not built. In mismatch sample 2 of the dco bench the calibrated swing falls to 0.471 V, below the 0.56 V at which the divider bench drives the chain (doc/failures.rst, 2.7). Two mismatch rows of the TDC are not met on the present draw of samples and stand in signoff/pending with their figures (doc/failures.rst, 5.5). The flow rows, standby and the drawn TDC are not built yet and stand in signoff/pending too.
+The loop at ss and ff and off the corners is described in doc/loop_corners.rst. The tail reference is now filtered by an RC with a bypass switch that the controller closes whenever the loop is not locked (doc/failures.rst, 2.8 and 9.2). amp_detect is sized for matching, so three tt mismatch samples calibrate the mid band to 0.689 to 0.712 V, where they gave 0.47 to 0.71 V before (2.7). The TDC's flops and lines are sized for matching and both TDC mismatch rows are met (5.6). The flow rows, standby and the drawn TDC are not built yet and stand in signoff/pending.
 
-Three planted faults show that the rows can fail. Each is a patch that the faults check applies to a copy of the project: a swapped sign of the integrator's move at a coarse swap (caught by the logic bench), the clock driver's skew put on the wrong device (caught by the 1.6 GHz duty row) and bit 3 of the tail mirror drawn at bit 1's width (caught by the resume row of the model).
+Three planted faults show that the rows can fail. Each is a patch that the faults check applies to a copy of the project: a swapped sign of the integrator's move at a coarse swap (caught by the logic bench), the clock driver's skew put on the wrong device (caught by the 1.6 GHz duty row, 58.4 % at ss and 125 °C) and bit 3 of the tail mirror drawn at bit 1's width (caught by the tail DAC's step row, 7.7 LSB).
 
 ## 2. Use
 
