@@ -246,3 +246,97 @@ The first transistor loop at tt settled but never declared lock. Its netlists, b
      - Start from the operating point, time each bench alone, and keep CI's wall time and bench CPU in its log.
      - CI prints its wall time and, for each configuration, the wall and CPU time of every bench run and their sum.
 
+7. Review of the loop at every corner
+=====================================
+
+With the loop locked at every corner, its netlists, noise method, gain measurement and model comparison were read against the CI run of that state, the divider was run at 0.47 V at ss and 125 °C, three further checks drove the loop model, and the controller was put once through the stock flow to time it. A second reader then worked the proposed fixes by arithmetic on linear loop models and on the netlists, which added P1 to P5. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 36 30 22
+
+   * - No.
+     - Sev.
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - H1
+     - high
+     - The DCO's phase noise at ss was -98.8 dBc/Hz at 1 MHz against a budget of -121. Almost all the tail noise came from the beta multiplier and the reference diode, mirrored 55 to 100 times with nothing below the gate line's pole near 16 MHz.
+     - An RC of a high-resistance poly resistor and a capacitor between the reference diode and the mirror gates, with a switch across the resistor closed until lock.
+     - spice/tail_dac.sp (1 MΩ high-resistance poly, 7.3 pF MIM beside about 10 pF of mirror gates, C√R about 1.7e-8 to 1.9e-8) and the controller's output tail_fast. Model bench, dco_noise_1mhz_dbc at every corner at the calibrated tail code: -123.4, -122.3 and -124.5 dBc/Hz at tt, ss and ff, against -126.8, -124.2 and -129.2 for tank and pair (CI trial of b7e4237, schematic, estimate). Row jitter at ss.
+   * - H2
+     - high
+     - The calibrated swing followed amp_detect's offset, 0.47 to 0.71 V over three tt mismatch samples, while the stress rows were judged at the nominal corners only.
+     - Rectifiers, replica and comparator pair sized for matching, ladder resistors 1 µm wide, the ladder trimmed again.
+     - spice/amp_detect.sp. Rows dco_pair_vds_mismatch and dco_pair_vdg_mismatch on the dco bench's three tt samples, and ``make dco-mismatch-ss`` for the samples at ss and 125 °C, recorded in doc/failures.rst 2.7.
+   * - H3
+     - high
+     - The TDC's flops gave about 2.9 ps of offset a threshold, so the worst INL of eight samples was 1.08 LSB and one sample could not be measured. The schematic step at ss left 34 % for extraction.
+     - Flop pairs at about four times the area, both lines resized for their new tap loads, the schematic step near 10 ps at ss.
+     - spice/tdc.sp. Rows tdc_step_mismatch and tdc_inl_mismatch on eight tt samples, tdc_step and tdc_inl at ss (schematic step 9.77 ps, signoff sim at ss).
+   * - H4
+     - high
+     - The gain measurement moved the DCO two LSB for two cycles, about one TDC step of phase, and so read the bin above zero rather than the loop gain. It spread the bandwidth to 1.70 to 2.34 MHz.
+     - An excursion inside the dither span averaged over enough pairs, or a background correlation.
+     - Not built yet.
+   * - H5
+     - medium-high
+     - Every loop and model figure ran at tail code 7, which the calibration never picks.
+     - The tail code of each corner and band from the calibration, emulated in each bench's own decks, and the DCO's noise estimated at every corner.
+     - benches/tail_cal.sp, run by the model and loop benches in their own decks, and the twin's amp_ok from the same calibration. The model bench prints the codes as settings and the loop bench reads power_mw at its code.
+   * - H6
+     - medium
+     - model_agreement at tt was 18.96 %, because the model's DCO was a straight line through fine codes 16 and 48.
+     - Fit around the lock code.
+     - Fit about the lock code in benches/loop.py and benches/model.py. Row model_agreement at every corner (doc/failures.rst 7.12).
+   * - H7
+     - medium
+     - The ten transistor cycles at ss started at 119.5 ps with the TDC saturated.
+     - Move the reference phase before the first compared edge, so the cycles start 2 to 3 TDC steps late.
+     - Loop bench at every corner, which prints ten_start_error_ps, ten_start_steps and ten_first_code.
+   * - T1
+     - high
+     - The controller missed 100 MHz by 9.92 ns of setup slack at the typical corner, on a path from the falling-edge TDC sample through the decoder, the Kp multiplier and the sigma-delta.
+     - The products of the gains and the nine TDC codes kept in registers, so the half-cycle path is a select, an add and the sigma-delta.
+     - Not built yet.
+   * - C1
+     - high
+     - CI spent 171 CPU-minutes, and the drawn TDC and the flow would bring it above the 180 that a 2-core machine allows.
+     - Restarts of the dco bench from each band's own operating point, the tdc bench's dither run and the dco bench's ramp slot moved to make targets, a one-point duty deck, mismatch samples of the dco bench on a short schedule, and the loop and flow rows first.
+     - CI prints the wall and CPU time of every bench run and their sum. The CI trial of b7e4237 summed 133.4 CPU-minutes of bench runs and about 1.3 of fault reruns, against 171 before, so the target of 125 is not met yet (doc/failures.rst 8.3).
+   * - D1
+     - medium
+     - Some records did not match the runs: the divider's least swing, the band and corner of the noise estimates, the corners at which the model used estimated noise, and the tail code behind cold start and power.
+     - Records corrected from the runs.
+     - README and doc/failures.rst 2.7 and 9.2, read against the CI trial of b7e4237.
+   * - X1
+     - medium
+     - The crossings had not been run with amp_detect in the clock path. At ss and -40 °C the ten cycles started 362 ps late with the TDC saturated. The whole ff loop's in-loop zero was 0.64 of a step away from the tdc bench's.
+     - The start fix of H7 at the crossings, and the tdc bench's drive matched to the loop's.
+     - ``make loop-crossings`` recorded in doc/loop_corners.rst section 8. The drive of the tdc bench against the loop's at ff: doc/failures.rst 5.8, which finds no difference in the drive and leaves the in-loop estimate open.
+   * - P1
+     - high
+     - A second cycle of latency, a first answer to T1, would cut the damping in gear at ff cold start from 0.48 to 0.15.
+     - Keep one cycle by tabulating the products, or drop gear to Kp × 2 and Ki × 4.
+     - Not built yet.
+   * - P2
+     - high
+     - An excursion kept inside the dither span reads the gain to 30 to 50 % rms with 32 pairs, and the dither resets off while every row is measured dithered.
+     - Pair count from the scatter against a stated target, or a background correlation, with the dither on by default.
+     - Not built yet.
+   * - P3
+     - high
+     - The larger flop input pair loads the fast line and the bypass pair the slow line, so the flop alone would reverse the step. A 20 to 40 ps start saturates the TDC at ff.
+     - Both lines widened with their tap loads, the scatter aimed on lines and flop together, the start stated in TDC steps.
+     - tdc bench at every corner and on the mismatch samples. ten_start_steps at every corner.
+   * - P4
+     - medium-high
+     - A CI target of 150 CPU-minutes leaves no room for the drawn TDC and the flow.
+     - A target of 125 CPU-minutes before the TDC is drawn.
+     - As C1.
+   * - P5
+     - medium
+     - A filter sized by its corner alone leaves the resistor's own noise 8 dB above tank and pair, and a switch opened once at lock leaves the filter open at resume.
+     - Size by C√R of about 1.3e-8 or more, and close the switch whenever the loop is not locked.
+     - C√R of about 1.7e-8 at tt and 1.9e-8 at ss. tail_fast is high in every state but lock (tests/test_logic_sequencer.py and the logic bench against the twin). Row resume.

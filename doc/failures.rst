@@ -318,6 +318,11 @@ At one code at ff the DCO drifts 0.8 MHz between 9 to 15 ns and 54 to 60 ns afte
 The dco bench printed its tail code, and the loop bench its preset band and fine code, in the form that sign-off judges as figures. They are now printed as settings. The tdc bench's cpu_s was wall time, and the loop bench's covered only the main run. Both are now CPU time, and the loop's covers every deck it runs.
 
 
+8.3 CI above its CPU target
+---------------------------
+
+The CI run of 5da4b2b spent 171 CPU-minutes on bench runs and fault reruns, and the drawn TDC and the flow would add 40 to 60, so the target before the TDC is drawn is 125. The dco bench now starts every band from its own operating point in place of ringing the tank down (245 against 384 CPU-s a corner run at tt) and runs a mismatch sample as one transient (147 against 420 CPU-s), and its ramp slot is a make target. The tdc bench's dither run is a make target (84 against 117 CPU-s at tt). The duty rows have a one-point deck of about 5 CPU-s, which the duty fault reruns in place of the divider sweep, the tail mirror fault is caught by the tail DAC bench (1 CPU-s a run) in place of the model bench's resume row, and the divider sweep has four points in place of six (45 against 65 CPU-s at ss and 125 °C). Against these, the model bench now runs its calibration decks and the DCO's noise at every corner (about 7.3 CPU-minutes a corner, against about 3), and the loop bench runs its own calibration. The CI trial of b7e4237 summed 133.4 CPU-minutes of bench runs and about 1.3 of fault reruns. @TRIAL2 The target of 125 is not met. The largest shares left are the dco bench's nine corner runs (about 36 CPU-minutes), the whole tt loop (25), the model bench (22) and the tdc bench's eleven runs (15.5). Within the model bench the impulse sensitivity runs take about 2.5 CPU-minutes a corner and the calibration decks 1.6 to 2.1.
+
 9. Loop model and phase noise
 =============================
 
@@ -354,7 +359,7 @@ With bit 3 of the tail mirror drawn at bit 1's width (tests/faults/tail_bit3_nar
 9.7 Every loop figure at a tail code the calibration never picks
 ----------------------------------------------------------------
 
-The loop and model benches ran the DCO at tail code 7, while the calibration picks 11 (tt), 12 (ss) and 10 (ff) in the lock band and 9 to 15 at mid band. At ss the transistor DCO then ran at 0.38 V of swing, the cold start left out the calibration's own time, and the power row was read at the wrong current. The model, loop and noise decks now take the code of each corner, band and temperature from a calibration deck of their own (benches/tail_cal.sp), which follows the controller: mid band from TAIL_START, then the final band from TAIL_START again. The twin's amp_ok follows the same calibration, and its cold start grew by about 1.6 to 2.1 µs.
+The loop and model benches ran the DCO at tail code 7, while the calibration picks 10 to 12 in the lock band over the corners and temperatures, and 9 to 14 at mid band (model bench of the CI trial of b7e4237). At ss the transistor DCO then ran at 0.38 V of swing, the cold start left out the calibration's own time, and the power row was read at the wrong current. The model, loop and noise decks now take the code of each corner, band and temperature from a calibration deck of their own (benches/tail_cal.sp), which follows the controller: mid band from TAIL_START, then the final band from TAIL_START again. The twin's amp_ok follows the same calibration, and its cold start grew by about 1.6 to 2.1 µs.
 
 9.8 NaN in the noise tables at ff
 ---------------------------------

@@ -9,6 +9,8 @@ foscholder closed loop at every corner
 1. Runs of the loop bench
 =========================
 
+Sections 2 to 7 describe the runs made at tail code 7 with the start set by the kick alone. Section 8 gives the runs at the tail code that the calibration picks, with the start set by moving the reference, which is how the bench runs now.
+
 The loop bench (``python3 -m benches.loop``, bench ``loop``) closes the loop around the controller in d_cosim at every corner. It first fits the clock path at the corner and finds the start phase, then runs a settling run with a fitted DCO and divider, and ten reference cycles with every block on transistors. At tt it also runs the whole transistor loop for 130 reference cycles, and its first ten cycles serve as the ten cycles. Every run starts from the enabled operating point with the controller's presets held from time zero, and the controller releases the divider on the fifth reference edge. The runs are listed in the following table.
 
 .. list-table::
@@ -314,3 +316,72 @@ The bench was run on the schematic with ``signoff sim signoff/foscholder.toml lo
      - 97
 
 In the run before amp_detect, the model and the transistors set the same fine code on every one of the first ten edges at tt and ss, and over 60 cycles at tt the two agreed to cycle 14, after which both settled into small limit cycles of the dither and the sigma-delta, with the model's about 3 ps later. That offset matched the difference between the model's TDC zero (1.22 ps, TDC sweep deck) and the in-loop zero of the transistor run (-0.73 ps). With amp_detect the two still set the same fine code on the first ten edges at tt, but from cycle 6 the model's error drifts up by about 1.4 ps a cycle at fine code 23, against 0.4 ps for the transistors, so it settles about 5 ps later and the 60-cycle figure of 18.96 % is close to its limit of 20 %. The drift matches a model DCO about 0.4 fine LSB off at the lock code. Longer fit segments (30 and 60 ns in place of 15 ns, same deck at tt) moved the fitted lock code by 0.2 and 0.3 LSB the other way, so the settling of amp_detect in the fit run is not the cause. At ff, in the run before amp_detect, the model's error rose about 2.2 ps a cycle faster than the transistors' while both held fine codes 44 to 46. A clock path deck at ff with fine codes 40, 42 and 46 in band 24 read 3.20085, 3.19926 and 3.19666 GHz, 0.4 to 0.6 MHz above the line through fine codes 16 and 48 that the bench fits. The model with its DCO fitted through fine codes 40 and 46 instead gives 4.63 % at ff from the same transistor cycles.
+
+8. Runs at the calibrated tail code
+===================================
+
+The loop bench now calibrates the tail in the lock band with benches/tail_cal.sp before its fits, and every deck runs at that code. The fit reads fine codes 4 either side of the lock code, each segment 9 to 15 ns after its start or code step. The kick puts the last DCO edge before the first counted one 40 ps ahead of the divider's release, and the reference source moves the reference edges from the first compared one on, so that the first error lies 2.5 TDC steps above the zero that the first compared cycle's dither (3) sets. The start check confirms the first error and the counted edge. The runs at the corners come from the CI trial of b7e4237, and the crossings from ``signoff sim`` of the same netlists with the ``--at`` settings of ``make loop-crossings``, run three at a time beside the CI trial (schematic). They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 12 14 14 10 10 10
+
+   * - Corner
+     - Tail code
+     - Settling run, lock cycle
+     - Ten-cycle start (ps)
+     - Start in steps, first code
+     - count_ok, sign_ok
+     - step_error_pct
+     - CPU (s)
+   * - tt (whole loop, lock at cycle 69)
+     - 11
+     - 68
+     - 27.07
+     - 2.50, 6
+     - 1, 1
+     - 10.52
+     - 1526
+   * - ss
+     - 11
+     - 67
+     - 29.57
+     - 2.50, 6
+     - 1, 1
+     - 8.80
+     - 456
+   * - ff
+     - 11
+     - 67
+     - 24.98
+     - 2.49, 6
+     - 1, 1
+     - 10.32
+     - 560
+   * - ss, -40 °C
+     - 12
+     - 67
+     - 35.54
+     - 2.50, 6
+     - 1, 1
+     - 10.35
+     - 565
+   * - ff, 125 °C, 1.71 V
+     - 10
+     - 69
+     - 26.08
+     - 2.50, 6
+     - 1, 1
+     - 13.97
+     - 532
+   * - ff, coil Q 10
+     - 12
+     - 67
+     - 25.01
+     - 2.50, 6
+     - 1, 1
+     - 23.31
+     - 596
+
+Every run now starts inside the TDC's range, including ss at -40 °C, whose ten cycles started 362 ps late with the TDC saturated throughout before. The whole tt loop declared lock at cycle 69 with a final error of 11.19 ps, an in-loop TDC zero of -1.35 ps and 12.57 mW at tail code 11. The fast crossing with the slow corner's coil gives 23.3 % against the model, over the 20 % that the row sets at the corners. It is not a corner and no row judges it, and its cause has not been analysed. The fit's scatter of 0.2 to 0.5 MHz between decks (doc/failures.rst 7.12) is the first suspect. The whole loops at ss and ff have not been run at the calibrated code.
+

@@ -2,26 +2,26 @@
 
 foscholder is the clock generator of a SKY130 system-on-chip. It is an integer-N all-digital PLL that locks a 3.2 GHz two-port transformer DCO to a 100 MHz reference at N = 32 and drives 1.6 GHz and 800 MHz into the clock tree, from a 1.8 V ±5 % supply over -40 to 125 °C.
 
-The DCO is a cross-coupled NMOS pair with its drains on the primary of a 1:2 transformer and its gates on the secondary, run in the lower mode of the double-tuned resonator with ξ = 1 held by switched MIM banks on both windings. A TSPC chain divides it by 32, an eight-stage vernier TDC compares the feedback edge with the buffered reference, and a SystemVerilog controller closes a proportional-integral loop that drives the fine bank through a first-order sigma-delta.
+The DCO is a cross-coupled NMOS pair with its drains on the primary of a 1:2 transformer and its gates on the secondary, run in the lower mode of the double-tuned resonator with ξ = 1 held by switched MIM banks on both windings. The tail current is mirrored from a beta-multiplier reference through an RC filter, whose resistor is bypassed whenever the loop is not locked. A TSPC chain divides it by 32, an eight-stage vernier TDC compares the feedback edge with the buffered reference, and a SystemVerilog controller closes a proportional-integral loop that drives the fine bank through a first-order sigma-delta.
 
 ```
  ref 100 MHz ──► ref buffer ──┬───────────────────► clk_ref (controller)
                               ▼
                  TDC, 8-stage vernier ── q[7:0] ──► controller (sequencer, calibrations, PI, gear,
                               ▲                      │ sigma-delta, lock, drift tracking, APB)
- fb 100 MHz ──────────────────┘                      │ coarse_th[30:0], fine_seg[9:0], tail[4:0]
+ fb 100 MHz ──────────────────┘                      │ coarse_th[30:0], fine_seg[9:0], tail[4:0], tail_fast
                                                      ▼
  ÷2 ◄ ÷2 ◄ ÷2 ◄ ÷2 (800 MHz) ◄ ÷2 (1.6 GHz) ◄ CML→CMOS ◄ CML buffer ◄ primary ┐ DCO pair
  TSPC chain          │              │                                         │ xfmr 1:2, banks
-                     ▼              ▼                                secondary ┘ tail DAC, bias
+                     ▼              ▼                                secondary ┘ tail DAC with filter, bias
               clk800 driver   clk1600 driver                  amp_detect ── amp_ok ──► controller
 ```
 
-The controller brings the loop up from reset in steps: the bias, the DCO at mid band with an amplitude calibration that raises the tail code until amp_detect reports the swing, a counter-based search of the 32 coarse bands, the calibration again in the final band, the divider's release, and the loop closed in two gear stages until lock. In lock it measures the loop gain with the TDC dither on and loads scaled gains, and it tracks temperature drift by a coarse swap whenever the fine code leaves 12 to 52. Standby keeps every code and the integrator's fraction, and resume starts from them.
+The controller brings the loop up from reset in steps: the bias, the DCO at mid band with an amplitude calibration that raises the tail code until amp_detect reports the swing, a counter-based search of the 32 coarse bands, the calibration again in the final band, the divider's release, and the loop closed in two gear stages until lock. In lock it measures the loop gain with the TDC dither on and loads scaled gains, and it tracks temperature drift by a coarse swap whenever the fine code leaves 12 to 52. Standby keeps every code and the integrator's fraction, and resume starts from them. The controller's output tail_fast bypasses the tail filter in every state but lock.
 
 ## 1. Results
 
-The figures below come from the schematic (no block is drawn yet) and, for the loop rows of the model bench, from the edge-by-edge loop model with its blocks measured on the schematic at the corner. They come from a CI trial, `.ci/run` in a fresh clone of commit b7e4237 with an empty HOME, which runs `signoff run signoff/foscholder.toml`. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11, 11 and 10 in the lock band at tt, ss and ff, at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
+The figures below come from the schematic (no block is drawn yet) and, for the loop rows of the model bench, from the edge-by-edge loop model with its blocks measured on the schematic at the corner. They come from a CI trial, `.ci/run` in a fresh clone of commit b7e4237 with an empty HOME, which runs `signoff run signoff/foscholder.toml`. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -85,9 +85,9 @@ make loop
 make test
 ```
 
-`.ci/run` calls `make test` and prints its own wall time. The CI trial of section 1 took 2742 s on 8 cores, against an aim of 30 minutes, and ended SIGNOFF OPEN with the three planted faults caught. Its bench runs printed 154.9 CPU-minutes, and the faults check's reruns another 22.2 (read from the cpu_s of each rerun), 177.1 in all, read while up to eight runs shared the cores. That is just inside the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine. The dco bench takes the largest share (73.7 CPU-minutes for its 12 runs), and the whole loop at tt, at 26 CPU-minutes in one run, sets the wall time.
+`.ci/run` calls `make test` and prints its own wall time. The CI trial of section 1 took 1631 s on 8 cores and ended SIGNOFF OPEN with the three planted faults caught. Its bench runs printed 133.4 CPU-minutes, and the faults check's reruns took about 1.3 more (27 s of wall time for 19 short runs), read while up to eight runs shared the cores. @TRIAL2 That is inside the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine, but above the 125 that leave room for the drawn TDC and the flow (doc/failures.rst, 8.3). The dco bench takes the largest share (42 CPU-minutes for its 12 runs), and the whole loop at tt, at 25 CPU-minutes in one run, sets the wall time. `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
 
-Longer runs are make targets outside CI, each with its results recorded in doc/loop_corners.rst. `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (about 130 cycles at 9 to 12 CPU-seconds each), `make loop-crossings` runs the settling run and ten cycles off the corners, and `make loop-pilot` runs a 10-cycle loop to time a change of the deck. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
+Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (about 130 cycles at 9 to 12 CPU-seconds each), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, and `make tdc-dither` runs the tdc bench's dither sweep. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
 
 ## 3. Sign-off
 
