@@ -52,7 +52,7 @@ With the tail off for 6.5 ns between bands, the tank kept 5 to 6 % of its swing 
 2.7 Calibrated swing spread with amp_detect's offset
 ----------------------------------------------------
 
-The dco bench at tt (signoff sim of 2026-12-22, schematic, 3 mismatch samples) calibrated the least swing over bands to 0.653 to 0.713 V at the three temperatures, but to 0.471 V in mismatch sample 2 and 0.583 V in sample 3. An earlier version of this note said that 0.471 V lay below every swing the divider chain had been run at. That was wrong, because the ss transistor loop had run the chain at 0.38 V (tail code 7), and the divider bench at ss and 125 °C divides by 32 up to 4.0 GHz at 0.47 V, and at 3.2 GHz down to 0.05 V in a noiseless run. The spread came from the offset between amp_detect's minimum-length rectifiers and their replica. The rectifiers, replica and comparator pair are now 4/1 µm and the ladder is 1 µm wide (2.12 to 2.14). The mid-band swing of the three tt samples now reads 0.689 to 0.712 V, and at ss and 125 °C 0.517 to 0.770 V on the first draw of that schedule (dco bench, schematic).
+The dco bench at tt (signoff sim of 2026-12-22, schematic, 3 mismatch samples) calibrated the least swing over bands to 0.653 to 0.713 V at the three temperatures, but to 0.471 V in mismatch sample 2 and 0.583 V in sample 3. An earlier version of this note said that 0.471 V lay below every swing the divider chain had been run at. That was wrong, because the ss transistor loop had run the chain at 0.38 V (tail code 7), and the divider bench at ss and 125 °C divides by 32 up to 4.0 GHz at 0.47 V, and at 3.2 GHz down to 0.05 V in a noiseless run. The spread came from the offset between amp_detect's minimum-length rectifiers and their replica. The rectifiers, replica and comparator pair are now 4/1 µm and the ladder is 1 µm wide (2.12 to 2.14). The mid-band swing of the three tt samples now reads 0.689 to 0.712 V (CI trial of b7e4237), and at ss and 125 °C 0.625 to 0.685 V, with at most 1.359 V from drain to source and 1.665 V from drain to gate (``make dco-mismatch-ss``, schematic, run beside the CI trial of 9da1290).
 
 2.8 Filtered tail still 4.6 dB above tank and pair
 --------------------------------------------------
