@@ -1,12 +1,11 @@
 # ----------------------------------------------------------------------------
 # dco.py -- DCO bands, tail calibration, pushing and pair stress
 # ----------------------------------------------------------------------------
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table, run_folder
+from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, emit_all, read_table, run_folder, run_post
 
 # ---------------------------------------------------------------- bench facts
 BANDS = 32
@@ -425,14 +424,9 @@ def main():
 
     figures, results, calibration = evaluate(load(folder, from_rest), from_rest)
     report(results, calibration)
-    for name, value in figures.items():
-        emit(name, value)
+    emit_all(figures)
     emit("cpu_s", cpu_seconds(folder / STAT_FILE))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"dco: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("dco", main)

@@ -1,13 +1,12 @@
 # ----------------------------------------------------------------------------
 # dco_ramp.py -- DCO swing and stress after a temperature ramp
 # ----------------------------------------------------------------------------
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from measure.dco import GUARD, LOCK_GHZ, TAIL_BITS, WINDOW, amplitude, frequency, tail_code, window
-from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table, run_folder
+from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, emit_all, read_table, run_folder, run_post
 
 WAVE_FILE = "dco_ramp_wave.txt"
 STAT_FILE = "ngspice_stat.txt"
@@ -58,14 +57,9 @@ def main():
     figures, setting = evaluate(read_table(folder / WAVE_FILE, COLUMNS))
     print(f"setting: ramp slot at tail code {setting['code']} in band {setting['band']}, "
           f"fine 0 {setting['fine_zero'] / 1e9:.4f} GHz, fine 63 {setting['fine_top'] / 1e9:.4f} GHz")
-    for name, value in figures.items():
-        emit(name, value)
+    emit_all(figures)
     emit("cpu_s", cpu_seconds(folder / STAT_FILE))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"dco_ramp: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("dco_ramp", main)

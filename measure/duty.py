@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.divider import release_time
-from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table, run_folder
+from measure.waveform import MeasurementError, cpu_seconds, crossings, emit_all, read_table, run_folder, run_post
 
 INPUT_GHZ = 3.2
 SETTLE = 2e-9
@@ -84,9 +84,8 @@ def measure(folder):
 
 
 def main():
-    for name, value in measure(run_folder()).items():
-        emit(name, value)
+    emit_all(measure(run_folder()))
 
 
 if __name__ == "__main__":
-    main()
+    run_post("duty", main)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasurementError, cpu_seconds, emit, run_folder
+from measure.waveform import MeasurementError, cpu_seconds, emit_all, run_folder, run_post
 
 CODES = 32
 LINE = re.compile(r"^tail code (\d+) current (\S+) A\s*$", re.MULTILINE)
@@ -60,9 +60,8 @@ def measure(folder):
 
 
 def main():
-    for name, value in measure(run_folder()).items():
-        emit(name, value)
+    emit_all(measure(run_folder()))
 
 
 if __name__ == "__main__":
-    main()
+    run_post("tail_dac", main)

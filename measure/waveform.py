@@ -74,6 +74,21 @@ def emit(name, value):
     sys.stdout.flush()
 
 
+def emit_all(figures):
+    """Print every figure of a name-to-value mapping, in its order."""
+    for name, value in figures.items():
+        emit(name, value)
+
+
+def run_post(name, main):
+    """Run a post script's main, and fail with its message on a measurement error."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def cpu_seconds(path):
     """User plus system time of ngspice from a copy of its /proc stat."""
     try:
