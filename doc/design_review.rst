@@ -304,7 +304,7 @@ With the loop locked at every corner, its netlists, noise method, gain measureme
      - high
      - CI spent 171 CPU-minutes, and the drawn TDC and the flow would bring it above the 180 that a 2-core machine allows.
      - Restarts of the dco bench from each band's own operating point, the tdc bench's dither run and the dco bench's ramp slot moved to make targets, a one-point duty deck, mismatch samples of the dco bench on a short schedule, and the loop and flow rows first.
-     - CI prints the wall and CPU time of every bench run and their sum. The CI trial of b7e4237 summed 133.4 CPU-minutes of bench runs and about 1.3 of fault reruns, against 171 before, so the target of 125 is not met yet (doc/failures.rst 8.3).
+     - CI prints the wall and CPU time of every bench run and their sum. The CI trial of b7e4237 summed 133.4 CPU-minutes of bench runs and about 1.3 of fault reruns, against 171 before, and the four-point divider sweep brings that to about 131, so the target of 125 is not met yet (doc/failures.rst 8.3).
    * - D1
      - medium
      - Some records did not match the runs: the divider's least swing, the band and corner of the noise estimates, the corners at which the model used estimated noise, and the tail code behind cold start and power.

@@ -321,7 +321,7 @@ The dco bench printed its tail code, and the loop bench its preset band and fine
 8.3 CI above its CPU target
 ---------------------------
 
-The CI run of 5da4b2b spent 171 CPU-minutes on bench runs and fault reruns, and the drawn TDC and the flow would add 40 to 60, so the target before the TDC is drawn is 125. The dco bench now starts every band from its own operating point in place of ringing the tank down (245 against 384 CPU-s a corner run at tt) and runs a mismatch sample as one transient (147 against 420 CPU-s), and its ramp slot is a make target. The tdc bench's dither run is a make target (84 against 117 CPU-s at tt). The duty rows have a one-point deck of about 5 CPU-s, which the duty fault reruns in place of the divider sweep, the tail mirror fault is caught by the tail DAC bench (1 CPU-s a run) in place of the model bench's resume row, and the divider sweep has four points in place of six (45 against 65 CPU-s at ss and 125 °C). Against these, the model bench now runs its calibration decks and the DCO's noise at every corner (about 7.3 CPU-minutes a corner, against about 3), and the loop bench runs its own calibration. The CI trial of b7e4237 summed 133.4 CPU-minutes of bench runs and about 1.3 of fault reruns. @TRIAL2 The target of 125 is not met. The largest shares left are the dco bench's nine corner runs (about 36 CPU-minutes), the whole tt loop (25), the model bench (22) and the tdc bench's eleven runs (15.5). Within the model bench the impulse sensitivity runs take about 2.5 CPU-minutes a corner and the calibration decks 1.6 to 2.1.
+The CI run of 5da4b2b spent 171 CPU-minutes on bench runs and fault reruns, and the drawn TDC and the flow would add 40 to 60, so the target before the TDC is drawn is 125. The dco bench now starts every band from its own operating point in place of ringing the tank down (245 against 384 CPU-s a corner run at tt) and runs a mismatch sample as one transient (147 against 420 CPU-s), and its ramp slot is a make target. The tdc bench's dither run is a make target (84 against 117 CPU-s at tt). The duty rows have a one-point deck of about 5 CPU-s, which the duty fault reruns in place of the divider sweep, the tail mirror fault is caught by the tail DAC bench (1 CPU-s a run) in place of the model bench's resume row, and the divider sweep has four points in place of six (45 against 65 CPU-s at ss and 125 °C). Against these, the model bench now runs its calibration decks and the DCO's noise at every corner (about 7.3 CPU-minutes a corner, against about 3), and the loop bench runs its own calibration. The CI trial of b7e4237 summed 133.4 CPU-minutes of bench runs and about 1.3 of fault reruns. A second trial of 9da1290, with the divider sweep at four points, gave the same figures for every row and 7.2 CPU-minutes for the divider runs against 10.5, which puts the sum at about 131. Its other CPU times read high, because three loop crossings and the dco bench's mismatch samples at ss ran beside it. The target of 125 is not met. The largest shares left are the dco bench's nine corner runs (about 36 CPU-minutes), the whole tt loop (25), the model bench (22) and the tdc bench's eleven runs (15.5). Within the model bench the impulse sensitivity runs take about 2.5 CPU-minutes a corner and the calibration decks 1.6 to 2.1.
 
 9. Loop model and phase noise
 =============================

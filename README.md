@@ -85,7 +85,7 @@ make loop
 make test
 ```
 
-`.ci/run` calls `make test` and prints its own wall time. The CI trial of section 1 took 1631 s on 8 cores and ended SIGNOFF OPEN with the three planted faults caught. Its bench runs printed 133.4 CPU-minutes, and the faults check's reruns took about 1.3 more (27 s of wall time for 19 short runs), read while up to eight runs shared the cores. @TRIAL2 That is inside the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine, but above the 125 that leave room for the drawn TDC and the flow (doc/failures.rst, 8.3). The dco bench takes the largest share (42 CPU-minutes for its 12 runs), and the whole loop at tt, at 25 CPU-minutes in one run, sets the wall time. `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
+`.ci/run` calls `make test` and prints its own wall time. The CI trial of section 1 took 1631 s on 8 cores and ended SIGNOFF OPEN with the three planted faults caught. Its bench runs printed 133.4 CPU-minutes, and the faults check's reruns took about 1.3 more (27 s of wall time for 19 short runs), read while up to eight runs shared the cores. A second trial of commit 9da1290, whose divider sweep has four points in place of six, gave the same figures for every row, and its divider runs took 7.2 CPU-minutes against 10.5. Its other runs shared the cores with three loop crossings and the mismatch samples at ss, so their CPU times read high (145.2 CPU-minutes in all), and the sum with the four-point sweep is estimated at about 131 from the two trials. That is inside the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine, but above the 125 that leave room for the drawn TDC and the flow (doc/failures.rst, 8.3). The dco bench takes the largest share (42 CPU-minutes for its 12 runs), and the whole loop at tt, at 25 CPU-minutes in one run, sets the wall time. `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
 
 Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (about 130 cycles at 9 to 12 CPU-seconds each), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, and `make tdc-dither` runs the tdc bench's dither sweep. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
 
