@@ -4,7 +4,6 @@
 import dataclasses
 import math
 import os
-import re
 import subprocess
 import sys
 import time
@@ -26,7 +25,7 @@ from model.loop import (F_TARGET, REFERENCE_PERIOD, LoopModel, phase_noise_cycle
 from model.sequence_runs import (SequenceError, cold_start, locked_and_measured, preset_start, ramp,
                                  ramp_temperatures, resume)
 from model.sequencer import Parameters
-from benches.tail_cal import MID_BAND, calibration
+from benches.tail_cal import MID_BAND, calibration, corner_header
 
 ROOT           = Path(__file__).resolve().parents[1]
 
@@ -103,13 +102,7 @@ RAMP_STARTS    = (-40.0, 125.0)
 
 def header(environment, folder, temperature):
     """The corner's header with its temperature set to temperature."""
-    text = Path(environment["SIGNOFF_HEADER"]).read_text()
-    lines = [line for line in text.splitlines() if re.match(r"\s*\.temp\b", line, re.IGNORECASE)]
-    if len(lines) != 1:
-        raise MeasurementError(f"the header sets the temperature {len(lines)} times, expected once")
-    path = folder / f"header_{temperature:+.0f}.spice"
-    path.write_text(text.replace(lines[0], f".temp {temperature:g}"))
-    return path
+    return corner_header(environment, folder, temperature)
 
 
 def deck_top(title, environment, folder, temperature, includes=()):
