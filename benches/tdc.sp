@@ -1,4 +1,4 @@
-TDC bench: fb swept against ref over +-80 ps, and a dither sweep on request
+TDC bench: fb swept against ref from -62 to +58 ps, and a dither sweep on request
 * ----------------------------------------------------------------------------
 * tdc.sp -- TDC step, linearity, offset and dither
 * ----------------------------------------------------------------------------
@@ -10,16 +10,27 @@ TDC bench: fb swept against ref over +-80 ps, and a dither sweep on request
 * tt, which centres the sweep on zero error there. With dither set to 1 (make
 * tdc-dither) a second run covers only the threshold between codes 3 and 4,
 * with both dither bits set. No row judges it, so sign-off runs the sweep alone.
+* The sweep runs 61 cycles from -62 ps of source error, on the 2 ps grid that
+* the earlier sweep from -82 ps used. The pin error is the source error
+* shifted by the source-to-pin skew, about +9 ps at ss and -4 ps at ff
+* against tt. In runs from -56 ps at tt, ss and ff with eight mismatch samples
+* each, the first threshold sat 7 ps or more above the sweep's first error
+* (ss) and the last 21 ps or more below its last (ff and tt). The start 6 ps
+* earlier leaves 13 ps or more at both ends. Moved along the grid, a
+* threshold read up to one 2 ps bin off (tt sample 4: offset -2.10 ps from
+* -56 ps against -0.51 ps from -82 ps), so the figures are as fine as a bin.
 .param tref   = 10n
 .param first  = 7n
 .param trel   = 1n
 .param lead   = 59p
 .param dither = 0
 .param bits   = 0
-.param start  = {bits > 0 ? -21.5p : -82p}
+.param start  = {bits > 0 ? -21.5p : -62p}
 .param slip   = {bits > 0 ? 1.5p : 2p}
 .param tclk   = {(tref + slip) / 2}
+.param tstop  = 625n
 .csparam dither = {dither}
+.csparam tstop  = {tstop}
 
 * ---------------------------------------------------------------- supplies
 * The TDC and the reference buffer have sources of their own, for their currents.
@@ -100,12 +111,13 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-tran 10p 825n 0 100p
+tran 10p $&tstop 0 100p
 wrdata tdc_sweep.txt v(vdd) v(ref) v(fb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-meas tran supply_a avg i(vmeas) from=7n to=817n
+let meas_stop = tstop - 8n
+meas tran supply_a avg i(vmeas) from=7n to=$&meas_stop
 let supply_ua = supply_a * 1e6
 print supply_ua
-meas tran refbuf_a avg i(vrbm) from=7n to=817n
+meas tran refbuf_a avg i(vrbm) from=7n to=$&meas_stop
 let refbuf_ua = refbuf_a * 1e6
 print refbuf_ua
 
