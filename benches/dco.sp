@@ -24,7 +24,8 @@
 .param ttick    = 12n
 .param tcal     = 6n
 .param tfine    = 3n
-.param tfirst   = {ttick + 18*tcal + tfine}
+.param calticks = 12
+.param tfirst   = {ttick + calticks*tcal + tfine}
 .param tsweep0  = 14n
 .param tsweep   = 8n
 .param tstop    = {tfirst + tsweep0 + (bands - 1)*tsweep}
@@ -33,11 +34,19 @@
 .csparam tcal   = {tcal}
 .csparam tfine  = {tfine}
 .csparam bands  = {bands}
+.csparam calticks = {calticks}
 
 * ---------------------------------------------------------------- calibration
 * The controller's calibration is emulated here. It raises the tail code by
-* one at each tick while amp_ok is low, 18 ticks 6 ns apart from startcode in
-* the first slot and one tick in every later band of a corner run. The first
+* one at each tick while amp_ok is low, 12 ticks 6 ns apart from startcode in
+* the first slot and one tick in every later band of a corner run. Twelve
+* ticks reach code 18. The first slot ended at code 11 or below in band 0 of
+* the tt, ss and ff corner runs and at 14 or below in the mid band of the
+* mismatch samples at tt, ss and ff, and a first slot that needed more than
+* twelve ticks would fail the settled check of measure/dco.py. Eighteen
+* ticks, as before, read the same codes at tt, but band 0 and the samples'
+* sweep came 36 ns later, when the swing had fallen about 1 % further
+* (doc/failures.rst 2.11). The first
 * tick comes 12 ns after a start from rest, when the swing has settled within
 * about 1 %. The swing at one code falls from band to band, so the code that
 * band b - 1 ends on is never too high for band b, and each band ends on its
@@ -74,14 +83,14 @@ vss vss 0 0
 * switches the fine bank one interval after its last tick, or after its
 * first tick's time if it has none.
 .param bandset  = 0
-.param ticksset = 18
+.param ticksset = {calticks}
 .param baseset  = {startcode}
 vband_set  band_set  vss {bandset}
 vticks_set ticks_set vss {ticksset}
 vbase      base      vss {baseset}
 bband band vss v = {sample * (bandof(slot(time))*edge(tau(time)) + bandof(slot(time) - 1)*(1 - edge(tau(time))))
 +                   + (1 - sample) * v(band_set)}
-btick tick vss v = {sample * tickon(time - ttick, 18 * (slot(time) < 1))
+btick tick vss v = {sample * tickon(time - ttick, calticks * (slot(time) < 1))
 +                   + (1 - sample) * tickon(time - ttick, floor(v(ticks_set) + 0.5))}
 bfine drv_fine vss v = {vdd * sample * (edge(tau(time) - slotlength(slot(time)) + tfine) + (slot(time) >= 1)*(1 - edge(tau(time))))
 +                       + vdd * (1 - sample) * edge(time - ttick - max(1, floor(v(ticks_set) + 0.5))*tcal)}
@@ -250,7 +259,7 @@ else
     let slotband = slotnumber
     let slotticks = 1
     if slotnumber = 0
-      let slotticks = 18
+      let slotticks = calticks
     end
     if slotnumber >= bands
       let slotband = (bands - 1) * (slotnumber - bands)
