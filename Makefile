@@ -19,7 +19,7 @@ setup:
 # time expected for it.
 LOOP_RUN  := build/signoff/foscholder.sim.loop/spec
 LOOP_LOG  := $(LOOP_RUN)/loop/tt/command.log
-LOOP_SHOW := ^(deck [a-z0-9_]+|setting|tail calibration|start aim|start check|fit):
+LOOP_SHOW := ^(deck [a-z0-9_]+|setting|tail calibration|start aim|start check|fit|loop):
 
 loop: setup
 	@mkdir -p build; rm -f $(LOOP_LOG); status=0; \

@@ -38,9 +38,10 @@ EDGE_BEFORE   = 40e-12      # the DCO edge ahead of the first counted one leads 
 START_STEPS   = 2.5         # first compared error, TDC steps above its cycle's dithered zero
 CHECK_TRIES   = 3
 START_CYCLES  = 6           # reference edges up to the first compared one
-CYCLES        = int(os.environ.get("FOSCHOLDER_LOOP_CYCLES", 130))
+CYCLES        = int(os.environ.get("FOSCHOLDER_LOOP_CYCLES", 130))   # whole loop, at most
+LOCK_HOLD     = 30          # the whole loop stops once lock has held this long
 SHORT_CYCLES  = 10
-POWER_CYCLES  = min(50, CYCLES // 2)
+POWER_CYCLES  = min(LOCK_HOLD, CYCLES // 2)
 LOCK_COUNT    = 64
 TAIL_GUESS    = 12          # band search only, the middle of the codes the calibration picks
 SAMPLE_DELAY  = REF_PERIOD / 2
@@ -161,12 +162,13 @@ def kick(time):
     return f"ikick p1 p2 pulse(0 200u {time:.6e} 20p 20p 30p 1)"
 
 
-def control(stop, saved, table):
+def control(stop, saved, table, stop_when=None):
     return "\n".join([
         f".tran {TIME_STEP:.4e} {stop:.4e} 0 {TIME_STEP:.4e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        *([stop_when] if stop_when else []),
         "run",
         f"wrdata {table} {' '.join(saved)}",
         "shell cp /proc/$$/stat ngspice_stat.txt",
@@ -241,7 +243,8 @@ def start_deck(environment, levels, kick_time, shift=0.0, first=0):
     ])
 
 
-def loop_deck(environment, levels, cycles, phase, extra=(), table="loop.txt"):
+def loop_deck(environment, levels, cycles, phase, extra=(), table="loop.txt", hold=None):
+    """The closed loop for cycles reference cycles, or until lock has held hold cycles."""
     stop = REF_DELAY + (cycles + START_CYCLES) * REF_PERIOD
     saved = (["v(clk_ref)", "v(fb)", "v(lock)", "v(div_rst)", "v(xanalog.xclock.clk3200)",
               "i(vsupply)"]
@@ -254,7 +257,8 @@ def loop_deck(environment, levels, cycles, phase, extra=(), table="loop.txt"):
         analog_instance(),
         *CLOCK_TREE,
         kick(phase["kick"]),
-        control(stop, saved, table),
+        *(loop_settle.lock_monitor() if hold else []),
+        control(stop, saved, table, loop_settle.stop_line(hold) if hold else None),
     ])
 
 
@@ -618,27 +622,43 @@ def ten_cycle_figures(folder, table, vdd, fit, tdc):
 # ---------------------------------------------------------------- whole loop
 
 def whole_loop(folder, environment, levels, phase, vdd, corner):
-    cpu = ngspice(folder, "loop", loop_deck(environment, levels, CYCLES, phase, DCO_NODES),
-                  "loop", CYCLES + START_CYCLES)
+    # The run stops once lock has held LOCK_HOLD cycles, or after CYCLES
+    # without that. Lock comes at the lock count at the earliest.
+    expected = min(CYCLES, LOCK_COUNT + 5 + LOCK_HOLD) + START_CYCLES
+    cpu = ngspice(folder, "loop", loop_deck(environment, levels, CYCLES, phase, DCO_NODES,
+                                            hold=LOCK_HOLD), "loop", expected)
     table = read_table(folder / "loop.txt")
+    whole_loop_figures(folder, table, cpu, vdd, corner)
+    return cpu, table
+
+
+def whole_loop_figures(folder, table, cpu, vdd, corner):
+    """Lock, errors, codes and power of a whole-loop run, from its table."""
+    stop = table["time"][-1]
+    simulated = (stop - REF_DELAY) / REF_PERIOD
+    print(f"loop: {simulated:.1f} reference cycles simulated, at most {CYCLES + START_CYCLES}")
     ref, errors = edges_and_errors(table, vdd)
     start_error, first = first_error(errors)
     ref, errors = ref[first:], errors[first:]
+    # A run that the lock monitor stopped ends inside a cycle whose code is not sampled yet
+    complete = ref + SAMPLE_DELAY <= stop
+    ref, errors = ref[complete], errors[complete]
     emit("start_error_ps", start_error * 1e12)
-    locked, lock_cycle = lock_summary(table["time"], table["v(lock)"], ref, vdd / 2)
+    locked, lock_cycle = settle_summary(table["time"], table["v(lock)"], ref, vdd / 2,
+                                        min(LOCK_HOLD, CYCLES // 2), REF_PERIOD)
     codes = sampled_bits(table, TDC_LINES, ref + SAMPLE_DELAY, vdd / 2).sum(axis=1)
     dither = sampled_bits(table, DITHER_LINES, ref, vdd / 2) @ np.array([1, 2])
     fine_code = fine_codes(table, ref, vdd / 2)
     settled = errors[-20:]
     if np.any(~np.isfinite(settled)):
         raise MeasurementError("feedback edges missing in the last 20 cycles")
-    stop = table["time"][-1]
     power = average_power_mw(table["time"], table["i(vsupply)"], vdd,
                              stop - POWER_CYCLES * REF_PERIOD, stop)
 
     emit("locked", locked)
     if lock_cycle is not None:
         emit("lock_cycle", lock_cycle)
+        print(f"loop: lock held {len(ref) - lock_cycle} compared cycles to the end of the run")
     emit("final_error_ps", np.max(np.abs(settled)) * 1e12)
     # A pilot shorter than the lock count may not straddle the threshold yet
     try:
@@ -648,13 +668,12 @@ def whole_loop(folder, environment, levels, phase, vdd, corner):
             raise
         print(f"in-loop zero not measured in a {CYCLES}-cycle run: {reason}")
     emit("power_mw", power)
-    emit("cpu_per_cycle_s", cpu / (CYCLES + START_CYCLES))
+    emit("cpu_per_cycle_s", cpu / simulated)
     print("cycle  error_ps  code  dither  fine")
     for index in range(len(ref)):
         print(f"{index:5d} {errors[index] * 1e12:9.2f} {codes[index]:5d} {dither[index]:7d} "
               f"{fine_code[index]:5.0f}")
     plot(folder / "lock_transient.png", corner, errors, codes, fine_code, lock_cycle)
-    return cpu, table
 
 
 # ---------------------------------------------------------------- model against transistors

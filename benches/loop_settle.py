@@ -88,5 +88,5 @@ def lock_monitor():
     ]
 
 
-def stop_line():
-    return f"stop when v(lock_held) > {HOLD_CYCLES}"
+def stop_line(hold=HOLD_CYCLES):
+    return f"stop when v(lock_held) > {hold}"
