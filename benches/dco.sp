@@ -9,7 +9,9 @@
 * the oscillator starts in is seen in every band. Slots 0 to 31 are the
 * bands in order, each calibrated as the final band would be, at fine 0 and
 * then at fine 63. Slot 32 is band 0 and slot 33 is band 31, both at the
-* mid-band code, as during band search.
+* mid-band code, as during band search. A slot's fine-0 span ends as its
+* calibration ends, as the controller moves on then, and the slot stops
+* tfine after it.
 *
 * A mismatch sample (the kit's mismatch section sets MC_MM_SWITCH) runs one
 * transient, because only the band overlap and the pair stress are judged
@@ -38,15 +40,16 @@
 
 * ---------------------------------------------------------------- calibration
 * The controller's calibration is emulated here. It raises the tail code by
-* one at each tick while amp_ok is low, 12 ticks 6 ns apart from startcode in
-* the first slot and one tick in every later band of a corner run. Twelve
-* ticks reach code 18. The first slot ended at code 11 or below in band 0 of
-* the tt, ss and ff corner runs and at 14 or below in the mid band of the
-* mismatch samples at tt, ss and ff, and a first slot that needed more than
-* twelve ticks would fail the settled check of measure/dco.py. Eighteen
-* ticks, as before, read the same codes at tt, but band 0 and the samples'
-* sweep came 36 ns later, when the swing had fallen about 1 % further
-* (doc/failures.rst 2.11). The first
+* one at each tick while amp_ok is low, up to 12 ticks 6 ns apart from
+* startcode in the first slot and one tick in every later band of a corner
+* run. Twelve ticks reach code 18. The first slot ended at code 11 or below in
+* band 0 of the tt, ss and ff corner runs and at 14 or below in the mid band
+* of the mismatch samples at tt, ss and ff, and a first slot that needed more
+* than twelve ticks would fail the settled check of measure/dco.py. In a
+* corner run the calibration ends at the first tick that finds amp_ok high,
+* or one interval after the last tick, and in a search slot at the first
+* tick's time. A mismatch sample keeps a fixed schedule of 12 intervals in
+* its first slot, because its band sweep runs on time functions. The first
 * tick comes 12 ns after a start from rest, when the swing has settled within
 * about 1 %. The swing at one code falls from band to band, so the code that
 * band b - 1 ends on is never too high for band b, and each band ends on its
@@ -71,6 +74,7 @@
 .func tau(t)        = {t - slotstart(slot(t))}
 .func bandof(s)     = {(s < 1)*midband + (s >= 1)*(s - 1)}
 .func tickon(x, n)  = {(x >= 0) * (floor(x/tcal) < n) * (x - tcal*floor(x/tcal) < 80p)}
+.func lookon(x, n)  = {(x >= 0) * (floor(x/tcal) < n) * (x - tcal*floor(x/tcal) < 200p)}
 
 * ---------------------------------------------------------------- supplies
 vdd vdd 0 {vdd}
@@ -79,9 +83,12 @@ vss vss 0 0
 * ---------------------------------------------------------------- slot settings
 * band is the coarse code and base the tail code that a slot starts from.
 * A restarted slot takes its band, base and number of ticks from the
-* parameters that the control section alters before each reset, and
-* switches the fine bank one interval after its last tick, or after its
-* first tick's time if it has none.
+* parameters that the control section alters before each reset. Its marks
+* fall at every tick's time and one interval after the last tick, or at the
+* first tick's time if it has none. ok_s samples amp_ok from 250 to 50 ps
+* before each mark, so the tick and done act on one reading. done rises at
+* the first mark whose reading is high, or at the last mark, and switches the
+* fine bank; no tick acts after it.
 .param bandset  = 0
 .param ticksset = {calticks}
 .param baseset  = {startcode}
@@ -92,8 +99,11 @@ bband band vss v = {sample * (bandof(slot(time))*edge(tau(time)) + bandof(slot(t
 +                   + (1 - sample) * v(band_set)}
 btick tick vss v = {sample * tickon(time - ttick, calticks * (slot(time) < 1))
 +                   + (1 - sample) * tickon(time - ttick, floor(v(ticks_set) + 0.5))}
+bmark mark vss v = {(1 - sample) * tickon(time - ttick, floor(v(ticks_set) + 0.5) + 1)}
+blook look vss v = {(1 - sample) * lookon(time - ttick + 250p, floor(v(ticks_set) + 0.5) + 1)}
+blast last vss v = {(1 - sample) * tickon(time - ttick - floor(v(ticks_set) + 0.5)*tcal, 1)}
 bfine drv_fine vss v = {vdd * sample * (edge(tau(time) - slotlength(slot(time)) + tfine) + (slot(time) >= 1)*(1 - edge(tau(time))))
-+                       + vdd * (1 - sample) * edge(time - ttick - max(1, floor(v(ticks_set) + 0.5))*tcal)}
++                       + vdd * (1 - sample) * min(1, max(0, v(done)))}
 
 * ---------------------------------------------------------------- enables and codes
 * Every control reaches its block through 2 kohm, about a small standard-cell
@@ -181,11 +191,23 @@ bcoarse30 drv_coarse30 vss v = {vdd * min(1, max(0, v(band) - 30))}
 rcoarse30 drv_coarse30 coarse_th30 2k
 
 * ---------------------------------------------------------------- calibration register
-* count holds the steps taken. A tick adds one while amp_ok is low, and
-* between ticks count is pulled onto the nearest integer.
+* count holds the steps taken. A tick adds one while amp_ok reads low (in a
+* mismatch sample, during the tick itself) and done is low, and between
+* ticks count is pulled onto the nearest integer. done charges to 0.75 in a
+* mark and is then pulled onto 1; after counts the nanoseconds since, which
+* stop the slot at tfine.
 ccount count vss 1p
-bcount vss count i = {12.5m * v(tick) * (v(amp_ok) < vdd/2) * (v(count) < 30.5 - floor(v(base) + 0.5))
+cok_s ok_s vss 1p
+bok_s vss ok_s i = {50m * v(look) * ((v(amp_ok) > vdd/2) - v(ok_s))
++                   + 10m * (1 - v(look)) * (floor(v(ok_s) + 0.5) - v(ok_s))}
+.func low() = {sample * (v(amp_ok) < vdd/2) + (1 - sample) * (v(ok_s) < 0.5)}
+bcount vss count i = {12.5m * v(tick) * low() * (v(done) < 0.5) * (v(count) < 30.5 - floor(v(base) + 0.5))
 +                     + 10m * (1 - v(tick)) * (floor(v(count) + 0.5) - v(count))}
+cdone done vss 1p
+bdone vss done i = {12.5m * v(mark) * (v(done) < 0.75) * max(1 - low(), v(last) > 0.5)
++                   + 10m * (1 - v(mark)) * (floor(v(done) + 0.5) - v(done))}
+cafter after vss 1p
+bafter vss after i = {1m * (v(done) > 0.5)}
 .func code() = {min(31, floor(v(base) + 0.5) + floor(v(count) + 0.5))}
 btail0 drv_tail0 vss v = {vdd * (floor(code()/1)  - 2*floor(code()/2))}
 rtail0 drv_tail0 tail0 2k
@@ -231,7 +253,7 @@ cdiv    clk3200 vss 5f      $ first divider stage input
 * ---------------------------------------------------------------- analysis
 .options method=trap noinit
 .save v(p1) v(p2) v(s1) v(s2) v(tail) v(dco_en) v(fine_seg9) v(amp_ok)
-+ v(tail0) v(tail1) v(tail2) v(tail3) v(tail4) v(count)
++ v(tail0) v(tail1) v(tail2) v(tail3) v(tail4) v(count) v(after)
 .tran 6.25p {tstop} 0 6.25p
 
 .control
@@ -252,6 +274,7 @@ else
   * search slots from the code that the mid band ended on. A second
   * transient of the same circuit starts from the first one's inductor
   * currents, not from its operating point, so each slot is reset first.
+  let tfine_ns = tfine * 1e9
   let slotnumber = 0
   let slotcode = startcode
   let midcode = startcode
@@ -266,14 +289,14 @@ else
       let slotticks = 0
       let slotcode = midcode
     end
-    let slotstop = ttick + tcal * slotticks + tfine
-    if slotticks = 0
-      let slotstop = ttick + tcal + tfine
-    end
+    * The last mark ends the calibration at the latest; the stop comes
+    * tfine after the end, and slotstop only bounds the run.
+    let slotstop = ttick + tcal * slotticks + tfine + 1n
     alterparam bandset = $&slotband
     alterparam baseset = $&slotcode
     alterparam ticksset = $&slotticks
     reset
+    stop when v(after) > $&tfine_ns
     tran 6.25p $&slotstop 0 6.25p
     wrdata dco_slot{$&slotnumber}.txt v(dco_en) v(fine_seg9) v(p1) v(p2) v(s1) v(s2) v(tail) v(amp_ok)
     + v(tail0) v(tail1) v(tail2) v(tail3) v(tail4)
@@ -281,6 +304,7 @@ else
     if slotnumber = midband
       let midcode = slotcode
     end
+    delete all
     destroy all
     let slotnumber = slotnumber + 1
   end
