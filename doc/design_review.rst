@@ -44,7 +44,7 @@ The findings on normal locking and tracking are listed in the following table.
      - medium
      - A 40-cycle whole-loop run is shorter than the 64 qualifying cycles that lock needs.
      - Run at least 100 cycles, time a 10-cycle pilot first, print the lock cycle and its CPU time.
-     - loop bench at tt (row lock_typical), 130 cycles after the release, which prints lock_cycle, cpu_s and cpu_per_cycle_s. The 10-cycle pilot is the make target loop-pilot, outside CI.
+     - loop bench at tt (row lock_typical), which runs until lock has held 20 cycles, at most 130 cycles after the release, and prints lock_cycle, cpu_s and cpu_per_cycle_s. The 10-cycle pilot is the make target loop-pilot, outside CI.
    * - O5
      - medium
      - Low-Vt PMOS has a 0.35 µm minimum length, so it would slow the first TSPC stages.
@@ -303,8 +303,8 @@ With the loop locked at every corner, its netlists, noise method, gain measureme
    * - C1
      - high
      - CI spent 171 CPU-minutes, and the drawn TDC and the flow would bring it above the 180 that a 2-core machine allows.
-     - Restarts of the dco bench from each band's own operating point, the tdc bench's dither run and the dco bench's ramp slot moved to make targets, a one-point duty deck, mismatch samples of the dco bench on a short schedule, and the loop and flow rows first.
-     - CI prints the wall and CPU time of every bench run and their sum. The CI trial of b7e4237 summed 133.4 CPU-minutes of bench runs and about 1.3 of fault reruns, against 171 before, and the four-point divider sweep brings that to about 131, so the target of 125 is not met yet (doc/failures.rst 8.3).
+     - Restarts of the dco bench from each band's own operating point, the tdc bench's dither run and the dco bench's ramp slot moved to make targets, a one-point duty deck, mismatch samples of the dco bench on a short schedule, and the loop and flow rows first. Later, a dco slot that ends as its calibration ends, a whole loop that stops once lock has held 20 cycles, and a shorter tdc sweep on the same grid.
+     - CI prints the wall and CPU time of every bench run and their sum. The CI trial of 23a4f17 summed 136.7 CPU-minutes of bench runs, against 171 before, on a host that ran the unchanged model bench 16 % slower than during the trial of b7e4237 (133.4). The target of 125 is not met (doc/failures.rst 8.3).
    * - D1
      - medium
      - Some records did not match the runs: the divider's least swing, the band and corner of the noise estimates, the corners at which the model used estimated noise, and the tail code behind cold start and power.

@@ -74,6 +74,8 @@ Degenerating the mirror (gm·Rs about 2) against its noise made the tail oversho
 
 With the filter bypassed, a restart after 0.5 µs off is still 3.4 % high after 200 ns and settles in about 400 ns at ss, against under 100 ns for the first tail DAC (tail DAC alone, ideal reference, schematic). The larger gate line and the lower diode gm cause it. At resume the divider is released 200 ns after dco_en, so the DCO starts about 1 MHz high and recovers in about 150 ns. The model's resume row does not include this. This is open.
 
+The dco bench shows the same slow fall after a start from rest. With the first slot's calibration cut from 18 ticks to 12, band 0 is measured 36 ns earlier, and its swing read 0.718 V against 0.712 V (dco bench at tt, -40 °C, signoff sim of 2026-12-23, schematic). The mismatch samples' mid band read 0.697 V against 0.689 V (tt, sample 1), and every other band kept its code. The other bands are measured about 18 ns after their start, so every band's swing in that bench reads about 1 % above the value it falls to.
+
 2.12 Larger rectifier gates saw half the swing
 ----------------------------------------------
 
@@ -321,7 +323,24 @@ The dco bench printed its tail code, and the loop bench its preset band and fine
 8.3 CI above its CPU target
 ---------------------------
 
-The CI run of 5da4b2b spent 171 CPU-minutes on bench runs and fault reruns, and the drawn TDC and the flow would add 40 to 60, so the target before the TDC is drawn is 125. The dco bench now starts every band from its own operating point in place of ringing the tank down (245 against 384 CPU-s a corner run at tt) and runs a mismatch sample as one transient (147 against 420 CPU-s), and its ramp slot is a make target. The tdc bench's dither run is a make target (84 against 117 CPU-s at tt). The duty rows have a one-point deck of about 5 CPU-s, which the duty fault reruns in place of the divider sweep, the tail mirror fault is caught by the tail DAC bench (1 CPU-s a run) in place of the model bench's resume row, and the divider sweep has four points in place of six (45 against 65 CPU-s at ss and 125 °C). Against these, the model bench now runs its calibration decks and the DCO's noise at every corner (about 7.3 CPU-minutes a corner, against about 3), and the loop bench runs its own calibration. The CI trial of b7e4237 summed 133.4 CPU-minutes of bench runs and about 1.3 of fault reruns. A second trial of 9da1290, with the divider sweep at four points, gave the same figures for every row and 7.2 CPU-minutes for the divider runs against 10.5, which puts the sum at about 131. Its other CPU times read high, because three loop crossings and the dco bench's mismatch samples at ss ran beside it. The target of 125 is not met. The largest shares left are the dco bench's nine corner runs (about 36 CPU-minutes), the whole tt loop (25), the model bench (22) and the tdc bench's eleven runs (15.5). Within the model bench the impulse sensitivity runs take about 2.5 CPU-minutes a corner and the calibration decks 1.6 to 2.1.
+The CI run of 5da4b2b spent 171 CPU-minutes on bench runs and fault reruns, and the drawn TDC and the flow would add 40 to 60, so the target before the TDC is drawn is 125. The dco bench now starts every band from its own operating point in place of ringing the tank down (245 against 384 CPU-s a corner run at tt) and runs a mismatch sample as one transient (147 against 420 CPU-s), and its ramp slot is a make target. The tdc bench's dither run is a make target (84 against 117 CPU-s at tt). The duty rows have a one-point deck of about 5 CPU-s, which the duty fault reruns in place of the divider sweep, the tail mirror fault is caught by the tail DAC bench (1 CPU-s a run) in place of the model bench's resume row, and the divider sweep has four points in place of six (45 against 65 CPU-s at ss and 125 °C). Against these, the model bench now runs its calibration decks and the DCO's noise at every corner (about 7.3 CPU-minutes a corner, against about 3), and the loop bench runs its own calibration. The CI trial of b7e4237 summed 133.4 CPU-minutes of bench runs and about 1.3 of fault reruns. A second trial of 9da1290, with the divider sweep at four points, gave the same figures for every row and 7.2 CPU-minutes for the divider runs against 10.5, which puts the sum at about 131. Its other CPU times read high, because three loop crossings and the dco bench's mismatch samples at ss ran beside it. The largest shares were then the dco bench's nine corner runs (about 36 CPU-minutes), the whole tt loop (25), the model bench (22) and the tdc bench's eleven runs (15.5). Within the model bench the impulse sensitivity runs take about 2.5 CPU-minutes a corner and the calibration decks 1.6 to 2.1.
+
+Four more cuts followed, measured on the schematic with signoff sim runs of 2026-12-23 (loop, dco and tdc benches):
+
+- The whole transistor loop stops once lock has held 20 cycles, as the settling run does (at most 130). At tt it locked at cycle 69. A run with a 30-cycle hold stopped after 103 simulated cycles in place of 136, and read the same power (12.57 mW, now over the held cycles) and in-loop zero (-1.35 ps). With the 20-cycle hold the CI trial of 23a4f17 stopped after 93 cycles, with the same lock cycle, power and zero.
+- The tdc bench sweeps 61 cycles from -62 ps in place of 82 from -82 ps, on the same 2 ps grid. Its thresholds still moved by up to one bin (tt sample 4: offset -2.32 ps against -0.51 ps), so its figures are only as fine as a bin.
+- A slot of a dco corner run ends its calibration at the first tick that reads amp_ok high, or one interval after its last tick, and stops 3 ns later. Before, every band waited out its tick interval and the first slot all of its ticks. amp_ok is now read from 250 to 50 ps before each tick, so that the tick and the end act on one reading. At tt and all three temperatures every band kept its code except band 16 at -40 °C; the bands at ss and ff were not compared with the earlier deck. There amp_ok rose 40 ps into the tick, and the tick now raises the code from 12 to 13. The mid-band code, and with it the search slots, moved with it (search peak drain-gate voltage 1.753 V against 1.667 V). Run side by side with the deck before this change, a tt corner run took 209 CPU-s against 250.
+- The first slot takes at most 12 ticks in place of 18 (2.11), which shortens the mismatch samples' fixed schedule.
+
+The CI trial of 23a4f17 summed 136.7 CPU-minutes of bench runs (dco 40.7, loop 47.7, model 25.3, tdc 13.4, divider 8.2, the rest 1.5), and the faults check's reruns took 29 s of wall time. The target of 125 is not met. The same work reads differently from trial to trial on this machine. The model bench, which no cut touched, read 1515 CPU-s against 1302 in the trial of b7e4237, and the loop runs at ss and ff 1289 against 1016. Scaled by the model bench's ratio of 1.16, the sum would read about 118 on the host of that trial, which is an estimate and not a run. A trial of 0835c1b, before the dco slots ended with their calibration and with a 30-cycle hold, read 137.5 CPU-minutes. One dco corner run of 23a4f17 took 198 CPU-s alone and 220 in the trial, where eight runs shared the cores. The shares left are the whole loop at tt (26 CPU-minutes, 12.9 CPU-s a cycle in that trial), the dco bench's nine corner runs (34), the loop runs at ss and ff (21.5), the model bench (25) and the tdc bench (13.4). A coarser time step in the dco bench (37.5 points a DCO period in place of 50) would save about a quarter of it and move every frequency by about 3 MHz; it is not tried yet.
+
+Three other cuts were tried and not kept:
+
+- A first calibration tick 10 ns after each start in place of 12 moved band 1 at tt, 27 °C from code 9 to 10, because the swing was still 0.5 % short.
+- The model bench's TDC sweep from -57.5 ps moved its dither step from 1.99 to 2.07 ps a unit (tt, schematic), and the model's bandwidth follows that step (9.4).
+- KLU in the tdc bench saved 6 % and moved the INL by one bin.
+
+Leaving out the model bench's unkicked reference run was not tried, because without it the bias's slow settling would pass for a shift of every kick (measure/isf.py).
 
 9. Loop model and phase noise
 =============================

@@ -11,7 +11,7 @@ foscholder closed loop at every corner
 
 Sections 2 to 7 describe the runs made at tail code 7 with the start set by the kick alone. Section 8 gives the runs at the tail code that the calibration picks, with the start set by moving the reference, which is how the bench runs now.
 
-The loop bench (``python3 -m benches.loop``, bench ``loop``) closes the loop around the controller in d_cosim at every corner. It first fits the clock path at the corner and finds the start phase, then runs a settling run with a fitted DCO and divider, and ten reference cycles with every block on transistors. At tt it also runs the whole transistor loop for 130 reference cycles, and its first ten cycles serve as the ten cycles. Every run starts from the enabled operating point with the controller's presets held from time zero, and the controller releases the divider on the fifth reference edge. The runs are listed in the following table.
+The loop bench (``python3 -m benches.loop``, bench ``loop``) closes the loop around the controller in d_cosim at every corner. It first fits the clock path at the corner and finds the start phase, then runs a settling run with a fitted DCO and divider, and ten reference cycles with every block on transistors. At tt it also runs the whole transistor loop until lock has held 20 reference cycles, as the settling run does, at most 130, and its first ten cycles serve as the ten cycles. Every run starts from the enabled operating point with the controller's presets held from time zero, and the controller releases the divider on the fifth reference edge. The runs are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ The loop bench (``python3 -m benches.loop``, bench ``loop``) closes the loop aro
      - ``count_ok``, ``sign_ok``, ``ten_start_error_ps``
    * - whole loop
      - whole analog top on transistors, controller
-     - 130 reference cycles after the first compared edge
+     - until lock has held 20 reference cycles, at most 130 after the first compared edge
      - ``locked``, ``lock_cycle``, ``final_error_ps``, ``in_loop_zero_ps``, ``power_mw``
    * - divider release
      - clock path with the divider, code lines from sources

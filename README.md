@@ -21,36 +21,36 @@ The controller brings the loop up from reset in steps: the bias, the DCO at mid 
 
 ## 1. Results
 
-The figures below come from the schematic (no block is drawn yet) and, for the loop rows of the model bench, from the edge-by-edge loop model with its blocks measured on the schematic at the corner. They come from a CI trial, `.ci/run` in a fresh clone of commit b7e4237 with an empty HOME, which runs `signoff run signoff/foscholder.toml`. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
+The figures below come from the schematic (no block is drawn yet) and, for the loop rows of the model bench, from the edge-by-edge loop model with its blocks measured on the schematic at the corner. They come from a CI trial, `.ci/run` in a fresh clone of commit 23a4f17 with an empty HOME, which runs `signoff run signoff/foscholder.toml`. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | DCO lowest frequency (GHz) | at most 3.12 | 2.885 | 2.705 | 3.084 | dco, three temperatures, worst |
-| DCO highest frequency (GHz) | at least 3.28 | 3.508 | 3.325 | 3.714 | dco, three temperatures, worst |
-| Least band overlap (%) | at least 30 | 61.5 | 61.5 | 61.2 | dco, three temperatures, worst |
-| Least band overlap, 3 mismatch samples (%) | at least 30 | 62.1 | | | dco, tt samples 1 to 3, one calibrated code |
+| DCO highest frequency (GHz) | at least 3.28 | 3.509 | 3.326 | 3.715 | dco, three temperatures, worst |
+| Least band overlap (%) | at least 30 | 60.2 | 60.4 | 60.8 | dco, three temperatures, worst |
+| Least band overlap, 3 mismatch samples (%) | at least 30 | 62.0 | | | dco, tt samples 1 to 3, one calibrated code |
 | Lower mode after a start from rest in every band | 1 | 1 | 1 | 1 | dco, three temperatures |
-| Pair peak drain-source voltage (V) | at most 2.0 (project row) | 1.351 | 1.363 | 1.329 | dco, three temperatures, worst |
-| Pair peak drain-gate voltage (V) | at most 2.0 (project row) | 1.737 | 1.689 | 1.817 | dco, three temperatures, worst |
-| Pair peak drain-source and drain-gate voltage, 3 mismatch samples (V) | at most 2.0 (project rows) | 1.363, 1.695 | | | dco, tt samples 1 to 3 |
-| Calibrated primary swing over bands, least to greatest (V) | | 0.668 to 0.763 | 0.612 to 0.716 | 0.720 to 0.835 | dco, three temperatures |
-| Mid-band calibrated swing, 3 mismatch samples (V) | | 0.689 to 0.712 | | | dco, tt samples 1 to 3 |
-| Coarse step over fine LSB | | 23.16 to 23.36 | 23.06 to 23.33 | 23.40 to 23.55 | dco, three temperatures |
+| Pair peak drain-source voltage (V) | at most 2.0 (project row) | 1.341 | 1.371 | 1.329 | dco, three temperatures, worst |
+| Pair peak drain-gate voltage (V) | at most 2.0 (project row) | 1.753 | 1.689 | 1.816 | dco, three temperatures, worst |
+| Pair peak drain-source and drain-gate voltage, 3 mismatch samples (V) | at most 2.0 (project rows) | 1.368, 1.706 | | | dco, tt samples 1 to 3 |
+| Calibrated primary swing over bands, least to greatest (V) | | 0.663 to 0.763 | 0.628 to 0.723 | 0.732 to 0.835 | dco, three temperatures |
+| Mid-band calibrated swing, 3 mismatch samples (V) | | 0.697 to 0.722 | | | dco, tt samples 1 to 3 |
+| Coarse step over fine LSB | | 23.10 to 23.39 | 23.29 to 23.35 | 23.43 to 23.59 | dco, three temperatures |
 | Tail DAC worst step (LSB) | at most 0.5 (project row) | 0.015 | 0.022 | 0.013 | tail_dac, three temperatures, worst |
-| TDC step (ps) | at most 15 at ss | 7.81 | 9.77 | 6.36 | tdc, own temperature |
-| TDC INL (LSB) | at most 1 at ss | 0.22 | 0.23 | 0.27 | tdc, own temperature |
-| TDC step, 8 mismatch samples, worst (ps) | at most 15 | 8.60 | | | tdc, tt samples 1 to 8 |
-| TDC INL, 8 mismatch samples, worst (LSB) | at most 1 | 0.66 | | | tdc, tt samples 1 to 8 |
+| TDC step (ps) | at most 15 at ss | 7.81 | 9.78 | 6.34 | tdc, own temperature |
+| TDC INL (LSB) | at most 1 at ss | 0.23 | 0.19 | 0.27 | tdc, own temperature |
+| TDC step, 8 mismatch samples, worst (ps) | at most 15 | 8.67 | | | tdc, tt samples 1 to 8 |
+| TDC INL, 8 mismatch samples, worst (LSB) | at most 1 | 0.67 | | | tdc, tt samples 1 to 8 |
 | Divider highest frequency (GHz) | at least 3.6 (project row) | 4.0 | 4.0 | 4.0 | divider, three temperatures, swept to 4.0 GHz |
 | 1.6 GHz output duty (%) | 45 to 55 (project row) | 48.4 to 50.1 | 48.2 to 50.4 | 48.5 to 49.8 | duty, three temperatures |
 | 800 MHz output duty (%) | 45 to 55 (project row) | 49.6 to 50.2 | 49.4 to 50.0 | 49.7 to 50.2 | duty, three temperatures |
-| Closed loop locked on transistors | 1 at tt | 1 (lock at cycle 69) | | | loop, tt, 130 cycles |
+| Closed loop locked on transistors | 1 at tt | 1 (lock at cycle 69) | | | loop, tt, until lock has held 20 cycles |
 | Settling run locked | 1 | 1 (cycle 68) | 1 (cycle 67) | 1 (cycle 67) | loop |
 | Ten transistor cycles count 32 | 1 | 1 | 1 | 1 | loop |
 | Ten transistor cycles correct with the right sign | 1 | 1 | 1 | 1 | loop |
 | Ten-cycle start, in TDC steps above the dithered zero (first code) | | 2.50 (6) | 2.50 (6) | 2.49 (6) | loop |
 | Model against transistors, phase step (%) | at most 20 | 10.52 | 8.80 | 10.32 | loop, model and schematic |
-| Closed-loop power, analog top (mW) | at most 30 at tt | 12.57 | | | loop, tt, last 50 cycles, tail code 11 |
+| Closed-loop power, analog top (mW) | at most 30 at tt | 12.57 | | | loop, tt, the 20 cycles held in lock, tail code 11 |
 | DCO phase noise at 1 MHz (dBc/Hz, estimate) | | -123.4 | -122.3 | -124.5 | model, lock band, calibrated tail code |
 | Loop bandwidth (MHz) | 0.7 to 2.5 | 1.53 | 1.79 | 1.74 | model, in the measured gains |
 | Jitter peaking (dB) | at most 1.5 | 0.78 | 0.45 | 0.40 | model, in the measured gains |
@@ -64,7 +64,7 @@ The figures below come from the schematic (no block is drawn yet) and, for the l
 
 The own temperatures of the corners are 27 °C (tt), 125 °C (ss) and -40 °C (ff). The closed-loop power is the supply of the whole analog top, the reference buffer and amp_detect included, at the calibrated tail code. The controller's own power is not in it, because the controller has not been through the flow yet. The jitter and the DCO's phase noise are estimates: ngspice's devices are silent in a transient, so the DCO's phase noise comes from the impulse sensitivity function and `.noise` at the cycle's bias points, at every corner, and the loop model adds it as seeded noise at every corner. Tank and pair alone give -126.8, -124.2 and -129.2 dBc/Hz at 1 MHz at tt, ss and ff, so the filtered tail reference adds 1.9 dB at ss, 3.4 dB at tt and 4.7 dB at ff. The loop rows of the model are measured in the gains that the controller's twin measures and loads after a cold start (Kp 15/64 at tt, 20/64 at ss and 13/64 with Ki 2^-10 at ff).
 
-The closed loop on transistors at tt starts from the enabled operating point with the controller's start codes held from time zero, releases the divider on the fifth reference edge, and runs 130 reference cycles after it with the TDC dither on. The reference edges from the first compared one on are moved so that the first error is 2.5 TDC steps above the zero that the first cycle's dither sets (27.07 ps). Lock was declared at cycle 69 and held to the end of the run, with a final error of 11.19 ps and an in-loop TDC zero of -1.35 ps. The lock transient of that run is plotted below, with the TDC code under the phase error.
+The closed loop on transistors at tt starts from the enabled operating point with the controller's start codes held from time zero, releases the divider on the fifth reference edge, and runs with the TDC dither on until lock has held 20 reference cycles, at most 130 after the release. The reference edges from the first compared one on are moved so that the first error is 2.5 TDC steps above the zero that the first cycle's dither sets (27.07 ps). Lock was declared at cycle 69 and held to the end of the run, with a final error of 9.51 ps over the last 20 cycles and an in-loop TDC zero of -1.35 ps. The lock transient of that run is plotted below, with the TDC code under the phase error.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
@@ -72,7 +72,7 @@ The phase noise of the loop model at ss, by source, is plotted below (model benc
 
 ![Phase noise by source at ss](doc/phase_noise_ss.png)
 
-The loop at ss and ff and off the corners is described in doc/loop_corners.rst. The tail reference is now filtered by an RC with a bypass switch that the controller closes whenever the loop is not locked (doc/failures.rst, 2.8 and 9.2). amp_detect is sized for matching, so three tt mismatch samples calibrate the mid band to 0.689 to 0.712 V, where they gave 0.47 to 0.71 V before (2.7). The TDC's flops and lines are sized for matching and both TDC mismatch rows are met (5.6). The flow rows, standby and the drawn TDC are not built yet and stand in signoff/pending.
+The loop at ss and ff and off the corners is described in doc/loop_corners.rst. The tail reference is now filtered by an RC with a bypass switch that the controller closes whenever the loop is not locked (doc/failures.rst, 2.8 and 9.2). amp_detect is sized for matching, so three tt mismatch samples calibrate the mid band to 0.697 to 0.722 V in the CI trial of section 1, where they gave 0.47 to 0.71 V before (2.7). The TDC's flops and lines are sized for matching and both TDC mismatch rows are met (5.6). The flow rows, standby and the drawn TDC are not built yet and stand in signoff/pending.
 
 Three planted faults show that the rows can fail. Each is a patch that the faults check applies to a copy of the project: a swapped sign of the integrator's move at a coarse swap (caught by the logic bench), the clock driver's skew put on the wrong device (caught by the 1.6 GHz duty row, 58.4 % at ss and 125 °C) and bit 3 of the tail mirror drawn at bit 1's width (caught by the tail DAC's step row, 7.7 LSB).
 
@@ -85,9 +85,9 @@ make loop
 make test
 ```
 
-`.ci/run` calls `make test` and prints its own wall time. The CI trial of section 1 took 1631 s on 8 cores and ended SIGNOFF OPEN with the three planted faults caught. Its bench runs printed 133.4 CPU-minutes, and the faults check's reruns took about 1.3 more (27 s of wall time for 19 short runs), read while up to eight runs shared the cores. A second trial of commit 9da1290, whose divider sweep has four points in place of six, gave the same figures for every row, and its divider runs took 7.2 CPU-minutes against 10.5. Its other runs shared the cores with three loop crossings and the mismatch samples at ss, so their CPU times read high (145.2 CPU-minutes in all), and the sum with the four-point sweep is estimated at about 131 from the two trials. That is inside the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine, but above the 125 that leave room for the drawn TDC and the flow (doc/failures.rst, 8.3). The dco bench takes the largest share (42 CPU-minutes for its 12 runs), and the whole loop at tt, at 25 CPU-minutes in one run, sets the wall time. `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
+`.ci/run` calls `make test` and prints its own wall time. The CI trial of section 1 took 1699 s on 8 cores and ended SIGNOFF OPEN with the three planted faults caught, and the faults check's reruns took 29 s of wall time. Its bench runs printed 136.7 CPU-minutes, read while up to eight runs shared the cores, on a host that ran the unchanged model bench 16 % slower than in the earlier trial of b7e4237 (133.4 CPU-minutes before the last cuts). That is inside the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine, but above the 125 that leave room for the drawn TDC and the flow (doc/failures.rst, 8.3). The loop bench takes the largest share (48 CPU-minutes, 26 of them in the whole loop at tt, which sets the wall time), and the dco bench the next (41 for its 12 runs). `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
 
-Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (about 130 cycles at 9 to 12 CPU-seconds each), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, and `make tdc-dither` runs the tdc bench's dither sweep. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
+Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (until lock has held 20 cycles, at most 130, at 9 to 12 CPU-seconds a cycle), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, and `make tdc-dither` runs the tdc bench's dither sweep. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
 
 ## 3. Sign-off
 
