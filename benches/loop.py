@@ -645,7 +645,7 @@ def whole_loop_figures(folder, table, cpu, vdd, corner):
     ref, errors = ref[complete], errors[complete]
     emit("start_error_ps", start_error * 1e12)
     locked, lock_cycle = settle_summary(table["time"], table["v(lock)"], ref, vdd / 2,
-                                        min(LOCK_HOLD, CYCLES // 2), REF_PERIOD)
+                                        LOCK_HOLD, REF_PERIOD)
     codes = sampled_bits(table, TDC_LINES, ref + SAMPLE_DELAY, vdd / 2).sum(axis=1)
     dither = sampled_bits(table, DITHER_LINES, ref, vdd / 2) @ np.array([1, 2])
     fine_code = fine_codes(table, ref, vdd / 2)
