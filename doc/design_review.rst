@@ -304,7 +304,7 @@ With the loop locked at every corner, its netlists, noise method, gain measureme
      - high
      - CI spent 171 CPU-minutes, and the drawn TDC and the flow would bring it above the 180 that a 2-core machine allows.
      - Restarts of the dco bench from each band's own operating point, the tdc bench's dither run and the dco bench's ramp slot moved to make targets, a one-point duty deck, mismatch samples of the dco bench on a short schedule, and the loop and flow rows first. Later, a dco slot that ends as its calibration ends, a whole loop that stops once lock has held 20 cycles, and a shorter tdc sweep on the same grid.
-     - CI prints the wall and CPU time of every bench run and their sum. The CI trial of 23a4f17 summed 136.7 CPU-minutes of bench runs, against 171 before, on a host that ran the unchanged model bench 16 % slower than during the trial of b7e4237 (133.4). The target of 125 is not met (doc/failures.rst 8.3).
+     - CI prints the wall and CPU time of every bench run and their sum. The CI trial of d09cc22 summed 117.0 CPU-minutes of bench runs, against 171 before, which meets the target of 125. An earlier trial of 23a4f17, with the same figures, read 136.7 on a host that ran the unchanged model bench 16 % slower (doc/failures.rst 8.3).
    * - D1
      - medium
      - Some records did not match the runs: the divider's least swing, the band and corner of the noise estimates, the corners at which the model used estimated noise, and the tail code behind cold start and power.

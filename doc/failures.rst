@@ -332,7 +332,7 @@ Four more cuts followed, measured on the schematic with signoff sim runs of 2026
 - A slot of a dco corner run ends its calibration at the first tick that reads amp_ok high, or one interval after its last tick, and stops 3 ns later. Before, every band waited out its tick interval and the first slot all of its ticks. amp_ok is now read from 250 to 50 ps before each tick, so that the tick and the end act on one reading. At tt and all three temperatures every band kept its code except band 16 at -40 °C; the bands at ss and ff were not compared with the earlier deck. There amp_ok rose 40 ps into the tick, and the tick now raises the code from 12 to 13. The mid-band code, and with it the search slots, moved with it (search peak drain-gate voltage 1.753 V against 1.667 V). Run side by side with the deck before this change, a tt corner run took 209 CPU-s against 250.
 - The first slot takes at most 12 ticks in place of 18 (2.11), which shortens the mismatch samples' fixed schedule.
 
-The CI trial of 23a4f17 summed 136.7 CPU-minutes of bench runs (dco 40.7, loop 47.7, model 25.3, tdc 13.4, divider 8.2, the rest 1.5), and the faults check's reruns took 29 s of wall time. The target of 125 is not met. The same work reads differently from trial to trial on this machine. The model bench, which no cut touched, read 1515 CPU-s against 1302 in the trial of b7e4237, and the loop runs at ss and ff 1289 against 1016. Scaled by the model bench's ratio of 1.16, the sum would read about 118 on the host of that trial, which is an estimate and not a run. A trial of 0835c1b, before the dco slots ended with their calibration and with a 30-cycle hold, read 137.5 CPU-minutes. One dco corner run of 23a4f17 took 198 CPU-s alone and 220 in the trial, where eight runs shared the cores. The shares left are the whole loop at tt (26 CPU-minutes, 12.9 CPU-s a cycle in that trial), the dco bench's nine corner runs (34), the loop runs at ss and ff (21.5), the model bench (25) and the tdc bench (13.4). A coarser step limit in the dco bench, 8.33 ps (37.5 points a DCO period) in place of 6.25 ps, saved only 13 % of a tt corner run (172.7 against 198.8 CPU-s at 27 °C, run side by side), because the solver takes shorter steps through much of the run anyway; its figures were not read, and it is not kept.
+The CI trial of 23a4f17 summed 136.7 CPU-minutes of bench runs (dco 40.7, loop 47.7, model 25.3, tdc 13.4, divider 8.2, the rest 1.5), and the faults check's reruns took 29 s of wall time. That trial missed the target of 125. The same work reads differently from trial to trial on this machine. The model bench, which no cut touched, read 1515 CPU-s against 1302 in the trial of b7e4237, and the loop runs at ss and ff 1289 against 1016. Scaled by the model bench's ratio of 1.16, the sum would read about 118 on the host of that trial. A CI trial of d09cc22, whose benches differ from 23a4f17 only in how the whole loop's hold is judged, gave the same figure for every row and summed 117.0 CPU-minutes (model bench 1297 CPU-s, as in the trial of b7e4237), which meets the target. A trial of 0835c1b, before the dco slots ended with their calibration and with a 30-cycle hold, read 137.5 CPU-minutes. One dco corner run of 23a4f17 took 198 CPU-s alone and 220 in the trial, where eight runs shared the cores. The shares left are the whole loop at tt (26 CPU-minutes, 12.9 CPU-s a cycle in that trial), the dco bench's nine corner runs (34), the loop runs at ss and ff (21.5), the model bench (25) and the tdc bench (13.4). A coarser step limit in the dco bench, 8.33 ps (37.5 points a DCO period) in place of 6.25 ps, saved only 13 % of a tt corner run (172.7 against 198.8 CPU-s at 27 °C, run side by side), because the solver takes shorter steps through much of the run anyway; its figures were not read, and it is not kept.
 
 Three other cuts were tried and not kept:
 

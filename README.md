@@ -21,7 +21,7 @@ The controller brings the loop up from reset in steps: the bias, the DCO at mid 
 
 ## 1. Results
 
-The figures below come from the schematic (no block is drawn yet) and, for the loop rows of the model bench, from the edge-by-edge loop model with its blocks measured on the schematic at the corner. They come from a CI trial, `.ci/run` in a fresh clone of commit 23a4f17 with an empty HOME, which runs `signoff run signoff/foscholder.toml`. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
+The figures below come from the schematic (no block is drawn yet) and, for the loop rows of the model bench, from the edge-by-edge loop model with its blocks measured on the schematic at the corner. They come from a CI trial, `.ci/run` in a fresh clone of commit d09cc22 with an empty HOME, which runs `signoff run signoff/foscholder.toml`. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ make loop
 make test
 ```
 
-`.ci/run` calls `make test` and prints its own wall time. The CI trial of section 1 took 1699 s on 8 cores and ended SIGNOFF OPEN with the three planted faults caught, and the faults check's reruns took 29 s of wall time. Its bench runs printed 136.7 CPU-minutes, read while up to eight runs shared the cores, on a host that ran the unchanged model bench 16 % slower than in the earlier trial of b7e4237 (133.4 CPU-minutes before the last cuts). That is inside the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine, but above the 125 that leave room for the drawn TDC and the flow (doc/failures.rst, 8.3). The loop bench takes the largest share (48 CPU-minutes, 26 of them in the whole loop at tt, which sets the wall time), and the dco bench the next (41 for its 12 runs). `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
+`.ci/run` calls `make test` and prints its own wall time. The CI trial of section 1 took 1347 s on 8 cores and ended SIGNOFF OPEN with the three planted faults caught, and the faults check's reruns took 25 s of wall time. Its bench runs printed 117.0 CPU-minutes, read while up to eight runs shared the cores. That is inside the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine, and under the 125 that leave room for the drawn TDC and the flow. The same work reads up to about 16 % higher on a slower host: an earlier trial of 23a4f17, with the same figures for every row, printed 136.7 (doc/failures.rst, 8.3). The loop bench takes the largest share (38.7 CPU-minutes, 20.7 of them in the whole loop at tt, which sets the wall time), and the dco bench the next (37.6 for its 12 runs). `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
 
 Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (until lock has held 20 cycles, at most 130, at 9 to 12 CPU-seconds a cycle), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, and `make tdc-dither` runs the tdc bench's dither sweep. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
 
