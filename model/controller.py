@@ -126,7 +126,7 @@ def tdc_decode(word):
 
 @njit(cache=False)
 def loop_filter(integrator, error_half, saturated, high_gear, low_gear, run, hold,
-                preset, offset, adjust, gains):
+                preset, offset, adjust, gains, perturb=0):
     """foscholder_loop_filter: (integrator register after the edge, value before it)."""
     ki_base = FRACTION - 1 - gains[KI_SHIFT]
     kp_shift = KP_SHIFT
@@ -148,7 +148,7 @@ def loop_filter(integrator, error_half, saturated, high_gear, low_gear, run, hol
         value = clamp(integrator + (offset << FRACTION))
         registered = integrator
     elif run:
-        value = clamp(integrator_next - kp_term)
+        value = clamp(integrator_next - kp_term + (perturb << FRACTION))
         registered = integrator_next
     else:
         value = integrator
@@ -250,19 +250,21 @@ def code_map(band, fine):
 # ---------------------------------------------------------------- clock edges
 
 @njit(cache=False)
-def rising_edge(state, gains, run, hold=False, restart=False, offset=0, adjust=0, preset=-1):
+def rising_edge(state, gains, run, hold=False, restart=False, offset=0, adjust=0, preset=-1,
+                perturb=0):
     """Every register on the rising edge of clk_ref. Returns the new fine code.
 
     All right-hand sides read the registers as they stand before the edge, as
     in the RTL's nonblocking updates. While run is low the integrator loads
     preset, the start code with its fraction; a negative preset keeps it.
+    perturb moves the running output by whole fine LSB.
     """
     error_half, near_zero, in_window, saturated = tdc_decode(state[SAMPLE])
     if preset < 0:
         preset = state[INTEGRATOR]
     integrator, value = loop_filter(state[INTEGRATOR], error_half, saturated,
                                     state[HIGH_GEAR], state[LOW_GEAR], run, hold,
-                                    preset, offset, adjust, gains)
+                                    preset, offset, adjust, gains, perturb)
     accumulator, code = sigma_delta(state[ACCUMULATOR], value)
     high_gear, low_gear, count = gear(state[HIGH_GEAR], state[LOW_GEAR], state[GEAR_COUNT],
                                       run, restart, near_zero, gains[STAGE_COUNT])

@@ -387,6 +387,7 @@ module foscholder_ctrl #(
         .preset_fraction (start_fine[11:0]),
         .offset          (measure_offset),
         .adjust          (adjust),
+        .perturb         (2'sd0),
         .error_half      (error_half),
         .saturated       (saturated),
         .integrator      (integrator),

@@ -22,6 +22,7 @@ module foscholder_loop_filter #(
     input  logic [11:0]        preset_fraction,
     input  logic signed [2:0]  offset,           // whole LSB, while held
     input  logic signed [23:0] adjust,           // 2^-12 LSB, one update
+    input  logic signed [1:0]  perturb,          // whole LSB on the output, while running
     input  logic signed [5:0]  error_half,
     input  logic               saturated,
     output logic [17:0]        integrator,
@@ -91,7 +92,8 @@ module foscholder_loop_filter #(
 
     assign integrator_sum  = $signed({6'd0, integrator}) - ki_term - step_term + adjust;
     assign integrator_next = clamp(integrator_sum);
-    assign output_sum      = $signed({6'd0, integrator_next}) - kp_term;
+    assign output_sum      = $signed({6'd0, integrator_next}) - kp_term
+                             + ($signed({{22{perturb[1]}}, perturb}) <<< FRACTION);
     assign held_sum        = $signed({6'd0, integrator}) + ($signed({{21{offset[2]}}, offset}) <<< FRACTION);
 
     always_ff @(posedge clk_ref or negedge reset_n) begin

@@ -52,6 +52,16 @@ def test_two_normal_cycles_at_code_4_by_hand():
     assert state[ctrl.ACCUMULATOR] == 2740
 
 
+def test_perturbation_moves_the_output_not_the_integrator():
+    # The same cycle as above with the output pushed one LSB each way
+    for perturb, code in ((1, 32), (-1, 30)):
+        state = running()
+        state[ctrl.SAMPLE] = thermometer(4)
+        assert ctrl.rising_edge(state, GAINS, True, perturb=perturb) == code
+        assert state[ctrl.INTEGRATOR] == 131068
+        assert state[ctrl.ACCUMULATOR] == 3420
+
+
 def test_negative_error_raises_the_code():
     state = running()
     state[ctrl.SAMPLE] = thermometer(3)
