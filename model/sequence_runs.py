@@ -122,6 +122,16 @@ class Run:
         return copy.deepcopy(self)
 
 
+def measure_limit(parameters=None):
+    """Cycles after lock within which the gain is measured and loaded.
+
+    This allows the measurement's own cycles, its pipeline, 127 division
+    steps and 400 cycles for the gear to reach its normal stage.
+    """
+    parameters = seq.Parameters() if parameters is None else parameters
+    return parameters.measure_cycles + seq.MEASURE_LAG + 128 + 400
+
+
 def locked_and_measured(run):
     controller = run.controller
     return bool(controller.core[drift.ctrl.LOCK]) and controller.measure.gain_valid \

@@ -58,15 +58,16 @@ STEP_REJECT = 1 << 5
 BAD_WRITE   = 1 << 6
 
 # ---------------------------------------------------------------- block phases
-GAP, OPEN, DRAIN, DECIDE       = range(4)    # band search
-IDLE, SETTLE, EXCURSION, SCALE = range(4)    # gain measurement
-TRACK, SWAP, RELOCK            = range(3)    # drift tracking
+GAP, OPEN, DRAIN, DECIDE = range(4)    # band search
+IDLE, MEASURE, SCALE     = range(3)    # gain measurement
+TRACK, SWAP, RELOCK      = range(3)    # drift tracking
 
-MID_FINE    = 32 << core.FRACTION
-COUNT_TOP   = 0xfff
-STEP_MIN    = 128
-STEP_MAX    = 767
-SETTLE_GAIN = 8
+MID_FINE     = 32 << core.FRACTION
+COUNT_TOP    = 0xfff
+STEP_MIN     = 128
+STEP_MAX     = 767
+MEASURE_SEED = 0x2d71                  # 15-bit perturbation LFSR
+MEASURE_LAG  = 3                       # edges from a sign to its product in the sum
 
 OUTPUTS = ("coarse_th", "fine_seg", "tail", "tail_fast", "tdc_dither", "bias_en", "dco_en",
            "div_rst", "tdc_arm", "out_en", "lock", "band_fail", "cal_fail", "prdata", "pready")
@@ -88,7 +89,7 @@ class Parameters:
     div_reset_cycles:   int = 4
     enable:             int = 1
     preset_mode:        int = 0
-    dither_en:          int = 0
+    dither_en:          int = 1
     gain_measure:       int = 1
     drift_track:        int = 1
     preset_band:        int = 16
@@ -106,11 +107,17 @@ class Parameters:
     fine_window:        int = 512
     count_settle:       int = 6
     miss_count:         int = 4
-    excursion_cycles:   int = 2
-    excursion_pairs:    int = 32
+    measure_cycles:     int = 4096
     kp_target:          int = 2687
     fine_low:           int = 12
     fine_high:          int = 52
+
+    def __post_init__(self):
+        cycles = self.measure_cycles
+        if cycles & (cycles - 1) or not 256 <= cycles <= 32768:
+            raise ValueError(f"measure_cycles {cycles} is not a power of two from 256 to 32768")
+        if not 0 < self.kp_target < (1 << 14) - 2048:
+            raise ValueError(f"kp_target {self.kp_target} does not fit the 14-bit remainder")
 
     def gains(self):
         return core.Gains(self.kp_num, self.ki_shift, self.high_gear_kp_shift,
@@ -255,23 +262,22 @@ class GainMeasure:
     """foscholder_gain_measure."""
 
     def __init__(self, parameters):
-        self.state            = IDLE
-        self.tried            = 0
-        self.count            = 0
-        self.pairs            = 0
-        self.attempts         = 0
-        self.first_error      = 0
-        self.middle_error     = 0
-        self.middle_saturated = 0
-        self.sum              = 0
-        self.remainder        = 0
-        self.quotient         = 0
-        self.gain             = 0
-        self.gain_valid       = 0
-        self.gain_fail        = 0
-        self.load             = 0
-        self.kp_num           = parameters.kp_num
-        self.ki_shift         = parameters.ki_shift
+        self.state      = IDLE
+        self.tried      = 0
+        self.count      = 0
+        self.lfsr       = MEASURE_SEED
+        self.signs      = (0, 0, 0)
+        self.error_last = 0
+        self.sum        = 0
+        self.divisor    = 0
+        self.remainder  = 0
+        self.quotient   = 0
+        self.gain       = 0
+        self.gain_valid = 0
+        self.gain_fail  = 0
+        self.load       = 0
+        self.kp_num     = parameters.kp_num
+        self.ki_shift   = parameters.ki_shift
 
 
 class Drift:
@@ -287,8 +293,18 @@ class Drift:
         self.reject      = 0
 
 
+def lfsr15_next(lfsr):
+    """x^15 + x^14 + 1."""
+    return ((lfsr << 1) & 0x7fff) | (((lfsr >> 14) ^ (lfsr >> 13)) & 1)
+
+
+def measure_sum_bits(cycles):
+    """Width of the correlation sum, which holds 7 half steps on every cycle."""
+    return (7 * cycles).bit_length() + 1
+
+
 def gain_thresholds(parameters):
-    """Sum thresholds of the Ki shift, from the design Kp."""
+    """Gain thresholds of the Ki shift, from the design Kp."""
     nominal = parameters.kp_target // parameters.kp_num
     return (nominal * 181 // 128, nominal * 181 // 64, nominal * 128 // 181, nominal * 64 // 181)
 
@@ -337,15 +353,12 @@ class Controller:
 
     # ------------------------------------------------------------ combinational
 
-    def measure_offset(self):
-        measure = self.measure
-        if measure.state != EXCURSION:
+    def measure_perturb(self):
+        measure, cycles = self.measure, self.parameters.measure_cycles
+        if measure.state != MEASURE or measure.count >= cycles:
             return 0
-        if measure.count <= self.parameters.excursion_cycles:
-            return 2
-        if measure.count <= 2 * self.parameters.excursion_cycles:
-            return -2
-        return 0
+        second_half = int(measure.count >= cycles // 2)
+        return -1 if ((measure.lfsr >> 14) & 1) ^ second_half else 1
 
     def measure_active(self):
         return int(self.measure.state != IDLE)
@@ -372,7 +385,8 @@ class Controller:
         if paddr == CONTROL:
             return registers.control_word()
         if paddr == STATUS:
-            return (self.sequence.state << 8 | state[core.HIGH_GEAR] << 5 | state[core.LOW_GEAR] << 4
+            return (self.sequence.state << 8 | self.measure_active() << 6
+                    | state[core.HIGH_GEAR] << 5 | state[core.LOW_GEAR] << 4
                     | self.drift.step_valid << 3 | self.measure.gain_valid << 2
                     | self.sequence.run << 1 | state[core.LOCK])
         if paddr == FLAGS:
@@ -414,7 +428,7 @@ class Controller:
         run = sequence.run
         swap = drift.state == SWAP
         lock_lost = bool(self.lock_last and not lock and run)
-        hold = bool(sequence.keep or measure.state == EXCURSION)
+        hold = bool(sequence.keep)
 
         # band and code lines
         if off:
@@ -432,8 +446,8 @@ class Controller:
         self.gains[core.LOCK_COUNT] = registers.lock_count
         integrator, value = core.loop_filter(state[core.INTEGRATOR], error_half, saturated,
                                              high_gear, low_gear, bool(run), hold,
-                                             self.start_fine(), self.measure_offset(),
-                                             self.adjust(), self.gains)
+                                             self.start_fine(), 0, self.adjust(), self.gains,
+                                             perturb=self.measure_perturb())
         accumulator, code_next = core.sigma_delta(state[core.ACCUMULATOR], value)
         gear = core.gear(high_gear, low_gear, state[core.GEAR_COUNT], bool(run),
                          swap or lock_lost, near_zero, self.gains[core.STAGE_COUNT])
@@ -443,8 +457,7 @@ class Controller:
             "sequence":  self.next_sequence(),
             "amplitude": self.next_amplitude(off),
             "search":    self.next_search(off),
-            "measure":   self.next_measure(off, run, lock, normal_gear, near_zero, saturated,
-                                           error_half),
+            "measure":   self.next_measure(off, run, lock, normal_gear, error_half),
             "drift":     self.next_drift(off, run, lock, normal_gear),
             "registers": self.next_registers(pins, lock, run),
         }
@@ -634,79 +647,65 @@ class Controller:
             new.fail = int(abs(chosen_error) > parameters.miss_count)
             new.fine_preset = min(max(preset, 0), core.FULL)
 
-    def next_measure(self, off, run, lock, normal_gear, near_zero, saturated, error_half):
+    def next_measure(self, off, run, lock, normal_gear, error_half):
         parameters = self.parameters
+        cycles = parameters.measure_cycles
+        shift = cycles.bit_length() - 9
         old = self.measure
         new = copy.copy(old)
+        new.error_last = error_half
         new.gain_fail = 0
         new.load = 0
         if off:
             new.state, new.tried, new.gain_valid = IDLE, 0, 0
             return new
         if not run or not lock:
+            new.gain_fail = int(bool(run) and old.state != IDLE)
             new.state, new.tried = IDLE, 0
             return new
 
-        cycles = parameters.excursion_cycles
-        attempt_limit = 2 * parameters.excursion_pairs
-        pair_mask = (1 << parameters.excursion_pairs.bit_length()) - 1
-        attempt_mask = (1 << attempt_limit.bit_length()) - 1
         if old.state == IDLE:
             if self.registers.measure_en and normal_gear and not old.gain_valid and not old.tried:
-                new.state, new.tried = SETTLE, 1
-                new.count = new.pairs = new.attempts = new.sum = 0
-        elif old.state == SETTLE:
-            if old.count != SETTLE_GAIN - 1:
-                new.count = (old.count + 1) & 0xff
-            elif near_zero:
-                new.state, new.count = EXCURSION, 1
-        elif old.state == EXCURSION:
-            new.count = (old.count + 1) & 0xff
-            if old.count == 2:
-                new.first_error = error_half
-            if old.count == cycles + 2:
-                new.middle_error = error_half
-                new.middle_saturated = int(saturated)
-            if old.count == 2 * cycles + 2:
-                pair_valid = int(not old.middle_saturated and not saturated)
-                pair_sum = signed(2 * old.middle_error - old.first_error - error_half, 14)
-                sum_next = signed(old.sum + pair_sum, 14) if pair_valid else old.sum
-                pairs = (old.pairs + pair_valid) & pair_mask
-                new.sum = sum_next
-                new.pairs = pairs
-                new.attempts = (old.attempts + 1) & attempt_mask
-                new.count = 0
-                if pairs == parameters.excursion_pairs:
-                    if sum_next > 0:
-                        new.state = SCALE
-                        new.remainder = (parameters.kp_target + (sum_next >> 1)) & 0x3fff
-                        new.quotient = 0
-                    else:
-                        new.state = IDLE
-                        new.gain_fail = 1
-                elif old.attempts == attempt_limit - 1:
+                new.state, new.tried = MEASURE, 1
+                new.count, new.lfsr, new.signs, new.sum = 0, MEASURE_SEED, (0, 0, 0), 0
+        elif old.state == MEASURE:
+            # A sign taken on edge k sets the code of cycle k, which moves the
+            # feedback edge at k + 1. That edge's word is sampled on the next
+            # falling edge, decoded for edge k + 2, registered there and summed
+            # on k + 3. The second half repeats the first signs inverted, so a
+            # constant error adds exactly nothing to the sum.
+            total = signed(old.sum + old.signs[2] * old.error_last, measure_sum_bits(cycles))
+            new.sum = total
+            new.signs = (self.measure_perturb(), old.signs[0], old.signs[1])
+            new.count = (old.count + 1) & ((cycles << 1) - 1)
+            new.lfsr = MEASURE_SEED if old.count == cycles // 2 - 1 else lfsr15_next(old.lfsr)
+            if old.count == cycles + MEASURE_LAG - 1:
+                gain = (total + (1 << shift >> 1)) >> shift
+                if gain > 0:
+                    new.state = SCALE
+                    new.divisor = gain & 0xfff
+                    new.remainder = (parameters.kp_target + (gain >> 1)) & 0x3fff
+                    new.quotient = 0
+                else:
                     new.state = IDLE
                     new.gain_fail = 1
-                else:
-                    new.state = SETTLE
         elif old.state == SCALE:
-            divisor = old.sum & 0x3fff
-            if old.remainder >= divisor and old.quotient != 127:
-                new.remainder = (old.remainder - divisor) & 0x3fff
+            if old.remainder >= old.divisor and old.quotient != 127:
+                new.remainder = (old.remainder - old.divisor) & 0x3fff
                 new.quotient = old.quotient + 1
             else:
                 new.state = IDLE
-                new.gain = old.sum & 0xfff
+                new.gain = old.divisor
                 new.gain_valid = 1
                 new.load = 1
                 new.kp_num = old.quotient if old.quotient else 1
-                new.ki_shift = self.ki_shift(old.sum)
+                new.ki_shift = self.ki_shift(old.divisor)
         return new
 
-    def ki_shift(self, total):
+    def ki_shift(self, gain):
         up_one, up_two, down_one, down_two = self.thresholds
         shift = self.parameters.ki_shift
-        shift += (total >= up_one) + (total >= up_two) - (total < down_one) - (total < down_two)
+        shift += (gain >= up_one) + (gain >= up_two) - (gain < down_one) - (gain < down_two)
         return min(max(shift, 4), 11)
 
     def next_drift(self, off, run, lock, normal_gear):

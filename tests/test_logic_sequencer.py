@@ -183,33 +183,6 @@ def test_short_saturation_keeps_the_normal_gear():
     assert all(lock == 1 and high == 0 for lock, high in trace)
 
 
-# ---------------------------------------------------------------- gain attempts
-
-def last_excursion_cycle(parameters, attempts, pairs):
-    """A twin on the last cycle of a gain pair whose third reading is saturated."""
-    twin = running(parameters)
-    twin.sequence.state, twin.sequence.run = seq.RUN, 1
-    twin.core[core.LOCK] = 1
-    measure = twin.measure
-    measure.state, measure.tried = seq.EXCURSION, 1
-    measure.count = 2 * twin.parameters.excursion_cycles + 2
-    measure.attempts, measure.pairs, measure.sum = attempts, pairs, 100
-    twin.core[core.SAMPLE] = 0xff
-    twin.step(seq.Inputs(tdc_q=0x0f))
-    return twin.measure
-
-
-@pytest.mark.parametrize("parameters, limit", [(None, 64),
-                                               (seq.Parameters(excursion_cycles=1,
-                                                               excursion_pairs=64), 128)])
-def test_gain_gives_up_after_twice_the_pairs(parameters, limit):
-    last = last_excursion_cycle(parameters, limit - 1, 0)
-    assert (last.state, last.gain_fail, last.attempts, last.pairs) == (seq.IDLE, 1, limit, 0)
-
-    before = last_excursion_cycle(parameters, limit - 2, 0)
-    assert (before.state, before.gain_fail, before.attempts) == (seq.SETTLE, 0, limit - 1)
-
-
 # ---------------------------------------------------------------- registers
 
 def test_illegal_write_flags_and_changes_nothing():
@@ -238,6 +211,13 @@ def test_illegal_flag_write_clears_nothing():
     assert read(twin, seq.FLAGS) == seq.BAD_WRITE
 
 
+def test_dither_resets_on():
+    twin = running()
+    assert read(twin, seq.CONTROL) == 0b111001
+    dither = {twin.step(seq.Inputs(amp_ok=0))["tdc_dither"] for _ in range(40)}
+    assert dither == {0, 1, 2, 3}
+
+
 def test_read_needs_psel():
     twin = running()
     assert twin.step(seq.Inputs(psel=0, paddr=seq.RATIO))["prdata"] == 0
@@ -250,21 +230,205 @@ def test_ki_thresholds():
     assert seq.gain_thresholds(seq.Parameters()) == (179, 359, 89, 44)
 
 
-@pytest.mark.parametrize("total, kp_num, ki_shift", [(150, 18, 9), (136, 20, 9), (400, 7, 11),
-                                                       (60, 45, 8)])
-def test_gain_scaling(total, kp_num, ki_shift):
+@pytest.mark.parametrize("gain, kp_num, ki_shift", [(150, 18, 9), (136, 20, 9), (400, 7, 11),
+                                                      (60, 45, 8)])
+def test_gain_scaling(gain, kp_num, ki_shift):
     twin = running()
     twin.sequence.state, twin.sequence.run = seq.RUN, 1
     twin.core[core.LOCK] = 1
     measure = twin.measure
-    measure.state, measure.sum, measure.quotient = seq.SCALE, total, 0
-    measure.remainder = 2687 + (total >> 1)
+    measure.state, measure.divisor, measure.quotient = seq.SCALE, gain, 0
+    measure.remainder = 2687 + (gain >> 1)
     for _ in range(130):
         twin.step(seq.Inputs(tdc_q=0x0f))
         twin.core[core.LOCK] = 1
         if twin.measure.gain_valid:
             break
-    assert (twin.measure.kp_num, twin.measure.ki_shift, twin.measure.gain) == (kp_num, ki_shift, total)
+    assert (twin.measure.kp_num, twin.measure.ki_shift, twin.measure.gain) == (kp_num, ki_shift, gain)
+
+
+def last_measure_cycle(total, cycles=4096):
+    """The measurement block after the edge that closes a sum of total."""
+    twin = running(seq.Parameters(measure_cycles=cycles))
+    twin.sequence.state, twin.sequence.run = seq.RUN, 1
+    twin.core[core.LOCK] = 1
+    measure = twin.measure
+    measure.state, measure.tried, measure.count = seq.MEASURE, 1, cycles + seq.MEASURE_LAG - 1
+    measure.sum, measure.signs = total, (0, 0, 0)
+    twin.step(seq.Inputs(tdc_q=0x0f))
+    return twin.measure
+
+
+@pytest.mark.parametrize("total, cycles, state, divisor", [(-40, 4096, seq.IDLE, None),
+                                                           (0, 4096, seq.IDLE, None),
+                                                           (7, 4096, seq.IDLE, None),
+                                                           (8, 4096, seq.SCALE, 1),
+                                                           (2087, 4096, seq.SCALE, 130),
+                                                           (2088, 4096, seq.SCALE, 131),
+                                                           (2088, 1024, seq.SCALE, 522),
+                                                           (1000, 256, seq.SCALE, 1000)])
+def test_sum_rounds_to_the_gain_or_fails(total, cycles, state, divisor):
+    measure = last_measure_cycle(total, cycles)
+    assert measure.state == state
+    assert measure.gain_fail == (state == seq.IDLE)
+    if divisor is not None:
+        assert measure.divisor == divisor and measure.remainder == 2687 + (divisor >> 1)
+
+
+def test_perturbation_halves_mirror():
+    twin = running(seq.Parameters(measure_cycles=256))
+    measure = twin.measure
+    measure.state, measure.lfsr = seq.MEASURE, seq.MEASURE_SEED
+    signs = []
+    for count in range(258):
+        measure.count = count
+        signs.append(twin.measure_perturb())
+        measure.lfsr = seq.MEASURE_SEED if count == 127 else seq.lfsr15_next(measure.lfsr)
+    assert set(signs[:256]) == {-1, 1} and signs[256:] == [0, 0]
+    assert signs[128:256] == [-sign for sign in signs[:128]]
+    assert len(set(map(tuple, (signs[index:index + 15] for index in range(113))))) == 113
+
+
+# ---------------------------------------------------------------- gain in a linear loop
+# The DCO moves the feedback edge by LSB_PS a cycle for each fine code off
+# the lock code, and the TDC reads it on thresholds STEP_PS apart, dithered
+# by quarter steps. K is LSB_PS / STEP_PS codes a cycle per LSB.
+
+STEP_PS   = 10.0
+LSB_PS    = 2.5
+LOCK_CODE = 32.37
+
+
+def fine_of(segments):
+    return 8 * bin(segments >> 3).count("1") + (segments & 7)
+
+
+def tdc_word(error_ps, dither):
+    position = error_ps / STEP_PS - dither / 4
+    ones = sum(1 for index in range(8) if position >= index - 3)
+    return (1 << ones) - 1
+
+
+class LinearLoop:
+    """The twin round a linear phase model, started in preset mode near lock."""
+
+    def __init__(self, lock_code=LOCK_CODE, cycles=4096, start_ps=15.0):
+        whole = int(lock_code)
+        parameters = seq.Parameters(preset_mode=1, preset_fine=whole,
+                                    preset_fraction=int((lock_code - whole) * 4096),
+                                    measure_cycles=cycles)
+        self.twin = held_in_reset(parameters)
+        self.lock_code = lock_code
+        self.error_ps = start_ps
+        self.dither = 0
+        self.fault = None
+        self.trace = []
+
+    def step(self):
+        twin = self.twin
+        perturb = twin.measure_perturb()
+        error_half = core.tdc_decode(twin.core[core.SAMPLE])[0]
+        word = tdc_word(self.error_ps, self.dither) if twin.sequence.tdc_arm else 0
+        if self.fault is not None:
+            word = self.fault
+        outputs = twin.step(seq.Inputs(tdc_q=word))
+        self.error_ps += LSB_PS * (fine_of(outputs["fine_seg"]) - self.lock_code)
+        self.dither = outputs["tdc_dither"]
+        self.trace.append((perturb, error_half, outputs["lock"], twin.measure.state))
+        return outputs
+
+    def until(self, done, limit):
+        for cycle in range(limit):
+            self.step()
+            if done(self.twin):
+                return cycle + 1
+        raise AssertionError(f"not reached in {limit} cycles")
+
+
+def locked(twin):
+    return int(twin.core[core.LOCK]) == 1
+
+
+def measuring(twin):
+    return twin.measure.state == seq.MEASURE
+
+
+def loaded(twin):
+    return bool(twin.measure.load)
+
+
+def lag_correlation(trace, lags):
+    """Mean of error_half at an edge times the sign applied lag edges before it."""
+    signs = [row[0] for row in trace]
+    errors = [row[1] for row in trace]
+    applied = [index for index, sign in enumerate(signs) if sign and index + max(lags) < len(trace)]
+    return [sum(errors[index + lag] * signs[index] for index in applied) / len(applied) for lag in lags]
+
+
+def test_correlation_peaks_at_the_lag_of_the_design():
+    loop = LinearLoop(cycles=16384)
+    loop.until(locked, 400)
+    loop.until(loaded, 16384 + 200)
+    correlation = lag_correlation(loop.trace, range(7))
+
+    # lags 2 and 3 both read the whole step, because the loop's own
+    # correction reaches the TDC only at lag 4
+    assert abs(correlation[2] - 2 * LSB_PS / STEP_PS) < 0.05
+    assert max(abs(correlation[0]), abs(correlation[1])) < 0.05
+    assert correlation[2] > max(correlation) - 0.03
+    assert correlation[6] < correlation[2] - 0.05
+
+
+@pytest.mark.parametrize("lock_code", [32.37, 32.81, 40.05])
+def test_known_slope_gives_its_gain_and_kp(lock_code):
+    loop = LinearLoop(lock_code)
+    loop.until(locked, 400)
+    loop.until(loaded, 4096 + 200)
+    measure, expected = loop.twin.measure, 512 * LSB_PS / STEP_PS
+    assert abs(measure.gain - expected) < 0.1 * expected, measure.gain
+    assert measure.kp_num == int(2687 / measure.gain + 0.5) and measure.ki_shift == 9
+    assert read(loop.twin, seq.LOOP_GAIN) == measure.gain
+    assert read(loop.twin, seq.GAINS) == measure.kp_num | 9 << 8
+
+
+def test_dither_held_on_while_measuring():
+    loop = LinearLoop()
+    write(loop.twin, seq.CONTROL, 0b10011)
+    loop.until(measuring, 600)
+    assert read(loop.twin, seq.STATUS) >> 6 & 1
+    dither = {loop.step()["tdc_dither"] for _ in range(100)}
+    assert dither == {0, 1, 2, 3}
+
+
+@pytest.mark.parametrize("word", [0x0f, 0x07])
+def test_constant_error_fails_once(word):
+    loop = LinearLoop()
+    loop.until(measuring, 600)
+    loop.fault = word
+    loop.until(lambda twin: twin.measure.gain_fail, 4096 + 10)
+    assert loop.twin.measure.sum == 0 and locked(loop.twin)
+    for _ in range(300):
+        loop.step()
+        assert loop.twin.measure.state == seq.IDLE and not loop.twin.measure.gain_fail
+    assert read(loop.twin, seq.FLAGS) & seq.GAIN_FAIL
+    assert not read(loop.twin, seq.STATUS) & 4
+
+
+def test_dropped_lock_fails_and_restarts():
+    loop = LinearLoop()
+    loop.until(measuring, 600)
+    loop.until(lambda twin: twin.measure.count == 1000, 1100)
+    loop.fault = 0xff
+    failed = loop.until(lambda twin: twin.measure.gain_fail, 40)
+    assert not locked(loop.twin) and loop.twin.measure.state == seq.IDLE
+    # one cycle to sample the word, then the loss count, then lock seen low
+    assert failed == 1 + seq.Parameters().loss_count + 1
+    loop.fault = None
+    loop.until(locked, 600)
+    loop.until(measuring, 200)
+    assert loop.twin.measure.count == 0 and loop.twin.measure.sum == 0
+    loop.until(loaded, 4096 + 200)
+    assert abs(loop.twin.measure.gain - 128) < 13
 
 
 # ---------------------------------------------------------------- inputs

@@ -21,7 +21,7 @@ def measured():
     setting = load_setting(CASES / "logic_corner_tt.toml")
     blocks = Blocks(setting.dco, setting.divider, setting.tdc, 27.0)
     run, _ = runs.cold_start(blocks, lambda band, temperature: 7, np.zeros(1 << 16), 0.0, 8000)
-    assert run.until(runs.locked_and_measured, 3000)
+    assert run.until(runs.locked_and_measured, runs.measure_limit())
     return run
 
 
