@@ -6,7 +6,7 @@
 module foscholder_apb #(
     parameter int ENABLE          = 1,
     parameter int PRESET_MODE     = 0,
-    parameter int DITHER_EN       = 0,
+    parameter int DITHER_EN       = 1,
     parameter int GAIN_MEASURE    = 1,
     parameter int DRIFT_TRACK     = 1,
     parameter int PRESET_BAND     = 16,
@@ -33,6 +33,7 @@ module foscholder_apb #(
     input  logic        lock,
     input  logic        run,
     input  logic        gain_valid,
+    input  logic        measuring,
     input  logic        step_valid,
     input  logic        high_gear,
     input  logic        low_gear,
@@ -80,7 +81,8 @@ module foscholder_apb #(
     localparam logic [5:0] CONTROL    = 6'h00;   // rw   [0] enable [1] preset mode [2] standby
                                                  //      [3] dither [4] gain measure [5] drift track
     localparam logic [5:0] STATUS     = 6'h04;   // ro   [0] lock [1] run [2] gain valid [3] step valid
-                                                 //      [4] low gear [5] high gear [11:8] state
+                                                 //      [4] low gear [5] high gear [6] measuring
+                                                 //      [11:8] state
     localparam logic [5:0] FLAGS      = 6'h08;   // w1c  [0] band fail [1] cal fail [2] gain fail
                                                  //      [3] lock lost [4] drift limit [5] step reject
                                                  //      [6] bad write
@@ -209,7 +211,8 @@ module foscholder_apb #(
         if (psel)
             case (paddr)
                 CONTROL:    prdata = control_word;
-                STATUS:     prdata = {20'd0, state, 2'd0, high_gear, low_gear, step_valid, gain_valid, run, lock};
+                STATUS:     prdata = {20'd0, state, 1'b0, measuring, high_gear, low_gear, step_valid, gain_valid,
+                                      run, lock};
                 FLAGS:      prdata = {25'd0, flags};
                 PRESET:     prdata = {11'd0, preset_tail, 2'd0, preset_fine, 3'd0, preset_band};
                 FRACTION:   prdata = {20'd0, preset_fraction};

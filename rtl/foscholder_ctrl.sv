@@ -20,7 +20,7 @@ module foscholder_ctrl #(
     // register reset values
     parameter int ENABLE             = 1,
     parameter int PRESET_MODE        = 0,
-    parameter int DITHER_EN          = 0,
+    parameter int DITHER_EN          = 1,
     parameter int GAIN_MEASURE       = 1,
     parameter int DRIFT_TRACK        = 1,
     parameter int PRESET_BAND        = 16,
@@ -40,8 +40,7 @@ module foscholder_ctrl #(
     parameter int FINE_WINDOW        = 512,
     parameter int COUNT_SETTLE       = 6,
     parameter int MISS_COUNT         = 4,
-    parameter int EXCURSION_CYCLES   = 2,
-    parameter int EXCURSION_PAIRS    = 32,
+    parameter int MEASURE_CYCLES     = 4096,
     parameter int KP_TARGET          = 2687,   // K x Kp = 0.082 in 2^-15
     parameter int FINE_LOW           = 12,
     parameter int FINE_HIGH          = 52
@@ -137,8 +136,7 @@ module foscholder_ctrl #(
     logic               lock_last;
     logic               lock_lost;
 
-    logic               measure_hold;
-    logic signed [2:0]  measure_offset;
+    logic signed [1:0]  perturb;
     logic               measure_active;
     logic [11:0]        gain;
     logic               gain_valid;
@@ -210,6 +208,7 @@ module foscholder_ctrl #(
         .lock              (lock),
         .run               (run),
         .gain_valid        (gain_valid),
+        .measuring         (measure_active),
         .step_valid        (step_valid),
         .high_gear         (high_gear),
         .low_gear          (low_gear),
@@ -365,7 +364,7 @@ module foscholder_ctrl #(
     );
 
     assign normal_gear = !high_gear && !low_gear;
-    assign hold        = keep || measure_hold;
+    assign hold        = keep;
     assign start_fine  = preset_mode ? {preset_fine, preset_fraction} : search_fine;
 
     foscholder_loop_filter #(
@@ -385,9 +384,9 @@ module foscholder_ctrl #(
         .ki_shift        (ki_shift),
         .preset          (start_fine[17:12]),
         .preset_fraction (start_fine[11:0]),
-        .offset          (measure_offset),
+        .offset          (3'sd0),
         .adjust          (adjust),
-        .perturb         (2'sd0),
+        .perturb         (perturb),
         .error_half      (error_half),
         .saturated       (saturated),
         .integrator      (integrator),
@@ -439,11 +438,10 @@ module foscholder_ctrl #(
     // ------------------------------------------------------------ gain
 
     foscholder_gain_measure #(
-        .EXCURSION_CYCLES (EXCURSION_CYCLES),
-        .PAIRS            (EXCURSION_PAIRS),
-        .KP_TARGET        (KP_TARGET),
-        .KP_NUM           (KP_NUM),
-        .KI_SHIFT         (KI_SHIFT)
+        .MEASURE_CYCLES (MEASURE_CYCLES),
+        .KP_TARGET      (KP_TARGET),
+        .KP_NUM         (KP_NUM),
+        .KI_SHIFT       (KI_SHIFT)
     ) gain_measure (
         .clk_ref     (clk_ref),
         .reset_n     (reset_n),
@@ -452,11 +450,8 @@ module foscholder_ctrl #(
         .enable      (measure_en),
         .lock        (lock),
         .normal_gear (normal_gear),
-        .near_zero   (near_zero),
-        .saturated   (saturated),
         .error_half  (error_half),
-        .hold        (measure_hold),
-        .offset      (measure_offset),
+        .perturb     (perturb),
         .active      (measure_active),
         .gain        (gain),
         .gain_valid  (gain_valid),

@@ -50,7 +50,8 @@ SEQUENCE_CASES = [
 TRACKING_CASES = [
     "gain_measured_at_tt",
     "gain_measured_at_twice_the_fine_lsb",
-    "gain_gives_up_after_64_attempts",
+    "gain_fails_on_a_stuck_tdc",
+    "gain_restarts_after_lost_lock",
     "loss_of_lock_restarts_gear",
     "drift_swaps_both_ways",
     "drift_waits_for_gain",

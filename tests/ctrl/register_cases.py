@@ -4,7 +4,7 @@
 import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge
 
-from tests.ctrl.ctrl_cases import (BAND_COUNT, CODES, CONTROL, DRIFT_TRACK, ENABLE, FLAGS,
+from tests.ctrl.ctrl_cases import (BAND_COUNT, CODES, CONTROL, DITHER, DRIFT_TRACK, ENABLE, FLAGS,
                                    GAIN_MEASURE, GAINS, INTEGRATOR, LOCK_COUNT, LOOP_GAIN, PRESET,
                                    PRESET_FRACTION, PRESET_MODE, RATIO, STATUS, STEP, apb_read,
                                    apb_write, hard_reset, reset)
@@ -13,7 +13,7 @@ BAD_WRITE = 1 << 6
 WRITABLE  = [CONTROL, PRESET, PRESET_FRACTION, LOCK_COUNT, GAINS, RATIO]
 
 RESET_VALUES = {
-    CONTROL:           ENABLE | GAIN_MEASURE | DRIFT_TRACK,
+    CONTROL:           ENABLE | DITHER | GAIN_MEASURE | DRIFT_TRACK,
     FLAGS:             0,
     PRESET:            16 | 32 << 8 | 14 << 16,
     PRESET_FRACTION:   0,

@@ -10,10 +10,12 @@ from tests.ctrl.ctrl_cases import (CONTROL, DITHER, DRIFT_TRACK, ENABLE, GAIN_ME
 from tests.ctrl.phase_model import (CORNERS, F0, REFERENCE_PERIOD, Corner, PhaseModel,
                                     fine_code, preset, thermometer)
 
-KP_TARGET   = 2687
-DESIGN_STEP = 375     # 23.4 LSB in 1/16 LSB
-WAKE_CYCLES = 20
-DIV_RESET   = 4
+KP_TARGET      = 2687
+MEASURE_CYCLES = 4096
+MEASURE_LIMIT  = MEASURE_CYCLES + 3 + 128 + 400
+DESIGN_STEP    = 375     # 23.4 LSB in 1/16 LSB
+WAKE_CYCLES    = 20
+DIV_RESET      = 4
 
 
 def loop_gain(corner):
@@ -51,6 +53,7 @@ class Loop:
             record = {"cycle": self.cycle, "run": running, "code": code, "band": band,
                       "integrator": int(dut.loop_filter.integrator.value.to_unsigned()),
                       "hold": int(dut.loop_filter.hold.value), "lock": int(dut.lock.value),
+                      "perturb": int(dut.gain_measure.perturb.value.to_signed()),
                       "swap": int(dut.drift.swap.value),
                       "gear": 2 * int(dut.gear_control.high_gear.value)
                       + int(dut.gear_control.low_gear.value)}
@@ -89,20 +92,24 @@ async def wait_for(dut, test, cycles, what):
 
 # ---------------------------------------------------------------- gain
 
+def measuring(dut):
+    return int(dut.gain_measure.state.value) == 1
+
+
 async def measure(dut, corner):
     loop = await start(dut, corner, 32.4, GAIN_MEASURE)
     await wait_for(dut, lambda: int(dut.lock.value), 300, "lock")
-    await wait_for(dut, lambda: int(dut.gain_measure.gain_valid.value), 1500, "gain")
+    await wait_for(dut, lambda: int(dut.gain_measure.gain_valid.value), MEASURE_LIMIT, "gain")
     for _ in range(2):
         await RisingEdge(dut.clk_ref)
     gain = await apb_read(dut, LOOP_GAIN)
     gains = await apb_read(dut, GAINS)
 
-    # the integrator stands still in every open-loop cycle
-    held = [index for index, record in enumerate(loop.records) if record["hold"]]
-    assert len(held) >= 32 * 6
-    for index in held:
-        assert loop.records[index + 1]["integrator"] == loop.records[index]["integrator"], index
+    # N signs of one LSB that sum to zero, with the integrator never held
+    signs = [record["perturb"] for record in loop.records]
+    assert set(signs) == {-1, 0, 1}
+    assert sum(1 for sign in signs if sign) == MEASURE_CYCLES and sum(signs) == 0
+    assert not any(record["hold"] for record in loop.records if record["run"])
     return gain, gains & 0x7f, gains >> 8 & 0xf, loop
 
 
@@ -127,45 +134,48 @@ async def gain_measured_at_twice_the_fine_lsb(dut):
     dut._log.info(f"double: K {gain / 512:.4f} against {expected / 512:.4f}, Kp {kp_num}/64")
 
 
-# The third reading of every pair is saturated, so every pair is dropped and
-# the measurement must give up on its 64th attempt, once, and keep no gain.
-
-EXCURSION      = 2
-LAST_EXCURSION = 6     # 2N + 2
-
-
-class ThirdReadingSaturated:
-    """Forces a saturated word for the third reading of every pair and counts them."""
-
-    def __init__(self):
-        self.forced = 0
-
-    def __call__(self, dut):
-        if int(dut.gain_measure.state.value) == EXCURSION \
-                and int(dut.gain_measure.count.value) == LAST_EXCURSION:
-            self.forced += 1
-            return thermometer(8)
-        return None
-
+# A TDC stuck at four ones gives a constant error, which the balanced signs
+# cancel exactly. The measurement must fail once, with S = 0, and not run
+# again while lock holds.
 
 @cocotb.test()
-async def gain_gives_up_after_64_attempts(dut):
+async def gain_fails_on_a_stuck_tdc(dut):
     loop = await start(dut, CORNERS["tt"], 32.4, GAIN_MEASURE)
-    await wait_for(dut, lambda: int(dut.lock.value), 300, "lock")
-    fault = ThirdReadingSaturated()
-    loop.fault = fault
-    await wait_for(dut, lambda: int(dut.gain_measure.gain_fail.value), 64 * 40, "gain_fail")
-    assert (int(dut.gain_measure.attempts.value), int(dut.gain_measure.pairs.value)) == (64, 0)
-    assert fault.forced == 64
+    await wait_for(dut, lambda: measuring(dut), 600, "measurement")
+    loop.fault = lambda dut: thermometer(4)
+    await wait_for(dut, lambda: int(dut.gain_measure.gain_fail.value), MEASURE_CYCLES + 10,
+                   "gain_fail")
+    assert int(dut.gain_measure.sum.value.to_signed()) == 0
 
-    # no retry within the same lock
     for _ in range(300):
         await RisingEdge(dut.clk_ref)
         await ReadOnly()
         assert not int(dut.gain_measure.gain_fail.value)
         assert int(dut.gain_measure.state.value) == 0
-    assert fault.forced == 64
     assert not int(dut.gain_measure.gain_valid.value) and int(dut.lock.value)
+
+
+# A saturated TDC halfway through drops lock. The measurement must fail on
+# the loss, then start again from its first sign after the relock.
+
+@cocotb.test()
+async def gain_restarts_after_lost_lock(dut):
+    loop = await start(dut, CORNERS["tt"], 32.4, GAIN_MEASURE)
+    await wait_for(dut, lambda: measuring(dut), 600, "measurement")
+    await wait_for(dut, lambda: int(dut.gain_measure.count.value) == MEASURE_CYCLES // 2,
+                   MEASURE_CYCLES, "half of the measurement")
+    loop.fault = lambda dut: thermometer(8)
+    await wait_for(dut, lambda: int(dut.gain_measure.gain_fail.value), 40, "gain_fail")
+    assert not int(dut.lock.value) and int(dut.gain_measure.state.value) == 0
+    loop.fault = None
+
+    await wait_for(dut, lambda: int(dut.lock.value), 600, "relock")
+    await wait_for(dut, lambda: measuring(dut), 600, "second measurement")
+    assert int(dut.gain_measure.count.value) == 0
+    await wait_for(dut, lambda: int(dut.gain_measure.gain_valid.value), MEASURE_LIMIT, "gain")
+    expected = loop_gain(CORNERS["tt"])
+    gain = await apb_read(dut, LOOP_GAIN)
+    assert abs(gain - expected) < 0.1 * expected, (gain, expected)
 
 
 # ---------------------------------------------------------------- loss of lock
@@ -207,7 +217,7 @@ async def loss_of_lock_restarts_gear(dut):
 @cocotb.test()
 async def drift_swaps_both_ways(dut):
     loop = await start(dut, CORNERS["tt"], 51.5, GAIN_MEASURE | DRIFT_TRACK | DITHER)
-    await wait_for(dut, lambda: int(dut.gain_measure.gain_valid.value), 2000, "gain")
+    await wait_for(dut, lambda: int(dut.gain_measure.gain_valid.value), MEASURE_LIMIT, "gain")
     band = int(dut.band.value)
 
     # Rising lock code: band up, fine code down by the designed ratio. The
