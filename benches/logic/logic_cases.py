@@ -12,6 +12,7 @@ from cocotb.utils import get_sim_time
 
 from model import sequencer as seq
 from model.logic_plant import Plant, load_setting, lock_codes
+from model.sequence_runs import measure_limit
 
 ROOT  = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -23,13 +24,13 @@ LOGGED_MISMATCHES = 8
 SEARCH_CYCLES     = 3 * (6 + 128 + 6 + 1) + 4 * (6 + 512 + 6 + 1)
 AMP_CYCLES        = (31 - 4 + 1) * 20 + 3          # every tail code, and the sync
 COLD_LOCK_LIMIT   = 100 + 2 * AMP_CYCLES + SEARCH_CYCLES + 4 + 1 + 400
-GAIN_LIMIT        = COLD_LOCK_LIMIT + 64 * 16 + 128 + 100
+MEASURE_LIMIT     = measure_limit()
+GAIN_LIMIT        = COLD_LOCK_LIMIT + MEASURE_LIMIT
 RUN_LIMIT         = 100 + 2 * AMP_CYCLES + SEARCH_CYCLES + 4 + 1 + 2
 PRESET_LOCK_LIMIT = 400
 COLD_START_SPEC   = 4000                           # 40 us of reference
 LOSS_LIMIT        = 16 + 3
 RELOCK_LIMIT      = 600
-ATTEMPT_LIMIT     = 64
 OUT_OF_RANGE      = 0.03
 
 ENABLE       = 1 << 0
@@ -445,7 +446,7 @@ async def temperature_ramp(harness):
     await preset_start(harness, band, codes[band], MEASURE | TRACK)
     locked = await harness.run(PRESET_LOCK_LIMIT, until=lambda outputs: outputs["lock"] == 1)
     harness.expect(locked is not None, "no lock from the preset codes")
-    measured = await harness.run(1500, until=lambda outputs: harness.gain_valid())
+    measured = await harness.run(MEASURE_LIMIT, until=lambda outputs: harness.gain_valid())
     harness.expect(measured is not None, "no gain measured before the ramp")
 
     first = harness.cycle
@@ -484,7 +485,7 @@ async def drift_at_top_band(harness):
     await preset_start(harness, 31, TOP_FINE, MEASURE | TRACK)
     locked = await harness.run(PRESET_LOCK_LIMIT, until=lambda outputs: outputs["lock"] == 1)
     harness.expect(locked is not None, "no lock from the preset codes")
-    measured = await harness.run(1500, until=lambda outputs: harness.gain_valid())
+    measured = await harness.run(MEASURE_LIMIT, until=lambda outputs: harness.gain_valid())
     harness.expect(measured is not None, "no gain measured before the ramp")
 
     first = harness.cycle
@@ -547,8 +548,9 @@ async def feedback_stops(dut):
 
 
 # ---------------------------------------------------------------- faults in the loop
-# A TDC stuck at four ones from lock reads zero gain, so the measurement must
-# end with gain_fail and no gain. A coarse bank stuck in its band undoes
+# A TDC stuck at four ones from lock reads a constant error, which the
+# measurement's balanced signs cancel to a sum of zero, so it must end with
+# gain_fail and no gain. A coarse bank stuck in its band undoes
 # every swap, so the learned step comes out near zero and must be rejected.
 
 STUCK_WORD = 0x0f
@@ -562,7 +564,8 @@ async def stuck_tdc(harness):
     locked = await harness.run(PRESET_LOCK_LIMIT, until=lambda outputs: outputs["lock"] == 1)
     harness.expect(locked is not None, "no lock from the preset codes")
     harness.plant.stuck_word = STUCK_WORD
-    failed = await harness.run(1500, until=lambda outputs: harness.probe("gain_measure.gain_fail"))
+    failed = await harness.run(MEASURE_LIMIT,
+                               until=lambda outputs: harness.probe("gain_measure.gain_fail"))
     harness.expect(failed is not None, "no gain_fail with the TDC stuck")
     await harness.run(300)
     words = await harness.read_all()
@@ -584,7 +587,7 @@ async def stuck_coarse_bank(harness):
     await preset_start(harness, band, codes[band], MEASURE | TRACK)
     locked = await harness.run(PRESET_LOCK_LIMIT, until=lambda outputs: outputs["lock"] == 1)
     harness.expect(locked is not None, "no lock from the preset codes")
-    measured = await harness.run(1500, until=lambda outputs: harness.gain_valid())
+    measured = await harness.run(MEASURE_LIMIT, until=lambda outputs: harness.gain_valid())
     harness.expect(measured is not None, "no gain measured before the ramp")
 
     harness.plant.frozen_band = band
@@ -605,46 +608,49 @@ async def coarse_bank_stuck(dut):
     await guarded(Harness(dut, "coarse_bank_stuck", setting("ss")), stuck_coarse_bank)
 
 
-# ---------------------------------------------------------------- dropped gain pairs
-# The TDC word of every pair's third reading is forced saturated, so every
-# pair is dropped. The measurement must give up once, on its 64th attempt,
-# raise gain_fail, keep no gain and leave the loop locked.
+# ---------------------------------------------------------------- lost lock in the measurement
+# The TDC reads full scale from halfway through the measurement until lock
+# falls. The measurement must fail on the loss, and start again from its
+# first sign after the relock, then load a gain.
 
-def third_reading_saturated(harness):
-    if harness.probe("gain_measure.state") == seq.EXCURSION \
-            and harness.probe("gain_measure.count") == 2 * harness.twin.parameters.excursion_cycles + 2:
-        harness.facts["forced_readings"] = harness.facts.get("forced_readings", 0) + 1
-        return 0xff
-    return None
+def half_measured(harness):
+    return harness.probe("gain_measure.count") == harness.twin.parameters.measure_cycles // 2
 
 
-async def dropped_pairs(harness):
+async def lost_lock(harness):
     await harness.start()
     codes = lock_codes(harness.setting)
     band = centre_band(codes)
     await preset_start(harness, band, codes[band], MEASURE)
     locked = await harness.run(PRESET_LOCK_LIMIT, until=lambda outputs: outputs["lock"] == 1)
     harness.expect(locked is not None, "no lock from the preset codes")
-    harness.tdc_fault = third_reading_saturated
-    failed = await harness.run(ATTEMPT_LIMIT * 40,
+    halfway = await harness.run(MEASURE_LIMIT, until=lambda outputs: half_measured(harness))
+    harness.expect(halfway is not None, "the measurement never reached its second half")
+
+    harness.tdc_fault = lambda harness: 0xff
+    failed = await harness.run(LOSS_LIMIT + 2,
                                until=lambda outputs: harness.probe("gain_measure.gain_fail"))
-    harness.expect(failed is not None, "no gain_fail with every pair dropped")
-    attempts = harness.probe("gain_measure.attempts")
-    harness.expect(attempts == ATTEMPT_LIMIT == harness.twin.measure.attempts,
-                   f"gave up after {attempts} attempts, not {ATTEMPT_LIMIT}")
-    await harness.run(300)
+    harness.expect(failed is not None, "no gain_fail when lock fell")
+    harness.expect(harness.outputs["lock"] == 0, "lock held with the TDC at full scale")
+    harness.tdc_fault = None
+
+    relocked = await harness.run(RELOCK_LIMIT, until=lambda outputs: outputs["lock"] == 1)
+    harness.expect(relocked is not None, f"no relock within {RELOCK_LIMIT} cycles")
+    measured = await harness.run(MEASURE_LIMIT, until=lambda outputs: harness.gain_valid())
+    harness.expect(measured is not None, "no gain measured after the relock")
+    await harness.run(20)
     words = await harness.read_all()
-    harness.expect(harness.facts.get("forced_readings") == ATTEMPT_LIMIT,
-                   "a measurement ran again after gain_fail")
     harness.expect(words[seq.FLAGS] & seq.GAIN_FAIL, "gain fail flag not raised")
-    harness.expect(not words[seq.STATUS] & 4, "gain valid with every pair dropped")
-    harness.expect(words[seq.STATUS] & 1, "lock not held through the measurement")
-    harness.facts.update(fail_cycles_after_lock=failed, attempts=attempts, flags=words[seq.FLAGS])
+    harness.expect(words[seq.FLAGS] & seq.LOCK_LOST, "lock lost flag not raised")
+    harness.expect(words[seq.STATUS] & 5 == 5, "no lock or no valid gain after the relock")
+    harness.facts.update(fail_cycles_after_fault=failed, relock_cycles=relocked,
+                         measured_cycles_after_relock=measured, gain=words[seq.LOOP_GAIN],
+                         kp_num=words[seq.GAINS] & 0x7f, flags=words[seq.FLAGS])
 
 
 @cocotb.test()
-async def gain_pairs_all_dropped(dut):
-    await guarded(Harness(dut, "gain_pairs_all_dropped", setting("tt")), dropped_pairs)
+async def gain_restarts_after_lost_lock(dut):
+    await guarded(Harness(dut, "gain_restarts_after_lost_lock", setting("tt")), lost_lock)
 
 
 # ---------------------------------------------------------------- no swing

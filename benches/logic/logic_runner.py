@@ -18,7 +18,7 @@ CASES = [
     "drift_at_band_31",
     "feedback_stops",
     "tdc_stuck_in_lock",
-    "gain_pairs_all_dropped",
+    "gain_restarts_after_lost_lock",
     "coarse_bank_stuck",
     "amplitude_never_reached",
     "out_of_range_writes",
