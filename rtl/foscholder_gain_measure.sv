@@ -30,7 +30,8 @@ module foscholder_gain_measure #(
     typedef enum logic [1:0] {IDLE, MEASURE, SCALE} state_t;
 
     // S sums e x p over N cycles and E[e p] is 2K half steps, so K in 2^-9
-    // is S x 2^8 / N, a right shift rounded to nearest with halves up.
+    // is S x 2^8 / N, a right shift rounded to nearest with halves up. A
+    // gain that rounds to zero or below fails the measurement.
     localparam int HALF_BITS  = $clog2(MEASURE_CYCLES) - 1;
     localparam int COUNT_BITS = HALF_BITS + 2;
     localparam int SUM_BITS   = $clog2(7 * MEASURE_CYCLES + 1) + 1;
