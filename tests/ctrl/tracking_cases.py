@@ -5,8 +5,8 @@ import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from tests.ctrl.ctrl_cases import (CONTROL, DITHER, DRIFT_TRACK, ENABLE, GAIN_MEASURE, GAINS,
-                                   LOOP_GAIN, PRESET_MODE, STANDBY, STEP, apb_read, apb_write,
-                                   reset)
+                                   LOOP_GAIN, PRESET_MODE, STANDBY, STATUS, STEP, apb_read,
+                                   apb_write, reset)
 from tests.ctrl.phase_model import (CORNERS, F0, REFERENCE_PERIOD, Corner, PhaseModel,
                                     fine_code, preset, thermometer)
 
@@ -142,6 +142,7 @@ async def gain_measured_at_twice_the_fine_lsb(dut):
 async def gain_fails_on_a_stuck_tdc(dut):
     loop = await start(dut, CORNERS["tt"], 32.4, GAIN_MEASURE)
     await wait_for(dut, lambda: measuring(dut), 600, "measurement")
+    assert await apb_read(dut, STATUS) & 0x44 == 0x40
     loop.fault = lambda dut: thermometer(4)
     await wait_for(dut, lambda: int(dut.gain_measure.gain_fail.value), MEASURE_CYCLES + 10,
                    "gain_fail")
