@@ -18,7 +18,7 @@ DEFAULTS = {
     "PRESET_FRACTION": 0,
     "PRESET_TAIL":     14,
     "LOCK_COUNT":      64,
-    "DITHER_EN":       0,
+    "DITHER_EN":       1,
     "DIV_RESET":       4,
     "START_COARSE":    0,
     "START_FINE":      0,

@@ -20,7 +20,7 @@ module foscholder_ctrl_cosim #(
     parameter int          PRESET_FRACTION = 0,
     parameter int          PRESET_TAIL     = 14,
     parameter int          LOCK_COUNT      = 64,
-    parameter int          DITHER_EN       = 0,
+    parameter int          DITHER_EN       = 1,
     parameter int          DIV_RESET       = 4,
     parameter logic [30:0] START_COARSE    = '0,
     parameter logic [9:0]  START_FINE      = '0,
