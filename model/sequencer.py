@@ -76,6 +76,8 @@ OUTPUTS = ("coarse_th", "fine_seg", "tail", "tail_fast", "tdc_dither", "bias_en"
 @dataclass(frozen=True)
 class Parameters:
     """Parameters of foscholder_ctrl, RTL defaults."""
+    # Kp and Ki until a gain is measured. The Ki rule scales from
+    # gain_nominal, which is separate from this Kp.
     kp_num:             int = 21
     ki_shift:           int = 9
     high_gear_kp_shift: int = 2
@@ -107,17 +109,20 @@ class Parameters:
     fine_window:        int = 512
     count_settle:       int = 6
     miss_count:         int = 4
-    measure_cycles:     int = 4096
-    kp_target:          int = 2687
+    measure_cycles:     int = 8192
+    kp_target:          int = 2330
+    gain_nominal:       int = 155
     fine_low:           int = 12
     fine_high:          int = 52
 
     def __post_init__(self):
         cycles = self.measure_cycles
-        if cycles & (cycles - 1) or not 256 <= cycles <= 32768:
-            raise ValueError(f"measure_cycles {cycles} is not a power of two from 256 to 32768")
+        if cycles & (cycles - 1) or not 512 <= cycles <= 32768:
+            raise ValueError(f"measure_cycles {cycles} is not a power of two from 512 to 32768")
         if not 0 < self.kp_target < (1 << 14) - 2048:
             raise ValueError(f"kp_target {self.kp_target} does not fit the 14-bit remainder")
+        if not 0 < self.gain_nominal < 1 << 12:
+            raise ValueError(f"gain_nominal {self.gain_nominal} is not a 12-bit gain")
 
     def gains(self):
         return core.Gains(self.kp_num, self.ki_shift, self.high_gear_kp_shift,
@@ -266,6 +271,7 @@ class GainMeasure:
         self.tried      = 0
         self.count      = 0
         self.lfsr       = MEASURE_SEED
+        self.bit_last   = 0
         self.signs      = (0, 0, 0)
         self.error_last = 0
         self.sum        = 0
@@ -299,13 +305,13 @@ def lfsr15_next(lfsr):
 
 
 def measure_sum_bits(cycles):
-    """Width of the correlation sum, which holds 7 half steps on every cycle."""
-    return (7 * cycles).bit_length() + 1
+    """Width of the correlation sum, sized for 9 half steps on every cycle."""
+    return (9 * cycles).bit_length() + 1
 
 
 def gain_thresholds(parameters):
-    """Gain thresholds of the Ki shift, from the design Kp."""
-    nominal = parameters.kp_target // parameters.kp_num
+    """Gain thresholds of the Ki shift, around the gain at which Ki keeps its default."""
+    nominal = parameters.gain_nominal
     return (nominal * 181 // 128, nominal * 181 // 64, nominal * 128 // 181, nominal * 64 // 181)
 
 
@@ -353,12 +359,26 @@ class Controller:
 
     # ------------------------------------------------------------ combinational
 
-    def measure_perturb(self):
+    def measure_bit(self):
+        """b[n] of the phase offset, 0 outside the N cycles."""
         measure, cycles = self.measure, self.parameters.measure_cycles
         if measure.state != MEASURE or measure.count >= cycles:
             return 0
         second_half = int(measure.count >= cycles // 2)
-        return -1 if ((measure.lfsr >> 14) & 1) ^ second_half else 1
+        return ((measure.lfsr >> 14) & 1) ^ second_half
+
+    def measure_sign(self):
+        """2 b[n] - 1 inside the N cycles, 0 outside them."""
+        measure = self.measure
+        if measure.state != MEASURE or measure.count >= self.parameters.measure_cycles:
+            return 0
+        return 2 * self.measure_bit() - 1
+
+    def measure_perturb(self):
+        """b[n] - b[n-1] in whole fine LSB, so the phase only toggles by one LSB."""
+        if self.measure.state != MEASURE:
+            return 0
+        return self.measure_bit() - self.measure.bit_last
 
     def measure_active(self):
         return int(self.measure.state != IDLE)
@@ -650,7 +670,7 @@ class Controller:
     def next_measure(self, off, run, lock, normal_gear, error_half):
         parameters = self.parameters
         cycles = parameters.measure_cycles
-        shift = cycles.bit_length() - 9
+        shift = cycles.bit_length() - 10
         old = self.measure
         new = copy.copy(old)
         new.error_last = error_half
@@ -668,15 +688,19 @@ class Controller:
             if self.registers.measure_en and normal_gear and not old.gain_valid and not old.tried:
                 new.state, new.tried = MEASURE, 1
                 new.count, new.lfsr, new.signs, new.sum = 0, MEASURE_SEED, (0, 0, 0), 0
+                new.bit_last = 0
         elif old.state == MEASURE:
-            # A sign taken on edge k sets the code of cycle k, which moves the
-            # feedback edge at k + 1. That edge's word is sampled on the next
-            # falling edge, decoded for edge k + 2, registered there and summed
-            # on k + 3. The second half repeats the first signs inverted, so a
-            # constant error adds exactly nothing to the sum.
+            # b[k], applied on edge k as b[k] - b[k-1], offsets the phase of
+            # the feedback edge at k + 1. That edge's word is sampled on the
+            # next falling edge, decoded for edge k + 2, registered there and
+            # summed on k + 3. In the linear test loop the correlation is
+            # 0.91 K at this lag and under 0.03 K at lags 0, 1, 3 and 4.
+            # The second half repeats the first bits inverted, so a constant
+            # error adds exactly nothing to the sum.
             total = signed(old.sum + old.signs[2] * old.error_last, measure_sum_bits(cycles))
             new.sum = total
-            new.signs = (self.measure_perturb(), old.signs[0], old.signs[1])
+            new.signs = (self.measure_sign(), old.signs[0], old.signs[1])
+            new.bit_last = self.measure_bit()
             new.count = (old.count + 1) & ((cycles << 1) - 1)
             new.lfsr = MEASURE_SEED if old.count == cycles // 2 - 1 else lfsr15_next(old.lfsr)
             if old.count == cycles + MEASURE_LAG - 1:

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_logic_sequencer.py -- controller twin
 # ----------------------------------------------------------------------------
+from collections import namedtuple
 from pathlib import Path
 
 import pytest
@@ -227,18 +228,20 @@ def test_read_needs_psel():
 # ---------------------------------------------------------------- gain scaling
 
 def test_ki_thresholds():
-    assert seq.gain_thresholds(seq.Parameters()) == (179, 359, 89, 44)
+    assert seq.gain_thresholds(seq.Parameters()) == (219, 438, 109, 54)
+    assert seq.gain_thresholds(seq.Parameters(gain_nominal=310, kp_num=40)) == (438, 876, 219, 109)
 
 
-@pytest.mark.parametrize("gain, kp_num, ki_shift", [(150, 18, 9), (136, 20, 9), (400, 7, 11),
-                                                      (60, 45, 8)])
+@pytest.mark.parametrize("gain, kp_num, ki_shift", [(150, 16, 9), (136, 17, 9), (219, 11, 10),
+                                                      (218, 11, 9), (450, 5, 11), (108, 22, 8),
+                                                      (109, 21, 9), (50, 47, 7)])
 def test_gain_scaling(gain, kp_num, ki_shift):
     twin = running()
     twin.sequence.state, twin.sequence.run = seq.RUN, 1
     twin.core[core.LOCK] = 1
     measure = twin.measure
     measure.state, measure.divisor, measure.quotient = seq.SCALE, gain, 0
-    measure.remainder = 2687 + (gain >> 1)
+    measure.remainder = 2330 + (gain >> 1)
     for _ in range(130):
         twin.step(seq.Inputs(tdc_q=0x0f))
         twin.core[core.LOCK] = 1
@@ -247,7 +250,7 @@ def test_gain_scaling(gain, kp_num, ki_shift):
     assert (twin.measure.kp_num, twin.measure.ki_shift, twin.measure.gain) == (kp_num, ki_shift, gain)
 
 
-def last_measure_cycle(total, cycles=4096):
+def last_measure_cycle(total, cycles=8192):
     """The measurement block after the edge that closes a sum of total."""
     twin = running(seq.Parameters(measure_cycles=cycles))
     twin.sequence.state, twin.sequence.run = seq.RUN, 1
@@ -259,34 +262,46 @@ def last_measure_cycle(total, cycles=4096):
     return twin.measure
 
 
-@pytest.mark.parametrize("total, cycles, state, divisor", [(-40, 4096, seq.IDLE, None),
-                                                           (0, 4096, seq.IDLE, None),
-                                                           (7, 4096, seq.IDLE, None),
-                                                           (8, 4096, seq.SCALE, 1),
-                                                           (2087, 4096, seq.SCALE, 130),
-                                                           (2088, 4096, seq.SCALE, 131),
-                                                           (2088, 1024, seq.SCALE, 522),
-                                                           (1000, 256, seq.SCALE, 1000)])
+@pytest.mark.parametrize("total, cycles, state, divisor", [(-40, 8192, seq.IDLE, None),
+                                                           (0, 8192, seq.IDLE, None),
+                                                           (7, 8192, seq.IDLE, None),
+                                                           (8, 8192, seq.SCALE, 1),
+                                                           (2071, 8192, seq.SCALE, 129),
+                                                           (2072, 8192, seq.SCALE, 130),
+                                                           (2089, 1024, seq.SCALE, 1045),
+                                                           (2088, 1024, seq.SCALE, 1044),
+                                                           (1000, 512, seq.SCALE, 1000)])
 def test_sum_rounds_to_the_gain_or_fails(total, cycles, state, divisor):
     measure = last_measure_cycle(total, cycles)
     assert measure.state == state
     assert measure.gain_fail == (state == seq.IDLE)
     if divisor is not None:
-        assert measure.divisor == divisor and measure.remainder == 2687 + (divisor >> 1)
+        assert measure.divisor == divisor and measure.remainder == 2330 + (divisor >> 1)
 
 
-def test_perturbation_halves_mirror():
-    twin = running(seq.Parameters(measure_cycles=256))
-    measure = twin.measure
-    measure.state, measure.lfsr = seq.MEASURE, seq.MEASURE_SEED
-    signs = []
-    for count in range(258):
-        measure.count = count
-        signs.append(twin.measure_perturb())
-        measure.lfsr = seq.MEASURE_SEED if count == 127 else seq.lfsr15_next(measure.lfsr)
-    assert set(signs[:256]) == {-1, 1} and signs[256:] == [0, 0]
-    assert signs[128:256] == [-sign for sign in signs[:128]]
-    assert len(set(map(tuple, (signs[index:index + 15] for index in range(113))))) == 113
+def test_measure_cycles_below_512_refused():
+    with pytest.raises(ValueError):
+        seq.Parameters(measure_cycles=256)
+
+
+def test_signs_mirror_and_the_phase_offset_returns():
+    loop = LinearLoop(cycles=512)
+    loop.until(locked, 400)
+    loop.until(loaded, 512 + 200)
+    rows = [row for row in loop.trace if row.state == seq.MEASURE]
+    signs = [row.sign for row in rows]
+    perturbs = [row.perturb for row in rows]
+    assert set(signs[:512]) == {-1, 1} and not any(signs[512:])
+    assert signs[256:512] == [-sign for sign in signs[:256]] and sum(signs) == 0
+    assert len(set(map(tuple, (signs[index:index + 15] for index in range(241))))) == 241
+
+    # the running sum of the perturbation is the phase offset b
+    offset = 0
+    for index, perturb in enumerate(perturbs):
+        assert perturb in (-1, 0, 1)
+        offset += perturb
+        assert offset == (max(signs[index], 0) if index < 512 else 0), index
+    assert perturbs[512] == -max(signs[511], 0) and sum(perturbs) == 0
 
 
 # ---------------------------------------------------------------- gain in a linear loop
@@ -296,6 +311,7 @@ def test_perturbation_halves_mirror():
 
 STEP_PS   = 10.0
 LSB_PS    = 2.5
+GAIN      = LSB_PS / STEP_PS
 LOCK_CODE = 32.37
 
 
@@ -309,10 +325,14 @@ def tdc_word(error_ps, dither):
     return (1 << ones) - 1
 
 
+# perturb, sign and error_half are taken on an edge, in the measurement's state before it
+TraceRow = namedtuple("TraceRow", "perturb sign error_half state")
+
+
 class LinearLoop:
     """The twin round a linear phase model, started in preset mode near lock."""
 
-    def __init__(self, lock_code=LOCK_CODE, cycles=4096, start_ps=15.0):
+    def __init__(self, lock_code=LOCK_CODE, cycles=8192, start_ps=15.0):
         whole = int(lock_code)
         parameters = seq.Parameters(preset_mode=1, preset_fine=whole,
                                     preset_fraction=int((lock_code - whole) * 4096),
@@ -326,7 +346,7 @@ class LinearLoop:
 
     def step(self):
         twin = self.twin
-        perturb = twin.measure_perturb()
+        perturb, sign, state = twin.measure_perturb(), twin.measure_sign(), twin.measure.state
         error_half = core.tdc_decode(twin.core[core.SAMPLE])[0]
         word = tdc_word(self.error_ps, self.dither) if twin.sequence.tdc_arm else 0
         if self.fault is not None:
@@ -334,7 +354,7 @@ class LinearLoop:
         outputs = twin.step(seq.Inputs(tdc_q=word))
         self.error_ps += LSB_PS * (fine_of(outputs["fine_seg"]) - self.lock_code)
         self.dither = outputs["tdc_dither"]
-        self.trace.append((perturb, error_half, outputs["lock"], twin.measure.state))
+        self.trace.append(TraceRow(perturb, sign, error_half, state))
         return outputs
 
     def until(self, done, limit):
@@ -358,9 +378,9 @@ def loaded(twin):
 
 
 def lag_correlation(trace, lags):
-    """Mean of error_half at an edge times the sign applied lag edges before it."""
-    signs = [row[0] for row in trace]
-    errors = [row[1] for row in trace]
+    """Mean of error_half at an edge times the sign taken lag edges before it."""
+    signs = [row.sign for row in trace]
+    errors = [row.error_half for row in trace]
     applied = [index for index, sign in enumerate(signs) if sign and index + max(lags) < len(trace)]
     return [sum(errors[index + lag] * signs[index] for index in applied) / len(applied) for lag in lags]
 
@@ -369,24 +389,22 @@ def test_correlation_peaks_at_the_lag_of_the_design():
     loop = LinearLoop(cycles=16384)
     loop.until(locked, 400)
     loop.until(loaded, 16384 + 200)
-    correlation = lag_correlation(loop.trace, range(7))
+    correlation = [value / GAIN for value in lag_correlation(loop.trace, range(5))]
 
-    # lags 2 and 3 both read the whole step, because the loop's own
-    # correction reaches the TDC only at lag 4
-    assert abs(correlation[2] - 2 * LSB_PS / STEP_PS) < 0.05
-    assert max(abs(correlation[0]), abs(correlation[1])) < 0.05
-    assert correlation[2] > max(correlation) - 0.03
-    assert correlation[6] < correlation[2] - 0.05
+    # The offset lasts one cycle, so only lag 2 reads it. The loop's own
+    # correction reaches the TDC at lag 4 with the opposite sign.
+    assert 0.85 < correlation[2] < 1.15, correlation
+    assert max(abs(value) for value in correlation[:2] + correlation[3:]) < 0.15, correlation
 
 
 @pytest.mark.parametrize("lock_code", [32.37, 32.81, 40.05])
 def test_known_slope_gives_its_gain_and_kp(lock_code):
     loop = LinearLoop(lock_code)
     loop.until(locked, 400)
-    loop.until(loaded, 4096 + 200)
-    measure, expected = loop.twin.measure, 512 * LSB_PS / STEP_PS
+    loop.until(loaded, 8192 + 200)
+    measure, expected = loop.twin.measure, 512 * GAIN
     assert abs(measure.gain - expected) < 0.1 * expected, measure.gain
-    assert measure.kp_num == int(2687 / measure.gain + 0.5) and measure.ki_shift == 9
+    assert measure.kp_num == int(2330 / measure.gain + 0.5) and measure.ki_shift == 9
     assert read(loop.twin, seq.LOOP_GAIN) == measure.gain
     assert read(loop.twin, seq.GAINS) == measure.kp_num | 9 << 8
 
@@ -405,7 +423,7 @@ def test_constant_error_fails_once(word):
     loop = LinearLoop()
     loop.until(measuring, 600)
     loop.fault = word
-    loop.until(lambda twin: twin.measure.gain_fail, 4096 + 10)
+    loop.until(lambda twin: twin.measure.gain_fail, 8192 + 10)
     assert loop.twin.measure.sum == 0 and locked(loop.twin)
     for _ in range(300):
         loop.step()
@@ -427,7 +445,7 @@ def test_dropped_lock_fails_and_restarts():
     loop.until(locked, 600)
     loop.until(measuring, 200)
     assert loop.twin.measure.count == 0 and loop.twin.measure.sum == 0
-    loop.until(loaded, 4096 + 200)
+    loop.until(loaded, 8192 + 200)
     assert abs(loop.twin.measure.gain - 128) < 13
 
 
