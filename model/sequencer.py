@@ -693,8 +693,10 @@ class Controller:
             # b[k], applied on edge k as b[k] - b[k-1], offsets the phase of
             # the feedback edge at k + 1. That edge's word is sampled on the
             # next falling edge, decoded for edge k + 2, registered there and
-            # summed on k + 3. In the linear test loop the correlation is
-            # 0.91 K at this lag and under 0.03 K at lags 0, 1, 3 and 4.
+            # summed on k + 3. In the linear test loop (K = 0.25) the
+            # correlation reads 0.92 to 1.04 K at this lag, at most 0.07 K at
+            # lags 0, 1 and 3, and -0.07 to -0.11 K at lag 4, where the loop's
+            # own correction arrives.
             # The second half repeats the first bits inverted, so a constant
             # error adds exactly nothing to the sum.
             total = signed(old.sum + old.signs[2] * old.error_last, measure_sum_bits(cycles))

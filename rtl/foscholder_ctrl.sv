@@ -40,8 +40,9 @@ module foscholder_ctrl #(
     parameter int FINE_WINDOW        = 512,
     parameter int COUNT_SETTLE       = 6,
     parameter int MISS_COUNT         = 4,
-    parameter int MEASURE_CYCLES     = 4096,
-    parameter int KP_TARGET          = 2687,   // K x Kp = 0.082 in 2^-15
+    parameter int MEASURE_CYCLES     = 8192,
+    parameter int KP_TARGET          = 2330,   // K x Kp in 2^-15
+    parameter int GAIN_NOMINAL       = 155,    // Ki rule's own gain, separate from KP_NUM
     parameter int FINE_LOW           = 12,
     parameter int FINE_HIGH          = 52
 ) (
@@ -440,6 +441,7 @@ module foscholder_ctrl #(
     foscholder_gain_measure #(
         .MEASURE_CYCLES (MEASURE_CYCLES),
         .KP_TARGET      (KP_TARGET),
+        .GAIN_NOMINAL   (GAIN_NOMINAL),
         .KP_NUM         (KP_NUM),
         .KI_SHIFT       (KI_SHIFT)
     ) gain_measure (

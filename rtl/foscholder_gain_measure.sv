@@ -1,13 +1,14 @@
 // ----------------------------------------------------------------------------
-// foscholder_gain_measure.sv -- loop gain by perturbation correlation
+// foscholder_gain_measure.sv -- loop gain by phase-offset correlation
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module foscholder_gain_measure #(
-    parameter int MEASURE_CYCLES = 4096,   // N, a power of two
-    parameter int KP_TARGET      = 2687,   // K x Kp = 0.082 in 2^-15
-    parameter int KP_NUM         = 21,     // design Kp in 1/64
-    parameter int KI_SHIFT       = 9       // design Ki as 2^-KI_SHIFT
+    parameter int MEASURE_CYCLES = 8192,   // N, a power of two
+    parameter int KP_TARGET      = 2330,   // K x Kp in 2^-15
+    parameter int GAIN_NOMINAL   = 155,    // gain at which Ki stays 2^-KI_SHIFT
+    parameter int KP_NUM         = 21,     // Kp in 1/64 until a gain is loaded
+    parameter int KI_SHIFT       = 9       // Ki as 2^-KI_SHIFT until a gain is loaded
 ) (
     input  logic              clk_ref,
     input  logic              reset_n,
@@ -29,36 +30,41 @@ module foscholder_gain_measure #(
 
     typedef enum logic [1:0] {IDLE, MEASURE, SCALE} state_t;
 
-    // S sums e x p over N cycles and E[e p] is 2K half steps, so K in 2^-9
-    // is S x 2^8 / N, a right shift rounded to nearest with halves up. A
-    // gain that rounds to zero or below fails the measurement.
+    // S sums e x (2b - 1) over N cycles and E[e (2b - 1)] is K half steps,
+    // so K in 2^-9 is S x 2^9 / N, a right shift rounded to nearest with
+    // halves up. A gain that rounds to zero or below fails the measurement.
     localparam int HALF_BITS  = $clog2(MEASURE_CYCLES) - 1;
     localparam int COUNT_BITS = HALF_BITS + 2;
-    localparam int SUM_BITS   = $clog2(7 * MEASURE_CYCLES + 1) + 1;
-    localparam int SHIFT      = HALF_BITS - 7;
+    localparam int SUM_BITS   = $clog2(9 * MEASURE_CYCLES + 1) + 1;
+    localparam int SHIFT      = HALF_BITS - 8;
     localparam int ROUND      = (SHIFT > 0) ? 1 << (SHIFT - 1) : 0;
     localparam int LAST       = MEASURE_CYCLES + 2;
 
     localparam logic [14:0] SEED = 15'h2d71;
 
-    localparam int NOMINAL  = KP_TARGET / KP_NUM;
-    localparam int UP_ONE   = NOMINAL * 181 / 128;
-    localparam int UP_TWO   = NOMINAL * 181 / 64;
-    localparam int DOWN_ONE = NOMINAL * 128 / 181;
-    localparam int DOWN_TWO = NOMINAL * 64 / 181;
+    localparam int UP_ONE   = GAIN_NOMINAL * 181 / 128;
+    localparam int UP_TWO   = GAIN_NOMINAL * 181 / 64;
+    localparam int DOWN_ONE = GAIN_NOMINAL * 128 / 181;
+    localparam int DOWN_TWO = GAIN_NOMINAL * 64 / 181;
 
     initial begin
-        if (MEASURE_CYCLES < 256 || MEASURE_CYCLES > 32768
+        if (MEASURE_CYCLES < 512 || MEASURE_CYCLES > 32768
                 || (MEASURE_CYCLES & (MEASURE_CYCLES - 1)) != 0)
-            $fatal(1, "MEASURE_CYCLES must be a power of two from 256 to 32768");
+            $fatal(1, "MEASURE_CYCLES must be a power of two from 512 to 32768");
         if (KP_TARGET <= 0 || KP_TARGET >= (1 << 14) - 2048)
             $fatal(1, "KP_TARGET does not fit the 14-bit remainder");
+        if (GAIN_NOMINAL <= 0 || GAIN_NOMINAL >= (1 << 12))
+            $fatal(1, "GAIN_NOMINAL is not a 12-bit gain");
     end
 
     state_t                       state;
     logic                         tried;
     logic [COUNT_BITS-1:0]        count;
     logic [14:0]                  lfsr;
+    logic                         window;
+    logic                         offset_bit;
+    logic                         offset_last;
+    logic signed [1:0]            sign;
     logic [2:0][1:0]              signs;
     logic signed [5:0]            error_last;
     logic signed [SUM_BITS-1:0]   error_wide;
@@ -71,21 +77,33 @@ module foscholder_gain_measure #(
     logic [6:0]                   quotient;
     logic signed [5:0]            shift_sum;
 
-    // ------------------------------------------------------------ perturbation
-    // One sign a cycle for the first N cycles. The second half restarts the
-    // LFSR and inverts its bit, so the N signs sum to zero and a constant
-    // error (an offset, or a stuck TDC) adds nothing to S.
+    // ------------------------------------------------------------ phase offset
+    // One bit b a cycle for the first N cycles, 0 outside them. The second
+    // half restarts the LFSR and inverts its bit, so the N signs 2b - 1 sum
+    // to zero and a constant error (an offset, or a stuck TDC) adds nothing
+    // to S. The output moves by b[n] - b[n-1], so the DCO phase only toggles
+    // between 0 and one LSB period and never walks. The cycle after the last
+    // bit returns it to 0.
 
-    assign active  = (state != IDLE);
-    assign perturb = (state != MEASURE || count[COUNT_BITS-1]) ? 2'sd0
-                   : (lfsr[14] ^ count[HALF_BITS]) ? -2'sd1 : 2'sd1;
+    assign active     = (state != IDLE);
+    assign window     = (state == MEASURE) && !count[COUNT_BITS-1];
+    assign offset_bit = window && (lfsr[14] ^ count[HALF_BITS]);
+    assign sign       = !window ? 2'sd0 : offset_bit ? 2'sd1 : -2'sd1;
+
+    always_comb begin
+        case ({state == MEASURE, offset_bit, offset_last})
+            3'b110:  perturb = 2'sd1;
+            3'b101:  perturb = -2'sd1;
+            default: perturb = 2'sd0;
+        endcase
+    end
 
     // ------------------------------------------------------------ correlation
-    // A sign taken on edge k sets the code of cycle k, which moves the
-    // feedback edge at k + 1. That edge's word is sampled on the next falling
-    // edge and decoded for edge k + 2, so error_half pairs with a sign two
-    // edges old. The error is registered there to keep the half-cycle path a
-    // plain load, and the product joins S on edge k + 3.
+    // b[k], applied on edge k, offsets the phase of the feedback edge at
+    // k + 1. That edge's word is sampled on the next falling edge and decoded
+    // for edge k + 2, so error_half pairs with a sign two edges old. The
+    // error is registered there to keep the half-cycle path a plain load,
+    // and the product joins S on edge k + 3.
 
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n)
@@ -127,21 +145,22 @@ module foscholder_gain_measure #(
 
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
-            state      <= IDLE;
-            tried      <= 1'b0;
-            count      <= '0;
-            lfsr       <= SEED;
-            signs      <= '0;
-            sum        <= '0;
-            divisor    <= '0;
-            remainder  <= '0;
-            quotient   <= '0;
-            gain       <= '0;
-            gain_valid <= 1'b0;
-            gain_fail  <= 1'b0;
-            load       <= 1'b0;
-            kp_num     <= 7'(KP_NUM);
-            ki_shift   <= 4'(KI_SHIFT);
+            state       <= IDLE;
+            tried       <= 1'b0;
+            count       <= '0;
+            lfsr        <= SEED;
+            offset_last <= 1'b0;
+            signs       <= '0;
+            sum         <= '0;
+            divisor     <= '0;
+            remainder   <= '0;
+            quotient    <= '0;
+            gain        <= '0;
+            gain_valid  <= 1'b0;
+            gain_fail   <= 1'b0;
+            load        <= 1'b0;
+            kp_num      <= 7'(KP_NUM);
+            ki_shift    <= 4'(KI_SHIFT);
         end else begin
             gain_fail <= 1'b0;
             load      <= 1'b0;
@@ -158,19 +177,21 @@ module foscholder_gain_measure #(
                 case (state)
                     IDLE: begin
                         if (enable && normal_gear && !gain_valid && !tried) begin
-                            state <= MEASURE;
-                            tried <= 1'b1;
-                            count <= '0;
-                            lfsr  <= SEED;
-                            signs <= '0;
-                            sum   <= '0;
+                            state       <= MEASURE;
+                            tried       <= 1'b1;
+                            count       <= '0;
+                            lfsr        <= SEED;
+                            offset_last <= 1'b0;
+                            signs       <= '0;
+                            sum         <= '0;
                         end
                     end
 
                     MEASURE: begin
-                        sum      <= sum_next;
-                        signs    <= {signs[1:0], perturb};
-                        count    <= count + 1'b1;
+                        sum         <= sum_next;
+                        signs       <= {signs[1:0], sign};
+                        offset_last <= offset_bit;
+                        count       <= count + 1'b1;
 
                         // x^15 + x^14 + 1
                         if (count == COUNT_BITS'(MEASURE_CYCLES / 2 - 1))

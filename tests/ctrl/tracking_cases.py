@@ -10,8 +10,8 @@ from tests.ctrl.ctrl_cases import (CONTROL, DITHER, DRIFT_TRACK, ENABLE, GAIN_ME
 from tests.ctrl.phase_model import (CORNERS, F0, REFERENCE_PERIOD, Corner, PhaseModel,
                                     fine_code, preset, thermometer)
 
-KP_TARGET      = 2687
-MEASURE_CYCLES = 4096
+KP_TARGET      = 2330
+MEASURE_CYCLES = 8192
 MEASURE_LIMIT  = MEASURE_CYCLES + 3 + 128 + 400
 DESIGN_STEP    = 375     # 23.4 LSB in 1/16 LSB
 WAKE_CYCLES    = 20
@@ -54,6 +54,7 @@ class Loop:
                       "integrator": int(dut.loop_filter.integrator.value.to_unsigned()),
                       "hold": int(dut.loop_filter.hold.value), "lock": int(dut.lock.value),
                       "perturb": int(dut.gain_measure.perturb.value.to_signed()),
+                      "sign": int(dut.gain_measure.sign.value.to_signed()),
                       "swap": int(dut.drift.swap.value),
                       "gear": 2 * int(dut.gear_control.high_gear.value)
                       + int(dut.gear_control.low_gear.value)}
@@ -105,11 +106,18 @@ async def measure(dut, corner):
     gain = await apb_read(dut, LOOP_GAIN)
     gains = await apb_read(dut, GAINS)
 
-    # N signs of one LSB that sum to zero, with the integrator never held
-    signs = [record["perturb"] for record in loop.records]
-    assert set(signs) == {-1, 0, 1}
+    # N signs that sum to zero, with the integrator never held
+    signs = [record["sign"] for record in loop.records]
     assert sum(1 for sign in signs if sign) == MEASURE_CYCLES and sum(signs) == 0
     assert not any(record["hold"] for record in loop.records if record["run"])
+
+    # the summed perturbation is the phase offset b, back at 0 at the end
+    offset = 0
+    for record in loop.records:
+        assert record["perturb"] in (-1, 0, 1)
+        offset += record["perturb"]
+        assert offset == max(record["sign"], 0), record
+    assert offset == 0
     return gain, gains & 0x7f, gains >> 8 & 0xf, loop
 
 
@@ -129,7 +137,7 @@ async def gain_measured_at_twice_the_fine_lsb(dut):
     expected = loop_gain(corner)
     gain, kp_num, ki_shift, loop = await measure(dut, corner)
     assert abs(gain - expected) < 0.1 * expected, (gain, expected)
-    assert kp_num == int(KP_TARGET / gain + 0.5) and 9 <= kp_num <= 11
+    assert kp_num == int(KP_TARGET / gain + 0.5) and 8 <= kp_num <= 9
     assert ki_shift == 10
     dut._log.info(f"double: K {gain / 512:.4f} against {expected / 512:.4f}, Kp {kp_num}/64")
 
