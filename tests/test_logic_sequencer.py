@@ -391,8 +391,8 @@ def test_correlation_peaks_at_the_lag_of_the_design():
     loop.until(loaded, 16384 + 200)
     correlation = [value / GAIN for value in lag_correlation(loop.trace, range(5))]
 
-    # The offset lasts one cycle, so only lag 2 reads it. The loop's own
-    # correction reaches the TDC at lag 4 with the opposite sign.
+    # Each bit offsets one feedback edge, so only lag 2 reads it. The loop's
+    # own correction reaches the TDC at lag 4 with the opposite sign.
     assert 0.85 < correlation[2] < 1.15, correlation
     assert max(abs(value) for value in correlation[:2] + correlation[3:]) < 0.15, correlation
 
@@ -402,6 +402,8 @@ def test_known_slope_gives_its_gain_and_kp(lock_code):
     loop = LinearLoop(lock_code)
     loop.until(locked, 400)
     loop.until(loaded, 8192 + 200)
+
+    # these lock codes read 126, 118 and 134 against 128
     measure, expected = loop.twin.measure, 512 * GAIN
     assert abs(measure.gain - expected) < 0.1 * expected, measure.gain
     assert measure.kp_num == int(2330 / measure.gain + 0.5) and measure.ki_shift == 9
