@@ -267,23 +267,24 @@ class GainMeasure:
     """foscholder_gain_measure."""
 
     def __init__(self, parameters):
-        self.state      = IDLE
-        self.tried      = 0
-        self.count      = 0
-        self.lfsr       = MEASURE_SEED
-        self.bit_last   = 0
-        self.signs      = (0, 0, 0)
-        self.error_last = 0
-        self.sum        = 0
-        self.divisor    = 0
-        self.remainder  = 0
-        self.quotient   = 0
-        self.gain       = 0
-        self.gain_valid = 0
-        self.gain_fail  = 0
-        self.load       = 0
-        self.kp_num     = parameters.kp_num
-        self.ki_shift   = parameters.ki_shift
+        self.state       = IDLE
+        self.tried       = 0
+        self.count       = 0
+        self.lfsr        = MEASURE_SEED
+        self.bit_last    = 0
+        self.signs       = (0, 0, 0)
+        self.error_last  = 0
+        self.dither_last = 0
+        self.sum         = 0
+        self.divisor     = 0
+        self.remainder   = 0
+        self.quotient    = 0
+        self.gain        = 0
+        self.gain_valid  = 0
+        self.gain_fail   = 0
+        self.load        = 0
+        self.kp_num      = parameters.kp_num
+        self.ki_shift    = parameters.ki_shift
 
 
 class Drift:
@@ -305,8 +306,13 @@ def lfsr15_next(lfsr):
 
 
 def measure_sum_bits(cycles):
-    """Width of the correlation sum, sized for 9 half steps on every cycle."""
-    return (9 * cycles).bit_length() + 1
+    """Width of the correlation sum, sized for 21 quarter steps on every cycle."""
+    return (21 * cycles).bit_length() + 1
+
+
+def gain_floor(parameters):
+    """Smallest gain whose Kp, KP_TARGET / gain rounded, fits 7 bits."""
+    return (2 * parameters.kp_target + 254) // 255
 
 
 def gain_thresholds(parameters):
@@ -350,6 +356,7 @@ class Controller:
         self.measure       = GainMeasure(parameters)
         self.drift         = Drift()
         self.core          = core.reset_state(0)
+        self.dither_sample = 0
         self.lock_last     = 0
         self.band          = 0
         self.coarse_th     = 0
@@ -670,10 +677,10 @@ class Controller:
     def next_measure(self, off, run, lock, normal_gear, error_half):
         parameters = self.parameters
         cycles = parameters.measure_cycles
-        shift = cycles.bit_length() - 10
+        shift = cycles.bit_length() - 9
         old = self.measure
         new = copy.copy(old)
-        new.error_last = error_half
+        new.error_last, new.dither_last = error_half, self.dither_sample
         new.gain_fail = 0
         new.load = 0
         if off:
@@ -697,9 +704,14 @@ class Controller:
             # correlation reads 0.92 to 1.04 K at this lag, at most 0.07 K at
             # lags 0, 1 and 3, and -0.07 to -0.11 K at lag 4, where the loop's
             # own correction arrives.
+            # The dither lowers the code by about d quarter steps, so the
+            # product takes 2e + d, the error in quarter steps with the
+            # dither's known share added back, and the sum reads 2 K N.
             # The second half repeats the first bits inverted, so a constant
-            # error adds exactly nothing to the sum.
-            total = signed(old.sum + old.signs[2] * old.error_last, measure_sum_bits(cycles))
+            # e adds nothing. The dither still adds a few units under a stuck
+            # TDC, which the gain floor rejects.
+            quarters = 2 * old.error_last + old.dither_last
+            total = signed(old.sum + old.signs[2] * quarters, measure_sum_bits(cycles))
             new.sum = total
             new.signs = (self.measure_sign(), old.signs[0], old.signs[1])
             new.bit_last = self.measure_bit()
@@ -707,7 +719,7 @@ class Controller:
             new.lfsr = MEASURE_SEED if old.count == cycles // 2 - 1 else lfsr15_next(old.lfsr)
             if old.count == cycles + MEASURE_LAG - 1:
                 gain = (total + (1 << shift >> 1)) >> shift
-                if gain > 0:
+                if gain >= gain_floor(parameters):
                     new.state = SCALE
                     new.divisor = gain & 0xfff
                     new.remainder = (parameters.kp_target + (gain >> 1)) & 0x3fff
@@ -850,6 +862,8 @@ class Controller:
         """Falling edge, which samples tdc_q, then the cycle's clk_fb edges."""
         pins = self.pending
         if self.reset_n:
+            # keep the dither the sampled word was made with, before it steps
+            self.dither_sample = int(self.core[core.DITHER])
             core.falling_edge(self.core, pins.tdc_q,
                               bool(self.registers.dither_en or self.measure_active()))
             for _ in range(pins.fb_edges):
