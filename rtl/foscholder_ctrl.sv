@@ -121,6 +121,7 @@ module foscholder_ctrl #(
     logic [17:0]        search_fine;
 
     logic [7:0]         tdc_sample;
+    logic [1:0]         dither_sample;
     logic signed [5:0]  error_half;
     logic               near_zero;
     logic               in_window;
@@ -332,12 +333,17 @@ module foscholder_ctrl #(
     // ------------------------------------------------------------ TDC sample
     // The code is valid from 2 ns after the rising reference edge, so it is
     // taken on the falling edge. The path to the filter is a half cycle.
+    // The dither steps on this same edge, so the value it held before the
+    // edge, the one the sampled word was made with, is kept beside the word.
 
     always_ff @(negedge clk_ref or negedge reset_n) begin
-        if (!reset_n)
-            tdc_sample <= '0;
-        else
-            tdc_sample <= tdc_q;
+        if (!reset_n) begin
+            tdc_sample    <= '0;
+            dither_sample <= '0;
+        end else begin
+            tdc_sample    <= tdc_q;
+            dither_sample <= tdc_dither;
+        end
     end
 
     foscholder_tdc_decode decode (
@@ -453,6 +459,7 @@ module foscholder_ctrl #(
         .lock        (lock),
         .normal_gear (normal_gear),
         .error_half  (error_half),
+        .dither      (dither_sample),
         .perturb     (perturb),
         .active      (measure_active),
         .gain        (gain),

@@ -18,6 +18,7 @@ module foscholder_gain_measure #(
     input  logic              lock,
     input  logic              normal_gear,
     input  logic signed [5:0] error_half,
+    input  logic [1:0]        dither,        // dither of the word behind error_half
     output logic signed [1:0] perturb,       // whole fine LSB
     output logic              active,
     output logic [11:0]       gain,          // K in 2^-9 codes a cycle per LSB
@@ -30,15 +31,20 @@ module foscholder_gain_measure #(
 
     typedef enum logic [1:0] {IDLE, MEASURE, SCALE} state_t;
 
-    // S sums e x (2b - 1) over N cycles and E[e (2b - 1)] is K half steps,
-    // so K in 2^-9 is S x 2^9 / N, a right shift rounded to nearest with
-    // halves up. A gain that rounds to zero or below fails the measurement.
+    // S sums (2e + d) x (2b - 1) over N cycles and reads 2 K N, so K in
+    // 2^-9 is S x 2^8 / N, a right shift rounded to nearest with halves up.
+    // A gain below GAIN_FLOOR fails the measurement. It is the smallest gain
+    // whose Kp fits 7 bits, and it also rejects the few units that the
+    // dither alone leaves in S when the TDC is stuck.
     localparam int HALF_BITS  = $clog2(MEASURE_CYCLES) - 1;
     localparam int COUNT_BITS = HALF_BITS + 2;
-    localparam int SUM_BITS   = $clog2(9 * MEASURE_CYCLES + 1) + 1;
-    localparam int SHIFT      = HALF_BITS - 8;
+    localparam int SUM_BITS   = $clog2(21 * MEASURE_CYCLES + 1) + 1;
+    localparam int SHIFT      = HALF_BITS - 7;
     localparam int ROUND      = (SHIFT > 0) ? 1 << (SHIFT - 1) : 0;
     localparam int LAST       = MEASURE_CYCLES + 2;
+    localparam int GAIN_FLOOR = (2 * KP_TARGET + 254) / 255;
+
+    localparam logic signed [SUM_BITS-1:0] FLOOR_WIDE = SUM_BITS'(GAIN_FLOOR);
 
     localparam logic [14:0] SEED = 15'h2d71;
 
@@ -67,7 +73,10 @@ module foscholder_gain_measure #(
     logic signed [1:0]            sign;
     logic [2:0][1:0]              signs;
     logic signed [5:0]            error_last;
+    logic [1:0]                   dither_last;
     logic signed [SUM_BITS-1:0]   error_wide;
+    logic signed [SUM_BITS-1:0]   dither_wide;
+    logic signed [SUM_BITS-1:0]   quarters;
     logic signed [SUM_BITS-1:0]   sum;
     logic signed [SUM_BITS-1:0]   product;
     logic signed [SUM_BITS-1:0]   sum_next;
@@ -102,22 +111,29 @@ module foscholder_gain_measure #(
     // b[k], applied on edge k, offsets the phase of the feedback edge at
     // k + 1. That edge's word is sampled on the next falling edge and decoded
     // for edge k + 2, so error_half pairs with a sign two edges old. The
-    // error is registered there to keep the half-cycle path a plain load,
-    // and the product joins S on edge k + 3.
+    // error and its dither are registered there to keep the half-cycle path
+    // a plain load, and the product joins S on edge k + 3. Each dither unit
+    // lowers the code by about a quarter step, so 2e + d is the error in
+    // quarter steps with the dither's known share added back.
 
     always_ff @(posedge clk_ref or negedge reset_n) begin
-        if (!reset_n)
-            error_last <= '0;
-        else
-            error_last <= error_half;
+        if (!reset_n) begin
+            error_last  <= '0;
+            dither_last <= '0;
+        end else begin
+            error_last  <= error_half;
+            dither_last <= dither;
+        end
     end
 
-    assign error_wide = error_last;
+    assign error_wide  = error_last;
+    assign dither_wide = SUM_BITS'(dither_last);
+    assign quarters    = (error_wide <<< 1) + dither_wide;
 
     always_comb begin
         case (signs[2])
-            2'b01:   product = error_wide;
-            2'b11:   product = -error_wide;
+            2'b01:   product = quarters;
+            2'b11:   product = -quarters;
             default: product = '0;
         endcase
     end
@@ -200,7 +216,7 @@ module foscholder_gain_measure #(
                             lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
 
                         if (count == COUNT_BITS'(LAST)) begin
-                            if (rounded > 0) begin
+                            if (rounded >= FLOOR_WIDE) begin
                                 state     <= SCALE;
                                 divisor   <= rounded[11:0];
                                 remainder <= 14'(KP_TARGET) + 14'(rounded[11:1]);

@@ -50,6 +50,7 @@ SEQUENCE_CASES = [
 TRACKING_CASES = [
     "gain_measured_at_tt",
     "gain_measured_at_twice_the_fine_lsb",
+    "gain_rounds_at_its_edges",
     "gain_fails_on_a_stuck_tdc",
     "gain_restarts_after_lost_lock",
     "loss_of_lock_restarts_gear",

@@ -549,9 +549,10 @@ async def feedback_stops(dut):
 
 # ---------------------------------------------------------------- faults in the loop
 # A TDC stuck at four ones from lock reads a constant error, which the
-# measurement's balanced signs cancel to a sum of zero, so it must end with
-# gain_fail and no gain. A coarse bank stuck in its band undoes
-# every swap, so the learned step comes out near zero and must be rejected.
+# measurement's balanced signs cancel. Only the dither's few units remain,
+# below the gain floor, so it must end with gain_fail and no gain. A coarse
+# bank stuck in its band undoes every swap, so the learned step comes out
+# near zero and must be rejected.
 
 STUCK_WORD = 0x0f
 

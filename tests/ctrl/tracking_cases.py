@@ -2,7 +2,7 @@
 # tracking_cases.py -- gain measurement, drift tracking and standby
 # ----------------------------------------------------------------------------
 import cocotb
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from tests.ctrl.ctrl_cases import (CONTROL, DITHER, DRIFT_TRACK, ENABLE, GAIN_MEASURE, GAINS,
                                    LOOP_GAIN, PRESET_MODE, STANDBY, STATUS, STEP, apb_read,
@@ -11,7 +11,10 @@ from tests.ctrl.phase_model import (CORNERS, F0, REFERENCE_PERIOD, Corner, Phase
                                     fine_code, preset, thermometer)
 
 KP_TARGET      = 2330
+GAIN_FLOOR     = 19      # smallest gain whose Kp fits 7 bits
 MEASURE_CYCLES = 8192
+SUM_SHIFT      = 5       # log2 N - 8
+SUM_BITS       = 19
 MEASURE_LIMIT  = MEASURE_CYCLES + 3 + 128 + 400
 DESIGN_STEP    = 375     # 23.4 LSB in 1/16 LSB
 WAKE_CYCLES    = 20
@@ -55,6 +58,7 @@ class Loop:
                       "hold": int(dut.loop_filter.hold.value), "lock": int(dut.lock.value),
                       "perturb": int(dut.gain_measure.perturb.value.to_signed()),
                       "sign": int(dut.gain_measure.sign.value.to_signed()),
+                      "dither": dither, "word": None,
                       "swap": int(dut.drift.swap.value),
                       "gear": 2 * int(dut.gear_control.high_gear.value)
                       + int(dut.gear_control.low_gear.value)}
@@ -68,6 +72,7 @@ class Loop:
                 word = thermometer(self.model.tdc_ones(dither))
                 forced = self.fault(dut) if self.fault is not None else None
                 dut.tdc_q.value = word if forced is None else forced
+                record["word"] = word if forced is None else forced
                 self.model.advance(code)
             else:
                 dut.tdc_q.value = thermometer(4)
@@ -97,6 +102,16 @@ def measuring(dut):
     return int(dut.gain_measure.state.value) == 1
 
 
+def expected_sum(records):
+    """S from the words and dither the loop drove, each sign paired with the word two edges on."""
+    total = 0
+    for record, later in zip(records, records[2:]):
+        if record["sign"]:
+            ones = bin(later["word"]).count("1")
+            total += record["sign"] * (2 * (2 * ones - 7) + later["dither"])
+    return total
+
+
 async def measure(dut, corner):
     loop = await start(dut, corner, 32.4, GAIN_MEASURE)
     await wait_for(dut, lambda: int(dut.lock.value), 300, "lock")
@@ -118,6 +133,11 @@ async def measure(dut, corner):
         offset += record["perturb"]
         assert offset == max(record["sign"], 0), record
     assert offset == 0
+
+    # S from 2e + d, d being the dither the word was made with
+    total = int(dut.gain_measure.sum.value.to_signed())
+    assert total == expected_sum(loop.records), (total, expected_sum(loop.records))
+    assert gain == (total + (1 << SUM_SHIFT >> 1)) >> SUM_SHIFT
     return gain, gains & 0x7f, gains >> 8 & 0xf, loop
 
 
@@ -142,9 +162,42 @@ async def gain_measured_at_twice_the_fine_lsb(dut):
     dut._log.info(f"double: K {gain / 512:.4f} against {expected / 512:.4f}, Kp {kp_num}/64")
 
 
+# The sum, the last product and the count are loaded just before the last
+# edge of a measurement, so each case reads one rounding of S.
+# Columns: sum before the edge, sign, error_half, dither, gain or None.
+ROUNDING = [(591, 0, 0, 0, None), (592, 0, 0, 0, 19), (-40, 0, 0, 0, None),
+            (4111, 0, 0, 0, 128), (4112, 0, 0, 0, 129), (4143, 0, 0, 0, 129),
+            (4144, 0, 0, 0, 130), (4107, 1, 3, 2, 129), (4107, -1, 3, 2, 128),
+            (4107, 1, -3, 1, 128), (4107, -1, -3, 1, 129)]
+
+
+@cocotb.test()
+async def gain_rounds_at_its_edges(dut):
+    for total, sign, error_half, dither, gain in ROUNDING:
+        await start(dut, CORNERS["tt"], 32.4, GAIN_MEASURE)
+        await wait_for(dut, lambda: measuring(dut), 600, "measurement")
+        await FallingEdge(dut.clk_ref)
+        dut.gain_measure.count.value = MEASURE_CYCLES + 2
+        dut.gain_measure.sum.value = total & ((1 << SUM_BITS) - 1)
+        dut.gain_measure.signs.value = (sign & 3) << 4
+        dut.gain_measure.error_last.value = error_half & 0x3f
+        dut.gain_measure.dither_last.value = dither
+        await RisingEdge(dut.clk_ref)
+        await ReadOnly()
+        case = (total, sign, error_half, dither)
+        closed = total + sign * (2 * error_half + dither)
+        assert int(dut.gain_measure.sum.value.to_signed()) == closed, case
+        if gain is None:
+            assert int(dut.gain_measure.gain_fail.value) and int(dut.gain_measure.state.value) == 0, case
+        else:
+            assert int(dut.gain_measure.state.value) == 2, case
+            assert int(dut.gain_measure.divisor.value) == gain, case
+        await Timer(1, unit="ns")
+
+
 # A TDC stuck at four ones gives a constant error, which the balanced signs
-# cancel exactly. The measurement must fail once, with S = 0, and not run
-# again while lock holds.
+# cancel. The dither still leaves a few units in S, below the gain floor.
+# The measurement must fail once and not run again while lock holds.
 
 @cocotb.test()
 async def gain_fails_on_a_stuck_tdc(dut):
@@ -154,7 +207,8 @@ async def gain_fails_on_a_stuck_tdc(dut):
     loop.fault = lambda dut: thermometer(4)
     await wait_for(dut, lambda: int(dut.gain_measure.gain_fail.value), MEASURE_CYCLES + 10,
                    "gain_fail")
-    assert int(dut.gain_measure.sum.value.to_signed()) == 0
+    total = int(dut.gain_measure.sum.value.to_signed())
+    assert (total + (1 << SUM_SHIFT >> 1)) >> SUM_SHIFT < GAIN_FLOOR, total
 
     for _ in range(300):
         await RisingEdge(dut.clk_ref)
