@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test pytest signoff loop loop-pilot loop-behavioural loop-ss loop-ff loop-crossings
-.PHONY: dco tdc tdc-dither divider duty tail_dac tables resonator dco-ramp dco-mismatch-ss
+.PHONY: dco tdc tdc-dither divider duty tail_dac tables resonator dco-ramp dco-mismatch-ss flow
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -113,6 +113,15 @@ signoff:
 # ---------------------------------------------------------------- single benches at tt
 dco tdc divider duty tail_dac:
 	signoff sim signoff/foscholder.toml $@ --corner tt
+
+# ---------------------------------------------------------------- controller through the flow
+FLOW_RUN := build/flowrun
+
+flow: setup
+	@status=0; signoff sim signoff/foscholder.toml flow --corner tt --out $(FLOW_RUN) || status=$$?; \
+	grep -E '^(flow: |[a-z_]+ = )' $(FLOW_RUN)/spec/flow/tt/command.log || status=1; \
+	cat $(FLOW_RUN)/spec/table.md; \
+	exit $$status
 
 # ---------------------------------------------------------------- TDC dither step, out of CI
 # No row judges the dither step, so sign-off runs the tdc sweep alone. The
