@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------------
 # test_measure_flow.py -- flow report parsing
 # ----------------------------------------------------------------------------
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,7 +12,8 @@ from measure.flow import (antenna_count, corner_timing, derate_pct, distinct_pat
                           route_drc_count)
 from measure.waveform import MeasurementError
 
-CASES = Path(__file__).resolve().parent / "cases" / "flow"
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "flow"
 
 
 def case(name):
@@ -152,3 +156,18 @@ def test_derate_missing_or_garbled_fails(sdc):
 def test_missing_report_fails():
     with pytest.raises(MeasurementError):
         read_text(CASES / "no_such_report.rpt")
+
+
+# ---------------------------------------------------------------- bench
+
+@pytest.mark.parametrize("makefile", [None, "all:\n\t@echo stage failed; exit 2\n"])
+def test_bench_fails_without_a_flow(tmp_path, makefile):
+    flow_home = tmp_path / "flow_home"
+    flow_home.mkdir()
+    if makefile:
+        (flow_home / "Makefile").write_text(makefile)
+    environment = dict(os.environ, FLOW_HOME=str(flow_home), SIGNOFF_DIR=str(tmp_path / "run"))
+    done = subprocess.run([sys.executable, "-m", "benches.flow"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert " = " not in done.stdout
