@@ -9,8 +9,8 @@ import sys
 import time
 from pathlib import Path
 
-from measure.flow import (antenna_count, corner_timing, derate_pct, distinct_paths, read_text,
-                          route_drc_count)
+from measure.flow import (antenna_count, corner_timing, derate_pct, distinct_paths,
+                          layout_drc_count, read_text, route_drc_count)
 from measure.waveform import MeasurementError, emit
 
 ROOT        = Path(__file__).resolve().parents[1]
@@ -74,6 +74,7 @@ def main():
         make = flow_make(flow_home, work)
         print(f"flow: {' '.join(make)}", flush=True)
         run(make, folder / "flow.log")
+        run(make + ["drc"], folder / "drc.log")
         flow_cpu = cpu_seconds()
 
         names = ["CORNERS", "RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"]
@@ -89,6 +90,7 @@ def main():
         # Violations
         route_drc = route_drc_count(read_text(reports / "5_route_drc.rpt"), route_log)
         antennas = antenna_count(read_text(reports / "drt_antennas.log"), route_log)
+        layout_drc = layout_drc_count(read_text(reports / "6_drc.lyrdb"))
         derate = derate_pct(read_text(results / "6_final.sdc"))
 
         # Timing, one Liberty corner a session
@@ -105,7 +107,8 @@ def main():
 
     # Record
     electrical = sum(sum(result.electrical.values()) for result in timing.values())
-    print(f"flow: route DRC {route_drc}, antenna nets {antennas}, electrical {electrical}")
+    print(f"flow: route DRC {route_drc}, layout DRC {layout_drc}, antenna nets {antennas}, "
+          f"electrical {electrical}")
     for corner, result in timing.items():
         counts = ", ".join(f"{name} {count}" for name, count in result.electrical.items())
         print(f"flow: {corner} setup {result.setup_ns:.3f} ns (tns {result.tns_ns:.1f} ns), "
@@ -118,7 +121,7 @@ def main():
                       f"  ({path.group})")
     print(f"flow: flow {flow_cpu:.0f} CPU-s, bench {time.monotonic() - started:.0f} s wall")
 
-    emit("violations", route_drc + antennas + electrical)
+    emit("violations", route_drc + layout_drc + antennas + electrical)
     emit("derate_pct", derate)
     for corner, result in timing.items():
         emit(f"{corner}_setup_ns", result.setup_ns)

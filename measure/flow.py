@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import math
 import re
+import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -69,6 +70,28 @@ def antenna_count(report, log):
     if listed != logged:
         raise MeasurementError(f"antenna report lists {listed} nets, the log {logged}")
     return logged
+
+
+# ---------------------------------------------------------------- layout DRC
+
+def layout_drc_count(lyrdb):
+    """Markers in the report database of the flow's KLayout DRC."""
+    try:
+        root = ElementTree.fromstring(lyrdb)
+    except ElementTree.ParseError as error:
+        raise MeasurementError(f"layout DRC report: {error}") from error
+    items = root.find("items")
+    if root.tag != "report-database" or items is None or root.find("categories") is None:
+        raise MeasurementError("layout DRC report: not a report database with categories and items")
+    count = 0
+    for item in items:
+        if item.tag != "item" or item.find("category") is None:
+            raise MeasurementError(f"layout DRC report: unparsed entry <{item.tag}>")
+        multiplicity = item.findtext("multiplicity", "1")
+        if not multiplicity.strip().isdigit():
+            raise MeasurementError(f"layout DRC report: multiplicity {multiplicity!r}")
+        count += int(multiplicity)
+    return count
 
 
 # ---------------------------------------------------------------- derate

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from measure.flow import (antenna_count, corner_timing, derate_pct, distinct_paths, read_text,
-                          route_drc_count)
+from measure.flow import (antenna_count, corner_timing, derate_pct, distinct_paths,
+                          layout_drc_count, read_text, route_drc_count)
 from measure.waveform import MeasurementError
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -128,6 +128,21 @@ def test_antenna_count():
         antenna_count("", case("route_antenna_one.log"))
     with pytest.raises(MeasurementError):
         antenna_count(case("antenna_one.rpt"), "")
+
+
+def test_layout_drc_count():
+    assert layout_drc_count(case("layout_drc_clean.lyrdb")) == 0
+    assert layout_drc_count(case("layout_drc_two.lyrdb")) == 2
+
+
+@pytest.mark.parametrize("change", [
+    ("</report-database>", ""),
+    (" <items>\n </items>\n", ""),
+    ("<categories>", "<kinds>"),
+])
+def test_layout_drc_garbled_fails(change):
+    with pytest.raises(MeasurementError):
+        layout_drc_count(case("layout_drc_clean.lyrdb").replace(*change))
 
 
 # ---------------------------------------------------------------- derate
