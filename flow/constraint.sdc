@@ -16,6 +16,8 @@ create_clock -name clk_fb  -period $fb_period  [get_ports clk_fb]
 # the count comes back only once the window has closed and the count is static.
 set_clock_groups -asynchronous -group [get_clocks clk_ref] -group [get_clocks clk_fb]
 
+# Margin for the reference's jitter and for the flow's extraction against
+# sign-off's.
 set_clock_uncertainty -setup 0.10 [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
 
@@ -24,6 +26,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ---------------------------------------------------------------- drive and load
+# Each port is taken as a small buffer driving in, and a short route with one
+# gate (20 fF) loading out.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 

@@ -113,6 +113,8 @@ def derate_pct(sdc):
         value = number(values[0], "SDC derate")
         sides = [side for side in ("early", "late") if f"-{side}" in flags] or ["early", "late"]
         kinds = [kind for kind in ("cell_delay", "net_delay") if f"-{kind}" in flags]
+        if "-cell_check" in flags and not kinds:
+            continue
         for side in sides:
             for kind in kinds or ["cell_delay", "net_delay"]:
                 factors[side, kind] = value
@@ -169,8 +171,8 @@ def read_paths(text, where):
         if not (end and group and kind and slack):
             raise MeasurementError(f"{where}: unparsed path from {start}")
         paths.append(TimingPath(start, end.group(1), group.group(1).strip(),
-                           "setup" if kind.group(1) == "max" else "hold",
-                           number(slack.group(1), where)))
+                                "setup" if kind.group(1) == "max" else "hold",
+                                number(slack.group(1), where)))
     return paths
 
 

@@ -157,6 +157,12 @@ def test_derate_smaller_side_either_order(early, late):
     assert derate_pct(sdc) == pytest.approx(5.0)
 
 
+def test_derate_on_checks_is_not_a_delay_derate():
+    sdc = ("set_timing_derate -early -cell_check 0.80\n"
+           "set_timing_derate -early 0.95\nset_timing_derate -late 1.05\n")
+    assert derate_pct(sdc) == pytest.approx(5.0)
+
+
 @pytest.mark.parametrize("sdc", [
     "",
     "set_timing_derate -early 0.95\n",
