@@ -13,7 +13,7 @@ import numpy as np
 
 from measure.model import (NotSettled, bandwidth_and_peaking, count_drops, first_rise,
                            integrated_jitter, integrated_rms, log_interpolate, settle_cycles, spectrum,
-                           tone_response, worst_case)
+                           spread, tone_response, worst_case)
 from measure.tdc import cycle_codes
 from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
 from model.blocks import (Blocks, DcoPoint, DcoTable, Divider, FitError, PhaseNoise, Tdc, budget_noise,
@@ -23,7 +23,7 @@ from model.controller import LFSR_SEED, LOCK, Gains, lfsr_next
 from model.loop import (F_TARGET, REFERENCE_PERIOD, LoopModel, phase_noise_cycles,
                         reference_tone)
 from model.sequence_runs import (SequenceError, cold_start, locked_and_measured, preset_start, ramp,
-                                 ramp_temperatures, resume)
+                                 ramp_temperatures, reseeded, resume)
 from model.sequencer import Parameters
 from benches.tail_cal import MID_BAND, calibration, corner_header
 
@@ -88,6 +88,7 @@ START_PHASES   = 8             # first feedback edge over a reference period
 COLD_LIMIT     = 6000
 TWIN_CYCLES    = 1 << 14       # phase noise record of a controller twin run
 MEASURE_LIMIT  = 3000
+SPREAD_SEEDS   = 20            # loaded gains printed over these, the rows' own run first
 SETTLE_GAINS   = 500           # cycles in the measured gains before standby or the ramp
 RESUME_SHIFTS  = (20.0, -20.0)
 RESUME_PHASES  = 9             # release moved by up to one DCO period plus the divider latency either way
@@ -579,7 +580,7 @@ def tone_run(model, locked, noise, frequency, seed):
     return frequency, complex(np.mean(responses)), float(np.sqrt(np.mean(np.square(spreads)) / len(spreads)))
 
 
-def tone_sweep(model, locked, noise):
+def tone_sweep(model, locked, noise, show=True):
     results = {}
     for index, frequency in enumerate(TONE_SWEEP):
         tone, response, spread = tone_run(model, locked, noise, frequency, SEED + 1 + index)
@@ -604,9 +605,10 @@ def tone_sweep(model, locked, noise):
     frequencies = np.array(sorted(results))
     responses = np.array([results[value][0] for value in frequencies])
     spreads = np.array([results[value][1] for value in frequencies])
-    for frequency, response, spread in zip(frequencies, responses, spreads):
-        print(f"tone {frequency / 1e6:8.4f} MHz: {20 * np.log10(abs(response)):+7.3f} dB, "
-              f"{np.degrees(np.angle(response)):+7.1f} deg, noise {spread:.3f}")
+    for frequency, response, noise_level in zip(frequencies, responses, spreads):
+        if show:
+            print(f"tone {frequency / 1e6:8.4f} MHz: {20 * np.log10(abs(response)):+7.3f} dB, "
+                  f"{np.degrees(np.angle(response)):+7.1f} deg, noise {noise_level:.3f}")
     return frequencies, responses, spreads
 
 
@@ -699,11 +701,12 @@ def plot(path, grid, curves, corner, jitter, source):
 def cold_starts(blocks, noise, tail_codes):
     """Cold start to lock with the first feedback edge swept over a reference period.
 
-    Returns the worst time (s) and the run of the first start phase.
+    Returns the worst time (s) and the run of each start phase, at lock.
     """
+    dither = "on" if Parameters().dither_en else "on only while the gain is measured"
     print("cold start: amp_ok rises at the tail code that the calibration deck finds in each band; "
-          "TDC dither on only while the gain is measured (register default)")
-    times, first_run = {}, None
+          f"TDC dither {dither} (register default)")
+    times, locked = {}, []
     phase_noise = phase_noise_cycles(noise, TWIN_CYCLES, SEED + 600)
     for index in range(START_PHASES):
         offset = index * REFERENCE_PERIOD / START_PHASES
@@ -714,11 +717,10 @@ def cold_starts(blocks, noise, tail_codes):
         print(f"cold start, first feedback edge {offset * 1e9:+.2f} ns: lock after {cycles} cycles, "
               f"band {controller.band}, fine {controller.fine_code}, tail {controller.amplitude.tail_code}, "
               f"band count {controller.search.chosen_count}, flags {controller.registers.flags:#04x}")
-        if first_run is None:
-            first_run = run
+        locked.append(run)
     offset, worst = worst_case(times)
     print(f"cold start: worst {worst * 1e6:.2f} us at {offset * 1e9:+.2f} ns of {START_PHASES} start phases")
-    return worst, first_run
+    return worst, locked
 
 
 def measured_loop(run, label):
@@ -731,6 +733,43 @@ def measured_loop(run, label):
     print(f"{label}: gain measurement sum {controller.measure.gain}, Kp {controller.registers.kp_num}/64, "
           f"Ki 2^-{controller.registers.ki_shift}, lock {int(controller.core[LOCK])}")
     return run
+
+
+def gain_spread(measured, locked, noise):
+    """Gains loaded by copies of the locked cold starts, each carried through the measurement on its own noise.
+
+    measured is the rows' own run, already measured, and counts as the first
+    seed. Seed i continues the start phase i mod START_PHASES. Returns the
+    (kp_num, ki_shift) of every seed.
+    """
+    registers = measured.controller.registers
+    loaded = [(registers.kp_num, registers.ki_shift)]
+    for seed in range(1, SPREAD_SEEDS):
+        noise_record = phase_noise_cycles(noise, TWIN_CYCLES, SEED + 800 + seed)
+        run = reseeded(locked[seed % len(locked)], noise_record)
+        if not run.until(locked_and_measured, MEASURE_LIMIT):
+            raise MeasurementError(f"seed {seed}: the loop gain was not measured within {MEASURE_LIMIT} cycles "
+                                   "of lock")
+        registers = run.controller.registers
+        loaded.append((registers.kp_num, registers.ki_shift))
+
+    least, median, greatest, rms = spread([kp for kp, _ in loaded])
+    shifts = [ki for _, ki in loaded]
+    print(f"gain spread: Kp {least:.0f}/64, {median:g}/64, {greatest:.0f}/64 (min, median, max) over "
+          f"{len(loaded)} seeds, {rms:.1f} % rms of the mean; "
+          + ", ".join(f"Ki 2^-{shift} in {shifts.count(shift)}" for shift in sorted(set(shifts))))
+    print("gain spread: Kp/64 and Ki shift by seed " + " ".join(f"{kp}/{ki}" for kp, ki in loaded))
+    return loaded
+
+
+def spread_bandwidths(blocks, band, fine, noise, loaded):
+    """Bandwidth and peaking at the lowest and highest Kp of the seeds, a print and not a figure."""
+    for label, (kp, ki) in (("lowest", min(loaded)), ("highest", max(loaded))):
+        model = LoopModel(blocks, dataclasses.replace(GAINS, kp_num=kp, ki_shift=ki))
+        locked = locked_state(model, band, fine, noise, quiet=True)
+        bandwidth, peaking = bandwidth_and_peaking(*tone_sweep(model, locked, noise, show=False)[:2])
+        print(f"gain spread: {label} Kp {kp}/64, Ki 2^-{ki}: bandwidth {bandwidth / 1e6:.3f} MHz, "
+              f"peaking {peaking:.2f} dB (not a figure)")
 
 
 def resumes(blocks, base, pushing):
@@ -885,13 +924,15 @@ def main():
           f"({noise.source})")
 
     # Cold start on the controller's twin, and the gains it measures and loads
-    sequence_errors, gains, measured = [], None, None
+    sequence_errors, gains, measured, loaded = [], None, None, None
     try:
-        worst, first_run = cold_starts(blocks, noise, tail_codes)
+        worst, locked_runs = cold_starts(blocks, noise, tail_codes)
         emit("cold_start_us", worst * 1e6)
-        measured = measured_loop(first_run, "loop gains")
+        unmeasured = locked_runs[0].copy()
+        measured = measured_loop(locked_runs[0], "loop gains")
         registers = measured.controller.registers
         gains = dataclasses.replace(GAINS, kp_num=registers.kp_num, ki_shift=registers.ki_shift)
+        loaded = gain_spread(measured, [unmeasured] + locked_runs[1:], noise)
     except (MeasurementError, SequenceError, drift.HandoverError) as error:
         sequence_errors.append(f"cold start: {error}")
         print(f"model: cold start: {error}", file=sys.stderr)
@@ -909,6 +950,8 @@ def main():
         bandwidth, peaking = bandwidth_and_peaking(frequencies, responses)
         emit("bandwidth_mhz", bandwidth / 1e6)
         emit("peaking_db", peaking)
+        if loaded is not None:
+            spread_bandwidths(blocks, band, fine, noise, loaded)
 
         # Integrated jitter, an estimate from simulated sensitivities and device noise
         output, quantisation, ones = jitter_run(model, locked, noise)

@@ -211,6 +211,16 @@ def count_drops(flags):
     return int(np.count_nonzero((flags[:-1] == 1) & (flags[1:] == 0)))
 
 
+def spread(values):
+    """Least, median and greatest of values, and their rms deviation in percent of the mean."""
+    values = _series("values", values)
+    mean = float(np.mean(values))
+    if mean <= 0:
+        raise MeasurementError(f"values with a mean of {mean:g} have no relative spread")
+    return (float(np.min(values)), float(np.median(values)), float(np.max(values)),
+            float(np.std(values) / mean * 100))
+
+
 def worst_case(results):
     """Case and value of the largest of results, a mapping of case to figure."""
     if not results:

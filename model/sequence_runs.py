@@ -122,6 +122,14 @@ class Run:
         return copy.deepcopy(self)
 
 
+def reseeded(run, noise):
+    """A copy of run whose DCO phase noise comes from noise from its present cycle on."""
+    copied = run.copy()
+    plant = copied.twin.plant
+    plant.noise = np.concatenate([plant.noise[:plant.cycle], np.asarray(noise, dtype=float)])
+    return copied
+
+
 def locked_and_measured(run):
     controller = run.controller
     return bool(controller.core[drift.ctrl.LOCK]) and controller.measure.gain_valid \

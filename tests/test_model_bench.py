@@ -293,3 +293,58 @@ def test_tail_codes_run_each_deck_once_and_the_mid_phase_where_needed(monkeypatc
     assert codes(bench.MID_BAND, 27.0) == 15
     assert runs[-1] == (bench.MID_BAND, 27.0, True)
     assert codes.cpu == pytest.approx(5 * 2.5)
+
+
+# ---------------------------------------------------------------- gain spread
+
+class Registers:
+    def __init__(self, kp_num, ki_shift):
+        self.kp_num, self.ki_shift = kp_num, ki_shift
+
+
+class Controller:
+    def __init__(self, kp_num, ki_shift):
+        self.registers = Registers(kp_num, ki_shift)
+
+
+class MeasuredRun:
+    """A run that loads its gains once until() is called, or never if kp_num is None."""
+
+    def __init__(self, phase, kp_num, ki_shift):
+        self.phase, self.gains = phase, (kp_num, ki_shift)
+        self.controller = Controller(0, 0)
+
+    def until(self, done, limit):
+        if self.gains[0] is None:
+            return False
+        self.controller = Controller(*self.gains)
+        return True
+
+
+def test_gain_spread_counts_the_rows_run_first_and_cycles_the_start_phases(monkeypatch, capsys):
+    kps = [15, 17, 14, 16, 16, 18, 15, 16]
+    used = []
+
+    def reseeded(run, noise):
+        used.append(run)
+        seed = len(used)
+        return MeasuredRun(run, kps[seed % len(kps)], 10 if seed == 5 else 9)
+
+    monkeypatch.setattr(bench, "reseeded", reseeded)
+    measured = MeasuredRun(None, None, None)
+    measured.controller = Controller(kps[0], 9)
+    loaded = bench.gain_spread(measured, ["phase0", "phase1", "phase2"], PhaseNoise(1.0, 0.0, "test"))
+    assert len(loaded) == bench.SPREAD_SEEDS
+    assert loaded[0] == (15, 9) and loaded[5] == (18, 10)
+    assert used == [f"phase{seed % 3}" for seed in range(1, bench.SPREAD_SEEDS)]
+    text = capsys.readouterr().out
+    assert "Kp 14/64, 16/64, 18/64 (min, median, max) over 20 seeds" in text
+    assert "Ki 2^-9 in 19, Ki 2^-10 in 1" in text
+
+
+def test_gain_spread_of_a_seed_that_never_measures_raises(monkeypatch):
+    monkeypatch.setattr(bench, "reseeded", lambda run, noise: MeasuredRun(run, None, None))
+    measured = MeasuredRun(None, None, None)
+    measured.controller = Controller(15, 9)
+    with pytest.raises(MeasurementError, match="seed 1"):
+        bench.gain_spread(measured, ["phase0"], PhaseNoise(1.0, 0.0, "test"))

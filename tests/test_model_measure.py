@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from measure.model import (NotSettled, bandwidth_and_peaking, count_drops, first_rise, integrated_jitter,
-                           integrated_rms, log_interpolate, settle_cycles, spectrum, tone_response,
-                           worst_case)
+                           integrated_rms, log_interpolate, settle_cycles, spectrum, spread,
+                           tone_response, worst_case)
 from measure.waveform import MeasurementError
 
 PERIOD = 10e-9
@@ -251,3 +251,16 @@ def test_worst_case_takes_the_largest_in_either_order():
 def test_worst_case_with_nothing_usable_raises(results):
     with pytest.raises(MeasurementError):
         worst_case(results)
+
+
+def test_spread_of_known_gains_in_either_order():
+    # mean 16, deviations -2, 0, 0, +2: rms sqrt(2) of 16
+    assert spread([14, 16, 16, 18]) == pytest.approx((14, 16, 18, 100 * math.sqrt(2) / 16))
+    assert spread([18, 16, 16, 14]) == pytest.approx((14, 16, 18, 100 * math.sqrt(2) / 16))
+    assert spread([15, 15, 15]) == (15, 15, 15, 0.0)
+
+
+@pytest.mark.parametrize("values", [[], [12], [12, math.nan], [-3, 1], [[12, 13]]])
+def test_spread_of_garbled_values_raises(values):
+    with pytest.raises(MeasurementError):
+        spread(values)

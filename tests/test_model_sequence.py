@@ -122,6 +122,29 @@ def test_cold_start_takes_each_calibrated_code_a_settle_time(blocks, mid, final)
     assert abs(longer - SETTLE * (mid + final - 2 * START)) < SETTLE
 
 
+def test_reseeded_copy_takes_its_own_noise_and_leaves_the_run(measured):
+    base, _ = measured
+    kept = base.twin.plant.noise.copy()
+    copy = runs.reseeded(base, np.full(10, 0.25))
+    assert np.array_equal(base.twin.plant.noise, kept)
+    assert np.array_equal(copy.twin.plant.noise[:base.cycle], kept[:base.cycle])
+    before = copy.twin.plant.phase
+    base_before = base.copy()
+    base_before.step()
+    copy.step()
+    # Same codes in the first cycle, so the copy runs a quarter DCO cycle ahead
+    assert copy.twin.plant.phase - before == pytest.approx(base_before.twin.plant.phase - before + 0.25)
+
+
+def test_reseeded_copy_raises_when_its_record_ends(measured):
+    base, _ = measured
+    copy = runs.reseeded(base, np.zeros(2))
+    copy.step()
+    copy.step()
+    with pytest.raises(runs.SequenceError, match="ends"):
+        copy.step()
+
+
 def test_resume_settles_and_relocks(blocks, measured):
     base, _ = measured
     resumed, first = runs.resume(base, 20.0, 3e6, 0.0, 1000)
