@@ -7,6 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test pytest signoff loop loop-pilot loop-behavioural loop-ss loop-ff loop-crossings
 .PHONY: dco tdc tdc-dither divider duty tail_dac tables resonator dco-ramp dco-mismatch-ss
+.PHONY: model-mismatch-ff
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -92,6 +93,21 @@ dco-mismatch-ss: setup
 	    echo "---- $$log"; grep -E '^(setting|[a-z_]+ = )' $$log || status=1; \
 	done; \
 	cat $$out/spec/table.md; \
+	exit $$status
+
+# ---------------------------------------------------------------- loop over TDC mismatch, out of CI
+# The tdc bench's own samples are used because the model bench's TDC deck
+# orders its devices differently and so draws other values from the same
+# seed. The model bench takes only their thresholds and keeps its own blocks.
+MISMATCH_RUNS := build/model_mismatch_ff
+
+model-mismatch-ff: setup
+	@out=$(MISMATCH_RUNS); status=0; \
+	signoff sim signoff/foscholder.toml tdc --corner ff --samples 8 -j 4 --out $$out/tdc || status=$$?; \
+	FOSCHOLDER_MODEL_TDC_DRAWS=$(CURDIR)/$$out/tdc/spec/tdc \
+	    signoff sim signoff/foscholder.toml model --corner ff --out $$out/model || status=$$?; \
+	$(PYTHON) -m measure.model $$out/model/spec/model/ff/command.log $$out/tdc/spec/tdc \
+	    doc/model_mismatch_ff.rst || status=1; \
 	exit $$status
 
 # ---------------------------------------------------------------- tests

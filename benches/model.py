@@ -4,6 +4,7 @@
 import dataclasses
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -14,7 +15,8 @@ import numpy as np
 from measure.model import (NotSettled, bandwidth_and_peaking, count_drops, first_rise,
                            integrated_jitter, integrated_rms, log_interpolate, settle_cycles, spectrum,
                            spread, tone_response, worst_case)
-from measure.tdc import cycle_codes
+from measure.tdc import OUTPUTS as TDC_OUTPUTS
+from measure.tdc import cycle_codes, thresholds as tdc_thresholds
 from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
 from model.blocks import (Blocks, DcoPoint, DcoTable, Divider, FitError, PhaseNoise, Tdc, budget_noise,
                           fit_dco, fit_thresholds)
@@ -23,7 +25,7 @@ from model.controller import LFSR_SEED, LOCK, Gains, lfsr_next
 from model.loop import (F_TARGET, REFERENCE_PERIOD, LoopModel, phase_noise_cycles,
                         reference_tone)
 from model.sequence_runs import (SequenceError, cold_start, locked_and_measured, preset_start, ramp,
-                                 ramp_temperatures, reseeded, resume)
+                                 measure_limit, ramp_temperatures, reseeded, resume)
 from model.sequencer import Parameters
 from benches.tail_cal import MID_BAND, calibration, corner_header
 
@@ -86,9 +88,11 @@ JITTER_CORNERS = ("ss",)       # where the jitter row is judged and the lock fra
 # ---------------------------------------------------------------- sequence runs
 START_PHASES   = 8             # first feedback edge over a reference period
 COLD_LIMIT     = 6000
-TWIN_CYCLES    = 1 << 14       # phase noise record of a controller twin run
-MEASURE_LIMIT  = 3000
+TWIN_CYCLES    = 1 << 15       # phase noise record of a controller twin run
 SPREAD_SEEDS   = 20            # loaded gains printed over these, the rows' own run first
+# Out of CI, the loop is also run with the thresholds of each tdc bench run
+# (nominal and mismatch samples) found under the folder this names.
+TDC_DRAWS      = "FOSCHOLDER_MODEL_TDC_DRAWS"
 SETTLE_GAINS   = 500           # cycles in the measured gains before standby or the ramp
 RESUME_SHIFTS  = (20.0, -20.0)
 RESUME_PHASES  = 9             # release moved by up to one DCO period plus the divider latency either way
@@ -725,8 +729,8 @@ def cold_starts(blocks, noise, tail_codes):
 
 def measured_loop(run, label):
     """The run carried on until its loop gain is measured and loaded, then settled in the new gains."""
-    if not run.until(locked_and_measured, MEASURE_LIMIT):
-        raise MeasurementError(f"the loop gain was not measured within {MEASURE_LIMIT} cycles of lock")
+    if not run.until(locked_and_measured, measure_limit()):
+        raise MeasurementError(f"the loop gain was not measured within {measure_limit()} cycles of lock")
     for _ in range(SETTLE_GAINS):
         run.step()
     controller = run.controller
@@ -747,9 +751,9 @@ def gain_spread(measured, locked, noise):
     for seed in range(1, SPREAD_SEEDS):
         noise_record = phase_noise_cycles(noise, TWIN_CYCLES, SEED + 800 + seed)
         run = reseeded(locked[seed % len(locked)], noise_record)
-        if not run.until(locked_and_measured, MEASURE_LIMIT):
-            raise MeasurementError(f"seed {seed}: the loop gain was not measured within {MEASURE_LIMIT} cycles "
-                                   "of lock")
+        if not run.until(locked_and_measured, measure_limit()):
+            raise MeasurementError(f"seed {seed}: the loop gain was not measured within {measure_limit()} "
+                                   "cycles of lock")
         registers = run.controller.registers
         loaded.append((registers.kp_num, registers.ki_shift))
 
@@ -770,6 +774,51 @@ def spread_bandwidths(blocks, band, fine, noise, loaded):
         bandwidth, peaking = bandwidth_and_peaking(*tone_sweep(model, locked, noise, show=False)[:2])
         print(f"gain spread: {label} Kp {kp}/64, Ki 2^-{ki}: bandwidth {bandwidth / 1e6:.3f} MHz, "
               f"peaking {peaking:.2f} dB (not a figure)")
+
+
+def tdc_draws(folder):
+    """Thresholds of each tdc bench run under folder, by run name, samples in their order."""
+    def order(path):
+        number = re.search(r"(\d+)$", path.name)
+        return (int(number[1]) if number else -1, path.name)
+
+    runs = sorted((sweep.parent for sweep in Path(folder).glob("*/tdc_sweep.txt")), key=order)
+    if not runs:
+        raise MeasurementError(f"no tdc bench sweep (*/tdc_sweep.txt) under {folder}")
+    draws = {}
+    for run in runs:
+        table = read_table(run / "tdc_sweep.txt", ["time", "v(vdd)", "v(ref)", "v(fb)"] + TDC_OUTPUTS)
+        errors, codes, _ = cycle_codes(table, TDC_OUTPUTS)
+        draws[run.name] = tdc_thresholds(errors, codes, TDC_OUTPUTS)
+    return draws
+
+
+def draw_loops(blocks, noise, tail_codes, band, fine, draws):
+    """Cold start, loaded gains, bandwidth and peaking with the TDC thresholds of each draw.
+
+    Only the thresholds change. The dither step stays the one of the bench's
+    own TDC deck, and every other block and the noise stay the corner's.
+    Returns the message of each draw that could not be measured.
+    """
+    failed = []
+    for name, thresholds in draws.items():
+        drawn = dataclasses.replace(blocks, tdc=Tdc(thresholds, blocks.tdc.dither_step))
+        try:
+            run, first = cold_start(drawn, tail_codes, phase_noise_cycles(noise, TWIN_CYCLES, SEED + 600), 0.0,
+                                    COLD_LIMIT)
+            first_rise(run.lock, first)
+            registers = measured_loop(run, f"gains with tdc draw {name}").controller.registers
+        except (MeasurementError, SequenceError, drift.HandoverError) as error:
+            failed.append(f"tdc draw {name}: {error}")
+            print(f"model: tdc draw {name}: {error}", file=sys.stderr)
+            continue
+        model = LoopModel(drawn, dataclasses.replace(GAINS, kp_num=registers.kp_num, ki_shift=registers.ki_shift))
+        locked = locked_state(model, band, fine, noise, quiet=True)
+        bandwidth, peaking = bandwidth_and_peaking(*tone_sweep(model, locked, noise, show=False)[:2])
+        print(f"tdc draw {name}: step {drawn.tdc.step * 1e12:.3f} ps, INL {drawn.tdc.inl:.3f} LSB, "
+              f"zero {drawn.tdc.zero * 1e12:.2f} ps, Kp {registers.kp_num}/64, Ki 2^-{registers.ki_shift}, "
+              f"bandwidth {bandwidth / 1e6:.4f} MHz, peaking {peaking:.3f} dB")
+    return failed
 
 
 def resumes(blocks, base, pushing):
@@ -952,6 +1001,9 @@ def main():
         emit("peaking_db", peaking)
         if loaded is not None:
             spread_bandwidths(blocks, band, fine, noise, loaded)
+        if environment.get(TDC_DRAWS):
+            sequence_errors += draw_loops(blocks, noise, tail_codes, band, fine,
+                                          tdc_draws(environment[TDC_DRAWS]))
 
         # Integrated jitter, an estimate from simulated sensitivities and device noise
         output, quantisation, ones = jitter_run(model, locked, noise)

@@ -348,3 +348,27 @@ def test_gain_spread_of_a_seed_that_never_measures_raises(monkeypatch):
     measured.controller = Controller(15, 9)
     with pytest.raises(MeasurementError, match="seed 1"):
         bench.gain_spread(measured, ["phase0"], PhaseNoise(1.0, 0.0, "test"))
+
+
+# ---------------------------------------------------------------- TDC draws
+
+def test_tdc_draws_take_each_run_with_the_samples_in_number_order(tmp_path, monkeypatch):
+    for name in ("ff_sample_10", "ff_sample_2", "ff", "ff_sample_1"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "tdc_sweep.txt").write_text(name)
+    (tmp_path / "notes").mkdir()
+    monkeypatch.setattr(bench, "read_table", lambda path, names: path.read_text())
+    monkeypatch.setattr(bench, "cycle_codes", lambda table, outputs: (table, None, None))
+    monkeypatch.setattr(bench, "tdc_thresholds", lambda errors, codes, names: f"thresholds of {errors}")
+    draws = bench.tdc_draws(tmp_path)
+    assert list(draws) == ["ff", "ff_sample_1", "ff_sample_2", "ff_sample_10"]
+    assert draws["ff_sample_2"] == "thresholds of ff_sample_2"
+
+
+def test_tdc_draws_without_a_sweep_or_with_a_garbled_one_raise(tmp_path):
+    with pytest.raises(MeasurementError, match="no tdc bench sweep"):
+        bench.tdc_draws(tmp_path)
+    (tmp_path / "ff_sample_1").mkdir()
+    (tmp_path / "ff_sample_1" / "tdc_sweep.txt").write_text("time v(vdd)\n0 1.8\nnan 1.8\n2e-9 x\n")
+    with pytest.raises(MeasurementError):
+        bench.tdc_draws(tmp_path)

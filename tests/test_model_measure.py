@@ -2,13 +2,15 @@
 # test_model_measure.py -- bandwidth, peaking and jitter of known signals
 # ----------------------------------------------------------------------------
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from measure.model import (NotSettled, bandwidth_and_peaking, count_drops, first_rise, integrated_jitter,
-                           integrated_rms, log_interpolate, settle_cycles, spectrum, spread,
-                           tone_response, worst_case)
+from measure.model import (NotSettled, bandwidth_and_peaking, count_drops, draw_results, draws_record,
+                           first_rise, integrated_jitter, integrated_rms, log_interpolate, loop_limits,
+                           settle_cycles, spectrum, spread, tone_response, worst_case)
+from measure.model import main as model_main
 from measure.waveform import MeasurementError
 
 PERIOD = 10e-9
@@ -264,3 +266,66 @@ def test_spread_of_known_gains_in_either_order():
 def test_spread_of_garbled_values_raises(values):
     with pytest.raises(MeasurementError):
         spread(values)
+
+
+# ---------------------------------------------------------------- TDC mismatch record
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def draw_runs(folder, names):
+    folder.mkdir(exist_ok=True)
+    for name in names:
+        (folder / name).mkdir()
+        (folder / name / "tdc_sweep.txt").write_text("time\n")
+    return folder
+
+
+def test_draw_lines_read_each_run_and_skip_other_lines():
+    rows = draw_results((CASES / "model_draws.log").read_text())
+    assert list(rows) == ["ff", "ff_sample_1", "ff_sample_2"]
+    assert rows["ff_sample_2"] == {"step_ps": 6.075, "inl_lsb": 0.25, "zero_ps": 4.42, "kp_num": 11,
+                                   "ki_shift": 10, "bandwidth_mhz": 1.55, "peaking_db": 1.62}
+
+
+@pytest.mark.parametrize("text", [
+    "bandwidth_mhz = 1.7\n",
+    "tdc draw ff: step 6.3 ps, INL 0.2 LSB, zero 5.0 ps, Kp 12/64, Ki 2^-9, bandwidth MHz, peaking 0.9 dB\n",
+    "tdc draw ff: step 6.3 ps, INL 0.2 LSB, zero 5.0 ps, Kp 12/64, Ki 2^-9, bandwidth 1.7 MHz, peaking 0.9 dB\n" * 2,
+])
+def test_missing_garbled_or_repeated_draw_lines_raise(text):
+    with pytest.raises(MeasurementError):
+        draw_results(text)
+
+
+def test_limits_come_from_the_locked_rows(tmp_path):
+    assert loop_limits() == (0.7, 2.5, 1.5)
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text('[[spec]]\nname = "loop_bandwidth"\nmin = 0.7\n')
+    with pytest.raises(MeasurementError):
+        loop_limits(garbled)
+
+
+def test_record_names_each_draw_that_misses_a_limit_in_either_order():
+    rows = draw_results((CASES / "model_draws.log").read_text())
+    for order in (["ff", "ff_sample_1", "ff_sample_2"], ["ff_sample_2", "ff_sample_1", "ff"]):
+        record, missed = draws_record(rows, order, (0.7, 2.5, 1.5), "test")
+        assert sorted(missed) == ["ff_sample_1", "ff_sample_2"]
+        assert "1.550 to 2.610 MHz over the 3 runs" in record
+    record, missed = draws_record(rows, ["ff"], (0.7, 2.5, 1.5), "test")
+    assert missed == [] and "Every draw meets them." in record and "   * - ff\n" in record
+    with pytest.raises(MeasurementError, match="ff_sample_3"):
+        draws_record(rows, ["ff", "ff_sample_3"], (0.7, 2.5, 1.5), "test")
+
+
+def test_record_main_needs_a_result_for_every_tdc_run(tmp_path):
+    log = CASES / "model_draws.log"
+    output = tmp_path / "record.rst"
+    runs = draw_runs(tmp_path / "runs", ["ff", "ff_sample_1", "ff_sample_2"])
+    assert model_main([str(log), str(runs), str(output)]) == 1
+    assert "ff_sample_2" in output.read_text()
+    draw_runs(runs, ["ff_sample_3"])
+    with pytest.raises(MeasurementError, match="ff_sample_3"):
+        model_main([str(log), str(runs), str(output)])
+    with pytest.raises(MeasurementError, match="usage"):
+        model_main([str(log)])
