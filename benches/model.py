@@ -702,14 +702,17 @@ def plot(path, grid, curves, corner, jitter, source):
 
 # ---------------------------------------------------------------- cold start, resume and ramp
 
+def dither_mode():
+    return "on from reset, in lock too" if Parameters().dither_en else "on only while the gain is measured"
+
+
 def cold_starts(blocks, noise, tail_codes):
     """Cold start to lock with the first feedback edge swept over a reference period.
 
     Returns the worst time (s) and the run of each start phase, at lock.
     """
-    dither = "on" if Parameters().dither_en else "on only while the gain is measured"
     print("cold start: amp_ok rises at the tail code that the calibration deck finds in each band; "
-          f"TDC dither {dither} (register default)")
+          f"TDC dither {dither_mode()} (register default)")
     times, locked = {}, []
     phase_noise = phase_noise_cycles(noise, TWIN_CYCLES, SEED + 600)
     for index in range(START_PHASES):
@@ -959,7 +962,8 @@ def main():
     deck_cpu += cpu
     blocks = Blocks(dco, divider, tdc, temperature)
     gain = dco.fine_lsb(band, fine, temperature) * REFERENCE_PERIOD / (F_TARGET * tdc.step)
-    print(f"setting: dither on, K {gain:.3f} codes a fine LSB")
+    print(f"setting: TDC dither {dither_mode()} (register default), and on in every loop model run, "
+          f"K {gain:.3f} codes a fine LSB")
 
     # DCO noise in the lock band at its calibrated tail code
     noise, noise_cpu, noise_error = budget_noise(), 0.0, None

@@ -313,6 +313,7 @@ class MeasuredRun:
     def __init__(self, phase, kp_num, ki_shift):
         self.phase, self.gains = phase, (kp_num, ki_shift)
         self.controller = Controller(0, 0)
+        self.lock = [1]
 
     def until(self, done, limit):
         if self.gains[0] is None:
@@ -372,3 +373,35 @@ def test_tdc_draws_without_a_sweep_or_with_a_garbled_one_raise(tmp_path):
     (tmp_path / "ff_sample_1" / "tdc_sweep.txt").write_text("time v(vdd)\n0 1.8\nnan 1.8\n2e-9 x\n")
     with pytest.raises(MeasurementError):
         bench.tdc_draws(tmp_path)
+
+
+def test_draw_loops_change_only_the_thresholds_and_go_on_past_a_failed_draw(monkeypatch, capsys):
+    from model.sequence_runs import SequenceError
+    tdc = Tdc(np.arange(8) * 6e-12, 1.4e-12)
+    blocks = Blocks("dco", Divider(10e-9, 0.7e-9), tdc, -40.0)
+    seen = []
+
+    def cold_start(drawn, trip, noise, offset, limit):
+        seen.append(drawn)
+        if drawn.tdc.thresholds[0] < 0:
+            raise SequenceError("no lock")
+        return MeasuredRun(None, 12, 9), 0
+
+    def measured_loop(run, label):
+        run.until(None, 0)
+        return run
+
+    monkeypatch.setattr(bench, "cold_start", cold_start)
+    monkeypatch.setattr(bench, "first_rise", lambda flags, start: 0)
+    monkeypatch.setattr(bench, "measured_loop", measured_loop)
+    monkeypatch.setattr(bench, "LoopModel", lambda drawn, gains: gains)
+    monkeypatch.setattr(bench, "locked_state", lambda model, band, fine, noise, quiet: model)
+    monkeypatch.setattr(bench, "tone_sweep", lambda model, locked, noise, show: (model.kp_num, None, None))
+    monkeypatch.setattr(bench, "bandwidth_and_peaking", lambda kp, responses: (kp * 0.14e6, 0.9))
+    draws = {"ff_sample_1": np.arange(8) * 6e-12 - 1e-12, "ff_sample_2": np.arange(8) * 7e-12}
+    failed = bench.draw_loops(blocks, PhaseNoise(1.0, 0.0, "test"), None, 25, 27.9, draws)
+    assert failed == ["tdc draw ff_sample_1: no lock"]
+    assert [drawn.tdc.dither_step for drawn in seen] == [1.4e-12, 1.4e-12]
+    assert all(drawn.dco == "dco" and drawn.divider == blocks.divider for drawn in seen)
+    assert ("tdc draw ff_sample_2: step 7.000 ps, INL 0.000 LSB, zero 21.00 ps, Kp 12/64, Ki 2^-9, "
+            "bandwidth 1.6800 MHz, peaking 0.900 dB") in capsys.readouterr().out
