@@ -103,7 +103,7 @@ MISMATCH_RUNS := build/model_mismatch_ff
 
 model-mismatch-ff: setup
 	@out=$(MISMATCH_RUNS); status=0; \
-	signoff sim signoff/foscholder.toml tdc --corner ff --samples 8 -j 4 --out $$out/tdc || status=$$?; \
+	signoff sim signoff/foscholder.toml tdc --corner ff --samples 8 -j 3 --out $$out/tdc || status=$$?; \
 	FOSCHOLDER_MODEL_TDC_DRAWS=$(CURDIR)/$$out/tdc/spec/tdc \
 	    signoff sim signoff/foscholder.toml model --corner ff --out $$out/model || status=$$?; \
 	$(PYTHON) -m measure.model $$out/model/spec/model/ff/command.log $$out/tdc/spec/tdc \

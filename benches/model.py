@@ -15,8 +15,7 @@ import numpy as np
 from measure.model import (NotSettled, bandwidth_and_peaking, count_drops, first_rise,
                            integrated_jitter, integrated_rms, log_interpolate, settle_cycles, spectrum,
                            spread, tone_response, worst_case)
-from measure.tdc import OUTPUTS as TDC_OUTPUTS
-from measure.tdc import cycle_codes, thresholds as tdc_thresholds
+from measure.tdc import OUTPUTS as TDC_OUTPUTS, cycle_codes, thresholds as tdc_thresholds
 from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
 from model.blocks import (Blocks, DcoPoint, DcoTable, Divider, FitError, PhaseNoise, Tdc, budget_noise,
                           fit_dco, fit_thresholds)
@@ -609,8 +608,8 @@ def tone_sweep(model, locked, noise, show=True):
     frequencies = np.array(sorted(results))
     responses = np.array([results[value][0] for value in frequencies])
     spreads = np.array([results[value][1] for value in frequencies])
-    for frequency, response, noise_level in zip(frequencies, responses, spreads):
-        if show:
+    if show:
+        for frequency, response, noise_level in zip(frequencies, responses, spreads):
             print(f"tone {frequency / 1e6:8.4f} MHz: {20 * np.log10(abs(response)):+7.3f} dB, "
                   f"{np.degrees(np.angle(response)):+7.1f} deg, noise {noise_level:.3f}")
     return frequencies, responses, spreads
@@ -743,7 +742,7 @@ def measured_loop(run, label):
 
 
 def gain_spread(measured, locked, noise):
-    """Gains loaded by copies of the locked cold starts, each carried through the measurement on its own noise.
+    """Gains that copies of the locked cold starts load, each measured on noise of its own seed.
 
     measured is the rows' own run, already measured, and counts as the first
     seed. Seed i continues the start phase i mod START_PHASES. Returns the
@@ -811,13 +810,14 @@ def draw_loops(blocks, noise, tail_codes, band, fine, draws):
                                     COLD_LIMIT)
             first_rise(run.lock, first)
             registers = measured_loop(run, f"gains with tdc draw {name}").controller.registers
+            gains = dataclasses.replace(GAINS, kp_num=registers.kp_num, ki_shift=registers.ki_shift)
+            model = LoopModel(drawn, gains)
+            locked = locked_state(model, band, fine, noise, quiet=True)
+            bandwidth, peaking = bandwidth_and_peaking(*tone_sweep(model, locked, noise, show=False)[:2])
         except (MeasurementError, SequenceError, drift.HandoverError) as error:
             failed.append(f"tdc draw {name}: {error}")
             print(f"model: tdc draw {name}: {error}", file=sys.stderr)
             continue
-        model = LoopModel(drawn, dataclasses.replace(GAINS, kp_num=registers.kp_num, ki_shift=registers.ki_shift))
-        locked = locked_state(model, band, fine, noise, quiet=True)
-        bandwidth, peaking = bandwidth_and_peaking(*tone_sweep(model, locked, noise, show=False)[:2])
         print(f"tdc draw {name}: step {drawn.tdc.step * 1e12:.3f} ps, INL {drawn.tdc.inl:.3f} LSB, "
               f"zero {drawn.tdc.zero * 1e12:.2f} ps, Kp {registers.kp_num}/64, Ki 2^-{registers.ki_shift}, "
               f"bandwidth {bandwidth / 1e6:.4f} MHz, peaking {peaking:.3f} dB")
