@@ -273,7 +273,21 @@ def loop_limits(path=LIMITS):
         raise MeasurementError(f"{path}: no loop bandwidth and peaking limits ({error!r})") from error
 
 
-def draws_record(rows, expected, limits, source):
+def own_figures(text):
+    """Bandwidth (MHz) and peaking (dB) that the model bench gives in its own rows."""
+    figures = {}
+    for name in ("bandwidth_mhz", "peaking_db"):
+        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasurementError(f"the log gives {name} {len(found)} times, not once")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise MeasurementError(f"{name} = {found[0]} is not a number") from None
+    return figures["bandwidth_mhz"], figures["peaking_db"]
+
+
+def draws_record(rows, expected, limits, source, own):
     """reStructuredText table of the draws, and the names of the draws that miss a limit."""
     missing = [name for name in expected if name not in rows]
     if missing or not expected:
@@ -295,7 +309,8 @@ def draws_record(rows, expected, limits, source):
         "bench at ff with its eight mismatch samples, then the model bench at ff, which repeats the cold start, "
         "the gain measurement and the tone sweep with the thresholds of each tdc bench run in place of its own. "
         "The DCO, divider, dither step and noise stay those the model bench measures at ff. "
-        f"The figures come from {source}.",
+        f"The figures come from {source}. With its own TDC deck the model bench gives {own[0]:.3f} MHz "
+        f"and {own[1]:.2f} dB in its rows.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -339,7 +354,7 @@ def main(arguments):
     present = sorted(path.parent.name for path in runs.glob("*/tdc_sweep.txt"))
     if sorted(rows) != present:
         raise MeasurementError(f"draw lines for {', '.join(rows)} against the tdc runs {', '.join(present)}")
-    record, missed = draws_record(rows, list(rows), loop_limits(), f"{log} and {runs}")
+    record, missed = draws_record(rows, list(rows), loop_limits(), f"{log} and {runs}", own_figures(text))
     output.write_text(record)
     for name in rows:
         row = rows[name]

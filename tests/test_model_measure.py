@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure.model import (NotSettled, bandwidth_and_peaking, count_drops, draw_results, draws_record,
-                           first_rise, integrated_jitter, integrated_rms, log_interpolate, loop_limits,
+                           first_rise, integrated_jitter, integrated_rms, log_interpolate, loop_limits, own_figures,
                            settle_cycles, spectrum, spread, tone_response, worst_case)
 from measure.model import main as model_main
 from measure.waveform import MeasurementError
@@ -298,6 +298,14 @@ def test_missing_garbled_or_repeated_draw_lines_raise(text):
         draw_results(text)
 
 
+def test_own_figures_are_read_once_each():
+    assert own_figures("bandwidth_mhz = 1.72\npeaking_db = 0.93\n") == (1.72, 0.93)
+    for text in ("bandwidth_mhz = 1.72\n", "bandwidth_mhz = 1.72\npeaking_db = 0.93\npeaking_db = 0.9\n",
+                 "bandwidth_mhz = x\npeaking_db = 0.93\n"):
+        with pytest.raises(MeasurementError):
+            own_figures(text)
+
+
 def test_limits_come_from_the_locked_rows(tmp_path):
     assert loop_limits() == (0.7, 2.5, 1.5)
     garbled = tmp_path / "limits.toml"
@@ -309,13 +317,14 @@ def test_limits_come_from_the_locked_rows(tmp_path):
 def test_record_names_each_draw_that_misses_a_limit_in_either_order():
     rows = draw_results((CASES / "model_draws.log").read_text())
     for order in (["ff", "ff_sample_1", "ff_sample_2"], ["ff_sample_2", "ff_sample_1", "ff"]):
-        record, missed = draws_record(rows, order, (0.7, 2.5, 1.5), "test")
+        record, missed = draws_record(rows, order, (0.7, 2.5, 1.5), "test", (1.72, 0.93))
         assert sorted(missed) == ["ff_sample_1", "ff_sample_2"]
         assert "1.550 to 2.610 MHz over the 3 runs" in record
-    record, missed = draws_record(rows, ["ff"], (0.7, 2.5, 1.5), "test")
+        assert "gives 1.720 MHz and 0.93 dB in its rows" in record
+    record, missed = draws_record(rows, ["ff"], (0.7, 2.5, 1.5), "test", (1.72, 0.93))
     assert missed == [] and "Every draw meets them." in record and "   * - ff\n" in record
     with pytest.raises(MeasurementError, match="ff_sample_3"):
-        draws_record(rows, ["ff", "ff_sample_3"], (0.7, 2.5, 1.5), "test")
+        draws_record(rows, ["ff", "ff_sample_3"], (0.7, 2.5, 1.5), "test", (1.72, 0.93))
 
 
 def test_record_main_needs_a_result_for_every_tdc_run(tmp_path):
