@@ -750,6 +750,7 @@ def gain_spread(measured, locked, noise):
     """
     registers = measured.controller.registers
     loaded = [(registers.kp_num, registers.ki_shift)]
+    readings = [measured.controller.measure.gain]
     for seed in range(1, SPREAD_SEEDS):
         noise_record = phase_noise_cycles(noise, TWIN_CYCLES, SEED + 800 + seed)
         run = reseeded(locked[seed % len(locked)], noise_record)
@@ -758,12 +759,16 @@ def gain_spread(measured, locked, noise):
                                    "cycles of lock")
         registers = run.controller.registers
         loaded.append((registers.kp_num, registers.ki_shift))
+        readings.append(run.controller.measure.gain)
 
     least, median, greatest, rms = spread([kp for kp, _ in loaded])
     shifts = [ki for _, ki in loaded]
     print(f"gain spread: Kp {least:.0f}/64, {median:g}/64, {greatest:.0f}/64 (min, median, max) over "
           f"{len(loaded)} seeds, {rms:.1f} % rms of the mean; "
           + ", ".join(f"Ki 2^-{shift} in {shifts.count(shift)}" for shift in sorted(set(shifts))))
+    least, median, greatest, rms = spread(readings)
+    print(f"gain spread: gain register {least:.0f}, {median:g}, {greatest:.0f} (min, median, max), "
+          f"{rms:.1f} % rms of the mean")
     print("gain spread: Kp/64 and Ki shift by seed " + " ".join(f"{kp}/{ki}" for kp, ki in loaded))
     return loaded
 

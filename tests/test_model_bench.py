@@ -302,9 +302,15 @@ class Registers:
         self.kp_num, self.ki_shift = kp_num, ki_shift
 
 
+class Measure:
+    def __init__(self, gain):
+        self.gain = gain
+
+
 class Controller:
     def __init__(self, kp_num, ki_shift):
         self.registers = Registers(kp_num, ki_shift)
+        self.measure = Measure(2330 // kp_num if kp_num else 0)
 
 
 class MeasuredRun:
@@ -341,6 +347,7 @@ def test_gain_spread_counts_the_rows_run_first_and_cycles_the_start_phases(monke
     text = capsys.readouterr().out
     assert "Kp 14/64, 16/64, 18/64 (min, median, max) over 20 seeds" in text
     assert "Ki 2^-9 in 19, Ki 2^-10 in 1" in text
+    assert "gain register 129, 145, 166 (min, median, max)" in text
 
 
 def test_gain_spread_of_a_seed_that_never_measures_raises(monkeypatch):
