@@ -293,3 +293,122 @@ def test_tail_codes_run_each_deck_once_and_the_mid_phase_where_needed(monkeypatc
     assert codes(bench.MID_BAND, 27.0) == 15
     assert runs[-1] == (bench.MID_BAND, 27.0, True)
     assert codes.cpu == pytest.approx(5 * 2.5)
+
+
+# ---------------------------------------------------------------- gain spread
+
+class Registers:
+    def __init__(self, kp_num, ki_shift):
+        self.kp_num, self.ki_shift = kp_num, ki_shift
+
+
+class Measure:
+    def __init__(self, gain):
+        self.gain = gain
+
+
+class Controller:
+    def __init__(self, kp_num, ki_shift):
+        self.registers = Registers(kp_num, ki_shift)
+        self.measure = Measure(2330 // kp_num if kp_num else 0)
+
+
+class MeasuredRun:
+    """A run that loads its gains once until() is called, or never if kp_num is None."""
+
+    def __init__(self, phase, kp_num, ki_shift):
+        self.phase, self.gains = phase, (kp_num, ki_shift)
+        self.controller = Controller(0, 0)
+        self.lock = [1]
+
+    def until(self, done, limit):
+        if self.gains[0] is None:
+            return False
+        self.controller = Controller(*self.gains)
+        return True
+
+
+def test_gain_spread_counts_the_rows_run_first_and_cycles_the_start_phases(monkeypatch, capsys):
+    kps = [15, 17, 14, 16, 16, 18, 15, 16]
+    used = []
+
+    def reseeded(run, noise):
+        used.append(run)
+        seed = len(used)
+        return MeasuredRun(run, kps[seed % len(kps)], 10 if seed == 5 else 9)
+
+    monkeypatch.setattr(bench, "reseeded", reseeded)
+    measured = MeasuredRun(None, None, None)
+    measured.controller = Controller(kps[0], 9)
+    loaded = bench.gain_spread(measured, ["phase0", "phase1", "phase2"], PhaseNoise(1.0, 0.0, "test"))
+    assert len(loaded) == bench.SPREAD_SEEDS
+    assert loaded[0] == (15, 9) and loaded[5] == (18, 10)
+    assert used == [f"phase{seed % 3}" for seed in range(1, bench.SPREAD_SEEDS)]
+    text = capsys.readouterr().out
+    assert "Kp 14/64, 16/64, 18/64 (min, median, max) over 20 seeds" in text
+    assert "Ki 2^-9 in 19, Ki 2^-10 in 1" in text
+    assert "gain register 129, 145, 166 (min, median, max)" in text
+
+
+def test_gain_spread_of_a_seed_that_never_measures_raises(monkeypatch):
+    monkeypatch.setattr(bench, "reseeded", lambda run, noise: MeasuredRun(run, None, None))
+    measured = MeasuredRun(None, None, None)
+    measured.controller = Controller(15, 9)
+    with pytest.raises(MeasurementError, match="seed 1"):
+        bench.gain_spread(measured, ["phase0"], PhaseNoise(1.0, 0.0, "test"))
+
+
+# ---------------------------------------------------------------- TDC draws
+
+def test_tdc_draws_take_each_run_with_the_samples_in_number_order(tmp_path, monkeypatch):
+    for name in ("ff_sample_10", "ff_sample_2", "ff", "ff_sample_1"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "tdc_sweep.txt").write_text(name)
+    (tmp_path / "notes").mkdir()
+    monkeypatch.setattr(bench, "read_table", lambda path, names: path.read_text())
+    monkeypatch.setattr(bench, "cycle_codes", lambda table, outputs: (table, None, None))
+    monkeypatch.setattr(bench, "tdc_thresholds", lambda errors, codes, names: f"thresholds of {errors}")
+    draws = bench.tdc_draws(tmp_path)
+    assert list(draws) == ["ff", "ff_sample_1", "ff_sample_2", "ff_sample_10"]
+    assert draws["ff_sample_2"] == "thresholds of ff_sample_2"
+
+
+def test_tdc_draws_without_a_sweep_or_with_a_garbled_one_raise(tmp_path):
+    with pytest.raises(MeasurementError, match="no tdc bench sweep"):
+        bench.tdc_draws(tmp_path)
+    (tmp_path / "ff_sample_1").mkdir()
+    (tmp_path / "ff_sample_1" / "tdc_sweep.txt").write_text("time v(vdd)\n0 1.8\nnan 1.8\n2e-9 x\n")
+    with pytest.raises(MeasurementError):
+        bench.tdc_draws(tmp_path)
+
+
+def test_draw_loops_change_only_the_thresholds_and_go_on_past_a_failed_draw(monkeypatch, capsys):
+    from model.sequence_runs import SequenceError
+    tdc = Tdc(np.arange(8) * 6e-12, 1.4e-12)
+    blocks = Blocks("dco", Divider(10e-9, 0.7e-9), tdc, -40.0)
+    seen = []
+
+    def cold_start(drawn, trip, noise, offset, limit):
+        seen.append(drawn)
+        if drawn.tdc.thresholds[0] < 0:
+            raise SequenceError("no lock")
+        return MeasuredRun(None, 12, 9), 0
+
+    def measured_loop(run, label):
+        run.until(None, 0)
+        return run
+
+    monkeypatch.setattr(bench, "cold_start", cold_start)
+    monkeypatch.setattr(bench, "first_rise", lambda flags, start: 0)
+    monkeypatch.setattr(bench, "measured_loop", measured_loop)
+    monkeypatch.setattr(bench, "LoopModel", lambda drawn, gains: gains)
+    monkeypatch.setattr(bench, "locked_state", lambda model, band, fine, noise, quiet: model)
+    monkeypatch.setattr(bench, "tone_sweep", lambda model, locked, noise, show: (model.kp_num, None, None))
+    monkeypatch.setattr(bench, "bandwidth_and_peaking", lambda kp, responses: (kp * 0.14e6, 0.9))
+    draws = {"ff_sample_1": np.arange(8) * 6e-12 - 1e-12, "ff_sample_2": np.arange(8) * 7e-12}
+    failed = bench.draw_loops(blocks, PhaseNoise(1.0, 0.0, "test"), None, 25, 27.9, draws)
+    assert failed == ["tdc draw ff_sample_1: no lock"]
+    assert [drawn.tdc.dither_step for drawn in seen] == [1.4e-12, 1.4e-12]
+    assert all(drawn.dco == "dco" and drawn.divider == blocks.divider for drawn in seen)
+    assert ("tdc draw ff_sample_2: step 7.000 ps, INL 0.000 LSB, zero 21.00 ps, Kp 12/64, Ki 2^-9, "
+            "bandwidth 1.6800 MHz, peaking 0.900 dB") in capsys.readouterr().out
