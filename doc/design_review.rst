@@ -279,7 +279,7 @@ With the loop locked at every corner, its netlists, noise method, gain measureme
      - high
      - The gain measurement moved the DCO two LSB for two cycles, about one TDC step of phase, and so read the bin above zero rather than the loop gain. It spread the bandwidth to 1.70 to 2.34 MHz.
      - An excursion inside the dither span averaged over enough pairs, or a background correlation.
-     - Not built yet.
+     - rtl/foscholder_gain_measure.sv and its twin: a bounded phase offset of one fine LSB from its own 15-bit sequence, correlated over 8192 cycles with the TDC error in quarter steps less the dither (doc/failures.rst 6.7 to 6.10). Model bench at every corner: bandwidth_mhz and peaking_db in the loaded gains, and ``make model-mismatch-ff`` over the tdc bench's eight mismatch draws, recorded in doc/model_mismatch_ff.rst (1.582 to 1.811 MHz, 0.50 to 0.88 dB).
    * - H5
      - medium-high
      - Every loop and model figure ran at tail code 7, which the calibration never picks.
@@ -299,7 +299,7 @@ With the loop locked at every corner, its netlists, noise method, gain measureme
      - high
      - The controller missed 100 MHz by 9.92 ns of setup slack at the typical corner, on a path from the falling-edge TDC sample through the decoder, the Kp multiplier and the sigma-delta.
      - The products of the gains and the nine TDC codes kept in registers, so the half-cycle path is a select, an add and the sigma-delta.
-     - Not built yet.
+     - Flow bench (flow/, benches/flow.py), rows flow_violations, flow_derate and the slack rows at the slow and fast corners. The controller still misses setup at both corners, and the two restructures tried are not kept (doc/failures.rst 6.12). The setup rows stay in signoff/pending.
    * - C1
      - high
      - CI spent 171 CPU-minutes, and the drawn TDC and the flow would bring it above the 180 that a 2-core machine allows.
@@ -319,12 +319,12 @@ With the loop locked at every corner, its netlists, noise method, gain measureme
      - high
      - A second cycle of latency, a first answer to T1, would cut the damping in gear at ff cold start from 0.48 to 0.15.
      - Keep one cycle by tabulating the products, or drop gear to Kp × 2 and Ki × 4.
-     - Not built yet.
+     - One cycle is kept. A core that prepares all nine updates in the full cycle passed the logic bench but missed the full cycle at ss in a quick synthesis (doc/failures.rst 6.12), so it is not kept. Open with T1.
    * - P2
      - high
      - An excursion kept inside the dither span reads the gain to 30 to 50 % rms with 32 pairs, and the dither resets off while every row is measured dithered.
      - Pair count from the scatter against a stated target, or a background correlation, with the dither on by default.
-     - Not built yet.
+     - Background correlation with 8192 cycles, chosen for a loaded Kp spread under 5 % rms at every corner. The dither enable resets on (rtl/foscholder_apb.sv, tests/test_logic_sequencer.py). The model bench prints the loaded Kp, Ki and gain over 20 seeds at its corner, and measures bandwidth, peaking and jitter dithered.
    * - P3
      - high
      - The larger flop input pair loads the fast line and the bypass pair the slow line, so the flop alone would reverse the step. A 20 to 40 ps start saturates the TDC at ff.

@@ -238,6 +238,41 @@ With the feedback clock stopped and restarted in lock, the loop relocked 875 cyc
 
 The gain measurement stopped after 64 attempts only because a six-bit counter wrapped to zero. The counters are now sized from the limit, which is compared explicitly, and a test drops every pair and checks that gain_fail rises after 64 attempts.
 
+6.7 Loop gain read from the bin above zero
+------------------------------------------
+
+The excursion of 6.3 moved the DCO two LSB for two cycles, about one TDC step of phase, so it read whether the next threshold up was crossed and not the slope that the locked, dithered loop sees. It loaded Kp 17, 19 and 26/64 at tt, ss and ff and spread the bandwidth to 1.70 to 2.34 MHz. The measurement now correlates a pseudo-random perturbation with the TDC error without opening the loop (6.8 to 6.10).
+
+6.8 A random step every cycle read the mean TDC step
+----------------------------------------------------
+
+The first correlation moved the fine code by a random ±1 LSB every cycle. The phase then walked at random, held by the loop to 7.2, 8.1 and 5.7 ps rms at tt, ss and ff, so the correlation averaged the TDC over about a step either side and read K 0.349, 0.323 and 0.367 codes an LSB, close to the mean step. At equal Kp × K the ff bandwidth came out 24 % above tt, and no target held the three corners within ±15 % of their mean (loop model with the blocks of the model bench at 2e6a1b9, 200 seeds a point). The perturbation is now a bounded phase offset, b[n] - b[n-1] for a pseudo-random bit b, so the phase only toggles by one LSB of one cycle, and the sum is of e × (2b - 1) at lag 2. It reads K 0.306, 0.248 and 0.390, and the bandwidth per unit of Kp × K then agrees within ±3 % over the corners.
+
+6.9 Start state set the scatter of the loaded gain
+--------------------------------------------------
+
+With the bounded offset and N = 8192 the model bench loaded Kp 17 to 21 at ss over its 20 seeds (6.2 % rms). Noise seeds moved the gain by only 1 to 6 codes within one start phase, so the scatter came from the alignment of the 7-bit dither sequence with the fixed perturbation sequence. The dither value d of each sampled word is now kept beside the sample, and the product is (2e + d) × (2b - 1), the error in quarter steps with the dither's own share removed. Over 24 start states in the twin the rms of the gain read fell from 4.52 to 2.16 % at ss, from 3.51 to 1.80 % at tt and from 2.76 to 1.23 % at ff. The perturbation has its own 15-bit sequence, because a bit of the dither sequence biased the gain read by -224 to +25 %.
+
+6.10 Stuck TDC could load the largest Kp
+----------------------------------------
+
+The second half of the perturbation mirrors the first, so a constant error sums to zero and fails. The dither term d does not cancel that way: over the 127 alignments of the dither sequence a stuck TDC rounded to a gain of -7 to +9, and 59 of them would have loaded Kp 127/64. A gain below 19, the least whose Kp still fits seven bits, now fails the measurement.
+
+6.11 Logic bench limits tied to the old measurement
+---------------------------------------------------
+
+The logic bench waited 1500 cycles, or about 2000 after lock, for a gain that now takes N + 5 cycles after lock. Its limits now come from the twin's measure_limit.
+
+6.12 Controller misses 100 MHz at the slow corner
+--------------------------------------------------
+
+The flow bench (flow/, stock flow, sky130hd, 5 % derate) timed the controller at -23.29 ns of setup slack at ss_100C_1v60 and -4.07 ns at ff_n40C_1v95, with no routing, DRC or antenna violation and hold met (+0.291 and +0.098 ns). The worst path runs from the falling-edge TDC sample through the decode, the Kp product, the clamps and the sigma-delta into the fine code, a 5 ns window. Next come the gear's full-cycle path into the same register (-15.63 ns), the band search's fine preset (-11.62 ns), which compares, multiplies and clamps in one cycle, and the gain measurement's sum and division (-4.54 ns). sky130hd's adders cost about 0.8 ns a bit at ss once the flow's ABC maps them to ripple chains. Two restructures were tried and are not kept yet:
+
+- The loop core prepared the update for each of the nine TDC counts in the full cycle, counted the ones ahead of the falling-edge flop and left the half cycle a one-hot select. Co-simulated against the previous core it gave no mismatch in 13 random runs of 20k to 40k cycles, and the logic bench passed. In a quick synthesis with OpenSTA at ss (no wires) the half cycle came to +0.14 ns, but the full-cycle update missed by 3.6 ns, the cell count grew from 4,031 to 14,644, and the prefix adders had to be kept from ABC by attributes with a separate form for simulation. The flow was not run on it.
+- The band search split its decision over four cycles with a bit-serial preset of nine, and the gain measurement pipelined its sum and halved its subtraction. In the quick estimate these paths met at ss, but the logic bench then failed 12 cases, starting with a read-back that differed from the twin, and the cause was not found in the time left.
+
+The flow bench on the controller with the new gain measurement (signoff sim of d8c6ee5) gave -23.90 and -4.23 ns of setup slack, +0.329 and +0.113 ns of hold slack and no violation, in 1361 CPU-s. The setup rows stay in signoff/pending. The fallback of a second cycle of latency with gear at Kp × 2 and Ki × 4 was not tried.
+
 7. Closed loop
 ==============
 
@@ -342,6 +377,16 @@ Three other cuts were tried and not kept:
 
 Leaving out the model bench's unkicked reference run was not tried, because without it the bias's slow settling would pass for a shift of every kick (measure/isf.py).
 
+8.4 Fanout count crashed the flow's timer
+-----------------------------------------
+
+sta::max_fanout_violation_count ended OpenROAD with signal 11 on the routed controller, where no fanout limit is set. The flow bench counts slew and capacitance violations and leaves fanout out.
+
+8.5 Model TDC draws unlike the tdc bench's
+------------------------------------------
+
+With the same sample number the model bench's own TDC deck draws other device values than the tdc bench (checked on sample 3), so a model run with samples does not reproduce the tdc bench's mismatch draws. ``make model-mismatch-ff`` therefore passes each tdc bench run's thresholds to the model bench, which keeps its own dither step.
+
 9. Loop model and phase noise
 =============================
 
@@ -368,7 +413,7 @@ The model's bandwidth depends strongly on the TDC's dither step, and three ways 
 9.5 Bandwidth read in the register defaults
 -------------------------------------------
 
-The model bench measured bandwidth, peaking and jitter in the default gains (Kp 21/64, Ki 2^-9), while the controller measures the loop gain in lock and loads scaled gains, so the rows described a loop that the chip never runs. A fine bank with 60 % more capacitance a code moved the bandwidth from 2.23 to 5.37 MHz in the defaults, though the controller had loaded Kp 10 to 11/64 for it. The bench now takes the gains from the twin's cold start after its measurement and measures the tone response and jitter in them. The runs of 2026-12-22 (signoff sim, schematic) load Kp 17/64 at tt, 19/64 at ss and 26/64 at ff, and give a bandwidth of 1.70, 1.82 and 2.34 MHz in place of 2.23, 2.01 and 1.82 MHz. So the gain measurement spreads the bandwidth over the corners rather than evening it out. The rows stay met. Why it does so has not been analysed yet. One candidate is that the measurement sets a linear gain, while in lock the dithered TDC acts partly as a bang-bang detector whose gain follows its step and the phase noise.
+The model bench measured bandwidth, peaking and jitter in the default gains (Kp 21/64, Ki 2^-9), while the controller measures the loop gain in lock and loads scaled gains, so the rows described a loop that the chip never runs. A fine bank with 60 % more capacitance a code moved the bandwidth from 2.23 to 5.37 MHz in the defaults, though the controller had loaded Kp 10 to 11/64 for it. The bench now takes the gains from the twin's cold start after its measurement and measures the tone response and jitter in them. The runs of 2026-12-22 (signoff sim, schematic) load Kp 17/64 at tt, 19/64 at ss and 26/64 at ff, and give a bandwidth of 1.70, 1.82 and 2.34 MHz in place of 2.23, 2.01 and 1.82 MHz. So the gain measurement spreads the bandwidth over the corners rather than evening it out. The rows stay met. The cause was the measurement itself, which read the bin above zero rather than the dithered slope at lock (6.7 to 6.9).
 
 9.6 A resume that never settled gave no figure
 ----------------------------------------------

@@ -17,7 +17,7 @@ The DCO is a cross-coupled NMOS pair with its drains on the primary of a 1:2 tra
               clk800 driver   clk1600 driver                  amp_detect ── amp_ok ──► controller
 ```
 
-The controller brings the loop up from reset in steps: the bias, the DCO at mid band with an amplitude calibration that raises the tail code until amp_detect reports the swing, a counter-based search of the 32 coarse bands, the calibration again in the final band, the divider's release, and the loop closed in two gear stages until lock. In lock it measures the loop gain with the TDC dither on and loads scaled gains, and it tracks temperature drift by a coarse swap whenever the fine code leaves 12 to 52. Standby keeps every code and the integrator's fraction, and resume starts from them. The controller's output tail_fast bypasses the tail filter in every state but lock.
+The controller brings the loop up from reset in steps: the bias, the DCO at mid band with an amplitude calibration that raises the tail code until amp_detect reports the swing, a counter-based search of the 32 coarse bands, the calibration again in the final band, the divider's release, and the loop closed in two gear stages until lock. In lock it measures the loop gain that the dithered loop sees, by correlating a pseudo-random phase offset of one fine LSB with the TDC error over 8192 cycles without opening the loop, and loads Kp and Ki scaled from it. The TDC dither is on from reset. The controller tracks temperature drift by a coarse swap whenever the fine code leaves 12 to 52. Standby keeps every code and the integrator's fraction, and resume starts from them. The controller's output tail_fast bypasses the tail filter in every state but lock.
 
 ## 1. Results
 
@@ -72,7 +72,7 @@ The phase noise of the loop model at ss, by source, is plotted below (model benc
 
 ![Phase noise by source at ss](doc/phase_noise_ss.png)
 
-The loop at ss and ff and off the corners is described in doc/loop_corners.rst. The tail reference is now filtered by an RC with a bypass switch that the controller closes whenever the loop is not locked (doc/failures.rst, 2.8 and 9.2). amp_detect is sized for matching, so three tt mismatch samples calibrate the mid band to 0.697 to 0.722 V in the CI trial of section 1, where they gave 0.47 to 0.71 V before (2.7). The TDC's flops and lines are sized for matching and both TDC mismatch rows are met (5.6). The flow rows, standby and the drawn TDC are not built yet and stand in signoff/pending.
+The loop at ss and ff and off the corners is described in doc/loop_corners.rst. The tail reference is now filtered by an RC with a bypass switch that the controller closes whenever the loop is not locked (doc/failures.rst, 2.8 and 9.2). amp_detect is sized for matching, so three tt mismatch samples calibrate the mid band to 0.697 to 0.722 V in the CI trial of section 1, where they gave 0.47 to 0.71 V before (2.7). The TDC's flops and lines are sized for matching and both TDC mismatch rows are met (5.6). The flow bench takes the controller through the stock OpenROAD flow on sky130hd (flow/, `make flow`) and times it at the slow and fast Liberty corners with a 5 % derate, each corner alone. The routed controller has no routing, DRC or antenna violation and meets hold, but it misses setup at both corners, so those two rows stand in signoff/pending (doc/failures.rst, 6.12). The flow's own `make lvs` target fails as installed, and no bench or check depends on it. Standby and the drawn TDC are not built yet and stand in signoff/pending.
 
 Three planted faults show that the rows can fail. Each is a patch that the faults check applies to a copy of the project: a swapped sign of the integrator's move at a coarse swap (caught by the logic bench), the clock driver's skew put on the wrong device (caught by the 1.6 GHz duty row, 58.4 % at ss and 125 °C) and bit 3 of the tail mirror drawn at bit 1's width (caught by the tail DAC's step row, 7.7 LSB).
 
@@ -87,7 +87,7 @@ make test
 
 `.ci/run` calls `make test` and prints its own wall time. The CI trial of section 1 took 1347 s on 8 cores and ended SIGNOFF OPEN with the three planted faults caught, and the faults check's reruns took 25 s of wall time. Its bench runs printed 117.0 CPU-minutes, read while up to eight runs shared the cores. That is inside the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine, and under the 125 that leave room for the drawn TDC and the flow. The same work reads up to about 16 % higher on a slower host: an earlier trial of 23a4f17, with the same figures for every row, printed 136.7 (doc/failures.rst, 8.3). The loop bench takes the largest share (38.7 CPU-minutes, 20.7 of them in the whole loop at tt, which sets the wall time), and the dco bench the next (37.6 for its 12 runs). `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
 
-Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (until lock has held 20 cycles, at most 130, at 9 to 12 CPU-seconds a cycle), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, and `make tdc-dither` runs the tdc bench's dither sweep. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
+Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (until lock has held 20 cycles, at most 130, at 9 to 12 CPU-seconds a cycle), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, `make tdc-dither` runs the tdc bench's dither sweep, and `make model-mismatch-ff` runs the model bench at ff with the thresholds of each of the tdc bench's eight mismatch draws and writes doc/model_mismatch_ff.rst. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
 
 ## 3. Sign-off
 
@@ -101,6 +101,7 @@ The sources are arranged as in the following table.
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the parents divider, clock_path and foscholder_analog |
 | rtl/ | the controller in SystemVerilog |
+| flow/ | the controller's configuration and constraints for the stock OpenROAD flow, and its timing script |
 | benches/ | ngspice decks, the command benches of the loop, the loop model and the logic (cocotb), and the d_cosim wrapper |
 | measure/ | the figures taken from bench waveforms |
 | model/ | the edge-by-edge loop model with the bit-true twin of the controller, the resonator calculation and the sizing-table generator |
