@@ -21,7 +21,7 @@ The controller brings the loop up from reset in steps: the bias, the DCO at mid 
 
 ## 1. Results
 
-The figures below come from the schematic (no block is drawn yet) and, for the loop rows of the model bench, from the edge-by-edge loop model with its blocks measured on the schematic at the corner. They come from a CI trial, `.ci/run` in a fresh clone of commit d09cc22 with an empty HOME, which runs `signoff run signoff/foscholder.toml`. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
+The figures below come from the schematic (no block is drawn yet) and, for the loop rows of the model bench, from the edge-by-edge loop model with its blocks measured on the schematic at the corner. They come from a CI trial, `.ci/run` in a fresh clone of commit 629e496 with an empty HOME, which runs `signoff run signoff/foscholder.toml`. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -52,17 +52,23 @@ The figures below come from the schematic (no block is drawn yet) and, for the l
 | Model against transistors, phase step (%) | at most 20 | 10.52 | 8.80 | 10.32 | loop, model and schematic |
 | Closed-loop power, analog top (mW) | at most 30 at tt | 12.57 | | | loop, tt, the 20 cycles held in lock, tail code 11 |
 | DCO phase noise at 1 MHz (dBc/Hz, estimate) | | -123.4 | -122.3 | -124.5 | model, lock band, calibrated tail code |
-| Loop bandwidth (MHz) | 0.7 to 2.5 | 1.53 | 1.79 | 1.74 | model, in the measured gains |
-| Jitter peaking (dB) | at most 1.5 | 0.78 | 0.45 | 0.40 | model, in the measured gains |
-| Integrated jitter, 10 kHz to 50 MHz (ps, estimate) | at most 2.5, stretch 2.0, at ss | | 1.56 | | model |
-| Cold start to lock (µs) | at most 40 | 34.21 | 33.98 | 34.32 | model, 8 start phases, calibration included |
-| Resume after standby and a 20 °C shift (µs) | at most 4 | 1.94 | 1.78 | 2.28 | model |
+| Loop bandwidth (MHz) | 0.7 to 2.5 | 1.53 | 1.68 | 1.71 | model, in the measured gains |
+| Loop bandwidth over the TDC's eight mismatch draws (MHz) | 0.7 to 2.5 | | | 1.58 to 1.81 | model, make model-mismatch-ff (doc/model_mismatch_ff.rst), not CI |
+| Loaded Kp over 20 seeds (min to max /64, rms spread) | | 14 to 15, 3.4 % | 18 to 19, 2.4 % | 11 to 12, 3.0 % | model |
+| Jitter peaking (dB) | at most 1.5 | 0.78 | 0.47 | 0.84 | model, in the measured gains |
+| Integrated jitter, 10 kHz to 50 MHz (ps, estimate) | at most 2.5, stretch 2.0, at ss | | 1.52 | | model |
+| Cold start to lock (µs) | at most 40 | 34.24 | 34.35 | 34.82 | model, 8 start phases, calibration included |
+| Resume after standby and a 20 °C shift (µs) | at most 4 | 1.94 | 1.94 | 2.18 | model |
 | Lock drops over a -40 to 125 °C ramp in 10 ms | 0 | 0 | 0 | 0 | model, ratio at 0.85, 1 and 1.15 times |
 | Failed logic cases | 0 | 0 | | | logic, 15 cases |
 | Reference out of range flagged | 1 | 1 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
+| Routing, DRC and antenna violations of the controller | 0 | 0 | | | flow, sky130hd |
+| Timing derate (%) | at least 5 | 5 | | | flow |
+| Setup slack at the slow and fast corner (ns) | at least 0 | -23.90, -4.23 (missed) | | | flow, ss_100C_1v60 and ff_n40C_1v95 |
+| Hold slack at the slow and fast corner (ns) | at least 0 | 0.329, 0.113 | | | flow |
 
-The own temperatures of the corners are 27 °C (tt), 125 °C (ss) and -40 °C (ff). The closed-loop power is the supply of the whole analog top, the reference buffer and amp_detect included, at the calibrated tail code. The controller's own power is not in it, because the controller has not been through the flow yet. The jitter and the DCO's phase noise are estimates: ngspice's devices are silent in a transient, so the DCO's phase noise comes from the impulse sensitivity function and `.noise` at the cycle's bias points, at every corner, and the loop model adds it as seeded noise at every corner. Tank and pair alone give -126.8, -124.2 and -129.2 dBc/Hz at 1 MHz at tt, ss and ff, so the filtered tail reference adds 1.9 dB at ss, 3.4 dB at tt and 4.7 dB at ff. The loop rows of the model are measured in the gains that the controller's twin measures and loads after a cold start (Kp 15/64 at tt, 20/64 at ss and 13/64 with Ki 2^-10 at ff).
+The own temperatures of the corners are 27 °C (tt), 125 °C (ss) and -40 °C (ff). The closed-loop power is the supply of the whole analog top, the reference buffer and amp_detect included, at the calibrated tail code. The controller's own power is not in it. The jitter and the DCO's phase noise are estimates: ngspice's devices are silent in a transient, so the DCO's phase noise comes from the impulse sensitivity function and `.noise` at the cycle's bias points, at every corner, and the loop model adds it as seeded noise at every corner. Tank and pair alone give -126.8, -124.2 and -129.2 dBc/Hz at 1 MHz at tt, ss and ff, so the filtered tail reference adds 1.9 dB at ss, 3.4 dB at tt and 4.7 dB at ff. The loop rows of the model are measured in the gains that the controller's twin measures and loads after a cold start (Kp 15/64 at tt, 19/64 at ss and 12/64 at ff, all with Ki 2^-9), with the TDC dither on as it is from reset.
 
 The closed loop on transistors at tt starts from the enabled operating point with the controller's start codes held from time zero, releases the divider on the fifth reference edge, and runs with the TDC dither on until lock has held 20 reference cycles, at most 130 after the release. The reference edges from the first compared one on are moved so that the first error is 2.5 TDC steps above the zero that the first cycle's dither sets (27.07 ps). Lock was declared at cycle 69 and held to the end of the run, with a final error of 9.51 ps over the last 20 cycles and an in-loop TDC zero of -1.35 ps. The lock transient of that run is plotted below, with the TDC code under the phase error.
 
@@ -85,7 +91,7 @@ make loop
 make test
 ```
 
-`.ci/run` calls `make test` and prints its own wall time. The CI trial of section 1 took 1347 s on 8 cores and ended SIGNOFF OPEN with the three planted faults caught, and the faults check's reruns took 25 s of wall time. Its bench runs printed 117.0 CPU-minutes, read while up to eight runs shared the cores. That is inside the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine, and under the 125 that leave room for the drawn TDC and the flow. The same work reads up to about 16 % higher on a slower host: an earlier trial of 23a4f17, with the same figures for every row, printed 136.7 (doc/failures.rst, 8.3). The loop bench takes the largest share (38.7 CPU-minutes, 20.7 of them in the whole loop at tt, which sets the wall time), and the dco bench the next (37.6 for its 12 runs). `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
+`.ci/run` calls `make test` and prints its own wall time. The CI trial of section 1 took 1468 s on 8 cores and ended SIGNOFF OPEN with the three planted faults caught, and the faults check's reruns took 58 s of wall time. Its bench runs printed 139.1 CPU-minutes, read while up to eight runs shared the cores, which is inside the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine. The same work reads up to about 16 % higher on a slower host (doc/failures.rst, 8.3). The loop bench takes the largest share (37.1 CPU-minutes), then the dco bench (36.0 for its 12 runs), the flow (23.8 on two threads), the model bench (22.0) and the tdc bench (11.5). `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
 
 Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (until lock has held 20 cycles, at most 130, at 9 to 12 CPU-seconds a cycle), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, `make tdc-dither` runs the tdc bench's dither sweep, and `make model-mismatch-ff` runs the model bench at ff with the thresholds of each of the tdc bench's eight mismatch draws and writes doc/model_mismatch_ff.rst. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
 
