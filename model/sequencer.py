@@ -366,18 +366,21 @@ class Controller:
 
     # ------------------------------------------------------------ combinational
 
+    def measure_window(self):
+        """Inside the N cycles of the phase offset."""
+        measure = self.measure
+        return measure.state == MEASURE and measure.count < self.parameters.measure_cycles
+
     def measure_bit(self):
         """b[n] of the phase offset, 0 outside the N cycles."""
-        measure, cycles = self.measure, self.parameters.measure_cycles
-        if measure.state != MEASURE or measure.count >= cycles:
+        if not self.measure_window():
             return 0
-        second_half = int(measure.count >= cycles // 2)
-        return ((measure.lfsr >> 14) & 1) ^ second_half
+        second_half = int(self.measure.count >= self.parameters.measure_cycles // 2)
+        return ((self.measure.lfsr >> 14) & 1) ^ second_half
 
     def measure_sign(self):
         """2 b[n] - 1 inside the N cycles, 0 outside them."""
-        measure = self.measure
-        if measure.state != MEASURE or measure.count >= self.parameters.measure_cycles:
+        if not self.measure_window():
             return 0
         return 2 * self.measure_bit() - 1
 
