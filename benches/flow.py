@@ -2,7 +2,6 @@
 # flow.py -- flow bench: controller through OpenROAD on sky130hd
 # ----------------------------------------------------------------------------
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -11,19 +10,13 @@ from pathlib import Path
 
 from measure.flow import (antenna_count, corner_timing, derate_pct, distinct_paths,
                           layout_drc_count, read_text, route_drc_count)
-from measure.waveform import MeasurementError, emit
+from measure.waveform import MeasurementError, emit, process_cpu_seconds
 
 ROOT        = Path(__file__).resolve().parents[1]
 CONFIG      = ROOT / "flow" / "config.mk"
 TIMING      = ROOT / "flow" / "timing.tcl"
 CORNERS     = ("slow", "fast")
 PATHS_SHOWN = 6
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run(command, log, environment=None):
@@ -75,7 +68,7 @@ def main():
         print(f"flow: {' '.join(make)}", flush=True)
         run(make, folder / "flow.log")
         run(make + ["drc"], folder / "drc.log")
-        flow_cpu = cpu_seconds()
+        flow_cpu = process_cpu_seconds()
 
         names = ["CORNERS", "RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"]
         names += [f"{corner.upper()}_LIB_FILES" for corner in CORNERS]
@@ -126,7 +119,7 @@ def main():
     for corner, result in timing.items():
         emit(f"{corner}_setup_ns", result.setup_ns)
         emit(f"{corner}_hold_ns", result.hold_ns)
-    emit("cpu_s", cpu_seconds())
+    emit("cpu_s", process_cpu_seconds())
     emit("wall_s", time.monotonic() - started)
     return 0
 

@@ -2,7 +2,6 @@
 # logic.py -- logic bench: controller RTL against its twin
 # ----------------------------------------------------------------------------
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -12,17 +11,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
 
 from logic_runner import LogicError, figures, read_records, simulate
-from measure.waveform import emit
+from measure.waveform import emit, process_cpu_seconds
 from model.logic_plant import load_setting
 
 ROOT  = Path(__file__).resolve().parents[1]
 PLAIN = ("name", "passed", "cycles", "mismatch_cycles", "problems")
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -57,7 +50,7 @@ def main():
         print("logic: the reset case left no count of unknown bits", file=sys.stderr)
         return 1
     emit("reset_unknowns", result["reset_unknowns"])
-    emit("cpu_s", cpu_seconds())
+    emit("cpu_s", process_cpu_seconds())
     return 0
 
 

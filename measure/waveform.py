@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -87,6 +88,13 @@ def run_post(name, main):
     except MeasurementError as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def process_cpu_seconds():
+    """User plus system time of this process and of its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def cpu_seconds(path):

@@ -1,10 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_waveform.py -- table reader and crossing finder
 # ----------------------------------------------------------------------------
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
-from measure.waveform import MeasurementError, crossings, read_table
+from measure.waveform import MeasurementError, crossings, process_cpu_seconds, read_table
 
 
 def test_crossings_of_known_sine():
@@ -55,3 +58,9 @@ def test_read_table_rejects_missing_file_and_column(tmp_path):
     path.write_text("time v(a)\n0 1\n1e-9 2\n2e-9 3\n")
     with pytest.raises(MeasurementError):
         read_table(path, ["v(b)"])
+
+
+def test_process_cpu_counts_a_finished_child():
+    before = process_cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    assert process_cpu_seconds() - before > 0.01
