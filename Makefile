@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test pytest signoff loop loop-pilot loop-behavioural loop-ss loop-ff loop-crossings
 .PHONY: dco tdc tdc-dither divider duty tail_dac tables resonator dco-ramp dco-mismatch-ss flow
-.PHONY: model-mismatch-ff
+.PHONY: model-mismatch-ff tdc-imbalance
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -152,6 +152,24 @@ tdc-dither: setup
 	@status=0; signoff sim signoff/foscholder.toml tdc --corner tt --samples 0 --at dither=1 \
 	    --out $(TDC_DITHER_RUN) || status=$$?; \
 	grep -E '^dither_step_ps = ' $(TDC_DITHER_RUN)/spec/tdc/tt_dither_1.0/post.log || status=1; \
+	exit $$status
+
+# ---------------------------------------------------------------- TDC tap imbalance, out of CI
+# The tdc bench at ss with 2 fF more on every feedback tap, on every reference
+# tap, and on neither. The feedback load takes q0 below -90 ps at ss with the
+# estimated wire loads, beyond the CI sweep, so these runs start at -120 ps and
+# keep its end. signoff sim's status is passed on after the record is written.
+IMBALANCE_RUNS  := build/tdc_imbalance
+IMBALANCES      := balanced:0 feedback:2e-15 reference:-2e-15
+IMBALANCE_REACH := --at start=-120e-12 --at cycles=107
+
+tdc-imbalance: setup
+	@status=0; folders=; for run in $(IMBALANCES); do \
+	    out=$(IMBALANCE_RUNS)/$${run%%:*}; folders="$$folders $$out"; \
+	    signoff sim signoff/foscholder.toml tdc --corner ss --samples 0 --at imbalance=$${run#*:} \
+	        $(IMBALANCE_REACH) --out $$out || status=$$?; \
+	done; \
+	$(PYTHON) -m measure.tdc_imbalance doc/tdc_imbalance_ss.rst $$folders || status=1; \
 	exit $$status
 
 # ---------------------------------------------------------------- generators

@@ -1,4 +1,4 @@
-TDC bench: fb swept against ref from -62 to +58 ps, and a dither sweep on request
+TDC bench: fb swept against ref from -86 to +92 ps, and a dither sweep on request
 * ----------------------------------------------------------------------------
 * tdc.sp -- TDC step, linearity, offset and dither
 * ----------------------------------------------------------------------------
@@ -10,27 +10,28 @@ TDC bench: fb swept against ref from -62 to +58 ps, and a dither sweep on reques
 * tt, which centres the sweep on zero error there. With dither set to 1 (make
 * tdc-dither) a second run covers only the threshold between codes 3 and 4,
 * with both dither bits set. No row judges it, so sign-off runs the sweep alone.
-* The sweep runs 61 cycles from -62 ps of source error, on the 2 ps grid that
-* the earlier sweep from -82 ps used. The pin error is the source error
-* shifted by the source-to-pin skew, about +9 ps at ss and -4 ps at ff
-* against tt. In runs from -56 ps at tt, ss and ff with eight mismatch samples
-* each, the first threshold sat 7 ps or more above the sweep's first error
-* (ss) and the last 21 ps or more below its last (ff and tt). The start 6 ps
-* earlier leaves 13 ps or more at both ends. Moved along the grid, a
-* threshold read up to one 2 ps bin off (tt sample 4: offset -2.10 ps from
+* The sweep must read every threshold of a 15 ps step whose zero has moved 25 ps
+* either way, from q0 at -70 ps to q7 at +85 ps of pin error, because tap
+* imbalance moves step and zero together. The pin error is the source error
+* plus about 2 ps at tt, 10 ps at ss and -3 ps at ff, so ss sets the start and
+* ff the end. 90 cycles from -86 ps on the 2 ps grid read from -75.7 ps at ss
+* to +88.9 ps at ff, two points or more past either end. Moved along the grid,
+* a threshold read up to one 2 ps bin off (tt sample 4: offset -2.10 ps from
 * -56 ps against -0.51 ps from -82 ps), so the figures are as fine as a bin.
-.param tref   = 10n
-.param first  = 7n
-.param trel   = 1n
-.param lead   = 59p
-.param dither = 0
-.param bits   = 0
-.param start  = {bits > 0 ? -21.5p : -62p}
-.param slip   = {bits > 0 ? 1.5p : 2p}
-.param tclk   = {(tref + slip) / 2}
-.param tstop  = 625n
-.csparam dither = {dither}
-.csparam tstop  = {tstop}
+.param tref        = 10n
+.param first       = 7n
+.param trel        = 1n
+.param lead        = 59p
+.param dither      = 0
+.param bits        = 0
+.param start       = -86p
+.param cycles      = 90
+.param slip        = {bits > 0 ? 1.5p : 2p}
+.param tclk        = {(tref + slip) / 2}
+.csparam dither    = {dither}
+.csparam cycles    = {cycles}
+.csparam first     = {first}
+.csparam tref      = {tref}
 
 * ---------------------------------------------------------------- supplies
 * The TDC and the reference buffer have sources of their own, for their currents.
@@ -62,7 +63,7 @@ cclk   ref    0 5f     $ the controller's clk_ref pin
 * sized as the output of the stage before it. rst holds q high until trel,
 * so fb rises on the second clock edge after release and on every second one
 * from then on.
-vsclk  sclk   0 pulse({vdd} 0 {first + start - lead - tclk} 50p 50p {tclk/2 - 50p} {tclk})
+vsclk  sclk   0 pulse({vdd} 0 {first + (bits > 0 ? -21.5p : start) - lead - tclk} 50p 50p {tclk/2 - 50p} {tclk})
 rsclk  sclk   gclk 200
 xclk   gclk   clk vdd 0 tb_inv wn=1.5 wp=3
 cwclk  clk    0 3f     $ stage to stage
@@ -82,6 +83,34 @@ rd1   sd1   dither1 1k
 
 * ---------------------------------------------------------------- TDC
 xdut ref fb arm dither0 dither1 q0 q1 q2 q3 q4 q5 q6 q7 vtdc 0 tdc
+
+* ---------------------------------------------------------------- tap imbalance
+* imbalance (F) loads every feedback tap when positive and every reference tap
+* by its magnitude when negative (make tdc-imbalance). The other side gets 1 zF
+* in place of a zero capacitor, which ngspice may refuse. That is six orders
+* below a tap's wire, and at imbalance = 0 every sweep point reads the same
+* code as without these capacitors. Only the solver's time points move, which
+* shifted a threshold by up to 0.34 ps at tt. The taps are named inside xdut,
+* as a flat extracted netlist of the TDC also names them.
+.param imbalance = 0
+.param fbload    = {max(imbalance, 1e-21)}
+.param refload   = {max(-imbalance, 1e-21)}
+cift0 xdut.ft0 0 {fbload}
+cift1 xdut.ft1 0 {fbload}
+cift2 xdut.ft2 0 {fbload}
+cift3 xdut.ft3 0 {fbload}
+cift4 xdut.ft4 0 {fbload}
+cift5 xdut.ft5 0 {fbload}
+cift6 xdut.ft6 0 {fbload}
+cift7 xdut.ft7 0 {fbload}
+cirt0 xdut.rt0 0 {refload}
+cirt1 xdut.rt1 0 {refload}
+cirt2 xdut.rt2 0 {refload}
+cirt3 xdut.rt3 0 {refload}
+cirt4 xdut.rt4 0 {refload}
+cirt5 xdut.rt5 0 {refload}
+cirt6 xdut.rt6 0 {refload}
+cirt7 xdut.rt7 0 {refload}
 
 * ---------------------------------------------------------------- controller inputs
 xl0 q0 l0 vdd 0 tb_inv wn=0.42 wp=0.84
@@ -111,6 +140,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
+let tstop = first + 8n + cycles * tref
 tran 10p $&tstop 0 100p
 wrdata tdc_sweep.txt v(vdd) v(ref) v(fb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 let meas_stop = tstop - 8n

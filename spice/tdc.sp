@@ -44,8 +44,8 @@ cmid mid vss 1f
 * of gate with the 2 / 4 um inverters at tt.
 .subckt tdc_slow in out mid vdd vss
 xcell in out mid vdd vss tdc_fast
-* 4 um, with the flop clock load on every fb tap, sets the step to 7.8 ps at
-* tt and 9.8 ps at ss, leaving room for the slower drawn lines under 15 ps
+* 4 um, with the flop clock load and the estimated wire on every fb tap, sets
+* the step to 10.1 ps at tt and 12.3 ps at ss, 2.7 ps under the 15 ps limit
 xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tdc_slow
 
@@ -165,25 +165,40 @@ xs2 ft2 rt2 rm2 q5 vdd vss tdc_flop
 xs1 ft1 rt1 rm1 q6 vdd vss tdc_flop
 xs0 ft0 rt0 rm0 q7 vdd vss tdc_flop
 
-* wire loads, 2 fF for a tap that runs to its flop or for armb, 1 fF otherwise
+* wire loads
+* A tap's wire is a 1 fF trunk to the next cell plus 0.25 fF a branch to each
+* flop gate it drives. A branch is about 2.5 um of li1 or met1, at 0.09 fF/um
+* over field for either at minimum width in the kit's extraction rules, rounded
+* up for neighbours. ft_k reaches seven flop gates (tail, two bypass, four
+* precharge) and rt_k the flop's d. rm_k, which carries its cell's 1 fF, gets
+* one branch to db, so d and db see equal wire. armb has 2 fF, and r0 and the
+* line ends 1 fF each.
 carmb armb vss 2f
 cr0   r0   vss 1f
-crt0  rt0  vss 2f
-crt1  rt1  vss 2f
-crt2  rt2  vss 2f
-crt3  rt3  vss 2f
-crt4  rt4  vss 2f
-crt5  rt5  vss 2f
-crt6  rt6  vss 2f
-crt7  rt7  vss 2f
+crt0  rt0  vss 1.25f
+crt1  rt1  vss 1.25f
+crt2  rt2  vss 1.25f
+crt3  rt3  vss 1.25f
+crt4  rt4  vss 1.25f
+crt5  rt5  vss 1.25f
+crt6  rt6  vss 1.25f
+crt7  rt7  vss 1.25f
+crm0  rm0  vss 0.25f
+crm1  rm1  vss 0.25f
+crm2  rm2  vss 0.25f
+crm3  rm3  vss 0.25f
+crm4  rm4  vss 0.25f
+crm5  rm5  vss 0.25f
+crm6  rm6  vss 0.25f
+crm7  rm7  vss 0.25f
 crend rend vss 1f
-cft0  ft0  vss 2f
-cft1  ft1  vss 2f
-cft2  ft2  vss 2f
-cft3  ft3  vss 2f
-cft4  ft4  vss 2f
-cft5  ft5  vss 2f
-cft6  ft6  vss 2f
-cft7  ft7  vss 2f
+cft0  ft0  vss 2.75f
+cft1  ft1  vss 2.75f
+cft2  ft2  vss 2.75f
+cft3  ft3  vss 2.75f
+cft4  ft4  vss 2.75f
+cft5  ft5  vss 2.75f
+cft6  ft6  vss 2.75f
+cft7  ft7  vss 2.75f
 cfend fend vss 1f
 .ends tdc
