@@ -21,9 +21,6 @@ xpb  stack armb vdd  vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=1
 * light pull-downs, which only reset the line
 xna  out   inb  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xnb  out   armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* local nets
-cinb   inb   vss 1f
-cstack stack vss 0.5f
 .ends tdc_input
 
 * ---------------------------------------------------------------- delay cells
@@ -36,8 +33,6 @@ xn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* local net
-cmid mid vss 1f
 .ends tdc_fast
 
 * A gate load on mid tracks the line devices over corners, about 2.2 ps a um
@@ -58,8 +53,6 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1.6 um, trimmed in the bench to put the threshold between codes 3 and 4 at zero error
 xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
-* local net
-cmid mid vss 1f
 .ends tdc_offset
 
 * ---------------------------------------------------------------- NAND2
@@ -69,8 +62,6 @@ xna y  a vss_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 xnb vss_a b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpa y  a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* local net
-cstack vss_a vss 0.5f
 .ends tdc_nand
 
 * ---------------------------------------------------------------- sense-amplifier flop
@@ -106,14 +97,6 @@ xpr4  x2   clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * hold latch
 xsr1 outn qb q  vdd vss tdc_nand
 xsr2 outp q  qb vdd vss tdc_nand
-
-* local nets
-ctail tail vss 1f
-cx1   x1   vss 1f
-cx2   x2   vss 1f
-coutp outp vss 1.5f
-coutn outn vss 1.5f
-cqb   qb   vss 1f
 .ends tdc_flop
 
 * ---------------------------------------------------------------- TDC
@@ -164,41 +147,4 @@ xs3 ft3 rt3 rm3 q4 vdd vss tdc_flop
 xs2 ft2 rt2 rm2 q5 vdd vss tdc_flop
 xs1 ft1 rt1 rm1 q6 vdd vss tdc_flop
 xs0 ft0 rt0 rm0 q7 vdd vss tdc_flop
-
-* wire loads
-* A tap's wire is a 1 fF trunk to the next cell plus 0.25 fF a branch to each
-* flop gate it drives. A branch is about 2.5 um of li1 or met1, at 0.09 fF/um
-* over field for either at minimum width in the kit's extraction rules, rounded
-* up for neighbours. ft_k reaches seven flop gates (tail, two bypass, four
-* precharge) and rt_k the flop's d. rm_k, which carries its cell's 1 fF, gets
-* one branch to db, so d and db see equal wire. armb has 2 fF, and r0 and the
-* line ends 1 fF each.
-carmb armb vss 2f
-cr0   r0   vss 1f
-crt0  rt0  vss 1.25f
-crt1  rt1  vss 1.25f
-crt2  rt2  vss 1.25f
-crt3  rt3  vss 1.25f
-crt4  rt4  vss 1.25f
-crt5  rt5  vss 1.25f
-crt6  rt6  vss 1.25f
-crt7  rt7  vss 1.25f
-crm0  rm0  vss 0.25f
-crm1  rm1  vss 0.25f
-crm2  rm2  vss 0.25f
-crm3  rm3  vss 0.25f
-crm4  rm4  vss 0.25f
-crm5  rm5  vss 0.25f
-crm6  rm6  vss 0.25f
-crm7  rm7  vss 0.25f
-crend rend vss 1f
-cft0  ft0  vss 2.75f
-cft1  ft1  vss 2.75f
-cft2  ft2  vss 2.75f
-cft3  ft3  vss 2.75f
-cft4  ft4  vss 2.75f
-cft5  ft5  vss 2.75f
-cft6  ft6  vss 2.75f
-cft7  ft7  vss 2.75f
-cfend fend vss 1f
 .ends tdc
