@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test pytest signoff loop loop-pilot loop-behavioural loop-ss loop-ff loop-crossings
 .PHONY: dco tdc tdc-dither divider duty tail_dac tables resonator dco-ramp dco-mismatch-ss flow
-.PHONY: model-mismatch-ff tdc-imbalance
+.PHONY: model-mismatch-ff tdc-imbalance layout tdc-balance
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -171,6 +171,15 @@ tdc-imbalance: setup
 	done; \
 	$(PYTHON) -m measure.tdc_imbalance doc/tdc_imbalance_ss.rst $$folders || status=1; \
 	exit $$status
+
+# ---------------------------------------------------------------- TDC layout
+layout:
+	$(PYTHON) layout/tdc.py build/gds/tdc.gds
+
+# Wire capacitance of every tap and mid of the extracted TDC
+tdc-balance: layout
+	signoff extract signoff/tdc.toml tdc
+	$(PYTHON) -m measure.tdc_balance build/extracted/tdc.spice
 
 # ---------------------------------------------------------------- generators
 tables:

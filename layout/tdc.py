@@ -61,12 +61,15 @@ G_FT       = (7, 8)
 G_ARMB     = 8
 
 # ---------------------------------------------------------------- balance
-# Dummy met2 on a tap or mid track beyond its last gate, in um, set from the
-# extracted netlist so that each fb tap and mid carries the wire of its ref
-# twin.
-DUMMY_RT   = [0.0] * STAGES
+# Each fb tap and mid must carry the wire of its ref twin within 0.5 fF, as
+# summed from the extracted netlist (python3 -m measure.tdc_balance). The ref
+# taps get dummy poly strips across the gate channel for the clock columns of
+# the fb taps, so that the pair also tracks over the cap corners, and dummy
+# met2 beyond the last gate, in um, trims the rest.
+STRIPS_RT  = [5, 3, 4, 3, 4, 3, 4, 3]
+DUMMY_RT   = [1.9, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
 DUMMY_FT   = [0.0] * STAGES
-DUMMY_FM   = [0.0] * STAGES
+DUMMY_FM   = [3.5, 0.5, 3.0, 0.5, 3.0, 0.5, 3.0, 4.5]
 DUMMY_RM   = [0.0] * STAGES
 
 
@@ -152,7 +155,7 @@ class Layout:
             w, l = p_dev
             self.rect(POLY, x - l / 2, y, x + l / 2, Y_PBOT)
             widths.append(l)
-        half = max(max(widths) / 2, 0.135)
+        half = max(max(widths, default=0.15) / 2, 0.135)
         self.rect(POLY, x - half, y - 0.165, x + half, y + 0.165)
         self.square(LICON, x, y, 0.17)
         self.square(NPC, x, y, 0.37)
@@ -161,6 +164,11 @@ class Layout:
         self.rect(MET1, x - 0.13, y - 0.2, x + 0.13, y + 0.2)
         self.via1(x, y)
         self.tracks[("g", track, net)].append(x)
+
+    def strip(self, x, net, track):
+        """Dummy poly across the gate channel, contacted to the net's track."""
+        self.rect(POLY, x - 0.075, Y_NTOP + 0.2, x + 0.075, Y_PBOT - 0.2)
+        self.gate(x, net, track)
 
     def column(self, x, gate_net, track, n=None, p=None):
         """A gate column: n and p are (w, l, left, right[, lvt]) or None."""
@@ -171,11 +179,13 @@ class Layout:
         self.gate(x, gate_net, track, n and n[:2], p and p[:2])
 
     # ------------------------------------------------------------ wiring
-    def route_stubs(self, n_track, p_track):
+    def route_stubs(self, n_track, p_track, bridges):
         """Stubs to the rails, to a channel track or to their net's link."""
         for kind, xs, m0, m1, net in self.stubs:
             if kind == "n":
-                if net == "vss":
+                if net in bridges and abs(self.links[net] - xs) > 1e-6:
+                    pass
+                elif net == "vss":
                     m0 = 0.0
                 elif net in n_track:
                     y = N_TRACKS[n_track[net]]
@@ -195,6 +205,8 @@ class Layout:
                 else:
                     m0, m1 = self.link_stack(xs, m0, m1, net)
             self.rect(MET1, xs - 0.13, m0, xs + 0.13, m1)
+        for net, (x0, x1) in bridges.items():
+            self.rect(MET1, x0 - 0.13, Y_NTOP - 0.36, x1 + 0.13, Y_NTOP - 0.06)
 
     def link_stack(self, xs, m0, m1, net):
         if abs(self.links.get(net, -1e9) - xs) > 1e-6:
@@ -229,7 +241,7 @@ def col_x(index):
 
 
 # ---------------------------------------------------------------- front end
-def front_end(lay, n_track, p_track):
+def front_end(lay, n_track, p_track, bridges):
     """Arm inverter, both input cells, offset cell and dither switches."""
     c = [col_x(i) for i in range(FRONT)]
     e = 0.075 + 0.165
@@ -241,10 +253,10 @@ def front_end(lay, n_track, p_track):
         lay.column(x[0], pin, G_PAD, n=(4.0, 0.15, "vss", inb, True),
                    p=(0.42, 0.15, "vdd", inb))
         lay.column(x[1], inb, 3, n=(0.5, 0.15, "vss", out), p=(5.0, 0.15, stack, out))
-        lay.column(x[2], "armb", G_ARMB, n=(0.42, 0.15, "vss", out), p=(5.0, 0.15, stack, "vdd"))
+        lay.column(x[2], "armb", G_ARMB, n=(0.42, 0.15, out, "vss"), p=(5.0, 0.15, stack, "vdd"))
         lay.links[inb] = x[0] + e
         lay.links[out] = x[1] + e
-        n_track[out] = 1
+        bridges[out] = (x[1] + e, x[2] - e)
         p_track[stack] = 0
     lay.column(c[4], "r0", 4, n=(1.0, 0.15, "vss", "rom"), p=(2.0, 0.15, "vdd", "rom"))
     lay.column(c[5], "rom", G_MID, n=(1.0, 0.15, "vss", "rt0"), p=(2.0, 0.15, "vdd", "rt0"))
@@ -307,15 +319,20 @@ def stage(lay, k, n_track, p_track):
     p_track.update({q: 0, outn: 0, outp: 0, qb: 0})
     lay.label(MET2, q, lay.links[q], GATE_TRACKS[G_Q])
 
+    # dummy strips of the ref tap, clear of contacts on the next tracks
+    slots = (3, 4, 5, 6, 7, 10) if k % 2 == 0 else (3, 4, 5, 8, 9, 10)
+    for j in slots[:STRIPS_RT[k]]:
+        lay.strip(c[j] + PITCH / 2, rt, g_rt)
+
 
 # ---------------------------------------------------------------- top
 def build():
     lay = Layout("tdc")
-    n_track, p_track = {}, {}
-    front_end(lay, n_track, p_track)
+    n_track, p_track, bridges = {}, {}, {}
+    front_end(lay, n_track, p_track, bridges)
     for k in range(STAGES):
         stage(lay, k, n_track, p_track)
-    lay.route_stubs(n_track, p_track)
+    lay.route_stubs(n_track, p_track, bridges)
     extend = {}
     for k in range(STAGES):
         extend[f"rt{k}"] = DUMMY_RT[k]
