@@ -48,17 +48,18 @@ FRONT      = 12             # columns before stage 0
 STAGE      = 17             # columns of one stage
 STAGES     = 8
 
-# Gate tracks. Taps alternate between two tracks, so that a tap's dummy wire
-# can run past the next stage.
+# Gate tracks. Every stage is drawn alike, so that every flop sees the same
+# coupling and the same offset. Tracks 2 and 7 are left empty in the stages to
+# keep the taps off the latch nets.
 G_MID      = 0
-G_RT       = (1, 2)
+G_RT       = 1
 G_PAD      = 2
 G_OUTN     = 3
 G_OUTP     = 4
 G_Q        = 5
 G_QB       = 6
-G_FT       = (7, 8)
-G_ARMB     = 8
+G_ARMB     = 7
+G_FT       = 8
 
 # ---------------------------------------------------------------- balance
 # Each fb tap and mid must carry the wire of its ref twin within 0.5 fF, as
@@ -66,10 +67,11 @@ G_ARMB     = 8
 # taps get dummy poly strips across the gate channel for the clock columns of
 # the fb taps, so that the pair also tracks over the cap corners, and dummy
 # met2 beyond the last gate, in um, trims the rest.
-STRIPS_RT  = [5, 3, 4, 3, 4, 3, 4, 3]
-DUMMY_RT   = [1.9, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
+STRIPS_RT  = 3
+STRIPS_RT0 = 2              # more strips for tap 0, ahead of stage 0
+DUMMY_RT   = [0.0] + [0.2] * 7
 DUMMY_FT   = [0.0] * STAGES
-DUMMY_FM   = [3.5, 0.5, 3.0, 0.5, 3.0, 0.5, 3.0, 4.5]
+DUMMY_FM   = [1.8] * 7 + [7.3]
 DUMMY_RM   = [0.0] * STAGES
 
 
@@ -261,6 +263,8 @@ def front_end(lay, n_track, p_track, bridges):
     lay.column(c[4], "r0", 4, n=(1.0, 0.15, "vss", "rom"), p=(2.0, 0.15, "vdd", "rom"))
     lay.column(c[5], "rom", G_MID, n=(1.0, 0.15, "vss", "rt0"), p=(2.0, 0.15, "vdd", "rt0"))
     lay.column(c[6], "rom", G_MID, n=(1.6, 0.15, "vss", "vss"))
+    for j in range(STRIPS_RT0):
+        lay.strip(c[10 + j] + PITCH / 2, "rt0", G_RT)
     lay.column(c[7], "dither0", G_PAD, n=(0.42, 0.3, None, "rom"))
     lay.column(c[8], "dither1", G_PAD, n=(0.84, 0.3, None, "rom"))
     lay.links["rom"] = c[4] + e
@@ -281,7 +285,7 @@ def stage(lay, k, n_track, p_track):
     tail, x1, x2 = s + "tail", s + "x1", s + "x2"
     outn, outp, q, qb = s + "outn", s + "outp", f"q{7 - k}", s + "qb"
     va1, va2 = s + "va1", s + "va2"
-    g_rt, g_ft = G_RT[k % 2], G_FT[k % 2]
+    g_rt, g_ft = G_RT, G_FT
     e15, e30 = 0.075 + 0.165, 0.15 + 0.165
 
     # hold latch, first NAND
@@ -319,9 +323,8 @@ def stage(lay, k, n_track, p_track):
     p_track.update({q: 0, outn: 0, outp: 0, qb: 0})
     lay.label(MET2, q, lay.links[q], GATE_TRACKS[G_Q])
 
-    # dummy strips of the ref tap, clear of contacts on the next tracks
-    slots = (3, 4, 5, 6, 7, 10) if k % 2 == 0 else (3, 4, 5, 8, 9, 10)
-    for j in slots[:STRIPS_RT[k]]:
+    # dummy strips of the ref tap, clear of the contacts on track 0
+    for j in range(3, 3 + STRIPS_RT):
         lay.strip(c[j] + PITCH / 2, rt, g_rt)
 
 
