@@ -44,8 +44,8 @@ P_TRACKS   = [Y_PBOT + P_ROWS + 0.45]
 Y_VDD      = P_TRACKS[-1] + 0.34
 RAIL       = 0.48
 
-FRONT      = 12             # columns before stage 0
-STAGE      = 17             # columns of one stage
+FRONT      = 13             # columns before stage 0
+STAGE      = 18             # columns of one stage
 STAGES     = 8
 
 # Gate tracks. Every stage is drawn alike, so that every flop sees the same
@@ -63,16 +63,22 @@ G_FT       = 8
 
 # ---------------------------------------------------------------- balance
 # Each fb tap and mid must carry the wire of its ref twin within 0.5 fF, as
-# summed from the extracted netlist (python3 -m measure.tdc_balance). The ref
-# taps get dummy poly strips across the gate channel for the clock columns of
-# the fb taps, so that the pair also tracks over the cap corners, and dummy
-# met2 beyond the last gate, in um, trims the rest.
+# summed from the extracted netlist (make tdc-balance). The ref taps get dummy
+# poly strips across the gate channel for the clock columns of the fb taps, so
+# that the pair also tracks over the cap corners, and dummy met2 past a track's
+# end, in um, trims the rest. As drawn, the worst pair differs by 0.08 fF on a
+# tap and 0.06 fF on a mid.
 STRIPS_RT  = 3
-STRIPS_RT0 = 2              # more strips for tap 0, ahead of stage 0
-DUMMY_RT   = [0.0] + [0.2] * 7
+DUMMY_RT   = [0.0] * STAGES
 DUMMY_FT   = [0.0] * STAGES
-DUMMY_FM   = [1.8] * 7 + [7.3]
-DUMMY_RM   = [0.0] * STAGES
+DUMMY_FM   = [0.0] * 7 + [5.0]
+DUMMY_RM   = [0.5] * STAGES
+
+# ---------------------------------------------------------------- gate loads
+# Finger widths of the slow cell's mid load and of the offset trim on rom, two
+# fingers each, as in spice/tdc.sp
+LOAD_FM    = 2.7
+TRIM_ROM   = 2.75
 
 
 def snap(value):
@@ -250,7 +256,7 @@ def front_end(lay, n_track, p_track, bridges):
     lay.column(c[0], "arm", G_PAD, n=(0.42, 0.15, "vss", "armb"), p=(0.84, 0.15, "vdd", "armb"))
     lay.links["armb"] = c[0] + e
     for base, pin, inb, out, stack in ((1, "ref", "inb_r", "r0", "stack_r"),
-                                      (9, "fb", "inb_f", "ft0", "stack_f")):
+                                      (10, "fb", "inb_f", "ft0", "stack_f")):
         x = c[base:base + 3]
         lay.column(x[0], pin, G_PAD, n=(4.0, 0.15, "vss", inb, True),
                    p=(0.42, 0.15, "vdd", inb))
@@ -261,17 +267,16 @@ def front_end(lay, n_track, p_track, bridges):
         bridges[out] = (x[1] + e, x[2] - e)
         p_track[stack] = 0
     lay.column(c[4], "r0", 4, n=(1.0, 0.15, "vss", "rom"), p=(2.0, 0.15, "vdd", "rom"))
-    lay.column(c[5], "rom", G_MID, n=(1.0, 0.15, "vss", "rt0"), p=(2.0, 0.15, "vdd", "rt0"))
-    lay.column(c[6], "rom", G_MID, n=(1.6, 0.15, "vss", "vss"))
-    for j in range(STRIPS_RT0):
-        lay.strip(c[10 + j] + PITCH / 2, "rt0", G_RT)
-    lay.column(c[7], "dither0", G_PAD, n=(0.42, 0.3, None, "rom"))
-    lay.column(c[8], "dither1", G_PAD, n=(0.84, 0.3, None, "rom"))
+    lay.column(c[5], "rom", G_MID, n=(2.0, 0.15, "vss", "rt0"), p=(4.0, 0.15, "vdd", "rt0"))
+    for x in c[6:8]:
+        lay.column(x, "rom", G_MID, n=(TRIM_ROM, 0.15, "vss", "vss"))
+    lay.column(c[8], "dither0", G_PAD, n=(0.42, 0.3, None, "rom"))
+    lay.column(c[9], "dither1", G_PAD, n=(0.84, 0.3, None, "rom"))
     lay.links["rom"] = c[4] + e
     lay.links["rt0"] = c[5] + e
     n_track["rom"] = 1
-    for net, x in (("ref", c[1]), ("fb", c[9]), ("arm", c[0]),
-                   ("dither0", c[7]), ("dither1", c[8])):
+    for net, x in (("ref", c[1]), ("fb", c[10]), ("arm", c[0]),
+                   ("dither0", c[8]), ("dither1", c[9])):
         lay.label(MET2, net, x, GATE_TRACKS[G_PAD])
 
 
@@ -311,7 +316,8 @@ def stage(lay, k, n_track, p_track):
     lay.column(c[13], rm, G_MID, n=(2.0, 0.15, "vss", rt_next), p=(4.0, 0.15, "vdd", rt_next))
     lay.column(c[14], ft, g_ft, n=(2.0, 0.15, "vss", fm), p=(4.0, 0.15, "vdd", fm))
     lay.column(c[15], fm, G_MID, n=(2.0, 0.15, "vss", ft_next), p=(4.0, 0.15, "vdd", ft_next))
-    lay.column(c[16], fm, G_MID, n=(4.0, 0.15, "vss", "vss"))
+    for x in c[16:18]:
+        lay.column(x, fm, G_MID, n=(LOAD_FM, 0.15, "vss", "vss"))
 
     # links and channel tracks
     lay.links.update({

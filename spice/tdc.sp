@@ -5,17 +5,18 @@
 * ---------------------------------------------------------------- input cell
 * Only the rising pin edge is timed. The 4 um lvt NMOS, wide against the NOR
 * gate it drives, pulls inb down soon after the pin passes its low threshold.
-* That cancels most of the delay change with the pin's edge rate. The divider's
-* edge into fb and a 25 ps edge reach ft1 3 ps apart at tt and 8 ps apart at
-* ss, where a NAND gate on the pin puts them 19 and 25 ps apart.
+* That cancels most of the delay change with the pin's edge rate. On the
+* schematic, the divider's edge into fb and a 25 ps edge reached ft1 3 ps apart
+* at tt and 8 ps apart at ss, where a NAND gate on the pin put them 19 and 25 ps
+* apart.
 * With armb high the line rests low, no flop is clocked and q keeps its code.
 .subckt tdc_input in armb out vdd vss
 xin  inb   in   vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * minimum, the falling pin edge has the half period
 xip  inb   in   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 5 um in series gives ft0 a 105 ps edge at tt, where a line tap has 60 ps.
-* The first cell of either line is about 10 ps slower for it, so tap 0 still
-* steps within about 1.5 ps of the others.
+* 5 um in series gives ft0 an 83 ps edge (20 to 80 %) at tt on the extracted
+* layout, where a line tap has 52 ps. Cell 0 still steps 11.9 ps against the
+* mean 10.0 ps there, read on the tdc bench's 2 ps grid.
 xpa  out   inb  stack vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpb  stack armb vdd  vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * light pull-downs, which only reset the line
@@ -25,9 +26,9 @@ xnb  out   armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 
 * ---------------------------------------------------------------- delay cells
 * Line inverters are 2 / 4 um, twice the tt inverter of tables/inverter_delay.csv.
-* The flop's 2/0.3 um input pair loads every fast tap, which slows a 1 / 2 um
-* line by about 22 ps a cell and reverses the step. The wider devices also cut
-* the delay mismatch of a cell by about 1.4.
+* On the schematic, the flop's 2/0.3 um input pair on every fast tap slowed a
+* 1 / 2 um line by about 22 ps a cell and reversed the step, and the wider
+* devices cut the delay mismatch of a cell by about 1.4.
 .subckt tdc_fast in out mid vdd vss
 xn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -35,24 +36,31 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tdc_fast
 
-* A gate load on mid tracks the line devices over corners, about 2.2 ps a um
-* of gate with the 2 / 4 um inverters at tt.
+* A gate load on mid tracks the line devices over corners. On the extracted
+* layout it adds about 2.1 ps a um of gate at tt and 2.5 ps at ss.
 .subckt tdc_slow in out mid vdd vss
 xcell in out mid vdd vss tdc_fast
-* 4 um, with the flop clock load and the estimated wire on every fb tap, sets
-* the step to 10.1 ps at tt and 12.3 ps at ss, 2.7 ps under the 15 ps limit
-xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Two 2.7 um fingers set the step to 10.0 ps at tt, 12.0 ps at ss and 8.1 ps
+* at ff (tdc bench of signoff/tdc.toml, extracted). The drawn taps match, so
+* this load alone makes the step.
+xloada vss mid vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=6.38 ps=6.38
+xloadb vss mid vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=6.38 ps=6.38
 .ends tdc_slow
 
-* The offset cell keeps the 1 / 2 um inverters of the first line, which sets
-* the dither and trim per um of gate on its mid node.
+* The first inverter keeps the 1 / 2 um of the first line, which sets the
+* dither and trim per um of gate on rom. The second drives tap 0 like every
+* other ref tap. With 1 / 2 um there, the extracted tap 0 wire put the zero
+* 30 ps later at tt and cut cell 0 from 6 to 4 ps.
 .subckt tdc_offset in out mid vdd vss
 xn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1.6 um, trimmed in the bench to put the threshold between codes 3 and 4 at zero error
-xload vss mid vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Two 2.75 um fingers, trimmed on the extracted layout to put the threshold
+* between codes 3 and 4 at zero error. The tdc bench of signoff/tdc.toml reads
+* -0.8 ps at tt, and the trim moves it about 4.5 ps a um.
+xloada vss mid vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+xloadb vss mid vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 .ends tdc_offset
 
 * ---------------------------------------------------------------- NAND2
@@ -69,14 +77,15 @@ xpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 p
 * latch that holds q while the latch precharges.
 .subckt tdc_flop clk d db q vdd vss
 * 1 um tail. The input, cross and bypass pairs have four times the gate area
-* of the first cut, because their mismatch sets each threshold's offset: about
-* 2.9 ps rms at 1/0.15 um, and about half that here. With the lines, the step
-* scatters about 2.1 ps rms over eight tt mismatch samples.
+* of the first cut, because their mismatch sets each threshold's offset. On the
+* schematic that was about 2.9 ps rms at 1/0.15 um and about half that here,
+* and with the lines the step scattered about 2.1 ps rms over eight tt samples.
 xtail tail clk vss  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin1  x1   d   tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin2  x2   db  tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1.68/0.3 um cross pairs. The code is valid 0.96 ns after the reference edge
-* at tt and 1.41 ns at ss, well before the sample 5 ns after it.
+* 1.68/0.3 um cross pairs. On the extracted layout the code is valid 1.47 ns
+* after the reference edge at tt and 1.88 ns at ss, well before the sample 5 ns
+* after it.
 xnc1  outn outp x1  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xnc2  outp outn x2  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpc1  outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -113,9 +122,9 @@ xif fb  armb ft0 vdd vss tdc_input
 xoff r0 rt0 rom vdd vss tdc_offset
 
 * Dither switches with no load behind them. Their own gate and drain on rom
-* give one and two quarter steps (1.87 ps a unit at tt). A minimum gate load
-* behind each switch gave 2.28 ps, a third of a step, where the second offset
-* inverter drives the heavier tap 0.
+* give one and two quarter steps, 2.30 ps a unit at tt on the extracted layout
+* (tdc bench of signoff/tdc.toml at dither = 1). On the schematic, a minimum
+* gate load behind each switch gave a third of a step.
 xsw0 rom dither0 dl0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsw1 rom dither1 dl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
