@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test pytest signoff loop loop-pilot loop-behavioural loop-ss loop-ff loop-crossings
 .PHONY: dco tdc tdc-dither divider duty tail_dac tables resonator dco-ramp dco-mismatch-ss flow
-.PHONY: model-mismatch-ff tdc-imbalance layout tdc-balance
+.PHONY: model-mismatch-ff tdc-imbalance layout layout-plot tdc-balance
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -22,7 +22,7 @@ LOOP_RUN  := build/signoff/foscholder.sim.loop/spec
 LOOP_LOG  := $(LOOP_RUN)/loop/tt/command.log
 LOOP_SHOW := ^(deck [a-z0-9_]+|setting|tail calibration|start aim|start check|fit|loop):
 
-loop: setup
+loop: setup layout
 	@mkdir -p build; rm -f $(LOOP_LOG); status=0; \
 	signoff sim signoff/foscholder.toml loop --corner tt > build/loop-sim.log 2>&1 & sim=$$!; \
 	tail -F -n +1 --pid=$$sim $(LOOP_LOG) 2>/dev/null | grep --line-buffered -E '$(LOOP_SHOW)'; \
@@ -33,7 +33,7 @@ loop: setup
 	cat $(LOOP_RUN)/table.md; \
 	exit $$status
 
-loop-pilot: setup
+loop-pilot: setup layout
 	FOSCHOLDER_LOOP_CYCLES=10 signoff sim signoff/foscholder.toml loop --corner tt
 
 loop-behavioural: setup
@@ -45,7 +45,7 @@ loop-behavioural: setup
 # tt. Each corner has its own run folder, so the two targets can run at once.
 CORNER_RUNS := build/loop_corners
 
-loop-ss loop-ff: setup
+loop-ss loop-ff: setup layout
 	@corner=$(@:loop-%=%); out=$(CORNER_RUNS)/$$corner; status=0; \
 	FOSCHOLDER_LOOP_WHOLE=1 signoff sim signoff/foscholder.toml loop --corner $$corner \
 	    --out $$out || status=$$?; \
@@ -61,7 +61,7 @@ CROSSINGS := "slow_cold ss --at temp=-40" \
              "fast_hot_low_supply ff --at temp=125 --at vdd=1.71" \
              "fast_slow_coil ff --at qcoil=10"
 
-loop-crossings: setup
+loop-crossings: setup layout
 	@status=0; for crossing in $(CROSSINGS); do \
 	    set -- $$crossing; name=$$1; corner=$$2; shift 2; \
 	    signoff sim signoff/foscholder.toml loop --corner $$corner "$$@" \
@@ -75,7 +75,7 @@ loop-crossings: setup
 # mismatch samples at ss and 125 C.
 DCO_RUNS := build/dco_records
 
-dco-ramp: setup
+dco-ramp: setup layout
 	@status=0; for corner in tt ss ff; do \
 	    out=$(DCO_RUNS)/ramp_$$corner; \
 	    signoff sim signoff/foscholder.toml dco_ramp --corner $$corner --at temp=-40,27,125 \
@@ -85,7 +85,7 @@ dco-ramp: setup
 	    done; \
 	done; exit $$status
 
-dco-mismatch-ss: setup
+dco-mismatch-ss: setup layout
 	@out=$(DCO_RUNS)/mismatch_ss; status=0; \
 	signoff sim signoff/foscholder.toml dco --corner ss --at temp=125 --samples 3 -j 2 \
 	    --out $$out || status=$$?; \
@@ -104,7 +104,7 @@ dco-mismatch-ss: setup
 # limits) give the status of that step.
 MISMATCH_RUNS := build/model_mismatch_ff
 
-model-mismatch-ff: setup
+model-mismatch-ff: setup layout
 	@out=$(MISMATCH_RUNS); status=0; \
 	signoff sim signoff/foscholder.toml tdc --corner ff --samples 8 -j 3 --out $$out/tdc || status=$$?; \
 	FOSCHOLDER_MODEL_TDC_DRAWS=$(CURDIR)/$$out/tdc/spec/tdc \
@@ -115,7 +115,7 @@ model-mismatch-ff: setup
 	exit $$status
 
 # ---------------------------------------------------------------- tests
-test: setup pytest signoff
+test: setup pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -131,7 +131,7 @@ signoff:
 	done
 
 # ---------------------------------------------------------------- single benches at tt
-dco tdc divider duty tail_dac:
+dco tdc divider duty tail_dac: layout
 	signoff sim signoff/foscholder.toml $@ --corner tt
 
 # ---------------------------------------------------------------- controller through the flow
@@ -148,7 +148,7 @@ flow: setup
 # deck's dither parameter adds the run with both dither bits set.
 TDC_DITHER_RUN := build/tdc_dither
 
-tdc-dither: setup
+tdc-dither: setup layout
 	@status=0; signoff sim signoff/foscholder.toml tdc --corner tt --samples 0 --at dither=1 \
 	    --out $(TDC_DITHER_RUN) || status=$$?; \
 	grep -E '^dither_step_ps = ' $(TDC_DITHER_RUN)/spec/tdc/tt_dither_1.0/post.log || status=1; \
@@ -163,7 +163,7 @@ IMBALANCE_RUNS  := build/tdc_imbalance
 IMBALANCES      := balanced:0 feedback:2e-15 reference:-2e-15
 IMBALANCE_REACH := --at start=-120e-12 --at cycles=107
 
-tdc-imbalance: setup
+tdc-imbalance: setup layout
 	@status=0; folders=; for run in $(IMBALANCES); do \
 	    out=$(IMBALANCE_RUNS)/$${run%%:*}; folders="$$folders $$out"; \
 	    signoff sim signoff/foscholder.toml tdc --corner ss --samples 0 --at imbalance=$${run#*:} \
@@ -173,13 +173,18 @@ tdc-imbalance: setup
 	exit $$status
 
 # ---------------------------------------------------------------- TDC layout
-layout:
+# Every run of signoff/foscholder.toml and signoff/tdc.toml simulates the TDC
+# extracted from this GDS, which is built from source and never committed.
+layout: setup
 	$(PYTHON) layout/tdc.py build/gds/tdc.gds
 
 # Wire capacitance of every tap and mid of the extracted TDC
 tdc-balance: layout
 	signoff extract signoff/tdc.toml tdc
 	$(PYTHON) -m measure.tdc_balance build/extracted/tdc.spice
+
+layout-plot: layout
+	$(PYTHON) -m layout.plot build/gds/tdc.gds tdc doc/tdc_layout.png
 
 # ---------------------------------------------------------------- generators
 tables:
