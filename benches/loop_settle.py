@@ -62,6 +62,9 @@ def dco_divider(fit, delay, rise_time, frequency):
         "bphase vss phase i = (1 - v(held))*v(frequency)/32"
         f" + v(held)*({held_phase(delay, frequency):.6f} - v(phase))",
         "cphase phase vss 1n",
+        "* A DC path for the operating point, which found none for the bare integrator",
+        "* at ff with the extracted TDC. Its time constant is 1000 s.",
+        "rphase phase vss 1e12",
         "",
         "* fb rises at every whole phase",
         f"bfb fb_source vss v = v(vdd)*0.5*(1 + tanh({edge_gain(rise_time, frequency):.3f}"
@@ -85,6 +88,7 @@ def lock_monitor():
     return [
         f"bmonitor 0 lock_held i = 1e-4*{high} - (1 - {high})*v(lock_held)*10m",
         "cmonitor lock_held 0 1p",
+        "rmonitor lock_held 0 1e12",
     ]
 
 
