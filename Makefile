@@ -156,9 +156,10 @@ tdc-dither: setup layout
 
 # ---------------------------------------------------------------- TDC tap imbalance, out of CI
 # The tdc bench at ss with 2 fF more on every feedback tap, on every reference
-# tap, and on neither. The feedback load takes q0 below -90 ps at ss with the
-# estimated wire loads, beyond the CI sweep, so these runs start at -120 ps and
-# keep its end. signoff sim's status is passed on after the record is written.
+# tap, and on neither. The feedback load takes q0 to about -76 ps of pin error
+# at ss on the extracted TDC, the first point of the CI sweep, so these runs
+# start at -120 ps and keep its end. signoff sim's status, which fails where a
+# step passes 15 ps, is passed on after the record is written.
 IMBALANCE_RUNS  := build/tdc_imbalance
 IMBALANCES      := balanced:0 feedback:2e-15 reference:-2e-15
 IMBALANCE_REACH := --at start=-120e-12 --at cycles=107

@@ -205,6 +205,21 @@ With the 2/4 µm lines, the offset cell's second inverter drives a heavier tap 0
 
 The whole ff loop read its in-loop TDC zero at -7.95 ps against the tdc bench's -2.64 ps, and with the resized TDC at -7.59 ps against 5.02 ps. No drive of the bench differs from the loop's. A fine sweep with 0.25 ps bins puts the 3/4 threshold at 4.41 ps with the bench's drive and at 4.40 ps with a deck that drives the TDC from the real divider chain and reference buffer as the loop does. The in-loop figure is the midpoint of the gap between the dither-0 cycles on either side of the threshold, and after the start no such cycle read below code 4, so the figure is the middle of a 22 ps gap. Taking every cycle with its dither shift removed puts the threshold at 2.2 ps, which leaves about 2.2 ps (0.35 of a step) unexplained. The tdc bench's zero is itself only as fine as its 2 ps sweep bins. The estimate in measure/loop.py has not been changed yet.
 
+5.9 Extracted zero 23.5 ps off and cell 0 short
+-----------------------------------------------
+
+The first extracted TDC put its zero at +23.5 ps at tt and gave cell 0 an increment of 2 to 4 ps against about 8 ps for the others. The offset cell's 1/2 µm output inverter drove rt0, which carries about 9.4 fF of drawn wire against the 1.25 fF that the schematic had estimated, so the reference path ran about 30 ps late and the slow edge on rt0 slowed the first fast cell. The output inverter is now 2/4 µm like every other driver of a reference tap, and the zero was trimmed again with the offset cell's load, two fingers of 2.75 µm (about 4.5 ps a µm at tt).
+
+5.10 Extracted step below the schematic's
+-----------------------------------------
+
+The extracted step was 6.4 ps at tt and 7.8 ps at ss, where the schematic with its fan-out estimate of the wire had given about 10 and 12.3 ps. The estimate put 1.5 fF more on each feedback tap than on its reference twin, while the drawn taps are matched within 0.2 fF, so only the slow cell's load sets the step. That load is now two fingers of 2.7 µm in place of 4 µm (about 2.1 ps a µm at tt and 2.5 at ss). The wider devices added columns, which left fm0 0.42 fF and rt0 1.19 fF off their twins, and the dummy met2 was set again until the worst pair of taps differed by 0.08 fF and of mids by 0.06 fF (``make tdc-balance``).
+
+5.11 Input cell lost with the flat extracted TDC
+------------------------------------------------
+
+With the TDC's layout named in signoff/foscholder.toml, the loop bench stopped on an unknown subcircuit. Its start phase and the divider fixture load clk_ref and fb with the TDC's input cell alone, and the extracted netlist is flat, so tdc_input no longer existed. The input cell now has a file of its own (spice/tdc_input.sp), which the tdc schematic instantiates and the LVS of the drawn TDC reads.
+
 6. Controller and co-simulation
 ===============================
 
@@ -340,6 +355,11 @@ At one code at ff the DCO drifts 0.8 MHz between 9 to 15 ns and 54 to 60 ns afte
 ------------------------------------------
 
 ``make loop-pilot`` failed in its model comparison, which asked for 61 compared edges from an 11-edge run. The comparison window is now limited to the cycles run.
+
+7.14 Operating point lost at ff with the extracted TDC
+------------------------------------------------------
+
+With the extracted TDC, the settling run at ff stopped at its operating point: gmin and source stepping failed, and ngspice named the fitted divider's phase node as singular. The phase node and the lock monitor are bare integrators with no DC path, and with the schematic TDC gmin stepping had still found the point. Each now has 1 TΩ to ground, a time constant of 1000 s on the phase node's 1 nF and of 1 s on the monitor's 1 pF, and source stepping then finds the point.
 
 8. Benches and CI
 =================
