@@ -220,6 +220,17 @@ The extracted step was 6.4 ps at tt and 7.8 ps at ss, where the schematic with i
 
 With the TDC's layout named in signoff/foscholder.toml, the loop bench stopped on an unknown subcircuit. Its start phase and the divider fixture load clk_ref and fb with the TDC's input cell alone, and the extracted netlist is flat, so tdc_input no longer existed. The input cell now has a file of its own (spice/tdc_input.sp), which the tdc schematic instantiates and the LVS of the drawn TDC reads.
 
+5.12 INL over mismatch missed on the extracted TDC
+-------------------------------------------------
+
+On the extracted TDC the tdc bench's eight tt mismatch samples gave 0.37 to 1.22 LSB of INL, and sample 5 misses the 1 LSB row (CI trial of 03ac0a8). The extracted netlist orders its devices otherwise than the schematic, so each sample draws other values than before (as in 5.5). The nominal tt run already bows by 0.45 LSB (increments of 9.0, 8.3, 8.3, 12.0, 10.3, 10.5 and 11.9 ps from q0 up, read on the 2 ps grid), against 0.22 on the schematic, while ss and ff give 0.22 and 0.29 LSB. Three attempts are recorded:
+
+1. The TDC as drawn (offset cell's output inverter 2/4 µm, its load two fingers of 2.75 µm): nominal 0.45 LSB, samples 5, 6 and 8 at 1.22, 0.73 and 0.62 LSB.
+2. The offset cell's output inverter at 1/2 µm, as on the schematic before drawing, tried on the extracted netlist of the CI trial with the two widths edited and the same draws: nominal 0.24 LSB, samples 5 and 6 at 0.57 and 0.67 LSB, but the zero moved to +32.0 ps at tt, more than the offset cell's load can take back (about 4.5 ps a µm of its 5.5 µm). So the sharp edge on rt0 makes the bow, and a weaker driver there needs another trim of the zero.
+3. The series pull-up of the input cells at 8 µm in place of 5 µm, to sharpen ft0 in the same way, tried alike: nominal 0.52 LSB, samples 5, 6 and 8 at 0.83, 0.66 and 0.59 LSB, with the zero at +23.4 ps.
+
+Neither edited netlist was drawn or checked against the layout. The row stands in signoff/pending with its best figure on the drawn TDC, 1.22 LSB.
+
 6. Controller and co-simulation
 ===============================
 
