@@ -340,3 +340,23 @@ With the loop locked at every corner, its netlists, noise method, gain measureme
      - A filter sized by its corner alone leaves the resistor's own noise 8 dB above tank and pair, and a switch opened once at lock leaves the filter open at resume.
      - Size by C√R of about 1.3e-8 or more, and close the switch whenever the loop is not locked.
      - C√R of about 1.7e-8 at tt and 1.9e-8 at ss. tail_fast is high in every state but lock (tests/test_logic_sequencer.py and the logic bench against the twin). Row resume.
+
+8. Review of the repaired loop and the flow bench
+=================================================
+
+With the repaired loop locked at every corner, its records, the TDC's estimated loads and the flow bench were read against the runs, the TDC deck was run at ss with added tap loads, and the controller was timed through the stock flow. The finding covered so far is listed in the following table. The other findings of this review (J1, J2, J4 to J6 and Q1 to Q5) are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 36 30 22
+
+   * - No.
+     - Sev.
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - J3
+     - medium
+     - The TDC's step follows the balance of its tap loads, not their size. At ss, 4 fF on every line node moved the step from 9.78 to 10.06 ps, but 2 fF on each feedback tap alone gave about 14.0 ps and moved the zero 24 ps, so the tdc bench stopped on q0. Each feedback tap drives seven gates in its flop and d and db one each, yet the schematic estimated 2 fF of wire for both.
+     - Tap loads estimated from fan-out before drawing, a sweep that reads a 15 ps step with its zero moved 25 ps, and the taps of both lines drawn with matched wire.
+     - ``make tdc-imbalance`` (doc/tdc_imbalance_ss.rst), first on the schematic with fan-out loads at commit 367cd32 (step 12.26 ps, 8.07 ps with 2 fF on every reference tap and 16.52 ps on every feedback tap) and now on the extracted layout (12.35, 8.35 and 16.64 ps). ``make tdc-balance`` sums the extracted wire of each tap and mid pair (worst 0.08 fF apart). Row tdc_step_drawn in signoff/tdc.toml on the extracted TDC at tt, ss and ff, and the planted fault ft_tap_detour, every feedback tap drawn the long way round, which it catches at ss (16.06 ps). The row stands in signoff/pending only because the bench's reference buffer and divider stage are not drawn.

@@ -418,6 +418,11 @@ sta::max_fanout_violation_count ended OpenROAD with signal 11 on the routed cont
 
 With the same sample number the model bench's own TDC deck draws other device values than the tdc bench (checked on sample 3), so a model run with samples does not reproduce the tdc bench's mismatch draws. ``make model-mismatch-ff`` therefore passes each tdc bench run's thresholds to the model bench, which keeps its own dither step.
 
+8.6 CI above 180 CPU-minutes with the extracted TDC
+---------------------------------------------------
+
+The CI trials of 03ac0a8 and 46f2a62, each alone on the machine, summed 199.8 and 236.8 CPU-minutes of bench runs in signoff/foscholder.toml (and 7.5 more in signoff/tdc.toml in the second), against 139.1 for 629e496 on the schematic, and so miss the 180 that keep CI within 120 minutes on a 2-core machine. In the trial of 03ac0a8 the loop bench read 58.2 CPU-minutes (37.1 before), the tdc bench 28.5 (11.5), the model bench 28.9 (22.0), the dco bench 40.6 (36.0) and the flow 31.9 (23.8). A tdc run took about 63 CPU-s for 61 cycles in the trial of 629e496 (1.0 a cycle, schematic) and about 155 CPU-s for 90 cycles in the trial of 03ac0a8 (1.7 a cycle, extracted), so the wider sweep and the extracted netlist each add about half. A 10-cycle tt loop pilot read 907 CPU-s on the first extracted layout and 872 CPU-s on the schematic with its fan-out wire, run side by side. The flow and the dco bench, which the TDC does not touch, read 34 % and 13 % above the trial of 629e496, and every bench of the second trial read 13 to 25 % above the first, so much of the rise is the host. The whole tt loop, at 15.9 CPU-s a cycle against 12.9 in the trial of 23a4f17, is the largest share. No cut was tried yet.
+
 9. Loop model and phase noise
 =============================
 

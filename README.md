@@ -21,7 +21,7 @@ The controller brings the loop up from reset in steps: the bias, the DCO at mid 
 
 ## 1. Results
 
-The figures below come from the schematic (no block is drawn yet) and, for the loop rows of the model bench, from the edge-by-edge loop model with its blocks measured on the schematic at the corner. They come from a CI trial, `.ci/run` in a fresh clone of commit 629e496 with an empty HOME, which runs `signoff run signoff/foscholder.toml`. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
+The TDC is drawn, and every bench that holds it (tdc, loop and model) simulates its extracted netlist, with wiring capacitance and no wire resistance. Every other block is simulated from its schematic. The loop rows of the model bench come from the edge-by-edge loop model with its blocks measured at the corner, the TDC's thresholds on its extracted netlist. The figures come from a CI trial, `.ci/run` in a fresh clone of commit 46f2a62 with an empty HOME, which runs `signoff run signoff/foscholder.toml` and then `signoff run signoff/tdc.toml`. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -37,28 +37,30 @@ The figures below come from the schematic (no block is drawn yet) and, for the l
 | Mid-band calibrated swing, 3 mismatch samples (V) | | 0.697 to 0.722 | | | dco, tt samples 1 to 3 |
 | Coarse step over fine LSB | | 23.10 to 23.39 | 23.29 to 23.35 | 23.43 to 23.59 | dco, three temperatures |
 | Tail DAC worst step (LSB) | at most 0.5 (project row) | 0.015 | 0.022 | 0.013 | tail_dac, three temperatures, worst |
-| TDC step (ps) | at most 15 at ss | 7.81 | 9.78 | 6.34 | tdc, own temperature |
-| TDC INL (LSB) | at most 1 at ss | 0.23 | 0.19 | 0.27 | tdc, own temperature |
-| TDC step, 8 mismatch samples, worst (ps) | at most 15 | 8.67 | | | tdc, tt samples 1 to 8 |
-| TDC INL, 8 mismatch samples, worst (LSB) | at most 1 | 0.67 | | | tdc, tt samples 1 to 8 |
+| TDC step (ps) | at most 15 at ss | 10.04 | 12.02 | 8.07 | tdc, own temperature, extracted TDC |
+| TDC INL (LSB) | at most 1 at ss | 0.45 | 0.22 | 0.29 | tdc, own temperature, extracted TDC |
+| TDC step, 8 mismatch samples, worst (ps) | at most 15 | 10.65 | | | tdc, tt samples 1 to 8, extracted TDC |
+| TDC INL, 8 mismatch samples, worst (LSB) | at most 1 | 1.22 (missed) | | | tdc, tt samples 1 to 8, extracted TDC |
+| TDC step on the drawn TDC (ps) | at most 15 | 10.04 | 12.02 | 8.07 | tdc.toml, extracted TDC, reference buffer and divider stage on their schematics |
+| TDC area (µm²) | | 3213.1 | | | tdc.toml, LVS (193.5 x 16.6 µm) |
 | Divider highest frequency (GHz) | at least 3.6 (project row) | 4.0 | 4.0 | 4.0 | divider, three temperatures, swept to 4.0 GHz |
 | 1.6 GHz output duty (%) | 45 to 55 (project row) | 48.4 to 50.1 | 48.2 to 50.4 | 48.5 to 49.8 | duty, three temperatures |
 | 800 MHz output duty (%) | 45 to 55 (project row) | 49.6 to 50.2 | 49.4 to 50.0 | 49.7 to 50.2 | duty, three temperatures |
-| Closed loop locked on transistors | 1 at tt | 1 (lock at cycle 69) | | | loop, tt, until lock has held 20 cycles |
+| Closed loop locked on transistors | 1 at tt | 1 (lock at cycle 68) | | | loop, tt, until lock has held 20 cycles |
 | Settling run locked | 1 | 1 (cycle 68) | 1 (cycle 67) | 1 (cycle 67) | loop |
 | Ten transistor cycles count 32 | 1 | 1 | 1 | 1 | loop |
 | Ten transistor cycles correct with the right sign | 1 | 1 | 1 | 1 | loop |
-| Ten-cycle start, in TDC steps above the dithered zero (first code) | | 2.50 (6) | 2.50 (6) | 2.49 (6) | loop |
-| Model against transistors, phase step (%) | at most 20 | 10.52 | 8.80 | 10.32 | loop, model and schematic |
-| Closed-loop power, analog top (mW) | at most 30 at tt | 12.57 | | | loop, tt, the 20 cycles held in lock, tail code 11 |
+| Ten-cycle start, in TDC steps above the dithered zero (first code) | | 2.56 (6) | 2.55 (6) | 2.57 (6) | loop |
+| Model against transistors, phase step (%) | at most 20 | 16.52 | 12.02 | 12.28 | loop, model and transistors |
+| Closed-loop power, analog top (mW) | at most 30 at tt | 12.68 | | | loop, tt, the 20 cycles held in lock, tail code 11 |
 | DCO phase noise at 1 MHz (dBc/Hz, estimate) | | -123.4 | -122.3 | -124.5 | model, lock band, calibrated tail code |
-| Loop bandwidth (MHz) | 0.7 to 2.5 | 1.53 | 1.68 | 1.71 | model, in the measured gains |
-| Loop bandwidth over the TDC's eight mismatch draws (MHz) | 0.7 to 2.5 | | | 1.58 to 1.81 | model, make model-mismatch-ff (doc/model_mismatch_ff.rst), not CI |
-| Loaded Kp over 20 seeds (min to max /64, rms spread) | | 14 to 15, 3.4 % | 18 to 19, 2.4 % | 11 to 12, 3.0 % | model |
-| Jitter peaking (dB) | at most 1.5 | 0.78 | 0.47 | 0.84 | model, in the measured gains |
-| Integrated jitter, 10 kHz to 50 MHz (ps, estimate) | at most 2.5, stretch 2.0, at ss | | 1.52 | | model |
-| Cold start to lock (µs) | at most 40 | 34.24 | 34.35 | 34.82 | model, 8 start phases, calibration included |
-| Resume after standby and a 20 °C shift (µs) | at most 4 | 1.94 | 1.94 | 2.18 | model |
+| Loop bandwidth (MHz) | 0.7 to 2.5 | 1.52 | 1.66 | 1.92 | model, in the measured gains |
+| Loop bandwidth over the TDC's eight mismatch draws (MHz) | 0.7 to 2.5 | | | 1.58 to 1.81 | model, make model-mismatch-ff (doc/model_mismatch_ff.rst) on the TDC's schematic before it was drawn, not CI and not run again |
+| Loaded Kp over 20 seeds (min to max /64, rms spread) | | 13 to 14, 2.7 % | 13 to 14, 3.7 % | 11 to 12, 3.6 % | model |
+| Jitter peaking (dB) | at most 1.5 | 0.80 | 0.76 | 0.81 | model, in the measured gains |
+| Integrated jitter, 10 kHz to 50 MHz (ps, estimate) | at most 2.5, stretch 2.0, at ss | | 1.31 | | model |
+| Cold start to lock (µs) | at most 40 | 34.21 | 33.94 | 34.79 | model, 8 start phases, calibration included |
+| Resume after standby and a 20 °C shift (µs) | at most 4 | 2.23 | 2.34 | 2.15 | model |
 | Lock drops over a -40 to 125 °C ramp in 10 ms | 0 | 0 | 0 | 0 | model, ratio at 0.85, 1 and 1.15 times |
 | Failed logic cases | 0 | 0 | | | logic, 15 cases |
 | Reference out of range flagged | 1 | 1 | | | logic |
@@ -68,19 +70,23 @@ The figures below come from the schematic (no block is drawn yet) and, for the l
 | Setup slack at the slow and fast corner (ns) | at least 0 | -23.90, -4.23 (missed) | | | flow, ss_100C_1v60 and ff_n40C_1v95 |
 | Hold slack at the slow and fast corner (ns) | at least 0 | 0.329, 0.113 | | | flow |
 
-The own temperatures of the corners are 27 °C (tt), 125 °C (ss) and -40 °C (ff). The closed-loop power is the supply of the whole analog top, the reference buffer and amp_detect included, at the calibrated tail code. The controller's own power is not in it. The jitter and the DCO's phase noise are estimates: ngspice's devices are silent in a transient, so the DCO's phase noise comes from the impulse sensitivity function and `.noise` at the cycle's bias points, at every corner, and the loop model adds it as seeded noise at every corner. Tank and pair alone give -126.8, -124.2 and -129.2 dBc/Hz at 1 MHz at tt, ss and ff, so the filtered tail reference adds 1.9 dB at ss, 3.4 dB at tt and 4.7 dB at ff. The loop rows of the model are measured in the gains that the controller's twin measures and loads after a cold start (Kp 15/64 at tt, 19/64 at ss and 12/64 at ff, all with Ki 2^-9), with the TDC dither on as it is from reset.
+The own temperatures of the corners are 27 °C (tt), 125 °C (ss) and -40 °C (ff). The closed-loop power is the supply of the whole analog top, the reference buffer and amp_detect included, at the calibrated tail code. The controller's own power is not in it. The jitter and the DCO's phase noise are estimates: ngspice's devices are silent in a transient, so the DCO's phase noise comes from the impulse sensitivity function and `.noise` at the cycle's bias points, at every corner, and the loop model adds it as seeded noise at every corner. Tank and pair alone give -126.8, -124.2 and -129.2 dBc/Hz at 1 MHz at tt, ss and ff, so the filtered tail reference adds 1.9 dB at ss, 3.4 dB at tt and 4.7 dB at ff. The loop rows of the model are measured in the gains that the controller's twin measures and loads after a cold start (Kp 13/64 at tt, 14/64 at ss and 12/64 at ff, all with Ki 2^-9), with the TDC dither on as it is from reset.
 
-The closed loop on transistors at tt starts from the enabled operating point with the controller's start codes held from time zero, releases the divider on the fifth reference edge, and runs with the TDC dither on until lock has held 20 reference cycles, at most 130 after the release. The reference edges from the first compared one on are moved so that the first error is 2.5 TDC steps above the zero that the first cycle's dither sets (27.07 ps). Lock was declared at cycle 69 and held to the end of the run, with a final error of 9.51 ps over the last 20 cycles and an in-loop TDC zero of -1.35 ps. The lock transient of that run is plotted below, with the TDC code under the phase error.
+The closed loop on transistors at tt starts from the enabled operating point with the controller's start codes held from time zero, releases the divider on the fifth reference edge, and runs with the TDC dither on until lock has held 20 reference cycles, at most 130 after the release. The reference edges from the first compared one on are moved so that the first error is 2.5 TDC steps above the zero that the first cycle's dither sets (28.49 ps). Lock was declared at cycle 68 and held to the end of the run, with a final error of 10.69 ps over the last 20 cycles and an in-loop TDC zero of +1.76 ps. The lock transient of that run is plotted below, with the TDC code under the phase error.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
-The phase noise of the loop model at ss, by source, is plotted below (model bench at ss, blocks on the schematic). The plot is of one lock fraction, and the jitter row takes the worst of a sweep of the fraction.
+The phase noise of the loop model at ss, by source, is plotted below (model bench at ss, TDC extracted, other blocks on the schematic). The plot is of one lock fraction, and the jitter row takes the worst of a sweep of the fraction.
 
 ![Phase noise by source at ss](doc/phase_noise_ss.png)
 
-The loop at ss and ff and off the corners is described in doc/loop_corners.rst. The tail reference is now filtered by an RC with a bypass switch that the controller closes whenever the loop is not locked (doc/failures.rst, 2.8 and 9.2). amp_detect is sized for matching, so three tt mismatch samples calibrate the mid band to 0.697 to 0.722 V in the CI trial of section 1, where they gave 0.47 to 0.71 V before (2.7). The TDC's flops and lines are sized for matching and both TDC mismatch rows are met (5.6). The flow bench takes the controller through the stock OpenROAD flow on sky130hd (flow/, `make flow`) and times it at the slow and fast Liberty corners with a 5 % derate, each corner alone. The routed controller has no routing, DRC or antenna violation and meets hold, but it misses setup at both corners, so those two rows stand in signoff/pending (doc/failures.rst, 6.12). The flow's own `make lvs` target fails as installed, and no bench or check depends on it. Standby and the drawn TDC are not built yet and stand in signoff/pending.
+The loop at ss and ff and off the corners is described in doc/loop_corners.rst. The tail reference is now filtered by an RC with a bypass switch that the controller closes whenever the loop is not locked (doc/failures.rst, 2.8 and 9.2). amp_detect is sized for matching, so three tt mismatch samples calibrate the mid band to 0.697 to 0.722 V in the CI trial of section 1, where they gave 0.47 to 0.71 V before (2.7). The TDC's flops and lines are sized for matching (5.6). On the drawn TDC the step over mismatch is met, but sample 5 of the eight tt samples gives 1.22 LSB of INL, so the row tdc_inl_mismatch stands in signoff/pending with three recorded attempts (5.12). The flow bench takes the controller through the stock OpenROAD flow on sky130hd (flow/, `make flow`) and times it at the slow and fast Liberty corners with a 5 % derate, each corner alone. The routed controller has no routing, DRC or antenna violation and meets hold, but it misses setup at both corners, so those two rows stand in signoff/pending (doc/failures.rst, 6.12). The flow's own `make lvs` target fails as installed, and no bench or check depends on it. Standby is not built yet and stands in signoff/pending.
 
-Three planted faults show that the rows can fail. Each is a patch that the faults check applies to a copy of the project: a swapped sign of the integrator's move at a coarse swap (caught by the logic bench), the clock driver's skew put on the wrong device (caught by the 1.6 GHz duty row, 58.4 % at ss and 125 °C) and bit 3 of the tail mirror drawn at bit 1's width (caught by the tail DAC's step row, 7.7 LSB).
+The TDC is drawn by layout/tdc.py (gdstk), which writes build/gds/tdc.gds; `make test` builds it from source before `signoff run`, and the GDS is never committed. The eight stages are drawn alike by one loop, and dummy poly and met2 match every feedback tap and mid to its reference twin, within 0.08 fF for the taps and 0.06 fF for the mids in the extracted netlist (`make tdc-balance`). signoff/tdc.toml passes DRC (the kit's KLayout deck and Magic's rules), LVS (270 devices, 15 ports) and extraction (624.3 fF of wiring) on the 193.5 x 16.6 µm cell (3213.1 µm²). Its row tdc_step_drawn is met at tt, ss and ff (8.07 to 12.02 ps), but it stands in signoff/pending, because the reference buffer and divider stage that drive the TDC in its bench are not drawn. doc/tdc_imbalance_ss.rst records the step and zero at ss with 2 fF added on every feedback tap or every reference tap, on the extracted TDC. The layout is plotted below (`make layout-plot`).
+
+![Layout of the TDC](doc/tdc_layout.png)
+
+Four planted faults show that the rows can fail. Each is a patch that the faults check applies to a copy of the project: a swapped sign of the integrator's move at a coarse swap (caught by the logic bench), the clock driver's skew put on the wrong device (caught by the 1.6 GHz duty row, 58.4 % at ss and 125 °C) bit 3 of the tail mirror drawn at bit 1's width (caught by the tail DAC's step row, 7.7 LSB) and, in signoff/tdc.toml, every feedback tap of the TDC drawn the long way round over met3, about 1.9 fF more on each (caught by tdc_step_drawn, 16.06 ps at ss).
 
 ## 2. Use
 
@@ -91,9 +97,9 @@ make loop
 make test
 ```
 
-`.ci/run` calls `make test` and prints its own wall time. The CI trial of section 1 took 1468 s on 8 cores and ended SIGNOFF OPEN with the three planted faults caught, and the faults check's reruns took 58 s of wall time. Its bench runs printed 139.1 CPU-minutes, read while up to eight runs shared the cores, which is inside the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine. The same work reads up to about 16 % higher on a slower host (doc/failures.rst, 8.3). The loop bench takes the largest share (37.1 CPU-minutes), then the dco bench (36.0 for its 12 runs), the flow (23.8 on two threads), the model bench (22.0) and the tdc bench (11.5). `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
+`.ci/run` calls `make test`, which runs pytest, builds the TDC's GDS and runs `signoff run` on signoff/foscholder.toml and signoff/tdc.toml, and it prints its own wall time. The CI trial of section 1 took 3123 s on 8 cores, with nothing else running and without ../shared beside the clone, so the lock check was not applicable there (`signoff lock` passes in the project). Both configurations ended SIGNOFF OPEN, with the four planted faults caught, and pytest passed 791 tests. Its bench runs printed 236.8 CPU-minutes for signoff/foscholder.toml and 7.5 for signoff/tdc.toml, which misses the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine (doc/failures.rst, 8.6). A trial of 03ac0a8 with the same figures printed 199.8 for signoff/foscholder.toml. In the trial of section 1 the loop bench took the largest share (72.5 CPU-minutes), then the dco bench (45.9 for its 12 runs), the flow (36.1 on two threads), the model bench (35.9), the tdc bench (32.1) and the divider (11.6). `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
 
-Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (until lock has held 20 cycles, at most 130, at 9 to 12 CPU-seconds a cycle), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, `make tdc-dither` runs the tdc bench's dither sweep, and `make model-mismatch-ff` runs the model bench at ff with the thresholds of each of the tdc bench's eight mismatch draws and writes doc/model_mismatch_ff.rst. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
+Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (until lock has held 20 cycles, at most 130, at 9 to 12 CPU-seconds a cycle), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, `make tdc-dither` runs the tdc bench's dither sweep, and `make model-mismatch-ff` runs the model bench at ff with the thresholds of each of the tdc bench's eight mismatch draws and writes doc/model_mismatch_ff.rst. `make tdc-imbalance` runs the tdc bench at ss with 2 fF added on every feedback tap, on every reference tap and on neither, and writes doc/tdc_imbalance_ss.rst. `make tdc-balance` sums the extracted wire of every tap and mid of the two lines, and `make layout-plot` draws doc/tdc_layout.png from the built GDS. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
 
 ## 3. Sign-off
 
@@ -106,12 +112,13 @@ The sources are arranged as in the following table.
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the parents divider, clock_path and foscholder_analog |
+| layout/ | the TDC's layout script (gdstk) and the picture of a drawn cell |
 | rtl/ | the controller in SystemVerilog |
 | flow/ | the controller's configuration and constraints for the stock OpenROAD flow, and its timing script |
 | benches/ | ngspice decks, the command benches of the loop, the loop model and the logic (cocotb), and the d_cosim wrapper |
 | measure/ | the figures taken from bench waveforms |
 | model/ | the edge-by-edge loop model with the bit-true twin of the controller, the resonator calculation and the sizing-table generator |
 | tables/ | gm/ID, delay and MIM tables, generated by model/gmid_tables.py |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations of the clock generator and of the drawn TDC, locked limits and the pending list |
 | doc/ | design review, design failures and plots |
 | tests/ | pytest tests, with hand-written inputs in tests/cases/ and the planted faults in tests/faults/ |
