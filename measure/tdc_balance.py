@@ -1,27 +1,12 @@
 # ----------------------------------------------------------------------------
 # tdc_balance.py -- wire capacitance of the TDC taps and mids
 # ----------------------------------------------------------------------------
-import re
 import sys
 from collections import defaultdict
 
-from measure.waveform import MeasurementError, emit
+from measure.waveform import MeasurementError, emit, spice_number
 
 STAGES = 8
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
-
-
-def parse_value(word):
-    match = VALUE.match(word)
-    if not match:
-        raise MeasurementError(f"unparsed capacitance {word}")
-    suffix = match.group(2).lower()
-    if len(suffix) == 2 and suffix.endswith("f"):
-        suffix = suffix[0]
-    if suffix not in SCALE:
-        raise MeasurementError(f"unknown unit in {word}")
-    return float(match.group(1)) * SCALE[suffix]
 
 
 def net_capacitance(text):
@@ -34,7 +19,7 @@ def net_capacitance(text):
             continue
         if len(words) < 4:
             raise MeasurementError(f"line {number}: unparsed capacitor: {line.strip()}")
-        value = parse_value(words[3])
+        value = spice_number(words[3], unit="F")
         if value < 0:
             raise MeasurementError(f"line {number}: negative capacitance")
         first, second = words[1], words[2]

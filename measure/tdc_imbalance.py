@@ -7,26 +7,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-from measure.waveform import MeasurementError
+from measure.waveform import MeasurementError, spice_number
 
 FIGURES  = ("step_ps", "inl_lsb", "offset_ps")
 RUN_LINE = re.compile(r"\* run at (\w+), ([-\d.]+) V, ([-\d.]+) C")
-NUMBER   = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
 LIMITS   = Path(__file__).resolve().parents[1] / "signoff" / "foscholder.limits.toml"
-SCALES   = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 # ---------------------------------------------------------------- run files
-
-def spice_number(text):
-    """Value of a SPICE number such as 2e-15, -86p or 90."""
-    match = NUMBER.fullmatch(text.strip())
-    if match is None:
-        raise MeasurementError(f"{text!r} is not a number")
-    scale = SCALES[match[2].lower()] if match[2] else 1.0
-    return float(match[1]) * scale
-
 
 def deck_parameter(text, name):
     """Value of the last definition of a parameter in a deck, which ngspice uses."""

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -12,6 +13,29 @@ import numpy as np
 
 class MeasurementError(Exception):
     pass
+
+
+# ---------------------------------------------------------------- numbers
+
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[afpnumkgt])?", re.IGNORECASE)
+SPICE_SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+                "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text, unit=""):
+    """Value of a SPICE number such as 2e-15, -86p or 1.5Meg.
+
+    With a unit, the unit may follow the scale, as in 4fF for unit="F". As in
+    SPICE, a lone f is femto.
+    """
+    word = text.strip()
+    match = SPICE_NUMBER.fullmatch(word)
+    if match is None and unit and word.lower().endswith(unit.lower()):
+        match = SPICE_NUMBER.fullmatch(word[:-len(unit)])
+    if match is None:
+        raise MeasurementError(f"{text!r} is not a number")
+    scale = SPICE_SCALES[match[2].lower()] if match[2] else 1.0
+    return float(match[1]) * scale
 
 
 def run_folder():

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from measure.waveform import MeasurementError, crossings, process_cpu_seconds, read_table
+from measure.waveform import MeasurementError, crossings, process_cpu_seconds, read_table, spice_number
 
 
 def test_crossings_of_known_sine():
@@ -64,3 +64,17 @@ def test_process_cpu_counts_a_finished_child():
     before = process_cpu_seconds()
     subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
     assert process_cpu_seconds() - before > 0.01
+
+
+# ---------------------------------------------------------------- SPICE numbers
+
+@pytest.mark.parametrize("text, unit, value", [("4fF", "F", 4e-15), ("4f", "F", 4e-15), ("1.0245e-16", "F", 1.0245e-16),
+                                               ("3a", "", 3e-18), ("2.5MEG", "", 2.5e6), ("-7m", "", -7e-3)])
+def test_spice_number_scales_and_unit(text, unit, value):
+    assert spice_number(text, unit) == pytest.approx(value, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("text, unit", [("2ff", ""), ("4pX", "F"), ("fF", "F"), ("4 fF", "F"), ("", "F")])
+def test_garbled_spice_number_with_a_unit_fails(text, unit):
+    with pytest.raises(MeasurementError):
+        spice_number(text, unit)
