@@ -2,6 +2,7 @@
 # loop.py -- closed loop on transistors with the controller in d_cosim
 # ----------------------------------------------------------------------------
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -162,12 +163,25 @@ def kick(time):
     return f"ikick p1 p2 pulse(0 200u {time:.6e} 20p 20p 30p 1)"
 
 
+def save_line(written, stop_when=None):
+    """save of the vectors that the table and the stop condition read.
+
+    Without it ngspice keeps every node of the deck at every point, about 3,900
+    vectors and 4.7 GB for the 92 cycles of the whole loop at tt.
+    """
+    names = re.findall(r"[vi]\([^()]+\)", " ".join(list(written) + ([stop_when] if stop_when else [])))
+    if not names:
+        raise ValueError("a run that writes no vector")
+    return "save " + " ".join(dict.fromkeys(names))
+
+
 def control(stop, saved, table, stop_when=None):
     return "\n".join([
         f".tran {TIME_STEP:.4e} {stop:.4e} 0 {TIME_STEP:.4e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        save_line(saved, stop_when),
         *([stop_when] if stop_when else []),
         "run",
         f"wrdata {table} {' '.join(saved)}",
@@ -525,6 +539,7 @@ def settle_deck(environment, levels, fit, delay, rise, cycles=loop_settle.SETTLE
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=15",
+        save_line(saved, loop_settle.stop_line()),
         loop_settle.stop_line(),
         "run",
         f"wrdata {table} {' '.join(saved)}",

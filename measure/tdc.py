@@ -57,6 +57,11 @@ def cycle_codes(table, outputs):
     return np.array(errors), np.array(codes, dtype=bool), np.array(settle)
 
 
+def merged(*passes):
+    """Phase errors, codes and settling times of the cycles of every pass, in the passes' order."""
+    return tuple(np.concatenate(values) for values in zip(*passes))
+
+
 # ---------------------------------------------------------------- thresholds
 
 def thresholds(errors, codes, names=None):
@@ -83,6 +88,29 @@ def thresholds(errors, codes, names=None):
     if np.any(np.diff(result) <= 0):
         raise MeasurementError("thresholds are not in rising order from q0")
     return result
+
+
+def check_filled(first, errors, codes, names=None):
+    """Fail where an output turns on across an interval of the first pass left unread.
+
+    first holds the phase errors of the first pass, which reads every
+    coarse-th point of the grid. The second pass reads the points inside each
+    interval where the code changes, so every turn-on must lie between points
+    closer than the first pass's spacing.
+    """
+    first = np.sort(np.asarray(first, dtype=float))
+    if len(first) < 2:
+        raise MeasurementError("the first pass read fewer than two cycles")
+    spacing = float(np.median(np.diff(first)))
+    order = np.argsort(errors)
+    errors, codes = np.asarray(errors, dtype=float)[order], np.asarray(codes, dtype=bool)[order]
+    names = names or [f"q{stage}" for stage in range(codes.shape[1])]
+    for stage, name in enumerate(names):
+        for index in np.nonzero(codes[1:, stage] != codes[:-1, stage])[0]:
+            gap = errors[index + 1] - errors[index]
+            if gap > 0.6 * spacing:
+                raise MeasurementError(f"{name} turns on across {gap * 1e12:.1f} ps, an interval of the "
+                                       f"first pass ({spacing * 1e12:.1f} ps) that the second did not read")
 
 
 def linearity(levels):
@@ -113,9 +141,15 @@ def main():
         raise MeasurementError("SIGNOFF_DIR is not set")
     folder = Path(folder)
 
-    sweep = read_table(folder / "tdc_sweep.txt", ["time", "v(vdd)", "v(ref)", "v(fb)"] + OUTPUTS)
-    errors, codes, settle = cycle_codes(sweep, OUTPUTS)
+    # The first pass reads every coarse-th point of the grid, the second the
+    # points inside each interval of the first where the code changes.
+    names = ["time", "v(vdd)", "v(ref)", "v(fb)"] + OUTPUTS
+    first = read_table(folder / "tdc_sweep.txt", names)
+    fill = read_table(folder / "tdc_fill.txt", names)
+    first_cycles = cycle_codes(first, OUTPUTS)
+    errors, codes, settle = merged(first_cycles, cycle_codes(fill, OUTPUTS))
     levels = thresholds(errors, codes, OUTPUTS)
+    check_filled(first_cycles[0], errors, codes, OUTPUTS)
     step, inl = linearity(levels)
     offset = levels[ZERO_STAGE]
     emit("step_ps", step * 1e12)
@@ -124,12 +158,15 @@ def main():
     emit("valid_ns", float(np.max(settle)) * 1e9)
 
     # The dither run is made only on request (make tdc-dither).
+    # Both dither runs read the zero on one 0.5 ps grid, finer than the sweep's.
     if dither_requested():
         zero_output = [OUTPUTS[ZERO_STAGE]]
-        dither = read_table(folder / "tdc_dither.txt", ["time", "v(vdd)", "v(ref)", "v(fb)"] + zero_output)
-        dither_errors, dither_codes, _ = cycle_codes(dither, zero_output)
-        dither_offset = thresholds(dither_errors, dither_codes, zero_output)[0]
-        emit("dither_step_ps", (dither_offset - offset) / DITHER_CODE * 1e12)
+        zeros = []
+        for name in ("tdc_dither_zero.txt", "tdc_dither.txt"):
+            table = read_table(folder / name, ["time", "v(vdd)", "v(ref)", "v(fb)"] + zero_output)
+            dither_errors, dither_codes, _ = cycle_codes(table, zero_output)
+            zeros.append(thresholds(dither_errors, dither_codes, zero_output)[0])
+        emit("dither_step_ps", (zeros[1] - zeros[0]) / DITHER_CODE * 1e12)
 
     emit("cpu_s", cpu_seconds(folder / "ngspice_stat.txt"))
 

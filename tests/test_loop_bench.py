@@ -7,7 +7,7 @@ import pytest
 import math
 
 from benches.cosim.deck import OUTPUTS, coarse_lines, controller_subckt, fine_lines, start_levels
-from benches.loop import (REF_DELAY, REF_PERIOD, cpu_seconds, first_error, first_moved_edge,
+from benches.loop import (REF_DELAY, REF_PERIOD, cpu_seconds, save_line, first_error, first_moved_edge,
                           fit_deck, fit_segments, fitted_dco, frequency, lfsr_start, model_cycles,
                           near_codes, next_band, reference_source)
 from benches.loop_settle import dco_divider, edge_gain, held_phase, line_loads
@@ -281,3 +281,15 @@ def test_model_against_itself_agrees_and_a_shifted_dither_fails():
     transistors["dither"] = [3, 3, 2, 0, 1, 3, 2, 0, 1, 2, 4]
     with pytest.raises(MeasurementError):
         model_cycles(blocks(), 13, 23, 1808, transistors)
+
+
+# ---------------------------------------------------------------- saved vectors
+
+def test_save_line_holds_the_written_vectors_and_the_stop_condition():
+    line = save_line(["v(clk_ref)", "v(p1)-v(p2)", "i(vsupply)", "v(clk_ref)"], "stop when v(lock_held) > 20")
+    assert line == "save v(clk_ref) v(p1) v(p2) i(vsupply) v(lock_held)"
+
+
+def test_save_line_of_nothing_fails():
+    with pytest.raises(ValueError):
+        save_line(["time"])

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.tdc import cpu_seconds, cycle_codes, linearity, thresholds
+from measure.tdc import check_filled, cpu_seconds, cycle_codes, linearity, merged, thresholds
 from measure.waveform import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,7 +56,7 @@ def write_sweep(path, errors, codes, stop=None):
         signals[f"v(q{stage})"] = level_knots(ref_edges + 1e-9, codes[:, stage])
     stop = stop if stop is not None else ref_edges[-1] + 8e-9
     grid = sorted({time for knots in signals.values() for time, _ in knots if time < stop} | {stop})
-    grid = np.array(grid)
+    grid = np.unique(np.round(grid, 17))   # an fb edge on a ref edge gives one time twice
     columns = {"time": grid, "v(vdd)": np.full(len(grid), VDD)}
     for name, knots in signals.items():
         times, values = zip(*knots)
@@ -66,6 +66,15 @@ def write_sweep(path, errors, codes, stop=None):
         handle.write(" ".join(names) + "\n")
         for row in zip(*columns.values()):
             handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
+
+
+def two_passes(levels, start=-82, stop=80, grid=2, coarse=3):
+    """Phase errors of the bench's two passes over the grid, as its control section picks them."""
+    first = np.arange(start, stop + coarse * grid, coarse * grid) * PS
+    code = sweep_codes(levels, first).sum(axis=1)
+    fill = [first[index] + step * grid * PS for index in np.nonzero(code[1:] != code[:-1])[0]
+            for step in range(1, coarse)]
+    return first, np.array(fill)
 
 
 # ---------------------------------------------------------------- thresholds
@@ -139,6 +148,43 @@ def test_repeated_phase_error_fails():
     errors = np.array([-20, -10, -10, 0, 10, 20, 30, 40, 50]) * PS
     with pytest.raises(MeasurementError):
         thresholds(errors, sweep_codes(EVEN[:1], errors))
+
+
+# ---------------------------------------------------------------- two passes
+
+def test_two_passes_read_the_thresholds_of_the_whole_grid():
+    levels = EVEN + np.array([0.75, -1.0, 0.5, 0.75, -0.5, 1.0, 0.25, -0.75]) * PS
+    first, fill = two_passes(levels)
+    errors = np.concatenate([first, fill])
+    codes = sweep_codes(levels, errors)
+    whole = np.arange(-82, 86, 2) * PS
+    assert len(errors) < 0.6 * len(whole)
+    assert np.allclose(thresholds(errors, codes), thresholds(whole, sweep_codes(levels, whole)), atol=1e-3 * PS)
+    check_filled(first, errors, codes)
+
+
+@pytest.mark.parametrize("missing", [0, 5])
+def test_threshold_left_across_a_first_pass_interval_fails(missing):
+    first, fill = two_passes(EVEN + 0.75 * PS)
+    fill = np.delete(fill, [2 * missing, 2 * missing + 1])
+    errors = np.concatenate([first, fill])
+    with pytest.raises(MeasurementError, match=f"q{missing} turns on across 6.0 ps"):
+        check_filled(first, errors, sweep_codes(EVEN + 0.75 * PS, errors))
+
+
+def test_fill_check_needs_a_first_pass():
+    errors = np.arange(-82, 81, 2) * PS
+    with pytest.raises(MeasurementError):
+        check_filled(errors[:1], errors, sweep_codes(EVEN, errors))
+
+
+def test_merged_keeps_each_pass_in_order():
+    first = (np.array([1.0, 2.0]), np.array([[True], [False]]), np.array([3.0, 4.0]))
+    second = (np.array([5.0]), np.array([[True]]), np.array([6.0]))
+    errors, codes, settle = merged(first, second)
+    assert errors.tolist() == [1.0, 2.0, 5.0]
+    assert codes[:, 0].tolist() == [True, False, True]
+    assert settle.tolist() == [3.0, 4.0, 6.0]
 
 
 # ---------------------------------------------------------------- waveforms
@@ -220,12 +266,17 @@ def run_script(folder, dither=None):
                           capture_output=True, text=True)
 
 
-def write_sweep_run(folder, dither=True):
-    errors = np.arange(-82, 81, 2) * PS
+def write_sweep_run(folder, dither=True, fill=True):
     levels = EVEN + 0.75 * PS
-    write_sweep(folder / "tdc_sweep.txt", errors, sweep_codes(levels, errors))
+    first, second = two_passes(levels)
+    # Each pass begins with the cycle after power-up, which is not read.
+    first, second = np.r_[first[0] - 6 * PS, first], np.r_[first[0], second]
+    write_sweep(folder / "tdc_sweep.txt", first, sweep_codes(levels, first))
+    if fill:
+        write_sweep(folder / "tdc_fill.txt", second, sweep_codes(levels, second))
     if dither:
-        dither_errors = np.arange(-7, 17) * PS
+        dither_errors = (np.arange(-14, 34) * 0.5 + 0.25) * PS
+        write_sweep(folder / "tdc_dither_zero.txt", dither_errors, sweep_codes(levels, dither_errors))
         write_sweep(folder / "tdc_dither.txt", dither_errors, sweep_codes(levels + 7.5 * PS, dither_errors))
     (folder / "ngspice_stat.txt").write_text(stat_line(utime=4000, stime=200))
 
@@ -241,6 +292,14 @@ def test_script_prints_figures(tmp_path):
     assert float(figures["valid_ns"]) == pytest.approx(1.0, abs=0.002)
     assert float(figures["cpu_s"]) == pytest.approx(4200 / os.sysconf("SC_CLK_TCK"))
     assert "dither_step_ps" not in figures
+
+
+def test_script_fails_without_the_second_pass(tmp_path):
+    write_sweep_run(tmp_path, dither=False, fill=False)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "tdc_fill.txt" in result.stderr
+    assert "step_ps" not in result.stdout
 
 
 def test_script_ignores_a_dither_table_not_asked_for(tmp_path):
@@ -265,6 +324,26 @@ def test_script_with_dither_asked_fails_without_its_table(tmp_path):
     assert result.returncode != 0
     assert "dither_step_ps" not in result.stdout
     assert "cpu_s" not in result.stdout
+
+
+def test_script_with_dither_asked_fails_without_its_zero_table(tmp_path):
+    write_sweep_run(tmp_path)
+    (tmp_path / "tdc_dither_zero.txt").unlink()
+    result = run_script(tmp_path, dither="1")
+    assert result.returncode != 0
+    assert "dither_step_ps" not in result.stdout
+
+
+def test_script_reads_the_dither_step_between_its_own_runs(tmp_path):
+    write_sweep_run(tmp_path)
+    dither_errors = (np.arange(-14, 34) * 0.5 + 0.25) * PS
+    levels = EVEN + 2.75 * PS
+    write_sweep(tmp_path / "tdc_dither_zero.txt", dither_errors, sweep_codes(levels, dither_errors))
+    write_sweep(tmp_path / "tdc_dither.txt", dither_errors, sweep_codes(levels + 4.5 * PS, dither_errors))
+    result = run_script(tmp_path, dither="1")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["dither_step_ps"]) == pytest.approx(1.5, abs=0.01)
 
 
 def test_script_with_garbled_dither_setting_fails(tmp_path):

@@ -82,7 +82,7 @@ def test_record_of_known_runs_in_any_order(order):
     ]
     assert "step moves -4.000 and +4.500 ps and the zero +25.00 and -25.00 ps" in record
     assert "at ss (1.71 V, 125 °C) on the TDC's schematic" in record
-    assert "107 cycles from -120 ps" in record
+    assert "107 points of its 2 ps grid after -120 ps" in record
     assert "The step limit at ss is 15 ps, and the runs at +2 fF exceed it." in record
 
 
