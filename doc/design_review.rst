@@ -359,4 +359,4 @@ With the repaired loop locked at every corner, its records, the TDC's estimated 
      - medium
      - The TDC's step follows the balance of its tap loads, not their size. At ss, 4 fF on every line node moved the step from 9.78 to 10.06 ps, but 2 fF on each feedback tap alone gave about 14.0 ps and moved the zero 24 ps, so the tdc bench stopped on q0. Each feedback tap drives seven gates in its flop and d and db one each, yet the schematic estimated 2 fF of wire for both.
      - Tap loads estimated from fan-out before drawing, a sweep that reads a 15 ps step with its zero moved 25 ps, and the taps of both lines drawn with matched wire.
-     - ``make tdc-imbalance`` (doc/tdc_imbalance_ss.rst), first on the schematic with fan-out loads at commit 367cd32 (step 12.26 ps, 8.07 ps with 2 fF on every reference tap and 16.52 ps on every feedback tap) and now on the extracted layout (12.35, 8.35 and 16.64 ps). ``make tdc-balance`` sums the extracted wire of each tap and mid pair (worst 0.08 fF apart). Row tdc_step_drawn in signoff/tdc.toml on the extracted TDC at tt, ss and ff, and the planted fault ft_tap_detour, every feedback tap drawn the long way round, which it catches at ss (16.06 ps). The row stands in signoff/pending only because the bench's reference buffer and divider stage are not drawn.
+     - ``make tdc-imbalance`` (doc/tdc_imbalance_ss.rst), first on the schematic with fan-out loads at commit 367cd32 (step 12.26 ps, 8.07 ps with 2 fF on every reference tap and 16.52 ps on every feedback tap) and now on the extracted layout with the two-pass sweep of 957c565 (12.04, 8.36 and 16.61 ps; 12.35, 8.35 and 16.64 ps with the single pass of 46f2a62). ``make tdc-balance`` sums the extracted wire of each tap and mid pair (worst 0.08 fF apart). Row tdc_step_drawn in signoff/tdc.toml on the extracted TDC at tt, ss and ff, and the planted fault ft_tap_detour, every feedback tap drawn the long way round, which it catches at ss (16.35 ps in the CI trial of 957c565, 16.06 ps in that of 46f2a62). The row stands in signoff/pending only because the bench's reference buffer and divider stage are not drawn.

@@ -229,7 +229,7 @@ On the extracted TDC the tdc bench's eight tt mismatch samples gave 0.37 to 1.22
 2. The offset cell's output inverter at 1/2 µm, as on the schematic before drawing, tried on the extracted netlist of the CI trial with the two widths edited and the same draws: nominal 0.24 LSB, samples 5 and 6 at 0.57 and 0.67 LSB, but the zero moved to +32.0 ps at tt, more than the offset cell's load can take back (about 4.5 ps a µm of its 5.5 µm). So the sharp edge on rt0 makes the bow, and a weaker driver there needs another trim of the zero.
 3. The series pull-up of the input cells at 8 µm in place of 5 µm, to sharpen ft0 in the same way, tried alike: nominal 0.52 LSB, samples 5, 6 and 8 at 0.83, 0.66 and 0.59 LSB, with the zero at +23.4 ps.
 
-Neither edited netlist was drawn or checked against the layout. The row stands in signoff/pending with its best figure on the drawn TDC, 1.22 LSB.
+Neither edited netlist was drawn or checked against the layout. The row stands in signoff/pending with its best figure on the drawn TDC, 1.22 LSB. With the sweep in two passes (8.7) the same draws read 0.36 to 1.36 LSB, sample 5 at 1.36 LSB and the nominal tt run at 0.26 LSB, its zero one 2 ps bin higher (CI trial of 957c565).
 
 6. Controller and co-simulation
 ===============================
@@ -422,6 +422,23 @@ With the same sample number the model bench's own TDC deck draws other device va
 ---------------------------------------------------
 
 The CI trials of 03ac0a8 and 46f2a62, each alone on the machine, summed 199.8 and 236.8 CPU-minutes of bench runs in signoff/foscholder.toml (and 7.5 more in signoff/tdc.toml in the second), against 139.1 for 629e496 on the schematic, and so miss the 180 that keep CI within 120 minutes on a 2-core machine. In the trial of 03ac0a8 the loop bench read 58.2 CPU-minutes (37.1 before), the tdc bench 28.5 (11.5), the model bench 28.9 (22.0), the dco bench 40.6 (36.0) and the flow 31.9 (23.8). A tdc run took about 63 CPU-s for 61 cycles in the trial of 629e496 (1.0 a cycle, schematic) and about 155 CPU-s for 90 cycles in the trial of 03ac0a8 (1.7 a cycle, extracted), so the wider sweep and the extracted netlist each add about half. A 10-cycle tt loop pilot read 907 CPU-s on the first extracted layout and 872 CPU-s on the schematic with its fan-out wire, run side by side. The flow and the dco bench, which the TDC does not touch, read 34 % and 13 % above the trial of 629e496, and every bench of the second trial read 13 to 25 % above the first, so much of the rise is the host. The whole tt loop, at 15.9 CPU-s a cycle against 12.9 in the trial of 23a4f17, is the largest share. No cut was tried yet.
+
+8.7 Bench CPU timed alone, and the tdc sweep in two passes
+---------------------------------------------------------
+
+Timed alone on this machine, a 20-cycle tdc run at tt takes the same time points and Newton iterations on the extracted TDC as on its schematic (7,306 and 7,529 accepted points), so the extracted netlist does not slow the tdc deck. A 12.5-cycle loop deck at tt took 123.7 CPU-s with the extracted TDC and 116.3 with the schematic, 6 % more. The same decks read far more in the CI trial of 46f2a62: a tdc run 1.63 CPU-s a cycle against 1.35 alone, a dco corner run 247 CPU-s against 200, and the whole tt loop 20.9 CPU-s a cycle against 15.1 in a ``signoff sim`` of the loop bench at tt with only small runs beside it. Eight copies of the 12.5-cycle loop deck side by side read 1.27 times their time alone, and a 40-cycle loop deck beside six dco runs 1.17 times, so no load made here explains the rest of the rise in CI. The whole tt loop also costs more a cycle as it runs. Alone, copies of its deck stopped at 300 and 600 ns took 252 and 493 CPU-s, 8.2 CPU-s a cycle, while the whole run, which stops about 945 ns in once lock has held 20 cycles, took 1393 CPU-s in the ``signoff sim`` above, so its last 34 cycles took about 26 CPU-s each. Lock comes at cycle 68, about 700 ns in. The cause of the rise is not measured yet.
+
+Three cuts were made:
+
+- The tdc bench reads its 2 ps grid in two passes (benches/tdc.sp). The first reads every third point and one past the end, 31 cycles from -84 to +96 ps of source error; the second reads the two points inside each interval of the first whose code changes, 16 cycles at tt, ss, ff and tt sample 5. A run at tt took 60 CPU-s alone against about 125 for the 90-cycle pass. The control section now writes the fb clock as a PWL source, because a pulse train can only slip evenly. On one draw, against the whole grid read as the first passes of three runs started 2 ps apart, every threshold of the two passes lies within one bin (ff and tt sample 5). At ff the PWL puts the grid 0.7 ps from where the pulse train put it, so five thresholds moved by about 1.4 ps and the INL read 0.53 LSB against 0.29; at tt the zero read +1.48 ps against -0.79 ps, one bin. measure/tdc.py fails where a threshold is left across an interval of the first pass. ngspice's alter takes under 1000 words, so one run holds at most 61 cycles, and the deck stops with an error beyond that.
+- KLU in the tdc deck took 8 % less time over 20 cycles at tt. It was not kept before because it moved the INL by one bin (8.3); the two passes move the figures by as much.
+- The loop bench's decks save only the vectors that they write and that their stop condition reads. A 40-cycle loop deck kept about 3,900 vectors, 1.8 GB, and took 401 CPU-s alone; with the save it keeps 0.6 GB and took 375 CPU-s. The whole tt loop with the save gave the same lock cycle (68), power (12.68 mW) and model agreement (16.52 %) as the CI trial of 46f2a62.
+
+The comparisons above ran on copies of the deck assembled by hand, whose tt sample 5 drew other device values than signoff's run of the same sample (thresholds up to 7 ps from those of the CI trial of 46f2a62, where the nominal corners moved by at most a bin), while runs of one copy from three starts read every threshold within a bin of each other. signoff's own runs kept their draws: in the CI trial of 957c565 every tt sample read its step, INL and zero within a bin of the trial of 46f2a62, sample by sample.
+
+``make tdc-dither`` read the dither step against the sweep's zero, which is only as fine as a 2 ps bin, and gave 1.18 ps a unit with the two passes. It now reads both zeros on a 0.5 ps grid, without dither and with both bits set, and gives 1.91 ps a unit at tt on the extracted TDC (run of 957c565), near the 1.97 ps of the static-dither reading in 9.4.
+
+The CI trial of 957c565, alone on the machine with ../shared beside the clone, took 2275 s and summed 179.0 CPU-minutes of bench runs in signoff/foscholder.toml and 3.1 in signoff/tdc.toml, 182.1 in all, against 236.8 and 7.5 for 46f2a62. The tdc bench's eleven runs took 700 CPU-s against 1924, and signoff/tdc.toml's three 184 against 452. The loop bench's tt run took 1841 CPU-s against 2457, its whole-loop deck 1401 against 1924 (15.2 CPU-s a cycle against 20.9, and 1393 in the signoff sim above), and the dco bench 2453 against 2755. Those decks did not change but for the loop's saved vectors, so most of that is the host. Every figure outside the tdc bench, and the loop's tdc sweep, read as in the trial of 46f2a62. The sum is still 2.1 CPU-minutes over the 180 in all, and trials of the same work on this machine have differed by 13 to 25 %. The shares left are the loop bench (55.9 CPU-minutes, 30.7 of them in the tt run), the dco bench (40.9), the flow (31.3), the model bench (28.1), the tdc bench (11.7) and the divider (8.8). Not tried yet: the loop and model benches' own TDC sweep (six runs of 74 cycles) in two passes, about 3 CPU-minutes, and the cause of the whole loop's dearer cycles after about 600 ns.
 
 9. Loop model and phase noise
 =============================

@@ -21,7 +21,7 @@ The controller brings the loop up from reset in steps: the bias, the DCO at mid 
 
 ## 1. Results
 
-The TDC is drawn, and every bench that holds it (tdc, loop and model) simulates its extracted netlist, with wiring capacitance and no wire resistance. Every other block is simulated from its schematic. The loop rows of the model bench come from the edge-by-edge loop model with its blocks measured at the corner, the TDC's thresholds on its extracted netlist. The figures come from a CI trial, `.ci/run` in a fresh clone of commit 46f2a62 with an empty HOME, which runs `signoff run signoff/foscholder.toml` and then `signoff run signoff/tdc.toml`. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
+The TDC is drawn, and every bench that holds it (tdc, loop and model) simulates its extracted netlist, with wiring capacitance and no wire resistance. Every other block is simulated from its schematic. The loop rows of the model bench come from the edge-by-edge loop model with its blocks measured at the corner, the TDC's thresholds on its extracted netlist. The figures come from a CI trial, `.ci/run` in a fresh clone of commit 957c565 with an empty HOME, which runs `signoff run signoff/foscholder.toml` and then `signoff run signoff/tdc.toml`. Every figure outside the tdc bench read as in the trial of 46f2a62, whose tdc bench swept every point of its grid in one pass. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -37,11 +37,11 @@ The TDC is drawn, and every bench that holds it (tdc, loop and model) simulates 
 | Mid-band calibrated swing, 3 mismatch samples (V) | | 0.697 to 0.722 | | | dco, tt samples 1 to 3 |
 | Coarse step over fine LSB | | 23.10 to 23.39 | 23.29 to 23.35 | 23.43 to 23.59 | dco, three temperatures |
 | Tail DAC worst step (LSB) | at most 0.5 (project row) | 0.015 | 0.022 | 0.013 | tail_dac, three temperatures, worst |
-| TDC step (ps) | at most 15 at ss | 10.04 | 12.02 | 8.07 | tdc, own temperature, extracted TDC |
-| TDC INL (LSB) | at most 1 at ss | 0.45 | 0.22 | 0.29 | tdc, own temperature, extracted TDC |
-| TDC step, 8 mismatch samples, worst (ps) | at most 15 | 10.65 | | | tdc, tt samples 1 to 8, extracted TDC |
-| TDC INL, 8 mismatch samples, worst (LSB) | at most 1 | 1.22 (missed) | | | tdc, tt samples 1 to 8, extracted TDC |
-| TDC step on the drawn TDC (ps) | at most 15 | 10.04 | 12.02 | 8.07 | tdc.toml, extracted TDC, reference buffer and divider stage on their schematics |
+| TDC step (ps) | at most 15 at ss | 10.06 | 12.05 | 8.07 | tdc, own temperature, extracted TDC |
+| TDC INL (LSB) | at most 1 at ss | 0.26 | 0.19 | 0.29 | tdc, own temperature, extracted TDC |
+| TDC step, 8 mismatch samples, worst (ps) | at most 15 | 10.90 | | | tdc, tt samples 1 to 8, extracted TDC |
+| TDC INL, 8 mismatch samples, worst (LSB) | at most 1 | 1.36 (missed) | | | tdc, tt samples 1 to 8, extracted TDC |
+| TDC step on the drawn TDC (ps) | at most 15 | 10.06 | 12.05 | 8.07 | tdc.toml, extracted TDC, reference buffer and divider stage on their schematics |
 | TDC area (µm²) | | 3213.1 | | | tdc.toml, LVS (193.5 x 16.6 µm) |
 | Divider highest frequency (GHz) | at least 3.6 (project row) | 4.0 | 4.0 | 4.0 | divider, three temperatures, swept to 4.0 GHz |
 | 1.6 GHz output duty (%) | 45 to 55 (project row) | 48.4 to 50.1 | 48.2 to 50.4 | 48.5 to 49.8 | duty, three temperatures |
@@ -80,13 +80,13 @@ The phase noise of the loop model at ss, by source, is plotted below (model benc
 
 ![Phase noise by source at ss](doc/phase_noise_ss.png)
 
-The loop at ss and ff and off the corners is described in doc/loop_corners.rst. The tail reference is now filtered by an RC with a bypass switch that the controller closes whenever the loop is not locked (doc/failures.rst, 2.8 and 9.2). amp_detect is sized for matching, so three tt mismatch samples calibrate the mid band to 0.697 to 0.722 V in the CI trial of section 1, where they gave 0.47 to 0.71 V before (2.7). The TDC's flops and lines are sized for matching (5.6). On the drawn TDC the step over mismatch is met, but sample 5 of the eight tt samples gives 1.22 LSB of INL, so the row tdc_inl_mismatch stands in signoff/pending with three recorded attempts (5.12). The flow bench takes the controller through the stock OpenROAD flow on sky130hd (flow/, `make flow`) and times it at the slow and fast Liberty corners with a 5 % derate, each corner alone. The routed controller has no routing, DRC or antenna violation and meets hold, but it misses setup at both corners, so those two rows stand in signoff/pending (doc/failures.rst, 6.12). The flow's own `make lvs` target fails as installed, and no bench or check depends on it. Standby is not built yet and stands in signoff/pending.
+The loop at ss and ff and off the corners is described in doc/loop_corners.rst. The tail reference is now filtered by an RC with a bypass switch that the controller closes whenever the loop is not locked (doc/failures.rst, 2.8 and 9.2). amp_detect is sized for matching, so three tt mismatch samples calibrate the mid band to 0.697 to 0.722 V in the CI trial of section 1, where they gave 0.47 to 0.71 V before (2.7). The TDC's flops and lines are sized for matching (5.6). On the drawn TDC the step over mismatch is met, but sample 5 of the eight tt samples gives 1.36 LSB of INL (1.22 LSB in the trial of 46f2a62, one sweep bin apart), so the row tdc_inl_mismatch stands in signoff/pending with three recorded attempts (5.12). The tdc bench reads its 2 ps grid in two passes, every third point and then the two points inside each interval whose code changes, which reads every threshold within one bin of a pass over every point in about half the cycles (8.7). The flow bench takes the controller through the stock OpenROAD flow on sky130hd (flow/, `make flow`) and times it at the slow and fast Liberty corners with a 5 % derate, each corner alone. The routed controller has no routing, DRC or antenna violation and meets hold, but it misses setup at both corners, so those two rows stand in signoff/pending (doc/failures.rst, 6.12). The flow's own `make lvs` target fails as installed, and no bench or check depends on it. Standby is not built yet and stands in signoff/pending.
 
-The TDC is drawn by layout/tdc.py (gdstk), which writes build/gds/tdc.gds; `make test` builds it from source before `signoff run`, and the GDS is never committed. The eight stages are drawn alike by one loop, and dummy poly and met2 match every feedback tap and mid to its reference twin, within 0.08 fF for the taps and 0.06 fF for the mids in the extracted netlist (`make tdc-balance`). signoff/tdc.toml passes DRC (the kit's KLayout deck and Magic's rules), LVS (270 devices, 15 ports) and extraction (624.3 fF of wiring) on the 193.5 x 16.6 µm cell (3213.1 µm²). Its row tdc_step_drawn is met at tt, ss and ff (8.07 to 12.02 ps), but it stands in signoff/pending, because the reference buffer and divider stage that drive the TDC in its bench are not drawn. doc/tdc_imbalance_ss.rst records the step and zero at ss with 2 fF added on every feedback tap or every reference tap, on the extracted TDC. The layout is plotted below (`make layout-plot`).
+The TDC is drawn by layout/tdc.py (gdstk), which writes build/gds/tdc.gds; `make test` builds it from source before `signoff run`, and the GDS is never committed. The eight stages are drawn alike by one loop, and dummy poly and met2 match every feedback tap and mid to its reference twin, within 0.08 fF for the taps and 0.06 fF for the mids in the extracted netlist (`make tdc-balance`). signoff/tdc.toml passes DRC (the kit's KLayout deck and Magic's rules), LVS (270 devices, 15 ports) and extraction (624.3 fF of wiring) on the 193.5 x 16.6 µm cell (3213.1 µm²). Its row tdc_step_drawn is met at tt, ss and ff (8.07 to 12.05 ps), but it stands in signoff/pending, because the reference buffer and divider stage that drive the TDC in its bench are not drawn. doc/tdc_imbalance_ss.rst records the step and zero at ss with 2 fF added on every feedback tap or every reference tap, on the extracted TDC. The layout is plotted below (`make layout-plot`).
 
 ![Layout of the TDC](doc/tdc_layout.png)
 
-Four planted faults show that the rows can fail. Each is a patch that the faults check applies to a copy of the project: a swapped sign of the integrator's move at a coarse swap (caught by the logic bench), the clock driver's skew put on the wrong device (caught by the 1.6 GHz duty row, 58.4 % at ss and 125 °C) bit 3 of the tail mirror drawn at bit 1's width (caught by the tail DAC's step row, 7.7 LSB) and, in signoff/tdc.toml, every feedback tap of the TDC drawn the long way round over met3, about 1.9 fF more on each (caught by tdc_step_drawn, 16.06 ps at ss).
+Four planted faults show that the rows can fail. Each is a patch that the faults check applies to a copy of the project: a swapped sign of the integrator's move at a coarse swap (caught by the logic bench), the clock driver's skew put on the wrong device (caught by the 1.6 GHz duty row, 58.4 % at ss and 125 °C) bit 3 of the tail mirror drawn at bit 1's width (caught by the tail DAC's step row, 7.7 LSB) and, in signoff/tdc.toml, every feedback tap of the TDC drawn the long way round over met3, about 1.9 fF more on each (caught by tdc_step_drawn, 16.35 ps at ss).
 
 ## 2. Use
 
@@ -97,9 +97,9 @@ make loop
 make test
 ```
 
-`.ci/run` calls `make test`, which runs pytest, builds the TDC's GDS and runs `signoff run` on signoff/foscholder.toml and signoff/tdc.toml, and it prints its own wall time. The CI trial of section 1 took 3123 s on 8 cores, with nothing else running and without ../shared beside the clone, so the lock check was not applicable there (`signoff lock` passes in the project). Both configurations ended SIGNOFF OPEN, with the four planted faults caught, and pytest passed 791 tests. Its bench runs printed 236.8 CPU-minutes for signoff/foscholder.toml and 7.5 for signoff/tdc.toml, which misses the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine (doc/failures.rst, 8.6). A trial of 03ac0a8 with the same figures printed 199.8 for signoff/foscholder.toml. In the trial of section 1 the loop bench took the largest share (72.5 CPU-minutes), then the dco bench (45.9 for its 12 runs), the flow (36.1 on two threads), the model bench (35.9), the tdc bench (32.1) and the divider (11.6). `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
+`.ci/run` calls `make test`, which runs pytest, builds the TDC's GDS and runs `signoff run` on signoff/foscholder.toml and signoff/tdc.toml, and it prints its own wall time. The CI trial of section 1 took 2275 s on 8 cores, with nothing else running and ../shared beside the clone. Both configurations ended SIGNOFF OPEN, with the four planted faults caught and the lock check passed, and pytest passed 812 tests. Its bench runs printed 179.0 CPU-minutes for signoff/foscholder.toml and 3.1 for signoff/tdc.toml, 182.1 in all, which is 2.1 over the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine (doc/failures.rst, 8.6 and 8.7). The trial of 46f2a62 printed 236.8 and 7.5: since then the tdc bench reads its grid in two passes (1924 against 700 CPU-s for its eleven runs) and the loop bench's decks keep only the vectors they write, and the rest of the fall is the host, whose readings of the same work have differed by 13 to 25 % between trials. In the trial of section 1 the loop bench took the largest share (55.9 CPU-minutes, 30.7 of them in the tt run), then the dco bench (40.9 for its 12 runs), the flow (31.3 on two threads), the model bench (28.1), the tdc bench (11.7) and the divider (8.8). `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
 
-Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (until lock has held 20 cycles, at most 130, at 9 to 12 CPU-seconds a cycle), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, `make tdc-dither` runs the tdc bench's dither sweep, and `make model-mismatch-ff` runs the model bench at ff with the thresholds of each of the tdc bench's eight mismatch draws and writes doc/model_mismatch_ff.rst. `make tdc-imbalance` runs the tdc bench at ss with 2 fF added on every feedback tap, on every reference tap and on neither, and writes doc/tdc_imbalance_ss.rst. `make tdc-balance` sums the extracted wire of every tap and mid of the two lines, and `make layout-plot` draws doc/tdc_layout.png from the built GDS. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
+Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (until lock has held 20 cycles, at most 130, at 9 to 12 CPU-seconds a cycle), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, `make tdc-dither` reads the TDC's dither step at tt between two zeros on a 0.5 ps grid (1.91 ps a unit on the extracted TDC, doc/failures.rst 8.7), and `make model-mismatch-ff` runs the model bench at ff with the thresholds of each of the tdc bench's eight mismatch draws and writes doc/model_mismatch_ff.rst. `make tdc-imbalance` runs the tdc bench at ss with 2 fF added on every feedback tap, on every reference tap and on neither, and writes doc/tdc_imbalance_ss.rst. `make tdc-balance` sums the extracted wire of every tap and mid of the two lines, and `make layout-plot` draws doc/tdc_layout.png from the built GDS. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
 
 ## 3. Sign-off
 
