@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.cosim.deck import CODE_LINES, start_levels
+from benches.model import save_line
 from benches.tail_cal import calibrate_tail
 from measure.isf import device_density, flicker_sum, kick_shifts, read_noise_raw, sample_cycle
 from measure.waveform import MeasurementError, cpu_seconds, read_table
@@ -126,6 +127,7 @@ def transient(period, stop, saved, table):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        save_line(saved),
         "run",
         f"wrdata {table} {' '.join(saved)}",
         "shell cp /proc/$$/stat ngspice_stat.txt",

@@ -2,7 +2,6 @@
 # loop.py -- closed loop on transistors with the controller in d_cosim
 # ----------------------------------------------------------------------------
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ import numpy as np
 from benches import loop_settle
 from benches.cosim.build import build
 from benches.cosim.deck import CODE_LINES, PORTS, controller_subckt, start_levels, start_parameters
-from benches.model import measure_divider, measure_tdc
+from benches.model import measure_divider, measure_tdc, save_line
 from measure.loop import (average_power_mw, count_ok, fine_codes, in_loop_zero, in_steps,
                           lock_summary, periods_per_feedback, phase_errors, rise_time,
                           sampled_bits, settle_summary, sign_ok, start_aim, step_error_pct,
@@ -161,18 +160,6 @@ def kick(time):
     # Devices are silent in a transient, so a small differential charge
     # starts the tank. Its time sets the DCO phase for the whole run.
     return f"ikick p1 p2 pulse(0 200u {time:.6e} 20p 20p 30p 1)"
-
-
-def save_line(written, stop_when=None):
-    """save of the vectors that the table and the stop condition read.
-
-    Without it ngspice keeps every node of the deck at every point, about 3,900
-    vectors and 4.7 GB for the 92 cycles of the whole loop at tt.
-    """
-    names = re.findall(r"[vi]\([^()]+\)", " ".join(list(written) + ([stop_when] if stop_when else [])))
-    if not names:
-        raise ValueError("a run that writes no vector")
-    return "save " + " ".join(dict.fromkeys(names))
 
 
 def control(stop, saved, table, stop_when=None):

@@ -148,11 +148,24 @@ def schedule_sources(codes, changes):
     return lines
 
 
+def save_line(written, stop_when=None):
+    """save of the vectors that the table and the stop condition read.
+
+    Without it ngspice keeps every node of the deck at every point, about 3,900
+    vectors and 4.7 GB for the 92 cycles of the whole loop at tt (loop bench).
+    """
+    names = re.findall(r"[vi]\([^()]+\)", " ".join(list(written) + ([stop_when] if stop_when else [])))
+    if not names:
+        raise ValueError("a run that writes no vector")
+    return "save " + " ".join(dict.fromkeys(names))
+
+
 def control(stop, step, saved, table, maximum=None):
     return [f".tran {step:.4e} {stop:.4e} 0 {maximum or step:.4e}",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
+            save_line(saved),
             "run",
             f"wrdata {table} {' '.join(saved)}",
             "shell cp /proc/$$/stat ngspice_stat.txt",
