@@ -421,7 +421,7 @@ With the same sample number the model bench's own TDC deck draws other device va
 8.6 CI above 180 CPU-minutes with the extracted TDC
 ---------------------------------------------------
 
-The CI trials of 03ac0a8 and 46f2a62, each alone on the machine, summed 199.8 and 236.8 CPU-minutes of bench runs in signoff/foscholder.toml (and 7.5 more in signoff/tdc.toml in the second), against 139.1 for 629e496 on the schematic, and so miss the 180 that keep CI within 120 minutes on a 2-core machine. In the trial of 03ac0a8 the loop bench read 58.2 CPU-minutes (37.1 before), the tdc bench 28.5 (11.5), the model bench 28.9 (22.0), the dco bench 40.6 (36.0) and the flow 31.9 (23.8). A tdc run took about 63 CPU-s for 61 cycles in the trial of 629e496 (1.0 a cycle, schematic) and about 155 CPU-s for 90 cycles in the trial of 03ac0a8 (1.7 a cycle, extracted), so the wider sweep and the extracted netlist each add about half. A 10-cycle tt loop pilot read 907 CPU-s on the first extracted layout and 872 CPU-s on the schematic with its fan-out wire, run side by side. The flow and the dco bench, which the TDC does not touch, read 34 % and 13 % above the trial of 629e496, and every bench of the second trial read 13 to 25 % above the first, so much of the rise is the host. The whole tt loop, at 15.9 CPU-s a cycle against 12.9 in the trial of 23a4f17, is the largest share. No cut was tried yet.
+The CI trials of 03ac0a8 and 46f2a62, each alone on the machine, summed 199.8 and 236.8 CPU-minutes of bench runs in signoff/foscholder.toml (and 7.5 more in signoff/tdc.toml in the second), against 139.1 for 629e496 on the schematic, and so miss the 180 that keep CI within 120 minutes on a 2-core machine. In the trial of 03ac0a8 the loop bench read 58.2 CPU-minutes (37.1 before), the tdc bench 28.5 (11.5), the model bench 28.9 (22.0), the dco bench 40.6 (36.0) and the flow 31.9 (23.8). A tdc run took about 63 CPU-s for 61 cycles in the trial of 629e496 (1.0 a cycle, schematic) and about 155 CPU-s for 90 cycles in the trial of 03ac0a8 (1.7 a cycle, extracted), so the wider sweep and the extracted netlist each add about half. A 10-cycle tt loop pilot read 907 CPU-s on the first extracted layout and 872 CPU-s on the schematic with its fan-out wire, run side by side. The flow and the dco bench, which the TDC does not touch, read 34 % and 13 % above the trial of 629e496, and every bench of the second trial read 13 to 25 % above the first, so much of the rise is the host. The whole tt loop, at 15.9 CPU-s a cycle against 12.9 in the trial of 23a4f17, is the largest share. No cut was tried in those trials; 8.7 has the cuts made since.
 
 8.7 Bench CPU timed alone, and the tdc sweep in two passes
 ---------------------------------------------------------
@@ -438,7 +438,7 @@ The comparisons above ran on copies of the deck assembled by hand, whose tt samp
 
 ``make tdc-dither`` read the dither step against the sweep's zero, which is only as fine as a 2 ps bin, and gave 1.18 ps a unit with the two passes. It now reads both zeros on a 0.5 ps grid, without dither and with both bits set, and gives 1.91 ps a unit at tt on the extracted TDC (run of 957c565), near the 1.97 ps of the static-dither reading in 9.4.
 
-The CI trial of 957c565, alone on the machine with ../shared beside the clone, took 2275 s and summed 179.0 CPU-minutes of bench runs in signoff/foscholder.toml and 3.1 in signoff/tdc.toml, 182.1 in all, against 236.8 and 7.5 for 46f2a62. The tdc bench's eleven runs took 700 CPU-s against 1924, and signoff/tdc.toml's three 184 against 452. The loop bench's tt run took 1841 CPU-s against 2457, its whole-loop deck 1401 against 1924 (15.2 CPU-s a cycle against 20.9, and 1393 in the signoff sim above), and the dco bench 2453 against 2755. Those decks did not change but for the loop's saved vectors, so most of that is the host. Every figure outside the tdc bench, and the loop's tdc sweep, read as in the trial of 46f2a62. The sum is still 2.1 CPU-minutes over the 180 in all, and trials of the same work on this machine have differed by 13 to 25 %. The shares left are the loop bench (55.9 CPU-minutes, 30.7 of them in the tt run), the dco bench (40.9), the flow (31.3), the model bench (28.1), the tdc bench (11.7) and the divider (8.8). Not tried yet: the loop and model benches' own TDC sweep (six runs of 74 cycles) in two passes, about 3 CPU-minutes, and the cause of the whole loop's dearer cycles after about 600 ns.
+The CI trial of 957c565, alone on the machine with ../shared beside the clone, took 2275 s and summed 179.0 CPU-minutes of bench runs in signoff/foscholder.toml and 3.1 in signoff/tdc.toml, 182.1 in all, against 236.8 and 7.5 for 46f2a62. The tdc bench's eleven runs took 700 CPU-s against 1924, and signoff/tdc.toml's three 184 against 452. The loop bench's tt run took 1841 CPU-s against 2457, its whole-loop deck 1401 against 1924 (15.2 CPU-s a cycle against 20.9, and 1393 in the signoff sim above), and the dco bench 2453 against 2755. Those decks did not change but for the loop's saved vectors, so most of that is the host. Every figure outside the tdc bench read as in the trial of 46f2a62, the loop and model benches' own TDC sweeps included. That is 2.1 CPU-minutes over the 180 in all, and trials of the same work on this machine have differed by 13 to 25 %. The shares left are the loop bench (55.9 CPU-minutes, 30.7 of them in the tt run), the dco bench (40.9), the flow (31.3), the model bench (28.1), the tdc bench (11.7) and the divider (8.8). The model bench's decks and the DCO noise decks then got the same save as the loop's; run beside one other bench, the model bench at tt took 528 CPU-s against 574 in that trial and the loop bench at ss 634 against 678, with every figure the same. The CI trial of 73908fc, with those saves and otherwise the same work, took 2494 s and summed 183.8 and 3.5 CPU-minutes, 187.3 in all, with every figure as in the trial of 957c565: its model bench read 1794 CPU-s against 1688 and its whole-loop deck 1622 against 1401, so the host's spread from trial to trial is larger than the cut. Not tried yet: the loop and model benches' own TDC sweep (six runs of 74 cycles) in two passes, about 3 CPU-minutes, and the cause of the whole loop's dearer cycles after about 600 ns.
 
 9. Loop model and phase noise
 =============================

@@ -21,7 +21,7 @@ The controller brings the loop up from reset in steps: the bias, the DCO at mid 
 
 ## 1. Results
 
-The TDC is drawn, and every bench that holds it (tdc, loop and model) simulates its extracted netlist, with wiring capacitance and no wire resistance. Every other block is simulated from its schematic. The loop rows of the model bench come from the edge-by-edge loop model with its blocks measured at the corner, the TDC's thresholds on its extracted netlist. The figures come from a CI trial, `.ci/run` in a fresh clone of commit 957c565 with an empty HOME, which runs `signoff run signoff/foscholder.toml` and then `signoff run signoff/tdc.toml`. Every figure outside the tdc bench read as in the trial of 46f2a62, whose tdc bench swept every point of its grid in one pass. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
+The TDC is drawn, and every bench that holds it (tdc, loop and model) simulates its extracted netlist, with wiring capacitance and no wire resistance. Every other block is simulated from its schematic. The loop rows of the model bench come from the edge-by-edge loop model with its blocks measured at the corner, the TDC's thresholds on its extracted netlist. The figures come from a CI trial, `.ci/run` in a fresh clone of commit 73908fc with an empty HOME, which runs `signoff run signoff/foscholder.toml` and then `signoff run signoff/tdc.toml`. A trial of 957c565 read the same figures. Every figure outside the tdc bench read as in the trial of 46f2a62, whose tdc bench swept every point of its grid in one pass. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -97,7 +97,7 @@ make loop
 make test
 ```
 
-`.ci/run` calls `make test`, which runs pytest, builds the TDC's GDS and runs `signoff run` on signoff/foscholder.toml and signoff/tdc.toml, and it prints its own wall time. The CI trial of section 1 took 2275 s on 8 cores, with nothing else running and ../shared beside the clone. Both configurations ended SIGNOFF OPEN, with the four planted faults caught and the lock check passed, and pytest passed 812 tests. Its bench runs printed 179.0 CPU-minutes for signoff/foscholder.toml and 3.1 for signoff/tdc.toml, 182.1 in all, which is 2.1 over the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine (doc/failures.rst, 8.6 and 8.7). The trial of 46f2a62 printed 236.8 and 7.5: since then the tdc bench reads its grid in two passes (1924 against 700 CPU-s for its eleven runs) and the loop bench's decks keep only the vectors they write, and the rest of the fall is the host, whose readings of the same work have differed by 13 to 25 % between trials. In the trial of section 1 the loop bench took the largest share (55.9 CPU-minutes, 30.7 of them in the tt run), then the dco bench (40.9 for its 12 runs), the flow (31.3 on two threads), the model bench (28.1), the tdc bench (11.7) and the divider (8.8). `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
+`.ci/run` calls `make test`, which runs pytest, builds the TDC's GDS and runs `signoff run` on signoff/foscholder.toml and signoff/tdc.toml, and it prints its own wall time. The CI trial of section 1 took 2494 s on 8 cores, with nothing else running and ../shared beside the clone. Both configurations ended SIGNOFF OPEN, with the four planted faults caught and the lock check passed, and pytest passed 812 tests. Its bench runs printed 183.8 CPU-minutes for signoff/foscholder.toml and 3.5 for signoff/tdc.toml, 187.3 in all, which misses the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine (doc/failures.rst, 8.6 and 8.7). The trial of 957c565, whose decks kept every vector in the model bench, printed 179.0 and 3.1 (182.1), and the trial of 46f2a62 236.8 and 7.5. Since that trial the tdc bench reads its grid in two passes (about 700 against 1924 CPU-s for its eleven runs) and the loop and model benches keep only the vectors they write; the rest of the difference is the host, whose readings of the same work have differed by 13 to 25 % between trials. In the trial of section 1 the loop bench took the largest share (58.3 CPU-minutes, 34.1 of them in the tt run), then the dco bench (40.0 for its 12 runs), the flow (31.8 on two threads), the model bench (29.9), the tdc bench (11.6) and the divider (9.8). `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
 
 Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (until lock has held 20 cycles, at most 130, at 9 to 12 CPU-seconds a cycle), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, `make tdc-dither` reads the TDC's dither step at tt between two zeros on a 0.5 ps grid (1.91 ps a unit on the extracted TDC, doc/failures.rst 8.7), and `make model-mismatch-ff` runs the model bench at ff with the thresholds of each of the tdc bench's eight mismatch draws and writes doc/model_mismatch_ff.rst. `make tdc-imbalance` runs the tdc bench at ss with 2 fF added on every feedback tap, on every reference tap and on neither, and writes doc/tdc_imbalance_ss.rst. `make tdc-balance` sums the extracted wire of every tap and mid of the two lines, and `make layout-plot` draws doc/tdc_layout.png from the built GDS. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
 
