@@ -438,7 +438,7 @@ The comparisons above ran on copies of the deck assembled by hand, whose tt samp
 
 ``make tdc-dither`` read the dither step against the sweep's zero, which is only as fine as a 2 ps bin, and gave 1.18 ps a unit with the two passes. It now reads both zeros on a 0.5 ps grid, without dither and with both bits set, and gives 1.91 ps a unit at tt on the extracted TDC (run of 957c565), near the 1.97 ps of the static-dither reading in 9.4.
 
-The CI trial of 957c565, alone on the machine with ../shared beside the clone, took 2275 s and summed 179.0 CPU-minutes of bench runs in signoff/foscholder.toml and 3.1 in signoff/tdc.toml, 182.1 in all, against 236.8 and 7.5 for 46f2a62. The tdc bench's eleven runs took 700 CPU-s against 1924, and signoff/tdc.toml's three 184 against 452. The loop bench's tt run took 1841 CPU-s against 2457, its whole-loop deck 1401 against 1924 (15.2 CPU-s a cycle against 20.9, and 1393 in the signoff sim above), and the dco bench 2453 against 2755. Those decks did not change but for the loop's saved vectors, so most of that is the host. Every figure outside the tdc bench read as in the trial of 46f2a62, the loop and model benches' own TDC sweeps included. That is 2.1 CPU-minutes over the 180 in all, and trials of the same work on this machine have differed by 13 to 25 %. The shares left are the loop bench (55.9 CPU-minutes, 30.7 of them in the tt run), the dco bench (40.9), the flow (31.3), the model bench (28.1), the tdc bench (11.7) and the divider (8.8). The model bench's decks and the DCO noise decks then got the same save as the loop's; run beside one other bench, the model bench at tt took 528 CPU-s against 574 in that trial and the loop bench at ss 634 against 678, with every figure the same. The CI trial of 73908fc, with those saves and otherwise the same work, took 2494 s and summed 183.8 and 3.5 CPU-minutes, 187.3 in all, with every figure as in the trial of 957c565: its model bench read 1794 CPU-s against 1688 and its whole-loop deck 1622 against 1401, so the host's spread from trial to trial is larger than the cut. Not tried yet: the loop and model benches' own TDC sweep (six runs of 74 cycles) in two passes, about 3 CPU-minutes, and the cause of the whole loop's dearer cycles after about 600 ns.
+The CI trial of 957c565, alone on the machine with ../shared beside the clone, took 2275 s and summed 179.0 CPU-minutes of bench runs in signoff/foscholder.toml and 3.1 in signoff/tdc.toml, 182.1 in all, against 236.8 and 7.5 for 46f2a62. The tdc bench's eleven runs took 700 CPU-s against 1924, and signoff/tdc.toml's three 184 against 452. The loop bench's tt run took 1841 CPU-s against 2457, its whole-loop deck 1401 against 1924 (15.2 CPU-s a cycle against 20.9, and 1393 in the signoff sim above), and the dco bench 2453 against 2755. Those decks did not change but for the loop's saved vectors, so most of that is the host. Every figure outside the tdc bench read as in the trial of 46f2a62, the loop and model benches' own TDC sweeps included. That is 2.1 CPU-minutes over the 180 in all, and trials of the same work on this machine have differed by 13 to 25 %. The shares left are the loop bench (55.9 CPU-minutes, 30.7 of them in the tt run), the dco bench (40.9), the flow (31.3), the model bench (28.1), the tdc bench (11.7) and the divider (8.8). The model bench's decks and the DCO noise decks then got the same save as the loop's; run beside one other bench, the model bench at tt took 528 CPU-s against 574 in that trial and the loop bench at ss 634 against 678, with every figure the same. The CI trial of 73908fc, with those saves and otherwise the same work, took 2494 s and summed 183.8 and 3.5 CPU-minutes, 187.3 in all, with every figure as in the trial of 957c565: its model bench read 1794 CPU-s against 1688 and its whole-loop deck 1622 against 1401, so the host's spread from trial to trial is larger than the cut. A last trial of 5738c93, whose code is that of 73908fc, took 2989 s and summed 218.4 and 3.9 CPU-minutes (222.3) with every figure the same; in it pytest alone took 135 s against 97, and every bench read 15 to 20 % above the trial of 73908fc. Not tried yet: the loop and model benches' own TDC sweep (six runs of 74 cycles) in two passes, about 3 CPU-minutes, and the cause of the whole loop's dearer cycles after about 600 ns.
 
 9. Loop model and phase noise
 =============================
