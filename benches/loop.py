@@ -18,6 +18,7 @@ from measure.loop import (average_power_mw, count_ok, fine_codes, in_loop_zero, 
                           worst_figure, write_cycle_table, write_step_table)
 from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
 from model import controller as ctrl
+from model import sequencer as seq
 from model.blocks import Blocks, DcoTable, FitError
 from model.controller import Gains
 from model.loop import LoopModel
@@ -45,6 +46,7 @@ POWER_CYCLES  = min(LOCK_HOLD, CYCLES // 2)
 LOCK_COUNT    = 64
 TAIL_GUESS    = 12          # band search only, the middle of the codes the calibration picks
 SAMPLE_DELAY  = REF_PERIOD / 2
+FINE_DELAY    = 3 * REF_PERIOD / 4   # the fine code of the falling edge, settled on its lines
 FIT_BAND      = 13
 FIT_FINE      = (16, 48)    # band search
 FIT_SPAN      = 4           # final fit, fine codes either side of the lock code
@@ -57,7 +59,7 @@ TIME_STEP     = 1 / F_TARGET / 50
 SETTLE_STEP   = 25e-12      # no transistor DCO in the settling run
 FRACTION      = 4096
 STEP_WINDOW   = 60          # whole-loop cycles compared with the model, at most
-PRESET_SUMS   = 2           # fractions in the sigma-delta at the first compared edge
+RUN_EDGES     = 20          # reference edges from reset to RUN in the twin, at most
 
 # CPU-s a 10 ns reference cycle of simulated time, by deck, for the start
 # lines. Read from a 10-cycle pilot at tt (schematic, tail code 7) while
@@ -735,7 +737,7 @@ def model_blocks(folder, environment, fit, preset, tdc, temperature):
 
 
 def transistor_cycles(table, vdd, count):
-    """Error, TDC code, dither and the fine code set on each of count reference edges."""
+    """Error, TDC code and dither of each of count reference edges, and the fine code of its falling edge."""
     ref, errors = edges_and_errors(table, vdd)
     _, first = first_error(errors)
     ref, errors = ref[first:first + count], errors[first:first + count]
@@ -744,27 +746,46 @@ def transistor_cycles(table, vdd, count):
     return {"errors": errors,
             "codes": sampled_bits(table, TDC_LINES, ref + SAMPLE_DELAY, vdd / 2).sum(axis=1),
             "dither": sampled_bits(table, DITHER_LINES, ref, vdd / 2) @ np.array([1, 2]),
-            "fine": fine_codes(table, ref + SAMPLE_DELAY, vdd / 2)}
+            "fine": fine_codes(table, ref + FINE_DELAY, vdd / 2)}
+
+
+def released_core(band, preset, fraction):
+    """The controller's loop core on the reference edge where run rises, from the twin.
+
+    The twin runs from reset in preset mode as the cosim wrapper sets it, so
+    the sigma-delta's fraction sums and the pipeline stand as in the RTL.
+    """
+    parameters = seq.Parameters(preset_mode=1, preset_band=band, preset_fine=preset,
+                                preset_fraction=fraction, lock_count=LOCK_COUNT,
+                                div_reset_cycles=DIV_RESET, gain_measure=0, drift_track=0, dither_en=1)
+    twin = seq.Controller(parameters)
+    for _ in range(RUN_EDGES):
+        twin.edge()
+        if twin.state == seq.RUN:
+            core = twin.core.copy()
+            core[ctrl.BAND] = twin.band
+            return core
+        twin.drive(seq.Inputs())
+        twin.fall()
+    raise MeasurementError(f"the twin did not reach RUN within {RUN_EDGES} reference edges")
 
 
 def model_cycles(blocks, band, preset, fraction, transistors):
-    """The loop model run from the transistor run's codes, phase step and dither."""
+    """The loop model run from the transistor run's codes, phase step and dither.
+
+    The first compared edge is the one where run rises, so its falling edge
+    still applies the preset and the next one answers the TDC. The twin's
+    dither LFSR must stand where the transistor run's dither puts it.
+    """
     model = LoopModel(blocks, Gains(lock_count=LOCK_COUNT))
     state = model.start(band, preset, fraction, float(transistors["errors"][0]), gear="high")
+    state.controller = released_core(band, preset, fraction)
     seed = lfsr_start(transistors["dither"])
-    state.controller[ctrl.LFSR] = seed
-    state.controller[ctrl.DITHER] = seed & 3
-    # The sigma-delta has added the fraction on the two edges before the first
-    # compared one, and run rises on that edge, so it still applies the preset
-    # and only the next edge answers the TDC (codes 23, 23, 24 on reference
-    # edges 4 to 6 with 1808/4096 in the tt whole loop, schematic).
-    state.controller[ctrl.ACCUMULATOR] = (PRESET_SUMS * fraction) % FRACTION
-    count = len(transistors["errors"])
-    held = model.step(state, 1, run=False)
-    running = model.step(state, count - 1)
-    return {"errors": np.concatenate([held.errors, running.errors]),
-            "codes": np.concatenate([held.ones, running.ones]),
-            "fine": np.concatenate([held.fine, running.fine])}
+    if state.controller[ctrl.LFSR] != seed:
+        raise MeasurementError(f"the twin's dither LFSR stands at {state.controller[ctrl.LFSR]} on the "
+                               f"first compared edge, the transistor run's at {seed}")
+    trace = model.step(state, len(transistors["errors"]))
+    return {"errors": trace.errors, "codes": trace.ones, "fine": trace.fine}
 
 
 def write_comparison(path, transistors, model):

@@ -656,7 +656,7 @@ def fraction_sweep(blocks, gains, noise):
     band, _ = blocks.dco.lock_codes(F_TARGET, blocks.temperature)
     for fraction in LOCK_FRACTIONS:
         shifted = at_fraction(blocks, fraction)
-        model = LoopModel(shifted, gains)
+        model = LoopModel(shifted, gains, measured=True)
         fine = shifted.dco.fine_code(band, F_TARGET, shifted.temperature)
         output, _, ones = jitter_run(model, locked_state(model, band, fine, noise, quiet=True), noise)
         results[fraction] = integrated_jitter(output, REFERENCE_PERIOD, low, high, JITTER_SEGMENT)
@@ -789,7 +789,7 @@ def gain_spread(measured, locked, noise):
 def spread_bandwidths(blocks, band, fine, noise, loaded):
     """Bandwidth and peaking at the lowest and highest Kp of the seeds, a print and not a figure."""
     for label, (kp, ki) in (("lowest", min(loaded)), ("highest", max(loaded))):
-        model = LoopModel(blocks, dataclasses.replace(GAINS, kp_num=kp, ki_shift=ki))
+        model = LoopModel(blocks, dataclasses.replace(GAINS, kp_num=kp, ki_shift=ki), measured=True)
         locked = locked_state(model, band, fine, noise, quiet=True)
         bandwidth, peaking = bandwidth_and_peaking(*tone_sweep(model, locked, noise, show=False)[:2])
         print(f"gain spread: {label} Kp {kp}/64, Ki 2^-{ki}: bandwidth {bandwidth / 1e6:.3f} MHz, "
@@ -829,7 +829,7 @@ def draw_loops(blocks, noise, tail_codes, band, fine, draws):
             first_rise(run.lock, first)
             registers = measured_loop(run, f"gains with tdc draw {name}").controller.registers
             gains = dataclasses.replace(GAINS, kp_num=registers.kp_num, ki_shift=registers.ki_shift)
-            model = LoopModel(drawn, gains)
+            model = LoopModel(drawn, gains, measured=True)
             locked = locked_state(model, band, fine, noise, quiet=True)
             bandwidth, peaking = bandwidth_and_peaking(*tone_sweep(model, locked, noise, show=False)[:2])
         except (MeasurementError, SequenceError, drift.HandoverError) as error:
@@ -1013,7 +1013,7 @@ def main():
     # register defaults, so with no measured gains nothing is given here.
     swept = {}
     if gains is not None:
-        model = LoopModel(blocks, gains)
+        model = LoopModel(blocks, gains, measured=True)
         print(f"setting: Kp {gains.kp_num}/64, Ki 2^-{gains.ki_shift} as measured and loaded, "
               f"against defaults Kp {GAINS.kp_num}/64, Ki 2^-{GAINS.ki_shift}")
         locked = locked_state(model, band, fine, noise)

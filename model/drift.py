@@ -24,7 +24,8 @@ RATIO       = 9     # designed step, 1/16 LSB
 TRACK_EN    = 10
 DITHER_EN   = 11
 SWAPS       = 12    # swaps started, a count
-TRACK_SIZE  = 13
+ADJUST      = 13    # 2^-12 LSB, held through the swap cycle
+TRACK_SIZE  = 14
 
 TRACK, SWAP, RELOCK = seq.TRACK, seq.SWAP, seq.RELOCK
 
@@ -41,36 +42,18 @@ class HandoverError(ValueError):
 
 @njit(cache=False)
 def rise(core, track, gains, fine_low, fine_high):
-    """Rising edge in RUN with the gain known and no measurement running. Returns the fine code."""
-    error_half, near_zero, in_window, saturated = ctrl.tdc_decode(core[ctrl.SAMPLE])
-    high_gear = core[ctrl.HIGH_GEAR]
-    low_gear = core[ctrl.LOW_GEAR]
-    normal_gear = high_gear == 0 and low_gear == 0
+    """Rising edge in RUN with the gain known and no measurement running."""
+    _, _, in_window, saturated = ctrl.tdc_decode(core[ctrl.SAMPLE])
+    normal_gear = core[ctrl.HIGH_GEAR_R] == 0 and core[ctrl.LOW_GEAR_R] == 0
     lock = core[ctrl.LOCK]
     band = core[ctrl.BAND]
-    integrator_before = core[ctrl.INTEGRATOR]
-    swap = track[PHASE] == SWAP
+    integrator = core[ctrl.INTEGRATOR_R]
     lock_lost = track[LOCK_LAST] == 1 and lock == 0
 
-    # band and swap step
+    # band
     band_next = band
-    adjust = 0
-    if swap:
-        used = track[STEP] if track[STEP_VALID] else track[RATIO]
-        if track[SWAP_UP]:
-            band_next = (band + 1) & 0x1f
-            adjust = -(used << 8)
-        else:
-            band_next = (band - 1) & 0x1f
-            adjust = used << 8
-
-    # loop core
-    integrator, value = ctrl.loop_filter(integrator_before, error_half, saturated, high_gear,
-                                         low_gear, True, False, 0, 0, adjust, gains)
-    accumulator, code = ctrl.sigma_delta(core[ctrl.ACCUMULATOR], value)
-    high_next, low_next, count_next = ctrl.gear(high_gear, low_gear, core[ctrl.GEAR_COUNT], True,
-                                                swap or lock_lost, near_zero,
-                                                gains[ctrl.STAGE_COUNT])
+    if track[PHASE] == SWAP:
+        band_next = (band + 1) & 0x1f if track[SWAP_UP] else (band - 1) & 0x1f
 
     # flags set from the pulses registered at the edge before
     flags = track[FLAGS]
@@ -85,8 +68,10 @@ def rise(core, track, gains, fine_low, fine_high):
     # drift tracking
     track[LIMIT] = 0
     track[REJECT] = 0
-    fine = integrator_before >> ctrl.FRACTION
+    fine = integrator >> ctrl.FRACTION
     ready = track[TRACK_EN] == 1 and lock == 1 and normal_gear
+    step = track[STEP]
+    step_valid = track[STEP_VALID]
     if track[PHASE] == TRACK:
         if ready and fine > fine_high:
             if band == 31:
@@ -104,14 +89,14 @@ def rise(core, track, gains, fine_low, fine_high):
                 track[SWAPS] += 1
     elif track[PHASE] == SWAP:
         track[PHASE] = RELOCK
-        track[START_POINT] = integrator_before
+        track[START_POINT] = integrator
     elif track[PHASE] == RELOCK:
         if normal_gear:
             track[PHASE] = TRACK
             if track[SWAP_UP]:
-                moved = track[START_POINT] - integrator_before
+                moved = track[START_POINT] - integrator
             else:
-                moved = integrator_before - track[START_POINT]
+                moved = integrator - track[START_POINT]
             rounded = (moved + 128) >> 8
             if seq.STEP_MIN <= rounded <= seq.STEP_MAX:
                 track[STEP] = rounded & 0x3ff
@@ -121,26 +106,27 @@ def rise(core, track, gains, fine_low, fine_high):
     else:
         track[PHASE] = TRACK
 
-    ctrl.lock_detect(core, True, in_window, saturated, gains)
-    core[ctrl.INTEGRATOR] = integrator
-    core[ctrl.ACCUMULATOR] = accumulator
-    core[ctrl.CODE] = code
-    core[ctrl.HIGH_GEAR] = high_next
-    core[ctrl.LOW_GEAR] = low_next
-    core[ctrl.GEAR_COUNT] = count_next
+    track[ADJUST] = 0
+    if track[PHASE] == SWAP:
+        used = step if step_valid else track[RATIO]
+        track[ADJUST] = -(used << 8) if track[SWAP_UP] else used << 8
+
+    ctrl.rising_edge(core, gains, True)
     core[ctrl.BAND] = band_next
     track[LOCK_LAST] = lock
-    return code
 
 
 @njit(cache=False)
-def fall(core, track, word):
-    ctrl.falling_edge(core, word, track[DITHER_EN] == 1)
+def fall(core, track, gains, word):
+    """Falling edge of the loop core. Returns the new fine code."""
+    restart = track[PHASE] == SWAP or (track[LOCK_LAST] == 1 and core[ctrl.LOCK] == 0)
+    return ctrl.falling_edge(core, gains, word, track[DITHER_EN] == 1, True, False, restart, True,
+                             track[ADJUST], 0, -1, -1)
 
 
 @njit(cache=False)
 def record(core, track, row):
-    coarse, segments = ctrl.code_map(core[ctrl.BAND], core[ctrl.CODE])
+    coarse, segments = ctrl.code_map(core[ctrl.LINE_BAND], core[ctrl.CODE])
     row[0] = coarse
     row[1] = segments
     row[2] = core[ctrl.DITHER]
@@ -162,7 +148,7 @@ def replay(core, track, gains, fine_low, fine_high, words, rows):
     """Step one cycle a TDC word, recording the COLUMNS after each falling edge."""
     for cycle in range(len(words)):
         rise(core, track, gains, fine_low, fine_high)
-        fall(core, track, words[cycle])
+        fall(core, track, gains, words[cycle])
         record(core, track, rows[cycle])
 
 
@@ -171,16 +157,16 @@ def ramp_cycles(core, track, gains, fine_low, fine_high, dco, coefficients, thre
                 dither_step, latency, ref_times, temperatures, noise, lock, band, fine):
     """The locked loop round the edge-by-edge DCO, divider and TDC of model.loop."""
     for cycle in range(len(temperatures)):
-        code = rise(core, track, gains, fine_low, fine_high)
-        stop = ref_times[cycle + 1] + CODE_DELAY
-        frequency = dco_frequency(coefficients, core[ctrl.BAND], code, temperatures[cycle])
-        run_dco(dco, stop, frequency, noise[cycle], latency)
+        rise(core, track, gains, fine_low, fine_high)
+        falling = 0.5 * (ref_times[cycle] + ref_times[cycle + 1])
+        frequency = dco_frequency(coefficients, core[ctrl.LINE_BAND], core[ctrl.CODE],
+                                  temperatures[cycle])
+        run_dco(dco, falling + CODE_DELAY, frequency, noise[cycle], latency)
         error = nearest_edge(dco, ref_times[cycle])
         word = tdc_word(error, thresholds, dither_step, core[ctrl.DITHER])
-        fall(core, track, word)
         lock[cycle] = core[ctrl.LOCK]
-        band[cycle] = core[ctrl.BAND]
-        fine[cycle] = code
+        fine[cycle] = fall(core, track, gains, word)
+        band[cycle] = core[ctrl.LINE_BAND]
 
 
 # ---------------------------------------------------------------- handover
@@ -220,6 +206,7 @@ class Locked:
         self.track[RATIO] = registers.ratio if ratio is None else ratio
         self.track[TRACK_EN] = registers.track_en
         self.track[DITHER_EN] = registers.dither_en
+        self.track[ADJUST] = drift.adjust
         if not seq.STEP_MIN <= self.track[RATIO] <= seq.STEP_MAX:
             raise HandoverError(f"ratio {self.track[RATIO]} lies outside {seq.STEP_MIN} to {seq.STEP_MAX}")
 

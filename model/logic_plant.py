@@ -98,11 +98,12 @@ def load_setting(path):
 # ---------------------------------------------------------------- plant
 
 class Plant:
-    """DCO phase, divider and TDC, advanced one reference cycle at a time.
+    """DCO phase, divider and TDC, advanced half a reference cycle at a time.
 
-    Codes and enables take effect CODE_DELAY after the reference edge that
-    sets them. The divider's first feedback edge lands release_delay after
-    its release at the frequency of that moment, and every DIVIDE DCO cycles
+    Codes and enables take effect CODE_DELAY after the clock edge that sets
+    them, the enables on the rising edge and the code lines on the falling
+    one. The divider's first feedback edge lands release_delay after its
+    release at the frequency of that moment, and every DIVIDE DCO cycles
     after that.
     """
 
@@ -119,6 +120,9 @@ class Plant:
         self.frozen_band = None     # coarse bank held at one band
         self.trip_tail = setting.trip_tail
         self.frequency = 0.0
+
+    def kick(self):
+        """Start of a reference cycle, where a plant with phase noise adds it."""
 
     def advance(self, start, stop, band, fine, dco_en, div_rst, temperature):
         """Run from start + CODE_DELAY to stop + CODE_DELAY at the codes set at start.
@@ -208,25 +212,40 @@ class TwinLoop:
         self.temperature = setting.temperature
         self.outputs = controller.outputs(controller.pending)
 
+    def inside(self, now):
+        return sum(1 for rise in self.rises if now < rise < now + self.period)
+
     def step(self, pins):
         """One cycle on the bus, standby and rst_n of pins, with tdc_q, fb_edges and amp_ok from the plant."""
         now = self.cycle * self.period
+        middle = now + self.period / 2
         after = self.controller.edge()
-        band = bin(after["coarse_th"]).count("1")
-        segments = after["fine_seg"]
-        fine = 8 * bin(segments >> 3).count("1") + (segments & 7)
         temperature = self.temperature(self.cycle) if callable(self.temperature) else self.temperature
-        self.rises += self.plant.advance(now, now + self.period, band, fine, after["dco_en"],
+
+        # rising edge to falling edge, on the code lines of the falling edge before
+        self.plant.kick()
+        self.rises += self.plant.advance(now, middle, *line_codes(after), after["dco_en"],
                                          after["div_rst"], temperature)
         word = self.plant.word(now, self.armed, self.dither, self.period)
-        inside = sum(1 for rise in self.rises if now < rise < now + self.period)
-        self.rises = [rise for rise in self.rises if rise >= now + self.period]
-        self.controller.drive(Inputs(tdc_q=word, fb_edges=inside,
+        counted = self.inside(now)
+        self.controller.drive(Inputs(tdc_q=word, fb_edges=counted,
                                      amp_ok=self.plant.amp_ok(after["dco_en"], after["tail"]),
                                      standby=pins.standby, rst_n=pins.rst_n, psel=pins.psel,
                                      penable=pins.penable, pwrite=pins.pwrite, paddr=pins.paddr,
                                      pwdata=pins.pwdata))
         self.outputs = self.controller.fall()
+
+        # falling edge to the next rising edge, on the new code lines
+        self.rises += self.plant.advance(middle, now + self.period, *line_codes(self.outputs),
+                                         after["dco_en"], after["div_rst"], temperature)
+        self.controller.feedback(self.inside(now) - counted)
+        self.rises = [rise for rise in self.rises if rise >= now + self.period]
         self.armed, self.dither = self.outputs["tdc_arm"], self.outputs["tdc_dither"]
         self.cycle += 1
         return self.outputs
+
+
+def line_codes(outputs):
+    """Band and fine code on the coarse_th and fine_seg lines."""
+    segments = outputs["fine_seg"]
+    return bin(outputs["coarse_th"]).count("1"), 8 * bin(segments >> 3).count("1") + (segments & 7)

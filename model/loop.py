@@ -75,18 +75,23 @@ def tdc_word(error, thresholds, dither_step, dither):
 
 @njit(cache=False)
 def step_cycles(controller, dco, gains, coefficients, thresholds, dither_step, latency,
-                ref_times, temperatures, noise, run, dither_enable,
+                ref_times, temperatures, noise, run, dither_enable, measured,
                 errors, ones, fine, lock):
-    """Step len(temperatures) reference cycles. ref_times holds one edge more."""
+    """Step len(temperatures) reference cycles. ref_times holds one edge more.
+
+    The code of each falling edge reaches the DCO CODE_DELAY after it, so the
+    DCO runs up to the next falling edge on the code it has.
+    """
     for cycle in range(len(temperatures)):
-        code = ctrl.rising_edge(controller, gains, run)
-        stop = ref_times[cycle + 1] + CODE_DELAY
-        frequency = dco_frequency(coefficients, controller[ctrl.BAND], code, temperatures[cycle])
-        run_dco(dco, stop, frequency, noise[cycle], latency)
+        ctrl.rising_edge(controller, gains, run)
+        falling = 0.5 * (ref_times[cycle] + ref_times[cycle + 1])
+        frequency = dco_frequency(coefficients, controller[ctrl.LINE_BAND], controller[ctrl.CODE],
+                                  temperatures[cycle])
+        run_dco(dco, falling + CODE_DELAY, frequency, noise[cycle], latency)
 
         error = nearest_edge(dco, ref_times[cycle])
         word = tdc_word(error, thresholds, dither_step, controller[ctrl.DITHER])
-        ctrl.falling_edge(controller, word, dither_enable)
+        code = ctrl.falling_edge(controller, gains, word, dither_enable, run, False, False, measured)
 
         errors[cycle] = error
         count = 0
@@ -114,33 +119,41 @@ class Trace:
     """One entry a reference cycle."""
     errors: np.ndarray       # s, fb - ref at the TDC pins
     ones:   np.ndarray       # TDC code
-    fine:   np.ndarray       # fine code applied from this reference edge
+    fine:   np.ndarray       # fine code applied from this cycle's falling edge
     lock:   np.ndarray
     ref:    np.ndarray       # s, reference edges
 
 
 class LoopModel:
-    def __init__(self, blocks, gains):
+    """The loop round one controller core. measured is gain_valid, which sets the high gear's gains."""
+
+    def __init__(self, blocks, gains, measured=False):
         self.blocks = blocks
         self.gains = gains.array()
+        self.measured = bool(measured)
         self.coefficients = blocks.dco.packed()
         self.thresholds = np.ascontiguousarray(blocks.tdc.thresholds, dtype=np.float64)
 
     def frequency(self, band, fine, temperature):
         return float(dco_frequency(self.coefficients, band, fine, temperature))
 
-    def start(self, band, fine, fraction, start_error, temperature=None, gear="high", sample=None):
+    def start(self, band, fine, fraction, start_error, temperature=None, gear="high", sample=None,
+              run=True):
         """State at a reference edge (time zero) with the loop about to run from preset codes.
 
         The feedback edge of that reference edge lies start_error after it,
-        and the DCO has run at the preset code before it.
+        and the DCO has run at the preset code before it. The core's run is
+        already high, so its first falling edge answers sample, the word of
+        the edge before (by default the word of start_error). With run False
+        the core holds the preset instead.
         """
         temperature = self.blocks.temperature if temperature is None else temperature
-        controller = ctrl.preset_state(band, fine, fraction)
+        controller = ctrl.preset_state(band, fine, fraction, gains=self.gains)
         if gear == "normal":
             controller[ctrl.HIGH_GEAR] = 0
         elif gear != "high":
             raise ValueError(f"unknown gear {gear!r}")
+        ctrl.prime(controller, self.gains, run, self.measured)
         controller[ctrl.SAMPLE] = tdc_word(start_error, self.thresholds, self.blocks.tdc.dither_step, 0) \
             if sample is None else sample
         frequency = self.frequency(band, fine, temperature)
@@ -187,7 +200,7 @@ class LoopModel:
         lock = np.zeros(cycles, dtype=np.int64)
         step_cycles(state.controller, state.dco, self.gains, self.coefficients, self.thresholds,
                     float(self.blocks.tdc.dither_step), float(self.blocks.divider.latency),
-                    ref_times, temperatures, noise, bool(run), bool(dither),
+                    ref_times, temperatures, noise, bool(run), bool(dither), self.measured,
                     errors, ones, fine, lock)
         state.cycle += cycles
         return Trace(errors, ones, fine, lock, ref_times[:-1])

@@ -30,7 +30,8 @@ class SequenceError(ValueError):
 class NoisyPlant(Plant):
     """The logic bench's plant with the model's seeded DCO phase noise and a swing by band.
 
-    Each cycle's noise moves the DCO phase at the start of the cycle, which
+    Each cycle's noise moves the DCO phase at the start of the cycle (its
+    rising edge), which
     shifts every later feedback edge by that many DCO cycles. trip(band,
     temperature) is the lowest tail code at which amp_ok rises, and it is
     asked for only while calibrating() holds, so that the band search's
@@ -45,13 +46,19 @@ class NoisyPlant(Plant):
         self.calibrating = calibrating
         self.band = MID_BAND
         self.temperature = setting.temperature
+        self.noise_due = False
 
-    def advance(self, start, stop, band, fine, dco_en, div_rst, temperature):
+    def kick(self):
         if self.cycle >= len(self.noise):
             raise SequenceError(f"the phase noise record ends at cycle {len(self.noise)}")
-        if dco_en:
+        self.noise_due = True
+
+    def advance(self, start, stop, band, fine, dco_en, div_rst, temperature):
+        if self.noise_due and dco_en:
             self.phase += self.noise[self.cycle]
-        self.cycle += 1
+        if self.noise_due:
+            self.cycle += 1
+            self.noise_due = False
         self.band, self.temperature = band, temperature
         return super().advance(start, stop, band, fine, dco_en, div_rst, temperature)
 
@@ -125,11 +132,12 @@ class Run:
 def measure_limit(parameters=None):
     """Cycles after lock within which the gain is measured and loaded.
 
-    This allows the measurement's own cycles, its pipeline, 127 division
-    steps and 400 cycles for the gear to reach its normal stage.
+    This allows the measurement's own cycles, its pipeline and rounding
+    cycle, 127 division steps and 400 cycles for the gear to reach its normal
+    stage.
     """
     parameters = seq.Parameters() if parameters is None else parameters
-    return parameters.measure_cycles + seq.MEASURE_LAG + 128 + 400
+    return parameters.measure_cycles + seq.MEASURE_LAG + 1 + 128 + 400
 
 
 def reseeded(run, noise):

@@ -59,7 +59,7 @@ BAD_WRITE   = 1 << 6
 
 # ---------------------------------------------------------------- block phases
 GAP, OPEN, DRAIN, DECIDE = range(4)    # band search
-IDLE, MEASURE, SCALE     = range(3)    # gain measurement
+IDLE, MEASURE, SCALE, ROUND = range(4)  # gain measurement
 TRACK, SWAP, RELOCK      = range(3)    # drift tracking
 
 MID_FINE     = 32 << core.FRACTION
@@ -67,7 +67,7 @@ COUNT_TOP    = 0xfff
 STEP_MIN     = 128
 STEP_MAX     = 767
 MEASURE_SEED = 0x2d71                  # 15-bit perturbation LFSR
-MEASURE_LAG  = 3                       # edges from a sign to its product in the sum
+MEASURE_LAG  = 4                       # cycles from the earlier sign to its product in the sum
 
 OUTPUTS = ("coarse_th", "fine_seg", "tail", "tail_fast", "tdc_dither", "bias_en", "dco_en",
            "div_rst", "tdc_arm", "out_en", "lock", "band_fail", "cal_fail", "prdata", "pready")
@@ -80,12 +80,16 @@ class Parameters:
     # gain_nominal, which is separate from this Kp.
     kp_num:             int = 21
     ki_shift:           int = 9
-    high_gear_kp_shift: int = 2
-    high_gear_ki_shift: int = 4
-    low_gear_kp_shift:  int = 1
-    low_gear_ki_shift:  int = 2
+    high_kp_cold:       int = 3
+    high_ki_shift_cold: int = 3
+    high_kp:            int = 4
+    high_ki_shift:      int = 4
+    low_kp:             int = 2
+    low_ki_shift:       int = 2
+    sat_kp:             int = 4
+    sat_ki_shift:       int = 4
     gear_stage_count:   int = 16
-    sat_step:           int = 512
+    sat_step:           int = 1024
     drift_limit:        int = 4096
     loss_count:         int = 16
     div_reset_cycles:   int = 4
@@ -117,18 +121,18 @@ class Parameters:
 
     def __post_init__(self):
         cycles = self.measure_cycles
-        if cycles & (cycles - 1) or not 512 <= cycles <= 32768:
-            raise ValueError(f"measure_cycles {cycles} is not a power of two from 512 to 32768")
+        if cycles & (cycles - 1) or not 512 <= cycles <= 65536:
+            raise ValueError(f"measure_cycles {cycles} is not a power of two from 512 to 65536")
         if not 0 < self.kp_target < (1 << 14) - 2048:
             raise ValueError(f"kp_target {self.kp_target} does not fit the 14-bit remainder")
         if not 0 < self.gain_nominal < 1 << 12:
             raise ValueError(f"gain_nominal {self.gain_nominal} is not a 12-bit gain")
 
     def gains(self):
-        return core.Gains(self.kp_num, self.ki_shift, self.high_gear_kp_shift,
-                          self.high_gear_ki_shift, self.low_gear_kp_shift, self.low_gear_ki_shift,
-                          self.sat_step, self.gear_stage_count, self.lock_count,
-                          self.drift_limit, self.loss_count).array()
+        return core.Gains(self.kp_num, self.ki_shift, self.high_kp_cold, self.high_ki_shift_cold,
+                          self.high_kp, self.high_ki_shift, self.low_kp, self.low_ki_shift,
+                          self.sat_kp, self.sat_ki_shift, self.sat_step, self.gear_stage_count,
+                          self.lock_count, self.drift_limit, self.loss_count).array()
 
 
 @dataclass
@@ -272,7 +276,7 @@ class GainMeasure:
         self.count       = 0
         self.lfsr        = MEASURE_SEED
         self.bit_last    = 0
-        self.signs       = (0, 0, 0)
+        self.signs       = (0, 0, 0, 0, 0)
         self.error_last  = 0
         self.dither_last = 0
         self.sum         = 0
@@ -298,6 +302,7 @@ class Drift:
         self.step_valid  = 0
         self.limit       = 0
         self.reject      = 0
+        self.adjust      = 0     # 2^-12 LSB, held through the swap cycle
 
 
 def lfsr15_next(lfsr):
@@ -306,8 +311,13 @@ def lfsr15_next(lfsr):
 
 
 def measure_sum_bits(cycles):
-    """Width of the correlation sum, sized for 21 quarter steps on every cycle."""
-    return (21 * cycles).bit_length() + 1
+    """Width of the correlation sum, sized for 21 quarter steps on both signs every cycle."""
+    return (42 * cycles).bit_length() + 1
+
+
+def measure_shift(cycles):
+    """Right shift that takes the sum, K N, to K in 2^-9."""
+    return cycles.bit_length() - 10
 
 
 def gain_floor(parameters):
@@ -326,8 +336,10 @@ def gain_thresholds(parameters):
 class Controller:
     """foscholder_ctrl, one reference cycle a step.
 
-    The loop core (decode, filter, sigma-delta, gear, lock and dither) runs
-    through model.controller on its own register array.
+    The loop core (boundary registers, table, gear, update, code lines,
+    sample and dither on the falling edge, lock detection and the core's
+    copies on the rising edge) runs through model.controller on its own
+    register array.
     """
 
     def __init__(self, parameters=None):
@@ -355,12 +367,9 @@ class Controller:
         self.search        = BandSearch()
         self.measure       = GainMeasure(parameters)
         self.drift         = Drift()
-        self.core          = core.reset_state(0)
-        self.dither_sample = 0
+        self.core          = core.reset_state(0, parameters.kp_num, parameters.ki_shift)
         self.lock_last     = 0
         self.band          = 0
-        self.coarse_th     = 0
-        self.fine_seg      = 0
         self.tail          = 0
         self.pending       = Inputs()
 
@@ -385,20 +394,13 @@ class Controller:
         return 2 * self.measure_bit() - 1
 
     def measure_perturb(self):
-        """b[n] - b[n-1] in whole fine LSB, so the phase only toggles by one LSB."""
+        """b[n] - b[n-1] in half fine LSB, so the phase only toggles by half an LSB."""
         if self.measure.state != MEASURE:
             return 0
         return self.measure_bit() - self.measure.bit_last
 
     def measure_active(self):
         return int(self.measure.state != IDLE)
-
-    def adjust(self):
-        drift = self.drift
-        if drift.state != SWAP:
-            return 0
-        used = drift.step if drift.step_valid else self.registers.ratio
-        return -(used << 8) if drift.swap_up else used << 8
 
     def start_fine(self):
         registers = self.registers
@@ -416,7 +418,7 @@ class Controller:
             return registers.control_word()
         if paddr == STATUS:
             return (self.sequence.state << 8 | self.measure_active() << 6
-                    | state[core.HIGH_GEAR] << 5 | state[core.LOW_GEAR] << 4
+                    | state[core.HIGH_GEAR_R] << 5 | state[core.LOW_GEAR_R] << 4
                     | self.drift.step_valid << 3 | self.measure.gain_valid << 2
                     | self.sequence.run << 1 | state[core.LOCK])
         if paddr == FLAGS:
@@ -432,9 +434,9 @@ class Controller:
         if paddr == RATIO:
             return registers.fine_per_count << 16 | registers.ratio
         if paddr == CODES:
-            return self.amplitude.tail_code << 16 | state[core.CODE] << 8 | self.band
+            return self.amplitude.tail_code << 16 | state[core.CODE_R] << 8 | self.band
         if paddr == INTEGRATOR:
-            return int(state[core.INTEGRATOR])
+            return int(state[core.INTEGRATOR_R])
         if paddr == LOOP_GAIN:
             return self.measure.gain
         if paddr == STEP:
@@ -447,40 +449,24 @@ class Controller:
 
     def rising_edge(self, pins):
         registers, sequence, amplitude = self.registers, self.sequence, self.amplitude
-        search, measure, drift = self.search, self.measure, self.drift
+        search, drift = self.search, self.drift
         state = self.core
 
         off = sequence.state == OFF
-        error_half, near_zero, in_window, saturated = core.tdc_decode(state[core.SAMPLE])
-        high_gear, low_gear = int(state[core.HIGH_GEAR]), int(state[core.LOW_GEAR])
-        normal_gear = not high_gear and not low_gear
+        error_half, _, in_window, saturated = core.tdc_decode(state[core.SAMPLE])
+        normal_gear = not state[core.HIGH_GEAR_R] and not state[core.LOW_GEAR_R]
         lock = int(state[core.LOCK])
         run = sequence.run
-        swap = drift.state == SWAP
-        lock_lost = bool(self.lock_last and not lock and run)
-        hold = bool(sequence.keep)
 
-        # band and code lines
+        # band
         if off:
             band_next = registers.preset_band if registers.preset_mode else 16
         elif sequence.state == SEARCH:
             band_next = search.band
-        elif swap:
+        elif drift.state == SWAP:
             band_next = (self.band + (1 if drift.swap_up else -1)) & 0x1f
         else:
             band_next = self.band
-
-        # loop core
-        self.gains[core.KP_NUM] = registers.kp_num
-        self.gains[core.KI_SHIFT] = registers.ki_shift
-        self.gains[core.LOCK_COUNT] = registers.lock_count
-        integrator, value = core.loop_filter(state[core.INTEGRATOR], error_half, saturated,
-                                             high_gear, low_gear, bool(run), hold,
-                                             self.start_fine(), 0, self.adjust(), self.gains,
-                                             perturb=self.measure_perturb())
-        accumulator, code_next = core.sigma_delta(state[core.ACCUMULATOR], value)
-        gear = core.gear(high_gear, low_gear, state[core.GEAR_COUNT], bool(run),
-                         swap or lock_lost, near_zero, self.gains[core.STAGE_COUNT])
 
         # other blocks, from the registers before the edge
         following = {
@@ -492,13 +478,10 @@ class Controller:
             "registers": self.next_registers(pins, lock, run),
         }
 
-        core.lock_detect(state, bool(run), in_window, saturated, self.gains)
-        state[core.INTEGRATOR] = integrator
-        state[core.ACCUMULATOR] = accumulator
-        state[core.CODE] = code_next
-        state[core.HIGH_GEAR], state[core.LOW_GEAR], state[core.GEAR_COUNT] = gear
+        # lock detection and the core's copies
+        self.gains[core.LOCK_COUNT] = registers.lock_count
+        core.rising_edge(state, self.gains, bool(run))
 
-        self.coarse_th, self.fine_seg = (int(word) for word in core.code_map(band_next, code_next))
         self.tail = amplitude.tail_code
         self.band = band_next
         self.lock_last = lock
@@ -680,7 +663,7 @@ class Controller:
     def next_measure(self, off, run, lock, normal_gear, error_half):
         parameters = self.parameters
         cycles = parameters.measure_cycles
-        shift = cycles.bit_length() - 9
+        shift = measure_shift(cycles)
         old = self.measure
         new = copy.copy(old)
         new.error_last, new.dither_last = error_half, self.dither_sample
@@ -697,39 +680,46 @@ class Controller:
         if old.state == IDLE:
             if self.registers.measure_en and normal_gear and not old.gain_valid and not old.tried:
                 new.state, new.tried = MEASURE, 1
-                new.count, new.lfsr, new.signs, new.sum = 0, MEASURE_SEED, (0, 0, 0), 0
+                new.count, new.lfsr, new.signs, new.sum = 0, MEASURE_SEED, (0, 0, 0, 0, 0), 0
                 new.bit_last = 0
         elif old.state == MEASURE:
-            # b[k], applied on edge k as b[k] - b[k-1], offsets the phase of
-            # the feedback edge at k + 1. That edge's word is sampled on the
-            # next falling edge, decoded for edge k + 2, registered there and
-            # summed on k + 3. In the linear test loop (K = 0.25) the
-            # correlation reads 0.92 to 1.04 K at this lag, at most 0.07 K at
-            # lags 0, 1 and 3, and -0.07 to -0.11 K at lag 4, where the loop's
-            # own correction arrives.
+            # b[n] enters the core as an offset on the falling edge of cycle
+            # n, its table on the next one and the code on the one after, so
+            # the DCO moves half an LSB for one cycle from the middle of cycle
+            # n + 2. Half of that phase step reaches the feedback edge n + 3
+            # and the rest edge n + 4. The word of edge k is sampled on its
+            # falling edge, decoded for edge k + 1, registered there and
+            # summed on k + 2 with the signs of b[k - 3] and b[k - 4]. In the
+            # linear test loop (K of 0.15 to 0.4, 65,536 cycles) the
+            # correlation of e with each sign reads 0.23 to 0.29 K at those
+            # lags, at most 0.03 K at lags 0 to 2, and -0.02 to -0.08 K from
+            # lag 5 on, where the loop's own correction arrives.
             # The dither lowers the code by about d quarter steps, so the
             # product takes 2e + d, the error in quarter steps with the
-            # dither's known share added back, and the sum reads 2 K N.
+            # dither's known share added back, and the sum reads K N.
             # The second half repeats the first bits inverted, so a constant
             # e adds nothing. The dither still adds a few units under a stuck
             # TDC, which the gain floor rejects.
             quarters = 2 * old.error_last + old.dither_last
-            total = signed(old.sum + old.signs[2] * quarters, measure_sum_bits(cycles))
+            signs = old.signs[3] + old.signs[4]
+            total = signed(old.sum + signs * quarters, measure_sum_bits(cycles))
             new.sum = total
-            new.signs = (self.measure_sign(), old.signs[0], old.signs[1])
+            new.signs = (self.measure_sign(),) + old.signs[:4]
             new.bit_last = self.measure_bit()
             new.count = (old.count + 1) & ((cycles << 1) - 1)
             new.lfsr = MEASURE_SEED if old.count == cycles // 2 - 1 else lfsr15_next(old.lfsr)
             if old.count == cycles + MEASURE_LAG - 1:
-                gain = (total + (1 << shift >> 1)) >> shift
-                if gain >= gain_floor(parameters):
-                    new.state = SCALE
-                    new.divisor = gain & 0xfff
-                    new.remainder = (parameters.kp_target + (gain >> 1)) & 0x3fff
-                    new.quotient = 0
-                else:
-                    new.state = IDLE
-                    new.gain_fail = 1
+                new.state = ROUND
+        elif old.state == ROUND:
+            gain = (old.sum + (1 << shift >> 1)) >> shift
+            if gain >= gain_floor(parameters):
+                new.state = SCALE
+                new.divisor = gain & 0xfff
+                new.remainder = (parameters.kp_target + (gain >> 1)) & 0x3fff
+                new.quotient = 0
+            else:
+                new.state = IDLE
+                new.gain_fail = 1
         elif old.state == SCALE:
             if old.remainder >= old.divisor and old.quotient != 127:
                 new.remainder = (old.remainder - old.divisor) & 0x3fff
@@ -755,6 +745,7 @@ class Controller:
         new = copy.copy(old)
         new.limit = 0
         new.reject = 0
+        new.adjust = 0
         if off:
             new.state, new.step_valid = TRACK, 0
             return new
@@ -762,7 +753,7 @@ class Controller:
             new.state = TRACK
             return new
 
-        integrator = int(self.core[core.INTEGRATOR])
+        integrator = int(self.core[core.INTEGRATOR_R])
         fine = integrator >> core.FRACTION
         ready = self.registers.track_en and self.measure.gain_valid and lock and normal_gear
         if old.state == TRACK:
@@ -791,6 +782,11 @@ class Controller:
                     new.reject = 1
         else:
             new.state = TRACK
+
+        # adjust of the swap cycle, the designed or learned step toward the new band's code
+        if new.state == SWAP:
+            used = old.step if old.step_valid else self.registers.ratio
+            new.adjust = -(used << 8) if new.swap_up else used << 8
         return new
 
     def next_registers(self, pins, lock, run):
@@ -862,31 +858,48 @@ class Controller:
         self.pending = copy.copy(pins)
 
     def fall(self):
-        """Falling edge, which samples tdc_q, then the cycle's clk_fb edges."""
+        """Falling edge, which runs the loop core and samples tdc_q, then the cycle's clk_fb edges."""
         pins = self.pending
         if self.reset_n:
-            # keep the dither the sampled word was made with, before it steps
-            self.dither_sample = int(self.core[core.DITHER])
-            core.falling_edge(self.core, pins.tdc_q,
-                              bool(self.registers.dither_en or self.measure_active()))
-            for _ in range(pins.fb_edges):
-                self.counter.edge(self.search.window)
+            self.falling_edge(pins.tdc_q)
+            self.feedback(pins.fb_edges)
         return self.outputs(pins)
+
+    def falling_edge(self, word):
+        """The loop core's falling edge, its boundary registers taking the rising domain as it stands."""
+        registers, sequence, measure, drift = self.registers, self.sequence, self.measure, self.drift
+        self.gains[core.KP_NUM] = registers.kp_num
+        self.gains[core.KI_SHIFT] = registers.ki_shift
+        restart = drift.state == SWAP or self.lock_lost()
+        core.falling_edge(self.core, self.gains, word, bool(registers.dither_en or self.measure_active()),
+                          bool(sequence.run), bool(sequence.keep), restart, bool(measure.gain_valid),
+                          drift.adjust, self.measure_perturb(), self.start_fine(), self.band)
+
+    def feedback(self, edges):
+        """clk_fb edges of the present cycle, counted in the feedback domain."""
+        if self.reset_n:
+            for _ in range(edges):
+                self.counter.edge(self.search.window)
+
+    def lock_lost(self):
+        return bool(self.lock_last and not self.core[core.LOCK] and self.sequence.run)
 
     def outputs(self, pins):
         sequence = self.sequence
+        state = self.core
+        coarse, segments = core.code_map(state[core.LINE_BAND], state[core.CODE])
         return {
-            "coarse_th":  self.coarse_th,
-            "fine_seg":   self.fine_seg,
+            "coarse_th":  int(coarse),
+            "fine_seg":   int(segments),
             "tail":       self.tail,
-            "tail_fast":  1 - int(self.core[core.LOCK]),
-            "tdc_dither": int(self.core[core.DITHER]),
+            "tail_fast":  1 - int(state[core.LOCK]),
+            "tdc_dither": int(state[core.DITHER]),
             "bias_en":    sequence.bias_en,
             "dco_en":     sequence.dco_en,
             "div_rst":    sequence.div_rst,
             "tdc_arm":    sequence.tdc_arm,
             "out_en":     sequence.out_en,
-            "lock":       int(self.core[core.LOCK]),
+            "lock":       int(state[core.LOCK]),
             "band_fail":  self.registers.flags & 1,
             "cal_fail":   (self.registers.flags >> 1) & 1,
             "prdata":     self.prdata(pins.psel, pins.paddr & 0x3f),
@@ -906,6 +919,18 @@ class Controller:
     @property
     def integrator(self):
         return int(self.core[core.INTEGRATOR])
+
+    @property
+    def dither_sample(self):
+        return int(self.core[core.DITHER_SAMPLE])
+
+    @property
+    def coarse_th(self):
+        return (1 << int(self.core[core.LINE_BAND])) - 1
+
+    @property
+    def fine_seg(self):
+        return int(core.code_map(0, self.core[core.CODE])[1])
 
 
 def check(pins):

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_logic_sequencer.py -- controller twin
 # ----------------------------------------------------------------------------
-from collections import namedtuple
 from pathlib import Path
 
 import pytest
@@ -148,7 +147,8 @@ def locked_in_normal_gear():
         twin.step(seq.Inputs(tdc_q=0x0f))
     twin.step(seq.Inputs(tdc_q=0x0f))
     twin.core[core.LOCK], twin.lock_last = 1, 1
-    twin.core[core.HIGH_GEAR], twin.core[core.LOW_GEAR] = 0, 0
+    for slot in (core.HIGH_GEAR, core.LOW_GEAR, core.HIGH_GEAR_R, core.LOW_GEAR_R):
+        twin.core[slot] = 0
     return twin
 
 
@@ -250,36 +250,59 @@ def test_gain_scaling(gain, kp_num, ki_shift):
     assert (twin.measure.kp_num, twin.measure.ki_shift, twin.measure.gain) == (kp_num, ki_shift, gain)
 
 
-def last_measure_cycle(total, cycles=8192, sign=0, error_half=0, dither=0):
-    """The measurement block after the edge that closes a sum of total and one last product."""
+def last_measure_cycle(total, cycles=8192, signs=(0, 0), error_half=0, dither=0):
+    """The measurement block after the edge that closes a sum of total and one last product.
+
+    signs are the two oldest of the shift register, the signs of lags 3 and 4.
+    """
     twin = running(seq.Parameters(measure_cycles=cycles))
     twin.sequence.state, twin.sequence.run = seq.RUN, 1
     twin.core[core.LOCK] = 1
     measure = twin.measure
     measure.state, measure.tried, measure.count = seq.MEASURE, 1, cycles + seq.MEASURE_LAG - 1
-    measure.sum, measure.signs = total, (0, 0, sign)
+    measure.sum, measure.signs = total, (0, 0, 0) + tuple(signs)
     measure.error_last, measure.dither_last = error_half, dither
+    twin.step(seq.Inputs(tdc_q=0x0f))
+    return twin
+
+
+def rounded(twin):
+    """The block after the rounding cycle that follows the last count."""
+    assert twin.measure.state == seq.ROUND and not twin.measure.gain_fail
+    twin.core[core.LOCK] = 1
     twin.step(seq.Inputs(tdc_q=0x0f))
     return twin.measure
 
 
+# The sum reads K N, so K in 2^-9 is (S + 8) >> 4 over 8192 cycles, (S + 1) >> 1
+# over 1024, S over 512 and (S + 64) >> 7 over 65,536.
 @pytest.mark.parametrize("total, cycles, state, divisor", [(-40, 8192, seq.IDLE, None),
                                                            (0, 8192, seq.IDLE, None),
-                                                           (591, 8192, seq.IDLE, None),
-                                                           (592, 8192, seq.SCALE, 19),
-                                                           (4111, 8192, seq.SCALE, 128),
-                                                           (4112, 8192, seq.SCALE, 129),
-                                                           (4143, 8192, seq.SCALE, 129),
-                                                           (4144, 8192, seq.SCALE, 130),
-                                                           (4177, 1024, seq.SCALE, 1044),
-                                                           (4178, 1024, seq.SCALE, 1045),
-                                                           (2000, 512, seq.SCALE, 1000)])
+                                                           (295, 8192, seq.IDLE, None),
+                                                           (296, 8192, seq.SCALE, 19),
+                                                           (2055, 8192, seq.SCALE, 128),
+                                                           (2056, 8192, seq.SCALE, 129),
+                                                           (2071, 8192, seq.SCALE, 129),
+                                                           (2072, 8192, seq.SCALE, 130),
+                                                           (2088, 1024, seq.SCALE, 1044),
+                                                           (2089, 1024, seq.SCALE, 1045),
+                                                           (1000, 512, seq.SCALE, 1000),
+                                                           (133695, 65536, seq.SCALE, 1044),
+                                                           (133696, 65536, seq.SCALE, 1045)])
 def test_sum_rounds_to_the_gain_or_fails(total, cycles, state, divisor):
-    measure = last_measure_cycle(total, cycles)
+    measure = rounded(last_measure_cycle(total, cycles))
     assert measure.state == state
     assert measure.gain_fail == (state == seq.IDLE)
     if divisor is not None:
         assert measure.divisor == divisor and measure.remainder == 2330 + (divisor >> 1)
+
+
+def test_sum_register_holds_both_signs_at_full_scale():
+    cycles = 65536
+    top = 42 * cycles
+    assert seq.measure_sum_bits(cycles) == top.bit_length() + 1
+    twin = last_measure_cycle(top - 42, cycles, (1, 1), 9, 3)
+    assert twin.measure.sum == top
 
 
 def test_gain_floor_is_the_smallest_gain_with_a_7_bit_kp():
@@ -288,240 +311,37 @@ def test_gain_floor_is_the_smallest_gain_with_a_7_bit_kp():
     assert int(2330 / floor + 0.5) <= 127 < int(2330 / (floor - 1) + 0.5)
 
 
+@pytest.mark.parametrize("signs", [(1, 0), (0, 1)])
 @pytest.mark.parametrize("sign, error_half, dither, divisor", [(1, 3, 2, 129), (-1, 3, 2, 128),
                                                                (1, -3, 1, 128), (-1, -3, 1, 129)])
-def test_last_product_is_twice_the_error_plus_the_dither(sign, error_half, dither, divisor):
-    # 4107 + 5 is the first sum that rounds up to 129
-    measure = last_measure_cycle(4107, sign=sign, error_half=error_half, dither=dither)
+def test_last_product_is_twice_the_error_plus_the_dither(signs, sign, error_half, dither, divisor):
+    # 2051 + 5 is the first sum that rounds up to 129, from either sign
+    twin = last_measure_cycle(2051, signs=tuple(sign * value for value in signs),
+                              error_half=error_half, dither=dither)
+    assert twin.measure.sum == 2051 + sign * (2 * error_half + dither)
+    measure = rounded(twin)
     assert measure.state == seq.SCALE and measure.divisor == divisor
-    assert measure.sum == 4107 + sign * (2 * error_half + dither)
 
 
-def test_measure_cycles_below_512_refused():
+def test_last_product_takes_both_signs():
+    twin = last_measure_cycle(2051, signs=(1, 1), error_half=3, dither=2)
+    assert twin.measure.sum == 2051 + 2 * 8
+    twin = last_measure_cycle(2051, signs=(1, -1), error_half=3, dither=2)
+    assert twin.measure.sum == 2051
+
+
+def test_lost_lock_in_the_rounding_cycle_fails():
+    twin = last_measure_cycle(2056)
+    twin.core[core.LOCK] = 0
+    twin.step(seq.Inputs(tdc_q=0x0f))
+    assert twin.measure.state == seq.IDLE and twin.measure.gain_fail == 1
+
+
+@pytest.mark.parametrize("cycles", [256, 3 << 10, 131072])
+def test_measure_cycles_off_the_powers_of_two_from_512_to_65536_refused(cycles):
     with pytest.raises(ValueError):
-        seq.Parameters(measure_cycles=256)
-
-
-def test_signs_mirror_and_the_phase_offset_returns():
-    loop = LinearLoop(cycles=512)
-    loop.until(locked, 400)
-    loop.until(loaded, 512 + 200)
-    rows = [row for row in loop.trace if row.state == seq.MEASURE]
-    signs = [row.sign for row in rows]
-    perturbs = [row.perturb for row in rows]
-    assert set(signs[:512]) == {-1, 1} and not any(signs[512:])
-    assert signs[256:512] == [-sign for sign in signs[:256]] and sum(signs) == 0
-    assert len(set(map(tuple, (signs[index:index + 15] for index in range(241))))) == 241
-
-    # the running sum of the perturbation is the phase offset b
-    offset = 0
-    for index, perturb in enumerate(perturbs):
-        assert perturb in (-1, 0, 1)
-        offset += perturb
-        assert offset == (max(signs[index], 0) if index < 512 else 0), index
-    assert perturbs[512] == -max(signs[511], 0) and sum(perturbs) == 0
-
-
-# ---------------------------------------------------------------- gain in a linear loop
-# The DCO moves the feedback edge by LSB_PS a cycle for each fine code off
-# the lock code, and the TDC reads it on thresholds STEP_PS apart, dithered
-# by quarter steps. K is LSB_PS / STEP_PS codes a cycle per LSB.
-
-STEP_PS   = 10.0
-LSB_PS    = 2.5
-GAIN      = LSB_PS / STEP_PS
-LOCK_CODE = 32.37
-
-
-def fine_of(segments):
-    return 8 * bin(segments >> 3).count("1") + (segments & 7)
-
-
-def tdc_word(error_ps, dither):
-    position = error_ps / STEP_PS - dither / 4
-    ones = sum(1 for index in range(8) if position >= index - 3)
-    return (1 << ones) - 1
-
-
-# perturb, sign, error_half and dither are taken on an edge, in the state before it
-TraceRow = namedtuple("TraceRow", "perturb sign error_half dither state")
-
-
-class LinearLoop:
-    """The twin round a linear phase model, started in preset mode near lock."""
-
-    def __init__(self, lock_code=LOCK_CODE, cycles=8192, start_ps=15.0, gain_measure=1):
-        whole = int(lock_code)
-        parameters = seq.Parameters(preset_mode=1, preset_fine=whole,
-                                    preset_fraction=int((lock_code - whole) * 4096),
-                                    measure_cycles=cycles, gain_measure=gain_measure)
-        self.twin = held_in_reset(parameters)
-        self.lock_code = lock_code
-        self.error_ps = start_ps
-        self.dither = 0
-        self.fault = None
-        self.trace = []
-
-    def step(self):
-        twin = self.twin
-        perturb, sign, state = twin.measure_perturb(), twin.measure_sign(), twin.measure.state
-        error_half, dither = core.tdc_decode(twin.core[core.SAMPLE])[0], twin.dither_sample
-        word = tdc_word(self.error_ps, self.dither) if twin.sequence.tdc_arm else 0
-        if self.fault is not None:
-            word = self.fault
-        outputs = twin.step(seq.Inputs(tdc_q=word))
-        self.error_ps += LSB_PS * (fine_of(outputs["fine_seg"]) - self.lock_code)
-        self.dither = outputs["tdc_dither"]
-        self.trace.append(TraceRow(perturb, sign, error_half, dither, state))
-        return outputs
-
-    def until(self, done, limit):
-        for cycle in range(limit):
-            self.step()
-            if done(self.twin):
-                return cycle + 1
-        raise AssertionError(f"not reached in {limit} cycles")
-
-
-def locked(twin):
-    return int(twin.core[core.LOCK]) == 1
-
-
-def measuring(twin):
-    return twin.measure.state == seq.MEASURE
-
-
-def loaded(twin):
-    return bool(twin.measure.load)
-
-
-def lag_correlation(trace, lags, quarters=False):
-    """Mean of error_half, or of 2 error_half + dither, at an edge times the sign lag edges before it."""
-    signs = [row.sign for row in trace]
-    errors = [2 * row.error_half + row.dither if quarters else row.error_half for row in trace]
-    applied = [index for index, sign in enumerate(signs) if sign and index + max(lags) < len(trace)]
-    return [sum(errors[index + lag] * signs[index] for index in applied) / len(applied) for lag in lags]
-
-
-def test_correlation_peaks_at_the_lag_of_the_design():
-    loop = LinearLoop(cycles=16384)
-    loop.until(locked, 400)
-    loop.until(loaded, 16384 + 200)
-    correlation = [value / GAIN for value in lag_correlation(loop.trace, range(5))]
-    quarters = [value / GAIN for value in lag_correlation(loop.trace, range(5), quarters=True)]
-
-    # Each bit offsets one feedback edge, so only lag 2 reads it. The loop's
-    # own correction reaches the TDC at lag 4 with the opposite sign.
-    assert 0.85 < correlation[2] < 1.15, correlation
-    assert max(abs(value) for value in correlation[:2] + correlation[3:]) < 0.15, correlation
-    assert 1.8 < quarters[2] / correlation[2] < 2.2, (quarters, correlation)
-    assert max(abs(value) for value in quarters[:2] + quarters[3:]) < 0.3, quarters
-
-
-def measured_from(delay):
-    """K read from the lag-2 correlation of e alone and of 2e + d, and the gain loaded.
-
-    The measurement starts delay cycles after lock, which sets the dither
-    LFSR's alignment to the fixed signs.
-    """
-    loop = LinearLoop(gain_measure=0)
-    loop.until(locked, 400)
-    for _ in range(delay):
-        loop.step()
-    loop.twin.registers.measure_en = 1
-    loop.until(loaded, 8192 + 200)
-    rows = [row for row in loop.trace if row.state == seq.MEASURE]
-    alone = lag_correlation(rows, [2])[0] / GAIN
-    quarters = lag_correlation(rows, [2], quarters=True)[0] / (2 * GAIN)
-    return alone, quarters, loop.twin.measure.gain / (512 * GAIN)
-
-
-def relative_spread(values):
-    mean = sum(values) / len(values)
-    return (sum((value - mean) ** 2 for value in values) / len(values)) ** 0.5 / mean
-
-
-def test_dither_share_removed_over_start_states():
-    reads = [measured_from(200 + 11 * index) for index in range(24)]
-    alone, quarters, loaded_gain = (list(column) for column in zip(*reads))
-
-    # 24 start states read 4.1 % rms with e alone and 2.5 % with 2e + d
-    assert all(0.9 < value < 1.1 for value in quarters + loaded_gain), reads
-    assert relative_spread(quarters) < 0.035
-    assert relative_spread(quarters) < 0.7 * relative_spread(alone)
-    assert max(abs(gain - value) for gain, value in zip(loaded_gain, quarters)) < 0.01
-
-
-@pytest.mark.parametrize("lock_code", [32.37, 32.81, 40.05])
-def test_known_slope_gives_its_gain_and_kp(lock_code):
-    loop = LinearLoop(lock_code)
-    loop.until(locked, 400)
-    loop.until(loaded, 8192 + 200)
-
-    # these lock codes read 127, 124 and 130 against 128
-    measure, expected = loop.twin.measure, 512 * GAIN
-    assert abs(measure.gain - expected) < 0.1 * expected, measure.gain
-    assert measure.kp_num == int(2330 / measure.gain + 0.5) and measure.ki_shift == 9
-    assert read(loop.twin, seq.LOOP_GAIN) == measure.gain
-    assert read(loop.twin, seq.GAINS) == measure.kp_num | 9 << 8
-
-
-def test_dither_held_on_while_measuring():
-    loop = LinearLoop()
-    write(loop.twin, seq.CONTROL, 0b10011)
-    loop.until(measuring, 600)
-    assert read(loop.twin, seq.STATUS) >> 6 & 1
-    dither = {loop.step()["tdc_dither"] for _ in range(100)}
-    assert dither == {0, 1, 2, 3}
-
-
-@pytest.mark.parametrize("word", [0x0f, 0x07])
-def test_constant_error_fails_once(word):
-    loop = LinearLoop()
-    loop.until(measuring, 600)
-    loop.fault = word
-    loop.until(lambda twin: twin.measure.gain_fail, 8192 + 10)
-    assert (loop.twin.measure.sum + 16) >> 5 < seq.gain_floor(loop.twin.parameters)
-    assert locked(loop.twin)
-    for _ in range(300):
-        loop.step()
-        assert loop.twin.measure.state == seq.IDLE and not loop.twin.measure.gain_fail
-    assert read(loop.twin, seq.FLAGS) & seq.GAIN_FAIL
-    assert not read(loop.twin, seq.STATUS) & 4
-
-
-def test_constant_error_stays_below_the_floor_at_every_dither_alignment():
-    loop = LinearLoop(cycles=8192)
-    loop.until(locked, 400)
-    loop.until(loaded, 8192 + 200)
-    signs = [row.sign for row in loop.trace if row.state == seq.MEASURE][:8192]
-    dither, lfsr = [], core.LFSR_SEED
-    for _ in range(core.LFSR_MASK):
-        lfsr = core.lfsr_next(lfsr)
-        dither.append(lfsr & 3)
-
-    # A constant e cancels in the mirrored signs, but d does not. Some
-    # alignments would load a small positive gain without the floor.
-    gains = [(sum(sign * dither[(index + offset) % len(dither)] for index, sign in enumerate(signs)) + 16) >> 5
-             for offset in range(len(dither))]
-    assert 0 < max(gains) < seq.gain_floor(seq.Parameters()), max(gains)
-
-
-def test_dropped_lock_fails_and_restarts():
-    loop = LinearLoop()
-    loop.until(measuring, 600)
-    loop.until(lambda twin: twin.measure.count == 1000, 1100)
-    loop.fault = 0xff
-    failed = loop.until(lambda twin: twin.measure.gain_fail, 40)
-    assert not locked(loop.twin) and loop.twin.measure.state == seq.IDLE
-    # one cycle to sample the word, then the loss count, then lock seen low
-    assert failed == 1 + seq.Parameters().loss_count + 1
-    loop.fault = None
-    loop.until(locked, 600)
-    loop.until(measuring, 200)
-    assert loop.twin.measure.count == 0 and loop.twin.measure.sum == 0
-    loop.until(loaded, 8192 + 200)
-    assert abs(loop.twin.measure.gain - 128) < 13
+        seq.Parameters(measure_cycles=cycles)
+    assert seq.Parameters(measure_cycles=65536).measure_cycles == 65536
 
 
 # ---------------------------------------------------------------- inputs

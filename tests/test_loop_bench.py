@@ -9,10 +9,11 @@ import math
 from benches.cosim.deck import OUTPUTS, coarse_lines, controller_subckt, fine_lines, start_levels
 from benches.loop import (REF_DELAY, REF_PERIOD, cpu_seconds, save_line, first_error, first_moved_edge,
                           fit_deck, fit_segments, fitted_dco, frequency, lfsr_start, model_cycles,
-                          near_codes, next_band, reference_source)
+                          near_codes, next_band, reference_source, released_core)
 from benches.loop_settle import dco_divider, edge_gain, held_phase, line_loads
 from measure.loop import step_error_pct
 from measure.waveform import MeasurementError
+from model import controller as ctrl
 from model.blocks import Blocks, Divider, Tdc
 from model.controller import LFSR_SEED, lfsr_next
 
@@ -259,14 +260,25 @@ def blocks():
 
 
 def test_model_holds_the_preset_on_the_first_edge_and_answers_on_the_next():
-    # tt whole loop, schematic: code 6 on the first edge, fine 24 there and 20 after it
+    # tt whole loop, schematic: code 6 and dither from LFSR state 59 on the
+    # first compared edge. The twin reaches RUN there with two fractions of
+    # 1808 summed; the first falling edge adds a third and carries, fine 24
+    # with 1328 left, and the next answers code 6 at Kp x 3 and Ki x 8:
+    # 96016 - 160 - 10080 + 1328 = 87104, fine 21.
     transistors = {"errors": np.full(11, np.nan), "dither": dither_from(59, 11)}
     transistors["errors"][0] = 29.93e-12
     model = model_cycles(blocks(), 13, 23, 1808, transistors)
     assert model["errors"][0] == pytest.approx(29.93e-12, abs=1e-15)
     assert model["codes"][0] == 6
-    assert model["fine"][:2].tolist() == [24, 20]
+    assert model["fine"][:2].tolist() == [24, 21]
     assert np.all(np.diff(model["errors"][1:5]) < 0)
+
+
+def test_released_core_stands_as_the_rtl_leaves_it():
+    core = released_core(13, 23, 1808)
+    assert core[ctrl.RUN_F] == 0 and core[ctrl.INTEGRATOR] == core[ctrl.PRESET_F] == (23 << 12) + 1808
+    assert core[ctrl.ACCUMULATOR] == 2 * 1808 and core[ctrl.CODE] == 23 and core[ctrl.BAND] == 13
+    assert core[ctrl.LFSR] == 59
 
 
 def test_model_against_itself_agrees_and_a_shifted_dither_fails():
@@ -276,8 +288,8 @@ def test_model_against_itself_agrees_and_a_shifted_dither_fails():
     flipped = np.r_[model["errors"][0], -model["errors"][1:]]
     assert step_error_pct(flipped, model["errors"]) > 50
     transistors["dither"] = dither_from(59, 12)[1:]
-    shifted = model_cycles(blocks(), 13, 23, 1808, transistors)
-    assert not np.array_equal(shifted["errors"], model["errors"])
+    with pytest.raises(MeasurementError, match="LFSR"):
+        model_cycles(blocks(), 13, 23, 1808, transistors)
     transistors["dither"] = [3, 3, 2, 0, 1, 3, 2, 0, 1, 2, 4]
     with pytest.raises(MeasurementError):
         model_cycles(blocks(), 13, 23, 1808, transistors)

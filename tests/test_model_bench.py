@@ -401,7 +401,7 @@ def test_draw_loops_change_only_the_thresholds_and_go_on_past_a_failed_draw(monk
     monkeypatch.setattr(bench, "cold_start", cold_start)
     monkeypatch.setattr(bench, "first_rise", lambda flags, start: 0)
     monkeypatch.setattr(bench, "measured_loop", measured_loop)
-    monkeypatch.setattr(bench, "LoopModel", lambda drawn, gains: gains)
+    monkeypatch.setattr(bench, "LoopModel", lambda drawn, gains, measured: gains)
     monkeypatch.setattr(bench, "locked_state", lambda model, band, fine, noise, quiet: model)
     monkeypatch.setattr(bench, "tone_sweep", lambda model, locked, noise, show: (model.kp_num, None, None))
     monkeypatch.setattr(bench, "bandwidth_and_peaking", lambda kp, responses: (kp * 0.14e6, 0.9))

@@ -33,7 +33,7 @@ def model(lock_fine=32.0, latency=0.7e-9, dither_step=STEP / 4):
 @pytest.mark.parametrize("start", [-30e-12, 12e-12, 0.9e-9])
 def test_held_code_moves_the_edge_by_its_frequency_error(start):
     loop = model(lock_fine=32.25)
-    state = loop.start(13, 32, 0, start)
+    state = loop.start(13, 32, 0, start, run=False)
     trace = loop.step(state, 6, run=False, dither=False)
     drift = 32 / loop.frequency(13, 32, 27.0) - REFERENCE_PERIOD
     assert drift == pytest.approx(-0.25 * LSB / F0 * REFERENCE_PERIOD, rel=2e-3)   # fast DCO, early edge
@@ -41,16 +41,15 @@ def test_held_code_moves_the_edge_by_its_frequency_error(start):
     assert np.all(trace.fine == 32)
 
 
-def test_code_change_reaches_the_dco_one_code_delay_after_the_edge():
+def test_code_change_reaches_the_dco_one_code_delay_after_the_falling_edge():
     loop = model()
-    state = loop.start(13, 32, 0, 0.0)
-    state.controller[ctrl.HIGH_GEAR] = 0
-    state.controller[ctrl.SAMPLE] = 0xFF                     # error +9 half steps, code falls
+    state = loop.start(13, 32, 0, 0.0, gear="normal", sample=0xFF)   # error +9 half steps, code falls
     trace = loop.step(state, 3, dither=False)
     code = trace.fine[0]
     assert code < 32
     faster = loop.frequency(13, code, 27.0)
-    after = CODE_DELAY + (32 - (CODE_DELAY + 0.7e-9) * F0) / faster + 0.7e-9 - REFERENCE_PERIOD
+    change = REFERENCE_PERIOD / 2 + CODE_DELAY
+    after = change + (32 - (change + 0.7e-9) * F0) / faster + 0.7e-9 - REFERENCE_PERIOD
     assert trace.errors[1] == pytest.approx(after, abs=1e-16)
     assert trace.errors[1] < -1e-12
 

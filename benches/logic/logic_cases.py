@@ -130,33 +130,26 @@ class Harness:
         await RisingEdge(dut.clk_ref)
         await ReadOnly()
         now = get_sim_time("ps")
+        half = self.period_ps // 2
 
-        coarse = self.read(dut.coarse_th)
-        segments = self.read(dut.fine_seg)
+        # enables of this edge, code lines of the falling edge before
         tail = self.read(dut.tail)
         dco_en = self.read(dut.dco_en)
         div_rst = self.read(dut.div_rst)
-        band = band_of(coarse) if coarse is not None else None
-        fine = fine_of(segments) if segments is not None else None
-        if band is None or fine is None or None in (tail, dco_en, div_rst):
-            self.problem(f"code lines unreadable: coarse_th {coarse}, fine_seg {segments}")
-            band, fine, tail, dco_en, div_rst = 16, 32, 0, 0, 1
+        band, fine = self.line_codes()
+        if None in (tail, dco_en, div_rst):
+            self.problem(f"enables unreadable: tail {tail}, dco_en {dco_en}, div_rst {div_rst}")
+            tail, dco_en, div_rst = 0, 0, 1
 
         temperature = self.temperature(self.cycle) if callable(self.temperature) else self.temperature
-        rises = self.plant.advance(now * 1e-12, (now + self.period_ps) * 1e-12, band, fine,
-                                   dco_en, div_rst, temperature)
+        self.plant.kick()
+        self.schedule(now, self.plant.advance(now * 1e-12, (now + half) * 1e-12, band, fine,
+                                              dco_en, div_rst, temperature))
         word = self.plant.word(now * 1e-12, self.armed_before, self.dither_before,
                                self.period_ps * 1e-12)
         forced = self.tdc_fault(self) if self.tdc_fault is not None else None
         if forced is not None:
             word = forced
-        for rise in rises:
-            rise_ps = round(rise * 1e12)
-            if (rise_ps - now) % self.period_ps == 0:
-                rise_ps += 1
-            fall_ps = max(rise_ps + 1, round(self.plant.fall(rise) * 1e12))
-            self.rises.append(rise_ps)
-            cocotb.start_soon(self.pulse(rise_ps, fall_ps))
         amp_ok = self.plant.amp_ok(dco_en, tail)
 
         await Timer(1, unit="ns")
@@ -171,8 +164,12 @@ class Harness:
         dut.paddr.value = paddr
         dut.pwdata.value = pwdata
 
+        # the code lines move on the falling edge
         await FallingEdge(dut.clk_ref)
         await ReadOnly()
+        band, fine = self.line_codes()
+        self.schedule(now, self.plant.advance((now + half) * 1e-12, (now + self.period_ps) * 1e-12,
+                                              band, fine, dco_en, div_rst, temperature))
         end = now + self.period_ps
         inside = sum(1 for rise in self.rises if now < rise < end)
         self.rises = [rise for rise in self.rises if rise >= end]
@@ -185,6 +182,27 @@ class Harness:
         self.dither_before = self.outputs.get("tdc_dither") or 0
         self.cycle += 1
         return self.outputs
+
+    def line_codes(self):
+        """Band and fine code on the code lines, mid band and mid code where they can't be read."""
+        coarse = self.read(self.dut.coarse_th)
+        segments = self.read(self.dut.fine_seg)
+        band = band_of(coarse) if coarse is not None else None
+        fine = fine_of(segments) if segments is not None else None
+        if band is None or fine is None:
+            self.problem(f"code lines unreadable: coarse_th {coarse}, fine_seg {segments}")
+            return 16, 32
+        return band, fine
+
+    def schedule(self, now, rises):
+        """A clk_fb pulse for each feedback edge, kept off the clock edges."""
+        for rise in rises:
+            rise_ps = round(rise * 1e12)
+            if (rise_ps - now) % (self.period_ps // 2) == 0:
+                rise_ps += 1
+            fall_ps = max(rise_ps + 1, round(self.plant.fall(rise) * 1e12))
+            self.rises.append(rise_ps)
+            cocotb.start_soon(self.pulse(rise_ps, fall_ps))
 
     async def pulse(self, rise_ps, fall_ps):
         await Timer(rise_ps - get_sim_time("ps"), unit="ps")
