@@ -184,6 +184,44 @@ def test_short_saturation_keeps_the_normal_gear():
     assert all(lock == 1 and high == 0 for lock, high in trace)
 
 
+# ---------------------------------------------------------------- coarse swap
+
+def swap_trace(steps=4):
+    """A locked, measured twin whose integrator copy sits above the tracking window."""
+    twin = locked_in_normal_gear()
+    twin.measure.gain_valid, twin.registers.track_en = 1, 1
+    for slot in (core.INTEGRATOR, core.INTEGRATOR_R):
+        twin.core[slot] = 53 << 12
+    trace = []
+    for _ in range(steps):
+        outputs = twin.step(seq.Inputs(tdc_q=0x0f))
+        trace.append((twin.drift.state, twin.band, bin(outputs["coarse_th"]).count("1"),
+                      int(twin.core[core.INTEGRATOR]) >> 8, int(twin.core[core.HIGH_GEAR])))
+    return trace
+
+
+def test_swap_moves_the_coarse_lines_and_the_fine_code_on_one_falling_edge():
+    # swap during cycle 0, band register at 1, band boundary, table with the
+    # adjust and high gear at 1, code lines and update at 2
+    trace = swap_trace()
+    assert [row[0] for row in trace] == [seq.SWAP, seq.RELOCK, seq.TRACK, seq.TRACK]
+    assert [row[1] for row in trace] == [16, 17, 17, 17]
+    assert [row[2] for row in trace] == [16, 16, 17, 17]
+    assert [row[4] for row in trace] == [0, 1, 1, 1]
+    moved = [trace[index][3] - trace[index + 1][3] for index in range(3)]
+    assert moved[0] < 2 and moved[2] < 2 and 375 - 2 < moved[1] < 375 + 2
+
+
+def test_apb_reads_the_rising_edge_copies():
+    twin = locked_in_normal_gear()
+    twin.core[core.INTEGRATOR_R], twin.core[core.CODE_R], twin.core[core.HIGH_GEAR_R] = 12345, 44, 1
+    twin.core[core.INTEGRATOR], twin.core[core.CODE], twin.core[core.LOW_GEAR] = 54321, 11, 1
+    assert twin.read_word(seq.INTEGRATOR) == 12345
+    assert twin.read_word(seq.CODES) >> 8 & 0x3f == 44
+    assert twin.read_word(seq.STATUS) >> 4 & 3 == 0b10
+    assert twin.prdata(1, seq.INTEGRATOR) == 12345
+
+
 # ---------------------------------------------------------------- registers
 
 def test_illegal_write_flags_and_changes_nothing():
