@@ -13,7 +13,7 @@ module foscholder_band_search #(
     input  logic        reset_n,
     input  logic        start,
     input  logic        stop,
-    input  logic [11:0] count_fb,        // clk_fb domain, static in DECIDE
+    input  logic [11:0] count_fb,        // clk_fb domain, static late in DRAIN
     input  logic [7:0]  fine_per_count,  // 1/16 LSB a count of FINE_WINDOW
     output logic [4:0]  band,
     output logic        window,
@@ -51,6 +51,7 @@ module foscholder_band_search #(
     logic               outward_open;
     logic signed [12:0] chosen_error;
     logic [12:0]        chosen_miss;
+    logic signed [20:0] preset_product;
     logic signed [31:0] preset_sum;
 
     // ------------------------------------------------------------ trial
@@ -95,11 +96,13 @@ module foscholder_band_search #(
 
     // ------------------------------------------------------------ fine preset
     // A fast count needs more fine capacitance, so the preset rises with it.
+    // The product is registered on every DRAIN cycle, whose inputs stand
+    // still, and DECIDE adds the last one. The count has passed its
+    // synchroniser well before the last DRAIN edge.
 
     assign chosen_error = $signed({1'b0, chosen}) - $signed(13'(FINE_WINDOW));
     assign chosen_miss  = (chosen_error < 0) ? 13'(-chosen_error) : 13'(chosen_error);
-    assign preset_sum   = $signed({14'd0, MID_FINE})
-                        + ((32'(chosen_error) * $signed({24'd0, fine_per_count})) <<< 8);
+    assign preset_sum   = $signed({14'd0, MID_FINE}) + (32'(preset_product) <<< 8);
 
     // ------------------------------------------------------------ sequence
 
@@ -117,6 +120,7 @@ module foscholder_band_search #(
             chosen_count   <= '0;
             previous_band  <= '0;
             previous_count <= '0;
+            preset_product <= '0;
             fine_preset    <= MID_FINE;
         end else begin
             done <= 1'b0;
@@ -154,7 +158,8 @@ module foscholder_band_search #(
                     end
 
                     DRAIN: begin
-                        timer <= timer + 10'd1;
+                        timer          <= timer + 10'd1;
+                        preset_product <= 21'(chosen_error) * $signed({1'b0, fine_per_count});
                         if (timer == 10'(SETTLE - 1)) begin
                             phase <= DECIDE;
                             timer <= '0;
