@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module foscholder_gain_measure #(
-    parameter int MEASURE_CYCLES = 8192,   // N, a power of two
+    parameter int MEASURE_CYCLES = 8192,   // N, a power of two up to 65,536
     parameter int KP_TARGET      = 2330,   // K x Kp in 2^-15
     parameter int GAIN_NOMINAL   = 155,    // gain at which Ki stays 2^-KI_SHIFT
     parameter int KP_NUM         = 21,     // Kp in 1/64 until a gain is loaded
@@ -19,7 +19,7 @@ module foscholder_gain_measure #(
     input  logic              normal_gear,
     input  logic signed [5:0] error_half,
     input  logic [1:0]        dither,        // dither of the word behind error_half
-    output logic signed [1:0] perturb,       // whole fine LSB
+    output logic signed [1:0] perturb,       // half fine LSB, into the sigma-delta
     output logic              active,
     output logic [11:0]       gain,          // K in 2^-9 codes a cycle per LSB
     output logic              gain_valid,
@@ -29,19 +29,19 @@ module foscholder_gain_measure #(
     output logic [3:0]        ki_shift
 );
 
-    typedef enum logic [1:0] {IDLE, MEASURE, SCALE} state_t;
+    typedef enum logic [1:0] {IDLE, MEASURE, ROUND, SCALE} state_t;
 
-    // S sums (2e + d) x (2b - 1) over N cycles and reads 2 K N, so K in
-    // 2^-9 is S x 2^8 / N, a right shift rounded to nearest with halves up.
-    // A gain below GAIN_FLOOR fails the measurement. It is the smallest gain
-    // whose Kp fits 7 bits, and it also rejects the few units that the
-    // dither alone leaves in S when the TDC is stuck.
+    // S sums (2e + d) x (s[k-3] + s[k-4]) over N cycles, s = 2b - 1, and
+    // reads K N, so K in 2^-9 is S x 2^9 / N, a right shift rounded to
+    // nearest with halves up. A gain below GAIN_FLOOR fails the measurement.
+    // It is the smallest gain whose Kp fits 7 bits, and it also rejects the
+    // few units that the dither alone leaves in S when the TDC is stuck.
     localparam int HALF_BITS  = $clog2(MEASURE_CYCLES) - 1;
     localparam int COUNT_BITS = HALF_BITS + 2;
-    localparam int SUM_BITS   = $clog2(21 * MEASURE_CYCLES + 1) + 1;
-    localparam int SHIFT      = HALF_BITS - 7;
-    localparam int ROUND      = (SHIFT > 0) ? 1 << (SHIFT - 1) : 0;
-    localparam int LAST       = MEASURE_CYCLES + 2;
+    localparam int SUM_BITS   = $clog2(42 * MEASURE_CYCLES + 1) + 1;
+    localparam int SHIFT      = HALF_BITS - 8;
+    localparam int HALF       = (SHIFT > 0) ? 1 << (SHIFT - 1) : 0;
+    localparam int LAST       = MEASURE_CYCLES + 3;
     localparam int GAIN_FLOOR = (2 * KP_TARGET + 254) / 255;
 
     localparam logic signed [SUM_BITS-1:0] FLOOR_WIDE = SUM_BITS'(GAIN_FLOOR);
@@ -54,9 +54,9 @@ module foscholder_gain_measure #(
     localparam int DOWN_TWO = GAIN_NOMINAL * 64 / 181;
 
     initial begin
-        if (MEASURE_CYCLES < 512 || MEASURE_CYCLES > 32768
+        if (MEASURE_CYCLES < 512 || MEASURE_CYCLES > 65536
                 || (MEASURE_CYCLES & (MEASURE_CYCLES - 1)) != 0)
-            $fatal(1, "MEASURE_CYCLES must be a power of two from 512 to 32768");
+            $fatal(1, "MEASURE_CYCLES must be a power of two from 512 to 65536");
         if (KP_TARGET <= 0 || KP_TARGET >= (1 << 14) - 2048)
             $fatal(1, "KP_TARGET does not fit the 14-bit remainder");
         if (GAIN_NOMINAL <= 0 || GAIN_NOMINAL >= (1 << 12))
@@ -71,14 +71,15 @@ module foscholder_gain_measure #(
     logic                         offset_bit;
     logic                         offset_last;
     logic signed [1:0]            sign;
-    logic [2:0][1:0]              signs;
+    logic [4:0][1:0]              signs;
+    logic signed [2:0]            sign_pair;
     logic signed [5:0]            error_last;
     logic [1:0]                   dither_last;
     logic signed [SUM_BITS-1:0]   error_wide;
     logic signed [SUM_BITS-1:0]   dither_wide;
     logic signed [SUM_BITS-1:0]   quarters;
     logic signed [SUM_BITS-1:0]   sum;
-    logic signed [SUM_BITS-1:0]   product;
+    logic signed [SUM_BITS-1:0]   magnitude;
     logic signed [SUM_BITS-1:0]   sum_next;
     logic signed [SUM_BITS-1:0]   rounded;
     logic [11:0]                  divisor;
@@ -90,9 +91,9 @@ module foscholder_gain_measure #(
     // One bit b a cycle for the first N cycles, 0 outside them. The second
     // half restarts the LFSR and inverts its bit, so the N signs 2b - 1 sum
     // to zero and a constant error (an offset, or a stuck TDC) adds nothing
-    // to S. The output moves by b[n] - b[n-1], so the DCO phase only toggles
-    // between 0 and one LSB period and never walks. The cycle after the last
-    // bit returns it to 0.
+    // to S. The sigma-delta's sum moves by half an LSB times b[n] - b[n-1],
+    // so the DCO phase only toggles between 0 and half an LSB period and
+    // never walks. The cycle after the last bit returns it to 0.
 
     assign active     = (state != IDLE);
     assign window     = (state == MEASURE) && !count[COUNT_BITS-1];
@@ -108,13 +109,13 @@ module foscholder_gain_measure #(
     end
 
     // ------------------------------------------------------------ correlation
-    // b[k], applied on edge k, offsets the phase of the feedback edge at
-    // k + 1. That edge's word is sampled on the next falling edge and decoded
-    // for edge k + 2, so error_half pairs with a sign two edges old. The
-    // error and its dither are registered there to keep the half-cycle path
-    // a plain load, and the product joins S on edge k + 3. Each dither unit
-    // lowers the code by about a quarter step, so 2e + d is the error in
-    // quarter steps with the dither's known share added back.
+    // The step b[n] - b[n-1] of cycle n reaches the fine code on the falling
+    // edge of cycle n + 2, so half of its phase lands on feedback edge n + 3
+    // and half on n + 4. The error of edge k is registered on edge k + 1 and
+    // pairs with the signs of cycles k - 3 and k - 4, signs[3] and signs[4],
+    // and the product joins S on edge k + 2. Each dither unit lowers the
+    // code by about a quarter step, so 2e + d is the error in quarter steps
+    // with the dither's known share added back.
 
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
@@ -126,20 +127,22 @@ module foscholder_gain_measure #(
         end
     end
 
-    assign error_wide  = error_last;
+    assign error_wide  = SUM_BITS'(error_last);
     assign dither_wide = SUM_BITS'(dither_last);
     assign quarters    = (error_wide <<< 1) + dither_wide;
 
+    assign sign_pair = 3'($signed(signs[3])) + 3'($signed(signs[4]));
+
     always_comb begin
-        case (signs[2])
-            2'b01:   product = quarters;
-            2'b11:   product = -quarters;
-            default: product = '0;
+        case (sign_pair)
+            3'sd2, -3'sd2: magnitude = quarters <<< 1;
+            3'sd1, -3'sd1: magnitude = quarters;
+            default:       magnitude = '0;
         endcase
     end
 
-    assign sum_next = sum + product;
-    assign rounded  = (sum_next + SUM_BITS'(ROUND)) >>> SHIFT;
+    assign sum_next = (sign_pair < 0) ? sum - magnitude : sum + magnitude;
+    assign rounded  = (sum + SUM_BITS'(HALF)) >>> SHIFT;
 
     // ------------------------------------------------------------ scaling
     // Kp = round(KP_TARGET / K) by repeated subtraction, at most 127 cycles.
@@ -205,7 +208,7 @@ module foscholder_gain_measure #(
 
                     MEASURE: begin
                         sum         <= sum_next;
-                        signs       <= {signs[1:0], sign};
+                        signs       <= {signs[3:0], sign};
                         offset_last <= offset_bit;
                         count       <= count + 1'b1;
 
@@ -215,16 +218,21 @@ module foscholder_gain_measure #(
                         else
                             lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
 
-                        if (count == COUNT_BITS'(LAST)) begin
-                            if (rounded >= FLOOR_WIDE) begin
-                                state     <= SCALE;
-                                divisor   <= rounded[11:0];
-                                remainder <= 14'(KP_TARGET) + 14'(rounded[11:1]);
-                                quotient  <= '0;
-                            end else begin
-                                state     <= IDLE;
-                                gain_fail <= 1'b1;
-                            end
+                        if (count == COUNT_BITS'(LAST))
+                            state <= ROUND;
+                    end
+
+                    // The rounding reads the registered sum, a cycle after
+                    // its last product
+                    ROUND: begin
+                        if (rounded >= FLOOR_WIDE) begin
+                            state     <= SCALE;
+                            divisor   <= rounded[11:0];
+                            remainder <= 14'(KP_TARGET) + 14'(rounded[11:1]);
+                            quotient  <= '0;
+                        end else begin
+                            state     <= IDLE;
+                            gain_fail <= 1'b1;
                         end
                     end
 
@@ -241,8 +249,6 @@ module foscholder_gain_measure #(
                             ki_shift   <= 4'(shift_sum);
                         end
                     end
-
-                    default: state <= IDLE;
                 endcase
             end
         end
