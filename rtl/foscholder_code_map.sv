@@ -35,16 +35,26 @@ module foscholder_code_map (
         fine_next[2:0] = fine_units;
     end
 
-    always_ff @(posedge clk_ref or negedge reset_n) begin
+    // ------------------------------------------------------------ lines
+    // The coarse and fine lines leave on the falling edge with the loop
+    // core, so a swap moves both in the same update. The tail stays on the
+    // rising edge with the amplitude calibration.
+
+    always_ff @(negedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
             coarse_th <= '0;
             fine_seg  <= '0;
-            tail      <= '0;
         end else begin
             coarse_th <= coarse_next;
             fine_seg  <= fine_next;
-            tail      <= tail_code;
         end
+    end
+
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n)
+            tail <= '0;
+        else
+            tail <= tail_code;
     end
 
 endmodule

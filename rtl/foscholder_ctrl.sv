@@ -7,12 +7,16 @@ module foscholder_ctrl #(
     // loop core
     parameter int KP_NUM             = 21,
     parameter int KI_SHIFT           = 9,
-    parameter int HIGH_GEAR_KP_SHIFT = 2,
-    parameter int HIGH_GEAR_KI_SHIFT = 4,
-    parameter int LOW_GEAR_KP_SHIFT  = 1,
-    parameter int LOW_GEAR_KI_SHIFT  = 2,
+    parameter int HIGH_KP_COLD       = 3,
+    parameter int HIGH_KI_SHIFT_COLD = 3,
+    parameter int HIGH_KP            = 4,
+    parameter int HIGH_KI_SHIFT      = 4,
+    parameter int LOW_KP             = 2,
+    parameter int LOW_KI_SHIFT       = 2,
+    parameter int SAT_KP             = 4,
+    parameter int SAT_KI_SHIFT       = 4,
     parameter int GEAR_STAGE_COUNT   = 16,
-    parameter int SAT_STEP           = 512,
+    parameter int SAT_STEP           = 1024,
     parameter int DRIFT_LIMIT        = 4096,
     parameter int LOSS_COUNT         = 16,
     parameter int DIV_RESET_CYCLES   = 4,
@@ -120,23 +124,43 @@ module foscholder_ctrl #(
     logic [11:0]        chosen_count;
     logic [17:0]        search_fine;
 
-    logic [7:0]         tdc_sample;
     logic [1:0]         dither_sample;
+    logic [8:0]         tdc_select;
     logic signed [5:0]  error_half;
     logic               near_zero;
     logic               in_window;
     logic               saturated;
-    logic               high_gear;
-    logic               low_gear;
-    logic               normal_gear;
-    logic               hold;
     logic [17:0]        start_fine;
-    logic [17:0]        integrator;
-    logic [17:0]        fine_value;
-    logic [5:0]         fine_code_next;
-    logic [5:0]         fine_code;
     logic               lock_last;
     logic               lock_lost;
+
+    logic               run_f;
+    logic               hold_f;
+    logic [6:0]         kp_num_f;
+    logic [3:0]         ki_shift_f;
+    logic               measured_f;
+    logic               restart_f;
+    logic signed [18:0] adjust_f;
+    logic signed [1:0]  offset_f;
+    logic [17:0]        preset_f;
+    logic [4:0]         band_f;
+
+    logic               high_gear_next;
+    logic               low_gear_next;
+    logic               high_gear;
+    logic               low_gear;
+    logic [8:0][20:0]   integral_rows;
+    logic [8:0][20:0]   output_rows;
+    logic signed [20:0] output_row;
+    logic [17:0]        integrator;
+    logic [5:0]         fine_code_next;
+    logic [5:0]         fine_code;
+
+    logic [17:0]        integrator_r;
+    logic [5:0]         code_r;
+    logic               high_gear_r;
+    logic               low_gear_r;
+    logic               normal_gear;
 
     logic signed [1:0]  perturb;
     logic               measure_active;
@@ -149,7 +173,7 @@ module foscholder_ctrl #(
 
     logic               swap;
     logic               swap_up;
-    logic signed [23:0] adjust;
+    logic signed [18:0] adjust;
     logic [9:0]         step;
     logic               step_valid;
     logic               drift_limit;
@@ -212,13 +236,13 @@ module foscholder_ctrl #(
         .gain_valid        (gain_valid),
         .measuring         (measure_active),
         .step_valid        (step_valid),
-        .high_gear         (high_gear),
-        .low_gear          (low_gear),
+        .high_gear         (high_gear_r),
+        .low_gear          (low_gear_r),
         .state             (state),
         .band              (band),
-        .fine_code         (fine_code),
+        .fine_code         (code_r),
         .tail_code         (tail_code),
-        .integrator        (integrator),
+        .integrator        (integrator_r),
         .gain              (gain),
         .step              (step),
         .last_count        (last_count),
@@ -331,82 +355,147 @@ module foscholder_ctrl #(
     );
 
     // ------------------------------------------------------------ TDC sample
-    // The code is valid from 2 ns after the rising reference edge, so it is
-    // taken on the falling edge. The path to the filter is a half cycle.
-    // The dither steps on this same edge, so the value it held before the
+    // The dither steps on the sampling edge, so the value it held before the
     // edge, the one the sampled word was made with, is kept beside the word.
 
-    always_ff @(negedge clk_ref or negedge reset_n) begin
-        if (!reset_n) begin
-            tdc_sample    <= '0;
-            dither_sample <= '0;
-        end else begin
-            tdc_sample    <= tdc_q;
-            dither_sample <= tdc_dither;
-        end
-    end
-
     foscholder_tdc_decode decode (
-        .code       (tdc_sample),
+        .clk_ref    (clk_ref),
+        .reset_n    (reset_n),
+        .code       (tdc_q),
+        .select     (tdc_select),
         .error_half (error_half),
         .near_zero  (near_zero),
         .in_window  (in_window),
         .saturated  (saturated)
     );
 
-    // ------------------------------------------------------------ loop
+    always_ff @(negedge clk_ref or negedge reset_n) begin
+        if (!reset_n)
+            dither_sample <= '0;
+        else
+            dither_sample <= tdc_dither;
+    end
+
+    // ------------------------------------------------------------ core boundary
+    // The loop core runs on the falling edge, so its arithmetic has a full
+    // cycle from one sample to the next code. Every control it takes from
+    // the rising-edge blocks passes a flop here first, so no sum sits on a
+    // half-cycle path.
+
+    assign start_fine = preset_mode ? {preset_fine, preset_fraction} : search_fine;
+
+    always_ff @(negedge clk_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            run_f      <= 1'b0;
+            hold_f     <= 1'b0;
+            kp_num_f   <= 7'(KP_NUM);
+            ki_shift_f <= 4'(KI_SHIFT);
+            measured_f <= 1'b0;
+            restart_f  <= 1'b0;
+            adjust_f   <= '0;
+            offset_f   <= '0;
+            preset_f   <= '0;
+            band_f     <= '0;
+        end else begin
+            run_f      <= run;
+            hold_f     <= keep;
+            kp_num_f   <= kp_num;
+            ki_shift_f <= ki_shift;
+            measured_f <= gain_valid;
+            restart_f  <= swap || lock_lost;
+            adjust_f   <= adjust;
+            offset_f   <= perturb;
+            preset_f   <= start_fine;
+            band_f     <= band;
+        end
+    end
+
+    // ------------------------------------------------------------ loop core
     // A loss of lock restarts the gear as a coarse swap does, so the loop
-    // pulls back in at the high gains.
+    // pulls back in at the high gains. The table is built for the gear as it
+    // stands after this edge, which is the gear of the next update.
 
     foscholder_gear #(
         .STAGE_COUNT (GEAR_STAGE_COUNT)
     ) gear_control (
-        .clk_ref   (clk_ref),
-        .reset_n   (reset_n),
-        .run       (run),
-        .restart   (swap || lock_lost),
-        .near_zero (near_zero),
-        .high_gear (high_gear),
-        .low_gear  (low_gear)
+        .clk_ref        (clk_ref),
+        .reset_n        (reset_n),
+        .run            (run_f),
+        .restart        (restart_f),
+        .near_zero      (near_zero),
+        .high_gear_next (high_gear_next),
+        .low_gear_next  (low_gear_next),
+        .high_gear      (high_gear),
+        .low_gear       (low_gear)
     );
 
-    assign normal_gear = !high_gear && !low_gear;
-    assign hold        = keep;
-    assign start_fine  = preset_mode ? {preset_fine, preset_fraction} : search_fine;
-
-    foscholder_loop_filter #(
-        .HIGH_GEAR_KP_SHIFT (HIGH_GEAR_KP_SHIFT),
-        .HIGH_GEAR_KI_SHIFT (HIGH_GEAR_KI_SHIFT),
-        .LOW_GEAR_KP_SHIFT  (LOW_GEAR_KP_SHIFT),
-        .LOW_GEAR_KI_SHIFT  (LOW_GEAR_KI_SHIFT),
+    foscholder_gain_table #(
+        .KP_NUM             (KP_NUM),
+        .KI_SHIFT           (KI_SHIFT),
+        .HIGH_KP_COLD       (HIGH_KP_COLD),
+        .HIGH_KI_SHIFT_COLD (HIGH_KI_SHIFT_COLD),
+        .HIGH_KP            (HIGH_KP),
+        .HIGH_KI_SHIFT      (HIGH_KI_SHIFT),
+        .LOW_KP             (LOW_KP),
+        .LOW_KI_SHIFT       (LOW_KI_SHIFT),
+        .SAT_KP             (SAT_KP),
+        .SAT_KI_SHIFT       (SAT_KI_SHIFT),
         .SAT_STEP           (SAT_STEP)
-    ) loop_filter (
-        .clk_ref         (clk_ref),
-        .reset_n         (reset_n),
-        .run             (run),
-        .hold            (hold),
-        .high_gear       (high_gear),
-        .low_gear        (low_gear),
-        .kp_num          (kp_num),
-        .ki_shift        (ki_shift),
-        .preset          (start_fine[17:12]),
-        .preset_fraction (start_fine[11:0]),
-        .offset          (3'sd0),
-        .adjust          (adjust),
-        .perturb         (perturb),
-        .error_half      (error_half),
-        .saturated       (saturated),
-        .integrator      (integrator),
-        .value           (fine_value)
+    ) gain_table (
+        .clk_ref       (clk_ref),
+        .reset_n       (reset_n),
+        .kp_num        (kp_num_f),
+        .ki_shift      (ki_shift_f),
+        .measured      (measured_f),
+        .high_gear     (high_gear_next),
+        .low_gear      (low_gear_next),
+        .adjust        (adjust_f),
+        .offset        (offset_f),
+        .integral_rows (integral_rows),
+        .output_rows   (output_rows)
+    );
+
+    foscholder_loop_filter loop_filter (
+        .clk_ref       (clk_ref),
+        .reset_n       (reset_n),
+        .run           (run_f),
+        .hold          (hold_f),
+        .preset        (preset_f),
+        .select        (tdc_select),
+        .integral_rows (integral_rows),
+        .output_rows   (output_rows),
+        .integrator    (integrator),
+        .row           (output_row)
     );
 
     foscholder_sigma_delta sigma_delta (
         .clk_ref   (clk_ref),
         .reset_n   (reset_n),
-        .value     (fine_value),
+        .value     (integrator),
+        .row       (output_row),
         .code_next (fine_code_next),
         .code      (fine_code)
     );
+
+    // ------------------------------------------------------------ rising-edge copies
+    // Lock detection, drift tracking, the gain measurement and the registers
+    // read the core through these flops, so their own sums get a full cycle.
+
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            integrator_r <= '0;
+            code_r       <= '0;
+            high_gear_r  <= 1'b1;
+            low_gear_r   <= 1'b0;
+        end else begin
+            integrator_r <= integrator;
+            code_r       <= fine_code;
+            high_gear_r  <= high_gear;
+            low_gear_r   <= low_gear;
+        end
+    end
+
+    assign normal_gear = !high_gear_r && !low_gear_r;
 
     // ------------------------------------------------------------ lock
     // The lock count runs through both gear stages. Waiting for the normal
@@ -423,8 +512,8 @@ module foscholder_ctrl #(
         .lock_count (lock_count),
         .in_window  (in_window),
         .saturated  (saturated),
-        .code       (fine_code),
-        .integrator (integrator),
+        .code       (code_r),
+        .integrator (integrator_r),
         .lock       (lock)
     );
 
@@ -484,7 +573,7 @@ module foscholder_ctrl #(
         .gain_valid  (gain_valid),
         .lock        (lock),
         .normal_gear (normal_gear),
-        .integrator  (integrator),
+        .integrator  (integrator_r),
         .band        (band),
         .ratio       (ratio),
         .swap        (swap),
@@ -497,8 +586,8 @@ module foscholder_ctrl #(
     );
 
     // ------------------------------------------------------------ codes
-    // The code lines take the next band, so a swap moves the coarse and
-    // fine lines on the same edge.
+    // The coarse lines follow band_f, so a swap moves them on the falling
+    // edge that brings in its fine adjust.
 
     always_comb begin
         band_next = band;
@@ -520,7 +609,7 @@ module foscholder_ctrl #(
     foscholder_code_map code_map (
         .clk_ref   (clk_ref),
         .reset_n   (reset_n),
-        .band      (band_next),
+        .band      (band_f),
         .fine      (fine_code_next),
         .tail_code (tail_code),
         .coarse_th (coarse_th),

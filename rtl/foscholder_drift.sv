@@ -22,7 +22,7 @@ module foscholder_drift #(
     input  logic [9:0]         ratio,         // designed step, 1/16 LSB
     output logic               swap,
     output logic               swap_up,       // band + 1, fine code down
-    output logic signed [23:0] adjust,
+    output logic signed [18:0] adjust,        // 2^-12 LSB, the swap cycle only
     output logic [9:0]         step,          // learned step, 1/16 LSB
     output logic               step_valid,
     output logic               limit,
@@ -34,7 +34,10 @@ module foscholder_drift #(
     state_t             state;
     logic [17:0]        start_point;
     logic [9:0]         step_used;
-    logic signed [23:0] step_wide;
+    logic signed [18:0] step_wide;
+    logic               fine_high;
+    logic               fine_low;
+    logic signed [18:0] adjust_next;
     logic signed [18:0] moved;
     logic signed [18:0] moved_rounded;
     logic [9:0]         measured;
@@ -47,12 +50,15 @@ module foscholder_drift #(
 
     // ------------------------------------------------------------ swap
     // The swap cycle moves the band, shifts the integrator by the step and
-    // restarts gear, all on the same edge.
+    // restarts gear. The adjust is registered on entry to the swap, so the
+    // loop core takes it straight from a flop.
 
-    assign swap      = (state == SWAP);
-    assign step_used = step_valid ? step : ratio;
-    assign step_wide = $signed({14'd0, step_used}) <<< 8;
-    assign adjust    = !swap ? 24'sd0 : swap_up ? -step_wide : step_wide;
+    assign swap        = (state == SWAP);
+    assign fine_high   = ready && fine > 6'(FINE_HIGH);
+    assign fine_low    = ready && fine < 6'(FINE_LOW);
+    assign step_used   = step_valid ? step : ratio;
+    assign step_wide   = $signed({9'd0, step_used}) <<< 8;
+    assign adjust_next = fine_high ? -step_wide : step_wide;
 
     // ------------------------------------------------------------ learning
     // The step is the integrator's whole move from just before the swap to the
@@ -66,16 +72,18 @@ module foscholder_drift #(
 
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
-            state      <= TRACK;
-            swap_up    <= 1'b0;
-            start_point     <= '0;
-            step       <= '0;
-            step_valid <= 1'b0;
-            limit      <= 1'b0;
-            reject     <= 1'b0;
+            state       <= TRACK;
+            swap_up     <= 1'b0;
+            adjust      <= '0;
+            start_point <= '0;
+            step        <= '0;
+            step_valid  <= 1'b0;
+            limit       <= 1'b0;
+            reject      <= 1'b0;
         end else begin
             limit  <= 1'b0;
             reject <= 1'b0;
+            adjust <= '0;
 
             if (clear) begin
                 state      <= TRACK;
@@ -85,25 +93,27 @@ module foscholder_drift #(
             end else begin
                 case (state)
                     TRACK: begin
-                        if (ready && fine > 6'(FINE_HIGH)) begin
+                        if (fine_high) begin
                             if (band == 5'd31) begin
                                 limit <= 1'b1;
                             end else begin
                                 state   <= SWAP;
                                 swap_up <= 1'b1;
+                                adjust  <= adjust_next;
                             end
-                        end else if (ready && fine < 6'(FINE_LOW)) begin
+                        end else if (fine_low) begin
                             if (band == 5'd0) begin
                                 limit <= 1'b1;
                             end else begin
                                 state   <= SWAP;
                                 swap_up <= 1'b0;
+                                adjust  <= adjust_next;
                             end
                         end
                     end
 
                     SWAP: begin
-                        state  <= RELOCK;
+                        state       <= RELOCK;
                         start_point <= integrator;
                     end
 

@@ -1,32 +1,68 @@
 // ----------------------------------------------------------------------------
-// foscholder_tdc_decode.sv -- mid-rise decode of the TDC code
+// foscholder_tdc_decode.sv -- TDC sample and mid-rise decode
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module foscholder_tdc_decode (
+    input  logic              clk_ref,
+    input  logic              reset_n,
     input  logic [7:0]        code,
+    output logic [8:0]        select,       // one-hot, the number of ones
     output logic signed [5:0] error_half,
     output logic              near_zero,
     output logic              in_window,
     output logic              saturated
 );
 
+    logic [4:0] low_count;
+    logic [4:0] high_count;
     logic [3:0] ones;
 
     // Count ones rather than find the top one, so a bubble moves the error by
     // one step and no more
+    function automatic logic [4:0] count_of(input logic [3:0] bits);
+        logic [2:0] count;
+        count = 3'd0;
+        for (int index = 0; index < 4; index++)
+            count = count + {2'd0, bits[index]};
+        return 5'd1 << count;
+    endfunction
+
+    // ------------------------------------------------------------ sample
+    // The word is valid from 2 ns after the rising reference edge and is
+    // taken on the falling edge. Each half is counted before the flop, a
+    // one-hot count of 0 to 4, so the loop core selects its row without an
+    // adder. The half cycle leaves ample room for four inputs of logic.
+
+    always_ff @(negedge clk_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            low_count  <= 5'd1;
+            high_count <= 5'd1;
+        end else begin
+            low_count  <= count_of(code[3:0]);
+            high_count <= count_of(code[7:4]);
+        end
+    end
+
+    // ------------------------------------------------------------ decode
+
     always_comb begin
-        ones = 4'd0;
-        for (int index = 0; index < 8; index++)
-            ones = ones + {3'd0, code[index]};
+        select = '0;
+        for (int low = 0; low < 5; low++)
+            for (int high = 0; high < 5; high++)
+                select[low + high] = select[low + high] | (low_count[low] & high_count[high]);
+
+        ones = '0;
+        for (int count = 0; count < 9; count++)
+            ones = ones | ({4{select[count]}} & 4'(count));
     end
 
     // Zero phase sits between 3 and 4 ones, so the error is 2q - 7 half steps
     assign error_half = $signed({1'b0, ones, 1'b0}) - 6'sd7;
 
     // near_zero is one step either side of zero, in_window two steps
-    assign near_zero = (ones == 4'd3) || (ones == 4'd4);
-    assign in_window = (ones >= 4'd2) && (ones <= 4'd5);
-    assign saturated = (ones == 4'd0) || (ones == 4'd8);
+    assign near_zero = select[3] || select[4];
+    assign in_window = select[2] || select[3] || select[4] || select[5];
+    assign saturated = select[0] || select[8];
 
 endmodule
