@@ -115,8 +115,10 @@ class Gains:
             raise ValueError(f"ki_shift {self.ki_shift} lies outside 4 to 11")
         factors = (self.high_kp_cold, self.high_kp, self.low_kp, self.sat_kp)
         shifts = (self.high_ki_shift_cold, self.high_ki_shift, self.low_ki_shift, self.sat_ki_shift)
-        if not all(1 <= factor <= 7 for factor in factors) or not all(0 <= shift <= 4 for shift in shifts):
-            raise ValueError("gear factors lie outside 1 to 7 or their shifts outside 0 to 4")
+        if not all(factor in (1, 2, 3, 4, 6, 8) for factor in factors):
+            raise ValueError(f"Kp factors {factors} are not each 1, 2, 3, 4, 6 or 8")
+        if not all(0 <= shift <= 4 for shift in shifts):
+            raise ValueError(f"Ki shifts {shifts} lie outside 0 to 4")
         if not 0 <= self.sat_step < 1 << 14:
             raise ValueError(f"sat_step {self.sat_step} does not fit 14 bits")
         if not 1 <= self.stage_count <= 256 or not 1 <= self.lock_count < 256:
@@ -249,11 +251,12 @@ def build_table(state, gains, high_gear, low_gear):
 def update(state, row):
     """foscholder_loop_core's update: (integrator, accumulator, code) after the edge."""
     integrator = state[INTEGRATOR]
-    if not state[RUN_F]:
-        following = state[PRESET_F]
-        total = integrator + state[ACCUMULATOR]
-    elif state[HOLD_F]:
+    # hold wins over run, so that standby, where run is low, keeps the integrator
+    if state[HOLD_F]:
         following = integrator
+        total = integrator + state[ACCUMULATOR]
+    elif not state[RUN_F]:
+        following = state[PRESET_F]
         total = integrator + state[ACCUMULATOR]
     else:
         following = clamp(integrator + state[IROW + row])

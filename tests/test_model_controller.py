@@ -215,6 +215,13 @@ def test_run_low_holds_the_preset_and_hold_keeps_the_integrator():
     assert held[ctrl.INTEGRATOR] == 20 << 12
     assert held[ctrl.HOLD_F] == 1
 
+    # standby holds with run low too, and keeps the fraction
+    standby = ctrl.preset_state(10, 20, 2048)
+    standby[ctrl.HOLD_F] = 1
+    assert fall(standby, run=False, hold=True, preset=40 << 12) == 20
+    assert fall(standby, run=False, hold=True, preset=40 << 12) == 21
+    assert standby[ctrl.INTEGRATOR] == (20 << 12) | 2048
+
 
 def test_run_low_loads_the_preset_on_every_edge():
     state = ctrl.preset_state(10, 20, 2048)
@@ -350,7 +357,7 @@ def test_code_map_by_hand():
 
 @pytest.mark.parametrize("changes", [{"kp_num": 128}, {"ki_shift": 3}, {"ki_shift": 12},
                                      {"lock_count": 256}, {"loss_count": 33}, {"high_kp": 0},
-                                     {"sat_ki_shift": 5}, {"sat_step": 1 << 14}])
+                                     {"low_kp": 5}, {"sat_ki_shift": 5}, {"sat_step": 1 << 14}])
 def test_gains_out_of_range_raise(changes):
     with pytest.raises(ValueError):
         ctrl.Gains(**changes).array()
