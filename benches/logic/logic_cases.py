@@ -480,6 +480,8 @@ async def temperature_ramp(harness):
     await harness.run(max(0, first + RAMP_CYCLES - harness.cycle) + 100)
     words = await harness.read_all()
     harness.expect(words[seq.STATUS] & 1, "lock not held at the end of the ramp")
+    harness.expect(words[seq.STATUS] & 8, "no step learned from the swap")
+    harness.expect(not words[seq.FLAGS] & seq.STEP_REJECT, "the swap's step was rejected")
     harness.facts.update(band_before=band, band_after=new_band, swap_cycles_into_ramp=swap_cycle,
                          step=words[seq.STEP], step_valid=(words[seq.STATUS] >> 3) & 1,
                          flags=words[seq.FLAGS])
