@@ -59,7 +59,7 @@ BAD_WRITE   = 1 << 6
 
 # ---------------------------------------------------------------- block phases
 GAP, OPEN, DRAIN, DECIDE = range(4)    # band search
-IDLE, MEASURE, SCALE, ROUND = range(4)  # gain measurement
+IDLE, MEASURE, SCALE, ROUND = range(4)   # gain measurement
 TRACK, SWAP, RELOCK      = range(3)    # drift tracking
 
 MID_FINE     = 32 << core.FRACTION
@@ -698,8 +698,10 @@ class Controller:
             # product takes 2e + d, the error in quarter steps with the
             # dither's known share added back, and the sum reads K N.
             # The second half repeats the first bits inverted, so a constant
-            # e adds nothing. The dither still adds a few units under a stuck
-            # TDC, which the gain floor rejects.
+            # e adds nothing. The dither still adds a share under a stuck TDC,
+            # which the gain floor rejects at every dither alignment from
+            # 16,384 cycles on (gain 15 at most), but not over 8192 cycles,
+            # where it reaches 33.
             quarters = 2 * old.error_last + old.dither_last
             signs = old.signs[3] + old.signs[4]
             total = signed(old.sum + signs * quarters, measure_sum_bits(cycles))
