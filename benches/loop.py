@@ -600,7 +600,8 @@ def ten_cycle_figures(folder, table, vdd, fit, tdc):
     print(f"ten cycles: DCO periods a feedback period {' '.join(str(count) for count in counts)}")
     emit("count_ok", count_ok(counts, ratio=32, least=SHORT_CYCLES))
 
-    # Each code is answered on the next reference edge
+    # Each code is answered on the next falling edge but one, after the
+    # edge's own, and read once its lines have settled
     codes = sampled_bits(table, TDC_LINES, ref + SAMPLE_DELAY, vdd / 2).sum(axis=1)
     dither = sampled_bits(table, DITHER_LINES, ref, vdd / 2) @ np.array([1, 2])
     zero = tdc.zero + dither[0] * tdc.dither_step
@@ -608,7 +609,7 @@ def ten_cycle_figures(folder, table, vdd, fit, tdc):
           f"its zero, dither {dither[0]} moves the zero to {zero * 1e12:.2f} ps")
     emit("ten_start_steps", in_steps(start_error, zero, tdc.step))
     emit("ten_first_code", codes[0])
-    answered = ref + REF_PERIOD + SAMPLE_DELAY
+    answered = ref + REF_PERIOD + FINE_DELAY
     inside = answered < time[-1]
     fine_set = np.full(len(ref), np.nan)
     fine_set[inside] = fine_codes(table, answered[inside], vdd / 2)
