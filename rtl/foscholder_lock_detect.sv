@@ -18,12 +18,14 @@ module foscholder_lock_detect #(
     output logic        lock
 );
 
-    localparam logic signed [18:0] LIMIT = 19'(DRIFT_LIMIT);
+    localparam logic [19:0] LIMIT = 20'(DRIFT_LIMIT);
 
     logic [7:0]         window_count;
     logic [8:0]         count_now;
     logic [17:0]        anchor;
-    logic signed [18:0] drift;
+    logic [19:0]        rise;
+    logic [19:0]        fall;
+    logic [8:0]         count_left;
     logic               drifted;
     logic               counting;
     logic               restart;
@@ -41,14 +43,18 @@ module foscholder_lock_detect #(
     // A cycle counts while the code lies within two steps of zero and the
     // fine code is off its rails. The integrator is compared with its value
     // on the first counted cycle, and a change of DRIFT_LIMIT or more starts
-    // a new count from the present cycle.
+    // a new count from the present cycle. Each compare is the sign of one
+    // sum straight from the registers, so none waits for another.
 
-    assign drift        = $signed({1'b0, integrator}) - $signed({1'b0, anchor});
-    assign drifted      = (drift >= LIMIT) || (drift <= -LIMIT);
+    assign rise       = {2'd0, integrator} - {2'd0, anchor} - LIMIT;
+    assign fall       = {2'd0, anchor} - {2'd0, integrator} - LIMIT;
+    assign count_left = {1'b0, window_count} + 9'd1 - {1'b0, lock_count};
+
+    assign drifted      = !rise[19] || !fall[19];
     assign counting     = in_window && !at_rail;
     assign restart      = (window_count == 8'd0) || drifted;
     assign count_now    = restart ? 9'd1 : {1'b0, window_count} + 9'd1;
-    assign lock_reached = counting && (count_now >= {1'b0, lock_count});
+    assign lock_reached = counting && (restart ? (lock_count <= 8'd1) : !count_left[8]);
 
     // ------------------------------------------------------------ run lengths
 
