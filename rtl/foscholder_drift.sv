@@ -38,8 +38,9 @@ module foscholder_drift #(
     logic               fine_high;
     logic               fine_low;
     logic signed [18:0] adjust_next;
-    logic signed [18:0] moved;
-    logic signed [18:0] moved_rounded;
+    logic [19:0]        moved;
+    logic [19:0]        moved_low;
+    logic [19:0]        moved_high;
     logic [9:0]         measured;
     logic               measured_legal;
     logic [5:0]         fine;
@@ -62,13 +63,24 @@ module foscholder_drift #(
 
     // ------------------------------------------------------------ learning
     // The step is the integrator's whole move from just before the swap to the
-    // end of gear, which has by then taken up the frequency error.
+    // end of gear, which has by then taken up the frequency error. The move
+    // is rounded to 1/16 LSB, and each limit is checked on a sum of its own
+    // so that no compare waits for the rounding.
 
-    assign moved          = swap_up ? $signed({1'b0, start_point}) - $signed({1'b0, integrator})
-                                    : $signed({1'b0, integrator}) - $signed({1'b0, start_point});
-    assign moved_rounded  = (moved + 19'sd128) >>> 8;
-    assign measured       = moved_rounded[9:0];
-    assign measured_legal = (moved_rounded >= 19'(STEP_MIN)) && (moved_rounded <= 19'(STEP_MAX));
+    function automatic logic [19:0] move(input logic [17:0] from, input logic [17:0] to,
+                                         input int offset);
+        return {2'd0, to} - {2'd0, from} + 20'(offset);
+    endfunction
+
+    assign moved      = swap_up ? move(integrator, start_point, 128)
+                                : move(start_point, integrator, 128);
+    assign moved_low  = swap_up ? move(integrator, start_point, 128 - STEP_MIN * 256)
+                                : move(start_point, integrator, 128 - STEP_MIN * 256);
+    assign moved_high = swap_up ? move(integrator, start_point, 128 - (STEP_MAX + 1) * 256)
+                                : move(start_point, integrator, 128 - (STEP_MAX + 1) * 256);
+
+    assign measured       = moved[17:8];
+    assign measured_legal = !moved_low[19] && moved_high[19];
 
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
