@@ -41,10 +41,11 @@ module foscholder_gain_measure #(
     localparam int SUM_BITS   = $clog2(42 * MEASURE_CYCLES + 1) + 1;
     localparam int SHIFT      = HALF_BITS - 8;
     localparam int HALF       = (SHIFT > 0) ? 1 << (SHIFT - 1) : 0;
+    localparam int HALF_BIT   = (SHIFT > 0) ? SHIFT - 1 : 0;
     localparam int LAST       = MEASURE_CYCLES + 3;
     localparam int GAIN_FLOOR = (2 * KP_TARGET + 254) / 255;
 
-    localparam logic signed [SUM_BITS-1:0] FLOOR_WIDE = SUM_BITS'(GAIN_FLOOR);
+    localparam logic [SUM_BITS:0] FLOOR_SUM = (SUM_BITS + 1)'((GAIN_FLOOR << SHIFT) - HALF);
 
     localparam logic [14:0] SEED = 15'h2d71;
 
@@ -81,9 +82,13 @@ module foscholder_gain_measure #(
     logic signed [SUM_BITS-1:0]   sum;
     logic signed [SUM_BITS-1:0]   magnitude;
     logic signed [SUM_BITS-1:0]   sum_next;
-    logic signed [SUM_BITS-1:0]   rounded;
+    logic                         round_up;
+    logic [11:0]                  rounded;
+    logic [10:0]                  rounded_half;
+    logic [SUM_BITS:0]            floor_margin;
     logic [11:0]                  divisor;
     logic [13:0]                  remainder;
+    logic [14:0]                  difference;
     logic [6:0]                   quotient;
     logic signed [5:0]            shift_sum;
 
@@ -142,11 +147,21 @@ module foscholder_gain_measure #(
     end
 
     assign sum_next = (sign_pair < 0) ? sum - magnitude : sum + magnitude;
-    assign rounded  = (sum + SUM_BITS'(HALF)) >>> SHIFT;
+
+    // ------------------------------------------------------------ rounding
+    // (S + HALF) >>> SHIFT adds bit SHIFT - 1 of S as a carry, so the gain,
+    // its half and the floor check each come from S in one sum.
+
+    assign round_up     = (SHIFT > 0) ? sum[HALF_BIT] : 1'b0;
+    assign rounded      = sum[SHIFT +: 12] + 12'(round_up);
+    assign rounded_half = sum[SHIFT + 1 +: 11] + 11'(sum[SHIFT] && round_up);
+    assign floor_margin = {sum[SUM_BITS-1], sum} - FLOOR_SUM;
 
     // ------------------------------------------------------------ scaling
     // Kp = round(KP_TARGET / K) by repeated subtraction, at most 127 cycles.
     // Ki moves by the power of two nearest the change of K.
+
+    assign difference = {1'b0, remainder} - {3'd0, divisor};
 
     always_comb begin
         shift_sum = 6'(KI_SHIFT);
@@ -225,10 +240,10 @@ module foscholder_gain_measure #(
                     // The rounding reads the registered sum, a cycle after
                     // its last product
                     ROUND: begin
-                        if (rounded >= FLOOR_WIDE) begin
+                        if (!floor_margin[SUM_BITS]) begin
                             state     <= SCALE;
-                            divisor   <= rounded[11:0];
-                            remainder <= 14'(KP_TARGET) + 14'(rounded[11:1]);
+                            divisor   <= rounded;
+                            remainder <= 14'(KP_TARGET) + 14'(rounded_half);
                             quotient  <= '0;
                         end else begin
                             state     <= IDLE;
@@ -237,8 +252,8 @@ module foscholder_gain_measure #(
                     end
 
                     SCALE: begin
-                        if (remainder >= 14'(divisor) && quotient != 7'd127) begin
-                            remainder <= remainder - 14'(divisor);
+                        if (!difference[14] && quotient != 7'd127) begin
+                            remainder <= difference[13:0];
                             quotient  <= quotient + 7'd1;
                         end else begin
                             state      <= IDLE;
