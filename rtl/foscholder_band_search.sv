@@ -42,17 +42,28 @@ module foscholder_band_search #(
     logic [11:0]        previous_count;
     logic signed [12:0] error_now;
     logic signed [12:0] error_previous;
-    logic [12:0]        miss_now;
-    logic [12:0]        miss_previous;
+    logic signed [12:0] count_step;
+    logic signed [13:0] count_sum;
+    logic               nearer;
+    logic               as_near;
+    logic               miss_now;
+    logic               miss_previous;
     logic               take_now;
     logic [4:0]         chosen_band;
     logic [11:0]        chosen;
     logic               outward_up;
     logic               outward_open;
     logic signed [12:0] chosen_error;
-    logic [12:0]        chosen_miss;
-    logic signed [20:0] preset_product;
+    logic               chosen_miss;
+    logic signed [12:0] drain_error;
+    logic signed [16:0] product_low;
+    logic signed [16:0] product_high;
     logic signed [31:0] preset_sum;
+
+    initial begin
+        if (SETTLE < 3)
+            $fatal(1, "SETTLE must be 3 or more, for the count and the preset product");
+    end
 
     // ------------------------------------------------------------ trial
     // Trials 0 to 4 set bits 4 to 0 in turn. Trial 5 counts the other band
@@ -73,20 +84,34 @@ module foscholder_band_search #(
 
     assign error_now      = $signed({1'b0, count_fb}) - $signed(13'(FINE_WINDOW));
     assign error_previous = $signed({1'b0, previous_count}) - $signed(13'(FINE_WINDOW));
-    assign miss_now       = (error_now < 0) ? 13'(-error_now) : 13'(error_now);
-    assign miss_previous  = (error_previous < 0) ? 13'(-error_previous) : 13'(error_previous);
 
-    // Ties go to the lower band
-    assign take_now = (miss_now < miss_previous)
-                   || (miss_now == miss_previous && band < previous_band);
+    // With x and y the two errors, |x| < |y| exactly when x - y and x + y
+    // are both nonzero and of opposite sign, which needs no absolute value.
+    // Ties go to the lower band.
+    assign count_step = $signed({1'b0, count_fb}) - $signed({1'b0, previous_count});
+    assign count_sum  = $signed({2'b0, count_fb}) + $signed({2'b0, previous_count})
+                      - $signed(14'(2 * FINE_WINDOW));
+    assign as_near    = (count_step == '0) || (count_sum == '0);
+    assign nearer     = !as_near && (count_step[12] != count_sum[13]);
+    assign take_now   = nearer || (as_near && band < previous_band);
+
+    // A miss beyond MISS_COUNT, either way
+    assign miss_now      = (count_fb > 12'(FINE_WINDOW + MISS_COUNT))
+                        || (count_fb < 12'(FINE_WINDOW - MISS_COUNT));
+    assign miss_previous = (previous_count > 12'(FINE_WINDOW + MISS_COUNT))
+                        || (previous_count < 12'(FINE_WINDOW - MISS_COUNT));
 
     always_comb begin
-        if (trial >= 3'd5) begin
-            chosen_band = take_now ? band : previous_band;
-            chosen      = take_now ? count_fb : previous_count;
+        if (trial >= 3'd5 && !take_now) begin
+            chosen_band  = previous_band;
+            chosen       = previous_count;
+            chosen_error = error_previous;
+            chosen_miss  = miss_previous;
         end else begin
-            chosen_band = band;
-            chosen      = count_fb;
+            chosen_band  = band;
+            chosen       = count_fb;
+            chosen_error = error_now;
+            chosen_miss  = miss_now;
         end
     end
 
@@ -96,13 +121,13 @@ module foscholder_band_search #(
 
     // ------------------------------------------------------------ fine preset
     // A fast count needs more fine capacitance, so the preset rises with it.
-    // The product is registered on every DRAIN cycle, whose inputs stand
-    // still, and DECIDE adds the last one. The count has passed its
-    // synchroniser well before the last DRAIN edge.
+    // The error and then its product, in two halves of fine_per_count, are
+    // registered on every DRAIN cycle, whose inputs stand still, and DECIDE
+    // adds the halves. The count has passed its synchroniser two cycles into
+    // DRAIN, well before the error's last edge.
 
-    assign chosen_error = $signed({1'b0, chosen}) - $signed(13'(FINE_WINDOW));
-    assign chosen_miss  = (chosen_error < 0) ? 13'(-chosen_error) : 13'(chosen_error);
-    assign preset_sum   = $signed({14'd0, MID_FINE}) + (32'(preset_product) <<< 8);
+    assign preset_sum = $signed({14'd0, MID_FINE}) + (32'(product_high) <<< 12)
+                      + (32'(product_low) <<< 8);
 
     // ------------------------------------------------------------ sequence
 
@@ -120,7 +145,9 @@ module foscholder_band_search #(
             chosen_count   <= '0;
             previous_band  <= '0;
             previous_count <= '0;
-            preset_product <= '0;
+            drain_error    <= '0;
+            product_low    <= '0;
+            product_high   <= '0;
             fine_preset    <= MID_FINE;
         end else begin
             done <= 1'b0;
@@ -159,7 +186,9 @@ module foscholder_band_search #(
 
                     DRAIN: begin
                         timer          <= timer + 10'd1;
-                        preset_product <= 21'(chosen_error) * $signed({1'b0, fine_per_count});
+                        drain_error    <= chosen_error;
+                        product_low    <= 17'(drain_error) * $signed({1'b0, fine_per_count[3:0]});
+                        product_high   <= 17'(drain_error) * $signed({1'b0, fine_per_count[7:4]});
                         if (timer == 10'(SETTLE - 1)) begin
                             phase <= DECIDE;
                             timer <= '0;
@@ -186,10 +215,10 @@ module foscholder_band_search #(
                             chosen_count <= chosen;
                             busy         <= 1'b0;
                             done         <= 1'b1;
-                            fail         <= chosen_miss > 13'(MISS_COUNT);
-                            if (preset_sum < 0)
+                            fail         <= chosen_miss;
+                            if (preset_sum[31])
                                 fine_preset <= '0;
-                            else if (preset_sum > FULL)
+                            else if (preset_sum[30:18] != '0)
                                 fine_preset <= FULL[17:0];
                             else
                                 fine_preset <= preset_sum[17:0];
