@@ -145,13 +145,14 @@ module foscholder_ctrl #(
     logic [17:0]        preset_f;
     logic [4:0]         band_f;
 
-    logic               high_gear_next;
-    logic               low_gear_next;
     logic               high_gear;
     logic               low_gear;
-    logic [8:0][20:0]   integral_rows;
-    logic [8:0][20:0]   output_rows;
-    logic signed [20:0] output_row;
+    logic               update;
+    logic [20:0]        integral_base;
+    logic [20:0]        output_base;
+    logic [20:0]        integral_term;
+    logic [20:0]        proportional_term;
+    logic               proportional_carry;
     logic [17:0]        integrator;
     logic [5:0]         fine_code_next;
     logic [5:0]         fine_code;
@@ -412,21 +413,22 @@ module foscholder_ctrl #(
 
     // ------------------------------------------------------------ loop core
     // A loss of lock restarts the gear as a coarse swap does, so the loop
-    // pulls back in at the high gains. The table is built for the gear as it
-    // stands after this edge, which is the gear of the next update.
+    // pulls back in at the high gains. The gain table's terms are built for
+    // the gear as it stands after each edge, which is the gear of the next
+    // update.
+
+    assign update = run_f && !hold_f;
 
     foscholder_gear #(
         .STAGE_COUNT (GEAR_STAGE_COUNT)
     ) gear_control (
-        .clk_ref        (clk_ref),
-        .reset_n        (reset_n),
-        .run            (run_f),
-        .restart        (restart_f),
-        .near_zero      (near_zero),
-        .high_gear_next (high_gear_next),
-        .low_gear_next  (low_gear_next),
-        .high_gear      (high_gear),
-        .low_gear       (low_gear)
+        .clk_ref   (clk_ref),
+        .reset_n   (reset_n),
+        .run       (run_f),
+        .restart   (restart_f),
+        .near_zero (near_zero),
+        .high_gear (high_gear),
+        .low_gear  (low_gear)
     );
 
     foscholder_gain_table #(
@@ -442,17 +444,22 @@ module foscholder_ctrl #(
         .SAT_KI_SHIFT       (SAT_KI_SHIFT),
         .SAT_STEP           (SAT_STEP)
     ) gain_table (
-        .clk_ref       (clk_ref),
-        .reset_n       (reset_n),
-        .kp_num        (kp_num_f),
-        .ki_shift      (ki_shift_f),
-        .measured      (measured_f),
-        .high_gear     (high_gear_next),
-        .low_gear      (low_gear_next),
-        .adjust        (adjust_f),
-        .offset        (offset_f),
-        .integral_rows (integral_rows),
-        .output_rows   (output_rows)
+        .clk_ref            (clk_ref),
+        .reset_n            (reset_n),
+        .kp_num             (kp_num_f),
+        .ki_shift           (ki_shift_f),
+        .measured           (measured_f),
+        .adjust             (adjust_f),
+        .offset             (offset_f),
+        .high_gear          (high_gear),
+        .low_gear           (low_gear),
+        .select             (tdc_select),
+        .update             (update),
+        .integral_base      (integral_base),
+        .output_base        (output_base),
+        .integral_term      (integral_term),
+        .proportional_term  (proportional_term),
+        .proportional_carry (proportional_carry)
     );
 
     foscholder_loop_filter loop_filter (
@@ -461,20 +468,21 @@ module foscholder_ctrl #(
         .run           (run_f),
         .hold          (hold_f),
         .preset        (preset_f),
-        .select        (tdc_select),
-        .integral_rows (integral_rows),
-        .output_rows   (output_rows),
-        .integrator    (integrator),
-        .row           (output_row)
+        .integral_base (integral_base),
+        .integral_term (integral_term),
+        .integrator    (integrator)
     );
 
     foscholder_sigma_delta sigma_delta (
-        .clk_ref   (clk_ref),
-        .reset_n   (reset_n),
-        .value     (integrator),
-        .row       (output_row),
-        .code_next (fine_code_next),
-        .code      (fine_code)
+        .clk_ref          (clk_ref),
+        .reset_n          (reset_n),
+        .value            (integrator),
+        .row_base         (update ? output_base : 21'd0),
+        .row_integral     (integral_term),
+        .row_proportional (proportional_term),
+        .row_carry        (proportional_carry),
+        .code_next        (fine_code_next),
+        .code             (fine_code)
     );
 
     // ------------------------------------------------------------ rising-edge copies

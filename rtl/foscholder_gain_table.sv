@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// foscholder_gain_table.sv -- loop filter rows for the nine TDC codes
+// foscholder_gain_table.sv -- loop filter terms for the sampled TDC code
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -16,22 +16,32 @@ module foscholder_gain_table #(
     parameter int SAT_KI_SHIFT       = 4,
     parameter int SAT_STEP           = 1024    // 1/4 LSB in 2^-12 LSB
 ) (
-    input  logic                    clk_ref,
-    input  logic                    reset_n,
-    input  logic [6:0]              kp_num,          // Kp = kp_num / 64
-    input  logic [3:0]              ki_shift,        // Ki = 2^-ki_shift, 4 to 11
-    input  logic                    measured,
-    input  logic                    high_gear,       // gear after this edge
-    input  logic                    low_gear,
-    input  logic signed [18:0]      adjust,          // 2^-12 LSB
-    input  logic signed [1:0]       offset,          // half LSB
-    output logic [8:0][20:0]        integral_rows,   // signed, 2^-12 LSB
-    output logic [8:0][20:0]        output_rows
+    input  logic               clk_ref,
+    input  logic               reset_n,
+    input  logic [6:0]         kp_num,              // Kp = kp_num / 64
+    input  logic [3:0]         ki_shift,            // Ki = 2^-ki_shift, 4 to 11
+    input  logic               measured,
+    input  logic signed [18:0] adjust,              // 2^-12 LSB
+    input  logic signed [1:0]  offset,              // half LSB
+    input  logic               high_gear,           // gear of the next update
+    input  logic               low_gear,
+    input  logic [8:0]         select,              // one-hot TDC code of the last sample
+    input  logic               update,
+    output logic [20:0]        integral_base,       // signed, 2^-12 LSB
+    output logic [20:0]        output_base,
+    output logic [20:0]        integral_term,
+    output logic [20:0]        proportional_term,
+    output logic               proportional_carry
 );
 
     // ------------------------------------------------------------ fixed point
-    // Rows are added to the unsigned 6.12 integrator. The error is 2q - 7 half
-    // steps, so Kp = kp_num / 64 and Ki = 2^-ki_shift each carry one halving.
+    // Terms are added to the unsigned 6.12 integrator. The error is 2q - 7
+    // half steps, so Kp = kp_num / 64 and Ki = 2^-ki_shift each carry one
+    // halving. For code q the update adds
+    //   integral row = adjust + integral_term
+    //   output row   = adjust + offset / 2 + integral_term - Kp term
+    // and the output row reaches the sum as output_base, integral_term,
+    // proportional_term and proportional_carry.
 
     localparam int ROW_BITS      = 21;
     localparam int FRACTION      = 12;
@@ -55,6 +65,14 @@ module foscholder_gain_table #(
         return $clog2(power);
     endfunction
 
+    // Signed integral term of one row at one Ki shift, step included
+    function automatic logic [ROW_BITS-1:0] integral_value(input int magnitude, input bit negative,
+                                                          input int step, input int amount);
+        logic [ROW_BITS-1:0] term;
+        term = (ROW_BITS'(magnitude) << amount) + ROW_BITS'(step);
+        return negative ? term : -term;
+    endfunction
+
     initial begin
         if (!factor_legal(HIGH_KP_COLD) || !factor_legal(HIGH_KP) || !factor_legal(LOW_KP)
                 || !factor_legal(SAT_KP))
@@ -70,8 +88,29 @@ module foscholder_gain_table #(
     end
 
     // ------------------------------------------------------------ stage P
-    // The products and the Ki shifts of every gear, from the boundary
-    // registers. Multiples that no row uses are left for synthesis to remove.
+
+    logic [6:0] kp_num_p;
+    logic [3:0] ki_shift_p;
+    logic       measured_p;
+
+    always_ff @(negedge clk_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            kp_num_p   <= 7'(KP_NUM);
+            ki_shift_p <= 4'(KI_SHIFT);
+            measured_p <= 1'b0;
+        end else begin
+            kp_num_p   <= kp_num;
+            ki_shift_p <= ki_shift;
+            measured_p <= measured;
+        end
+    end
+
+    // ------------------------------------------------------------ stage T
+    // The table's own inputs: the products of kp_num, the Ki shift of every
+    // gear, the adjust and the offset, as the table would read them. The
+    // gear is the gear register itself, which already holds the gear of the
+    // next update. Multiples that no row uses are left for synthesis to
+    // remove.
 
     logic [MULTIPLES-1:0][MULTIPLE_BITS-1:0] multiple;
     logic [3:0]                              ki_normal;
@@ -85,25 +124,29 @@ module foscholder_gain_table #(
         if (!reset_n) begin
             for (int index = 0; index < MULTIPLES; index++)
                 multiple[index] <= MULTIPLE_BITS'(KP_NUM * (2 * index + 1));
-            ki_normal    <= 4'(FRACTION - 1 - KI_SHIFT);
-            ki_low       <= 4'(FRACTION - 1 - KI_SHIFT + LOW_KI_SHIFT);
-            ki_cold      <= 4'(FRACTION - 1 - KI_SHIFT + HIGH_KI_SHIFT_COLD);
-            ki_high      <= 4'(FRACTION - 1 - KI_SHIFT + HIGH_KI_SHIFT);
-            ki_saturated <= 4'(FRACTION - 1 - KI_SHIFT + SAT_KI_SHIFT);
-            measured_kp  <= 1'b0;
+            ki_normal     <= 4'(FRACTION - 1 - KI_SHIFT);
+            ki_low        <= 4'(FRACTION - 1 - KI_SHIFT + LOW_KI_SHIFT);
+            ki_cold       <= 4'(FRACTION - 1 - KI_SHIFT + HIGH_KI_SHIFT_COLD);
+            ki_high       <= 4'(FRACTION - 1 - KI_SHIFT + HIGH_KI_SHIFT);
+            ki_saturated  <= 4'(FRACTION - 1 - KI_SHIFT + SAT_KI_SHIFT);
+            measured_kp   <= 1'b0;
+            integral_base <= '0;
+            output_base   <= '0;
         end else begin
             for (int index = 0; index < MULTIPLES; index++)
-                multiple[index] <= MULTIPLE_BITS'(kp_num) * MULTIPLE_BITS'(2 * index + 1);
-            ki_normal    <= 4'(FRACTION - 1) - ki_shift;
-            ki_low       <= 4'(FRACTION - 1 + LOW_KI_SHIFT) - ki_shift;
-            ki_cold      <= 4'(FRACTION - 1 + HIGH_KI_SHIFT_COLD) - ki_shift;
-            ki_high      <= 4'(FRACTION - 1 + HIGH_KI_SHIFT) - ki_shift;
-            ki_saturated <= 4'(FRACTION - 1 + SAT_KI_SHIFT) - ki_shift;
-            measured_kp  <= measured;
+                multiple[index] <= MULTIPLE_BITS'(kp_num_p) * MULTIPLE_BITS'(2 * index + 1);
+            ki_normal     <= 4'(FRACTION - 1) - ki_shift_p;
+            ki_low        <= 4'(FRACTION - 1 + LOW_KI_SHIFT) - ki_shift_p;
+            ki_cold       <= 4'(FRACTION - 1 + HIGH_KI_SHIFT_COLD) - ki_shift_p;
+            ki_high       <= 4'(FRACTION - 1 + HIGH_KI_SHIFT) - ki_shift_p;
+            ki_saturated  <= 4'(FRACTION - 1 + SAT_KI_SHIFT) - ki_shift_p;
+            measured_kp   <= measured_p;
+            integral_base <= ROW_BITS'(adjust);
+            output_base   <= ROW_BITS'(adjust) + (ROW_BITS'(offset) << (FRACTION - 1));
         end
     end
 
-    // ------------------------------------------------------------ gear select
+    // ------------------------------------------------------------ gear
 
     logic use_high;
     logic use_cold;
@@ -113,33 +156,25 @@ module foscholder_gain_table #(
     assign use_cold = high_gear && !measured_kp;
     assign use_low  = !high_gear && low_gear;
 
-    // ------------------------------------------------------------ stage T
+    // ------------------------------------------------------------ rows
     // A lagging feedback edge (positive error) means a slow DCO, and every
-    // fine unit lowers the frequency, so both terms are subtracted. The
-    // adjust and the offset go into every row, so the update needs no adder
-    // of its own for them. Each row is one carry-save level on the gear's
-    // terms and one carry-propagate add, so the gear decision, which waits
-    // for the sample, passes a single adder.
+    // fine unit lowers the frequency, so both terms are subtracted. Each
+    // row's terms hang on registers alone and are ready long before the
+    // sample picks one. The integral term, step included, is a shifted
+    // constant for each shift, so it is formed exactly, and a subtracted Kp
+    // term enters as its complement with the +1 as a carry.
 
-    function automatic logic [ROW_BITS-1:0] csa_sum(input logic [ROW_BITS-1:0] a, b, c);
-        return a ^ b ^ c;
-    endfunction
+    logic [8:0]                 picked;
+    logic [8:0][ROW_BITS-1:0]   integral_of;
+    logic [8:0][ROW_BITS-1:0]   proportional_of;
 
-    function automatic logic [ROW_BITS-1:0] csa_carry(input logic [ROW_BITS-1:0] a, b, c);
-        return {(a[ROW_BITS-2:0] & b[ROW_BITS-2:0]) | (a[ROW_BITS-2:0] & c[ROW_BITS-2:0])
-                | (b[ROW_BITS-2:0] & c[ROW_BITS-2:0]), 1'b0};
-    endfunction
-
-    logic [ROW_BITS-1:0] adjust_wide;
-    logic [ROW_BITS-1:0] output_base;
-
-    assign adjust_wide = ROW_BITS'(adjust);
-    assign output_base = adjust_wide + (ROW_BITS'(offset) << (FRACTION - 1));
+    assign picked = update ? select : 9'd0;
 
     for (genvar q = 0; q < 9; q++) begin : row
         localparam int MAGNITUDE = (q < 4) ? 7 - 2 * q : 2 * q - 7;
         localparam bit NEGATIVE  = (q < 4);
         localparam bit SATURATED = (q == 0) || (q == 8);
+        localparam int STEP      = SATURATED ? SAT_STEP : 0;
 
         localparam int SAT_INDEX  = multiple_index(MAGNITUDE, SAT_KP);
         localparam int HIGH_INDEX = multiple_index(MAGNITUDE, HIGH_KP);
@@ -147,78 +182,51 @@ module foscholder_gain_table #(
         localparam int LOW_INDEX  = multiple_index(MAGNITUDE, LOW_KP);
         localparam int NORM_INDEX = multiple_index(MAGNITUDE, 1);
 
-        // A subtracted term enters as its complement, and its +1 joins the
-        // step in one constant
-        localparam int                  STEP              = SATURATED ? SAT_STEP : 0;
-        localparam logic [ROW_BITS-1:0] INTEGRAL_CONSTANT = NEGATIVE ? ROW_BITS'(STEP)
-                                                                     : ROW_BITS'(1 - STEP);
-        localparam logic [ROW_BITS-1:0] OUTPUT_CONSTANT   = NEGATIVE ? ROW_BITS'(STEP)
-                                                                     : ROW_BITS'(2 - STEP);
-
-        logic [ROW_BITS-1:0] kp_saturated;
-        logic [ROW_BITS-1:0] kp_high;
-        logic [ROW_BITS-1:0] kp_cold;
-        logic [ROW_BITS-1:0] kp_low;
-        logic [ROW_BITS-1:0] kp_normal;
         logic [ROW_BITS-1:0] kp_term;
         logic [3:0]          ki_amount;
-        logic [ROW_BITS-1:0] ki_term;
-        logic [ROW_BITS-1:0] ki_signed;
-        logic [ROW_BITS-1:0] kp_signed;
-        logic [ROW_BITS-1:0] integral_sum;
-        logic [ROW_BITS-1:0] integral_carry;
-        logic [ROW_BITS-1:0] output_sum;
-        logic [ROW_BITS-1:0] output_carry;
-        logic [ROW_BITS-1:0] output_sum_2;
-        logic [ROW_BITS-1:0] output_carry_2;
-
-        assign kp_saturated = ROW_BITS'(multiple[SAT_INDEX]) << (multiple_shift(SAT_KP) + KP_SHIFT);
-        assign kp_high      = ROW_BITS'(multiple[HIGH_INDEX]) << (multiple_shift(HIGH_KP) + KP_SHIFT);
-        assign kp_cold      = ROW_BITS'(multiple[COLD_INDEX])
-                              << (multiple_shift(HIGH_KP_COLD) + KP_SHIFT);
-        assign kp_low       = ROW_BITS'(multiple[LOW_INDEX]) << (multiple_shift(LOW_KP) + KP_SHIFT);
-        assign kp_normal    = ROW_BITS'(multiple[NORM_INDEX]) << KP_SHIFT;
 
         always_comb begin
             if (SATURATED) begin
-                kp_term   = kp_saturated;
+                kp_term   = ROW_BITS'(multiple[SAT_INDEX]) << (multiple_shift(SAT_KP) + KP_SHIFT);
                 ki_amount = ki_saturated;
             end else if (use_high) begin
-                kp_term   = kp_high;
+                kp_term   = ROW_BITS'(multiple[HIGH_INDEX]) << (multiple_shift(HIGH_KP) + KP_SHIFT);
                 ki_amount = ki_high;
             end else if (use_cold) begin
-                kp_term   = kp_cold;
+                kp_term   = ROW_BITS'(multiple[COLD_INDEX])
+                            << (multiple_shift(HIGH_KP_COLD) + KP_SHIFT);
                 ki_amount = ki_cold;
             end else if (use_low) begin
-                kp_term   = kp_low;
+                kp_term   = ROW_BITS'(multiple[LOW_INDEX]) << (multiple_shift(LOW_KP) + KP_SHIFT);
                 ki_amount = ki_low;
             end else begin
-                kp_term   = kp_normal;
+                kp_term   = ROW_BITS'(multiple[NORM_INDEX]) << KP_SHIFT;
                 ki_amount = ki_normal;
             end
-            ki_term = ROW_BITS'(MAGNITUDE) << ki_amount;
         end
 
-        assign ki_signed = NEGATIVE ? ki_term : ~ki_term;
-        assign kp_signed = NEGATIVE ? kp_term : ~kp_term;
+        // The integral term as a table of constants on the 4-bit shift
+        always_comb begin
+            integral_of[q] = '0;
+            for (int amount = 0; amount < 16; amount++)
+                if (ki_amount == 4'(amount))
+                    integral_of[q] = integral_value(MAGNITUDE, NEGATIVE, STEP, amount);
+        end
 
-        // integral = adjust - ki - step, output = integral - kp + offset
-        assign integral_sum   = csa_sum(adjust_wide, ki_signed, INTEGRAL_CONSTANT);
-        assign integral_carry = csa_carry(adjust_wide, ki_signed, INTEGRAL_CONSTANT);
-        assign output_sum     = csa_sum(output_base, ki_signed, kp_signed);
-        assign output_carry   = csa_carry(output_base, ki_signed, kp_signed);
-        assign output_sum_2   = csa_sum(output_sum, output_carry, OUTPUT_CONSTANT);
-        assign output_carry_2 = csa_carry(output_sum, output_carry, OUTPUT_CONSTANT);
+        assign proportional_of[q] = NEGATIVE ? kp_term : ~kp_term;
+    end
 
-        always_ff @(negedge clk_ref or negedge reset_n) begin
-            if (!reset_n) begin
-                integral_rows[q] <= '0;
-                output_rows[q]   <= '0;
-            end else begin
-                integral_rows[q] <= integral_sum + integral_carry;
-                output_rows[q]   <= output_sum_2 + output_carry_2;
-            end
+    // ------------------------------------------------------------ select
+
+    always_comb begin
+        integral_term     = '0;
+        proportional_term = '0;
+        for (int q = 0; q < 9; q++) begin
+            integral_term     = integral_term | ({ROW_BITS{picked[q]}} & integral_of[q]);
+            proportional_term = proportional_term | ({ROW_BITS{picked[q]}} & proportional_of[q]);
         end
     end
+
+    assign proportional_carry = |picked[8:4];
 
 endmodule

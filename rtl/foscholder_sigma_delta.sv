@@ -4,35 +4,54 @@
 `timescale 1ns / 1ps
 
 module foscholder_sigma_delta (
-    input  logic               clk_ref,
-    input  logic               reset_n,
-    input  logic [17:0]        value,       // unsigned 6.12
-    input  logic signed [20:0] row,         // added for this update only
-    output logic [5:0]         code_next,
-    output logic [5:0]         code
+    input  logic        clk_ref,
+    input  logic        reset_n,
+    input  logic [17:0] value,              // unsigned 6.12
+    input  logic [20:0] row_base,           // signed terms of this update's row
+    input  logic [20:0] row_integral,
+    input  logic [20:0] row_proportional,
+    input  logic        row_carry,
+    output logic [5:0]  code_next,
+    output logic [5:0]  code
 );
 
-    logic [11:0]        accumulator;
-    logic [21:0]        value_wide;
-    logic [21:0]        row_wide;
-    logic [21:0]        accumulator_wide;
-    logic [21:0]        partial;
-    logic [21:0]        carry;
-    logic signed [21:0] total;
+    logic [11:0] accumulator;
+    logic [21:0] early_partial;
+    logic [21:0] early_carry;
+    logic [21:0] middle_partial;
+    logic [21:0] middle_carry;
+    logic [21:0] late_partial;
+    logic [21:0] late_carry;
+    logic [21:0] total;
+
+    function automatic logic [21:0] widen(input logic [20:0] term);
+        return {term[20], term};
+    endfunction
+
+    function automatic logic [21:0] carry_of(input logic [21:0] a, b, c);
+        return {(a[20:0] & b[20:0]) | (a[20:0] & c[20:0]) | (b[20:0] & c[20:0]), 1'b0};
+    endfunction
 
     // ------------------------------------------------------------ sum
-    // value + row + accumulator in one carry-save level and one carry-propagate
-    // add, so the code follows the integrator within one cycle.
+    // value + row + accumulator in carry-save levels and one carry-propagate
+    // add, so the code follows the integrator within one cycle. The terms
+    // picked by the sample come last.
 
-    assign value_wide       = {4'd0, value};
-    assign row_wide         = 22'(row);
-    assign accumulator_wide = {10'd0, accumulator};
+    assign early_partial  = {4'd0, value} ^ {10'd0, accumulator} ^ widen(row_base);
+    assign early_carry    = carry_of({4'd0, value}, {10'd0, accumulator}, widen(row_base));
+    assign middle_partial = early_partial ^ early_carry ^ widen(row_integral);
+    assign middle_carry   = carry_of(early_partial, early_carry, widen(row_integral));
+    assign late_partial   = middle_partial ^ middle_carry ^ widen(row_proportional);
+    assign late_carry     = carry_of(middle_partial, middle_carry, widen(row_proportional));
 
-    assign partial = value_wide ^ row_wide ^ accumulator_wide;
-    assign carry   = {(value_wide[20:0] & row_wide[20:0])
-                    | (value_wide[20:0] & accumulator_wide[20:0])
-                    | (row_wide[20:0] & accumulator_wide[20:0]), 1'b0};
-    assign total   = $signed(partial + carry);
+    foscholder_adder #(
+        .WIDTH (22)
+    ) total_adder (
+        .a        (late_partial),
+        .b        (late_carry),
+        .carry_in (row_carry),
+        .sum      (total)
+    );
 
     // ------------------------------------------------------------ code
     // The accumulator keeps the fraction also while the code is clamped.
