@@ -58,6 +58,12 @@ module foscholder_band_search #(
     logic signed [12:0] drain_error;
     logic signed [16:0] product_low;
     logic signed [16:0] product_high;
+    logic [23:0]        preset_middle;
+    logic [23:0]        preset_high;
+    logic [23:0]        preset_low;
+    logic [23:0]        preset_partial;
+    logic [23:0]        preset_carry;
+    logic [23:0]        preset_upper;
     logic signed [31:0] preset_sum;
 
     initial begin
@@ -126,8 +132,26 @@ module foscholder_band_search #(
     // adds the halves. The count has passed its synchroniser two cycles into
     // DRAIN, well before the error's last edge.
 
-    assign preset_sum = $signed({14'd0, MID_FINE}) + (32'(product_high) <<< 12)
-                      + (32'(product_low) <<< 8);
+    // MID_FINE has no bits below 12, so the sum above bit 8 is the sum in
+    // full, formed in one carry-save level and one carry-propagate add
+    assign preset_middle  = 24'(MID_FINE >> 8);
+    assign preset_high    = 24'(product_high) << 4;
+    assign preset_low     = 24'(product_low);
+    assign preset_partial = preset_middle ^ preset_high ^ preset_low;
+    assign preset_carry   = {(preset_middle[22:0] & preset_high[22:0])
+                             | (preset_middle[22:0] & preset_low[22:0])
+                             | (preset_high[22:0] & preset_low[22:0]), 1'b0};
+
+    foscholder_adder #(
+        .WIDTH (24)
+    ) preset_adder (
+        .a        (preset_partial),
+        .b        (preset_carry),
+        .carry_in (1'b0),
+        .sum      (preset_upper)
+    );
+
+    assign preset_sum = {preset_upper, 8'd0};
 
     // ------------------------------------------------------------ sequence
 

@@ -81,6 +81,8 @@ module foscholder_gain_measure #(
     logic signed [SUM_BITS-1:0]   quarters;
     logic signed [SUM_BITS-1:0]   sum;
     logic signed [SUM_BITS-1:0]   magnitude;
+    logic                         subtract;
+    logic [SUM_BITS-1:0]          addend;
     logic signed [SUM_BITS-1:0]   sum_next;
     logic                         round_up;
     logic [11:0]                  rounded;
@@ -146,7 +148,18 @@ module foscholder_gain_measure #(
         endcase
     end
 
-    assign sum_next = (sign_pair < 0) ? sum - magnitude : sum + magnitude;
+    // A negative pair subtracts, as the complement and a carry
+    assign subtract = sign_pair < 0;
+    assign addend   = subtract ? ~magnitude : magnitude;
+
+    foscholder_adder #(
+        .WIDTH (SUM_BITS)
+    ) sum_adder (
+        .a        (sum),
+        .b        (addend),
+        .carry_in (subtract),
+        .sum      (sum_next)
+    );
 
     // ------------------------------------------------------------ rounding
     // (S + HALF) >>> SHIFT adds bit SHIFT - 1 of S as a carry, so the gain,
@@ -161,7 +174,14 @@ module foscholder_gain_measure #(
     // Kp = round(KP_TARGET / K) by repeated subtraction, at most 127 cycles.
     // Ki moves by the power of two nearest the change of K.
 
-    assign difference = {1'b0, remainder} - {3'd0, divisor};
+    foscholder_adder #(
+        .WIDTH (15)
+    ) scale_adder (
+        .a        ({1'b0, remainder}),
+        .b        (~{3'd0, divisor}),
+        .carry_in (1'b1),
+        .sum      (difference)
+    );
 
     always_comb begin
         shift_sum = 6'(KI_SHIFT);
