@@ -43,7 +43,6 @@ class HandoverError(ValueError):
 @njit(cache=False)
 def rise(core, track, gains, fine_low, fine_high):
     """Rising edge in RUN with the gain known and no measurement running."""
-    _, _, in_window, saturated = ctrl.tdc_decode(core[ctrl.SAMPLE])
     normal_gear = core[ctrl.HIGH_GEAR_R] == 0 and core[ctrl.LOW_GEAR_R] == 0
     lock = core[ctrl.LOCK]
     band = core[ctrl.BAND]
