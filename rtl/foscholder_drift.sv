@@ -29,7 +29,7 @@ module foscholder_drift #(
     output logic               reject
 );
 
-    typedef enum logic [1:0] {TRACK, SWAP, RELOCK} state_t;
+    typedef enum logic [1:0] {TRACK, SWAP, SETTLE, RELOCK} state_t;
 
     state_t             state;
     logic [17:0]        start_point;
@@ -125,9 +125,14 @@ module foscholder_drift #(
                     end
 
                     SWAP: begin
-                        state       <= RELOCK;
+                        state       <= SETTLE;
                         start_point <= integrator;
                     end
+
+                    // The gear's restart reaches its rising-edge copy two
+                    // edges after the swap, so the first edge after it still
+                    // shows the old normal gear and is let pass.
+                    SETTLE: state <= RELOCK;
 
                     RELOCK: begin
                         if (normal_gear) begin
@@ -140,8 +145,6 @@ module foscholder_drift #(
                             end
                         end
                     end
-
-                    default: state <= TRACK;
                 endcase
             end
         end
