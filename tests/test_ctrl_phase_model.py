@@ -48,6 +48,27 @@ def test_one_fine_lsb_moves_the_edge_by_its_share_of_the_period():
     assert 2.52e-12 < expected < 2.54e-12
 
 
+def test_a_code_held_for_half_a_cycle_moves_the_edge_by_half():
+    expected = 10e-9 * 0.81e6 / 3.2e9 / 2
+    assert model_at(0).advance(33, 32) == pytest.approx(expected, rel=2e-3)
+    assert model_at(0).advance(32, 33) == pytest.approx(expected, rel=2e-3)
+    assert model_at(0).advance(31, 32) == pytest.approx(-expected, rel=2e-3)
+
+
+def test_equal_and_opposite_halves_cancel():
+    assert model_at(0).advance(33, 31) == pytest.approx(0, abs=1e-18)
+    assert model_at(0).advance(31, 33) == pytest.approx(0, abs=1e-18)
+
+
+def test_a_coarse_step_with_its_fine_adjust_leaves_the_frequency():
+    model = PhaseModel(TT, 3e-12, 32.0)
+    model.advance(32, 10, later_lock_code=10.0)
+    assert model.error == pytest.approx(3e-12, abs=1e-18)
+    moved = PhaseModel(TT, 3e-12, 32.0)
+    moved.advance(32, 32, later_lock_code=10.0)
+    assert moved.error - 3e-12 == pytest.approx(22 * 10e-9 * 0.81e6 / 3.2e9 / 2, rel=1e-2)
+
+
 def test_edge_stays_at_the_lock_code_and_drifts_in_proportion():
     model = PhaseModel(TT, 5e-12, 32.25)
     for _ in range(4):
@@ -67,6 +88,8 @@ def test_corners_hold_the_schematic_figures():
 def test_fine_code_off_range_raises(code):
     with pytest.raises(ValueError):
         model_at(0).advance(code)
+    with pytest.raises(ValueError):
+        model_at(0).advance(32, code)
 
 
 @pytest.mark.parametrize("start, lock_code", [(math.nan, 32.0), (0.0, 64.0), (0.0, -0.5)])

@@ -6,15 +6,19 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 FRACTION        = 4096
+ROW_BITS        = 21
 KP              = 21 / 64
 KI              = 2.0**-9
-HIGH_GEAR       = {"kp": 4, "ki": 16}
+HIGH_COLD       = {"kp": 3, "ki": 8}      # high gear on the preset Kp
+HIGH_GEAR       = {"kp": 4, "ki": 16}     # high gear on a measured Kp
 LOW_GEAR        = {"kp": 2, "ki": 4}
 NORMAL          = {"kp": 1, "ki": 1}
+SATURATED       = {"kp": 4, "ki": 16}     # codes 0 and 8, in every gear
 STAGE_COUNT     = 16
-SATURATION_STEP = 1 / 8
+SATURATION_STEP = 1 / 4
 
-CLOCK = {}
+CLOCK   = {}
+PENDING = {}
 
 OUTPUTS = [
     "coarse_th", "fine_seg", "tail", "tail_fast", "tdc_dither", "bias_en", "dco_en",
@@ -124,6 +128,7 @@ async def reset(dut, preset_fine=32, preset_fraction=0, preset_band=16, preset_t
 
     Returns 1 ns after the edge that takes the enabling write.
     """
+    PENDING.clear()
     await hard_reset(dut, ones)
     await apb_write(dut, CONTROL, PRESET_MODE)
     await apb_write(dut, PRESET, preset_band | preset_fine << 8 | preset_tail << 16)
@@ -148,33 +153,71 @@ async def start_loop(dut, **settings):
     await wait_for_run(dut)
 
 
+def unsigned(handle):
+    return int(handle.value.to_unsigned())
+
+
+def signed(handle, bits=ROW_BITS):
+    word = unsigned(handle)
+    return word - (1 << bits) if word >> (bits - 1) else word
+
+
+def table_row(dut):
+    """Integral and output rows of the code just sampled, in 2^-12 LSB."""
+    table = dut.gain_table
+    integral = signed(table.integral_base) + signed(table.integral_term)
+    output = (signed(table.output_base) + signed(table.integral_term)
+              + signed(table.proportional_term) + int(table.proportional_carry.value))
+    return integral, output
+
+
 async def apply(dut, ones):
-    """Present one TDC code for one reference cycle and record the update."""
+    """Present one TDC code for one reference cycle and return its record.
+
+    The code is sampled on this cycle's falling edge and the integrator takes
+    its update on the next, so the record's "after" and "code" are filled in
+    by the following call. "gear" is the gear of the code's own update, and
+    "lock" the flag on the rising edge that ends the cycle.
+    """
     await Timer(1, unit="ns")
     dut.tdc_q.value = thermometer(ones)
     await FallingEdge(dut.clk_ref)
     await ReadOnly()
-    before = int(dut.loop_filter.integrator.value.to_unsigned())
-    output = int(dut.loop_filter.value.value.to_unsigned())
-    gear = stage(dut)
+    integrator = unsigned(dut.loop_filter.integrator)
+    previous = PENDING.pop("step", None)
+    if previous is not None:
+        previous["after"] = integrator / FRACTION
+        previous["code"] = unsigned(dut.sigma_delta.code)
+    integral, output = table_row(dut)
+    step = {
+        "before": integrator / FRACTION,
+        "accumulator": unsigned(dut.sigma_delta.accumulator),
+        "integral": integral / FRACTION,
+        "proportional": (output - integral) / FRACTION,
+        "gear": 2 * int(dut.gear_control.high_gear.value) + int(dut.gear_control.low_gear.value),
+        "after": None,
+        "code": None,
+    }
     await RisingEdge(dut.clk_ref)
     await ReadOnly()
-    return {
-        "before": before / FRACTION,
-        "after": int(dut.loop_filter.integrator.value.to_unsigned()) / FRACTION,
-        "output": output / FRACTION,
-        "gear": gear,
-        "code": int(dut.sigma_delta.code.value.to_unsigned()),
-        "lock": int(dut.lock.value),
-    }
+    step["lock"] = int(dut.lock.value)
+    PENDING["step"] = step
+    return step
 
 
 def stage(dut):
-    """2 in high gear, 1 in low gear, 0 at the normal gains."""
-    high = int(dut.gear_control.high_gear.value)
-    low = int(dut.gear_control.low_gear.value)
+    """Gear after the update of the last code applied: 2 high, 1 low, 0 normal."""
+    high = int(dut.gear_control.high_next.value)
+    low = int(dut.gear_control.low_next.value)
     assert not (high and low)
     return 2 * high + low
+
+
+def code_of(step):
+    """Fine code that the record's update must give, from its sum of 2^-12 LSB."""
+    total = (round(step["before"] * FRACTION) + round(step["integral"] * FRACTION)
+             + round(step["proportional"] * FRACTION) + step["accumulator"])
+    return min(max(total >> 12, 0), 63)
 
 
 async def leave_gear(dut):
@@ -186,11 +229,15 @@ async def leave_gear(dut):
 
 
 async def check_gains(dut, gains, ones_list=(6, 1, 5, 2)):
-    for ones in ones_list:
+    """Rows and updates of the codes at the given gains; one more code completes the last."""
+    steps = [await apply(dut, ones) for ones in ones_list]
+    await apply(dut, ones_list[0])
+    for ones, step in zip(ones_list, steps):
         error = (2 * ones - 7) / 2
-        step = await apply(dut, ones)
-        assert step["after"] - step["before"] == -gains["ki"] * KI * error, ones
-        assert abs(step["output"] - step["after"] + gains["kp"] * KP * error) < 1 / FRACTION, ones
+        assert step["integral"] == -gains["ki"] * KI * error, ones
+        assert step["proportional"] == -gains["kp"] * KP * error, ones
+        assert step["after"] - step["before"] == step["integral"], ones
+        assert step["code"] == code_of(step), ones
 
 
 # ---------------------------------------------------------------- decode
@@ -211,19 +258,19 @@ async def decode_mid_rise(dut):
 @cocotb.test()
 async def lagging_feedback_lowers_fine_code(dut):
     await start_loop(dut, preset_fine=32)
-    for _ in range(6):
-        step = await apply(dut, 6)
+    steps = [await apply(dut, 6) for _ in range(7)]
+    for step in steps[:-1]:
         assert step["after"] < step["before"]
-    assert step["code"] < 32
+        assert step["code"] < 32
 
 
 @cocotb.test()
 async def leading_feedback_raises_fine_code(dut):
     await start_loop(dut, preset_fine=32)
-    for _ in range(6):
-        step = await apply(dut, 1)
+    steps = [await apply(dut, 1) for _ in range(7)]
+    for step in steps[:-1]:
         assert step["after"] > step["before"]
-    assert step["code"] > 32
+        assert step["code"] > 32
 
 
 # ---------------------------------------------------------------- gains
@@ -231,6 +278,16 @@ async def leading_feedback_raises_fine_code(dut):
 @cocotb.test()
 async def high_gear_gains(dut):
     await start_loop(dut, preset_fine=32)
+    await check_gains(dut, HIGH_COLD)
+    assert stage(dut) == 2
+
+    # A valid gain reaches the table two falling edges after its boundary
+    # flop takes it, so the third code after it runs at the measured factors
+    await Timer(1, unit="ns")
+    dut.gain_measure.gain_valid.value = 1
+    for ones in (6, 1):
+        step = await apply(dut, ones)
+        assert step["proportional"] == -HIGH_COLD["kp"] * KP * (2 * ones - 7) / 2
     await check_gains(dut, HIGH_GEAR)
     assert stage(dut) == 2
 
@@ -255,21 +312,20 @@ async def nominal_gains(dut):
 
 @cocotb.test()
 async def saturation_step(dut):
+    # Codes 0 and 8 keep their own factors and the 1/4 LSB step in every gear
     await start_loop(dut, preset_fine=32)
-    for gains, expected_stage in ((HIGH_GEAR, 2), (LOW_GEAR, 1)):
-        for ones, sign in ((8, 1), (0, -1)):
-            error = (2 * ones - 7) / 2
-            step = await apply(dut, ones)
-            assert step["gear"] == expected_stage
-            expected = -gains["ki"] * KI * error - sign * SATURATION_STEP
-            assert step["after"] - step["before"] == expected, (expected_stage, ones)
+    for expected_stage in (2, 1, 0):
+        steps = [await apply(dut, 8), await apply(dut, 0)]
         for index in range(STAGE_COUNT):
             await apply(dut, 3 + index % 2)
-
+        for step, ones, sign in zip(steps, (8, 0), (1, -1)):
+            error = (2 * ones - 7) / 2
+            expected = -SATURATED["ki"] * KI * error - sign * SATURATION_STEP
+            assert step["gear"] == expected_stage
+            assert step["integral"] == expected, (expected_stage, ones)
+            assert step["after"] - step["before"] == expected, (expected_stage, ones)
+            assert step["proportional"] == -SATURATED["kp"] * KP * error, (expected_stage, ones)
     assert stage(dut) == 0
-    for ones in (8, 0):
-        step = await apply(dut, ones)
-        assert step["after"] - step["before"] == -KI * (2 * ones - 7) / 2, ones
 
 
 @cocotb.test()
@@ -385,27 +441,29 @@ async def drift_run(dut, lock_count, ones, cycles):
 
 @cocotb.test()
 async def integrator_drift_restarts_lock_count(dut):
-    # In high gear a code of 5 or 2 moves the integrator by 3/64 LSB a cycle,
-    # so it has moved 21 x 3/64 = 0.98 LSB on the 22nd counted cycle and
-    # 1.03 LSB on the 23rd, which starts a new count.
+    # In high gear on the preset Kp a code of 5 or 2 moves the integrator by
+    # 8 x 2^-9 x 1.5 = 3/128 LSB a cycle. The lock count of code k reads the
+    # integrator's rising-edge copy, which holds k - 2 updates, so it sees
+    # 42 x 3/128 = 0.98 LSB on the 44th counted cycle and 1.01 LSB on the
+    # 45th, which starts a new count.
     for ones, direction in ((5, -1), (2, 1)):
-        await start_loop(dut, lock_count=22)
-        first = int(dut.loop_filter.integrator.value.to_unsigned())
-        for _ in range(21):
+        await start_loop(dut, lock_count=44)
+        first = unsigned(dut.loop_filter.integrator)
+        for _ in range(43):
             step = await apply(dut, ones)
             assert step["lock"] == 0
         step = await apply(dut, ones)
         assert step["lock"] == 1, ones
-        assert direction * (step["before"] - first / FRACTION) == 21 * 3 / 64
+        assert direction * (step["before"] - first / FRACTION) == 43 * 3 / 128
 
-        assert await drift_run(dut, 23, ones, 80) is None, ones
+        assert await drift_run(dut, 45, ones, 120) is None, ones
 
     # The cycle that restarts the count is the first of the new count
-    await start_loop(dut, lock_count=30)
-    for _ in range(22):
+    await start_loop(dut, lock_count=50)
+    for _ in range(44):
         step = await apply(dut, 5)
         assert step["lock"] == 0
-    for index in range(29):
+    for index in range(49):
         step = await apply(dut, 4 - index % 2)
         assert step["lock"] == 0, index
     step = await apply(dut, 4)
@@ -442,28 +500,33 @@ async def short_saturation_keeps_lock(dut):
 async def no_lock_at_fine_rail(dut):
     for preset_fine, ones, rail in ((63, 3, 63), (0, 4, 0)):
         await start_loop(dut, preset_fine=preset_fine, lock_count=4)
+        assert unsigned(dut.sigma_delta.code) == rail
+        steps = []
         for index in range(100):
-            step = await apply(dut, ones)
-            assert step["code"] == rail, (rail, index)
-            assert step["lock"] == 0, (rail, index)
+            steps.append(await apply(dut, ones))
+            assert steps[-1]["lock"] == 0, (rail, index)
+        assert all(step["code"] == rail for step in steps[:-1]), rail
 
 
 @cocotb.test()
 async def loss_at_fine_rail(dut):
-    # Locked near the top, a code of 1 drives the fine code to 63 from the
-    # next cycle on, and the 16th cycle at the rail drops lock
-    await start_loop(dut, preset_fine=60, lock_count=8)
+    # Locked at 61, a code of 1 adds 3 x 21/64 x 2.5 = 2.46 LSB through Kp,
+    # which drives the fine code to 63 from its own update on. The lock count
+    # reads the code's rising-edge copy, two codes after the one that made
+    # it, so the 16th cycle at the rail is the 18th code of 1, which drops
+    # lock.
+    await start_loop(dut, preset_fine=61, lock_count=8)
     for index in range(8):
         step = await apply(dut, 3 + index % 2)
-    assert step["lock"] == 1 and step["code"] < 63
+    assert step["lock"] == 1
+    steps = []
+    for index in range(17):
+        steps.append(await apply(dut, 1))
+        assert steps[-1]["lock"] == 1, index
+    assert step["code"] < 63
+    assert all(step["code"] == 63 for step in steps[:-1])
     step = await apply(dut, 1)
-    assert step["code"] == 63 and step["lock"] == 1
-    for index in range(15):
-        step = await apply(dut, 1)
-        assert step["code"] == 63
-        assert step["lock"] == 1, index
-    step = await apply(dut, 1)
-    assert step["lock"] == 0
+    assert step["lock"] == 0 and steps[-1]["code"] == 63
 
 
 # ---------------------------------------------------------------- preset
@@ -474,8 +537,9 @@ async def preset_fraction_starts_integrator(dut):
         await start_loop(dut, preset_fine=preset_fine, preset_fraction=preset_fraction)
         start = preset_fine + preset_fraction / FRACTION
         step = await apply(dut, 4)
+        await apply(dut, 4)
         assert step["before"] == start, (preset_fine, preset_fraction)
-        assert step["after"] == start - HIGH_GEAR["ki"] * KI / 2
+        assert step["after"] == start - HIGH_COLD["ki"] * KI / 2
 
     # Before the loop runs, the sigma-delta holds the mean at the preset
     await reset(dut, preset_fine=20, preset_fraction=0xc00)
@@ -484,7 +548,7 @@ async def preset_fraction_starts_integrator(dut):
         await RisingEdge(dut.clk_ref)
         await ReadOnly()
         assert not int(dut.sequencer.run.value)
-        codes.append(int(dut.sigma_delta.code.value.to_unsigned()))
+        codes.append(unsigned(dut.sigma_delta.code))
     assert sorted(codes) == [20, 21, 21, 21]
 
 
@@ -496,9 +560,13 @@ async def code_lines_follow_codes(dut):
     assert int(dut.coarse_th.value.to_unsigned()) == thermometer(11)
     assert int(dut.tail.value.to_unsigned()) == 13
     pattern = [8, 8, 8, 0, 0, 6, 1, 5, 2, 7, 3, 4]
+    codes = set()
     for index in range(120):
-        step = await apply(dut, pattern[index % len(pattern)])
-        assert int(dut.fine_seg.value.to_unsigned()) == fine_lines(step["code"])
+        await apply(dut, pattern[index % len(pattern)])
+        code = unsigned(dut.sigma_delta.code)
+        codes.add(code)
+        assert unsigned(dut.fine_seg) == fine_lines(code)
+    assert len(codes) > 8
     for code in (0, 7, 8, 45, 63):
         assert bin(fine_lines(code) >> 3).count("1") == code >> 3
 

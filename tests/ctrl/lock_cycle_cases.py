@@ -40,18 +40,24 @@ async def release(dut, preset_fine, preset_fraction, dither):
 async def lock_cycle(dut, corner, start, dither):
     """Cycle in which lock rose and cycle in which it fell, None for either that did not happen.
 
-    Cycle m is the reference edge m edges after the one on which run rose,
-    so it follows m filter updates.
+    Cycle m ends on the reference edge m edges after the one on which run
+    rose, so it follows m - 1 filter updates, the first on the second
+    falling edge. The code lines change on the falling edge, so each cycle
+    runs the code read at its start for half a period and the code read at
+    its end for the other half.
     """
     model = PhaseModel(corner, start["start_error"], start["lock_code"])
     await release(dut, *preset(start["lock_code"], start["offset"]), dither)
     rose = fell = None
+    previous = None
     for cycle in range(1, CYCLES + 1):
         code = fine_code(int(dut.fine_seg.value.to_unsigned()))
+        if previous is not None:
+            model.advance(previous, code)
+        previous = code
         ones = model.tdc_ones(int(dut.tdc_dither.value.to_unsigned()))
         await Timer(1, unit="ns")
         dut.tdc_q.value = thermometer(ones)
-        model.advance(code)
         await RisingEdge(dut.clk_ref)
         await ReadOnly()
         locked = int(dut.lock.value)

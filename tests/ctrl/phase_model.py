@@ -74,12 +74,26 @@ class PhaseModel:
         position = self.error / self.corner.tdc_step - dither / 4
         return sum(1 for index in range(TDC_ONES) if position >= index - 3)
 
-    def advance(self, code):
-        """Move to the next reference edge with the DCO at code for one cycle."""
+    def frequency(self, code, lock_code):
         if not 0 <= code <= FINE_CODES - 1:
             raise ValueError(f"fine code {code} lies off the fine range")
-        frequency = F0 - self.corner.fine_lsb * (code - self.lock_code)
-        self.error += DIVIDE / frequency - REFERENCE_PERIOD
+        return F0 - self.corner.fine_lsb * (code - lock_code)
+
+    def advance(self, code, later=None, later_lock_code=None):
+        """Move to the next reference edge.
+
+        The DCO runs at code up to the falling reference edge and at later
+        (code if None) after it, where the controller's code lines change.
+        later_lock_code moves the lock code for the second half, as a coarse
+        step does.
+        """
+        later = code if later is None else later
+        later_lock_code = self.lock_code if later_lock_code is None else later_lock_code
+        first = self.frequency(code, self.lock_code)
+        second = self.frequency(later, later_lock_code)
+        half = REFERENCE_PERIOD / 2
+        cycles_done = first * (half - self.error)
+        self.error = (DIVIDE - cycles_done) / second - half
         return self.error
 
 

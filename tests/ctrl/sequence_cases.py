@@ -145,12 +145,16 @@ async def cold_start_order(dut):
     assert mid_tails.count(5) == AMP_SETTLE
     assert search - dco == (9 - TAIL_START + 1) * AMP_SETTLE + 2
 
-    # the divider runs through the search, then resets for the final calibration
+    # the divider runs through the search, then resets for the final
+    # calibration. The band register takes the result on the edge that
+    # raises div_rst, and the coarse lines follow through band_f on the next
+    # two falling edges.
     assert final - search == SEARCH_CYCLES + 2
     assert all(trace[index]["dco_en"] for index in range(dco, run + 1))
     final_tails = [trace[index]["tail"] for index in range(final + 2, release)]
     assert final_tails[0] == TAIL_START and final_tails[-1] == 7
-    assert trace[final]["band"] == oscillator.best_band() == 21
+    assert trace[final + 1]["band"] != 21
+    assert trace[final + 2]["band"] == oscillator.best_band() == 21
 
     # release as in preset mode, with the TDC and output armed
     assert all(trace[index]["div_rst"] for index in range(release, release + DIV_RESET))

@@ -13,12 +13,14 @@ from tests.ctrl.phase_model import (CORNERS, F0, REFERENCE_PERIOD, Corner, Phase
 KP_TARGET      = 2330
 GAIN_FLOOR     = 19      # smallest gain whose Kp fits 7 bits
 MEASURE_CYCLES = 8192
-SUM_SHIFT      = 5       # log2 N - 8
-SUM_BITS       = 19
-MEASURE_LIMIT  = MEASURE_CYCLES + 3 + 128 + 400
+SUM_SHIFT      = 4       # log2 N - 9
+SUM_BITS       = 20      # clog2(42 N + 1) + 1
+MEASURE_LIMIT  = MEASURE_CYCLES + 4 + 1 + 128 + 400
 DESIGN_STEP    = 375     # 23.4 LSB in 1/16 LSB
 WAKE_CYCLES    = 20
 DIV_RESET      = 4
+
+IDLE, MEASURE, ROUND, SCALE = range(4)
 
 
 def loop_gain(corner):
@@ -46,6 +48,13 @@ class Loop:
         return self.base - self.coarse * (band - self.band)
 
     async def run(self, dut):
+        """Drive the TDC word of every rising edge from the phase model.
+
+        The code lines change on the falling edge, so the model runs each
+        cycle on the code and band read at its start for the first half and
+        on those read at its end for the second.
+        """
+        previous = None
         while True:
             await RisingEdge(dut.clk_ref)
             await ReadOnly()
@@ -54,7 +63,7 @@ class Loop:
             band = bin(int(dut.coarse_th.value.to_unsigned())).count("1")
             dither = int(dut.tdc_dither.value.to_unsigned())
             record = {"cycle": self.cycle, "run": running, "code": code, "band": band,
-                      "integrator": int(dut.loop_filter.integrator.value.to_unsigned()),
+                      "integrator": int(dut.integrator_r.value.to_unsigned()),
                       "hold": int(dut.loop_filter.hold.value), "lock": int(dut.lock.value),
                       "perturb": int(dut.gain_measure.perturb.value.to_signed()),
                       "sign": int(dut.gain_measure.sign.value.to_signed()),
@@ -67,15 +76,19 @@ class Loop:
             if self.band is None:
                 self.band = band
             if running:
+                if previous is not None:
+                    first_code, first_band = previous
+                    self.model.lock_code = self.lock_code(first_band)
+                    self.model.advance(first_code, code, self.lock_code(band))
+                previous = (code, band)
                 self.base += self.ramp
-                self.model.lock_code = self.lock_code(band)
                 word = thermometer(self.model.tdc_ones(dither))
                 forced = self.fault(dut) if self.fault is not None else None
                 dut.tdc_q.value = word if forced is None else forced
                 record["word"] = word if forced is None else forced
-                self.model.advance(code)
             else:
                 dut.tdc_q.value = thermometer(4)
+                previous = None
             self.cycle += 1
 
 
@@ -99,16 +112,23 @@ async def wait_for(dut, test, cycles, what):
 # ---------------------------------------------------------------- gain
 
 def measuring(dut):
-    return int(dut.gain_measure.state.value) == 1
+    return int(dut.gain_measure.state.value) == MEASURE
 
 
 def expected_sum(records):
-    """S from the words and dither the loop drove, each sign paired with the word two edges on."""
+    """S from the words and dither the loop drove.
+
+    Each sign pairs with the words three and four edges on. The sum closes
+    three edges after the last sign, so that sign meets only its first word.
+    """
+    last = max(index for index, record in enumerate(records) if record["sign"])
     total = 0
-    for record, later in zip(records, records[2:]):
-        if record["sign"]:
-            ones = bin(later["word"]).count("1")
-            total += record["sign"] * (2 * (2 * ones - 7) + later["dither"])
+    for index, record in enumerate(records):
+        for lag in (3, 4):
+            if record["sign"] and index + lag <= last + 3:
+                later = records[index + lag]
+                ones = bin(later["word"]).count("1")
+                total += record["sign"] * (2 * (2 * ones - 7) + later["dither"])
     return total
 
 
@@ -163,34 +183,40 @@ async def gain_measured_at_twice_the_fine_lsb(dut):
 
 
 # The sum, the last product and the count are loaded just before the last
-# edge of a measurement, so each case reads one rounding of S.
-# Columns: sum before the edge, sign, error_half, dither, gain or None.
-ROUNDING = [(591, 0, 0, 0, None), (592, 0, 0, 0, 19), (-40, 0, 0, 0, None),
-            (4111, 0, 0, 0, 128), (4112, 0, 0, 0, 129), (4143, 0, 0, 0, 129),
-            (4144, 0, 0, 0, 130), (4107, 1, 3, 2, 129), (4107, -1, 3, 2, 128),
-            (4107, 1, -3, 1, 128), (4107, -1, -3, 1, 129)]
+# edge of a measurement, so each case reads one rounding of S on the cycle
+# after. Columns: sum before the edge, the two signs (signs[3], signs[4]),
+# error_half, dither, gain or None. The gain is (S + 8) >> 4.
+ROUNDING = [(295, 0, 0, 0, 0, None), (296, 0, 0, 0, 0, 19), (-40, 0, 0, 0, 0, None),
+            (2055, 0, 0, 0, 0, 128), (2056, 0, 0, 0, 0, 129), (2071, 0, 0, 0, 0, 129),
+            (2072, 0, 0, 0, 0, 130), (2051, 1, 0, 3, 2, 129), (2051, -1, 0, 3, 2, 128),
+            (2051, 1, 0, -3, 1, 128), (2051, -1, 0, -3, 1, 129), (2051, 0, 1, 3, 2, 129),
+            (2051, 1, 1, 3, 2, 129), (2051, -1, -1, 3, 2, 127), (2051, 1, -1, 3, 2, 128)]
 
 
 @cocotb.test()
 async def gain_rounds_at_its_edges(dut):
-    for total, sign, error_half, dither, gain in ROUNDING:
+    for total, early, late, error_half, dither, gain in ROUNDING:
         await start(dut, CORNERS["tt"], 32.4, GAIN_MEASURE)
         await wait_for(dut, lambda: measuring(dut), 600, "measurement")
         await FallingEdge(dut.clk_ref)
-        dut.gain_measure.count.value = MEASURE_CYCLES + 2
+        dut.gain_measure.count.value = MEASURE_CYCLES + 3
         dut.gain_measure.sum.value = total & ((1 << SUM_BITS) - 1)
-        dut.gain_measure.signs.value = (sign & 3) << 4
+        dut.gain_measure.signs.value = (late & 3) << 8 | (early & 3) << 6
         dut.gain_measure.error_last.value = error_half & 0x3f
         dut.gain_measure.dither_last.value = dither
         await RisingEdge(dut.clk_ref)
         await ReadOnly()
-        case = (total, sign, error_half, dither)
-        closed = total + sign * (2 * error_half + dither)
+        case = (total, early, late, error_half, dither)
+        closed = total + (early + late) * (2 * error_half + dither)
         assert int(dut.gain_measure.sum.value.to_signed()) == closed, case
+        assert int(dut.gain_measure.state.value) == ROUND, case
+        await RisingEdge(dut.clk_ref)
+        await ReadOnly()
         if gain is None:
-            assert int(dut.gain_measure.gain_fail.value) and int(dut.gain_measure.state.value) == 0, case
+            assert int(dut.gain_measure.gain_fail.value), case
+            assert int(dut.gain_measure.state.value) == IDLE, case
         else:
-            assert int(dut.gain_measure.state.value) == 2, case
+            assert int(dut.gain_measure.state.value) == SCALE, case
             assert int(dut.gain_measure.divisor.value) == gain, case
         await Timer(1, unit="ns")
 
@@ -214,7 +240,7 @@ async def gain_fails_on_a_stuck_tdc(dut):
         await RisingEdge(dut.clk_ref)
         await ReadOnly()
         assert not int(dut.gain_measure.gain_fail.value)
-        assert int(dut.gain_measure.state.value) == 0
+        assert int(dut.gain_measure.state.value) == IDLE
     assert not int(dut.gain_measure.gain_valid.value) and int(dut.lock.value)
 
 
@@ -229,7 +255,7 @@ async def gain_restarts_after_lost_lock(dut):
                    MEASURE_CYCLES, "half of the measurement")
     loop.fault = lambda dut: thermometer(8)
     await wait_for(dut, lambda: int(dut.gain_measure.gain_fail.value), 40, "gain_fail")
-    assert not int(dut.lock.value) and int(dut.gain_measure.state.value) == 0
+    assert not int(dut.lock.value) and int(dut.gain_measure.state.value) == IDLE
     loop.fault = None
 
     await wait_for(dut, lambda: int(dut.lock.value), 600, "relock")
@@ -242,9 +268,10 @@ async def gain_restarts_after_lost_lock(dut):
 
 
 # ---------------------------------------------------------------- loss of lock
-# The TDC reads a very late edge in lock until lock falls. The gear must go
-# back to high gear on the next edge and step down through low gear while
-# the loop pulls back in.
+# The TDC reads a very late edge in lock until lock falls. The loss reaches
+# the core through its boundary flop on the next falling edge, and the gear
+# must be high after the one after it, then step down through low gear
+# while the loop pulls back in.
 
 def gear(dut):
     return 2 * int(dut.gear_control.high_gear.value) + int(dut.gear_control.low_gear.value)
@@ -270,44 +297,99 @@ async def loss_of_lock_restarts_gear(dut):
             break
     assert int(dut.lock.value), "no relock"
     assert not int(dut.tail_fast.value)
-    assert gears[0] == 2 and 1 in gears
-    assert set(gears[:gears.index(1)]) == {2}
+    assert gears[0] == 0 and gears[1] == 2 and 1 in gears
+    assert set(gears[1:gears.index(1)]) == {2}
     dut._log.info(f"relock {len(gears)} cycles after the loss")
 
 
 # ---------------------------------------------------------------- drift
+
+def integral_step(ones, gear, ki_shift):
+    """Integral row of one code without the adjust, 2^-12 LSB: normal gear 0, measured high gear 2."""
+    error = 2 * ones - 7
+    if ones in (0, 8):
+        return -(error << (11 - ki_shift + 4)) - (1024 if error > 0 else -1024)
+    return -(error << (11 - ki_shift + {0: 0, 2: 4}[gear]))
+
+
+def swap_move(records, swap, ki_shift):
+    """Integrator's move over the swap, less the adjust, from the words the loop drove.
+
+    The record of edge k holds the integrator after the falling edge of
+    cycle k - 1. The swap's adjust lands on the falling edge of cycle k + 2,
+    so the records one before and three after the swap span four updates,
+    each on the word of the edge before it and the gear of its own edge.
+    """
+    return sum(integral_step(bin(records[index - 1]["word"]).count("1"), records[index]["gear"],
+                             ki_shift)
+               for index in range(swap - 1, swap + 3))
+
+
+async def watch_falling_edges(dut, marks):
+    while True:
+        await FallingEdge(dut.clk_ref)
+        await ReadOnly()
+        marks.append((bin(int(dut.coarse_th.value.to_unsigned())).count("1"),
+                      int(dut.loop_filter.integrator.value.to_unsigned())))
+
+
+def jump_with_band(marks, step):
+    """The falling edge that moves the band moves the integrator by the adjust, and no other does."""
+    moves = [index for index in range(1, len(marks)) if marks[index][0] != marks[index - 1][0]]
+    assert len(moves) == 1, moves
+    index = moves[0]
+    jumps = [abs(later[1] - earlier[1]) for earlier, later in zip(marks, marks[1:])]
+    assert abs(jumps[index - 1] - step * 256) < 4096, jumps[index - 1]
+    assert max(jumps[:index - 1] + jumps[index:]) < 4096
+
 
 @cocotb.test()
 async def drift_swaps_both_ways(dut):
     loop = await start(dut, CORNERS["tt"], 51.5, GAIN_MEASURE | DRIFT_TRACK | DITHER)
     await wait_for(dut, lambda: int(dut.gain_measure.gain_valid.value), MEASURE_LIMIT, "gain")
     band = int(dut.band.value)
+    for _ in range(2):
+        await RisingEdge(dut.clk_ref)
+    ki_shift = await apb_read(dut, GAINS) >> 8 & 0xf
 
     # Rising lock code: band up, fine code down by the designed ratio. The
     # ramps stay below the 0.009 LSB a cycle that the integrator can follow.
+    marks = []
+    watcher = cocotb.start_soon(watch_falling_edges(dut, marks))
     loop.ramp = 0.002
     await wait_for(dut, lambda: int(dut.drift.swap.value), 2000, "first swap")
     swap = len(loop.records)
     await wait_for(dut, lambda: int(dut.drift.step_valid.value), 500, "learned step")
-    before, after = loop.records[swap - 1], loop.records[swap]
+    watcher.cancel()
+    records = loop.records
+    before, after = records[swap - 1], records[swap]
     assert after["swap"] and before["integrator"] >> 12 == 53
-    assert abs(loop.records[swap + 1]["integrator"] - before["integrator"] + DESIGN_STEP * 256) < 64
-    assert loop.records[swap + 2]["band"] == band + 1 and loop.records[swap + 1]["gear"] == 2
+    assert (records[swap + 3]["integrator"] - before["integrator"]
+            == -DESIGN_STEP * 256 + swap_move(records, swap, ki_shift))
+    assert [records[swap + index]["band"] for index in range(4)] == [band] * 3 + [band + 1]
+    assert [records[swap + index]["gear"] for index in range(3)] == [0, 0, 2]
+    jump_with_band(marks, DESIGN_STEP)
     step = await apb_read(dut, STEP)
     assert abs(step / 16 - 22) <= 1, step / 16
 
     # Falling lock code: band down, fine code up by the learned step
+    marks.clear()
+    watcher = cocotb.start_soon(watch_falling_edges(dut, marks))
     loop.ramp = -0.004
     await wait_for(dut, lambda: int(dut.drift.swap.value), 8000, "second swap")
     swap = len(loop.records)
+    await wait_for(dut, lambda: int(dut.gear_control.high_gear.value), 5, "high gear")
     await wait_for(dut, lambda: int(dut.gear_control.low_gear.value) == 0
                    and int(dut.gear_control.high_gear.value) == 0, 500, "end of gear")
-    before = loop.records[swap - 1]
+    watcher.cancel()
+    before = records[swap - 1]
     assert before["integrator"] >> 12 == 11
-    assert abs(loop.records[swap + 1]["integrator"] - before["integrator"] - step * 256) < 64
-    assert loop.records[swap + 2]["band"] == band
+    assert (records[swap + 3]["integrator"] - before["integrator"]
+            == step * 256 + swap_move(records, swap, ki_shift))
+    assert [records[swap + index]["band"] for index in range(4)] == [band + 1] * 3 + [band]
+    jump_with_band(marks, step)
     assert int(dut.lock.value)
-    assert all(record["lock"] for record in loop.records[swap:])
+    assert all(record["lock"] for record in records[swap:])
 
 
 @cocotb.test()
