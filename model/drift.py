@@ -11,7 +11,7 @@ from model.loop import (CODE_DELAY, CURSOR, DCO_SIZE, FB_FIRST, FB_LAST, FB_MIDD
 
 # ---------------------------------------------------------------- tracking slots
 # Registers of foscholder_drift and the few others that a running loop reads.
-PHASE       = 0     # TRACK, SWAP or RELOCK
+PHASE       = 0     # TRACK, SWAP, SETTLE or RELOCK
 SWAP_UP     = 1
 START_POINT = 2
 STEP        = 3     # learned step, 1/16 LSB
@@ -27,7 +27,7 @@ SWAPS       = 12    # swaps started, a count
 ADJUST      = 13    # 2^-12 LSB, held through the swap cycle
 TRACK_SIZE  = 14
 
-TRACK, SWAP, RELOCK = seq.TRACK, seq.SWAP, seq.RELOCK
+TRACK, SWAP, SETTLE, RELOCK = seq.TRACK, seq.SWAP, seq.SETTLE, seq.RELOCK
 
 # ---------------------------------------------------------------- replay columns
 COLUMNS = ("coarse_th", "fine_seg", "tdc_dither", "lock", "integrator", "band", "phase",
@@ -87,8 +87,10 @@ def rise(core, track, gains, fine_low, fine_high):
                 track[SWAP_UP] = 0
                 track[SWAPS] += 1
     elif track[PHASE] == SWAP:
-        track[PHASE] = RELOCK
+        track[PHASE] = SETTLE
         track[START_POINT] = integrator
+    elif track[PHASE] == SETTLE:
+        track[PHASE] = RELOCK
     elif track[PHASE] == RELOCK:
         if normal_gear:
             track[PHASE] = TRACK
@@ -102,8 +104,6 @@ def rise(core, track, gains, fine_low, fine_high):
                 track[STEP_VALID] = 1
             else:
                 track[REJECT] = 1
-    else:
-        track[PHASE] = TRACK
 
     track[ADJUST] = 0
     if track[PHASE] == SWAP:

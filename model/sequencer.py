@@ -60,7 +60,7 @@ BAD_WRITE   = 1 << 6
 # ---------------------------------------------------------------- block phases
 GAP, OPEN, DRAIN, DECIDE = range(4)    # band search
 IDLE, MEASURE, SCALE, ROUND = range(4)   # gain measurement
-TRACK, SWAP, RELOCK      = range(3)    # drift tracking
+TRACK, SWAP, SETTLE, RELOCK = range(4)  # drift tracking
 
 MID_FINE     = 32 << core.FRACTION
 COUNT_TOP    = 0xfff
@@ -770,8 +770,12 @@ class Controller:
                 else:
                     new.state, new.swap_up = SWAP, 0
         elif old.state == SWAP:
-            new.state = RELOCK
+            new.state = SETTLE
             new.start_point = integrator
+        elif old.state == SETTLE:
+            # The gear's restart reaches its copy two edges after the swap, so
+            # the copy still shows the normal gear here.
+            new.state = RELOCK
         elif old.state == RELOCK:
             if normal_gear:
                 new.state = TRACK
@@ -782,8 +786,6 @@ class Controller:
                     new.step_valid = 1
                 else:
                     new.reject = 1
-        else:
-            new.state = TRACK
 
         # adjust of the swap cycle, the designed or learned step toward the new band's code
         if new.state == SWAP:

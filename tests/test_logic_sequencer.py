@@ -204,7 +204,7 @@ def test_swap_moves_the_coarse_lines_and_the_fine_code_on_one_falling_edge():
     # swap during cycle 0, band register at 1, band boundary, table with the
     # adjust and high gear at 1, code lines and update at 2
     trace = swap_trace()
-    assert [row[0] for row in trace] == [seq.SWAP, seq.RELOCK, seq.TRACK, seq.TRACK]
+    assert [row[0] for row in trace] == [seq.SWAP, seq.SETTLE, seq.RELOCK, seq.RELOCK]
     assert [row[1] for row in trace] == [16, 17, 17, 17]
     assert [row[2] for row in trace] == [16, 16, 17, 17]
     assert [row[4] for row in trace] == [0, 1, 1, 1]

@@ -69,9 +69,6 @@ def test_ramp_with_swaps_matches_the_python_twin(ramped):
     assert locked.track[drift.SWAPS] >= 2
 
 
-@pytest.mark.xfail(strict=True, reason="RELOCK reads the gear copies, which show the normal gear "
-                                       "for one more cycle after the swap, so it ends at once and "
-                                       "rejects the step")
 def test_ramp_learns_the_step(ramped):
     expected, _, _ = ramped
     assert expected[-1, drift.COLUMNS.index("step_valid")] == 1

@@ -184,9 +184,6 @@ def test_ramp_holds_lock_at_the_designed_ratio(ramped):
     assert track[runs.drift.SWAPS] == 2 and set(bands) == {12, 13}
 
 
-@pytest.mark.xfail(strict=True, reason="RELOCK reads the gear copies, which show the normal gear "
-                                       "for one more cycle after the swap, so it ends at once and "
-                                       "rejects the step")
 def test_ramp_learns_the_step(ramped):
     lock, bands, fine, track = ramped
     assert 12 * 16 < track[runs.drift.STEP] < 30 * 16
