@@ -27,8 +27,9 @@ module foscholder_band_search #(
 
     typedef enum logic [1:0] {GAP, OPEN, DRAIN, DECIDE} phase_t;
 
-    localparam logic [17:0]        MID_FINE = 18'(32 << 12);
-    localparam logic signed [31:0] FULL     = 32'((1 << 18) - 1);
+    localparam logic [17:0]        MID_FINE   = 18'(32 << 12);
+    localparam logic [13:0]        SUM_OFFSET = 14'(-2 * FINE_WINDOW);
+    localparam logic signed [31:0] FULL       = 32'((1 << 18) - 1);
 
     phase_t             phase;
     logic [9:0]         timer;
@@ -44,6 +45,8 @@ module foscholder_band_search #(
     logic signed [12:0] error_previous;
     logic signed [12:0] count_step;
     logic signed [13:0] count_sum;
+    logic [13:0]        sum_early;
+    logic [13:0]        sum_carry;
     logic               nearer;
     logic               as_near;
     logic               miss_now;
@@ -94,9 +97,29 @@ module foscholder_band_search #(
     // With x and y the two errors, |x| < |y| exactly when x - y and x + y
     // are both nonzero and of opposite sign, which needs no absolute value.
     // Ties go to the lower band.
-    assign count_step = $signed({1'b0, count_fb}) - $signed({1'b0, previous_count});
-    assign count_sum  = $signed({2'b0, count_fb}) + $signed({2'b0, previous_count})
-                      - $signed(14'(2 * FINE_WINDOW));
+    foscholder_adder #(
+        .WIDTH (13)
+    ) step_adder (
+        .a        ({1'b0, count_fb}),
+        .b        (~{1'b0, previous_count}),
+        .carry_in (1'b1),
+        .sum      (count_step)
+    );
+
+    // count + previous - 2 FINE_WINDOW, the constant folded in a carry-save level
+    assign sum_early  = {2'b0, count_fb} ^ {2'b0, previous_count} ^ SUM_OFFSET;
+    assign sum_carry  = {({1'b0, count_fb} & {1'b0, previous_count})
+                         | ({1'b0, count_fb} & SUM_OFFSET[12:0])
+                         | ({1'b0, previous_count} & SUM_OFFSET[12:0]), 1'b0};
+
+    foscholder_adder #(
+        .WIDTH (14)
+    ) sum_adder (
+        .a        (sum_early),
+        .b        (sum_carry),
+        .carry_in (1'b0),
+        .sum      (count_sum)
+    );
     assign as_near    = (count_step == '0) || (count_sum == '0);
     assign nearer     = !as_near && (count_step[12] != count_sum[13]);
     assign take_now   = nearer || (as_near && band < previous_band);

@@ -182,25 +182,36 @@ module foscholder_gain_table #(
         localparam int LOW_INDEX  = multiple_index(MAGNITUDE, LOW_KP);
         localparam int NORM_INDEX = multiple_index(MAGNITUDE, 1);
 
+        logic [ROW_BITS-1:0] kp_saturated;
+        logic [ROW_BITS-1:0] kp_high;
+        logic [ROW_BITS-1:0] kp_cold;
+        logic [ROW_BITS-1:0] kp_low;
+        logic [ROW_BITS-1:0] kp_normal;
         logic [ROW_BITS-1:0] kp_term;
         logic [3:0]          ki_amount;
 
+        assign kp_saturated = ROW_BITS'(multiple[SAT_INDEX]) << (multiple_shift(SAT_KP) + KP_SHIFT);
+        assign kp_high      = ROW_BITS'(multiple[HIGH_INDEX]) << (multiple_shift(HIGH_KP) + KP_SHIFT);
+        assign kp_cold      = ROW_BITS'(multiple[COLD_INDEX])
+                              << (multiple_shift(HIGH_KP_COLD) + KP_SHIFT);
+        assign kp_low       = ROW_BITS'(multiple[LOW_INDEX]) << (multiple_shift(LOW_KP) + KP_SHIFT);
+        assign kp_normal    = ROW_BITS'(multiple[NORM_INDEX]) << KP_SHIFT;
+
         always_comb begin
             if (SATURATED) begin
-                kp_term   = ROW_BITS'(multiple[SAT_INDEX]) << (multiple_shift(SAT_KP) + KP_SHIFT);
+                kp_term   = kp_saturated;
                 ki_amount = ki_saturated;
             end else if (use_high) begin
-                kp_term   = ROW_BITS'(multiple[HIGH_INDEX]) << (multiple_shift(HIGH_KP) + KP_SHIFT);
+                kp_term   = kp_high;
                 ki_amount = ki_high;
             end else if (use_cold) begin
-                kp_term   = ROW_BITS'(multiple[COLD_INDEX])
-                            << (multiple_shift(HIGH_KP_COLD) + KP_SHIFT);
+                kp_term   = kp_cold;
                 ki_amount = ki_cold;
             end else if (use_low) begin
-                kp_term   = ROW_BITS'(multiple[LOW_INDEX]) << (multiple_shift(LOW_KP) + KP_SHIFT);
+                kp_term   = kp_low;
                 ki_amount = ki_low;
             end else begin
-                kp_term   = ROW_BITS'(multiple[NORM_INDEX]) << KP_SHIFT;
+                kp_term   = kp_normal;
                 ki_amount = ki_normal;
             end
         end
