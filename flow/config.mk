@@ -13,6 +13,11 @@ export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The platform maps every sum to the library's full adders, whose carry costs
+# 0.9 to 1.0 ns a bit at ss_100C_1v60. Left empty, the sums go to ABC with
+# the rest of the logic.
+export ADDER_MAP_FILE     =
+
 # ---------------------------------------------------------------- corners
 # ss at 1.60 V and 100 C is the slowest view the kit gives near the worst of
 # 1.71 V and 125 C, and ff at 1.95 V and -40 C the fastest.
