@@ -67,7 +67,7 @@ COUNT_TOP    = 0xfff
 STEP_MIN     = 128
 STEP_MAX     = 767
 MEASURE_SEED = 0x2d71                  # 15-bit perturbation LFSR
-MEASURE_LAG  = 4                       # cycles from the earlier sign to its product in the sum
+MEASURE_LAG  = 5                       # cycles from a sign to its later product in the sum
 
 OUTPUTS = ("coarse_th", "fine_seg", "tail", "tail_fast", "tdc_dither", "bias_en", "dco_en",
            "div_rst", "tdc_arm", "out_en", "lock", "band_fail", "cal_fail", "prdata", "pready")
@@ -697,11 +697,12 @@ class Controller:
             # The dither lowers the code by about d quarter steps, so the
             # product takes 2e + d, the error in quarter steps with the
             # dither's known share added back, and the sum reads K N.
-            # The second half repeats the first bits inverted, so a constant
-            # e adds nothing. The dither still adds a share under a stuck TDC,
-            # which the gain floor rejects at every dither alignment from
-            # 16,384 cycles on (gain 15 at most), but not over 8192 cycles,
-            # where it reaches 33.
+            # The second half repeats the first bits inverted, and the sum
+            # closes only when the last sign has met both its words, so a
+            # constant e adds exactly nothing. The dither still adds a share
+            # under a stuck TDC, which the gain floor rejects at every dither
+            # alignment from 16,384 cycles on (gain 15 at most), but not over
+            # 8192 cycles, where it reaches 33.
             quarters = 2 * old.error_last + old.dither_last
             signs = old.signs[3] + old.signs[4]
             total = signed(old.sum + signs * quarters, measure_sum_bits(cycles))

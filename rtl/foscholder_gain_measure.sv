@@ -35,14 +35,16 @@ module foscholder_gain_measure #(
     // reads K N, so K in 2^-9 is S x 2^9 / N, a right shift rounded to
     // nearest with halves up. A gain below GAIN_FLOOR fails the measurement.
     // It is the smallest gain whose Kp fits 7 bits, and it also rejects the
-    // few units that the dither alone leaves in S when the TDC is stuck.
+    // few units that the dither alone leaves in S when the TDC is stuck
+    // (from 16,384 cycles on). S closes at LAST, when the last sign has met
+    // its word in signs[4] too, so that a constant error cancels exactly.
     localparam int HALF_BITS  = $clog2(MEASURE_CYCLES) - 1;
     localparam int COUNT_BITS = HALF_BITS + 2;
     localparam int SUM_BITS   = $clog2(42 * MEASURE_CYCLES + 1) + 1;
     localparam int SHIFT      = HALF_BITS - 8;
     localparam int HALF       = (SHIFT > 0) ? 1 << (SHIFT - 1) : 0;
     localparam int HALF_BIT   = (SHIFT > 0) ? SHIFT - 1 : 0;
-    localparam int LAST       = MEASURE_CYCLES + 3;
+    localparam int LAST       = MEASURE_CYCLES + 4;
     localparam int GAIN_FLOOR = (2 * KP_TARGET + 254) / 255;
 
     localparam logic [SUM_BITS:0] FLOOR_SUM = (SUM_BITS + 1)'((GAIN_FLOOR << SHIFT) - HALF);

@@ -269,6 +269,25 @@ def test_constant_error_fails_once(word):
     assert not read(loop.twin, seq.STATUS) & 4
 
 
+@pytest.mark.parametrize("cycles, error_half", [(512, -7), (512, 1), (8192, -1), (8192, 9)])
+def test_constant_error_without_dither_leaves_nothing_in_the_sum(cycles, error_half):
+    # Each sign meets the words three and four edges on, the last one too,
+    # so the mirrored signs cancel a constant error exactly.
+    twin = seq.Controller(seq.Parameters(measure_cycles=cycles))
+    twin.registers.measure_en = 1
+    twin.core[core.DITHER_SAMPLE] = 0
+    sums = []
+    for _ in range(cycles + 10):
+        twin.measure = twin.next_measure(False, 1, 1, True, error_half)
+        sums.append(twin.measure.sum)
+        if twin.measure.state == seq.ROUND:
+            break
+    assert twin.measure.state == seq.ROUND and twin.measure.count == cycles + seq.MEASURE_LAG
+    assert twin.measure.sum == 0
+    # one edge earlier the last sign had met only its first word
+    assert abs(sums[-2]) == 2 * abs(error_half)
+
+
 @pytest.mark.parametrize("cycles", [
     pytest.param(8192, marks=pytest.mark.xfail(
         strict=True, reason="both signs take the dither's share, which reads up to gain 33 "

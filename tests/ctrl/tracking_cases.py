@@ -115,20 +115,19 @@ def measuring(dut):
     return int(dut.gain_measure.state.value) == MEASURE
 
 
-def expected_sum(records):
-    """S from the words and dither the loop drove.
+def expected_sum(records, dither=True, error=True):
+    """S from the words and dither the loop drove, or the share of either alone.
 
     Each sign pairs with the words three and four edges on. The sum closes
-    three edges after the last sign, so that sign meets only its first word.
+    four edges after the last sign, so that sign meets both its words.
     """
-    last = max(index for index, record in enumerate(records) if record["sign"])
     total = 0
     for index, record in enumerate(records):
         for lag in (3, 4):
-            if record["sign"] and index + lag <= last + 3:
+            if record["sign"]:
                 later = records[index + lag]
                 ones = bin(later["word"]).count("1")
-                total += record["sign"] * (2 * (2 * ones - 7) + later["dither"])
+                total += record["sign"] * (2 * (2 * ones - 7) * error + later["dither"] * dither)
     return total
 
 
@@ -199,7 +198,7 @@ async def gain_rounds_at_its_edges(dut):
         await start(dut, CORNERS["tt"], 32.4, GAIN_MEASURE)
         await wait_for(dut, lambda: measuring(dut), 600, "measurement")
         await FallingEdge(dut.clk_ref)
-        dut.gain_measure.count.value = MEASURE_CYCLES + 3
+        dut.gain_measure.count.value = MEASURE_CYCLES + 4
         dut.gain_measure.sum.value = total & ((1 << SUM_BITS) - 1)
         dut.gain_measure.signs.value = (late & 3) << 8 | (early & 3) << 6
         dut.gain_measure.error_last.value = error_half & 0x3f
@@ -222,19 +221,22 @@ async def gain_rounds_at_its_edges(dut):
 
 
 # A TDC stuck at four ones gives a constant error, which the balanced signs
-# cancel. The dither still leaves a few units in S, below the gain floor.
-# The measurement must fail once and not run again while lock holds.
+# cancel exactly, each sign meeting both its words. The dither still leaves
+# a few units in S, below the gain floor. The measurement must fail once and
+# not run again while lock holds.
 
 @cocotb.test()
 async def gain_fails_on_a_stuck_tdc(dut):
     loop = await start(dut, CORNERS["tt"], 32.4, GAIN_MEASURE)
     await wait_for(dut, lambda: measuring(dut), 600, "measurement")
-    assert await apb_read(dut, STATUS) & 0x44 == 0x40
     loop.fault = lambda dut: thermometer(4)
+    assert await apb_read(dut, STATUS) & 0x44 == 0x40
     await wait_for(dut, lambda: int(dut.gain_measure.gain_fail.value), MEASURE_CYCLES + 10,
                    "gain_fail")
     total = int(dut.gain_measure.sum.value.to_signed())
     assert (total + (1 << SUM_SHIFT >> 1)) >> SUM_SHIFT < GAIN_FLOOR, total
+    assert expected_sum(loop.records, dither=False) == 0
+    assert total == expected_sum(loop.records, error=False), total
 
     for _ in range(300):
         await RisingEdge(dut.clk_ref)
