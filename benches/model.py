@@ -23,8 +23,8 @@ from model import drift
 from model.controller import LFSR_SEED, LOCK, Gains, lfsr_next
 from model.loop import (F_TARGET, REFERENCE_PERIOD, LoopModel, phase_noise_cycles,
                         reference_tone)
-from model.sequence_runs import (SequenceError, cold_start, locked_and_measured, preset_start, ramp,
-                                 measure_limit, ramp_temperatures, reseeded, resume)
+from model.sequence_runs import (STANDBY_CYCLES, SequenceError, cold_start, locked_and_measured,
+                                 measure_limit, preset_start, ramp, ramp_temperatures, reseeded, resume)
 from model.sequencer import Parameters
 from benches.tail_cal import MID_BAND, calibration, corner_header
 
@@ -87,7 +87,6 @@ JITTER_CORNERS = ("ss",)       # where the jitter row is judged and the lock fra
 # ---------------------------------------------------------------- sequence runs
 START_PHASES   = 8             # first feedback edge over a reference period
 COLD_LIMIT     = 6000
-TWIN_CYCLES    = 1 << 15       # phase noise record of a controller twin run
 SPREAD_SEEDS   = 20            # loaded gains printed over these, the rows' own run first
 # Out of CI, the loop is also run with the thresholds of each tdc bench run
 # (nominal and mismatch samples) found under the folder this names.
@@ -100,6 +99,10 @@ RESUME_HOLD    = 200
 RAMP_CYCLES    = 1_000_000     # each way, 10 ms
 RATIO_FACTORS  = (0.85, 1.0, 1.15)
 RAMP_STARTS    = (-40.0, 125.0)
+# Phase noise record of a controller twin run: a cold start, the gain
+# measurement, the settling in the loaded gains and a resume.
+TWIN_CYCLES    = 1 << (COLD_LIMIT + measure_limit() + SETTLE_GAINS + STANDBY_CYCLES
+                       + RESUME_CYCLES - 1).bit_length()
 
 
 # ---------------------------------------------------------------- decks

@@ -113,8 +113,8 @@ class Parameters:
     fine_window:        int = 512
     count_settle:       int = 6
     miss_count:         int = 4
-    measure_cycles:     int = 8192
-    kp_target:          int = 2330
+    measure_cycles:     int = 32768     # loaded Kp within 5 % rms over seeds at ff
+    kp_target:          int = 2620
     gain_nominal:       int = 155
     fine_low:           int = 12
     fine_high:          int = 52
@@ -700,9 +700,9 @@ class Controller:
             # The second half repeats the first bits inverted, and the sum
             # closes only when the last sign has met both its words, so a
             # constant e adds exactly nothing. The dither still adds a share
-            # under a stuck TDC, which the gain floor rejects at every dither
-            # alignment from 16,384 cycles on (gain 15 at most), but not over
-            # 8192 cycles, where it reaches 33.
+            # under a stuck TDC, which stays below the gain floor (21 at the
+            # default target) at every dither alignment from 16,384 cycles
+            # on (15 at most, 10 over 32,768), but reaches 33 over 8192.
             quarters = 2 * old.error_last + old.dither_last
             signs = old.signs[3] + old.signs[4]
             total = signed(old.sum + signs * quarters, measure_sum_bits(cycles))

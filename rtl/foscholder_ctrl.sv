@@ -44,8 +44,8 @@ module foscholder_ctrl #(
     parameter int FINE_WINDOW        = 512,
     parameter int COUNT_SETTLE       = 6,
     parameter int MISS_COUNT         = 4,
-    parameter int MEASURE_CYCLES     = 8192,
-    parameter int KP_TARGET          = 2330,   // K x Kp in 2^-15
+    parameter int MEASURE_CYCLES     = 32768,  // loaded Kp within 5 % rms over seeds at ff
+    parameter int KP_TARGET          = 2620,   // K x Kp in 2^-15
     parameter int GAIN_NOMINAL       = 155,    // Ki rule's own gain, separate from KP_NUM
     parameter int FINE_LOW           = 12,
     parameter int FINE_HIGH          = 52

@@ -4,8 +4,8 @@
 `timescale 1ns / 1ps
 
 module foscholder_gain_measure #(
-    parameter int MEASURE_CYCLES = 8192,   // N, a power of two up to 65,536
-    parameter int KP_TARGET      = 2330,   // K x Kp in 2^-15
+    parameter int MEASURE_CYCLES = 32768,  // N, a power of two up to 65,536
+    parameter int KP_TARGET      = 2620,   // K x Kp in 2^-15
     parameter int GAIN_NOMINAL   = 155,    // gain at which Ki stays 2^-KI_SHIFT
     parameter int KP_NUM         = 21,     // Kp in 1/64 until a gain is loaded
     parameter int KI_SHIFT       = 9       // Ki as 2^-KI_SHIFT until a gain is loaded

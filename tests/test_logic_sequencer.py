@@ -293,7 +293,7 @@ def last_measure_cycle(total, cycles=8192, signs=(0, 0), error_half=0, dither=0)
 
     signs are the two oldest of the shift register, the signs of lags 3 and 4.
     """
-    twin = running(seq.Parameters(measure_cycles=cycles))
+    twin = running(seq.Parameters(measure_cycles=cycles, kp_target=2330))
     twin.sequence.state, twin.sequence.run = seq.RUN, 1
     twin.core[core.LOCK] = 1
     measure = twin.measure
@@ -344,7 +344,7 @@ def test_sum_register_holds_both_signs_at_full_scale():
 
 
 def test_gain_floor_is_the_smallest_gain_with_a_7_bit_kp():
-    floor = seq.gain_floor(seq.Parameters())
+    floor = seq.gain_floor(seq.Parameters(kp_target=2330))
     assert floor == 19
     assert int(2330 / floor + 0.5) <= 127 < int(2330 / (floor - 1) + 0.5)
 

@@ -238,7 +238,7 @@ def test_known_slope_gives_its_gain_and_kp(lock_code):
     # these lock codes read 122, 129 and 141 against 128
     measure, expected = loop.twin.measure, 512 * GAIN
     assert abs(measure.gain - expected) < 0.15 * expected, measure.gain
-    assert measure.kp_num == int(2330 / measure.gain + 0.5) and measure.ki_shift == 9
+    assert measure.kp_num == int(seq.Parameters().kp_target / measure.gain + 0.5) and measure.ki_shift == 9
     assert read(loop.twin, seq.LOOP_GAIN) == measure.gain
     assert read(loop.twin, seq.GAINS) == measure.kp_num | 9 << 8
 
@@ -291,8 +291,8 @@ def test_constant_error_without_dither_leaves_nothing_in_the_sum(cycles, error_h
 @pytest.mark.parametrize("cycles", [
     pytest.param(8192, marks=pytest.mark.xfail(
         strict=True, reason="both signs take the dither's share, which reads up to gain 33 "
-                            "over 8192 cycles, above the floor of 19")),
-    16384])
+                            "over 8192 cycles, above the floor")),
+    16384, 32768])
 def test_constant_error_stays_below_the_floor_at_every_dither_alignment(cycles):
     loop = LinearLoop(cycles=cycles)
     loop.until(locked, 400)
@@ -331,3 +331,4 @@ def test_dropped_lock_fails_and_restarts():
     assert loop.twin.measure.count == 0 and loop.twin.measure.sum == 0
     loop.until(loaded, 8192 + 200)
     assert abs(loop.twin.measure.gain - 128) < 0.15 * 128
+

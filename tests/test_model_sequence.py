@@ -32,7 +32,7 @@ def blocks():
 
 @pytest.fixture(scope="module")
 def measured(blocks):
-    run, first = runs.cold_start(blocks, trip_codes(7, 7), np.zeros(1 << 14), 0.0, 6000)
+    run, first = runs.cold_start(blocks, trip_codes(7, 7), np.zeros(1 << 16), 0.0, 6000)
     assert run.until(runs.locked_and_measured, runs.measure_limit())
     return run, first
 

@@ -10,12 +10,12 @@ from tests.ctrl.ctrl_cases import (CONTROL, DITHER, DRIFT_TRACK, ENABLE, GAIN_ME
 from tests.ctrl.phase_model import (CORNERS, F0, REFERENCE_PERIOD, Corner, PhaseModel,
                                     fine_code, preset, thermometer)
 
-KP_TARGET      = 2330
-GAIN_FLOOR     = 19      # smallest gain whose Kp fits 7 bits
-MEASURE_CYCLES = 8192
-SUM_SHIFT      = 4       # log2 N - 9
-SUM_BITS       = 20      # clog2(42 N + 1) + 1
-MEASURE_LIMIT  = MEASURE_CYCLES + 4 + 1 + 128 + 400
+KP_TARGET      = 2620
+GAIN_FLOOR     = 21      # smallest gain whose Kp fits 7 bits
+MEASURE_CYCLES = 32768
+SUM_SHIFT      = 6       # log2 N - 9
+SUM_BITS       = 22      # clog2(42 N + 1) + 1
+MEASURE_LIMIT  = MEASURE_CYCLES + 5 + 1 + 128 + 400
 DESIGN_STEP    = 375     # 23.4 LSB in 1/16 LSB
 WAKE_CYCLES    = 20
 DIV_RESET      = 4
@@ -176,7 +176,7 @@ async def gain_measured_at_twice_the_fine_lsb(dut):
     expected = loop_gain(corner)
     gain, kp_num, ki_shift, loop = await measure(dut, corner)
     assert abs(gain - expected) < 0.1 * expected, (gain, expected)
-    assert kp_num == int(KP_TARGET / gain + 0.5) and 8 <= kp_num <= 9
+    assert kp_num == int(KP_TARGET / gain + 0.5) and abs(kp_num - KP_TARGET / expected) < 1
     assert ki_shift == 10
     dut._log.info(f"double: K {gain / 512:.4f} against {expected / 512:.4f}, Kp {kp_num}/64")
 
@@ -184,12 +184,13 @@ async def gain_measured_at_twice_the_fine_lsb(dut):
 # The sum, the last product and the count are loaded just before the last
 # edge of a measurement, so each case reads one rounding of S on the cycle
 # after. Columns: sum before the edge, the two signs (signs[3], signs[4]),
-# error_half, dither, gain or None. The gain is (S + 8) >> 4.
-ROUNDING = [(295, 0, 0, 0, 0, None), (296, 0, 0, 0, 0, 19), (-40, 0, 0, 0, 0, None),
-            (2055, 0, 0, 0, 0, 128), (2056, 0, 0, 0, 0, 129), (2071, 0, 0, 0, 0, 129),
-            (2072, 0, 0, 0, 0, 130), (2051, 1, 0, 3, 2, 129), (2051, -1, 0, 3, 2, 128),
-            (2051, 1, 0, -3, 1, 128), (2051, -1, 0, -3, 1, 129), (2051, 0, 1, 3, 2, 129),
-            (2051, 1, 1, 3, 2, 129), (2051, -1, -1, 3, 2, 127), (2051, 1, -1, 3, 2, 128)]
+# error_half, dither, gain or None. The gain is (S + 32) >> 6.
+ROUNDING = [(1311, 0, 0, 0, 0, None), (1312, 0, 0, 0, 0, 21), (-40, 0, 0, 0, 0, None),
+            (8223, 0, 0, 0, 0, 128), (8224, 0, 0, 0, 0, 129), (8287, 0, 0, 0, 0, 129),
+            (8288, 0, 0, 0, 0, 130), (8222, 1, 0, 3, 2, 129), (8222, -1, 0, 3, 2, 128),
+            (8222, 1, 0, -3, 1, 128), (8222, -1, 0, -3, 1, 129), (8222, 0, 1, 3, 2, 129),
+            (8238, -1, 0, 3, 2, 129), (8238, -1, -1, 3, 2, 128), (8222, 1, 1, 3, 2, 129),
+            (8222, 1, -1, 3, 2, 128)]
 
 
 @cocotb.test()
@@ -223,11 +224,13 @@ async def gain_rounds_at_its_edges(dut):
 # A TDC stuck at four ones gives a constant error, which the balanced signs
 # cancel exactly, each sign meeting both its words. The dither still leaves
 # a few units in S, below the gain floor. The measurement must fail once and
-# not run again while lock holds.
+# not run again while lock holds. The stuck word walks the integrator down
+# by one LSB every 1024 cycles, 32 LSB over the measurement, so the loop
+# starts high in the bank to keep the code off its rail.
 
 @cocotb.test()
 async def gain_fails_on_a_stuck_tdc(dut):
-    loop = await start(dut, CORNERS["tt"], 32.4, GAIN_MEASURE)
+    loop = await start(dut, CORNERS["tt"], 48.4, GAIN_MEASURE)
     await wait_for(dut, lambda: measuring(dut), 600, "measurement")
     loop.fault = lambda dut: thermometer(4)
     assert await apb_read(dut, STATUS) & 0x44 == 0x40
