@@ -25,7 +25,7 @@ from model.loop import (F_TARGET, REFERENCE_PERIOD, LoopModel, phase_noise_cycle
                         reference_tone)
 from model.sequence_runs import (STANDBY_CYCLES, SequenceError, cold_start, locked_and_measured,
                                  measure_limit, preset_start, ramp, ramp_temperatures, reseeded, resume)
-from model.sequencer import Parameters
+from model.sequencer import Parameters, measure_offsets
 from benches.tail_cal import MID_BAND, calibration, corner_header
 
 ROOT           = Path(__file__).resolve().parents[1]
@@ -87,7 +87,9 @@ JITTER_CORNERS = ("ss",)       # where the jitter row is judged and the lock fra
 # ---------------------------------------------------------------- sequence runs
 START_PHASES   = 8             # first feedback edge over a reference period
 COLD_LIMIT     = 6000
-SPREAD_SEEDS   = 20            # loaded gains printed over these, the rows' own run first
+SPREAD_SEEDS   = 5             # loaded gains printed over these, the rows' own run first
+# make model-gain-spread sets more seeds through this variable.
+SPREAD_VARIABLE = "FOSCHOLDER_MODEL_SPREAD_SEEDS"
 # Out of CI, the loop is also run with the thresholds of each tdc bench run
 # (nominal and mismatch samples) found under the folder this names.
 TDC_DRAWS      = "FOSCHOLDER_MODEL_TDC_DRAWS"
@@ -631,11 +633,14 @@ def tone_sweep(model, locked, noise, show=True):
     return frequencies, responses, spreads
 
 
-def jitter_run(model, locked, noise, dither=True):
-    """Time error of the feedback edges and the TDC's own error, one a cycle, with no tone."""
+def jitter_run(model, locked, noise, dither=True, offsets=None):
+    """Time error of the feedback edges and the TDC's own error, one a cycle, with no tone.
+
+    offsets is the gain measurement's perturb of each cycle, none by default.
+    """
     state = locked.copy()
     trace = model.step(state, JITTER_CYCLES, noise=phase_noise_cycles(noise, JITTER_CYCLES, SEED + 500),
-                       dither=dither)
+                       dither=dither, offsets=offsets)
     tdc = model.blocks.tdc
     decoded = tdc.zero + (trace.ones - 3.5) * tdc.step
     return trace.errors, decoded - trace.errors, trace.ones
@@ -665,6 +670,36 @@ def fraction_sweep(blocks, gains, noise):
         results[fraction] = integrated_jitter(output, REFERENCE_PERIOD, low, high, JITTER_SEGMENT)
         print(f"jitter at lock fraction {fine % 1:.2f}: {results[fraction] * 1e12:.3f} ps rms (estimate), "
               f"codes {np.bincount(ones, minlength=9).tolist()}")
+    return results
+
+
+def measurement_gains():
+    """Kp and Ki in force while the gain is measured, the register defaults."""
+    parameters = Parameters()
+    return dataclasses.replace(GAINS, kp_num=parameters.kp_num, ki_shift=parameters.ki_shift)
+
+
+def measuring_jitter(blocks, noise, fractions=()):
+    """Integrated jitter while the gain is measured, at the lock fraction and each of fractions.
+
+    The loop runs in normal gear in the default gains, with the measurement's
+    perturb through the core's offset input. One measurement is shorter than
+    a segment of the jitter record, so its sequence is repeated from its
+    first count over the whole record.
+    """
+    low, high = JITTER_BAND
+    offsets = np.resize(measure_offsets(), JITTER_CYCLES)
+    band, _ = blocks.dco.lock_codes(F_TARGET, blocks.temperature)
+    results = {}
+    for fraction in (None, *fractions):
+        shifted = blocks if fraction is None else at_fraction(blocks, fraction)
+        model = LoopModel(shifted, measurement_gains())
+        fine = shifted.dco.fine_code(band, F_TARGET, shifted.temperature)
+        output, _, _ = jitter_run(model, locked_state(model, band, fine, noise, quiet=True), noise,
+                                  offsets=offsets)
+        results[fine % 1] = integrated_jitter(output, REFERENCE_PERIOD, low, high, JITTER_SEGMENT)
+        print(f"jitter while measuring at lock fraction {fine % 1:.2f}: {results[fine % 1] * 1e12:.3f} ps rms "
+              "(estimate)")
     return results
 
 
@@ -757,7 +792,17 @@ def measured_loop(run, label):
     return run
 
 
-def gain_spread(measured, locked, noise):
+def spread_seeds(environment):
+    """Seeds of the gain spread, SPREAD_SEEDS unless the environment sets more."""
+    text = environment.get(SPREAD_VARIABLE, "")
+    if not text:
+        return SPREAD_SEEDS
+    if not text.isdigit() or not 2 <= int(text) <= 100:
+        raise MeasurementError(f"{SPREAD_VARIABLE} = {text!r} is not a count of 2 to 100 seeds")
+    return int(text)
+
+
+def gain_spread(measured, locked, noise, seeds=SPREAD_SEEDS):
     """Gains that copies of the locked cold starts load, each measured on noise of its own seed.
 
     measured is the rows' own run, already measured, and counts as the first
@@ -767,7 +812,7 @@ def gain_spread(measured, locked, noise):
     registers = measured.controller.registers
     loaded = [(registers.kp_num, registers.ki_shift)]
     readings = [measured.controller.measure.gain]
-    for seed in range(1, SPREAD_SEEDS):
+    for seed in range(1, seeds):
         noise_record = phase_noise_cycles(noise, TWIN_CYCLES, SEED + 800 + seed)
         run = reseeded(locked[seed % len(locked)], noise_record)
         if not run.until(locked_and_measured, measure_limit()):
@@ -962,6 +1007,11 @@ def main():
         return 2
     temperature = float(environment["SIGNOFF_TEMP"])
     started = time.process_time()
+    seeds = spread_seeds(environment)
+    parameters = Parameters()
+    print(f"setting: gain measurement over {parameters.measure_cycles} cycles, "
+          f"{parameters.measure_cycles * REFERENCE_PERIOD * 1e6:.1f} us, Kp target {parameters.kp_target}, "
+          f"spread over {seeds} seeds")
 
     # Blocks at the corner, at the calibrated tail code of the lock band
     tail_codes = TailCodes(environment, folder, {temperature, *RAMP_STARTS})
@@ -1006,7 +1056,7 @@ def main():
         measured = measured_loop(locked_runs[0], "loop gains")
         registers = measured.controller.registers
         gains = dataclasses.replace(GAINS, kp_num=registers.kp_num, ki_shift=registers.ki_shift)
-        loaded = gain_spread(measured, [unmeasured] + locked_runs[1:], noise)
+        loaded = gain_spread(measured, [unmeasured] + locked_runs[1:], noise, seeds)
     except (MeasurementError, SequenceError, drift.HandoverError) as error:
         sequence_errors.append(f"cold start: {error}")
         print(f"model: cold start: {error}", file=sys.stderr)
@@ -1046,6 +1096,14 @@ def main():
               "(estimate, not a figure)")
         if corner in JITTER_CORNERS and noise_error is None:
             swept = fraction_sweep(blocks, gains, noise)
+
+    # Integrated jitter while the gain is measured, in the gains then in force
+    measuring = {}
+    try:
+        measuring = measuring_jitter(blocks, noise, LOCK_FRACTIONS if corner in JITTER_CORNERS else ())
+    except MeasurementError as error:
+        sequence_errors.append(f"jitter while measuring: {error}")
+        print(f"model: jitter while measuring: {error}", file=sys.stderr)
     emit("release_edge_ns", divider.release_delay * 1e9)
 
     # Resume and the temperature ramp, on the controller's twin
@@ -1066,6 +1124,12 @@ def main():
           f"({len(tail_codes.found)} decks), noise {noise_cpu:.1f} s, model {own_cpu:.1f} s")
     if noise_error is not None:
         raise MeasurementError(f"the DCO noise could not be measured ({noise_error}), so jitter is not given")
+    if measuring:
+        cycles = parameters.measure_cycles
+        print(f"jitter while measuring the gain, Kp {measurement_gains().kp_num}/64, "
+              f"Ki 2^-{measurement_gains().ki_shift}, {cycles} cycles ({cycles * REFERENCE_PERIOD * 1e6:.1f} us): "
+              f"{max(measuring.values()) * 1e12:.3f} ps rms, worst of {len(measuring)} lock fractions (estimate)")
+        emit("jitter_measuring_ps", max(measuring.values()) * 1e12)
     if gains is not None:
         print(f"jitter at lock fraction {fine % 1:.2f}, all sources: {jitter * 1e12:.3f} ps rms (estimate)")
         if corner in JITTER_CORNERS:

@@ -75,12 +75,13 @@ def tdc_word(error, thresholds, dither_step, dither):
 
 @njit(cache=False)
 def step_cycles(controller, dco, gains, coefficients, thresholds, dither_step, latency,
-                ref_times, temperatures, noise, run, dither_enable, measured,
+                ref_times, temperatures, noise, offsets, run, dither_enable, measured,
                 errors, ones, fine, lock):
     """Step len(temperatures) reference cycles. ref_times holds one edge more.
 
     The code of each falling edge reaches the DCO CODE_DELAY after it, so the
-    DCO runs up to the next falling edge on the code it has.
+    DCO runs up to the next falling edge on the code it has. offsets holds the
+    gain measurement's perturb of each cycle, which its falling edge captures.
     """
     for cycle in range(len(temperatures)):
         ctrl.rising_edge(controller, gains, run)
@@ -91,7 +92,8 @@ def step_cycles(controller, dco, gains, coefficients, thresholds, dither_step, l
 
         error = nearest_edge(dco, ref_times[cycle])
         word = tdc_word(error, thresholds, dither_step, controller[ctrl.DITHER])
-        code = ctrl.falling_edge(controller, gains, word, dither_enable, run, False, False, measured)
+        code = ctrl.falling_edge(controller, gains, word, dither_enable, run, False, False, measured,
+                                 0, offsets[cycle])
 
         errors[cycle] = error
         count = 0
@@ -173,16 +175,23 @@ class LoopModel:
         return LoopState(controller, dco, 0)
 
     def step(self, state, cycles, temperatures=None, noise=None, ref_times=None,
-             run=True, dither=True):
+             run=True, dither=True, offsets=None):
         """Step cycles reference edges from state, which is updated in place.
 
-        temperatures (C) and noise (DCO cycles of phase) are given a cycle;
+        temperatures (C), noise (DCO cycles of phase) and offsets (the gain
+        measurement's perturb, -1, 0 or +1 half LSB) are given a cycle;
         ref_times holds cycles + 1 edges and defaults to the ideal reference.
         """
         if temperatures is None:
             temperatures = np.full(cycles, float(self.blocks.temperature))
         if noise is None:
             noise = np.zeros(cycles)
+        if offsets is None:
+            offsets = np.zeros(cycles, dtype=np.int64)
+        offsets = np.asarray(offsets)
+        if offsets.shape != (cycles,) or not np.all(np.isin(offsets, (-1, 0, 1))):
+            raise ValueError("offsets need one perturb of -1, 0 or +1 a cycle")
+        offsets = np.ascontiguousarray(offsets, dtype=np.int64)
         if ref_times is None:
             ref_times = (state.cycle + np.arange(cycles + 1)) * REFERENCE_PERIOD
         temperatures = np.ascontiguousarray(temperatures, dtype=np.float64)
@@ -200,7 +209,7 @@ class LoopModel:
         lock = np.zeros(cycles, dtype=np.int64)
         step_cycles(state.controller, state.dco, self.gains, self.coefficients, self.thresholds,
                     float(self.blocks.tdc.dither_step), float(self.blocks.divider.latency),
-                    ref_times, temperatures, noise, bool(run), bool(dither), self.measured,
+                    ref_times, temperatures, noise, offsets, bool(run), bool(dither), self.measured,
                     errors, ones, fine, lock)
         state.cycle += cycles
         return Trace(errors, ones, fine, lock, ref_times[:-1])

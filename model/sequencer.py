@@ -938,6 +938,22 @@ class Controller:
         return int(core.code_map(0, self.core[core.CODE])[1])
 
 
+def measure_offsets(parameters=None):
+    """perturb of every cycle of one gain measurement, from its first count to ROUND.
+
+    The measurement block is stepped as in a locked loop in normal gear, so
+    the sequence is the one the core's offset input takes.
+    """
+    twin = Controller(parameters)
+    twin.registers.measure_en = 1
+    twin.measure = twin.next_measure(False, 1, 1, True, 0)
+    offsets = []
+    while twin.measure.state == MEASURE:
+        offsets.append(twin.measure_perturb())
+        twin.measure = twin.next_measure(False, 1, 1, True, 0)
+    return np.array(offsets, dtype=np.int64)
+
+
 def check(pins):
     limits = {"tdc_q": 0xff, "amp_ok": 1, "standby": 1, "rst_n": 1, "psel": 1, "penable": 1,
               "pwrite": 1, "paddr": 0x3f, "pwdata": 0xffff_ffff}

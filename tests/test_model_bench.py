@@ -340,14 +340,22 @@ def test_gain_spread_counts_the_rows_run_first_and_cycles_the_start_phases(monke
     monkeypatch.setattr(bench, "reseeded", reseeded)
     measured = MeasuredRun(None, None, None)
     measured.controller = Controller(kps[0], 9)
-    loaded = bench.gain_spread(measured, ["phase0", "phase1", "phase2"], PhaseNoise(1.0, 0.0, "test"))
-    assert len(loaded) == bench.SPREAD_SEEDS
+    loaded = bench.gain_spread(measured, ["phase0", "phase1", "phase2"], PhaseNoise(1.0, 0.0, "test"), 20)
+    assert len(loaded) == 20
     assert loaded[0] == (15, 9) and loaded[5] == (18, 10)
-    assert used == [f"phase{seed % 3}" for seed in range(1, bench.SPREAD_SEEDS)]
+    assert used == [f"phase{seed % 3}" for seed in range(1, 20)]
     text = capsys.readouterr().out
     assert "Kp 14/64, 16/64, 18/64 (min, median, max) over 20 seeds" in text
     assert "Ki 2^-9 in 19, Ki 2^-10 in 1" in text
     assert "gain register 129, 145, 166 (min, median, max)" in text
+
+
+def test_gain_spread_takes_five_seeds_unless_the_environment_sets_more():
+    assert bench.SPREAD_SEEDS == 5 and bench.spread_seeds({}) == 5
+    assert bench.spread_seeds({bench.SPREAD_VARIABLE: "20"}) == 20
+    for text in ("1", "twenty", "-3", "101", "2.5"):
+        with pytest.raises(MeasurementError, match=bench.SPREAD_VARIABLE):
+            bench.spread_seeds({bench.SPREAD_VARIABLE: text})
 
 
 def test_gain_spread_of_a_seed_that_never_measures_raises(monkeypatch):
@@ -412,3 +420,33 @@ def test_draw_loops_change_only_the_thresholds_and_go_on_past_a_failed_draw(monk
     assert all(drawn.dco == "dco" and drawn.divider == blocks.divider for drawn in seen)
     assert ("tdc draw ff_sample_2: step 7.000 ps, INL 0.000 LSB, zero 21.00 ps, Kp 12/64, Ki 2^-9, "
             "bandwidth 1.6800 MHz, peaking 0.900 dB") in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- jitter while measuring
+
+def test_measuring_jitter_runs_the_default_gains_on_the_measurements_offsets(monkeypatch):
+    setting = load_setting(Path(__file__).resolve().parent / "cases" / "logic_corner_tt.toml")
+    blocks = Blocks(setting.dco, setting.divider, setting.tdc, 27.0)
+    runs = []
+
+    def jitter_run(model, locked, noise, dither=True, offsets=None):
+        runs.append((model, offsets))
+        # white time error of 1 ps rms reads sqrt((50 MHz - 10 kHz) / 50 MHz) ps in the band
+        output = np.random.default_rng(len(runs)).standard_normal(bench.JITTER_CYCLES) * 1e-12 * len(runs)
+        return output, None, None
+
+    monkeypatch.setattr(bench, "jitter_run", jitter_run)
+    monkeypatch.setattr(bench, "locked_state", lambda model, band, fine, noise, quiet=False: None)
+    results = bench.measuring_jitter(blocks, PhaseNoise(1.0, 0.0, "test"), (0.25, 0.75))
+
+    assert len(results) == 3 and sorted(round(key, 2) for key in results)[1:] == [0.25, 0.75]
+    read = sorted(results.values())
+    assert read == pytest.approx([1e-12 * scale * np.sqrt(1 - 1e-4 * 2) for scale in (1, 2, 3)], rel=0.02)
+    parameters = bench.Parameters()
+    sequence = bench.measure_offsets()
+    for model, offsets in runs:
+        assert model.gains[0] == parameters.kp_num and model.gains[1] == parameters.ki_shift
+        assert not model.measured
+        assert len(offsets) == bench.JITTER_CYCLES
+        assert np.array_equal(offsets[:len(sequence)], sequence)
+        assert np.array_equal(offsets[len(sequence):2 * len(sequence)], sequence)

@@ -332,3 +332,12 @@ def test_dropped_lock_fails_and_restarts():
     loop.until(loaded, 8192 + 200)
     assert abs(loop.twin.measure.gain - 128) < 0.15 * 128
 
+
+def test_offset_sequence_is_the_one_the_locked_controller_applies():
+    loop = LinearLoop(cycles=512)
+    loop.until(locked, 400)
+    loop.until(loaded, 512 + 200)
+    applied = [row.perturb for row in loop.trace if row.state == seq.MEASURE]
+    sequence = seq.measure_offsets(seq.Parameters(measure_cycles=512))
+    assert len(sequence) == 512 + seq.MEASURE_LAG and sequence.tolist() == applied
+    assert set(sequence.tolist()) == {-1, 0, 1} and sequence.sum() == 0

@@ -120,3 +120,31 @@ def test_flicker_fm_phase_has_its_psd():
     band = (bins > 1e5) & (bins < 1e6)
     ratio = np.mean(density[band] * bins[band] ** 3) / 1e6
     assert ratio == pytest.approx(1.0, rel=0.15)
+
+
+# ---------------------------------------------------------------- gain measurement's offset
+
+@pytest.mark.parametrize("offset", [1, -1])
+def test_offset_moves_the_sum_half_an_lsb_two_edges_after_its_capture(offset):
+    loop = model()
+    plain = loop.start(13, 32, 0, 3e-12, gear="normal")
+    offset_run = plain.copy()
+    offsets = np.zeros(6, dtype=np.int64)
+    offsets[2] = offset
+    before = []
+    for state, given in ((plain, None), (offset_run, offsets)):
+        trace = loop.step(state, 5, offsets=None if given is None else given[:5], dither=False)
+        before.append((trace.fine[:4].tolist(), int(state.controller[ctrl.INTEGRATOR]),
+                       int(state.controller[ctrl.CODE]) << 12 | int(state.controller[ctrl.ACCUMULATOR])))
+
+    # captured on the falling edge of cycle 2, in the table on cycle 3, in the sum on cycle 4
+    assert before[0][0] == before[1][0] and before[0][1] == before[1][1]
+    assert before[1][2] - before[0][2] == offset * 2048
+
+
+@pytest.mark.parametrize("offsets", [np.zeros(4, dtype=np.int64), np.array([0, 2, 0, 0, 0]),
+                                     np.array([0.5, 0, 0, 0, 0])])
+def test_offsets_of_the_wrong_length_or_value_raise(offsets):
+    loop = model()
+    with pytest.raises(ValueError, match="offsets"):
+        loop.step(loop.start(13, 32, 0, 0.0), 5, offsets=offsets)
