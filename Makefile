@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test pytest signoff loop loop-pilot loop-behavioural loop-ss loop-ff loop-crossings
 .PHONY: dco tdc tdc-dither divider duty tail_dac tables resonator dco-ramp dco-mismatch-ss flow
-.PHONY: model-mismatch-ff tdc-imbalance layout layout-plot tdc-balance
+.PHONY: model-mismatch-ff model-gain-spread tdc-imbalance layout layout-plot tdc-balance
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -113,6 +113,23 @@ model-mismatch-ff: setup layout
 	$(PYTHON) -m measure.model $$out/model/spec/model/ff/command.log $$out/tdc/spec/tdc \
 	    doc/model_mismatch_ff.rst || status=1; \
 	exit $$status
+
+# ---------------------------------------------------------------- loaded gains over seeds, out of CI
+# The model bench at tt, ss and ff at once, each with GAIN_SPREAD_SEEDS seeds
+# in place of CI's five. signoff sim exits non-zero at tt and ff, where the
+# jitter rows are not judged, so the record's own checks (every corner
+# present with its seeds) give the status of the target.
+GAIN_SPREAD_RUNS  := build/model_gain_spread
+GAIN_SPREAD_SEEDS := 20
+
+model-gain-spread: setup layout
+	@out=$(GAIN_SPREAD_RUNS); mkdir -p $$out; logs=; \
+	for corner in tt ss ff; do \
+	    FOSCHOLDER_MODEL_SPREAD_SEEDS=$(GAIN_SPREAD_SEEDS) signoff sim signoff/foscholder.toml model \
+	        --corner $$corner --out $$out/$$corner > $$out/$$corner.log 2>&1 & \
+	    logs="$$logs $$corner=$$out/$$corner/spec/model/$$corner/command.log"; \
+	done; wait; \
+	$(PYTHON) -m measure.gain_spread doc/gain_spread.rst $(GAIN_SPREAD_SEEDS) $$logs
 
 # ---------------------------------------------------------------- tests
 test: setup pytest layout signoff
