@@ -147,6 +147,8 @@ module foscholder_ctrl #(
 
     logic               high_gear;
     logic               low_gear;
+    logic               high_next;
+    logic               low_next;
     logic               update;
     logic [20:0]        integral_base;
     logic [20:0]        output_base;
@@ -428,7 +430,9 @@ module foscholder_ctrl #(
         .restart   (restart_f),
         .near_zero (near_zero),
         .high_gear (high_gear),
-        .low_gear  (low_gear)
+        .low_gear  (low_gear),
+        .high_next (high_next),
+        .low_next  (low_next)
     );
 
     foscholder_gain_table #(
@@ -451,8 +455,8 @@ module foscholder_ctrl #(
         .measured           (measured_f),
         .adjust             (adjust_f),
         .offset             (offset_f),
-        .high_gear          (high_gear),
-        .low_gear           (low_gear),
+        .high_next          (high_next),
+        .low_next           (low_next),
         .select             (tdc_select),
         .update             (update),
         .integral_base      (integral_base),

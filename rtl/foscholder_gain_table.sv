@@ -23,8 +23,8 @@ module foscholder_gain_table #(
     input  logic               measured,
     input  logic signed [18:0] adjust,              // 2^-12 LSB
     input  logic signed [1:0]  offset,              // half LSB
-    input  logic               high_gear,           // gear of the next update
-    input  logic               low_gear,
+    input  logic               high_next,           // gear of the next update
+    input  logic               low_next,
     input  logic [8:0]         select,              // one-hot TDC code of the last sample
     input  logic               update,
     output logic [20:0]        integral_base,       // signed, 2^-12 LSB
@@ -106,55 +106,59 @@ module foscholder_gain_table #(
     end
 
     // ------------------------------------------------------------ stage T
-    // The table's own inputs: the products of kp_num, the Ki shift of every
-    // gear, the adjust and the offset, as the table would read them. The
-    // gear is the gear register itself, which already holds the gear of the
-    // next update. Multiples that no row uses are left for synthesis to
-    // remove.
+    // The table's own inputs: the products of kp_num, the gear's choice of
+    // Kp factor and its Ki shift, the saturated rows' Ki shift, the adjust
+    // and the offset. The gear is taken from its next state, so these
+    // registers change with the gear register and the update finds its
+    // gains without a mux on the gear. Multiples that no row uses are left
+    // for synthesis to remove.
 
     logic [MULTIPLES-1:0][MULTIPLE_BITS-1:0] multiple;
-    logic [3:0]                              ki_normal;
-    logic [3:0]                              ki_low;
-    logic [3:0]                              ki_cold;
-    logic [3:0]                              ki_high;
+    logic                                    use_high;
+    logic                                    use_cold;
+    logic                                    use_low;
+    logic                                    use_normal;
+    logic [3:0]                              ki_gear;
     logic [3:0]                              ki_saturated;
-    logic                                    measured_kp;
+
+    logic high_pick;
+    logic cold_pick;
+    logic low_pick;
+    logic normal_pick;
+
+    assign high_pick   = high_next && measured_p;
+    assign cold_pick   = high_next && !measured_p;
+    assign low_pick    = !high_next && low_next;
+    assign normal_pick = !high_next && !low_next;
 
     always_ff @(negedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
             for (int index = 0; index < MULTIPLES; index++)
                 multiple[index] <= MULTIPLE_BITS'(KP_NUM * (2 * index + 1));
-            ki_normal     <= 4'(FRACTION - 1 - KI_SHIFT);
-            ki_low        <= 4'(FRACTION - 1 - KI_SHIFT + LOW_KI_SHIFT);
-            ki_cold       <= 4'(FRACTION - 1 - KI_SHIFT + HIGH_KI_SHIFT_COLD);
-            ki_high       <= 4'(FRACTION - 1 - KI_SHIFT + HIGH_KI_SHIFT);
+            use_high      <= 1'b0;
+            use_cold      <= 1'b1;
+            use_low       <= 1'b0;
+            use_normal    <= 1'b0;
+            ki_gear       <= 4'(FRACTION - 1 - KI_SHIFT + HIGH_KI_SHIFT_COLD);
             ki_saturated  <= 4'(FRACTION - 1 - KI_SHIFT + SAT_KI_SHIFT);
-            measured_kp   <= 1'b0;
             integral_base <= '0;
             output_base   <= '0;
         end else begin
             for (int index = 0; index < MULTIPLES; index++)
                 multiple[index] <= MULTIPLE_BITS'(kp_num_p) * MULTIPLE_BITS'(2 * index + 1);
-            ki_normal     <= 4'(FRACTION - 1) - ki_shift_p;
-            ki_low        <= 4'(FRACTION - 1 + LOW_KI_SHIFT) - ki_shift_p;
-            ki_cold       <= 4'(FRACTION - 1 + HIGH_KI_SHIFT_COLD) - ki_shift_p;
-            ki_high       <= 4'(FRACTION - 1 + HIGH_KI_SHIFT) - ki_shift_p;
+            use_high      <= high_pick;
+            use_cold      <= cold_pick;
+            use_low       <= low_pick;
+            use_normal    <= normal_pick;
+            ki_gear       <= high_pick ? 4'(FRACTION - 1 + HIGH_KI_SHIFT) - ki_shift_p
+                           : cold_pick ? 4'(FRACTION - 1 + HIGH_KI_SHIFT_COLD) - ki_shift_p
+                           : low_pick  ? 4'(FRACTION - 1 + LOW_KI_SHIFT) - ki_shift_p
+                           :             4'(FRACTION - 1) - ki_shift_p;
             ki_saturated  <= 4'(FRACTION - 1 + SAT_KI_SHIFT) - ki_shift_p;
-            measured_kp   <= measured_p;
             integral_base <= ROW_BITS'(adjust);
             output_base   <= ROW_BITS'(adjust) + (ROW_BITS'(offset) << (FRACTION - 1));
         end
     end
-
-    // ------------------------------------------------------------ gear
-
-    logic use_high;
-    logic use_cold;
-    logic use_low;
-
-    assign use_high = high_gear && measured_kp;
-    assign use_cold = high_gear && !measured_kp;
-    assign use_low  = !high_gear && low_gear;
 
     // ------------------------------------------------------------ rows
     // A lagging feedback edge (positive error) means a slow DCO, and every
@@ -197,22 +201,15 @@ module foscholder_gain_table #(
         assign kp_low       = ROW_BITS'(multiple[LOW_INDEX]) << (multiple_shift(LOW_KP) + KP_SHIFT);
         assign kp_normal    = ROW_BITS'(multiple[NORM_INDEX]) << KP_SHIFT;
 
+        // The gear's picks are one-hot, so its Kp term is an AND-OR
         always_comb begin
             if (SATURATED) begin
                 kp_term   = kp_saturated;
                 ki_amount = ki_saturated;
-            end else if (use_high) begin
-                kp_term   = kp_high;
-                ki_amount = ki_high;
-            end else if (use_cold) begin
-                kp_term   = kp_cold;
-                ki_amount = ki_cold;
-            end else if (use_low) begin
-                kp_term   = kp_low;
-                ki_amount = ki_low;
             end else begin
-                kp_term   = kp_normal;
-                ki_amount = ki_normal;
+                kp_term   = ({ROW_BITS{use_high}} & kp_high) | ({ROW_BITS{use_cold}} & kp_cold)
+                          | ({ROW_BITS{use_low}} & kp_low) | ({ROW_BITS{use_normal}} & kp_normal);
+                ki_amount = ki_gear;
             end
         end
 

@@ -12,11 +12,11 @@ module foscholder_gear #(
     input  logic restart,
     input  logic near_zero,
     output logic high_gear,
-    output logic low_gear
+    output logic low_gear,
+    output logic high_next,            // gear after this edge
+    output logic low_next
 );
 
-    logic       high_next;
-    logic       low_next;
     logic [7:0] count;
     logic [7:0] count_next;
 
