@@ -7,7 +7,7 @@ module foscholder_code_map (
     input  logic        clk_ref,
     input  logic        reset_n,
     input  logic [4:0]  band,
-    input  logic [5:0]  fine,
+    input  logic [9:0]  fine_total,         // signed fine code before its clamp to 0 ... 63
     input  logic [4:0]  tail_code,
     output logic [30:0] coarse_th,
     output logic [9:0]  fine_seg,
@@ -16,23 +16,29 @@ module foscholder_code_map (
 
     logic [30:0] coarse_next;
     logic [9:0]  fine_next;
+    logic        below;
+    logic        above;
     logic [2:0]  fine_eighths;
     logic [2:0]  fine_units;
 
-    assign fine_eighths = fine[5:3];
-    assign fine_units   = fine[2:0];
+    assign below        = fine_total[9];
+    assign above        = !below && (fine_total[8:6] != 3'd0);
+    assign fine_eighths = fine_total[5:3];
+    assign fine_units   = fine_total[2:0];
 
     // ------------------------------------------------------------ decode
     // Lines fill from bit 0 (coarse) and bit 3 (fine) upward. The lines are
-    // registered so the switches see no decode glitch.
+    // registered so the switches see no decode glitch. The fine lines are
+    // decoded from the unclamped sum beside its clamp, which gives the
+    // lines of code 0 below the range and of code 63 above it.
 
     always_comb begin
         for (int index = 0; index < 31; index++)
             coarse_next[index] = (5'(index) < band);
 
         for (int index = 0; index < 7; index++)
-            fine_next[3 + index] = (3'(index) < fine_eighths);
-        fine_next[2:0] = fine_units;
+            fine_next[3 + index] = !below && (above || (3'(index) < fine_eighths));
+        fine_next[2:0] = below ? 3'd0 : above ? 3'd7 : fine_units;
     end
 
     // ------------------------------------------------------------ lines

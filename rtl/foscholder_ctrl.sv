@@ -156,7 +156,7 @@ module foscholder_ctrl #(
     logic [20:0]        proportional_term;
     logic               proportional_carry;
     logic [17:0]        integrator;
-    logic [5:0]         fine_code_next;
+    logic [9:0]         fine_total;
     logic [5:0]         fine_code;
 
     logic [17:0]        integrator_r;
@@ -399,6 +399,7 @@ module foscholder_ctrl #(
             offset_f   <= '0;
             preset_f   <= '0;
             band_f     <= '0;
+            update     <= 1'b0;
         end else begin
             run_f      <= run;
             hold_f     <= keep;
@@ -410,6 +411,7 @@ module foscholder_ctrl #(
             offset_f   <= perturb;
             preset_f   <= start_fine;
             band_f     <= band;
+            update     <= run && !keep;
         end
     end
 
@@ -417,9 +419,8 @@ module foscholder_ctrl #(
     // A loss of lock restarts the gear as a coarse swap does, so the loop
     // pulls back in at the high gains. The gain table's terms are built for
     // the gear as it stands after each edge, which is the gear of the next
-    // update.
-
-    assign update = run_f && !hold_f;
+    // update. update equals run_f && !hold_f, kept as a flop of its own so
+    // the sampled row is picked through no further gate.
 
     foscholder_gear #(
         .STAGE_COUNT (GEAR_STAGE_COUNT)
@@ -485,7 +486,7 @@ module foscholder_ctrl #(
         .row_integral     (integral_term),
         .row_proportional (proportional_term),
         .row_carry        (proportional_carry),
-        .code_next        (fine_code_next),
+        .total_integer    (fine_total),
         .code             (fine_code)
     );
 
@@ -619,14 +620,14 @@ module foscholder_ctrl #(
     end
 
     foscholder_code_map code_map (
-        .clk_ref   (clk_ref),
-        .reset_n   (reset_n),
-        .band      (band_f),
-        .fine      (fine_code_next),
-        .tail_code (tail_code),
-        .coarse_th (coarse_th),
-        .fine_seg  (fine_seg),
-        .tail      (tail)
+        .clk_ref    (clk_ref),
+        .reset_n    (reset_n),
+        .band       (band_f),
+        .fine_total (fine_total),
+        .tail_code  (tail_code),
+        .coarse_th  (coarse_th),
+        .fine_seg   (fine_seg),
+        .tail       (tail)
     );
 
     // ------------------------------------------------------------ dither

@@ -11,7 +11,7 @@ module foscholder_sigma_delta (
     input  logic [20:0] row_integral,
     input  logic [20:0] row_proportional,
     input  logic        row_carry,
-    output logic [5:0]  code_next,
+    output logic [9:0]  total_integer,      // signed integer part, before the clamp
     output logic [5:0]  code
 );
 
@@ -23,6 +23,7 @@ module foscholder_sigma_delta (
     logic [21:0] late_partial;
     logic [21:0] late_carry;
     logic [21:0] total;
+    logic [5:0]  code_next;
 
     function automatic logic [21:0] widen(input logic [20:0] term);
         return {term[20], term};
@@ -55,6 +56,8 @@ module foscholder_sigma_delta (
 
     // ------------------------------------------------------------ code
     // The accumulator keeps the fraction also while the code is clamped.
+
+    assign total_integer = total[21:12];
 
     assign code_next = total[21]              ? 6'd0
                      : (total[20:18] != 3'd0) ? 6'd63
