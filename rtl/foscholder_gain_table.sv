@@ -43,26 +43,13 @@ module foscholder_gain_table #(
     // and the output row reaches the sum as output_base, integral_term,
     // proportional_term and proportional_carry.
 
-    localparam int ROW_BITS      = 21;
-    localparam int FRACTION      = 12;
-    localparam int KP_SHIFT      = FRACTION - 7;
-    localparam int MULTIPLES     = 14;            // kp_num x 1, 3, 5 ... 27
-    localparam int MULTIPLE_BITS = 12;
+    localparam int ROW_BITS = 21;
+    localparam int FRACTION = 12;
+    localparam int KP_SHIFT = FRACTION - 7;
 
     function automatic bit factor_legal(input int factor);
         return factor == 1 || factor == 2 || factor == 3 || factor == 4 || factor == 6
             || factor == 8;
-    endfunction
-
-    // kp_num x magnitude x factor is a stored odd multiple shifted left
-    function automatic int multiple_index(input int magnitude, input int factor);
-        return (factor % 3 == 0) ? (3 * magnitude - 1) / 2 : (magnitude - 1) / 2;
-    endfunction
-
-    function automatic int multiple_shift(input int factor);
-        int power;
-        power = (factor % 3 == 0) ? factor / 3 : factor;
-        return $clog2(power);
     endfunction
 
     // Signed integral term of one row at one Ki shift, step included
@@ -106,55 +93,68 @@ module foscholder_gain_table #(
     end
 
     // ------------------------------------------------------------ stage T
-    // The table's own inputs: the products of kp_num, the gear's choice of
-    // Kp factor and its Ki shift, the saturated rows' Ki shift, the adjust
-    // and the offset. The gear is taken from its next state, so these
-    // registers change with the gear register and the update finds its
-    // gains without a mux on the gear. Multiples that no row uses are left
-    // for synthesis to remove.
+    // The table's own inputs: each row's Kp term at the gear's factor, the
+    // gear's Ki shift as one-hot and thermometer lines, the saturated rows'
+    // integral terms, the adjust and the offset. The gear is taken from its
+    // next state, so these registers change with the gear register and the
+    // update picks a row from registers alone.
 
-    logic [MULTIPLES-1:0][MULTIPLE_BITS-1:0] multiple;
-    logic                                    use_high;
-    logic                                    use_cold;
-    logic                                    use_low;
-    logic                                    use_normal;
-    logic [3:0]                              ki_gear;
-    logic [3:0]                              ki_saturated;
+    localparam int COLD_SHIFT = (FRACTION - 1 - KI_SHIFT + HIGH_KI_SHIFT_COLD) % 16;
+    localparam int SAT_SHIFT  = (FRACTION - 1 - KI_SHIFT + SAT_KI_SHIFT) % 16;
 
-    logic high_pick;
-    logic cold_pick;
-    logic low_pick;
-    logic normal_pick;
+    logic [8:0][ROW_BITS-1:0] kp_row;
+    logic [15:0]              ki_at;
+    logic [15:0]              ki_from;
+    logic [1:0][ROW_BITS-1:0] integral_saturated;
 
-    assign high_pick   = high_next && measured_p;
-    assign cold_pick   = high_next && !measured_p;
-    assign low_pick    = !high_next && low_next;
-    assign normal_pick = !high_next && !low_next;
+    logic       high_pick;
+    logic       cold_pick;
+    logic       low_pick;
+    logic [3:0] ki_gear_next;
+    logic [3:0] ki_saturated_next;
+
+    assign high_pick = high_next && measured_p;
+    assign cold_pick = high_next && !measured_p;
+    assign low_pick  = !high_next && low_next;
+
+    assign ki_gear_next = high_pick ? 4'(FRACTION - 1 + HIGH_KI_SHIFT) - ki_shift_p
+                        : cold_pick ? 4'(FRACTION - 1 + HIGH_KI_SHIFT_COLD) - ki_shift_p
+                        : low_pick  ? 4'(FRACTION - 1 + LOW_KI_SHIFT) - ki_shift_p
+                        :             4'(FRACTION - 1) - ki_shift_p;
+    assign ki_saturated_next = 4'(FRACTION - 1 + SAT_KI_SHIFT) - ki_shift_p;
+
+    // Kp term of row q, kp_num x |2q - 7| x gear factor in 2^-12 LSB
+    function automatic logic [ROW_BITS-1:0] kp_value(input logic [6:0] kp, input int q,
+                                                    input int factor);
+        int magnitude;
+        magnitude = (q < 4) ? 7 - 2 * q : 2 * q - 7;
+        return (ROW_BITS'(kp) * ROW_BITS'(magnitude * factor)) << KP_SHIFT;
+    endfunction
 
     always_ff @(negedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
-            for (int index = 0; index < MULTIPLES; index++)
-                multiple[index] <= MULTIPLE_BITS'(KP_NUM * (2 * index + 1));
-            use_high      <= 1'b0;
-            use_cold      <= 1'b1;
-            use_low       <= 1'b0;
-            use_normal    <= 1'b0;
-            ki_gear       <= 4'(FRACTION - 1 - KI_SHIFT + HIGH_KI_SHIFT_COLD);
-            ki_saturated  <= 4'(FRACTION - 1 - KI_SHIFT + SAT_KI_SHIFT);
+            for (int q = 0; q < 9; q++)
+                kp_row[q] <= kp_value(7'(KP_NUM), q, (q == 0 || q == 8) ? SAT_KP : HIGH_KP_COLD);
+            ki_at         <= 16'd1 << COLD_SHIFT;
+            ki_from       <= 16'hffff << COLD_SHIFT;
+            integral_saturated[0] <= integral_value(7, 1'b1, SAT_STEP, SAT_SHIFT);
+            integral_saturated[1] <= integral_value(9, 1'b0, SAT_STEP, SAT_SHIFT);
             integral_base <= '0;
             output_base   <= '0;
         end else begin
-            for (int index = 0; index < MULTIPLES; index++)
-                multiple[index] <= MULTIPLE_BITS'(kp_num_p) * MULTIPLE_BITS'(2 * index + 1);
-            use_high      <= high_pick;
-            use_cold      <= cold_pick;
-            use_low       <= low_pick;
-            use_normal    <= normal_pick;
-            ki_gear       <= high_pick ? 4'(FRACTION - 1 + HIGH_KI_SHIFT) - ki_shift_p
-                           : cold_pick ? 4'(FRACTION - 1 + HIGH_KI_SHIFT_COLD) - ki_shift_p
-                           : low_pick  ? 4'(FRACTION - 1 + LOW_KI_SHIFT) - ki_shift_p
-                           :             4'(FRACTION - 1) - ki_shift_p;
-            ki_saturated  <= 4'(FRACTION - 1 + SAT_KI_SHIFT) - ki_shift_p;
+            for (int q = 0; q < 9; q++)
+                kp_row[q] <= (q == 0 || q == 8) ? kp_value(kp_num_p, q, SAT_KP)
+                           : high_pick          ? kp_value(kp_num_p, q, HIGH_KP)
+                           : cold_pick          ? kp_value(kp_num_p, q, HIGH_KP_COLD)
+                           : low_pick           ? kp_value(kp_num_p, q, LOW_KP)
+                           :                      kp_value(kp_num_p, q, 1);
+            ki_at         <= 16'd1 << ki_gear_next;
+            ki_from       <= 16'hffff << ki_gear_next;
+            for (int amount = 0; amount < 16; amount++)
+                if (ki_saturated_next == 4'(amount)) begin
+                    integral_saturated[0] <= integral_value(7, 1'b1, SAT_STEP, amount);
+                    integral_saturated[1] <= integral_value(9, 1'b0, SAT_STEP, amount);
+                end
             integral_base <= ROW_BITS'(adjust);
             output_base   <= ROW_BITS'(adjust) + (ROW_BITS'(offset) << (FRACTION - 1));
         end
@@ -164,9 +164,9 @@ module foscholder_gain_table #(
     // A lagging feedback edge (positive error) means a slow DCO, and every
     // fine unit lowers the frequency, so both terms are subtracted. Each
     // row's terms hang on registers alone and are ready long before the
-    // sample picks one. The integral term, step included, is a shifted
-    // constant for each shift, so it is formed exactly, and a subtracted Kp
-    // term enters as its complement with the +1 as a carry.
+    // sample picks one. The integral term is formed exactly from the shift
+    // lines, and a subtracted Kp term enters as its complement with the +1
+    // as a carry.
 
     logic [8:0]                 picked;
     logic [8:0][ROW_BITS-1:0]   integral_of;
@@ -178,50 +178,36 @@ module foscholder_gain_table #(
         localparam int MAGNITUDE = (q < 4) ? 7 - 2 * q : 2 * q - 7;
         localparam bit NEGATIVE  = (q < 4);
         localparam bit SATURATED = (q == 0) || (q == 8);
-        localparam int STEP      = SATURATED ? SAT_STEP : 0;
 
-        localparam int SAT_INDEX  = multiple_index(MAGNITUDE, SAT_KP);
-        localparam int HIGH_INDEX = multiple_index(MAGNITUDE, HIGH_KP);
-        localparam int COLD_INDEX = multiple_index(MAGNITUDE, HIGH_KP_COLD);
-        localparam int LOW_INDEX  = multiple_index(MAGNITUDE, LOW_KP);
-        localparam int NORM_INDEX = multiple_index(MAGNITUDE, 1);
+        // The integral term is the error magnitude shifted by the Ki shift
+        // a, negated for a positive error. Bit j takes the 3-bit pattern's
+        // bit j - a through the one-hot lines, and a negated term is all
+        // ones from bit a + 3 up, which is one thermometer line.
+        if (SATURATED) begin : saturated_row
+            assign integral_of[q] = integral_saturated[q / 8];
+        end else begin : gear_row
+            localparam logic [2:0] PATTERN = NEGATIVE ? 3'(MAGNITUDE) : 3'(-MAGNITUDE);
 
-        logic [ROW_BITS-1:0] kp_saturated;
-        logic [ROW_BITS-1:0] kp_high;
-        logic [ROW_BITS-1:0] kp_cold;
-        logic [ROW_BITS-1:0] kp_low;
-        logic [ROW_BITS-1:0] kp_normal;
-        logic [ROW_BITS-1:0] kp_term;
-        logic [3:0]          ki_amount;
+            logic [ROW_BITS-1:0] integral;
 
-        assign kp_saturated = ROW_BITS'(multiple[SAT_INDEX]) << (multiple_shift(SAT_KP) + KP_SHIFT);
-        assign kp_high      = ROW_BITS'(multiple[HIGH_INDEX]) << (multiple_shift(HIGH_KP) + KP_SHIFT);
-        assign kp_cold      = ROW_BITS'(multiple[COLD_INDEX])
-                              << (multiple_shift(HIGH_KP_COLD) + KP_SHIFT);
-        assign kp_low       = ROW_BITS'(multiple[LOW_INDEX]) << (multiple_shift(LOW_KP) + KP_SHIFT);
-        assign kp_normal    = ROW_BITS'(multiple[NORM_INDEX]) << KP_SHIFT;
-
-        // The gear's picks are one-hot, so its Kp term is an AND-OR
-        always_comb begin
-            if (SATURATED) begin
-                kp_term   = kp_saturated;
-                ki_amount = ki_saturated;
-            end else begin
-                kp_term   = ({ROW_BITS{use_high}} & kp_high) | ({ROW_BITS{use_cold}} & kp_cold)
-                          | ({ROW_BITS{use_low}} & kp_low) | ({ROW_BITS{use_normal}} & kp_normal);
-                ki_amount = ki_gear;
+            always_comb begin
+                for (int bit_index = 0; bit_index < ROW_BITS; bit_index++) begin
+                    if (NEGATIVE || bit_index < 3)
+                        integral[bit_index] = 1'b0;
+                    else if (bit_index - 3 >= 16)
+                        integral[bit_index] = 1'b1;
+                    else
+                        integral[bit_index] = ki_from[bit_index - 3];
+                    for (int place = 0; place < 3; place++)
+                        if (PATTERN[place] && bit_index >= place && bit_index - place < 16)
+                            integral[bit_index] = integral[bit_index] | ki_at[bit_index - place];
+                end
             end
+
+            assign integral_of[q] = integral;
         end
 
-        // The integral term as a table of constants on the 4-bit shift
-        always_comb begin
-            integral_of[q] = '0;
-            for (int amount = 0; amount < 16; amount++)
-                if (ki_amount == 4'(amount))
-                    integral_of[q] = integral_value(MAGNITUDE, NEGATIVE, STEP, amount);
-        end
-
-        assign proportional_of[q] = NEGATIVE ? kp_term : ~kp_term;
+        assign proportional_of[q] = NEGATIVE ? kp_row[q] : ~kp_row[q];
     end
 
     // ------------------------------------------------------------ select

@@ -10,16 +10,13 @@ module foscholder_tdc_decode (
     output logic [8:0]        select,       // one-hot, the number of ones
     output logic signed [5:0] error_half,
     output logic              near_zero,
-    output logic              in_window,    // registered, within two steps
-    output logic              saturated     // registered, no ones or all ones
+    output logic              in_window,
+    output logic              saturated
 );
 
-    logic [4:0] low_count;
-    logic [4:0] high_count;
     logic [4:0] low_next;
     logic [4:0] high_next;
-    logic       in_window_next;
-    logic       saturated_next;
+    logic [8:0] select_next;
     logic [3:0] ones;
 
     // Count ones rather than find the top one, so a bubble moves the error by
@@ -34,47 +31,31 @@ module foscholder_tdc_decode (
 
     // ------------------------------------------------------------ sample
     // The word is valid from 2 ns after the rising reference edge and is
-    // taken on the falling edge. Each half is counted before the flop, a
-    // one-hot count of 0 to 4, so the loop core selects its row without an
-    // adder. The lock detector's two flags are formed from the same counts
-    // and sampled beside them, because the detector runs on the rising edge
-    // and would otherwise decode the word in half a cycle.
+    // taken on the falling edge. It is decoded before the flop into a one-hot
+    // count of 0 to 8 ones, so the loop core picks its row straight from a
+    // register and the lock detector's flags are one gate from it.
 
     assign low_next  = count_of(code[3:0]);
     assign high_next = count_of(code[7:4]);
 
     always_comb begin
-        in_window_next = 1'b0;
+        select_next = '0;
         for (int low = 0; low < 5; low++)
             for (int high = 0; high < 5; high++)
-                if (low + high >= 2 && low + high <= 5)
-                    in_window_next = in_window_next | (low_next[low] & high_next[high]);
+                select_next[low + high] = select_next[low + high] | (low_next[low] & high_next[high]);
     end
-
-    assign saturated_next = (low_next[0] & high_next[0]) | (low_next[4] & high_next[4]);
 
     always_ff @(negedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
-            low_count  <= 5'd1;
-            high_count <= 5'd1;
-            in_window  <= 1'b0;
-            saturated  <= 1'b1;
+            select <= 9'd1;
         end else begin
-            low_count  <= low_next;
-            high_count <= high_next;
-            in_window  <= in_window_next;
-            saturated  <= saturated_next;
+            select <= select_next;
         end
     end
 
     // ------------------------------------------------------------ decode
 
     always_comb begin
-        select = '0;
-        for (int low = 0; low < 5; low++)
-            for (int high = 0; high < 5; high++)
-                select[low + high] = select[low + high] | (low_count[low] & high_count[high]);
-
         ones = '0;
         for (int count = 0; count < 9; count++)
             ones = ones | ({4{select[count]}} & 4'(count));
@@ -85,5 +66,7 @@ module foscholder_tdc_decode (
 
     // near_zero is one step either side of zero, in_window two steps
     assign near_zero = select[3] || select[4];
+    assign in_window = select[2] || select[3] || select[4] || select[5];
+    assign saturated = select[0] || select[8];
 
 endmodule
