@@ -14,8 +14,9 @@ module foscholder_tdc_decode (
     output logic              saturated
 );
 
-    logic [4:0] low_count;
-    logic [4:0] high_count;
+    logic [4:0] low_next;
+    logic [4:0] high_next;
+    logic [8:0] select_next;
     logic [3:0] ones;
 
     // Count ones rather than find the top one, so a bubble moves the error by
@@ -30,28 +31,31 @@ module foscholder_tdc_decode (
 
     // ------------------------------------------------------------ sample
     // The word is valid from 2 ns after the rising reference edge and is
-    // taken on the falling edge. Each half is counted before the flop, a
-    // one-hot count of 0 to 4, so the loop core selects its row without an
-    // adder. The half cycle leaves ample room for four inputs of logic.
+    // taken on the falling edge. It is decoded before the flop into a one-hot
+    // count of 0 to 8 ones, so the loop core picks its row straight from a
+    // register and the lock detector's flags are one gate from it.
+
+    assign low_next  = count_of(code[3:0]);
+    assign high_next = count_of(code[7:4]);
+
+    always_comb begin
+        select_next = '0;
+        for (int low = 0; low < 5; low++)
+            for (int high = 0; high < 5; high++)
+                select_next[low + high] = select_next[low + high] | (low_next[low] & high_next[high]);
+    end
 
     always_ff @(negedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
-            low_count  <= 5'd1;
-            high_count <= 5'd1;
+            select <= 9'd1;
         end else begin
-            low_count  <= count_of(code[3:0]);
-            high_count <= count_of(code[7:4]);
+            select <= select_next;
         end
     end
 
     // ------------------------------------------------------------ decode
 
     always_comb begin
-        select = '0;
-        for (int low = 0; low < 5; low++)
-            for (int high = 0; high < 5; high++)
-                select[low + high] = select[low + high] | (low_count[low] & high_count[high]);
-
         ones = '0;
         for (int count = 0; count < 9; count++)
             ones = ones | ({4{select[count]}} & 4'(count));
