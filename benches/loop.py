@@ -626,18 +626,18 @@ def ten_cycle_figures(folder, table, vdd, fit, tdc):
 
 # ---------------------------------------------------------------- whole loop
 
-def whole_loop(folder, environment, levels, phase, vdd, corner):
+def whole_loop(folder, environment, levels, phase, vdd, corner, dither_step):
     # The run stops once lock has held LOCK_HOLD cycles, or after CYCLES
     # without that. Lock comes at the lock count at the earliest.
     expected = min(CYCLES, LOCK_COUNT + 5 + LOCK_HOLD) + START_CYCLES
     cpu = ngspice(folder, "loop", loop_deck(environment, levels, CYCLES, phase, DCO_NODES,
                                             hold=LOCK_HOLD), "loop", expected)
     table = read_table(folder / "loop.txt")
-    whole_loop_figures(folder, table, cpu, vdd, corner)
+    whole_loop_figures(folder, table, cpu, vdd, corner, dither_step)
     return cpu, table
 
 
-def whole_loop_figures(folder, table, cpu, vdd, corner):
+def whole_loop_figures(folder, table, cpu, vdd, corner, dither_step):
     """Lock, errors, codes and power of a whole-loop run, from its table."""
     stop = table["time"][-1]
     simulated = (stop - REF_DELAY) / REF_PERIOD
@@ -665,9 +665,12 @@ def whole_loop_figures(folder, table, cpu, vdd, corner):
         emit("lock_cycle", lock_cycle)
         print(f"loop: lock held {len(ref) - lock_cycle} compared cycles to the end of the run")
     emit("final_error_ps", np.max(np.abs(settled)) * 1e12)
-    # A pilot shorter than the lock count may not straddle the threshold yet
+    # A dither unit reads as the threshold moved up one dither step, so every
+    # cycle counts once its error is taken back by that much. The locked loop
+    # may cross the threshold only in dithered cycles.
+    # A pilot shorter than the lock count may not straddle the threshold yet.
     try:
-        emit("in_loop_zero_ps", in_loop_zero(errors[dither == 0], codes[dither == 0]) * 1e12)
+        emit("in_loop_zero_ps", in_loop_zero(errors - dither * dither_step, codes) * 1e12)
     except MeasurementError as reason:
         if CYCLES >= LOCK_COUNT:
             raise
@@ -941,7 +944,8 @@ def main():
     phase, check_cpu = checked_start(folder, environment, levels, vdd, start, 1 / F_TARGET, aim)
     cpu += check_cpu
     if whole:
-        loop_cpu, table = whole_loop(folder, environment, levels, phase, vdd, corner)
+        loop_cpu, table = whole_loop(folder, environment, levels, phase, vdd, corner,
+                                     tdc.dither_step)
     else:
         loop_cpu, table = ten_cycles(folder, environment, levels, phase)
     cpu += loop_cpu
