@@ -299,6 +299,33 @@ The flow bench (flow/, stock flow, sky130hd, 5 % derate) timed the controller at
 
 The flow bench on the controller with the new gain measurement (signoff sim of d8c6ee5) gave -23.90 and -4.23 ns of setup slack, +0.329 and +0.113 ns of hold slack and no violation, in 1361 CPU-s. The setup rows stay in signoff/pending. The fallback of a second cycle of latency with gear at Kp × 2 and Ki × 4 was not tried.
 
+A third attempt cleared the platform's ADDER_MAP_FILE in flow/config.mk and moved the loop core onto the falling edge (6.13 to 6.17). On the unchanged controller, the cleared adder map alone gave -12.68 ns at ss and -0.98 ns at ff (signoff sim of the flow bench on 594f7c3 with the new setting, 5,133 cells). The worst paths were still the half cycle into the fine code, then the gear into the same register (-7.42 ns), the lock detector's drift compare (-7.09 ns) and the band search's preset (-6.90 ns). ABC had mapped the drift compare to a chain of 16 majority gates (6.13). With the core on the falling edge, the TDC word sampled and the fine code registered a full cycle apart, the gains tabulated and the sums on kept prefix adders, the flow bench met every row: +0.011 ns of setup slack at ss, +1.905 ns at ff, hold +0.246 and +0.090 ns, no violation, 7,544 cells (signoff sim of d14faed). The loop latency is now 1.5 reference cycles. The controller's last paths at ss were then given more margin without a change that the twin can see.
+
+6.13 Sums folded back into ripple chains
+----------------------------------------
+
+With ADDER_MAP_FILE empty, ABC still built every sum and compare as a ripple chain, because the flow gives ABC no delay target (ABC_CLOCK_PERIOD_IN_PS has no effect with its speed script) and it rewrites each cone toward the depth of the design's deepest one. The lock detector's 19-bit drift compare took 16 majority gates in a row. The sums now go through rtl/foscholder_adder.sv, a Sklansky prefix adder whose levels are kept nets, and the compares are written as parallel compares. Each rewrite of lock detection, drift, the gain measurement's rounding and the band search's decision was proven equal to the block before it with yosys equiv_make and equiv_induct.
+
+6.14 First table too big
+------------------------
+
+The first tabulated core registered all nine rows of both sums, with 18 kept adders to form them. It came to 12,683 cells and still missed by about 1 ns at ss in the quick estimate. The table stage now holds only each row's inputs (the Kp term, the Ki shift and the saturated rows' integral terms), and the sampled code's row is formed inside the update, in carry-save levels and one prefix add (7,100 to 7,500 cells).
+
+6.15 Standby reloaded the preset in the twin
+--------------------------------------------
+
+The first twin of the falling-edge core loaded the preset whenever run was low, ahead of the hold, so standby lost the integrator and the logic bench's standby_and_resume and reset_in_every_state cases differed from the RTL. Hold now wins over run in the twin's update, as it always has in the RTL, because run is low in standby.
+
+6.16 Every swap's step rejected
+-------------------------------
+
+Drift tracking read the gear through its rising-edge copy one edge after the swap, before the restarted gear had reached that copy, so it saw the normal gear, ended its relock at once and rejected every learned step (the logic bench's cooling_ramp case showed step 0 and STEP_REJECT). The swap now waits one SETTLE cycle before RELOCK reads the gear, in the RTL and the twin. The cooling_ramp case now also expects a learned step and no rejection, which it did not check before.
+
+6.17 A stuck TDC loaded a gain at 8,192 cycles
+----------------------------------------------
+
+With the offset at half an LSB, the correlation over both signs that reach an error and the shift one less, the dither's residue under a stuck TDC doubled twice. At 8,192 cycles 9 of the 127 dither alignments loaded gains of 19 to 33, above the floor of 19, in place of failing, and the controller case gain_fails_on_a_stuck_tdc failed. At 16,384 cycles none did (worst 15 of the 127).
+
 7. Closed loop
 ==============
 
@@ -371,6 +398,11 @@ At one code at ff the DCO drifts 0.8 MHz between 9 to 15 ns and 54 to 60 ns afte
 ------------------------------------------------------
 
 With the extracted TDC, the settling run at ff stopped at its operating point: gmin and source stepping failed, and ngspice named the fitted divider's phase node as singular. The phase node and the lock monitor are bare integrators with no DC path, and with the schematic TDC gmin stepping had still found the point. Each now has 1 TΩ to ground, a time constant of 1000 s on the phase node's 1 nF and of 1 s on the monitor's 1 pF, and source stepping then finds the point.
+
+7.15 Ten-cycle and in-loop zero read at the old latency
+-------------------------------------------------------
+
+With the loop core on the falling edge, the loop bench's ten-cycle check read sign_ok 0 in a 10-cycle pilot at tt, because it sampled each cycle's answering fine code at the falling edge, just before the new code arrives. It now reads the code three quarters into the next period. The whole tt loop then locked at cycle 69 (68 before), but it sat in code 4 and crossed into code 3 only in dithered cycles, so the in-loop zero, read from the undithered cycles alone, had no cycle below the threshold and the bench stopped (signoff sim of the loop bench at tt on the falling-edge core). Each cycle's error is now taken back by its dither times the TDC's dither step, and every cycle is used, which gives -1.35 ps on that run's table, as the undithered cycles gave before the change of core.
 
 8. Benches and CI
 =================
