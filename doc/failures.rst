@@ -402,7 +402,7 @@ With the extracted TDC, the settling run at ff stopped at its operating point: g
 7.15 Ten-cycle and in-loop zero read at the old latency
 -------------------------------------------------------
 
-With the loop core on the falling edge, the loop bench's ten-cycle check read sign_ok 0 in a 10-cycle pilot at tt, because it sampled each cycle's answering fine code at the falling edge, just before the new code arrives. It now reads the code three quarters into the next period. The whole tt loop then locked at cycle 69 (68 before), but it sat in code 4 and crossed into code 3 only in dithered cycles, so the in-loop zero, read from the undithered cycles alone, had no cycle below the threshold and the bench stopped (signoff sim of the loop bench at tt on the falling-edge core). Each cycle's error is now taken back by its dither times the TDC's dither step, and every cycle is used, which gives -1.35 ps on that run's table, as the undithered cycles gave before the change of core.
+With the loop core on the falling edge, the loop bench's ten-cycle check read sign_ok 0 in a 10-cycle pilot at tt, because it sampled each cycle's answering fine code at the falling edge, just before the new code arrives. It now reads the code three quarters into the next period. The whole tt loop then locked at cycle 69 (68 before), but it sat in code 4 and crossed into code 3 only in dithered cycles, so the in-loop zero, read from the undithered cycles alone, had no cycle below the threshold and the bench stopped (signoff sim of the loop bench at tt on the falling-edge core). Each cycle's error is now taken back by its dither times the TDC's dither step, and every cycle is used, which gives -1.35 ps on that run's table, as the undithered cycles gave before the change of core. The same run read model_agreement at 21.88 % against 20 % (16.52 % before). The model and the transistors agree within 3.2 ps over the first ten cycles, but in the long code-4 stretches after cycle 15 the model's DCO at fine code 33 drifts about 1.4 ps a cycle where the transistors drift +0.2, about half a fine LSB of fit error, and the loop at 1.5 cycles spends more of its compared cycles in such stretches. The row stands in signoff/pending; no fix has been tried yet.
 
 8. Benches and CI
 =================
