@@ -344,7 +344,7 @@ With the loop locked at every corner, its netlists, noise method, gain measureme
 8. Review of the repaired loop and the flow bench
 =================================================
 
-With the repaired loop locked at every corner, its records, the TDC's estimated loads and the flow bench were read against the runs, the TDC deck was run at ss with added tap loads, and the controller was timed through the stock flow. The finding covered so far is listed in the following table. The other findings of this review (J1, J2, J4 to J6 and Q1 to Q5) are not covered yet.
+With the repaired loop locked at every corner, its records, the TDC's estimated loads and the flow bench were read against the runs, the TDC deck was run at ss with added tap loads, and the controller was timed through the stock flow. The findings covered so far are listed in the following table. J2 and J4 are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -360,3 +360,43 @@ With the repaired loop locked at every corner, its records, the TDC's estimated 
      - The TDC's step follows the balance of its tap loads, not their size. At ss, 4 fF on every line node moved the step from 9.78 to 10.06 ps, but 2 fF on each feedback tap alone gave about 14.0 ps and moved the zero 24 ps, so the tdc bench stopped on q0. Each feedback tap drives seven gates in its flop and d and db one each, yet the schematic estimated 2 fF of wire for both.
      - Tap loads estimated from fan-out before drawing, a sweep that reads a 15 ps step with its zero moved 25 ps, and the taps of both lines drawn with matched wire.
      - ``make tdc-imbalance`` (doc/tdc_imbalance_ss.rst), first on the schematic with fan-out loads at commit 367cd32 (step 12.26 ps, 8.07 ps with 2 fF on every reference tap and 16.52 ps on every feedback tap) and now on the extracted layout with the two-pass sweep of 957c565 (12.04, 8.36 and 16.61 ps; 12.35, 8.35 and 16.64 ps with the single pass of 46f2a62). ``make tdc-balance`` sums the extracted wire of each tap and mid pair (worst 0.08 fF apart). Row tdc_step_drawn in signoff/tdc.toml on the extracted TDC at tt, ss and ff, and the planted fault ft_tap_detour, every feedback tap drawn the long way round, which it catches at ss (16.35 ps in the CI trial of 957c565, 16.06 ps in that of 46f2a62). The row stands in signoff/pending only because the bench's reference buffer and divider stage are not drawn.
+   * - J1
+     - medium
+     - The gain measurement's pseudo-random offset of ±1 LSB moved the phase 3.2 ps peak to peak at ss, about 1.56 ps rms in 10 kHz to 50 MHz, so for the measurement's window after the first lock the ss jitter was about 2.2 ps, above the 2.0 ps stretch, and no run stated it.
+     - Offset of half an LSB through the sigma-delta's sum, correlation with both signs that reach an error, 32,768 cycles (327.7 µs).
+     - The model bench's jitter_measuring_ps, printed at every corner beside the locked jitter: 1.55 ps at ss, 1.29 ps at tt and 1.04 ps at ff (model, CI trial of c724686). tests/test_model_gain.py.
+   * - J5
+     - medium
+     - The pending reason for the slow setup row named one failing path of four (gear -15.63, band preset -11.62 and gain measurement -4.54 ns failed too).
+     - Every failing group in the reason.
+     - signoff/pending read against the flow bench of c724686: one group fails, the band search's registered product (-0.206 ns at ss).
+   * - J6
+     - high
+     - The controller could not close 100 MHz at ss with one cycle of latency: the platform's adder map made every sum a ripple chain of full adders, and even without it the work after the falling-edge select needed about 13 ns against 5.
+     - ADDER_MAP_FILE empty; loop core on the falling edge (1.5 cycles) with the gains tabulated, one carry-save level and one prefix add with the sigma-delta folded in; calibration paths registered, no multicycle path; sums on kept prefix adders (doc/failures.rst 6.12 to 6.14).
+     - Flow bench: +1.905 and +1.834 ns of setup slack at ff, hold met at both corners, no violation; at ss +0.011 ns on d14faed and -0.206 ns on the band search's product in the final RTL (slack_slow_setup pending). Logic bench, every case with no cycle off the twin; cold start, resume, bandwidth and peaking at every corner in the model; the whole tt loop on transistors (lock at cycle 69).
+   * - Q1
+     - high
+     - Gear at Kp × 3 and Ki × 8, chosen at the preset Kp, ran coarse swaps and resume on the measured Kp and dropped lock at every ramp swap at ff in a cycle model.
+     - High gear at × 3 and × 8 on the preset Kp and × 4 and × 16 once a gain is measured; the saturated codes in their own rows at × 4 and × 16 in every gear; saturation step 1/4 LSB.
+     - Row temperature_ramp (ramp_drops 0 at tt, ss and ff, default ratio at 0.85 and 1.15) and row resume (2.59, 2.74 and 2.84 µs at tt, ss and ff), model with the falling-edge twin. tests/ctrl/ctrl_cases.py (gain rows).
+   * - Q2
+     - high
+     - With the integrator and fine code on the falling edge, the rising-edge lock detector and drift tracker would get half a cycle for their 19-bit subtracts.
+     - Rising-edge copies of the integrator, the fine code and the gear for lock detection, drift tracking and the APB reads; the lock flags sampled beside the TDC word.
+     - Flow bench (lock detection and drift meet at both corners). tests/test_logic_sequencer.py reads the copies. Drift waits one SETTLE cycle for the copy of the restarted gear (doc/failures.rst 6.16).
+   * - Q3
+     - high
+     - At 1.5 cycles an offset's phase step lands half on each of two reference edges, so a one-lag correlation would read half the gain and load twice the Kp.
+     - Each error correlated with the signs of both lags (3 and 4) and the sum scaled for the half LSB; 32,768 cycles, chosen for a loaded Kp within 5 % rms at ff; counter and twin records widened.
+     - Linear test loop in tests/test_model_gain.py (lags 3 and 4 each read about 0.25 K, the gain 0.98 to 1.07 K). Loaded Kp over 5 seeds in CI (3.0 to 3.7 % rms); ``make model-gain-spread`` runs 20 seeds a corner and writes doc/gain_spread.rst, but has not been run yet. Bandwidth 1.66 to 1.81 MHz and peaking 0.52 to 0.84 dB at tt, ss and ff.
+   * - Q4
+     - medium-high
+     - A swap's coarse code was registered on the rising edge and its fine adjust on the next falling edge, so about 24 LSB acted alone for half a cycle.
+     - coarse_th and fine_seg both registered on the falling edge, the band through a falling-edge copy, so a swap moves both on one edge; the twin applies the coarse step where the RTL does.
+     - tests/test_logic_sequencer.py (the swap moves the coarse lines and the fine code on one falling edge); logic bench cooling_ramp against the twin; row temperature_ramp.
+   * - Q5
+     - medium
+     - The revision's own additions (longer measurements in the Python twin, the flow at more cells) would push the sum of bench CPU past 180 CPU-minutes.
+     - Budget as a sum of parts; gain spread over 5 seeds in CI and 20 in a make target; the flow timed with its settings before it lands.
+     - The model bench's Python part stays about 52 CPU-s a corner at 32,768 cycles. The flow grew from about 32 to about 47 to 52 CPU-minutes (7,544 cells, signoff sim runs beside other work), so the CI sum is not met (README).

@@ -17,11 +17,11 @@ The DCO is a cross-coupled NMOS pair with its drains on the primary of a 1:2 tra
               clk800 driver   clk1600 driver                  amp_detect ── amp_ok ──► controller
 ```
 
-The controller brings the loop up from reset in steps: the bias, the DCO at mid band with an amplitude calibration that raises the tail code until amp_detect reports the swing, a counter-based search of the 32 coarse bands, the calibration again in the final band, the divider's release, and the loop closed in two gear stages until lock. In lock it measures the loop gain that the dithered loop sees, by correlating a pseudo-random phase offset of one fine LSB with the TDC error over 8192 cycles without opening the loop, and loads Kp and Ki scaled from it. The TDC dither is on from reset. The controller tracks temperature drift by a coarse swap whenever the fine code leaves 12 to 52. Standby keeps every code and the integrator's fraction, and resume starts from them. The controller's output tail_fast bypasses the tail filter in every state but lock.
+The controller brings the loop up from reset in steps: the bias, the DCO at mid band with an amplitude calibration that raises the tail code until amp_detect reports the swing, a counter-based search of the 32 coarse bands, the calibration again in the final band, the divider's release, and the loop closed in two gear stages until lock. The loop core (TDC sample, gain tables, integrator and sigma-delta) runs on the falling edge of the reference, so the fine code changes 1.5 reference cycles after the edge it answers. In lock the controller measures the loop gain that the dithered loop sees, by correlating a pseudo-random phase offset of half a fine LSB with the TDC error over 32,768 cycles (327.7 µs) without opening the loop, and loads Kp and Ki scaled from it. The TDC dither is on from reset. The controller tracks temperature drift by a coarse swap whenever the fine code leaves 12 to 52. Standby keeps every code and the integrator's fraction, and resume starts from them. The controller's output tail_fast bypasses the tail filter in every state but lock.
 
 ## 1. Results
 
-The TDC is drawn, and every bench that holds it (tdc, loop and model) simulates its extracted netlist, with wiring capacitance and no wire resistance. Every other block is simulated from its schematic. The loop rows of the model bench come from the edge-by-edge loop model with its blocks measured at the corner, the TDC's thresholds on its extracted netlist. The figures come from a CI trial, `.ci/run` in a fresh clone of commit 73908fc with an empty HOME, which runs `signoff run signoff/foscholder.toml` and then `signoff run signoff/tdc.toml`. A trial of 957c565 read the same figures. Every figure outside the tdc bench read as in the trial of 46f2a62, whose tdc bench swept every point of its grid in one pass. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
+The TDC is drawn, and every bench that holds it (tdc, loop and model) simulates its extracted netlist, with wiring capacitance and no wire resistance. Every other block is simulated from its schematic. The loop rows of the model bench come from the edge-by-edge loop model with its blocks measured at the corner, the TDC's thresholds on its extracted netlist. The figures come from a CI trial, `.ci/run` in a fresh clone of commit c724686 with an empty HOME, which runs `signoff run signoff/foscholder.toml` and then `signoff run signoff/tdc.toml`. That commit moved the controller's loop core onto the falling edge of the reference (1.5 cycles of latency) and measures the loop gain at half an LSB over 32,768 cycles, so the loop, model, logic and flow figures differ from earlier trials; the dco, divider, duty, tail DAC and tdc benches and their netlists did not change, and the tdc figures read as in the trial of 73908fc. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -46,29 +46,30 @@ The TDC is drawn, and every bench that holds it (tdc, loop and model) simulates 
 | Divider highest frequency (GHz) | at least 3.6 (project row) | 4.0 | 4.0 | 4.0 | divider, three temperatures, swept to 4.0 GHz |
 | 1.6 GHz output duty (%) | 45 to 55 (project row) | 48.4 to 50.1 | 48.2 to 50.4 | 48.5 to 49.8 | duty, three temperatures |
 | 800 MHz output duty (%) | 45 to 55 (project row) | 49.6 to 50.2 | 49.4 to 50.0 | 49.7 to 50.2 | duty, three temperatures |
-| Closed loop locked on transistors | 1 at tt | 1 (lock at cycle 68) | | | loop, tt, until lock has held 20 cycles |
-| Settling run locked | 1 | 1 (cycle 68) | 1 (cycle 67) | 1 (cycle 67) | loop |
+| Closed loop locked on transistors | 1 at tt | 1 (lock at cycle 69) | | | loop, tt, until lock has held 20 cycles |
+| Settling run locked | 1 | 1 (cycle 69) | 1 (cycle 69) | 1 (cycle 68) | loop |
 | Ten transistor cycles count 32 | 1 | 1 | 1 | 1 | loop |
 | Ten transistor cycles correct with the right sign | 1 | 1 | 1 | 1 | loop |
 | Ten-cycle start, in TDC steps above the dithered zero (first code) | | 2.56 (6) | 2.55 (6) | 2.57 (6) | loop |
-| Model against transistors, phase step (%) | at most 20 | 16.52 | 12.02 | 12.28 | loop, model and transistors |
+| Model against transistors, phase step (%) | at most 20 | 21.88 (missed) | 6.06 | 14.93 | loop, model and transistors |
 | Closed-loop power, analog top (mW) | at most 30 at tt | 12.68 | | | loop, tt, the 20 cycles held in lock, tail code 11 |
 | DCO phase noise at 1 MHz (dBc/Hz, estimate) | | -123.4 | -122.3 | -124.5 | model, lock band, calibrated tail code |
-| Loop bandwidth (MHz) | 0.7 to 2.5 | 1.52 | 1.66 | 1.92 | model, in the measured gains |
+| Loop bandwidth (MHz) | 0.7 to 2.5 | 1.66 | 1.71 | 1.81 | model, in the measured gains |
 | Loop bandwidth over the TDC's eight mismatch draws (MHz) | 0.7 to 2.5 | | | 1.58 to 1.81 | model, make model-mismatch-ff (doc/model_mismatch_ff.rst) on the TDC's schematic before it was drawn, not CI and not run again |
-| Loaded Kp over 20 seeds (min to max /64, rms spread) | | 13 to 14, 2.7 % | 13 to 14, 3.7 % | 11 to 12, 3.6 % | model |
-| Jitter peaking (dB) | at most 1.5 | 0.80 | 0.76 | 0.81 | model, in the measured gains |
-| Integrated jitter, 10 kHz to 50 MHz (ps, estimate) | at most 2.5, stretch 2.0, at ss | | 1.31 | | model |
-| Cold start to lock (µs) | at most 40 | 34.21 | 33.94 | 34.79 | model, 8 start phases, calibration included |
-| Resume after standby and a 20 °C shift (µs) | at most 4 | 2.23 | 2.34 | 2.15 | model |
+| Loaded Kp over 5 seeds (min to max /64, rms spread) | | 13 to 14, 3.7 % | 13 to 14, 3.0 % | 11 to 12, 3.6 % | model, 32,768 cycles a measurement |
+| Jitter peaking (dB) | at most 1.5 | 0.84 | 0.74 | 0.52 | model, in the measured gains |
+| Integrated jitter, 10 kHz to 50 MHz (ps, estimate) | at most 2.5, stretch 2.0, at ss | | 1.24 | | model |
+| Integrated jitter while the gain is measured (ps, estimate) | under 2.0 at ss (stretch) | 1.29 | 1.55 | 1.04 | model, preset gains with the measurement's offset, 327.7 µs after the first lock |
+| Cold start to lock (µs) | at most 40 | 34.51 | 33.84 | 34.67 | model, 8 start phases, calibration included |
+| Resume after standby and a 20 °C shift (µs) | at most 4 | 2.59 | 2.74 | 2.84 | model |
 | Lock drops over a -40 to 125 °C ramp in 10 ms | 0 | 0 | 0 | 0 | model, ratio at 0.85, 1 and 1.15 times |
 | Failed logic cases | 0 | 0 | | | logic, 15 cases |
 | Reference out of range flagged | 1 | 1 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 | Routing, DRC and antenna violations of the controller | 0 | 0 | | | flow, sky130hd |
 | Timing derate (%) | at least 5 | 5 | | | flow |
-| Setup slack at the slow and fast corner (ns) | at least 0 | -23.90, -4.23 (missed) | | | flow, ss_100C_1v60 and ff_n40C_1v95 |
-| Hold slack at the slow and fast corner (ns) | at least 0 | 0.329, 0.113 | | | flow |
+| Setup slack at the slow and fast corner (ns) | at least 0 | -0.203 (missed), 1.835 | | | flow, ss_100C_1v60 and ff_n40C_1v95, 1.5-cycle loop core |
+| Hold slack at the slow and fast corner (ns) | at least 0 | 0.291, 0.041 | | | flow |
 
 The own temperatures of the corners are 27 °C (tt), 125 °C (ss) and -40 °C (ff). The closed-loop power is the supply of the whole analog top, the reference buffer and amp_detect included, at the calibrated tail code. The controller's own power is not in it. The jitter and the DCO's phase noise are estimates: ngspice's devices are silent in a transient, so the DCO's phase noise comes from the impulse sensitivity function and `.noise` at the cycle's bias points, at every corner, and the loop model adds it as seeded noise at every corner. Tank and pair alone give -126.8, -124.2 and -129.2 dBc/Hz at 1 MHz at tt, ss and ff, so the filtered tail reference adds 1.9 dB at ss, 3.4 dB at tt and 4.7 dB at ff. The loop rows of the model are measured in the gains that the controller's twin measures and loads after a cold start (Kp 13/64 at tt, 14/64 at ss and 12/64 at ff, all with Ki 2^-9), with the TDC dither on as it is from reset.
 
@@ -99,7 +100,7 @@ make test
 
 `.ci/run` calls `make test`, which runs pytest, builds the TDC's GDS and runs `signoff run` on signoff/foscholder.toml and signoff/tdc.toml, and it prints its own wall time. The CI trial of section 1 took 2494 s on 8 cores, with nothing else running and ../shared beside the clone. Both configurations ended SIGNOFF OPEN, with the four planted faults caught and the lock check passed, and pytest passed 812 tests. Its bench runs printed 183.8 CPU-minutes for signoff/foscholder.toml and 3.5 for signoff/tdc.toml, 187.3 in all, which misses the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine (doc/failures.rst, 8.6 and 8.7). The trial of 957c565, whose decks kept every vector in the model bench, printed 179.0 and 3.1 (182.1), and the trial of 46f2a62 236.8 and 7.5. Since that trial the tdc bench reads its grid in two passes (about 700 against 1924 CPU-s for its eleven runs) and the loop and model benches keep only the vectors they write; the rest of the difference is the host, whose readings of the same work have differed by 13 to 25 % between trials. In the trial of section 1 the loop bench took the largest share (58.3 CPU-minutes, 34.1 of them in the tt run), then the dco bench (40.0 for its 12 runs), the flow (31.8 on two threads), the model bench (29.9), the tdc bench (11.6) and the divider (9.8). `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
 
-Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (until lock has held 20 cycles, at most 130, at 9 to 12 CPU-seconds a cycle), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, `make tdc-dither` reads the TDC's dither step at tt between two zeros on a 0.5 ps grid (1.91 ps a unit on the extracted TDC, doc/failures.rst 8.7), and `make model-mismatch-ff` runs the model bench at ff with the thresholds of each of the tdc bench's eight mismatch draws and writes doc/model_mismatch_ff.rst. `make tdc-imbalance` runs the tdc bench at ss with 2 fF added on every feedback tap, on every reference tap and on neither, and writes doc/tdc_imbalance_ss.rst. `make tdc-balance` sums the extracted wire of every tap and mid of the two lines, and `make layout-plot` draws doc/tdc_layout.png from the built GDS. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
+Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (until lock has held 20 cycles, at most 130, at 9 to 12 CPU-seconds a cycle), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, `make tdc-dither` reads the TDC's dither step at tt between two zeros on a 0.5 ps grid (1.91 ps a unit on the extracted TDC, doc/failures.rst 8.7), `make model-gain-spread` runs the model bench's spread of the loaded gain over 20 seeds at tt, ss and ff and writes doc/gain_spread.rst (not run yet; CI prints the spread over 5 seeds), and `make model-mismatch-ff` runs the model bench at ff with the thresholds of each of the tdc bench's eight mismatch draws and writes doc/model_mismatch_ff.rst. `make tdc-imbalance` runs the tdc bench at ss with 2 fF added on every feedback tap, on every reference tap and on neither, and writes doc/tdc_imbalance_ss.rst. `make tdc-balance` sums the extracted wire of every tap and mid of the two lines, and `make layout-plot` draws doc/tdc_layout.png from the built GDS. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
 
 ## 3. Sign-off
 
