@@ -63,7 +63,7 @@ The TDC is drawn, and every bench that holds it (tdc, loop and model) simulates 
 | Cold start to lock (µs) | at most 40 | 34.51 | 33.84 | 34.67 | model, 8 start phases, calibration included |
 | Resume after standby and a 20 °C shift (µs) | at most 4 | 2.59 | 2.74 | 2.84 | model |
 | Lock drops over a -40 to 125 °C ramp in 10 ms | 0 | 0 | 0 | 0 | model, ratio at 0.85, 1 and 1.15 times |
-| Failed logic cases | 0 | 0 | | | logic, 15 cases |
+| Failed logic cases | 0 | 0 | | | logic, 15 cases, `python3 -m benches.logic` in the work tree of c724686; in its CI trial the bench hung with no output and stopped at its 10-minute limit |
 | Reference out of range flagged | 1 | 1 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 | Routing, DRC and antenna violations of the controller | 0 | 0 | | | flow, sky130hd |
