@@ -11,7 +11,13 @@
 * then at fine 63. Slot 32 is band 0 and slot 33 is band 31, both at the
 * mid-band code, as during band search. A slot's fine-0 span ends as its
 * calibration ends, as the controller moves on then, and the slot stops
-* tfine after it.
+* tfine after it. Slot 34 weighs the fine lines in the mid band at the
+* mid-band code with no ticks. It holds fine code 0 for tzero, then codes
+* 1, 2, 4 and 8 (lines 0, 1, 2 and 3 alone) and 63 for tline each, and
+* lines 0 to 3 get their own drives there. measure/dco.py reads each code
+* over the last 4 ns of its span. After a start from rest fine 0 reads a
+* few hundredths of an LSB high until about 12 ns, hence tzero, and a later
+* code settles within about 1 ns of its switch.
 *
 * A mismatch sample (the kit's mismatch section sets MC_MM_SWITCH) runs one
 * transient, because only the band overlap and the pair stress are judged
@@ -31,12 +37,16 @@
 .param tsweep0  = 14n
 .param tsweep   = 8n
 .param tstop    = {tfirst + tsweep0 + (bands - 1)*tsweep}
+.param tzero    = 14n
+.param tline    = 5.2n
+.param tweight  = {tzero + 5*tline}
 .csparam sample = {sample}
 .csparam ttick  = {ttick}
 .csparam tcal   = {tcal}
 .csparam tfine  = {tfine}
 .csparam bands  = {bands}
 .csparam calticks = {calticks}
+.csparam tweight = {tweight}
 
 * ---------------------------------------------------------------- calibration
 * The controller's calibration is emulated here. It raises the tail code by
@@ -76,6 +86,10 @@
 .func tickon(x, n)  = {(x >= 0) * (floor(x/tcal) < n) * (x - tcal*floor(x/tcal) < 80p)}
 .func lookon(x, n)  = {(x >= 0) * (floor(x/tcal) < n) * (x - tcal*floor(x/tcal) < 200p)}
 
+* Span k of the weight slot holds codes 0, 1, 2, 4, 8 and 63 for k = 0 to 5.
+.func spanstart(k)  = {(k >= 1) * (tzero + (k - 1)*tline)}
+.func held(t, k)    = {edge(t - spanstart(k)) - edge(t - spanstart(k + 1))}
+
 * ---------------------------------------------------------------- supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -92,6 +106,7 @@ vss vss 0 0
 .param bandset  = 0
 .param ticksset = {calticks}
 .param baseset  = {startcode}
+.param weightset = 0
 vband_set  band_set  vss {bandset}
 vticks_set ticks_set vss {ticksset}
 vbase      base      vss {baseset}
@@ -103,7 +118,11 @@ bmark mark vss v = {(1 - sample) * tickon(time - ttick, floor(v(ticks_set) + 0.5
 blook look vss v = {(1 - sample) * lookon(time - ttick + 250p, floor(v(ticks_set) + 0.5) + 1)}
 blast last vss v = {(1 - sample) * tickon(time - ttick - floor(v(ticks_set) + 0.5)*tcal, 1)}
 bfine drv_fine vss v = {vdd * sample * (edge(tau(time) - slotlength(slot(time)) + tfine) + (slot(time) >= 1)*(1 - edge(tau(time))))
-+                       + vdd * (1 - sample) * min(1, max(0, v(done)))}
++                       + vdd * (1 - sample) * ((1 - weightset) * min(1, max(0, v(done))) + weightset * edge(time - spanstart(5)))}
+bfine0 drv_fine0 vss v = {(1 - weightset) * v(drv_fine) + weightset * vdd * (held(time, 1) + edge(time - spanstart(5)))}
+bfine1 drv_fine1 vss v = {(1 - weightset) * v(drv_fine) + weightset * vdd * (held(time, 2) + edge(time - spanstart(5)))}
+bfine2 drv_fine2 vss v = {(1 - weightset) * v(drv_fine) + weightset * vdd * (held(time, 3) + edge(time - spanstart(5)))}
+bfine3 drv_fine3 vss v = {(1 - weightset) * v(drv_fine) + weightset * vdd * edge(time - spanstart(4))}
 
 * ---------------------------------------------------------------- enables and codes
 * Every control reaches its block through 2 kohm, about a small standard-cell
@@ -117,10 +136,10 @@ vdco_en  drv_dco_en  vss {vdd}
 rdco_en  drv_dco_en  dco_en 2k
 vamp_en  drv_amp_en  vss {vdd}
 ramp_en  drv_amp_en  amp_en 2k
-rfine0 drv_fine fine_seg0 2k
-rfine1 drv_fine fine_seg1 2k
-rfine2 drv_fine fine_seg2 2k
-rfine3 drv_fine fine_seg3 2k
+rfine0 drv_fine0 fine_seg0 2k
+rfine1 drv_fine1 fine_seg1 2k
+rfine2 drv_fine2 fine_seg2 2k
+rfine3 drv_fine3 fine_seg3 2k
 rfine4 drv_fine fine_seg4 2k
 rfine5 drv_fine fine_seg5 2k
 rfine6 drv_fine fine_seg6 2k
@@ -254,6 +273,7 @@ cdiv    clk3200 vss 5f      $ first divider stage input
 .options method=trap noinit
 .save v(p1) v(p2) v(s1) v(s2) v(tail) v(dco_en) v(fine_seg9) v(amp_ok)
 + v(tail0) v(tail1) v(tail2) v(tail3) v(tail4) v(count) v(after)
++ v(fine_seg0) v(fine_seg1) v(fine_seg2) v(fine_seg3) v(fine_seg4) v(fine_seg5) v(fine_seg6) v(fine_seg7) v(fine_seg8)
 .tran 6.25p {tstop} 0 6.25p
 
 .control
@@ -278,9 +298,10 @@ else
   let slotnumber = 0
   let slotcode = startcode
   let midcode = startcode
-  while slotnumber < bands + 2
+  while slotnumber < bands + 3
     let slotband = slotnumber
     let slotticks = 1
+    let slotweight = 0
     if slotnumber = 0
       let slotticks = calticks
     end
@@ -289,17 +310,29 @@ else
       let slotticks = 0
       let slotcode = midcode
     end
+    if slotnumber = bands + 2
+      let slotband = midband
+      let slotweight = 1
+    end
     * The last mark ends the calibration at the latest; the stop comes
     * tfine after the end, and slotstop only bounds the run.
     let slotstop = ttick + tcal * slotticks + tfine + 1n
     alterparam bandset = $&slotband
     alterparam baseset = $&slotcode
     alterparam ticksset = $&slotticks
+    alterparam weightset = $&slotweight
     reset
-    stop when v(after) > $&tfine_ns
-    tran 6.25p $&slotstop 0 6.25p
-    wrdata dco_slot{$&slotnumber}.txt v(dco_en) v(fine_seg9) v(p1) v(p2) v(s1) v(s2) v(tail) v(amp_ok)
-    + v(tail0) v(tail1) v(tail2) v(tail3) v(tail4)
+    if slotweight = 0
+      stop when v(after) > $&tfine_ns
+      tran 6.25p $&slotstop 0 6.25p
+      wrdata dco_slot{$&slotnumber}.txt v(dco_en) v(fine_seg9) v(p1) v(p2) v(s1) v(s2) v(tail) v(amp_ok)
+      + v(tail0) v(tail1) v(tail2) v(tail3) v(tail4)
+    else
+      tran 6.25p $&tweight 0 6.25p
+      wrdata dco_slot{$&slotnumber}.txt v(dco_en) v(fine_seg9) v(p1) v(p2) v(s1) v(s2) v(tail) v(amp_ok)
+      + v(tail0) v(tail1) v(tail2) v(tail3) v(tail4)
+      + v(fine_seg0) v(fine_seg1) v(fine_seg2) v(fine_seg3) v(fine_seg4) v(fine_seg5) v(fine_seg6) v(fine_seg7) v(fine_seg8)
+    end
     let slotcode = slotcode + floor(v(count)[length(v(count)) - 1] + 0.5)
     if slotnumber = midband
       let midcode = slotcode

@@ -11,7 +11,8 @@ from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, emi
 BANDS = 32
 MID_BAND = 16
 SEARCH_SLOTS = {BANDS: 0, BANDS + 1: BANDS - 1}   # slot: band, both at the mid-band code
-SLOTS = BANDS + 2             # restarted slots of a corner run
+SLOTS = BANDS + 2             # band and search slots of a corner run
+WEIGHT_SLOT = SLOTS           # fine lines weighed in the mid band at the mid-band code
 SWEEP_SLOTS = BANDS + 1       # mid-band calibration and every band at its code, in one transient
 FINE_STEPS = 63
 LOCK_GHZ = 3.2
@@ -24,6 +25,9 @@ RESTART = "schedule: restart in every slot"
 ONE_RUN = "schedule: one transient"
 TAIL_BITS = [f"v(tail{bit})" for bit in range(5)]
 COLUMNS = ["v(dco_en)", "v(fine_seg9)", "v(p1)", "v(p2)", "v(s1)", "v(s2)", "v(tail)", "v(amp_ok)", *TAIL_BITS]
+FINE_LINES = [f"v(fine_seg{line})" for line in range(10)]
+WEIGHT_COLUMNS = [*COLUMNS, *FINE_LINES[:9]]
+WEIGHT_CODES = [0, 1, 2, 4, 8, FINE_STEPS]   # in the order the weight slot holds them
 
 # ---------------------------------------------------------------- judgement
 WINDOW = 2.0e-9               # measured span before each code change
@@ -35,6 +39,9 @@ MIN_CYCLES = 4
 LOWER_MODE_GHZ = (2.0, 4.5)   # the upper mode sits 2.65 times higher
 IN_PHASE_LIMIT = 0.5          # correlation of primary and secondary
 SETTLED_WINDOW = 5.9e-9       # after a band's last tick; amp_ok must be high in it at least once
+WEIGHT_READ = 4.0e-9          # read span at the end of each weighed code
+WEIGHT_SETTLE = 1.0e-9        # least time from a code change to its read span
+GLITCH = 0.5e-9               # a code held shorter than this is an edge between two codes
 
 
 def window(table, start, stop):
@@ -294,6 +301,88 @@ def step_figures(fine_zero, fine_top, codes, lock, pushing):
     return {"coarse_step_mhz": step / 1e6, "fine_lsb_mhz": lsb / 1e6, "coarse_fine_ratio": step / lsb}
 
 
+# ---------------------------------------------------------------- fine line weights
+def held_codes(table):
+    """Fine codes that the lines hold, each with its start and end time, edges between codes dropped."""
+    time = table["time"]
+    level = logic_level(table)
+    lines = np.array([table[name] > level for name in FINE_LINES], dtype=int)
+    codes = lines[0] + 2 * lines[1] + 4 * lines[2] + 8 * np.sum(lines[3:], axis=0)
+    changes = np.nonzero(np.diff(codes))[0] + 1
+    starts = np.concatenate(([0], changes))
+    ends = np.concatenate((changes, [len(time) - 1]))
+    held = []
+    for start, end in zip(starts, ends):
+        if time[end] - time[start] < GLITCH:
+            continue
+        if held and held[-1][0] == codes[start]:
+            held[-1][2] = time[end]
+        else:
+            held.append([int(codes[start]), time[start], time[end]])
+    return held
+
+
+def line_steps(weights):
+    """Frequency step across each kind of code boundary, from the weights of lines 0 to 3."""
+    return {"bit0": weights[0],
+            "bit1": weights[1] - weights[0],
+            "bit2": weights[2] - weights[1] - weights[0],
+            "thermometer": weights[3] - weights[2] - weights[1] - weights[0]}
+
+
+def fine_weights(table, mid_code):
+    """Frequency at each weighed code, and each line's weight and each step in mean fine LSB."""
+    held = held_codes(table)
+    if [code for code, _, _ in held] != WEIGHT_CODES:
+        raise MeasurementError(f"weight slot holds fine codes {[code for code, _, _ in held]}, not {WEIGHT_CODES}")
+    code = tail_code(table, table["time"][-1])
+    if code != mid_code:
+        raise MeasurementError(f"weight slot runs tail code {code}, not the mid-band {mid_code}")
+
+    frequencies, halves = [], []
+    for fine, start, end in held:
+        first, last = end - GUARD - WEIGHT_READ, end - GUARD
+        if first - start < WEIGHT_SETTLE:
+            raise MeasurementError(f"weight slot: fine code {fine} held {(end - start) * 1e9:.2f} ns, "
+                                   f"too short to settle and read")
+        span = window(table, first, last)
+        found = frequency(span["time"], span["vp"])
+        if found is None or amplitude(span["vp"]) < RUN_LIMIT or \
+                not LOWER_MODE_GHZ[0] * 1e9 <= found <= LOWER_MODE_GHZ[1] * 1e9:
+            raise MeasurementError(f"weight slot: fine code {fine} does not run in the lower mode")
+        frequencies.append(found)
+        middle = 0.5 * (first + last)
+        halves.append([frequency(part["time"], part["vp"])
+                       for part in (window(table, first, middle), window(table, middle, last))])
+
+    at = dict(zip(WEIGHT_CODES, frequencies))
+    lsb = (at[0] - at[FINE_STEPS]) / FINE_STEPS
+    if lsb <= 0:
+        raise MeasurementError("weight slot: the frequency does not fall from fine 0 to fine 63")
+    weights = [(at[0] - at[1 << line]) / lsb for line in range(4)]
+    steps = line_steps(weights)
+    figures = {f"fine_weight_{line}": weight for line, weight in enumerate(weights)}
+    figures.update({f"fine_step_{kind}": step for kind, step in steps.items()})
+    figures["fine_dnl_lsb"] = max(abs(step - 1.0) for step in steps.values())
+    drift = [None if None in pair else (pair[1] - pair[0]) / lsb for pair in halves]
+    return {"figures": figures, "frequency": frequencies, "lsb": lsb, "drift": drift, "tail_code": code}
+
+
+def report_weights(weighed):
+    print(f"weight slot: mid band {MID_BAND}, tail code {weighed['tail_code']}, "
+          f"mean fine LSB {weighed['lsb'] / 1e6:.4f} MHz")
+    for code, found, drift in zip(WEIGHT_CODES, weighed["frequency"], weighed["drift"]):
+        moved = "none" if drift is None else f"{drift:+.3f} LSB"
+        print(f"weight slot, fine code {code:2d}: {found / 1e9:.6f} GHz, "
+              f"second half of the read against the first {moved}")
+    figures = weighed["figures"]
+    print("fine line weights 0 to 3: " + ", ".join(f"{figures[f'fine_weight_{line}']:.3f}" for line in range(4))
+          + " mean LSB")
+    print("fine steps, bit 0, bit 1, bit 2, thermometer: "
+          + ", ".join(f"{figures[f'fine_step_{kind}']:.3f}" for kind in ("bit0", "bit1", "bit2", "thermometer"))
+          + " mean LSB")
+
+
 # ---------------------------------------------------------------- figures
 def band_figures(figures, bands, running):
     """Band ends and overlap into figures, and the lock band, or None where a band is unmeasured."""
@@ -424,6 +513,11 @@ def main():
 
     figures, results, calibration = evaluate(load(folder, from_rest), from_rest)
     report(results, calibration)
+    if from_rest:
+        table = read_table(folder / SLOT_FILE.format(WEIGHT_SLOT), WEIGHT_COLUMNS)
+        weighed = fine_weights(prepared(table), calibration["mid_code"])
+        report_weights(weighed)
+        figures.update(weighed["figures"])
     emit_all(figures)
     emit("cpu_s", cpu_seconds(folder / STAT_FILE))
 

@@ -26,6 +26,12 @@ VG = 1.1
 TAIL = 0.5
 LOCK = 14                     # band centred nearest 3.2 GHz in band_frequencies
 STAT_CPU = 138.82             # user and system time in dco_ngspice_stat.txt
+WEIGHT_ZERO = 14e-9           # fine 0 in the weight slot, from rest
+WEIGHT_LINE = 5.2e-9          # every later code of the weight slot
+WEIGHT_F0 = 3.21e9            # mid band at fine 0
+WEIGHT_LSB = 0.8e6            # mean fine LSB of the weight slot
+BINARY = (1.0, 2.0, 4.0, 8.0)
+SCALED = (1.0, 2.3, 4.9, 10.3)  # lines 0 to 3 as one scaled element each
 
 
 def band_frequencies():
@@ -140,6 +146,56 @@ def columns(table, p1_offset):
     return result
 
 
+def line_levels(codes):
+    """Levels of the ten fine lines for each fine code."""
+    codes = np.asarray(codes)
+    levels = [(codes >> bit) & 1 for bit in range(3)]
+    levels += [(codes >> 3) > line for line in range(7)]
+    return [VDD * np.asarray(level, dtype=float) for level in levels]
+
+
+def weight_slot(weights=BINARY, codes=dco.WEIGHT_CODES, line=WEIGHT_LINE, top=63.0, tail=None, silent=(),
+                moved=None):
+    """Table of the weight slot: each code held in turn, at f0 less its weight in mean LSB.
+
+    moved = (code, LSB) raises that code's frequency by LSB over the second half of its read.
+    """
+    offsets = {0: 0.0, 1: weights[0], 2: weights[1], 4: weights[2], 8: weights[3], 63: top}
+    time = np.arange(0.0, WEIGHT_ZERO + line * (len(codes) - 1) + STEP / 2, STEP)
+    span = np.where(time < WEIGHT_ZERO, 0, 1 + np.floor((time - WEIGHT_ZERO) / line)).astype(int)
+    span = np.minimum(span, len(codes) - 1)
+    held = np.asarray(codes)[span]
+    frequency = WEIGHT_F0 - WEIGHT_LSB * np.array([offsets.get(code, 0.0) for code in held])
+    if moved:
+        index = list(codes).index(moved[0])
+        end = WEIGHT_ZERO + index * line - dco.GUARD
+        frequency[(span == index) & (time >= end - dco.WEIGHT_READ / 2)] += moved[1] * WEIGHT_LSB
+    vp = 0.6 * np.sin(2 * math.pi * np.cumsum(frequency) * STEP)
+    vp[time < 1e-9] = 0.0
+    for code in silent:
+        vp[held == code] = 0.0
+
+    tail = band_codes()[dco.MID_BAND] if tail is None else tail
+    levels = line_levels(held)
+    table = columns({"time": time, "fine": levels[9], "ok": np.zeros_like(time), "code": np.full_like(time, tail),
+                     "vp": vp, "sign": np.ones_like(time)}, 0.0)
+    for index, level in enumerate(levels[:9]):
+        table[f"v(fine_seg{index})"] = level
+    return table
+
+
+def weigh(table):
+    return dco.fine_weights(dco.prepared(table), band_codes()[dco.MID_BAND])
+
+
+def weights_of_steps(steps):
+    """Weights of lines 0 to 3 that give these steps across the four kinds of boundary."""
+    weights = []
+    for step in steps:
+        weights.append(step + sum(weights))
+    return tuple(weights)
+
+
 def evaluate(tables, one_run=False):
     slots = dco.one_run_slots(tables[0]) if one_run else dco.restart_slots(tables)
     return dco.evaluate(slots, not one_run)
@@ -158,6 +214,7 @@ def write_run(folder, tables, one_run=False):
     else:
         for slot, table in enumerate(tables):
             write_table(folder / dco.SLOT_FILE.format(slot), table)
+        write_table(folder / dco.SLOT_FILE.format(dco.WEIGHT_SLOT), weight_slot(SCALED))
         shutil.copy(CASES / "dco_run.log", folder / dco.LOG_FILE)
     shutil.copy(CASES / "dco_ngspice_stat.txt", folder / dco.STAT_FILE)
 
@@ -415,6 +472,111 @@ def test_disabled_oscillator_fails():
         evaluate(tables, one_run=True)
 
 
+# ---------------------------------------------------------------- fine line weights
+@pytest.mark.parametrize("weights", [BINARY, SCALED, (1.0, 4.9, 2.3, 10.3), (0.57, 1.43, 2.57, 5.95)])
+def test_line_weights_of_known_slot(weights):
+    weighed = weigh(weight_slot(weights))
+    figures = weighed["figures"]
+    for line, weight in enumerate(weights):
+        assert figures[f"fine_weight_{line}"] == pytest.approx(weight, abs=0.02)
+    assert weighed["lsb"] == pytest.approx(WEIGHT_LSB, rel=2e-3)
+    assert weighed["frequency"][0] == pytest.approx(WEIGHT_F0, rel=2e-6)
+    assert weighed["frequency"][-1] == pytest.approx(WEIGHT_F0 - 63 * WEIGHT_LSB, rel=2e-6)
+    assert weighed["tail_code"] == band_codes()[dco.MID_BAND]
+
+
+def test_steps_of_scaled_lines():
+    figures = weigh(weight_slot(SCALED))["figures"]
+    expected = {"bit0": 1.0, "bit1": 1.3, "bit2": 1.6, "thermometer": 2.1}
+    for kind, step in expected.items():
+        assert figures[f"fine_step_{kind}"] == pytest.approx(step, abs=0.05)
+    assert figures["fine_dnl_lsb"] == pytest.approx(1.1, abs=0.05)
+
+
+def test_binary_lines_give_unit_steps():
+    figures = weigh(weight_slot(BINARY))["figures"]
+    for kind in ("bit0", "bit1", "bit2", "thermometer"):
+        assert figures[f"fine_step_{kind}"] == pytest.approx(1.0, abs=0.05)
+    assert figures["fine_dnl_lsb"] < 0.05
+
+
+@pytest.mark.parametrize("steps, worst", [((1.4, 1.0, 1.1, 0.8), 0.4), ((0.8, 1.1, 1.0, 1.4), 0.4),
+                                          ((1.0, 0.45, 1.2, 1.0), 0.55), ((1.0, 1.2, 1.7, 0.9), 0.7),
+                                          ((0.57, 0.86, 0.57, 1.69), 0.69), ((1.69, 0.57, 0.86, 0.57), 0.69)])
+def test_worst_step_in_either_order(steps, worst):
+    figures = weigh(weight_slot(weights_of_steps(steps)))["figures"]
+    for kind, step in zip(("bit0", "bit1", "bit2", "thermometer"), steps):
+        assert figures[f"fine_step_{kind}"] == pytest.approx(step, abs=0.05)
+    assert figures["fine_dnl_lsb"] == pytest.approx(worst, abs=0.05)
+
+
+def test_steps_follow_the_line_weights():
+    steps = dco.line_steps([0.8, 2.0, 4.5, 9.0])
+    assert steps == pytest.approx({"bit0": 0.8, "bit1": 1.2, "bit2": 1.7, "thermometer": 1.7})
+
+
+@pytest.mark.parametrize("moved", [0.3, -0.3])
+def test_read_drift_of_a_moving_code(moved):
+    weighed = weigh(weight_slot(SCALED, moved=(8, moved)))
+    assert weighed["drift"][4] == pytest.approx(moved, abs=0.05)
+    assert max(abs(drift) for drift in weighed["drift"][:4]) < 0.03
+
+
+def test_lines_driven_out_of_order_fail():
+    with pytest.raises(MeasurementError, match="holds fine codes"):
+        weigh(weight_slot(codes=[0, 1, 4, 2, 8, 63]))
+
+
+def test_short_codes_fail():
+    with pytest.raises(MeasurementError, match="too short"):
+        weigh(weight_slot(line=4.9e-9))
+
+
+@pytest.mark.parametrize("lines, message", [(3.5, "holds fine codes"), (4.5, "too short")])
+def test_truncated_slot_fails(lines, message):
+    table = weight_slot(SCALED)
+    keep = table["time"] < WEIGHT_ZERO + lines * WEIGHT_LINE
+    with pytest.raises(MeasurementError, match=message):
+        weigh({name: values[keep] for name, values in table.items()})
+
+
+def test_weight_slot_off_the_mid_band_code_fails():
+    with pytest.raises(MeasurementError, match="tail code"):
+        weigh(weight_slot(tail=band_codes()[dco.MID_BAND] + 1))
+
+
+def test_weight_slot_code_that_does_not_run_fails():
+    with pytest.raises(MeasurementError, match="fine code 4"):
+        weigh(weight_slot(silent=(4,)))
+
+
+def test_weight_slot_rising_with_the_code_fails():
+    with pytest.raises(MeasurementError, match="does not fall"):
+        weigh(weight_slot(top=-63.0))
+
+
+def spoil(path, how):
+    if how == "missing":
+        path.unlink()
+    elif how == "garbled":
+        shutil.copy(CASES / "dco_weight_garbled.txt", path)
+    else:
+        table = weight_slot(SCALED)
+        del table["v(fine_seg2)"]
+        write_table(path, table)
+
+
+@pytest.mark.parametrize("how, message", [("missing", "dco_slot34"), ("garbled", "unparsed"),
+                                          ("without a line", "fine_seg2")])
+def test_unreadable_weight_slot_fails(tmp_path, monkeypatch, how, message):
+    fine_zero, fine_top = band_frequencies()
+    write_run(tmp_path, synthetic(fine_zero, fine_top))
+    spoil(tmp_path / dco.SLOT_FILE.format(dco.WEIGHT_SLOT), how)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError, match=message):
+        dco.main()
+
+
 # ---------------------------------------------------------------- files
 @pytest.mark.parametrize("one_run", [False, True])
 def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, one_run):
@@ -428,6 +590,10 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, one_run):
     assert float(printed["coarse_step_mhz"]) == pytest.approx(20.0 if one_run else 21.5, abs=0.15)
     assert float(printed["cpu_s"]) == pytest.approx(STAT_CPU)
     assert ("lower_mode" in printed) != one_run
+    assert ("fine_dnl_lsb" in printed) != one_run
+    if not one_run:
+        assert float(printed["fine_weight_3"]) == pytest.approx(10.3, abs=0.02)
+        assert float(printed["fine_dnl_lsb"]) == pytest.approx(1.1, abs=0.03)
     lock_code = band_codes()[dco.MID_BAND if one_run else LOCK]
     assert f"calibrated tail code {lock_code} in the lock band {LOCK}" in output
 
