@@ -687,7 +687,10 @@ def whole_loop_figures(folder, table, cpu, vdd, corner, dither_step):
 # ---------------------------------------------------------------- model against transistors
 
 def fitted_dco(points, temperature):
-    """DCO table through the three fit points, 1/f^2 linear in band and fine code."""
+    """DCO table through the three fit points, 1/f^2 linear in band and fine code.
+
+    Three points can't resolve the fine lines, so they weigh 1, 2, 4 and 8.
+    """
     design = np.array([[1.0, band, fine] for band, fine, _ in points])
     target = np.array([1.0 / value ** 2 for _, _, value in points])
     if design.shape != (3, 3) or abs(np.linalg.det(design)) < 1e-9:
@@ -696,7 +699,7 @@ def fitted_dco(points, temperature):
     if b <= 0 or c <= 0:
         raise MeasurementError("the fitted DCO frequency does not fall as a code rises")
     coefficients = np.array([[a, 0.0, 0.0], [b, 0.0, 0.0], [c, 0.0, 0.0]])
-    return DcoTable(coefficients, (float(temperature),), 0.0)
+    return DcoTable.uniform(coefficients, (float(temperature),))
 
 
 def lfsr_start(dither):

@@ -17,8 +17,8 @@ from measure.model import (NotSettled, bandwidth_and_peaking, count_drops, first
                            spread, tone_response, worst_case)
 from measure.tdc import OUTPUTS as TDC_OUTPUTS, cycle_codes, thresholds as tdc_thresholds
 from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
-from model.blocks import (Blocks, DcoPoint, DcoTable, Divider, FitError, PhaseNoise, Tdc, budget_noise,
-                          fit_dco, fit_thresholds)
+from model.blocks import (FINE_CODES, Blocks, DcoPoint, DcoTable, Divider, FitError, PhaseNoise, Tdc,
+                          budget_noise, fit_dco, fit_lines, fit_thresholds, fit_uniform)
 from model import drift
 from model.controller import LFSR_SEED, LOCK, Gains, lfsr_next
 from model.loop import (F_TARGET, REFERENCE_PERIOD, LoopModel, phase_noise_cycles,
@@ -38,9 +38,13 @@ LOCATE_FINE    = (16, 48)      # fine codes of the deck that finds the lock band
 # a code from the middle of those that the calibration picks (9 to 16).
 LOCATE_TAIL    = 12
 # A line through fine codes 16 and 48 drifted 1.43 ps a cycle at code 23 (tt)
-# where the transistors drift 0.37, so the fit spans the lock code alone.
-FIT_SPAN       = 4             # fine codes either side of the lock code
-BAND_SPREAD    = 2             # bands either side of the lock band, at the low fine code
+# where the transistors drift 0.37, so the fit is taken about the lock code.
+# The fine lines do not weigh 1 : 2 : 4 : 8 on transistors, so each is toggled there.
+FIT_SPAN       = 4             # fine codes from the deck's base code to the lock code, at most
+BAND_SPREAD    = 2             # bands either side of the lock band, at the base fine code
+THERMOMETER    = 8             # fine codes a thermometer line
+# Code modulus and remainder below a step where line 0, 1 or 2, or a thermometer line, turns on
+BOUNDARIES     = ((2, 0), (4, 1), (8, 3), (8, 7))
 BAND_ATTEMPTS  = 3
 RISE_TIME      = 6e-9          # kick to a settled swing, before the first segment
 SEGMENT        = 7e-9
@@ -223,18 +227,35 @@ cwfbtdc   fb      0 5f     $ TDC input cell
 KICK           = "ikick p1 p2 pulse(0 200u 0.3n 20p 20p 30p 1)"
 
 
-def dco_codes(band, low, high, tail):
-    """Bands about band at fine code low, and band at high, all at one tail code."""
+def band_spread(band, fine, others, tail):
+    """Bands about band at fine code fine, then band at each of the other fine codes, all at one tail code."""
     bands = [band + offset for offset in range(-BAND_SPREAD, BAND_SPREAD + 1)]
-    codes = [(value, low, tail) for value in bands if 0 <= value <= 31]
-    codes.insert(codes.index((band, low, tail)) + 1, (band, high, tail))
+    codes = [(value, fine, tail) for value in bands if 0 <= value <= 31]
+    at = codes.index((band, fine, tail)) + 1
+    codes[at:at] = [(band, other, tail) for other in others]
     return codes
 
 
-def fit_fine(fine):
-    """Fine codes FIT_SPAN either side of the lock code, kept inside the bank."""
-    low = min(max(int(round(fine)) - FIT_SPAN, 0), 63 - 2 * FIT_SPAN)
-    return low, low + 2 * FIT_SPAN
+def locate_codes(band, tail):
+    """The locating deck's codes: two fine codes, which can't tell the lines apart."""
+    low, high = LOCATE_FINE
+    return band_spread(band, low, [high], tail)
+
+
+def toggled(base):
+    """base with line 0, 1 and 2 each flipped, then with one thermometer line more, or fewer at the top."""
+    thermometer = base + THERMOMETER if base >> 3 < 7 else base - THERMOMETER
+    return [base ^ (1 << bit) for bit in range(3)] + [thermometer]
+
+
+def dco_codes(band, base, tail):
+    """Band spread at the base fine code, and the lock band with each fine line toggled from it."""
+    return band_spread(band, base, toggled(base), tail)
+
+
+def base_code(fine):
+    """Lock code rounded into the bank."""
+    return min(max(int(round(fine)), 0), FINE_CODES - 1)
 
 
 def dco_deck(environment, folder, temperature, codes, what="codes", segment=SEGMENT):
@@ -416,15 +437,23 @@ def dco_points(environment, folder, temperature, codes, label):
     return points, cpu
 
 
-def lock_band(points, temperature):
-    """Band that puts the target nearest mid fine range, and its fine code, from a fit at one temperature."""
-    design = np.array([[1.0, point.band, point.fine] for point in points])
-    target = np.array([1 / point.frequency ** 2 for point in points])
-    a, b, c = np.linalg.lstsq(design, target, rcond=None)[0]
-    if b <= 0 or c <= 0:
+def lock_band(points, temperature, lines=True):
+    """Band that puts the target nearest mid fine range, and its fine code, from a fit at one temperature.
+
+    With lines False the fine lines are taken as 1, 2, 4 and 8 units, for
+    the locating deck, whose two fine codes can't resolve them.
+    """
+    try:
+        row = fit_lines(points) if lines else fit_uniform(points)
+    except FitError as error:
+        raise MeasurementError(str(error)) from error
+    table = DcoTable(np.column_stack([row, np.zeros(len(row)), np.zeros(len(row))]), (temperature,), 0.0)
+    if not table.falls(temperature):
         raise MeasurementError(f"the DCO frequency does not fall as a code rises at {temperature:g} C")
-    band = min(max(int(round((1 / F_TARGET ** 2 - a - c * 31.5) / b)), 0), 31)
-    return band, float((1 / F_TARGET ** 2 - a - b * band) / c)
+    a, b = row[:2]
+    middle = table.mean_slope(temperature) * (FINE_CODES - 1) / 2
+    band = min(max(int(round((1 / F_TARGET ** 2 - a - middle) / b)), 0), 31)
+    return band, float(table.fine_code(band, F_TARGET, temperature))
 
 
 def measure_dco(environment, folder, corner_temperature, tail_codes):
@@ -437,29 +466,53 @@ def measure_dco(environment, folder, corner_temperature, tail_codes):
     if corner_temperature not in TEMPERATURES:
         raise MeasurementError(f"the corner's temperature {corner_temperature:g} C is not one of the fit's")
     points, cpu = dco_points(environment, folder, corner_temperature,
-                             dco_codes(FIRST_BAND, *LOCATE_FINE, LOCATE_TAIL), "locate")
-    band, fine = lock_band(points, corner_temperature)
+                             locate_codes(FIRST_BAND, LOCATE_TAIL), "locate")
+    band, fine = lock_band(points, corner_temperature, lines=False)
     for _ in range(BAND_ATTEMPTS):
         tail = tail_codes(band, corner_temperature)
-        low, high = fit_fine(fine)
-        codes = dco_codes(band, low, high, tail)
-        points, more = dco_points(environment, folder, corner_temperature, codes, f"b{band}_f{low}")
+        base = base_code(fine)
+        codes = dco_codes(band, base, tail)
+        points, more = dco_points(environment, folder, corner_temperature, codes, f"b{band}_f{base}")
         cpu += more
         found, fine = lock_band(points, corner_temperature)
-        if found == band and low <= fine <= high:
+        if found == band and abs(fine - base) <= FIT_SPAN:
             break
         band = found
     else:
         raise MeasurementError(f"the lock band or its fine code moved out of the fitted span on each of "
                                f"{BAND_ATTEMPTS} decks at the band's calibrated tail code")
-    print(f"setting: lock band {band} at {corner_temperature:+.0f} C, fit at fine codes {low} and {high}")
+    print(f"setting: lock band {band} at {corner_temperature:+.0f} C, fit about fine code {base}")
     for temperature in TEMPERATURES:
         if temperature != corner_temperature:
-            codes = dco_codes(band, low, high, tail_codes(band, temperature))
-            more_points, more = dco_points(environment, folder, temperature, codes, f"b{band}_f{low}")
+            codes = dco_codes(band, base, tail_codes(band, temperature))
+            more_points, more = dco_points(environment, folder, temperature, codes, f"b{band}_f{base}")
             points += more_points
             cpu += more
-    return fit_dco(points), cpu
+    table = fit_dco(points)
+    for temperature in TEMPERATURES:
+        show_lines(table, band, temperature)
+    return table, cpu
+
+
+def boundary_codes(fine):
+    """Code nearest fine below each kind of step, in the order of BOUNDARIES."""
+    return [min((code for code in range(FINE_CODES - 1) if code % modulo == rest),
+                key=lambda code: abs(code + 0.5 - fine)) for modulo, rest in BOUNDARIES]
+
+
+def show_lines(table, band, temperature):
+    """Each line's weight in mean steps, and the step at each kind of code boundary near the lock code."""
+    fine = table.fine_code(band, F_TARGET, temperature)
+    mean = table.fine_lsb(band, fine, temperature)
+    weights = table.line_weights(temperature)
+    print(f"dco lines at {temperature:+.0f} C: " + " ".join(f"{value:.3f}" for value in weights)
+          + f" mean LSB (fine_seg0 to fine_seg2, one thermometer line), mean LSB {mean / 1e6:.4f} MHz "
+          f"in band {band}")
+    steps = []
+    for code in boundary_codes(fine):
+        step = table.fine_step(band, code, temperature)
+        steps.append(f"{code}->{code + 1} {step / 1e6:.4f} MHz ({step / mean:.3f} LSB)")
+    print(f"dco steps at {temperature:+.0f} C in band {band} about fine {fine:.2f}: " + ", ".join(steps))
 
 
 def measure_pushing(environment, folder, temperature, band, fine, tail):
@@ -647,11 +700,15 @@ def jitter_run(model, locked, noise, dither=True, offsets=None):
 
 
 def at_fraction(blocks, fraction):
-    """The same blocks with the lock code's fraction in the lock band moved, by an offset on 1/f^2."""
+    """The same blocks with the lock code's fraction in the lock band moved, by an offset on 1/f^2.
+
+    The offset is the local step of the lock code, so the code keeps its
+    integer part, whichever lines it toggles.
+    """
     temperature = blocks.temperature
     _, fine = blocks.dco.lock_codes(F_TARGET, temperature)
     coefficients = blocks.dco.coefficients.copy()
-    slope = blocks.dco.terms(temperature)[2]
+    slope = blocks.dco.code_slope(fine, temperature)
     coefficients[0, 0] -= slope * (np.floor(fine) + fraction - fine)
     dco = DcoTable(coefficients, blocks.dco.temperatures, blocks.dco.residual)
     return Blocks(dco, blocks.divider, blocks.tdc, temperature)
@@ -1019,7 +1076,7 @@ def main():
     band, fine = dco.lock_codes(F_TARGET, temperature)
     tail = tail_codes(band, temperature)
     print(f"dco fit: worst error {dco.residual * 1e6:.0f} ppm, lock band {band} at fine {fine:.2f}, "
-          f"{dco.fine_lsb(band, fine, temperature) / 1e6:.3f} MHz a fine LSB, "
+          f"{dco.fine_lsb(band, fine, temperature) / 1e6:.3f} MHz a mean fine LSB, "
           f"{dco.coarse_step(band, fine, temperature) / 1e6:.2f} MHz a band")
     for other in TEMPERATURES:
         print(f"setting: tail code {tail_codes(band, other)} in the lock band {band} at {other:+.0f} C")
@@ -1034,7 +1091,7 @@ def main():
     blocks = Blocks(dco, divider, tdc, temperature)
     gain = dco.fine_lsb(band, fine, temperature) * REFERENCE_PERIOD / (F_TARGET * tdc.step)
     print(f"setting: TDC dither {dither_mode()} (register default), and on in every loop model run, "
-          f"K {gain:.3f} codes a fine LSB")
+          f"K {gain:.3f} codes a mean fine LSB")
 
     # DCO noise in the lock band at its calibrated tail code
     noise, noise_cpu, noise_error = budget_noise(), 0.0, None

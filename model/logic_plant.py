@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model.blocks import (BANDS, DIVIDE, FINE_CODES, TDC_LINES, DcoPoint, DcoTable, Divider,
-                          FitError, Tdc, fit_dco)
+                          FitError, Tdc, fit_uniform_dco)
 from model.loop import CODE_DELAY, F_TARGET, dco_frequency, tdc_word
 from model.sequencer import Inputs
 
@@ -39,7 +39,10 @@ class Setting:
 
 
 def fit_one_temperature(points):
-    """1/f^2 = a + b band + c fine at a single temperature, held at every temperature."""
+    """1/f^2 = a + b band + c fine at a single temperature, held at every temperature.
+
+    Two fine codes can't tell the lines apart, so they weigh 1, 2, 4 and 8.
+    """
     if len(points) < 4:
         raise FitError(f"{len(points)} DCO points, at least 4 needed")
     if len({point.band for point in points}) < 2 or len({point.fine for point in points}) < 2:
@@ -51,10 +54,10 @@ def fit_one_temperature(points):
         raise FitError("the DCO frequency does not fall as a code rises")
     coefficients = np.zeros((3, 3))
     coefficients[:, 0] = solution
-    table = DcoTable(coefficients, (points[0].temperature,), 0.0)
+    table = DcoTable.uniform(coefficients, (points[0].temperature,))
     residual = max(abs(table.frequency(point.band, point.fine, 0.0) / point.frequency - 1)
                    for point in points)
-    return DcoTable(coefficients, (points[0].temperature,), float(residual))
+    return DcoTable.uniform(coefficients, (points[0].temperature,), residual)
 
 
 def load_setting(path):
@@ -87,7 +90,7 @@ def load_setting(path):
         raise FitError(f"{path}: divider, dither or swing figures out of range")
 
     temperatures = sorted({point.temperature for point in points})
-    table = fit_dco(points) if len(temperatures) == 3 else \
+    table = fit_uniform_dco(points) if len(temperatures) == 3 else \
         fit_one_temperature(points) if len(temperatures) == 1 else None
     if table is None:
         raise FitError(f"{path}: DCO points at {len(temperatures)} temperatures, need 1 or 3")
@@ -186,8 +189,7 @@ class Plant:
 def lock_codes(setting, temperature=None, frequency=F_TARGET):
     """Real fine code of frequency in each band that reaches it."""
     temperature = setting.temperature if temperature is None else temperature
-    a, b, c = setting.dco.terms(temperature)
-    fine = {band: (1 / frequency ** 2 - a - b * band) / c for band in range(BANDS)}
+    fine = {band: float(setting.dco.fine_code(band, frequency, temperature)) for band in range(BANDS)}
     return {band: code for band, code in fine.items() if 0 <= code <= FINE_CODES - 1}
 
 

@@ -27,11 +27,19 @@ DCO_SIZE  = 5
 # ---------------------------------------------------------------- one cycle
 
 @njit(cache=False)
+def dco_term(coefficients, row, temperature):
+    return coefficients[row, 0] + temperature * (coefficients[row, 1] + temperature * coefficients[row, 2])
+
+
+@njit(cache=False)
 def dco_frequency(coefficients, band, fine, temperature):
-    a = coefficients[0, 0] + temperature * (coefficients[0, 1] + temperature * coefficients[0, 2])
-    b = coefficients[1, 0] + temperature * (coefficients[1, 1] + temperature * coefficients[1, 2])
-    c = coefficients[2, 0] + temperature * (coefficients[2, 1] + temperature * coefficients[2, 2])
-    return 1.0 / np.sqrt(a + b * band + c * fine)
+    """blocks.DcoTable at an integer fine code: rows a, b, then c0 to c3 of the fine lines."""
+    bank = (dco_term(coefficients, 2, temperature) * (fine & 1)
+            + dco_term(coefficients, 3, temperature) * ((fine >> 1) & 1)
+            + dco_term(coefficients, 4, temperature) * ((fine >> 2) & 1)
+            + dco_term(coefficients, 5, temperature) * (fine >> 3))
+    return 1.0 / np.sqrt(dco_term(coefficients, 0, temperature) + dco_term(coefficients, 1, temperature) * band
+                         + bank)
 
 
 @njit(cache=False)

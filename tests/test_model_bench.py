@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_model_bench.py -- deck helpers and readings of the model bench
 # ----------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,7 @@ import pytest
 
 from benches import model as bench
 from measure.waveform import MeasurementError
-from model.blocks import Blocks, DcoPoint, Divider, PhaseNoise, Tdc
+from model.blocks import Blocks, DcoPoint, Divider, PhaseNoise, Tdc, fit_dco, fit_lines
 from model.logic_plant import load_setting
 
 
@@ -28,22 +29,65 @@ def test_header_without_one_temperature_raises(tmp_path, text):
         bench.header({"SIGNOFF_HEADER": str(source)}, tmp_path, 125.0)
 
 
-def test_dco_codes_put_the_high_fine_code_after_the_lock_band():
-    assert bench.dco_codes(13, 19, 27, 11) == [(11, 19, 11), (12, 19, 11), (13, 19, 11), (13, 27, 11),
-                                               (14, 19, 11), (15, 19, 11)]
-    assert bench.dco_codes(0, 16, 48, 9) == [(0, 16, 9), (0, 48, 9), (1, 16, 9), (2, 16, 9)]
+# Lines 0 to 2 and one thermometer line, in units of line 0
+LINES = np.array([1.0, 2.31, 4.91, 10.30])
 
 
-@pytest.mark.parametrize("fine, codes", [(23.4, (19, 27)), (22.6, (19, 27)), (1.2, (0, 8)), (62.0, (55, 63))])
-def test_fit_spans_the_lock_code_inside_the_bank(fine, codes):
-    assert bench.fit_fine(fine) == codes
+def tank(band, fine, lines=LINES, offset=9.0e-20):
+    on = np.array([fine % 2, fine // 2 % 2, fine // 4 % 2, fine // 8])
+    return 1 / np.sqrt(offset + 1.1e-21 * band + 5e-23 * np.asarray(lines) @ on)
 
 
-def test_lock_band_and_fit_follow_the_calibrated_tail_code(tmp_path, monkeypatch):
+def test_dco_codes_toggle_each_line_after_the_lock_band():
+    assert bench.dco_codes(13, 23, 11) == [(11, 23, 11), (12, 23, 11), (13, 23, 11), (13, 22, 11), (13, 21, 11),
+                                           (13, 19, 11), (13, 31, 11), (14, 23, 11), (15, 23, 11)]
+    assert bench.dco_codes(0, 60, 9) == [(0, 60, 9), (0, 61, 9), (0, 62, 9), (0, 56, 9), (0, 52, 9),
+                                         (1, 60, 9), (2, 60, 9)]
+    assert bench.locate_codes(13, 12) == [(11, 16, 12), (12, 16, 12), (13, 16, 12), (13, 48, 12),
+                                          (14, 16, 12), (15, 16, 12)]
+
+
+@pytest.mark.parametrize("band, base", [(13, 23), (0, 0), (31, 63), (5, 7), (5, 8), (20, 56)])
+def test_each_deck_resolves_every_line(band, base):
+    codes = bench.dco_codes(band, base, 12)
+    assert len(codes) <= 9
+    row = fit_lines([DcoPoint(27.0, value, fine, tank(value, fine)) for value, fine, _ in codes])
+    assert row[2:] == pytest.approx(5e-23 * LINES, rel=1e-8)
+
+
+@pytest.mark.parametrize("fine, base", [(23.4, 23), (22.6, 23), (-0.3, 0), (63.4, 63)])
+def test_base_code_is_the_lock_code_inside_the_bank(fine, base):
+    assert bench.base_code(fine) == base
+
+
+@pytest.mark.parametrize("fine, codes", [(23.2, [22, 21, 19, 23]), (8.9, [8, 9, 11, 7]), (0.1, [0, 1, 3, 7]),
+                                         (62.8, [62, 61, 59, 55])])
+def test_boundary_codes_are_the_nearest_of_each_kind(fine, codes):
+    assert bench.boundary_codes(fine) == codes
+
+
+def test_lines_print_in_mean_steps(capsys):
+    points = [DcoPoint(t, band, fine, tank(band, fine, offset=9.0e-20 * (1 + 1e-4 * t)))
+              for t in (-40.0, 27.0, 125.0) for band, fine, _ in bench.dco_codes(5, 23, 12)]
+    table = fit_dco(points)
+    band, fine = table.lock_codes(bench.F_TARGET, 27.0)
+    bench.show_lines(table, band, 27.0)
+    lines, steps = capsys.readouterr().out.splitlines()
+    weights = LINES / ((LINES[:3].sum() + 7 * LINES[3]) / 63)
+    assert lines.startswith("dco lines at +27 C: " + " ".join(f"{value:.3f}" for value in weights) + " mean LSB")
+    mean = table.fine_lsb(band, fine, 27.0)
+    printed = [float(value) for value in re.findall(r"\(([0-9.]+) LSB\)", steps)]
+    kinds = [weights[0], weights[1] - weights[0], weights[2] - weights[1] - weights[0],
+             weights[3] - weights[:3].sum()]
+    assert printed == pytest.approx(kinds, rel=0.02)
+    assert printed[3] / printed[0] > 2
+
+
+def test_lock_band_and_fit_follow_the_calibrated_tail_code(tmp_path, monkeypatch, capsys):
     # Each tail code above 8 raises the target's fine code by 5, 22 fine codes
     # a band. At the locating code 12 band 13 holds the target at fine 51, so
     # the lock band is 14 at fine 29; its own code 13 moves that to fine 34,
-    # outside the first span of 25 to 33, so the span is taken again about 34.
+    # more than 4 codes from the first base code 29, so the deck is run again about 34.
     assert bench.LOCATE_TAIL == 12
     coarse, slope = 1.1e-21, 5e-23
     offset = 1 / bench.F_TARGET ** 2 - 13 * coarse - 31 * slope
@@ -66,10 +110,13 @@ def test_lock_band_and_fit_follow_the_calibrated_tail_code(tmp_path, monkeypatch
     assert {band for band, _ in asked} == {14}
     assert [codes[0][2] for _, codes in decks] == [12, 13, 13, 10, 15]
     assert [temperature for temperature, _ in decks] == [27.0, 27.0, 27.0, -40.0, 125.0]
-    assert [(codes[2][1], codes[3][1]) for _, codes in decks[1:]] == [(25, 33)] + [(30, 38)] * 3
+    assert decks[0][1] == bench.locate_codes(13, 12)
+    assert [codes for _, codes in decks[1:]] == [bench.dco_codes(14, 29, 13), bench.dco_codes(14, 34, 13),
+                                                 bench.dco_codes(14, 34, 10), bench.dco_codes(14, 34, 15)]
     band, fine = dco.lock_codes(bench.F_TARGET, 27.0)
     assert band == 14 and fine == pytest.approx(34.0, abs=1e-6)
     assert cpu == 10.0
+    assert "dco lines at +27 C: 1.000 2.000 4.000 8.000 mean LSB" in capsys.readouterr().out
 
 
 def test_code_lines_follow_the_bank_decode():
@@ -104,12 +151,23 @@ def test_lock_band_from_one_temperature():
     points = [DcoPoint(27.0, band, fine, 1 / np.sqrt(9.0e-20 + 1.1e-21 * band + 5e-23 * fine))
               for band, fine in ((4, 16), (5, 16), (5, 48), (6, 16))]
     target = (1 / bench.F_TARGET ** 2 - 9.0e-20 - 5e-23 * 31.5) / 1.1e-21
-    band, fine = bench.lock_band(points, 27.0)
+    band, fine = bench.lock_band(points, 27.0, lines=False)
     assert band == int(round(target))
     assert 1 / np.sqrt(9.0e-20 + 1.1e-21 * band + 5e-23 * fine) == pytest.approx(bench.F_TARGET)
     rising = [DcoPoint(p.temperature, p.band, p.fine, 1e20 / p.frequency) for p in points]
     with pytest.raises(MeasurementError, match="fall"):
-        bench.lock_band(rising, 27.0)
+        bench.lock_band(rising, 27.0, lines=False)
+    with pytest.raises(MeasurementError, match="resolve"):
+        bench.lock_band(points, 27.0)
+
+
+def test_lock_band_follows_each_line():
+    points = [DcoPoint(27.0, band, fine, tank(band, fine)) for band, fine, _ in bench.dco_codes(5, 23, 12)]
+    band, fine = bench.lock_band(points, 27.0)
+    assert tank(band, int(np.floor(fine))) >= bench.F_TARGET > tank(band, int(np.floor(fine)) + 1)
+    uniform = bench.lock_band([DcoPoint(27.0, value, code, tank(value, code))
+                               for value, code, _ in bench.locate_codes(5, 12)], 27.0, lines=False)
+    assert uniform[0] == band and abs(uniform[1] - fine) > 0.05
 
 
 def test_sources_need_a_clear_error_response():
@@ -151,16 +209,17 @@ def test_ref_path_delays_read_each_sampled_edge():
 
 
 def test_fraction_moves_the_lock_code_and_nothing_else():
-    from model.blocks import Blocks, Divider, Tdc, fit_dco
-    points = [DcoPoint(t, band, fine, 1 / np.sqrt(9.0e-20 * (1 + 1e-4 * t) + 1.1e-21 * band + 5e-23 * fine))
-              for t in (-40.0, 27.0, 125.0) for band, fine in ((4, 16), (5, 16), (5, 48), (6, 16))]
+    points = [DcoPoint(t, band, fine, tank(band, fine, offset=9.0e-20 * (1 + 1e-4 * t)))
+              for t in (-40.0, 27.0, 125.0) for band, fine, _ in bench.dco_codes(5, 23, 12)]
     blocks = Blocks(fit_dco(points), Divider(1e-8, 7e-10), Tdc(np.arange(8) * 1e-11, 2e-12), 125.0)
     band, fine = blocks.dco.lock_codes(bench.F_TARGET, 125.0)
     for fraction in (0.1, 0.9):
         moved = bench.at_fraction(blocks, fraction)
-        assert moved.dco.fine_code(band, bench.F_TARGET, 125.0) == pytest.approx(np.floor(fine) + fraction)
+        assert moved.dco.fine_code(band, bench.F_TARGET, 125.0) == pytest.approx(np.floor(fine) + fraction,
+                                                                                abs=1e-9)
         assert moved.dco.fine_lsb(band, fine, 125.0) == pytest.approx(blocks.dco.fine_lsb(band, fine, 125.0),
                                                                      rel=1e-3)
+        assert moved.dco.line_weights(125.0) == pytest.approx(blocks.dco.line_weights(125.0), rel=1e-12)
 
 
 # ---------------------------------------------------------------- tail pushing

@@ -7,7 +7,7 @@ import pytest
 from model import controller as ctrl
 from model.blocks import Blocks, DcoTable, Divider, PhaseNoise, Tdc, budget_noise
 from model.controller import Gains
-from model.loop import (CODE_DELAY, REFERENCE_PERIOD, LoopModel, phase_noise_cycles,
+from model.loop import (CODE_DELAY, REFERENCE_PERIOD, LoopModel, dco_frequency, phase_noise_cycles,
                         reference_tone, run_from_codes)
 
 F0 = 3.2e9
@@ -20,7 +20,22 @@ def linear_table(lock_fine=32.0):
     c = 2 * LSB / F0 ** 3
     a = 1 / F0 ** 2 - c * lock_fine
     coefficients = np.array([[a, 0, 0], [1e-30, 0, 0], [c, 0, 0]])
-    return DcoTable(coefficients, (-40.0, 27.0, 125.0), 0.0)
+    return DcoTable.uniform(coefficients, (-40.0, 27.0, 125.0))
+
+
+def test_kernel_and_table_agree_at_every_code():
+    # Lines 0 to 2 and the thermometer lines weigh 1 : 2.31 : 4.91 : 10.30, each drifting with temperature
+    coefficients = np.array([[9.6e-20, 1.9e-23, 1e-27], [1.2e-21, 1e-25, 0], [5.3e-23, 0, 0],
+                             [1.22e-22, 1e-26, 0], [2.60e-22, 5e-26, 0], [5.46e-22, 1.6e-25, 2e-29]])
+    table = DcoTable(coefficients, (-40.0, 27.0, 125.0), 0.0)
+    packed = table.packed()
+    for temperature in (-40.0, 27.0, 61.5, 125.0):
+        for band in (0, 13, 31):
+            for fine in range(64):
+                assert dco_frequency(packed, band, fine, temperature) == pytest.approx(
+                    table.frequency(band, fine, temperature), rel=1e-14)
+    step = [dco_frequency(packed, 13, code, 0.0) - dco_frequency(packed, 13, code + 1, 0.0) for code in (6, 7)]
+    assert step[1] / step[0] == pytest.approx((5.46 - 2.60 - 1.22 - 0.53) / 0.53, rel=0.01)
 
 
 def model(lock_fine=32.0, latency=0.7e-9, dither_step=STEP / 4):
