@@ -12,16 +12,17 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.model import (NotSettled, bandwidth_and_peaking, count_drops, first_rise,
-                           integrated_jitter, integrated_rms, log_interpolate, settle_cycles, spectrum,
-                           spread, tone_response, worst_case)
+from measure.model import (NotSettled, bandwidth_and_peaking, count_drops, first_rise, fit_loop_gain,
+                           integrated_jitter, integrated_rms, linear_bandwidth_and_peaking, log_interpolate,
+                           loop_limits, loop_worst, settle_cycles, spectrum, spread, step_from_square,
+                           tone_response, worst_case)
 from measure.tdc import OUTPUTS as TDC_OUTPUTS, cycle_codes, thresholds as tdc_thresholds
 from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
 from model.blocks import (Blocks, DcoPoint, DcoTable, Divider, FitError, PhaseNoise, Tdc, budget_noise,
                           fit_dco, fit_thresholds)
 from model import drift
 from model.controller import LFSR_SEED, LOCK, Gains, lfsr_next
-from model.loop import (F_TARGET, REFERENCE_PERIOD, LoopModel, phase_noise_cycles,
+from model.loop import (CODE_DELAY, F_TARGET, REFERENCE_PERIOD, LoopModel, phase_noise_cycles,
                         reference_tone)
 from model.sequence_runs import (STANDBY_CYCLES, SequenceError, cold_start, locked_and_measured,
                                  measure_limit, preset_start, ramp, ramp_temperatures, reseeded, resume)
@@ -105,6 +106,15 @@ RAMP_STARTS    = (-40.0, 125.0)
 # measurement, the settling in the loaded gains and a resume.
 TWIN_CYCLES    = 1 << (COLD_LIMIT + measure_limit() + SETTLE_GAINS + STANDBY_CYCLES
                        + RESUME_CYCLES - 1).bit_length()
+
+# ---------------------------------------------------------------- temperature moves in lock
+# The die moves at the ramp's rate, 165 C in 10 ms.
+MOVE_RATE      = (TEMPERATURES[-1] - TEMPERATURES[0]) / RAMP_CYCLES
+PATH_GRID      = 1.0           # C between the lock codes that bracket each stop
+BISECTIONS     = 50
+SCREEN_STEP    = 2.0           # reference phase step, TDC steps
+SCREEN_HALF    = 256           # cycles after each step up and each step down
+SCREEN_PERIODS = 128
 
 
 # ---------------------------------------------------------------- decks
@@ -750,6 +760,157 @@ def plot(path, grid, curves, corner, jitter, source):
     plt.close(figure)
 
 
+# ---------------------------------------------------------------- temperature moves in lock
+
+def lock_code(dco, band, temperature):
+    return float(dco.fine_code(band, F_TARGET, temperature))
+
+
+def level_temperature(dco, band, level, start, stop):
+    """Temperature between start and stop at which the lock code in band equals level, by bisection."""
+    offset = lock_code(dco, band, start) - level
+    if offset * (lock_code(dco, band, stop) - level) > 0:
+        raise MeasurementError(f"the lock code does not pass {level:g} between {start:+.2f} and {stop:+.2f} C")
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (start + stop)
+        here = lock_code(dco, band, middle) - level
+        if here == 0:
+            return float(middle)
+        if (here > 0) == (offset > 0):
+            start, offset = middle, here
+        else:
+            stop = middle
+    return float(0.5 * (start + stop))
+
+
+def move_path(dco, band, start, end, window):
+    """Stops at the lock codes k + 0.5 met from start toward end (C), and the end of the move.
+
+    The move ends where the lock code reaches fine_low or fine_high (window),
+    beyond which drift tracking swaps the band, or at end. Returns the stops
+    as (temperature, code) in their order and the end as (temperature, code,
+    reason).
+    """
+    low, high = window
+    if not low < lock_code(dco, band, start) < high:
+        raise MeasurementError(f"the lock code {lock_code(dco, band, start):.2f} at {start:+.0f} C lies outside "
+                               f"the tracking window {low} to {high}")
+    levels = [code + 0.5 for code in range(low, high)] + [low, high]
+    grid = np.linspace(start, end, max(1, math.ceil(abs(end - start) / PATH_GRID)) + 1)
+    stops = []
+    for before, after in zip(grid[:-1], grid[1:]):
+        first, last = lock_code(dco, band, before), lock_code(dco, band, after)
+        if last >= first:
+            crossed = sorted(level for level in levels if first < level <= last)
+        else:
+            crossed = sorted((level for level in levels if last <= level < first), reverse=True)
+        for level in crossed:
+            temperature = level_temperature(dco, band, level, before, after)
+            if level in window:
+                return stops, (temperature, level, "tracking window's edge")
+            stops.append((temperature, level))
+    return stops, (float(end), lock_code(dco, band, end), "end of the temperature range")
+
+
+def held_model(model, gains, temperature):
+    """The loop model in the measured gains with its temperature held at temperature."""
+    return LoopModel(dataclasses.replace(model.blocks, temperature=temperature), gains, measured=True)
+
+
+def move(model, state, start, stop, noise, seed):
+    """Step state from start to stop (C) at MOVE_RATE. Returns the lock flag of each cycle."""
+    cycles = max(1, math.ceil(abs(stop - start) / MOVE_RATE))
+    temperatures = np.linspace(start, stop, cycles + 1)[1:]
+    return model.step(state, cycles, temperatures=temperatures,
+                      noise=phase_noise_cycles(noise, cycles, seed)).lock
+
+
+def screen(model, gains, state, band, code, noise, seed):
+    """Loop gain over its nominal, bandwidth (Hz) and peaking (dB) of the held loop, screened.
+
+    The screen steps the reference phase up by SCREEN_STEP TDC steps and
+    back down again, SCREEN_PERIODS times, averages the output phase over
+    the steps and fits the linear model of the falling-edge core in the
+    loaded Kp and Ki, with the loop gain free. Its figures are those of the
+    fitted linear model and only choose where the full tone sweeps run.
+    Returns the lock flags of the screen's cycles too.
+    """
+    blocks = model.blocks
+    step = SCREEN_STEP * blocks.tdc.step
+    drive = np.tile(np.concatenate([np.full(SCREEN_HALF, step), np.zeros(SCREEN_HALF)]), SCREEN_PERIODS)
+    run = state.copy()
+    ref = (run.cycle + np.arange(len(drive) + 1)) * REFERENCE_PERIOD + np.append(drive, step)
+    trace = model.step(run, len(drive), noise=phase_noise_cycles(noise, len(drive), seed), ref_times=ref)
+    response = step_from_square(trace.errors + drive, step, SCREEN_HALF)
+
+    kp, ki = gains.kp_num / 64, 2.0 ** -gains.ki_shift
+    share = (REFERENCE_PERIOD / 2 + CODE_DELAY + blocks.divider.latency) / REFERENCE_PERIOD
+    nominal = (blocks.dco.fine_lsb(band, math.floor(code), blocks.temperature) * REFERENCE_PERIOD
+               / (F_TARGET * blocks.tdc.step))
+    gain = fit_loop_gain(response, nominal, kp, ki, share)
+    bandwidth, peaking = linear_bandwidth_and_peaking(gain, kp, ki, share, REFERENCE_PERIOD)
+    return gain / nominal, bandwidth, peaking, trace.lock
+
+
+def temperature_moves(model, gains, locked, band, code, noise):
+    """Bandwidth and peaking after the die moves in lock from the corner's temperature toward each end.
+
+    The loop stops at every lock code k + 0.5 on its way, so that every kind
+    of fine code boundary is visited, and is screened there. The full tone
+    sweep runs at the stops that screen with the highest and the lowest
+    bandwidth and the highest peaking. Returns their (bandwidth MHz,
+    peaking dB) by stop.
+    """
+    blocks = model.blocks
+    parameters = Parameters()
+    window = (parameters.fine_low, parameters.fine_high)
+    start = blocks.temperature
+    factor, bandwidth, peaking, flags = screen(model, gains, locked, band, code, noise, SEED + 1000)
+    print(f"move: lock point {start:+.2f} C, code {code:.2f}: screened loop gain x{factor:.3f}, "
+          f"{bandwidth / 1e6:.3f} MHz, {peaking:.2f} dB, lock {'held' if np.all(flags) else 'dropped'}")
+
+    stops = []
+    for index, end in enumerate(value for value in (TEMPERATURES[0], TEMPERATURES[-1]) if value != start):
+        path, (last, last_code, reason) = move_path(blocks.dco, band, start, end, window)
+        print(f"move toward {end:+.0f} C: {len(path)} stops, the lock code reaches {last_code:.2f} at "
+              f"{last:+.2f} C ({reason}), {MOVE_RATE / REFERENCE_PERIOD / 1e3:.1f} C a ms")
+        state, here, total = locked.copy(), start, 0
+        for number, (temperature, level) in enumerate(path):
+            before = int(state.controller[LOCK])
+            moved = move(model, state, here, temperature, noise, [SEED + 1020 + index, number])
+            held = held_model(model, gains, temperature)
+            settled = held.step(state, SETTLE_CYCLES,
+                                noise=phase_noise_cycles(noise, SETTLE_CYCLES, [SEED + 1040 + index, number])).lock
+            factor, bandwidth, peaking, flags = screen(held, gains, state, band, level, noise,
+                                                       [SEED + 1060 + index, number])
+            drops = count_drops(np.concatenate([[before], moved, settled]))
+            print(f"move stop {temperature:+8.3f} C, code {level:4.1f}: screened loop gain x{factor:.3f}, "
+                  f"{bandwidth / 1e6:.3f} MHz, {peaking:.2f} dB; {drops} lock drops on the way"
+                  + ("" if np.all(flags) else ", lock dropped while screened"))
+            if not (settled[-1] and np.all(flags)):
+                raise MeasurementError(f"the loop is not locked at {temperature:+.2f} C, code {level:.1f}")
+            stops.append((temperature, level, held, state.copy(), bandwidth, peaking))
+            here, total = temperature, total + drops
+        print(f"move toward {end:+.0f} C: {total} lock drops in all")
+    if not stops:
+        print("move: no stop, the lock point's figures stand alone")
+        return {}
+
+    # Full tone sweeps where the screen reads widest, narrowest and most peaked
+    chosen = {max(range(len(stops)), key=lambda number: stops[number][4]),
+              min(range(len(stops)), key=lambda number: stops[number][4]),
+              max(range(len(stops)), key=lambda number: stops[number][5])}
+    results = {}
+    for number in sorted(chosen):
+        temperature, level, held, state, screened_bandwidth, screened_peaking = stops[number]
+        bandwidth, peaking = bandwidth_and_peaking(*tone_sweep(held, state, noise, show=False)[:2])
+        case = f"{temperature:+.2f} C, code {level:.1f}"
+        results[case] = (bandwidth / 1e6, peaking)
+        print(f"move full sweep at {case}: {bandwidth / 1e6:.3f} MHz, {peaking:.2f} dB "
+              f"(screened {screened_bandwidth / 1e6:.3f} MHz, {screened_peaking:.2f} dB)")
+    return results
+
+
 # ---------------------------------------------------------------- cold start, resume and ramp
 
 def dither_mode():
@@ -1072,8 +1233,24 @@ def main():
         locked = locked_state(model, band, fine, noise)
         frequencies, responses, spreads = tone_sweep(model, locked, noise)
         bandwidth, peaking = bandwidth_and_peaking(frequencies, responses)
-        emit("bandwidth_mhz", bandwidth / 1e6)
-        emit("peaking_db", peaking)
+        print(f"lock point {temperature:+.0f} C, code {fine:.2f}: {bandwidth / 1e6:.3f} MHz, {peaking:.2f} dB")
+
+        # Bandwidth and peaking after the die's temperature moves in lock
+        # Each row takes the worst of the lock point and the full sweeps after
+        # the move, never of the screen.
+        moving = time.process_time()
+        try:
+            cases = {"lock point": (bandwidth / 1e6, peaking),
+                     **temperature_moves(model, gains, locked, band, fine, noise)}
+            (narrow, worst_bandwidth), (peaked, worst_peaking) = loop_worst(cases, loop_limits())
+            print(f"bandwidth: {worst_bandwidth:.3f} MHz at {narrow}, least margin of {len(cases)} full sweeps")
+            print(f"peaking: {worst_peaking:.2f} dB at {peaked}, highest of {len(cases)} full sweeps")
+            emit("bandwidth_mhz", worst_bandwidth)
+            emit("peaking_db", worst_peaking)
+        except MeasurementError as error:
+            sequence_errors.append(f"temperature move: {error}")
+            print(f"model: temperature move: {error}", file=sys.stderr)
+        print(f"move: {time.process_time() - moving:.1f} CPU-s")
         if loaded is not None:
             spread_bandwidths(blocks, band, fine, noise, loaded)
         if environment.get(TDC_DRAWS):

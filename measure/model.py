@@ -14,6 +14,11 @@ from measure.waveform import MeasurementError
 NOISE_BINS   = (2, 3, 4, 5, 6)    # bins either side that estimate the noise under a tone
 LEAST_TONE   = 0.1                # drive tone amplitude over its rms that counts as a tone
 SIGN_LIMIT   = 45.0               # degrees off zero of the lowest tone
+FIT_SPAN     = 8.0                # loop gain searched from nominal / FIT_SPAN to nominal * FIT_SPAN
+FIT_POINTS   = 61
+FIT_ROUNDS   = 30                 # golden-section rounds about the best grid point
+FIT_MISFIT   = 0.1                # rms misfit of a unit step response that still counts as a fit
+LINEAR_GRID  = np.geomspace(1e-4, 0.49, 600)   # of the reference frequency
 LIMITS       = Path(__file__).resolve().parents[1] / "signoff" / "foscholder.limits.toml"
 TITLE        = "Loop bandwidth at ff over the TDC mismatch draws"
 DRAW_LINE    = re.compile(r"tdc draw (\S+): step ([\d.]+) ps, INL ([\d.]+) LSB, zero ([-\d.]+) ps, "
@@ -111,6 +116,115 @@ def bandwidth_and_peaking(frequencies, responses):
     bandwidth = float(np.exp(logs[0] + share * (logs[1] - logs[0])))
     peaking = float(max(0.0, np.max(gain_db)))
     return bandwidth, peaking
+
+
+# ---------------------------------------------------------------- linear loop
+
+def linear_transfer(frequencies, gain, kp, ki, share, period):
+    """Closed-loop transfer of the linearised falling-edge loop at frequencies (Hz).
+
+    Phases are in TDC steps. The core sets code n from the TDC error of edge
+    n - 1, with Kp and Ki in fine codes a TDC step. Edge n + 1 sees code n over
+    (1 - share) of the cycle and code n - 1 over share, and gain is the TDC
+    steps that one fine code moves the feedback edge in a cycle.
+    """
+    inverse = np.exp(-2j * np.pi * np.asarray(frequencies, dtype=float) * period)
+    core = inverse * (kp + ki / (1 - inverse))
+    open_loop = gain * (share * inverse + 1 - share) * inverse / (1 - inverse) * core
+    return open_loop / (1 + open_loop)
+
+
+def linear_stable(gain, kp, ki, share):
+    """Whether every pole of the closed linear loop lies inside the unit circle."""
+    # z^2 (z - 1)^2 + gain ((1 - share) z + share) ((kp + ki) z - kp) = 0
+    feedback = gain * np.polymul([1 - share, share], [kp + ki, -kp])
+    poles = np.roots(np.polyadd([1.0, -2.0, 1.0, 0.0, 0.0], feedback))
+    return bool(np.all(np.abs(poles) < 1))
+
+
+def linear_bandwidth_and_peaking(gain, kp, ki, share, period):
+    """Bandwidth (Hz) and peaking (dB) of the linearised loop, read as from a dense tone sweep."""
+    if not linear_stable(gain, kp, ki, share):
+        raise MeasurementError(f"the linear loop is unstable at a loop gain of {gain:.4g}")
+    frequencies = LINEAR_GRID / period
+    return bandwidth_and_peaking(frequencies, linear_transfer(frequencies, gain, kp, ki, share, period))
+
+
+def step_from_square(response, amplitude, half):
+    """Unit step response from a square reference phase drive, averaged over its steps up and down.
+
+    The drive steps up by amplitude at cycle 0 and back down at half, with a
+    period of 2 half over the whole record. Offsets and even-order errors
+    cancel between the two steps.
+    """
+    response = _series("response", response)
+    if half < 2 or len(response) % (2 * half) or not (math.isfinite(amplitude) and amplitude > 0):
+        raise MeasurementError(f"{len(response)} samples do not hold whole periods of 2 x {half} cycles "
+                               f"of a positive step {amplitude}")
+    folded = response.reshape(-1, 2 * half).mean(axis=0)
+    return ((folded[:half] - folded[half:]) / amplitude + 1) / 2
+
+
+def linear_square_step(gain, kp, ki, share, half):
+    """Unit step response that step_from_square reads from the stable linear loop under its square drive.
+
+    The steps follow each other every half cycles, so the integral path's
+    slow tail of one step still lies under the next. The periodic response
+    is built from the drive's harmonics through the loop's transfer.
+    """
+    drive = np.concatenate([np.ones(half), np.zeros(half)])
+    harmonics = np.fft.rfftfreq(2 * half)
+    transfer = np.ones(len(harmonics), dtype=complex)
+    transfer[1:] = linear_transfer(harmonics[1:], gain, kp, ki, share, 1.0)
+    return step_from_square(np.fft.irfft(np.fft.rfft(drive) * transfer, 2 * half), 1.0, half)
+
+
+def fit_loop_gain(step, nominal, kp, ki, share):
+    """Loop gain at which the linear loop fits step, a unit step response read by step_from_square.
+
+    A log grid about nominal is searched first by least squares, then the
+    best point by golden section. A best fit at either end of the grid, or
+    one that misses step by more than FIT_MISFIT rms, fails.
+    """
+    step = _series("step response", step)
+    for name, value in (("nominal gain", nominal), ("Kp", kp), ("Ki", ki)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasurementError(f"{name} {value} is not finite and positive")
+    if not 0 <= share <= 1:
+        raise MeasurementError(f"code share {share} lies outside 0 to 1")
+
+    def misfit(logarithm):
+        gain = math.exp(logarithm)
+        if not linear_stable(gain, kp, ki, share):
+            return math.inf
+        return float(np.sum((linear_square_step(gain, kp, ki, share, len(step)) - step) ** 2))
+
+    grid = np.linspace(math.log(nominal / FIT_SPAN), math.log(nominal * FIT_SPAN), FIT_POINTS)
+    costs = np.array([misfit(value) for value in grid])
+    best = int(np.argmin(costs))
+    if not math.isfinite(costs[best]) or best in (0, len(grid) - 1):
+        raise MeasurementError(f"the step response fits no loop gain within {FIT_SPAN:g} times {nominal:.4g}")
+
+    # Golden section
+    low, high = grid[best - 1], grid[best + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    left, right = high - ratio * (high - low), low + ratio * (high - low)
+    left_cost, right_cost = misfit(left), misfit(right)
+    for _ in range(FIT_ROUNDS):
+        if left_cost < right_cost:
+            high, right, right_cost = right, left, left_cost
+            left = high - ratio * (high - low)
+            left_cost = misfit(left)
+        else:
+            low, left, left_cost = left, right, right_cost
+            right = low + ratio * (high - low)
+            right_cost = misfit(right)
+    gain = math.exp((low + high) / 2)
+    rms = math.sqrt(misfit(math.log(gain)) / len(step))
+    if rms > FIT_MISFIT:
+        raise MeasurementError(f"the linear loop at its best gain {gain:.4g} misses the step response by "
+                               f"{rms:.3f} rms")
+    return gain
 
 
 # ---------------------------------------------------------------- noise
@@ -238,6 +352,31 @@ def worst_case(results):
         raise MeasurementError("a case's figure is not finite")
     case = max(values, key=values.get)
     return case, values[case]
+
+
+def loop_worst(cases, limits):
+    """Worst bandwidth and worst peaking over cases, a mapping of case to (bandwidth MHz, peaking dB).
+
+    The bandwidth is the one with the least margin to either limit of
+    limits (low MHz, high MHz, peaking dB), and the peaking the highest.
+    Returns (case, bandwidth) and (case, peaking).
+    """
+    if not cases:
+        raise MeasurementError("no case to take the worst bandwidth and peaking of")
+    low, high, _ = limits
+    figures = {}
+    for case, pair in cases.items():
+        try:
+            bandwidth, peaking = (float(value) for value in pair)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"{case}: {pair!r} is not a bandwidth and a peaking") from None
+        if not (math.isfinite(bandwidth) and math.isfinite(peaking)):
+            raise MeasurementError(f"{case}: bandwidth {bandwidth} or peaking {peaking} is not finite")
+        figures[case] = (bandwidth, peaking)
+    margins = {case: min(bandwidth - low, high - bandwidth) for case, (bandwidth, _) in figures.items()}
+    narrow = min(margins, key=margins.get)
+    peaked = max(figures, key=lambda case: figures[case][1])
+    return (narrow, figures[narrow][0]), (peaked, figures[peaked][1])
 
 
 # ---------------------------------------------------------------- TDC mismatch record

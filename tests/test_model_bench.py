@@ -2,6 +2,7 @@
 # test_model_bench.py -- deck helpers and readings of the model bench
 # ----------------------------------------------------------------------------
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -450,3 +451,96 @@ def test_measuring_jitter_runs_the_default_gains_on_the_measurements_offsets(mon
         assert len(offsets) == bench.JITTER_CYCLES
         assert np.array_equal(offsets[:len(sequence)], sequence)
         assert np.array_equal(offsets[len(sequence):2 * len(sequence)], sequence)
+
+
+# ---------------------------------------------------------------- temperature moves
+
+def tt_blocks():
+    setting = load_setting(Path(__file__).resolve().parent / "cases" / "logic_corner_tt.toml")
+    return Blocks(setting.dco, setting.divider, setting.tdc, 27.0)
+
+
+@pytest.mark.parametrize("end, window, reason", [
+    (-40.0, (12, 52), "end of the temperature range"),      # code 23.2 at 27 C, 31.0 at -40 C
+    (125.0, (12, 52), "tracking window's edge"),            # 10.3 at 125 C
+    (-40.0, (12, 27), "tracking window's edge"),
+])
+def test_move_stops_at_each_half_code_until_the_window_or_the_range_ends(end, window, reason):
+    dco = tt_blocks().dco
+    start = dco.fine_code(13, bench.F_TARGET, 27.0)
+    stops, (last, code, why) = bench.move_path(dco, 13, 27.0, end, window)
+    temperatures = [temperature for temperature, _ in stops] + [last]
+    codes = [level for _, level in stops]
+    assert why == reason
+    assert np.all(np.diff(temperatures) * np.sign(end - 27.0) > 0)
+    assert codes[0] == (np.floor(start) + 0.5 if end < 27.0 else np.floor(start) - 0.5)
+    assert np.all(np.abs(np.diff(codes)) == 1)
+    for temperature, level in stops:
+        assert dco.fine_code(13, bench.F_TARGET, temperature) == pytest.approx(level, abs=1e-9)
+    if why == "end of the temperature range":
+        assert last == end and window[0] < code < window[1] and abs(code - codes[-1]) < 1
+    else:
+        assert code in window and abs(code - codes[-1]) == 0.5
+        assert dco.fine_code(13, bench.F_TARGET, last) == pytest.approx(code, abs=1e-9)
+
+
+def test_move_from_outside_the_window_raises():
+    with pytest.raises(MeasurementError, match="tracking window"):
+        bench.move_path(tt_blocks().dco, 13, 27.0, 125.0, (24, 52))
+
+
+def test_screen_reads_the_loop_gain_of_the_model_loop():
+    blocks = tt_blocks()
+    gains = bench.dataclasses.replace(bench.GAINS, kp_num=21, ki_shift=9)
+    model = bench.LoopModel(blocks, gains, measured=True)
+    fine = blocks.dco.fine_code(13, bench.F_TARGET, 27.0)
+    noise = PhaseNoise(1e3, 0.0, "test")
+    locked = bench.locked_state(model, 13, fine, noise, quiet=True)
+    factor, bandwidth, peaking, flags = bench.screen(model, gains, locked, 13, fine, noise, 5)
+    assert factor == pytest.approx(1.0, abs=0.05) and np.all(flags == 1)
+    nominal = blocks.dco.fine_lsb(13, 23, 27.0) * bench.REFERENCE_PERIOD / (bench.F_TARGET * blocks.tdc.step)
+    share = (bench.REFERENCE_PERIOD / 2 + bench.CODE_DELAY + blocks.divider.latency) / bench.REFERENCE_PERIOD
+    expected = bench.linear_bandwidth_and_peaking(factor * nominal, 21 / 64, 2.0 ** -9, share,
+                                                  bench.REFERENCE_PERIOD)
+    assert (bandwidth, peaking) == pytest.approx(expected)
+
+
+class HeldLoop:
+    def __init__(self, temperature):
+        self.temperature = temperature
+
+    def step(self, state, cycles, noise=None):
+        return SimpleNamespace(lock=np.ones(cycles, dtype=np.int64))
+
+
+def test_full_sweeps_run_where_the_screen_reads_widest_narrowest_and_most_peaked(monkeypatch):
+    from model import controller as ctrl
+    from model.loop import LoopState
+    blocks = tt_blocks()
+    # screened bandwidth (MHz) and peaking (dB) by stop code on the way down from 27 C
+    screened = {23.5: (1.6, 0.7), 24.5: (2.2, 0.5), 25.5: (1.2, 0.9), 26.5: (1.7, 1.3), 27.5: (1.5, 0.6)}
+    swept = []
+
+    def screen(model, gains, state, band, code, noise, seed):
+        bandwidth, peaking = screened.get(code, (1.6, 0.6))
+        return 1.0, bandwidth * 1e6, peaking, np.ones(4, dtype=np.int64)
+
+    def tone_sweep(held, state, noise, show=True):
+        swept.append(held.temperature)
+        return np.array([held.temperature]), None, None
+
+    monkeypatch.setattr(bench, "screen", screen)
+    monkeypatch.setattr(bench, "move", lambda *arguments: np.ones(3, dtype=np.int64))
+    monkeypatch.setattr(bench, "held_model", lambda model, gains, temperature: HeldLoop(temperature))
+    monkeypatch.setattr(bench, "tone_sweep", tone_sweep)
+    monkeypatch.setattr(bench, "bandwidth_and_peaking", lambda frequencies, responses: (1e6, 0.5))
+    monkeypatch.setattr(bench, "TEMPERATURES", (-40.0, 27.0))
+    controller = np.zeros(ctrl.STATE_SIZE, dtype=np.int64)
+    controller[ctrl.LOCK] = 1
+    locked = LoopState(controller, np.zeros(5), 0)
+    model = SimpleNamespace(blocks=blocks)
+    results = bench.temperature_moves(model, bench.GAINS, locked, 13, 23.2, PhaseNoise(1.0, 0.0, "test"))
+
+    stops, _ = bench.move_path(blocks.dco, 13, 27.0, -40.0, (12, 52))
+    expected = sorted(temperature for temperature, code in stops if code in (24.5, 25.5, 26.5))
+    assert sorted(swept) == pytest.approx(expected) and len(results) == 3

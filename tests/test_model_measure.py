@@ -8,8 +8,10 @@ import numpy as np
 import pytest
 
 from measure.model import (NotSettled, bandwidth_and_peaking, count_drops, draw_results, draws_record,
-                           first_rise, integrated_jitter, integrated_rms, log_interpolate, loop_limits, own_figures,
-                           settle_cycles, spectrum, spread, tone_response, worst_case)
+                           first_rise, fit_loop_gain, integrated_jitter, integrated_rms,
+                           linear_bandwidth_and_peaking, linear_square_step, linear_stable,
+                           linear_transfer, log_interpolate, loop_limits, loop_worst, own_figures, settle_cycles,
+                           spectrum, spread, step_from_square, tone_response, worst_case)
 from measure.model import main as model_main
 from measure.waveform import MeasurementError
 
@@ -130,6 +132,113 @@ def test_sweep_without_crossing_or_with_bad_points_raises():
         bandwidth_and_peaking(np.array([1e5, 1e5, 2e6]), np.array([1, 0.5, 0.1], dtype=complex))
     with pytest.raises(MeasurementError):
         bandwidth_and_peaking(frequencies, np.ones(2, dtype=complex))
+
+
+# ---------------------------------------------------------------- linear loop
+
+KP, KI, SHARE = 8 / 64, 2.0 ** -9, 0.585
+HALF = 256
+
+
+def linear_output(drive, gain, kp, ki, share):
+    """The linear loop edge by edge: code n from error n - 1, edge n + 1 from codes n - 1 and n."""
+    output = np.zeros(len(drive))
+    phase = integrator = last_code = last_error = 0.0
+    for cycle, reference in enumerate(drive):
+        output[cycle] = phase
+        error = phase - reference
+        integrator -= ki * last_error
+        code = integrator - kp * last_error
+        phase += gain * (share * last_code + (1 - share) * code)
+        last_code, last_error = code, error
+    return output
+
+
+def square_response(gain, periods=16, noise=0.0, offset=0.0, seed=2):
+    """Output phase under a square drive, the first four periods (from rest) left out."""
+    drive = np.tile(np.concatenate([np.ones(HALF), np.zeros(HALF)]), periods + 4) * AMPLITUDE
+    output = linear_output(drive / AMPLITUDE, gain, KP, KI, SHARE) * AMPLITUDE
+    output += offset + noise * np.random.default_rng(seed).standard_normal(len(output))
+    return output[8 * HALF:]
+
+
+def test_linear_output_follows_its_own_transfer():
+    frequency = on_bin(1.3e6)
+    drive = np.sin(2 * np.pi * frequency * np.arange(2 * CYCLES) * PERIOD)
+    output = linear_output(drive, 0.83, KP, KI, SHARE)
+    response, _ = tone_response(drive[CYCLES:], output[CYCLES:], frequency, PERIOD)
+    assert response == pytest.approx(linear_transfer(frequency, 0.83, KP, KI, SHARE, PERIOD), abs=1e-6)
+
+
+def test_slow_linear_loop_reads_as_the_continuous_second_order():
+    # 2 z wn T = gain Kp and (wn T)^2 = gain Ki: 39 kHz, damping 0.71
+    gain, kp, ki = 0.1, 0.035, 2.0 ** -14
+    natural = math.sqrt(gain * ki) / PERIOD / (2 * np.pi)
+    damping = gain * kp / (2 * math.sqrt(gain * ki))
+    bandwidth, peaking = linear_bandwidth_and_peaking(gain, kp, ki, SHARE, PERIOD)
+    assert bandwidth == pytest.approx(exact_bandwidth(natural, damping), rel=0.01)
+    assert peaking == pytest.approx(exact_peaking(natural, damping), abs=0.05)
+
+
+def test_poles_inside_the_unit_circle_where_the_output_stays_bounded():
+    verdicts = []
+    for gain in np.geomspace(0.1, 10, 25):
+        with np.errstate(over="ignore", invalid="ignore"):
+            bounded = bool(np.all(np.abs(linear_output(np.ones(4096), gain, KP, KI, SHARE)) < 10))
+        assert linear_stable(gain, KP, KI, SHARE) == bounded
+        verdicts.append(bounded)
+    assert verdicts[0] and not verdicts[-1]
+    with pytest.raises(MeasurementError, match="unstable"):
+        linear_bandwidth_and_peaking(10.0, KP, KI, SHARE, PERIOD)
+
+
+def test_square_drive_reads_the_unit_step_in_spite_of_an_offset():
+    step = step_from_square(square_response(0.83, offset=3e-12), AMPLITUDE, HALF)
+    assert step == pytest.approx(linear_square_step(0.83, KP, KI, SHARE, HALF), abs=1e-6)
+    # the integral path's tail of each step lies under the next
+    assert step == pytest.approx(linear_output(np.ones(HALF), 0.83, KP, KI, SHARE), abs=0.01)
+    assert step[0] == pytest.approx(0.0, abs=0.01) and step[-1] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("gain", [0.3, 0.83, 2.0])
+def test_fit_reads_back_the_loop_gain_of_a_noisy_response(gain):
+    step = step_from_square(square_response(gain, noise=0.2 * AMPLITUDE), AMPLITUDE, HALF)
+    assert fit_loop_gain(step, 0.83, KP, KI, SHARE) == pytest.approx(gain, rel=0.03)
+
+
+def test_fitted_gain_gives_the_bandwidth_of_the_response():
+    step = step_from_square(square_response(1.4), AMPLITUDE, HALF)
+    gain = fit_loop_gain(step, 0.83, KP, KI, SHARE)
+    assert linear_bandwidth_and_peaking(gain, KP, KI, SHARE, PERIOD) == pytest.approx(
+        linear_bandwidth_and_peaking(1.4, KP, KI, SHARE, PERIOD), rel=1e-3)
+    assert linear_bandwidth_and_peaking(0.7, KP, KI, SHARE, PERIOD)[0] < 0.6 * linear_bandwidth_and_peaking(
+        1.4, KP, KI, SHARE, PERIOD)[0]
+
+
+@pytest.mark.parametrize("response, amplitude, half", [
+    (np.ones(3 * HALF), AMPLITUDE, HALF),
+    (np.full(2 * HALF, np.nan), AMPLITUDE, HALF),
+    (np.ones(2 * HALF), 0.0, HALF),
+    (np.ones(2 * HALF), -AMPLITUDE, HALF),
+    (np.ones(2), AMPLITUDE, 1),
+])
+def test_garbled_square_response_raises(response, amplitude, half):
+    with pytest.raises(MeasurementError):
+        step_from_square(response, amplitude, half)
+
+
+@pytest.mark.parametrize("step, nominal, share", [
+    (np.zeros(HALF), 0.83, SHARE),                                  # no response, fits no gain
+    (np.full(HALF, np.nan), 0.83, SHARE),
+    (-linear_square_step(0.83, KP, KI, SHARE, HALF), 0.83, SHARE),   # sign swapped
+    (linear_square_step(0.83, KP, KI, SHARE, HALF), 0.0, SHARE),
+    (linear_square_step(0.83, KP, KI, SHARE, HALF), math.nan, SHARE),
+    (linear_square_step(0.83, KP, KI, SHARE, HALF), 0.83, 1.5),
+    (linear_square_step(0.83, KP, KI, SHARE, HALF), 0.05, SHARE),    # gain beyond the search
+])
+def test_fit_without_a_usable_response_raises(step, nominal, share):
+    with pytest.raises(MeasurementError):
+        fit_loop_gain(step, nominal, KP, KI, share)
 
 
 # ---------------------------------------------------------------- jitter
@@ -253,6 +362,38 @@ def test_worst_case_takes_the_largest_in_either_order():
 def test_worst_case_with_nothing_usable_raises(results):
     with pytest.raises(MeasurementError):
         worst_case(results)
+
+
+def test_loop_worst_takes_the_least_margin_and_the_highest_peaking_in_either_order():
+    limits = (0.7, 2.5, 1.5)
+    cases = {"lock point": (1.6, 0.8), "cold": (2.3, 0.6), "hot": (0.95, 1.1)}
+    for order in (list(cases), list(cases)[::-1]):
+        picked = loop_worst({case: cases[case] for case in order}, limits)
+        assert picked == (("cold", 2.3), ("hot", 1.1))
+    # 0.85 lies 0.15 above its limit and 2.4 0.1 below its own
+    assert loop_worst({"a": (0.85, 0.2), "b": (2.4, 0.1)}, limits)[0] == ("b", 2.4)
+    assert loop_worst({"b": (2.4, 0.1), "a": (0.78, 0.2)}, limits)[0] == ("a", 0.78)
+
+
+def test_loop_worst_takes_a_value_beyond_either_limit():
+    limits = (0.7, 2.5, 1.5)
+    assert loop_worst({"a": (1.6, 0.8), "b": (0.6, 0.5), "c": (2.45, 0.4)}, limits)[0] == ("b", 0.6)
+    assert loop_worst({"c": (0.75, 0.4), "a": (1.6, 0.8), "b": (2.7, 0.5)}, limits)[0] == ("b", 2.7)
+    assert loop_worst({"a": (1.6, 1.9), "b": (1.5, 1.2)}, limits)[1] == ("a", 1.9)
+    assert loop_worst({"b": (1.5, 1.2), "a": (1.6, 1.9)}, limits)[1] == ("a", 1.9)
+
+
+@pytest.mark.parametrize("cases", [
+    {},
+    {"a": (1.6, 0.8), "b": None},
+    {"a": (1.6, 0.8), "b": (math.nan, 0.8)},
+    {"a": (1.6, math.nan)},
+    {"a": (1.6,)},
+    {"a": ("fast", 0.8)},
+])
+def test_loop_worst_with_a_missing_or_garbled_case_raises(cases):
+    with pytest.raises(MeasurementError):
+        loop_worst(cases, (0.7, 2.5, 1.5))
 
 
 def test_spread_of_known_gains_in_either_order():
