@@ -112,9 +112,12 @@ TWIN_CYCLES    = 1 << (COLD_LIMIT + measure_limit() + SETTLE_GAINS + STANDBY_CYC
 MOVE_RATE      = (TEMPERATURES[-1] - TEMPERATURES[0]) / RAMP_CYCLES
 PATH_GRID      = 1.0           # C between the lock codes that bracket each stop
 BISECTIONS     = 50
-SCREEN_STEP    = 2.0           # reference phase step, TDC steps
+# The screen steps the reference phase by the tone sweep's amplitude, well
+# under a TDC step, so that both read the TDC's small-signal gain. At ff two
+# TDC steps read 1.03 MHz where the sweep read 1.52 MHz.
+SCREEN_STEP    = TONE_AMPLITUDE
 SCREEN_HALF    = 256           # cycles after each step up and each step down
-SCREEN_PERIODS = 128
+SCREEN_PERIODS = 4096
 
 
 # ---------------------------------------------------------------- decks
@@ -828,15 +831,15 @@ def move(model, state, start, stop, noise, seed):
 def screen(model, gains, state, band, code, noise, seed):
     """Loop gain over its nominal, bandwidth (Hz) and peaking (dB) of the held loop, screened.
 
-    The screen steps the reference phase up by SCREEN_STEP TDC steps and
-    back down again, SCREEN_PERIODS times, averages the output phase over
-    the steps and fits the linear model of the falling-edge core in the
-    loaded Kp and Ki, with the loop gain free. Its figures are those of the
-    fitted linear model and only choose where the full tone sweeps run.
-    Returns the lock flags of the screen's cycles too.
+    The screen steps the reference phase up by SCREEN_STEP and back down
+    again, SCREEN_PERIODS times, averages the output phase over the steps
+    and fits the linear model of the falling-edge core in the loaded Kp and
+    Ki, with the loop gain free. Its figures are those of the fitted linear
+    model and only choose where the full tone sweeps run. Returns the lock
+    flags of the screen's cycles too.
     """
     blocks = model.blocks
-    step = SCREEN_STEP * blocks.tdc.step
+    step = SCREEN_STEP
     drive = np.tile(np.concatenate([np.full(SCREEN_HALF, step), np.zeros(SCREEN_HALF)]), SCREEN_PERIODS)
     run = state.copy()
     ref = (run.cycle + np.arange(len(drive) + 1)) * REFERENCE_PERIOD + np.append(drive, step)

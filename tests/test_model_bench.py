@@ -489,8 +489,11 @@ def test_move_from_outside_the_window_raises():
         bench.move_path(tt_blocks().dco, 13, 27.0, 125.0, (24, 52))
 
 
-def test_screen_reads_the_loop_gain_of_the_model_loop():
+def test_screen_reads_the_loop_gain_of_the_model_loop(monkeypatch):
+    # Steps of two TDC steps see the TDC's own step, so the fit must find the nominal gain.
     blocks = tt_blocks()
+    monkeypatch.setattr(bench, "SCREEN_STEP", 2 * blocks.tdc.step)
+    monkeypatch.setattr(bench, "SCREEN_PERIODS", 128)
     gains = bench.dataclasses.replace(bench.GAINS, kp_num=21, ki_shift=9)
     model = bench.LoopModel(blocks, gains, measured=True)
     fine = blocks.dco.fine_code(13, bench.F_TARGET, 27.0)
