@@ -12,16 +12,17 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.model import (NotSettled, bandwidth_and_peaking, count_drops, first_rise,
-                           integrated_jitter, integrated_rms, log_interpolate, settle_cycles, spectrum,
-                           spread, tone_response, worst_case)
+from measure.model import (NotSettled, bandwidth_and_peaking, count_drops, first_rise, fit_loop_gain,
+                           integrated_jitter, integrated_rms, linear_bandwidth_and_peaking, log_interpolate,
+                           loop_limits, loop_worst, settle_cycles, spectrum, spread, step_from_square,
+                           tone_response, worst_case)
 from measure.tdc import OUTPUTS as TDC_OUTPUTS, cycle_codes, thresholds as tdc_thresholds
 from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
-from model.blocks import (Blocks, DcoPoint, DcoTable, Divider, FitError, PhaseNoise, Tdc, budget_noise,
-                          fit_dco, fit_thresholds)
+from model.blocks import (FINE_CODES, Blocks, DcoPoint, DcoTable, Divider, FitError, PhaseNoise, Tdc,
+                          budget_noise, fit_dco, fit_lines, fit_thresholds, fit_uniform)
 from model import drift
 from model.controller import LFSR_SEED, LOCK, Gains, lfsr_next
-from model.loop import (F_TARGET, REFERENCE_PERIOD, LoopModel, phase_noise_cycles,
+from model.loop import (CODE_DELAY, F_TARGET, REFERENCE_PERIOD, LoopModel, phase_noise_cycles,
                         reference_tone)
 from model.sequence_runs import (STANDBY_CYCLES, SequenceError, cold_start, locked_and_measured,
                                  measure_limit, preset_start, ramp, ramp_temperatures, reseeded, resume)
@@ -38,9 +39,13 @@ LOCATE_FINE    = (16, 48)      # fine codes of the deck that finds the lock band
 # a code from the middle of those that the calibration picks (9 to 16).
 LOCATE_TAIL    = 12
 # A line through fine codes 16 and 48 drifted 1.43 ps a cycle at code 23 (tt)
-# where the transistors drift 0.37, so the fit spans the lock code alone.
-FIT_SPAN       = 4             # fine codes either side of the lock code
-BAND_SPREAD    = 2             # bands either side of the lock band, at the low fine code
+# where the transistors drift 0.37, so the fit is taken about the lock code.
+# The fine lines do not weigh 1 : 2 : 4 : 8 on transistors, so each is toggled there.
+FIT_SPAN       = 4             # fine codes from the deck's base code to the lock code, at most
+BAND_SPREAD    = 2             # bands either side of the lock band, at the base fine code
+THERMOMETER    = 8             # fine codes a thermometer line
+# Code modulus and remainder below a step where line 0, 1 or 2, or a thermometer line, turns on
+BOUNDARIES     = ((2, 0), (4, 1), (8, 3), (8, 7))
 BAND_ATTEMPTS  = 3
 RISE_TIME      = 6e-9          # kick to a settled swing, before the first segment
 SEGMENT        = 7e-9
@@ -105,6 +110,18 @@ RAMP_STARTS    = (-40.0, 125.0)
 # measurement, the settling in the loaded gains and a resume.
 TWIN_CYCLES    = 1 << (COLD_LIMIT + measure_limit() + SETTLE_GAINS + STANDBY_CYCLES
                        + RESUME_CYCLES - 1).bit_length()
+
+# ---------------------------------------------------------------- temperature moves in lock
+# The die moves at the ramp's rate, 165 C in 10 ms.
+MOVE_RATE      = (TEMPERATURES[-1] - TEMPERATURES[0]) / RAMP_CYCLES
+PATH_GRID      = 1.0           # C between the lock codes that bracket each stop
+BISECTIONS     = 50
+# The screen steps the reference phase by the tone sweep's amplitude, well
+# under a TDC step, so that both read the TDC's small-signal gain. At ff two
+# TDC steps read 1.03 MHz where the sweep read 1.52 MHz.
+SCREEN_STEP    = TONE_AMPLITUDE
+SCREEN_HALF    = 256           # cycles after each step up and each step down
+SCREEN_PERIODS = 4096
 
 
 # ---------------------------------------------------------------- decks
@@ -223,18 +240,35 @@ cwfbtdc   fb      0 5f     $ TDC input cell
 KICK           = "ikick p1 p2 pulse(0 200u 0.3n 20p 20p 30p 1)"
 
 
-def dco_codes(band, low, high, tail):
-    """Bands about band at fine code low, and band at high, all at one tail code."""
+def band_spread(band, fine, others, tail):
+    """Bands about band at fine code fine, then band at each of the other fine codes, all at one tail code."""
     bands = [band + offset for offset in range(-BAND_SPREAD, BAND_SPREAD + 1)]
-    codes = [(value, low, tail) for value in bands if 0 <= value <= 31]
-    codes.insert(codes.index((band, low, tail)) + 1, (band, high, tail))
+    codes = [(value, fine, tail) for value in bands if 0 <= value <= 31]
+    at = codes.index((band, fine, tail)) + 1
+    codes[at:at] = [(band, other, tail) for other in others]
     return codes
 
 
-def fit_fine(fine):
-    """Fine codes FIT_SPAN either side of the lock code, kept inside the bank."""
-    low = min(max(int(round(fine)) - FIT_SPAN, 0), 63 - 2 * FIT_SPAN)
-    return low, low + 2 * FIT_SPAN
+def locate_codes(band, tail):
+    """The locating deck's codes: two fine codes, which can't tell the lines apart."""
+    low, high = LOCATE_FINE
+    return band_spread(band, low, [high], tail)
+
+
+def toggled(base):
+    """base with line 0, 1 and 2 each flipped, then with one thermometer line more, or fewer at the top."""
+    thermometer = base + THERMOMETER if base >> 3 < 7 else base - THERMOMETER
+    return [base ^ (1 << bit) for bit in range(3)] + [thermometer]
+
+
+def dco_codes(band, base, tail):
+    """Band spread at the base fine code, and the lock band with each fine line toggled from it."""
+    return band_spread(band, base, toggled(base), tail)
+
+
+def base_code(fine):
+    """Lock code rounded into the bank."""
+    return min(max(int(round(fine)), 0), FINE_CODES - 1)
 
 
 def dco_deck(environment, folder, temperature, codes, what="codes", segment=SEGMENT):
@@ -416,15 +450,23 @@ def dco_points(environment, folder, temperature, codes, label):
     return points, cpu
 
 
-def lock_band(points, temperature):
-    """Band that puts the target nearest mid fine range, and its fine code, from a fit at one temperature."""
-    design = np.array([[1.0, point.band, point.fine] for point in points])
-    target = np.array([1 / point.frequency ** 2 for point in points])
-    a, b, c = np.linalg.lstsq(design, target, rcond=None)[0]
-    if b <= 0 or c <= 0:
+def lock_band(points, temperature, lines=True):
+    """Band that puts the target nearest mid fine range, and its fine code, from a fit at one temperature.
+
+    With lines False the fine lines are taken as 1, 2, 4 and 8 units, for
+    the locating deck, whose two fine codes can't resolve them.
+    """
+    try:
+        row = fit_lines(points) if lines else fit_uniform(points)
+    except FitError as error:
+        raise MeasurementError(str(error)) from error
+    table = DcoTable(np.column_stack([row, np.zeros(len(row)), np.zeros(len(row))]), (temperature,), 0.0)
+    if not table.falls(temperature):
         raise MeasurementError(f"the DCO frequency does not fall as a code rises at {temperature:g} C")
-    band = min(max(int(round((1 / F_TARGET ** 2 - a - c * 31.5) / b)), 0), 31)
-    return band, float((1 / F_TARGET ** 2 - a - b * band) / c)
+    a, b = row[:2]
+    middle = table.mean_slope(temperature) * (FINE_CODES - 1) / 2
+    band = min(max(int(round((1 / F_TARGET ** 2 - a - middle) / b)), 0), 31)
+    return band, float(table.fine_code(band, F_TARGET, temperature))
 
 
 def measure_dco(environment, folder, corner_temperature, tail_codes):
@@ -437,29 +479,53 @@ def measure_dco(environment, folder, corner_temperature, tail_codes):
     if corner_temperature not in TEMPERATURES:
         raise MeasurementError(f"the corner's temperature {corner_temperature:g} C is not one of the fit's")
     points, cpu = dco_points(environment, folder, corner_temperature,
-                             dco_codes(FIRST_BAND, *LOCATE_FINE, LOCATE_TAIL), "locate")
-    band, fine = lock_band(points, corner_temperature)
+                             locate_codes(FIRST_BAND, LOCATE_TAIL), "locate")
+    band, fine = lock_band(points, corner_temperature, lines=False)
     for _ in range(BAND_ATTEMPTS):
         tail = tail_codes(band, corner_temperature)
-        low, high = fit_fine(fine)
-        codes = dco_codes(band, low, high, tail)
-        points, more = dco_points(environment, folder, corner_temperature, codes, f"b{band}_f{low}")
+        base = base_code(fine)
+        codes = dco_codes(band, base, tail)
+        points, more = dco_points(environment, folder, corner_temperature, codes, f"b{band}_f{base}")
         cpu += more
         found, fine = lock_band(points, corner_temperature)
-        if found == band and low <= fine <= high:
+        if found == band and abs(fine - base) <= FIT_SPAN:
             break
         band = found
     else:
         raise MeasurementError(f"the lock band or its fine code moved out of the fitted span on each of "
                                f"{BAND_ATTEMPTS} decks at the band's calibrated tail code")
-    print(f"setting: lock band {band} at {corner_temperature:+.0f} C, fit at fine codes {low} and {high}")
+    print(f"setting: lock band {band} at {corner_temperature:+.0f} C, fit about fine code {base}")
     for temperature in TEMPERATURES:
         if temperature != corner_temperature:
-            codes = dco_codes(band, low, high, tail_codes(band, temperature))
-            more_points, more = dco_points(environment, folder, temperature, codes, f"b{band}_f{low}")
+            codes = dco_codes(band, base, tail_codes(band, temperature))
+            more_points, more = dco_points(environment, folder, temperature, codes, f"b{band}_f{base}")
             points += more_points
             cpu += more
-    return fit_dco(points), cpu
+    table = fit_dco(points)
+    for temperature in TEMPERATURES:
+        show_lines(table, band, temperature)
+    return table, cpu
+
+
+def boundary_codes(fine):
+    """Code nearest fine below each kind of step, in the order of BOUNDARIES."""
+    return [min((code for code in range(FINE_CODES - 1) if code % modulo == rest),
+                key=lambda code: abs(code + 0.5 - fine)) for modulo, rest in BOUNDARIES]
+
+
+def show_lines(table, band, temperature):
+    """Each line's weight in mean steps, and the step at each kind of code boundary near the lock code."""
+    fine = table.fine_code(band, F_TARGET, temperature)
+    mean = table.fine_lsb(band, fine, temperature)
+    weights = table.line_weights(temperature)
+    print(f"dco lines at {temperature:+.0f} C: " + " ".join(f"{value:.3f}" for value in weights)
+          + f" mean LSB (fine_seg0 to fine_seg2, one thermometer line), mean LSB {mean / 1e6:.4f} MHz "
+          f"in band {band}")
+    steps = []
+    for code in boundary_codes(fine):
+        step = table.fine_step(band, code, temperature)
+        steps.append(f"{code}->{code + 1} {step / 1e6:.4f} MHz ({step / mean:.3f} LSB)")
+    print(f"dco steps at {temperature:+.0f} C in band {band} about fine {fine:.2f}: " + ", ".join(steps))
 
 
 def measure_pushing(environment, folder, temperature, band, fine, tail):
@@ -647,11 +713,15 @@ def jitter_run(model, locked, noise, dither=True, offsets=None):
 
 
 def at_fraction(blocks, fraction):
-    """The same blocks with the lock code's fraction in the lock band moved, by an offset on 1/f^2."""
+    """The same blocks with the lock code's fraction in the lock band moved, by an offset on 1/f^2.
+
+    The offset is the local step of the lock code, so the code keeps its
+    integer part, whichever lines it toggles.
+    """
     temperature = blocks.temperature
     _, fine = blocks.dco.lock_codes(F_TARGET, temperature)
     coefficients = blocks.dco.coefficients.copy()
-    slope = blocks.dco.terms(temperature)[2]
+    slope = blocks.dco.code_slope(fine, temperature)
     coefficients[0, 0] -= slope * (np.floor(fine) + fraction - fine)
     dco = DcoTable(coefficients, blocks.dco.temperatures, blocks.dco.residual)
     return Blocks(dco, blocks.divider, blocks.tdc, temperature)
@@ -748,6 +818,157 @@ def plot(path, grid, curves, corner, jitter, source):
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
+
+
+# ---------------------------------------------------------------- temperature moves in lock
+
+def lock_code(dco, band, temperature):
+    return float(dco.fine_code(band, F_TARGET, temperature))
+
+
+def level_temperature(dco, band, level, start, stop):
+    """Temperature between start and stop at which the lock code in band equals level, by bisection."""
+    offset = lock_code(dco, band, start) - level
+    if offset * (lock_code(dco, band, stop) - level) > 0:
+        raise MeasurementError(f"the lock code does not pass {level:g} between {start:+.2f} and {stop:+.2f} C")
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (start + stop)
+        here = lock_code(dco, band, middle) - level
+        if here == 0:
+            return float(middle)
+        if (here > 0) == (offset > 0):
+            start, offset = middle, here
+        else:
+            stop = middle
+    return float(0.5 * (start + stop))
+
+
+def move_path(dco, band, start, end, window):
+    """Stops at the lock codes k + 0.5 met from start toward end (C), and the end of the move.
+
+    The move ends where the lock code reaches fine_low or fine_high (window),
+    beyond which drift tracking swaps the band, or at end. Returns the stops
+    as (temperature, code) in their order and the end as (temperature, code,
+    reason).
+    """
+    low, high = window
+    if not low < lock_code(dco, band, start) < high:
+        raise MeasurementError(f"the lock code {lock_code(dco, band, start):.2f} at {start:+.0f} C lies outside "
+                               f"the tracking window {low} to {high}")
+    levels = [code + 0.5 for code in range(low, high)] + [low, high]
+    grid = np.linspace(start, end, max(1, math.ceil(abs(end - start) / PATH_GRID)) + 1)
+    stops = []
+    for before, after in zip(grid[:-1], grid[1:]):
+        first, last = lock_code(dco, band, before), lock_code(dco, band, after)
+        if last >= first:
+            crossed = sorted(level for level in levels if first < level <= last)
+        else:
+            crossed = sorted((level for level in levels if last <= level < first), reverse=True)
+        for level in crossed:
+            temperature = level_temperature(dco, band, level, before, after)
+            if level in window:
+                return stops, (temperature, level, "tracking window's edge")
+            stops.append((temperature, level))
+    return stops, (float(end), lock_code(dco, band, end), "end of the temperature range")
+
+
+def held_model(model, gains, temperature):
+    """The loop model in the measured gains with its temperature held at temperature."""
+    return LoopModel(dataclasses.replace(model.blocks, temperature=temperature), gains, measured=True)
+
+
+def move(model, state, start, stop, noise, seed):
+    """Step state from start to stop (C) at MOVE_RATE. Returns the lock flag of each cycle."""
+    cycles = max(1, math.ceil(abs(stop - start) / MOVE_RATE))
+    temperatures = np.linspace(start, stop, cycles + 1)[1:]
+    return model.step(state, cycles, temperatures=temperatures,
+                      noise=phase_noise_cycles(noise, cycles, seed)).lock
+
+
+def screen(model, gains, state, band, code, noise, seed):
+    """Loop gain over its nominal, bandwidth (Hz) and peaking (dB) of the held loop, screened.
+
+    The screen steps the reference phase up by SCREEN_STEP and back down
+    again, SCREEN_PERIODS times, averages the output phase over the steps
+    and fits the linear model of the falling-edge core in the loaded Kp and
+    Ki, with the loop gain free. Its figures are those of the fitted linear
+    model and only choose where the full tone sweeps run. Returns the lock
+    flags of the screen's cycles too.
+    """
+    blocks = model.blocks
+    step = SCREEN_STEP
+    drive = np.tile(np.concatenate([np.full(SCREEN_HALF, step), np.zeros(SCREEN_HALF)]), SCREEN_PERIODS)
+    run = state.copy()
+    ref = (run.cycle + np.arange(len(drive) + 1)) * REFERENCE_PERIOD + np.append(drive, step)
+    trace = model.step(run, len(drive), noise=phase_noise_cycles(noise, len(drive), seed), ref_times=ref)
+    response = step_from_square(trace.errors + drive, step, SCREEN_HALF)
+
+    kp, ki = gains.kp_num / 64, 2.0 ** -gains.ki_shift
+    share = (REFERENCE_PERIOD / 2 + CODE_DELAY + blocks.divider.latency) / REFERENCE_PERIOD
+    nominal = (blocks.dco.fine_lsb(band, math.floor(code), blocks.temperature) * REFERENCE_PERIOD
+               / (F_TARGET * blocks.tdc.step))
+    gain = fit_loop_gain(response, nominal, kp, ki, share)
+    bandwidth, peaking = linear_bandwidth_and_peaking(gain, kp, ki, share, REFERENCE_PERIOD)
+    return gain / nominal, bandwidth, peaking, trace.lock
+
+
+def temperature_moves(model, gains, locked, band, code, noise):
+    """Bandwidth and peaking after the die moves in lock from the corner's temperature toward each end.
+
+    The loop stops at every lock code k + 0.5 on its way, so that every kind
+    of fine code boundary is visited, and is screened there. The full tone
+    sweep runs at the stops that screen with the highest and the lowest
+    bandwidth and the highest peaking. Returns their (bandwidth MHz,
+    peaking dB) by stop.
+    """
+    blocks = model.blocks
+    parameters = Parameters()
+    window = (parameters.fine_low, parameters.fine_high)
+    start = blocks.temperature
+    factor, bandwidth, peaking, flags = screen(model, gains, locked, band, code, noise, SEED + 1000)
+    print(f"move: lock point {start:+.2f} C, code {code:.2f}: screened loop gain x{factor:.3f}, "
+          f"{bandwidth / 1e6:.3f} MHz, {peaking:.2f} dB, lock {'held' if np.all(flags) else 'dropped'}")
+
+    stops = []
+    for index, end in enumerate(value for value in (TEMPERATURES[0], TEMPERATURES[-1]) if value != start):
+        path, (last, last_code, reason) = move_path(blocks.dco, band, start, end, window)
+        print(f"move toward {end:+.0f} C: {len(path)} stops, the lock code reaches {last_code:.2f} at "
+              f"{last:+.2f} C ({reason}), {MOVE_RATE / REFERENCE_PERIOD / 1e3:.1f} C a ms")
+        state, here, total = locked.copy(), start, 0
+        for number, (temperature, level) in enumerate(path):
+            before = int(state.controller[LOCK])
+            moved = move(model, state, here, temperature, noise, [SEED + 1020 + index, number])
+            held = held_model(model, gains, temperature)
+            settled = held.step(state, SETTLE_CYCLES,
+                                noise=phase_noise_cycles(noise, SETTLE_CYCLES, [SEED + 1040 + index, number])).lock
+            factor, bandwidth, peaking, flags = screen(held, gains, state, band, level, noise,
+                                                       [SEED + 1060 + index, number])
+            drops = count_drops(np.concatenate([[before], moved, settled]))
+            print(f"move stop {temperature:+8.3f} C, code {level:4.1f}: screened loop gain x{factor:.3f}, "
+                  f"{bandwidth / 1e6:.3f} MHz, {peaking:.2f} dB; {drops} lock drops on the way"
+                  + ("" if np.all(flags) else ", lock dropped while screened"))
+            if not (settled[-1] and np.all(flags)):
+                raise MeasurementError(f"the loop is not locked at {temperature:+.2f} C, code {level:.1f}")
+            stops.append((temperature, level, held, state.copy(), bandwidth, peaking))
+            here, total = temperature, total + drops
+        print(f"move toward {end:+.0f} C: {total} lock drops in all")
+    if not stops:
+        print("move: no stop, the lock point's figures stand alone")
+        return {}
+
+    # Full tone sweeps where the screen reads widest, narrowest and most peaked
+    chosen = {max(range(len(stops)), key=lambda number: stops[number][4]),
+              min(range(len(stops)), key=lambda number: stops[number][4]),
+              max(range(len(stops)), key=lambda number: stops[number][5])}
+    results = {}
+    for number in sorted(chosen):
+        temperature, level, held, state, screened_bandwidth, screened_peaking = stops[number]
+        bandwidth, peaking = bandwidth_and_peaking(*tone_sweep(held, state, noise, show=False)[:2])
+        case = f"{temperature:+.2f} C, code {level:.1f}"
+        results[case] = (bandwidth / 1e6, peaking)
+        print(f"move full sweep at {case}: {bandwidth / 1e6:.3f} MHz, {peaking:.2f} dB "
+              f"(screened {screened_bandwidth / 1e6:.3f} MHz, {screened_peaking:.2f} dB)")
+    return results
 
 
 # ---------------------------------------------------------------- cold start, resume and ramp
@@ -1019,7 +1240,7 @@ def main():
     band, fine = dco.lock_codes(F_TARGET, temperature)
     tail = tail_codes(band, temperature)
     print(f"dco fit: worst error {dco.residual * 1e6:.0f} ppm, lock band {band} at fine {fine:.2f}, "
-          f"{dco.fine_lsb(band, fine, temperature) / 1e6:.3f} MHz a fine LSB, "
+          f"{dco.fine_lsb(band, fine, temperature) / 1e6:.3f} MHz a mean fine LSB, "
           f"{dco.coarse_step(band, fine, temperature) / 1e6:.2f} MHz a band")
     for other in TEMPERATURES:
         print(f"setting: tail code {tail_codes(band, other)} in the lock band {band} at {other:+.0f} C")
@@ -1034,7 +1255,7 @@ def main():
     blocks = Blocks(dco, divider, tdc, temperature)
     gain = dco.fine_lsb(band, fine, temperature) * REFERENCE_PERIOD / (F_TARGET * tdc.step)
     print(f"setting: TDC dither {dither_mode()} (register default), and on in every loop model run, "
-          f"K {gain:.3f} codes a fine LSB")
+          f"K {gain:.3f} codes a mean fine LSB")
 
     # DCO noise in the lock band at its calibrated tail code
     noise, noise_cpu, noise_error = budget_noise(), 0.0, None
@@ -1072,8 +1293,24 @@ def main():
         locked = locked_state(model, band, fine, noise)
         frequencies, responses, spreads = tone_sweep(model, locked, noise)
         bandwidth, peaking = bandwidth_and_peaking(frequencies, responses)
-        emit("bandwidth_mhz", bandwidth / 1e6)
-        emit("peaking_db", peaking)
+        print(f"lock point {temperature:+.0f} C, code {fine:.2f}: {bandwidth / 1e6:.3f} MHz, {peaking:.2f} dB")
+
+        # Bandwidth and peaking after the die's temperature moves in lock
+        # Each row takes the worst of the lock point and the full sweeps after
+        # the move, never of the screen.
+        moving = time.process_time()
+        try:
+            cases = {"lock point": (bandwidth / 1e6, peaking),
+                     **temperature_moves(model, gains, locked, band, fine, noise)}
+            (narrow, worst_bandwidth), (peaked, worst_peaking) = loop_worst(cases, loop_limits())
+            print(f"bandwidth: {worst_bandwidth:.3f} MHz at {narrow}, least margin of {len(cases)} full sweeps")
+            print(f"peaking: {worst_peaking:.2f} dB at {peaked}, highest of {len(cases)} full sweeps")
+            emit("bandwidth_mhz", worst_bandwidth)
+            emit("peaking_db", worst_peaking)
+        except MeasurementError as error:
+            sequence_errors.append(f"temperature move: {error}")
+            print(f"model: temperature move: {error}", file=sys.stderr)
+        print(f"move: {time.process_time() - moving:.1f} CPU-s")
         if loaded is not None:
             spread_bandwidths(blocks, band, fine, noise, loaded)
         if environment.get(TDC_DRAWS):
