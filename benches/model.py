@@ -262,8 +262,38 @@ def toggled(base):
 
 
 def dco_codes(band, base, tail):
-    """Band spread at the base fine code, and the lock band with each fine line toggled from it."""
-    return band_spread(band, base, toggled(base), tail)
+    """Band spread at the base fine code, and the lock band with each fine line toggled from it.
+
+    The base code is read again after the toggles, so that the drift of the
+    running tank over them can be taken out (drift_corrected).
+    """
+    return band_spread(band, base, toggled(base) + [base], tail)
+
+
+def drift_corrected(codes, frequencies):
+    """Codes and frequencies with the segments between two reads of one code corrected for drift.
+
+    The tank's frequency still creeps down after the start (about 0.08 fine
+    LSB over the first 7 ns segment at ff and -40 C, model bench, schematic),
+    which reads as weight moved from the lines toggled first to those
+    toggled last. The drift between the two reads is taken as linear over the
+    segments between them, and the second read is dropped. Codes read once
+    are left as they are.
+    """
+    codes, frequencies = list(codes), [float(value) for value in frequencies]
+    if len(codes) != len(frequencies):
+        raise MeasurementError(f"{len(frequencies)} frequencies for {len(codes)} codes")
+    repeated = [index for index, code in enumerate(codes) if code in codes[:index]]
+    if not repeated:
+        return codes, frequencies
+    if len(repeated) > 1:
+        raise MeasurementError(f"more than one code is read twice in {codes}")
+    last = repeated[0]
+    first = codes.index(codes[last])
+    rate = (frequencies[last] - frequencies[first]) / (last - first)
+    for index in range(first + 1, last):
+        frequencies[index] -= rate * (index - first)
+    return codes[:last] + codes[last + 1:], frequencies[:last] + frequencies[last + 1:]
 
 
 def base_code(fine):
@@ -442,8 +472,8 @@ class TailCodes:
 def dco_points(environment, folder, temperature, codes, label):
     cpu = ngspice(folder, f"dco_{temperature:+.0f}_{label}", dco_deck(environment, folder, temperature, codes))
     table = read_table(folder / "dco_codes.txt", ["time", "v(p1)-v(p2)"])
-    points = [DcoPoint(temperature, band, fine, frequency)
-              for (band, fine, _), frequency in zip(codes, segment_frequencies(table, len(codes)))]
+    codes, frequencies = drift_corrected(codes, segment_frequencies(table, len(codes)))
+    points = [DcoPoint(temperature, band, fine, frequency) for (band, fine, _), frequency in zip(codes, frequencies)]
     for point, (_, _, tail) in zip(points, codes):
         print(f"dco: {temperature:+4.0f} C, band {point.band:2d}, fine {point.fine:2d}, tail {tail:2d}: "
               f"{point.frequency / 1e9:.5f} GHz")

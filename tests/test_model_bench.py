@@ -41,9 +41,9 @@ def tank(band, fine, lines=LINES, offset=9.0e-20):
 
 def test_dco_codes_toggle_each_line_after_the_lock_band():
     assert bench.dco_codes(13, 23, 11) == [(11, 23, 11), (12, 23, 11), (13, 23, 11), (13, 22, 11), (13, 21, 11),
-                                           (13, 19, 11), (13, 31, 11), (14, 23, 11), (15, 23, 11)]
+                                           (13, 19, 11), (13, 31, 11), (13, 23, 11), (14, 23, 11), (15, 23, 11)]
     assert bench.dco_codes(0, 60, 9) == [(0, 60, 9), (0, 61, 9), (0, 62, 9), (0, 56, 9), (0, 52, 9),
-                                         (1, 60, 9), (2, 60, 9)]
+                                         (0, 60, 9), (1, 60, 9), (2, 60, 9)]
     assert bench.locate_codes(13, 12) == [(11, 16, 12), (12, 16, 12), (13, 16, 12), (13, 48, 12),
                                           (14, 16, 12), (15, 16, 12)]
 
@@ -51,9 +51,35 @@ def test_dco_codes_toggle_each_line_after_the_lock_band():
 @pytest.mark.parametrize("band, base", [(13, 23), (0, 0), (31, 63), (5, 7), (5, 8), (20, 56)])
 def test_each_deck_resolves_every_line(band, base):
     codes = bench.dco_codes(band, base, 12)
-    assert len(codes) <= 9
+    assert len(codes) <= 10
     row = fit_lines([DcoPoint(27.0, value, fine, tank(value, fine)) for value, fine, _ in codes])
     assert row[2:] == pytest.approx(5e-23 * LINES, rel=1e-8)
+
+
+@pytest.mark.parametrize("rate", [-40e3, 25e3])
+def test_drift_between_two_reads_of_the_base_is_taken_out(rate):
+    codes = bench.dco_codes(13, 23, 11)
+    true = [tank(band, fine) for band, fine, _ in codes]
+    read = [value + rate * index for index, value in enumerate(true)]
+    kept, corrected = bench.drift_corrected(codes, read)
+    assert kept == codes[:7] + codes[8:]
+    first = codes.index((13, 23, 11))
+    assert corrected[:first + 1] == pytest.approx(read[:first + 1], abs=1e-3)
+    steps = np.array(corrected[first + 1:7]) - corrected[first]
+    assert steps == pytest.approx(np.array(true[first + 1:7]) - true[first], abs=1.0)
+    assert corrected[7:] == pytest.approx(read[8:], abs=1e-3)
+
+
+def test_drift_left_alone_without_a_second_read():
+    codes = bench.locate_codes(13, 12)
+    read = [3.2e9 + 1e5 * index for index in range(len(codes))]
+    assert bench.drift_corrected(codes, read) == (codes, read)
+
+
+@pytest.mark.parametrize("codes, count", [([(1, 2, 3), (1, 2, 3), (1, 2, 3)], 3), ([(1, 2, 3), (4, 5, 6)], 3)])
+def test_drift_correction_refuses_a_garbled_schedule(codes, count):
+    with pytest.raises(MeasurementError):
+        bench.drift_corrected(codes, [3.2e9] * count)
 
 
 @pytest.mark.parametrize("fine, base", [(23.4, 23), (22.6, 23), (-0.3, 0), (63.4, 63)])
