@@ -400,3 +400,8 @@ With the repaired loop locked at every corner, its records, the TDC's estimated 
      - The revision's own additions (longer measurements in the Python twin, the flow at more cells) would push the sum of bench CPU past 180 CPU-minutes.
      - Budget as a sum of parts; gain spread over 5 seeds in CI and 20 in a make target; the flow timed with its settings before it lands.
      - The model bench's Python part stays about 52 CPU-s a corner at 32,768 cycles. The flow grew from about 32 to about 47 to 52 CPU-minutes (7,544 cells, signoff sim runs beside other work), so the CI sum is not met (README).
+   * - Q6
+     - high
+     - Fine lines' resistors and wires did not scale, so the DCO step varied 3 to 1 by code and the ff bandwidth reached 4.4 MHz after a move in lock.
+     - Lines of repeated unit cells.
+     - Row dco_fine_dnl; model bandwidth after the move.

@@ -116,6 +116,15 @@ Turning the tail off for 7 ns and restarting made the swing overshoot (band 1 at
 
 Started with dco_en rising from a fully-off operating point (tt, band 13, code 11), the swing reached 0.844 V and vdg 1.676 V 14 to 16 ns after the start, against 0.729 V and 1.440 V settled, because the tail mirror's gate line recovers from the enable edge. The old dco schedule saw part of this in every restart. No bench judges it now. It stays open for the standby deck.
 
+2.20 Fine lines out of proportion
+---------------------------------
+
+Each fine line was one switched element scaled to its unit count, but its two 0.35 x 50 µm resistors and two 0.5 fF plate wires were the same on every line, and the kit's MIM edge term made the sides of 1.25 to 3.81 µm give areas of 1 : 2.14 : 4.49 : 9.29. The lines' changes of differential capacitance at 3.2 GHz stood at 1 : 2.29 : 4.91 : 10.30 at tt and 1 : 2.49 : 5.60 : 11.94 at ff (AC, one line each, schematic), so the DCO step from one code to the next varied up to 3 to 1 with the kind of code boundary. The dco bench switched every line at once and the model's DCO was linear in the fine code, so neither saw it. The gain measurement sets Kp for the step at the code where it measures, and drift tracking then carries the loop across codes 12 to 52, so the bandwidth followed the local step. With the dco bench reading each line's weight in the mid band, the fine DNL read 0.914 LSB at ff and -40 °C and 0.529 LSB at tt (090f1d9). With a coefficient for each line in the model's DCO and the die moved in lock from -40 °C, the ff bandwidth read 4.445 MHz at -7.63 °C and 1.035 MHz at -29.62 °C (model bench, 90cebf6).
+
+Every line is now built of whole unit cells, each with its own switch, resistors and wire, which gives exactly 1 : 2 : 4 : 8 at tt, ss and ff in the same AC run. The unit keeps the old bank's mean fine LSB at tt (1.52 fF). The bank's open capacitance rose from about 31 to 58 fF at tt, which lowers both band ends about 15 MHz. A unit with res_xhigh_po cut the open-state loss fourfold but nearly doubled the CPU time of a 20 ns DCO deck (153 s against 75 s for the old bank, 82.6 s with res_high_po), as in 2.1, so the unit keeps res_high_po. The MIM corners now move the unit's step ±26 % from tt, where the old thermometer lines moved about ±15 %, so the coarse step over the fine LSB reads about 20.8 at ss and 26.0 at ff, against 23.1 to 23.6 before.
+
+The model bench's weights first read 0.980, 1.936, 3.889 and 8.028 mean LSB at ff and -40 °C on the new bank, a step of 1.22 LSB where a thermometer line turns on. A deck that read the base code between the toggles showed the tank still creeping down, 0.08 LSB over the first 7 ns segment and 0.03 over each later one, so the lines toggled first read light and the one toggled last read heavy. The base code is now read again after the toggles and the drift between the two reads is taken out.
+
 3. Sizing tables
 ================
 
