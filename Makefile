@@ -132,7 +132,16 @@ model-gain-spread: setup layout
 	$(PYTHON) -m measure.gain_spread doc/gain_spread.rst $(GAIN_SPREAD_SEEDS) $$logs
 
 # ---------------------------------------------------------------- tests
-test: setup pytest layout signoff
+# pytest runs beside signoff run, whose longest bench run (the tt loop) sets
+# the wall time, and its output is printed after signoff's.
+test: setup layout
+	@mkdir -p build; \
+	$(PYTHON) -m pytest -q > build/pytest.log 2>&1 & pytest=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$pytest; pytest_status=$$?; \
+	echo "---- pytest, run beside signoff run"; cat build/pytest.log; \
+	[ $$pytest_status -eq 0 ] || exit $$pytest_status; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q
