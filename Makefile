@@ -146,15 +146,28 @@ test: setup layout
 pytest:
 	$(PYTHON) -m pytest -q
 
+# Every configuration runs at once; the clock generator's is printed as it
+# runs, the others' logs after it.
+MAIN_CONFIG := signoff/foscholder.toml
+
 signoff:
-	@mkdir -p build; for config in $(CONFIGS); do \
+	@mkdir -p build; runs=; status=0; \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
 	    name=$$(basename $$config .toml); \
-	    signoff run $$config -v 2>&1 | tee build/signoff-$$name.log; \
-	    status=$${PIPESTATUS[0]}; \
+	    signoff run $$config -v > build/signoff-$$name.log 2>&1 & runs="$$runs $$name:$$!"; \
+	done; \
+	main=$$(basename $(MAIN_CONFIG) .toml); \
+	signoff run $(MAIN_CONFIG) -v 2>&1 | tee build/signoff-$$main.log; \
+	ends="$$main:$${PIPESTATUS[0]}"; \
+	for run in $$runs; do wait $${run#*:}; ends="$$ends $${run%%:*}:$$?"; done; \
+	for end in $$ends; do \
+	    name=$${end%%:*}; code=$${end#*:}; \
+	    [ $$name = $$main ] || { echo "---- signoff run signoff/$$name.toml"; cat build/signoff-$$name.log; }; \
 	    $(PYTHON) -m benches.times build/signoff/$$name/report.json; \
-	    echo "---- signoff/pending"; cat signoff/pending; \
-	    [ $$status -eq 0 ] || exit $$status; \
-	done
+	    [ $$code -eq 0 ] || status=$$code; \
+	done; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 # ---------------------------------------------------------------- single benches at tt
 dco tdc divider duty tail_dac: layout

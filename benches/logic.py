@@ -10,7 +10,7 @@ from pathlib import Path
 # name hides from the package, so they are imported from their folder.
 sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
 
-from logic_runner import LogicError, figures, read_records, simulate
+from logic_runner import LogicError, figures, merge_records, simulate_groups
 from measure.waveform import emit, process_cpu_seconds
 from model.logic_plant import load_setting
 
@@ -22,9 +22,9 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
-    results = simulate(folder)
+    results = simulate_groups(folder)
     try:
-        records = read_records(results)
+        records = merge_records(results)
         result = figures(records)
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)

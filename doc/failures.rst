@@ -413,6 +413,8 @@ With the extracted TDC, the settling run at ff stopped at its operating point: g
 
 With the loop core on the falling edge, the loop bench's ten-cycle check read sign_ok 0 in a 10-cycle pilot at tt, because it sampled each cycle's answering fine code at the falling edge, just before the new code arrives. It now reads the code three quarters into the next period. The whole tt loop then locked at cycle 69 (68 before), but it sat in code 4 and crossed into code 3 only in dithered cycles, so the in-loop zero, read from the undithered cycles alone, had no cycle below the threshold and the bench stopped (signoff sim of the loop bench at tt on the falling-edge core). Each cycle's error is now taken back by its dither times the TDC's dither step, and every cycle is used, which gives -1.35 ps on that run's table, as the undithered cycles gave before the change of core. The same run read model_agreement at 21.88 % against 20 % (16.52 % before). The model and the transistors agree within 3.2 ps over the first ten cycles, but in the long code-4 stretches after cycle 15 the model's DCO at fine code 33 drifts about 1.4 ps a cycle where the transistors drift +0.2, about half a fine LSB of fit error, and the loop at 1.5 cycles spends more of its compared cycles in such stretches. The row stands in signoff/pending; no fix has been tried yet.
 
+With the fine lines built of unit cells (2.20), the CI trial of cf34448 read 9.33 % at tt, 5.77 % at ss and 15.98 % at ff, so the row is met and its pending row is removed. No change aimed at this row was made, so the half LSB of fit error at fine code 33 was most likely the old bank's uneven steps, which the model's straight DCO line did not follow.
+
 8. Benches and CI
 =================
 
@@ -480,6 +482,13 @@ The comparisons above ran on copies of the deck assembled by hand, whose tt samp
 ``make tdc-dither`` read the dither step against the sweep's zero, which is only as fine as a 2 ps bin, and gave 1.18 ps a unit with the two passes. It now reads both zeros on a 0.5 ps grid, without dither and with both bits set, and gives 1.91 ps a unit at tt on the extracted TDC (run of 957c565), near the 1.97 ps of the static-dither reading in 9.4.
 
 The CI trial of 957c565, alone on the machine with ../shared beside the clone, took 2275 s and summed 179.0 CPU-minutes of bench runs in signoff/foscholder.toml and 3.1 in signoff/tdc.toml, 182.1 in all, against 236.8 and 7.5 for 46f2a62. The tdc bench's eleven runs took 700 CPU-s against 1924, and signoff/tdc.toml's three 184 against 452. The loop bench's tt run took 1841 CPU-s against 2457, its whole-loop deck 1401 against 1924 (15.2 CPU-s a cycle against 20.9, and 1393 in the signoff sim above), and the dco bench 2453 against 2755. Those decks did not change but for the loop's saved vectors, so most of that is the host. Every figure outside the tdc bench read as in the trial of 46f2a62, the loop and model benches' own TDC sweeps included. That is 2.1 CPU-minutes over the 180 in all, and trials of the same work on this machine have differed by 13 to 25 %. The shares left are the loop bench (55.9 CPU-minutes, 30.7 of them in the tt run), the dco bench (40.9), the flow (31.3), the model bench (28.1), the tdc bench (11.7) and the divider (8.8). The model bench's decks and the DCO noise decks then got the same save as the loop's; run beside one other bench, the model bench at tt took 528 CPU-s against 574 in that trial and the loop bench at ss 634 against 678, with every figure the same. The CI trial of 73908fc, with those saves and otherwise the same work, took 2494 s and summed 183.8 and 3.5 CPU-minutes, 187.3 in all, with every figure as in the trial of 957c565: its model bench read 1794 CPU-s against 1688 and its whole-loop deck 1622 against 1401, so the host's spread from trial to trial is larger than the cut. A last trial of 5738c93, whose code is that of 73908fc, took 2989 s and summed 218.4 and 3.9 CPU-minutes (222.3) with every figure the same; in it pytest alone took 135 s against 97, and every bench read 15 to 20 % above the trial of 73908fc. Not tried yet: the loop and model benches' own TDC sweep (six runs of 74 cycles) in two passes, about 3 CPU-minutes, and the cause of the whole loop's dearer cycles after about 600 ns.
+
+8.8 Flow stopped at its time-out
+-------------------------------
+
+The project's CI run of cf34448 ended with exit 2 after 6283 s. The flow bench had not finished at its 40-minute limit, so its six rows had no value. The pending row of model_agreement also had nothing left failing under it (7.15). That run printed 489.9 CPU-minutes of bench runs, against 220.5 in the run of c724686, and the benches that the change of the fine bank did not touch grew as much as those it did: tdc 34.3 CPU-minutes against 13.2, divider 19.9 against 9.9, model 95.6 against 34.4. In the trial of cf34448 on this machine, the flow ran beside seven spice runs. It routed in 1593 s, against 368 s alone (notes, flow on the controller), and it wrote its last report after 39 minutes. The tt loop's TDC sweep took 267 CPU-s against 74 expected, and its whole-loop deck 3194 against 940. A tdc run at tt alone took 128 CPU-s on the same day, against 60 in 8.7. So the host was about twice as slow as in the trials of 8.7, and eight runs side by side cost each about 1.6 to 2 times more again. The flow's limit is now 80 minutes, and pytest runs beside `signoff run`. The tt loop is started first, and it sets the wall time (81 minutes in the trial of cf34448, which took about 100 minutes in all).
+
+In the trial of 9a19e7c, with pytest beside it, the flow finished in 49 minutes. The logic bench had finished 11 of its 15 cases when its 20-minute limit stopped it. The faults check then ran the bench again on its own, and that took most of the check's 579 s, which came after the 90 minutes of the spec runs. So the bench now runs its cases in four Icarus processes side by side. Alone it took 150 s of wall time and 590 CPU-s, and every case's record was the same as in one process (signoff sim of the logic bench). With the planted sign fault it failed cooling_ramp and coarse_bank_stuck in 161 s. signoff/tdc.toml now runs beside signoff/foscholder.toml, and its log is printed after. The sum of bench CPU still misses the 180 CPU-minutes by far, and no bench was cut for it.
 
 9. Loop model and phase noise
 =============================

@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
 from logic_runner import CASES as BENCH_CASES
-from logic_runner import LogicError, figures, read_records
+from logic_runner import GROUPS, LogicError, figures, merge_records, read_records
 
 
 @pytest.fixture
@@ -73,3 +73,22 @@ def test_every_case_is_run():
     text = (ROOT / "benches" / "logic" / "logic_cases.py").read_text()
     tests = re.findall(r"@cocotb\.test\(\)\nasync def (\w+)\(dut\)", text)
     assert sorted(tests) == sorted(BENCH_CASES)
+
+
+def test_groups_hold_every_case_once():
+    cases = [name for group in GROUPS for name in group]
+    assert sorted(cases) == sorted(BENCH_CASES)
+    assert len(cases) == len(set(cases))
+
+
+def test_merged_groups(tmp_path):
+    lines = (CASES / "logic_results_pass.jsonl").read_text().splitlines()
+    (tmp_path / "a.jsonl").write_text("\n".join(lines[:5]) + "\n")
+    (tmp_path / "b.jsonl").write_text("\n".join(lines[5:]) + "\n")
+    merged = merge_records([tmp_path / "b.jsonl", tmp_path / "a.jsonl"])
+    assert merged == read_records(CASES / "logic_results_pass.jsonl")
+    (tmp_path / "c.jsonl").write_text(lines[0] + "\n")
+    with pytest.raises(LogicError):
+        merge_records([tmp_path / "a.jsonl", tmp_path / "c.jsonl"])
+    with pytest.raises(LogicError):
+        merge_records([tmp_path / "a.jsonl", tmp_path / "absent.jsonl"])

@@ -25,6 +25,19 @@ CASES = [
     "reset_in_every_state",
 ]
 
+# The cases run in four Icarus processes side by side. Each group holds 75,000
+# to 78,000 reference cycles, by the cycles of each case in the bench's run of
+# 2026-12-25 (gain_restarts_after_lost_lock 49,555, drift_at_band_31 39,131,
+# cooling_ramp 39,023, coarse_bank_stuck 38,575, the cold starts 35,746 to
+# 35,783, tdc_stuck_in_lock 23,425, the rest 147 to 3,269).
+GROUPS = (
+    ("gain_restarts_after_lost_lock", "tdc_stuck_in_lock", "reset_in_every_state",
+     "amplitude_never_reached"),
+    ("drift_at_band_31", "cold_start_tt", "reference_above_range"),
+    ("cooling_ramp", "cold_start_ss", "reference_below_range", "feedback_stops"),
+    ("coarse_bank_stuck", "cold_start_ff", "standby_and_resume", "out_of_range_writes"),
+)
+
 RANGE_CASES = ("reference_above_range", "reference_below_range")
 WRITE_CASE  = "out_of_range_writes"
 RESET_CASE  = "reset_in_every_state"
@@ -37,7 +50,7 @@ class LogicError(ValueError):
 # ---------------------------------------------------------------- simulation
 
 def simulate(folder, cases=None):
-    """Build the controller and run the cases (every case by default) in one Icarus process.
+    """Build the controller in folder and run the cases (every case by default) in one Icarus process.
 
     Returns the results file; build and simulator logs stay in folder.
     """
@@ -47,6 +60,7 @@ def simulate(folder, cases=None):
         if path not in sys.path:
             sys.path.insert(0, path)
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     build = folder / "icarus"
     results = folder / "logic_results.jsonl"
     results.unlink(missing_ok=True)
@@ -65,7 +79,33 @@ def simulate(folder, cases=None):
     return results
 
 
+def simulate_groups(folder, groups=GROUPS):
+    """Run each group of cases in its own folder and Icarus process, side by side.
+
+    Returns the groups' results files. Every process is finished and reaped
+    before this returns, so the caller's children's CPU time holds theirs.
+    """
+    from concurrent.futures import ProcessPoolExecutor
+    from multiprocessing import get_context
+
+    folders = [Path(folder) / f"group_{number}" for number in range(len(groups))]
+    with ProcessPoolExecutor(max_workers=len(groups), mp_context=get_context("spawn")) as pool:
+        runs = [pool.submit(simulate, path, list(cases)) for path, cases in zip(folders, groups)]
+        return [run.result() for run in runs]
+
+
 # ---------------------------------------------------------------- figures
+
+def merge_records(paths):
+    """The records of several results files, by name; a case in two files raises."""
+    records = {}
+    for path in paths:
+        for name, entry in read_records(path).items():
+            if name in records:
+                raise LogicError(f"{path}: case {name} recorded in two groups")
+            records[name] = entry
+    return records
+
 
 def read_records(path):
     """One JSON record a finished case, by name."""
