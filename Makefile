@@ -133,10 +133,11 @@ model-gain-spread: setup layout
 
 # ---------------------------------------------------------------- tests
 # pytest runs beside signoff run, whose longest bench run (the tt loop) sets
-# the wall time, and its output is printed after signoff's.
+# the wall time, and its output is printed after signoff's. It runs at a lower
+# priority, so that it takes no core from that chain of decks.
 test: setup layout
 	@mkdir -p build; \
-	$(PYTHON) -m pytest -q > build/pytest.log 2>&1 & pytest=$$!; \
+	nice -n 10 $(PYTHON) -m pytest -q > build/pytest.log 2>&1 & pytest=$$!; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	wait $$pytest; pytest_status=$$?; \
 	echo "---- pytest, run beside signoff run"; cat build/pytest.log; \
@@ -147,14 +148,15 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # Every configuration runs at once; the clock generator's is printed as it
-# runs, the others' logs after it.
+# runs, the others' logs after it. The others are short and run at a lower
+# priority, for the same reason as pytest.
 MAIN_CONFIG := signoff/foscholder.toml
 
 signoff:
 	@mkdir -p build; runs=; status=0; \
 	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
 	    name=$$(basename $$config .toml); \
-	    signoff run $$config -v > build/signoff-$$name.log 2>&1 & runs="$$runs $$name:$$!"; \
+	    nice -n 10 signoff run $$config -v > build/signoff-$$name.log 2>&1 & runs="$$runs $$name:$$!"; \
 	done; \
 	main=$$(basename $(MAIN_CONFIG) .toml); \
 	signoff run $(MAIN_CONFIG) -v 2>&1 | tee build/signoff-$$main.log; \

@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from benches.cosim.deck import CODE_LINES, start_levels
-from benches.model import save_line
+from benches.model import finish, launch, ngspice, save_line, stop as stop_deck
 from benches.tail_cal import calibrate_tail
 from measure.isf import device_density, flicker_sum, kick_shifts, read_noise_raw, sample_cycle
-from measure.waveform import MeasurementError, cpu_seconds, read_table
+from measure.waveform import MeasurementError, read_table
 from model.phase_noise import (BOLTZMANN, GRID, DcoNoise, Source, combine, gamma_dc, gamma_rms,
                                phase_noise_dbc, q_max, resonator_phase_noise, scaled_to, uniform)
 from model.resonator import (F_DCO, K_DCO, L1_DCO, L2_DCO, QCOIL_DCO, XI_DCO, Coil, Tank,
@@ -221,20 +221,19 @@ def tank_deck(environment, setting, frequency):
 
 # ---------------------------------------------------------------- runs
 
-def ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    stat = folder / "ngspice_stat.txt"
-    deck.write_text(text)
-    stat.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder, stdout=subprocess.DEVNULL)
-    text = log.read_text(errors="replace") if log.exists() else ""
-    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
-        tail = "\n".join(text.splitlines()[-20:])
-        raise MeasurementError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
-    cpu = cpu_seconds(stat)
-    print(f"{name}: {cpu:.1f} CPU-s")
-    return cpu
+def side_by_side(folder, decks):
+    """Run decks, a dict of name and text, at once; their CPU time in all.
+
+    Each deck writes its own table, which is read once all have ended.
+    """
+    processes = {}
+    try:
+        for name, text in decks.items():
+            processes[name] = launch(folder, name, text)
+        return sum(finish(folder, name, process) for name, process in processes.items())
+    finally:
+        for process in processes.values():
+            stop_deck(process)
 
 
 # ---------------------------------------------------------------- plan
@@ -381,11 +380,11 @@ def measure_dco_noise(environment, folder, band, fine, tail):
     cpu = ngspice(folder, "settle", settle_deck(environment, setting, 1 / F_CARRIER))
     period, reference, amplitude, bias_phases, points = bias_points(folder)
     frequency = 1 / period
-    pushing_direct = {}
-    for node, current in PUSH_CURRENT.items():
-        cpu += ngspice(folder, f"push_{node}", settle_deck(environment, setting, 1 / F_CARRIER,
-                                                           (node, current), f"push_{node}.txt"))
-        pushing_direct[node] = (1 / bias_points(folder, f"push_{node}.txt")[0] - frequency) / current
+    cpu += side_by_side(folder, {f"push_{node}": settle_deck(environment, setting, 1 / F_CARRIER,
+                                                              (node, current), f"push_{node}.txt")
+                                 for node, current in PUSH_CURRENT.items()})
+    pushing_direct = {node: (1 / bias_points(folder, f"push_{node}.txt")[0] - frequency) / current
+                      for node, current in PUSH_CURRENT.items()}
     print("pushing: " + ", ".join(f"{node} {value / 1e9:+.3f} MHz/mA"
                                   for node, value in pushing_direct.items()))
     settled = read_table(folder / "settle.txt")
@@ -394,10 +393,11 @@ def measure_dco_noise(environment, folder, band, fine, tail):
     # Kicks
     kicks = kick_plan(reference, period, SETTLE)
     stop = kicks[-1][0] + KICK_CYCLES * period
+    scales = {"isf_reference": 0.0, "isf": 1.0}
+    cpu += side_by_side(folder, {name: isf_deck(environment, setting, period, kicks, stop, scale, f"{name}.txt")
+                                 for name, scale in scales.items()})
     waves = []
-    for name, scale in (("isf_reference", 0.0), ("isf", 1.0)):
-        cpu += ngspice(folder, name, isf_deck(environment, setting, period, kicks, stop, scale,
-                                              f"{name}.txt"))
+    for name in scales:
         table = read_table(folder / f"{name}.txt")
         waves += [table["time"], table[[column for column in table if column != "time"][0]]]
     fit = kick_shifts(*waves[2:], *waves[:2], [kick[0] for kick in kicks], RECOVERY, FIT_START)

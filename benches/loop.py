@@ -11,12 +11,13 @@ import numpy as np
 from benches import loop_settle
 from benches.cosim.build import build
 from benches.cosim.deck import CODE_LINES, PORTS, controller_subckt, start_levels, start_parameters
-from benches.model import measure_divider, measure_tdc, save_line
+from benches.model import (finish, launch, launch_divider, launch_tdc, measure_divider, measure_tdc,
+                           save_line, stop)
 from measure.loop import (average_power_mw, count_ok, fine_codes, in_loop_zero, in_steps,
                           lock_summary, periods_per_feedback, phase_errors, rise_time,
                           sampled_bits, settle_summary, sign_ok, start_aim, step_error_pct,
                           worst_figure, write_cycle_table, write_step_table)
-from measure.waveform import MeasurementError, cpu_seconds, crossings, emit, read_table
+from measure.waveform import MeasurementError, crossings, emit, read_table
 from model import controller as ctrl
 from model import sequencer as seq
 from model.blocks import Blocks, DcoTable, FitError
@@ -274,22 +275,20 @@ def announce(name, kind, cycles):
           f"reference cycles at {cost:g} CPU-s each)", flush=True)
 
 
-def ngspice(folder, name, text, kind, cycles):
+def launch_deck(folder, name, text, kind, cycles):
+    """Start a deck that runs beside the bench's next ones."""
     announce(name, kind, cycles)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    stat = folder / "ngspice_stat.txt"
-    deck.write_text(text)
-    stat.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    text = log.read_text(errors="replace") if log.exists() else ""
-    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
-        tail = "\n".join((result.stdout + text).splitlines()[-20:])
-        raise MeasurementError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
-    cpu = cpu_seconds(stat)
+    return launch(folder, name, text)
+
+
+def finish_deck(folder, name, process):
+    cpu = finish(folder, name, process, show=False)
     print(f"deck {name}: {cpu:.0f} CPU-s", flush=True)
     return cpu
+
+
+def ngspice(folder, name, text, kind, cycles):
+    return finish_deck(folder, name, launch_deck(folder, name, text, kind, cycles))
 
 
 def frequency(time, value, start, stop):
@@ -539,7 +538,11 @@ def settle_deck(environment, levels, fit, delay, rise, cycles=loop_settle.SETTLE
     ])
 
 
-def settling_run(folder, environment, levels, fit, start, vdd, aim):
+def start_settling(folder, environment, levels, fit, start, vdd, aim):
+    """The settling run's release deck, then its main deck, launched to run beside the next ones.
+
+    Returns the launched deck and the release deck's CPU time.
+    """
     # The fitted divider has no race with the DCO at its release, so it takes
     # the delay that gives the aimed start error whatever the kick could reach.
     # The release itself comes at another time than in the start run (14.5 ps
@@ -559,8 +562,13 @@ def settling_run(folder, environment, levels, fit, start, vdd, aim):
           f"{loop_settle.HOLD_CYCLES} cycles")
     # The run stops once lock has held, a few cycles after the lock count
     expected = START_CYCLES + LOCK_COUNT + 3 + loop_settle.HOLD_CYCLES
-    cpu += ngspice(folder, "settle", settle_deck(environment, levels, fit, delay, start["rise"]),
-                   "settle", expected)
+    return launch_deck(folder, "settle", settle_deck(environment, levels, fit, delay, start["rise"]),
+                       "settle", expected), cpu
+
+
+def settling_figures(folder, process, vdd):
+    """settled, from the settling run once it ends; its CPU time."""
+    cpu = finish_deck(folder, "settle", process)
     table = read_table(folder / "settle.txt")
     ref, errors = edges_and_errors(table, vdd)
     start_error, first = first_error(errors)
@@ -722,22 +730,32 @@ def lfsr_start(dither):
     return matches[0]
 
 
-def corner_tdc(folder, environment, temperature):
-    """TDC thresholds and dither step from the model bench's sweep deck at the corner."""
+def launch_corner_tdc(folder, environment, temperature):
+    """The model bench's TDC sweep deck at the corner, which needs no DCO code."""
     from benches.model import DITHER_CYCLES, SWEEP_CYCLES
     announce("tdc_sweep", "tdc", SWEEP_CYCLES + DITHER_CYCLES + 1)
+    return launch_tdc(environment, folder, temperature)
+
+
+def corner_tdc(folder, environment, temperature, process):
+    """TDC thresholds and dither step from the launched sweep deck."""
     try:
-        return measure_tdc(environment, folder, temperature)
+        return measure_tdc(environment, folder, temperature, process)
     except FitError as error:
         raise MeasurementError(f"TDC at the corner: {error}") from error
 
 
-def model_blocks(folder, environment, fit, preset, tdc, temperature):
-    """Loop model blocks at the corner: the bench's own DCO fit and TDC, the divider deck."""
-    dco = fitted_dco(fit["points"], temperature)
+def launch_model_divider(folder, environment, fit, preset, temperature):
     announce("divider_release", "divider", 2)
+    return launch_divider(environment, folder, temperature, fit["band"], preset, fit["tail"])
+
+
+def model_blocks(folder, environment, fit, preset, tdc, temperature, divider_run):
+    """Loop model blocks at the corner: the bench's own DCO fit and TDC, the launched divider run."""
+    dco = fitted_dco(fit["points"], temperature)
     try:
-        divider, cpu = measure_divider(environment, folder, temperature, fit["band"], preset, fit["tail"])
+        divider, cpu = measure_divider(environment, folder, temperature, fit["band"], preset, fit["tail"],
+                                       divider_run)
     except FitError as error:
         raise MeasurementError(f"model blocks: {error}") from error
     return Blocks(dco, divider, tdc, temperature), cpu
@@ -812,7 +830,7 @@ def write_comparison(path, transistors, model):
 
 
 def model_agreement(folder, environment, table, vdd, fit, preset, fraction, tdc, temperature,
-                    corner, whole):
+                    corner, whole, divider_run):
     """step_error_pct: model against transistors after the same phase step.
 
     The figure is the RMS, over the cycles after the step, of the model's
@@ -821,7 +839,7 @@ def model_agreement(folder, environment, table, vdd, fit, preset, fraction, tdc,
     compared up to its lock cycle, at most STEP_WINDOW cycles, and over its
     first ten cycles, and the worse is taken. Elsewhere the ten cycles are.
     """
-    blocks, cpu = model_blocks(folder, environment, fit, preset, tdc, temperature)
+    blocks, cpu = model_blocks(folder, environment, fit, preset, tdc, temperature, divider_run)
     print(f"model: {blocks.dco.frequency(fit['band'], preset, temperature) / 1e9:.5f} GHz at fine "
           f"{preset}, divider latency {blocks.divider.latency * 1e12:.1f} ps, TDC zero "
           f"{tdc.zero * 1e12:.2f} ps, step {tdc.step * 1e12:.3f} ps, dither "
@@ -915,48 +933,64 @@ def main():
     whole = environment.get("FOSCHOLDER_LOOP_WHOLE", "1" if corner == "tt" else "0") == "1"
     temperature = float(environment["SIGNOFF_TEMP"])
 
-    # Presets at the calibrated tail code
-    fit, tail, cpu = fit_presets(folder, environment)
-    fit["tail"] = tail
-    preset = int(np.floor(fit["lock_fine"]))
-    fraction = int(round((fit["lock_fine"] - preset) * FRACTION)) % FRACTION
-    levels = start_levels(fit["band"], preset, tail)
-    print(f"setting: band {fit['band']}, fine {preset} and {fraction}/{FRACTION}, "
-          f"tail {tail}, lock count {LOCK_COUNT}, dither on, "
-          f"whole loop {'on' if whole else 'off'} ({CYCLES} cycles)")
-    build(folder / "build" / "cosim" / "foscholder_ctrl_cosim.vvp", PRESET_BAND=fit["band"],
-          PRESET_FINE=preset, PRESET_FRACTION=fraction, PRESET_TAIL=tail,
-          LOCK_COUNT=LOCK_COUNT, DITHER_EN=1, DIV_RESET=DIV_RESET,
-          **start_parameters(fit["band"], preset, tail))
+    # Decks that need nothing from the deck before them run beside it, each
+    # in one ngspice process: the TDC sweep beside the DCO fits, the settling
+    # run and the divider's release beside the start checks and the loop.
+    running = []
+    try:
+        sweep = launch_corner_tdc(folder, environment, temperature)
+        running.append(sweep)
 
-    # Start aim in the corner's own TDC steps, from the zero that the first
-    # compared cycle's dither sets, so that the first code sits mid-bin
-    tdc, more = corner_tdc(folder, environment, temperature)
-    cpu += more
-    start = start_phase(folder, environment, levels, vdd)
-    cpu += start["cpu"]
-    zero = tdc.zero + start["dither"] * tdc.dither_step
-    aim = start_aim(zero, tdc.step, START_STEPS)
-    print(f"start aim: {aim * 1e12:.2f} ps, {START_STEPS:g} TDC steps of {tdc.step * 1e12:.3f} ps "
-          f"above the TDC zero at {tdc.zero * 1e12:.2f} ps, moved to {zero * 1e12:.2f} ps by "
-          f"dither {start['dither']}", flush=True)
+        # Presets at the calibrated tail code
+        fit, tail, cpu = fit_presets(folder, environment)
+        fit["tail"] = tail
+        preset = int(np.floor(fit["lock_fine"]))
+        fraction = int(round((fit["lock_fine"] - preset) * FRACTION)) % FRACTION
+        levels = start_levels(fit["band"], preset, tail)
+        print(f"setting: band {fit['band']}, fine {preset} and {fraction}/{FRACTION}, "
+              f"tail {tail}, lock count {LOCK_COUNT}, dither on, "
+              f"whole loop {'on' if whole else 'off'} ({CYCLES} cycles)")
+        build(folder / "build" / "cosim" / "foscholder_ctrl_cosim.vvp", PRESET_BAND=fit["band"],
+              PRESET_FINE=preset, PRESET_FRACTION=fraction, PRESET_TAIL=tail,
+              LOCK_COUNT=LOCK_COUNT, DITHER_EN=1, DIV_RESET=DIV_RESET,
+              **start_parameters(fit["band"], preset, tail))
 
-    cpu += settling_run(folder, environment, levels, fit, start, vdd, aim)
+        # Start aim in the corner's own TDC steps, from the zero that the first
+        # compared cycle's dither sets, so that the first code sits mid-bin
+        tdc, more = corner_tdc(folder, environment, temperature, sweep)
+        cpu += more
+        start = start_phase(folder, environment, levels, vdd)
+        cpu += start["cpu"]
+        zero = tdc.zero + start["dither"] * tdc.dither_step
+        aim = start_aim(zero, tdc.step, START_STEPS)
+        print(f"start aim: {aim * 1e12:.2f} ps, {START_STEPS:g} TDC steps of {tdc.step * 1e12:.3f} ps "
+              f"above the TDC zero at {tdc.zero * 1e12:.2f} ps, moved to {zero * 1e12:.2f} ps by "
+              f"dither {start['dither']}", flush=True)
 
-    # The ten cycles are the first ten of the whole loop where that runs
-    phase, check_cpu = checked_start(folder, environment, levels, vdd, start, 1 / F_TARGET, aim)
-    cpu += check_cpu
-    if whole:
-        loop_cpu, table = whole_loop(folder, environment, levels, phase, vdd, corner,
-                                     tdc.dither_step)
-    else:
-        loop_cpu, table = ten_cycles(folder, environment, levels, phase)
-    cpu += loop_cpu
-    ten_cycle_figures(folder, table, vdd, fit, tdc)
+        settle, more = start_settling(folder, environment, levels, fit, start, vdd, aim)
+        running.append(settle)
+        cpu += more
+        divider = launch_model_divider(folder, environment, fit, preset, temperature)
+        running.append(divider)
 
-    # Model against transistors
-    cpu += model_agreement(folder, environment, table, vdd, fit, preset, fraction, tdc,
-                           temperature, corner, whole)
+        # The ten cycles are the first ten of the whole loop where that runs
+        phase, check_cpu = checked_start(folder, environment, levels, vdd, start, 1 / F_TARGET, aim)
+        cpu += check_cpu
+        if whole:
+            loop_cpu, table = whole_loop(folder, environment, levels, phase, vdd, corner,
+                                         tdc.dither_step)
+        else:
+            loop_cpu, table = ten_cycles(folder, environment, levels, phase)
+        cpu += loop_cpu
+        cpu += settling_figures(folder, settle, vdd)
+        ten_cycle_figures(folder, table, vdd, fit, tdc)
+
+        # Model against transistors
+        cpu += model_agreement(folder, environment, table, vdd, fit, preset, fraction, tdc,
+                               temperature, corner, whole, divider)
+    finally:
+        for process in running:
+            stop(process)
     emit("cpu_s", cpu)
     return 0
 

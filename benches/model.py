@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -126,6 +127,10 @@ SCREEN_PERIODS = 4096
 
 # ---------------------------------------------------------------- decks
 
+# The line of every deck that copies its CPU time, renamed for each deck as it starts
+STAT_COMMAND   = "shell cp /proc/$$/stat ngspice_stat.txt"
+
+
 def header(environment, folder, temperature):
     """The corner's header with its temperature set to temperature."""
     return corner_header(environment, folder, temperature)
@@ -190,7 +195,7 @@ def control(stop, step, saved, table, maximum=None):
             save_line(saved),
             "run",
             f"wrdata {table} {' '.join(saved)}",
-            "shell cp /proc/$$/stat ngspice_stat.txt",
+            STAT_COMMAND,
             ".endc",
             ".end",
             ""]
@@ -400,21 +405,45 @@ xdut ref fb arm dither0 dither1 q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 tdc
 
 # ---------------------------------------------------------------- runs
 
-def ngspice(folder, name, text):
+def launch(folder, name, text):
+    """Write a deck and start ngspice on it; the bench goes on while it runs.
+
+    Each deck copies its CPU time to its own NAME_stat.txt, so that decks
+    running side by side in one folder never read each other's.
+    """
+    if text.count(STAT_COMMAND) != 1:
+        raise MeasurementError(f"deck {name} does not copy its CPU time exactly once")
     deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    stat = folder / "ngspice_stat.txt"
-    deck.write_text(text)
+    stat = folder / f"{name}_stat.txt"
+    deck.write_text(text.replace(STAT_COMMAND, f"shell cp /proc/$$/stat {stat.name}"))
     stat.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
+    return subprocess.Popen(["ngspice", "-b", deck.name, "-o", f"{name}.log"], cwd=folder,
                             stdout=subprocess.DEVNULL)
+
+
+def finish(folder, name, process, show=True):
+    """CPU time of a launched deck once it ends, or an error if ngspice failed."""
+    status = process.wait()
+    log = folder / f"{name}.log"
     output = log.read_text(errors="replace") if log.exists() else ""
-    if result.returncode != 0 or "error" in output.lower().replace("reltol", ""):
+    if status != 0 or "error" in output.lower().replace("reltol", ""):
         tail = "\n".join(output.splitlines()[-20:])
-        raise MeasurementError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
-    cpu = cpu_seconds(stat)
-    print(f"{name}: {cpu:.1f} CPU-s")
+        raise MeasurementError(f"ngspice failed on {name}.sp (exit {status}):\n{tail}")
+    cpu = cpu_seconds(folder / f"{name}_stat.txt")
+    if show:
+        print(f"{name}: {cpu:.1f} CPU-s")
     return cpu
+
+
+def ngspice(folder, name, text):
+    return finish(folder, name, launch(folder, name, text))
+
+
+def stop(process):
+    """End a launched deck that is still running, as when the bench fails before reading it."""
+    if process.poll() is None:
+        process.kill()
+        process.wait()
 
 
 def segment_frequencies(table, count, segment=SEGMENT):
@@ -446,12 +475,39 @@ class TailCodes:
         self.found = {}
         self.mid = {}
         self.cpu = 0.0
+        self.started = {}
+        self.mid_carriers = {}
+        self.pool = None
+
+    def needs_mid(self, temperature):
+        return (temperature in self.cold_temperatures and temperature not in self.mid
+                and temperature not in self.mid_carriers)
+
+    def start(self, keys):
+        """Start the decks of these bands and temperatures side by side, before they are asked for.
+
+        A started deck takes the mid-band phase just as it would if asked for
+        in this order, so its code is the same either way.
+        """
+        for band, temperature in keys:
+            key = (int(band), float(temperature))
+            if key in self.found or key in self.started:
+                continue
+            mid = self.needs_mid(key[1])
+            if mid:
+                self.mid_carriers[key[1]] = key
+            if self.pool is None:
+                self.pool = ThreadPoolExecutor(len(TEMPERATURES) - 1)
+            self.started[key] = self.pool.submit(calibration, self.environment, self.folder, key[0], key[1], mid)
 
     def calibrated(self, band, temperature, mid=False):
         key = (int(band), float(temperature))
         if key not in self.found:
-            mid = mid or (key[1] in self.cold_temperatures and key[1] not in self.mid)
-            result = calibration(self.environment, self.folder, key[0], key[1], mid)
+            if key in self.started:
+                result = self.started.pop(key).result()
+            else:
+                mid = mid or self.needs_mid(key[1])
+                result = calibration(self.environment, self.folder, key[0], key[1], mid)
             self.found[key] = result
             self.cpu += result.cpu_s
             if result.mid_code is not None:
@@ -463,9 +519,13 @@ class TailCodes:
 
     def __call__(self, band, temperature):
         if band == MID_BAND:
-            if float(temperature) not in self.mid:
-                self.calibrated(MID_BAND, temperature, mid=True)
-            return self.mid[float(temperature)]
+            temperature = float(temperature)
+            if temperature not in self.mid:
+                if temperature in self.mid_carriers:
+                    self.calibrated(*self.mid_carriers[temperature])
+                else:
+                    self.calibrated(MID_BAND, temperature, mid=True)
+            return self.mid[temperature]
         return self.calibrated(band, temperature).code
 
 
@@ -525,12 +585,13 @@ def measure_dco(environment, folder, corner_temperature, tail_codes):
         raise MeasurementError(f"the lock band or its fine code moved out of the fitted span on each of "
                                f"{BAND_ATTEMPTS} decks at the band's calibrated tail code")
     print(f"setting: lock band {band} at {corner_temperature:+.0f} C, fit about fine code {base}")
-    for temperature in TEMPERATURES:
-        if temperature != corner_temperature:
-            codes = dco_codes(band, base, tail_codes(band, temperature))
-            more_points, more = dco_points(environment, folder, temperature, codes, f"b{band}_f{base}")
-            points += more_points
-            cpu += more
+    others = [temperature for temperature in TEMPERATURES if temperature != corner_temperature]
+    tail_codes.start([(band, temperature) for temperature in others])
+    for temperature in others:
+        codes = dco_codes(band, base, tail_codes(band, temperature))
+        more_points, more = dco_points(environment, folder, temperature, codes, f"b{band}_f{base}")
+        points += more_points
+        cpu += more
     table = fit_dco(points)
     for temperature in TEMPERATURES:
         show_lines(table, band, temperature)
@@ -574,8 +635,15 @@ def measure_pushing(environment, folder, temperature, band, fine, tail):
     return pushing, cpu
 
 
-def measure_divider(environment, folder, temperature, band, fine, tail):
-    cpu = ngspice(folder, "divider_release", divider_deck(environment, folder, temperature, band, fine, tail))
+def launch_divider(environment, folder, temperature, band, fine, tail):
+    return launch(folder, "divider_release", divider_deck(environment, folder, temperature, band, fine, tail))
+
+
+def measure_divider(environment, folder, temperature, band, fine, tail, process=None):
+    """Release delay and latency of the divider; process is its deck if already launched."""
+    if process is None:
+        process = launch_divider(environment, folder, temperature, band, fine, tail)
+    cpu = finish(folder, "divider_release", process)
     table = read_table(folder / "divider_release.txt", ["time", "v(p1)-v(p2)", "v(div_rst)", "v(fb)"])
     vdd = float(environment["SIGNOFF_VDD"])
     falls = crossings(table["time"], table["v(div_rst)"], vdd / 2, "fall")
@@ -612,16 +680,29 @@ def ref_path_delays(table, count):
     return np.array(delays)
 
 
-def measure_tdc(environment, folder, temperature):
+def sweep_sequence():
+    """Dither of each cycle of the TDC sweep: none through the sweep, then the controller's."""
+    return [0] * (SWEEP_CYCLES + 1) + dither_sequence(DITHER_CYCLES + 1)[1:]
+
+
+def launch_tdc(environment, folder, temperature):
+    sequence = sweep_sequence()
+    return launch(folder, "tdc_sweep", tdc_deck(environment, folder, temperature, SWEEP_START,
+                                                SWEEP_SLIP, len(sequence), sequence, "tdc_sweep.txt"))
+
+
+def measure_tdc(environment, folder, temperature, process=None):
     """Thresholds from a sweep without dither, then the dither step under the controller's sequence.
 
     The dither loads the offset cell, so its step is read each cycle as the
     delay change at that cell's output, against the dither of the cycle.
+    process is the sweep's deck if already launched.
     """
     outputs = [f"v(q{bit})" for bit in range(8)]
-    sequence = [0] * (SWEEP_CYCLES + 1) + dither_sequence(DITHER_CYCLES + 1)[1:]
-    cpu = ngspice(folder, "tdc_sweep", tdc_deck(environment, folder, temperature, SWEEP_START,
-                                                SWEEP_SLIP, len(sequence), sequence, "tdc_sweep.txt"))
+    sequence = sweep_sequence()
+    if process is None:
+        process = launch_tdc(environment, folder, temperature)
+    cpu = finish(folder, "tdc_sweep", process)
     table = read_table(folder / "tdc_sweep.txt", ["time", "v(vdd)", "v(ref)", "v(fb)", OFFSET_NODE] + outputs)
     errors, codes, _ = cycle_codes(table, outputs)
     if len(errors) != len(sequence) - 1:
@@ -1265,23 +1346,28 @@ def main():
           f"spread over {seeds} seeds")
 
     # Blocks at the corner, at the calibrated tail code of the lock band
+    # The TDC sweep needs no DCO code, so it runs beside the DCO decks.
     tail_codes = TailCodes(environment, folder, {temperature, *RAMP_STARTS})
-    dco, deck_cpu = measure_dco(environment, folder, temperature, tail_codes)
-    band, fine = dco.lock_codes(F_TARGET, temperature)
-    tail = tail_codes(band, temperature)
-    print(f"dco fit: worst error {dco.residual * 1e6:.0f} ppm, lock band {band} at fine {fine:.2f}, "
-          f"{dco.fine_lsb(band, fine, temperature) / 1e6:.3f} MHz a mean fine LSB, "
-          f"{dco.coarse_step(band, fine, temperature) / 1e6:.2f} MHz a band")
-    for other in TEMPERATURES:
-        print(f"setting: tail code {tail_codes(band, other)} in the lock band {band} at {other:+.0f} C")
-    for other in sorted(tail_codes.cold_temperatures):
-        print(f"setting: tail code {tail_codes(MID_BAND, other)} at mid band at {other:+.0f} C")
-    divider, cpu = measure_divider(environment, folder, temperature, band, int(round(fine)), tail)
-    deck_cpu += cpu
-    pushing, cpu = measure_pushing(environment, folder, temperature, band, int(round(fine)), tail)
-    deck_cpu += cpu
-    tdc, cpu = measure_tdc(environment, folder, temperature)
-    deck_cpu += cpu
+    sweep = launch_tdc(environment, folder, temperature)
+    try:
+        dco, deck_cpu = measure_dco(environment, folder, temperature, tail_codes)
+        band, fine = dco.lock_codes(F_TARGET, temperature)
+        tail = tail_codes(band, temperature)
+        print(f"dco fit: worst error {dco.residual * 1e6:.0f} ppm, lock band {band} at fine {fine:.2f}, "
+              f"{dco.fine_lsb(band, fine, temperature) / 1e6:.3f} MHz a mean fine LSB, "
+              f"{dco.coarse_step(band, fine, temperature) / 1e6:.2f} MHz a band")
+        for other in TEMPERATURES:
+            print(f"setting: tail code {tail_codes(band, other)} in the lock band {band} at {other:+.0f} C")
+        for other in sorted(tail_codes.cold_temperatures):
+            print(f"setting: tail code {tail_codes(MID_BAND, other)} at mid band at {other:+.0f} C")
+        divider, cpu = measure_divider(environment, folder, temperature, band, int(round(fine)), tail)
+        deck_cpu += cpu
+        pushing, cpu = measure_pushing(environment, folder, temperature, band, int(round(fine)), tail)
+        deck_cpu += cpu
+        tdc, cpu = measure_tdc(environment, folder, temperature, sweep)
+        deck_cpu += cpu
+    finally:
+        stop(sweep)
     blocks = Blocks(dco, divider, tdc, temperature)
     gain = dco.fine_lsb(band, fine, temperature) * REFERENCE_PERIOD / (F_TARGET * tdc.step)
     print(f"setting: TDC dither {dither_mode()} (register default), and on in every loop model run, "

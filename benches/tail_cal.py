@@ -2,6 +2,7 @@
 # tail_cal.py -- amplitude calibration run on the DCO's transistors
 # ----------------------------------------------------------------------------
 import math
+import os
 import re
 import subprocess
 from dataclasses import dataclass
@@ -53,7 +54,13 @@ def corner_header(environment, folder, temperature):
     if len(lines) != 1:
         raise MeasurementError(f"the header sets the temperature {len(lines)} times, expected once")
     header = folder / f"header_{temperature:+.0f}.spice"
-    header.write_text(text.replace(lines[0], f".temp {temperature:g}"))
+    wanted = text.replace(lines[0], f".temp {temperature:g}")
+    # A deck may still be reading the header while the next one is written,
+    # so it is replaced whole, and only when it changes.
+    if not header.exists() or header.read_text() != wanted:
+        written = header.with_name(header.name + ".new")
+        written.write_text(wanted)
+        os.replace(written, header)
     return header
 
 

@@ -7,12 +7,12 @@ import pytest
 import math
 
 from benches.cosim.deck import OUTPUTS, coarse_lines, controller_subckt, fine_lines, start_levels
-from benches.loop import (REF_DELAY, REF_PERIOD, cpu_seconds, save_line, first_error, first_moved_edge,
+from benches.loop import (REF_DELAY, REF_PERIOD, save_line, first_error, first_moved_edge,
                           fit_deck, fit_segments, fitted_dco, frequency, lfsr_start, model_cycles,
                           near_codes, next_band, reference_source, released_core)
 from benches.loop_settle import dco_divider, edge_gain, held_phase, line_loads
 from measure.loop import step_error_pct
-from measure.waveform import MeasurementError
+from measure.waveform import MeasurementError, cpu_seconds
 from model import controller as ctrl
 from model.blocks import Blocks, Divider, Tdc
 from model.controller import LFSR_SEED, lfsr_next

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from benches import model as bench
+from benches.tail_cal import Calibration
 from measure.waveform import MeasurementError
 from model.blocks import Blocks, DcoPoint, Divider, PhaseNoise, Tdc, fit_dco, fit_lines
 from model.logic_plant import load_setting
@@ -119,11 +120,17 @@ def test_lock_band_and_fit_follow_the_calibrated_tail_code(tmp_path, monkeypatch
     coarse, slope = 1.1e-21, 5e-23
     offset = 1 / bench.F_TARGET ** 2 - 13 * coarse - 31 * slope
     calibrated = {(14, 27.0): 13, (14, -40.0): 10, (14, 125.0): 15}
-    asked, decks = [], []
+    asked, started, decks = [], [], []
 
-    def tail_codes(band, temperature):
-        asked.append((band, temperature))
-        return calibrated[band, temperature]
+    class TailCodes:
+        def __call__(self, band, temperature):
+            asked.append((band, temperature))
+            return calibrated[band, temperature]
+
+        def start(self, keys):
+            started.extend(keys)
+
+    tail_codes = TailCodes()
 
     def dco_points(environment, folder, temperature, codes, label):
         decks.append((temperature, codes))
@@ -135,6 +142,7 @@ def test_lock_band_and_fit_follow_the_calibrated_tail_code(tmp_path, monkeypatch
     monkeypatch.setattr(bench, "dco_points", dco_points)
     dco, cpu = bench.measure_dco({}, tmp_path, 27.0, tail_codes)
     assert {band for band, _ in asked} == {14}
+    assert started == [(14, -40.0), (14, 125.0)]
     assert [codes[0][2] for _, codes in decks] == [12, 13, 13, 10, 15]
     assert [temperature for temperature, _ in decks] == [27.0, 27.0, 27.0, -40.0, 125.0]
     assert decks[0][1] == bench.locate_codes(13, 12)
@@ -632,3 +640,81 @@ def test_full_sweeps_run_where_the_screen_reads_widest_narrowest_and_most_peaked
     stops, _ = bench.move_path(blocks.dco, 13, 27.0, -40.0, (12, 52))
     expected = sorted(temperature for temperature, code in stops if code in (24.5, 25.5, 26.5))
     assert sorted(swept) == pytest.approx(expected) and len(results) == 3
+
+
+# ---------------------------------------------------------------- decks side by side
+
+def rc_deck(stop, table):
+    return "\n".join(["rc charge", "v1 in 0 pulse(0 1 0 1n 1n 1 2)", "r1 in out 1k", "c1 out 0 1p",
+                      f".tran 10p {stop} 0 10p", ".control", "run", f"wrdata {table} v(out)",
+                      bench.STAT_COMMAND, ".endc", ".end", ""])
+
+
+def test_decks_side_by_side_read_their_own_cpu_time(tmp_path):
+    long = bench.launch(tmp_path, "long", rc_deck("5u", "long.txt"))
+    short = bench.launch(tmp_path, "short", rc_deck("10n", "short.txt"))
+    assert bench.finish(tmp_path, "short", short) >= 0
+    assert bench.finish(tmp_path, "long", long) > bench.finish(tmp_path, "short", short)
+    assert {path.name for path in tmp_path.glob("*_stat.txt")} == {"long_stat.txt", "short_stat.txt"}
+    assert not (tmp_path / "ngspice_stat.txt").exists()
+    assert "/proc/$$/stat long_stat.txt" in (tmp_path / "long.sp").read_text()
+
+
+@pytest.mark.parametrize("copies", [0, 2])
+def test_deck_without_one_cpu_copy_raises(tmp_path, copies):
+    text = rc_deck("10n", "rc.txt").replace(bench.STAT_COMMAND, "\n".join([bench.STAT_COMMAND] * copies))
+    with pytest.raises(MeasurementError, match="CPU time"):
+        bench.launch(tmp_path, "rc", text)
+
+
+def test_failed_deck_raises_and_a_stopped_one_ends(tmp_path):
+    broken = bench.launch(tmp_path, "broken", rc_deck("10n", "rc.txt").replace("c1 out 0 1p", "c1 out 0 nodevalue"))
+    with pytest.raises(MeasurementError, match="broken.sp"):
+        bench.finish(tmp_path, "broken", broken)
+    running = bench.launch(tmp_path, "running", rc_deck("1", "running.txt"))
+    bench.stop(running)
+    assert running.poll() is not None
+    with pytest.raises(MeasurementError):
+        bench.finish(tmp_path, "running", running)
+
+
+def test_header_is_left_alone_until_it_changes(tmp_path):
+    source = tmp_path / "header.spice"
+    source.write_text(".temp 27\n.param vdd=1.8\n")
+    environment = {"SIGNOFF_HEADER": str(source)}
+    first = bench.header(environment, tmp_path, 125.0)
+    written = first.stat().st_ino
+    assert bench.header(environment, tmp_path, 125.0).stat().st_ino == written
+    source.write_text(".temp 27\n.param vdd=1.71\n")
+    assert ".param vdd=1.71" in bench.header(environment, tmp_path, 125.0).read_text()
+    assert not list(tmp_path.glob("*.new"))
+
+
+# ---------------------------------------------------------------- tail codes started ahead
+
+def fake_calibration(calls):
+    def calibration(environment, folder, band, temperature, mid):
+        calls.append((band, temperature, mid))
+        return Calibration(10 + int(temperature // 40) if mid else None, band // 2 + int(temperature // 50),
+                                 0.7, 1.0)
+    return calibration
+
+
+def tail_code_run(monkeypatch, ahead):
+    calls = []
+    monkeypatch.setattr(bench, "calibration", fake_calibration(calls))
+    codes = bench.TailCodes({}, Path("."), {-40.0, 27.0})
+    if ahead:
+        codes.start([(12, -40.0), (12, 125.0)])
+    values = [codes(12, -40.0), codes(12, 125.0), codes(bench.MID_BAND, -40.0), codes(13, -40.0),
+              codes(bench.MID_BAND, 27.0), codes(bench.MID_BAND, 125.0)]
+    return values, sorted(calls), codes.cpu, len(codes.found)
+
+
+def test_started_tail_codes_match_codes_asked_for_in_turn(monkeypatch):
+    in_turn = tail_code_run(monkeypatch, ahead=False)
+    assert tail_code_run(monkeypatch, ahead=True) == in_turn
+    values, calls, cpu, decks = in_turn
+    assert values == [5, 8, 9, 5, 10, 13]
+    assert [call for call in calls if call[2]] == [(12, -40.0, True), (16, 27.0, True), (16, 125.0, True)]
+    assert (cpu, decks) == (5.0, 5)
