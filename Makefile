@@ -133,11 +133,10 @@ model-gain-spread: setup layout
 
 # ---------------------------------------------------------------- tests
 # pytest runs beside signoff run, whose longest bench run (the tt loop) sets
-# the wall time, and its output is printed after signoff's. It runs at a lower
-# priority, so that it takes no core from that chain of decks.
+# the wall time, and its output is printed after signoff's.
 test: setup layout
 	@mkdir -p build; \
-	nice -n 10 $(PYTHON) -m pytest -q > build/pytest.log 2>&1 & pytest=$$!; \
+	$(PYTHON) -m pytest -q > build/pytest.log 2>&1 & pytest=$$!; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	wait $$pytest; pytest_status=$$?; \
 	echo "---- pytest, run beside signoff run"; cat build/pytest.log; \
@@ -148,15 +147,16 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # Every configuration runs at once; the clock generator's is printed as it
-# runs, the others' logs after it. The others are short and run at a lower
-# priority, for the same reason as pytest.
+# runs, the others' logs after it. The others are short, and take at most
+# OTHER_CORES cores, so that they add few runs to the crowded start.
 MAIN_CONFIG := signoff/foscholder.toml
+OTHER_CORES := 2
 
 signoff:
 	@mkdir -p build; runs=; status=0; \
 	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
 	    name=$$(basename $$config .toml); \
-	    nice -n 10 signoff run $$config -v > build/signoff-$$name.log 2>&1 & runs="$$runs $$name:$$!"; \
+	    signoff run $$config -v -j $(OTHER_CORES) > build/signoff-$$name.log 2>&1 & runs="$$runs $$name:$$!"; \
 	done; \
 	main=$$(basename $(MAIN_CONFIG) .toml); \
 	signoff run $(MAIN_CONFIG) -v 2>&1 | tee build/signoff-$$main.log; \

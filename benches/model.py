@@ -477,7 +477,6 @@ class TailCodes:
         self.cpu = 0.0
         self.started = {}
         self.mid_carriers = {}
-        self.pool = None
 
     def needs_mid(self, temperature):
         return (temperature in self.cold_temperatures and temperature not in self.mid
@@ -489,6 +488,8 @@ class TailCodes:
         A started deck takes the mid-band phase just as it would if asked for
         in this order, so its code is the same either way.
         """
+        # The pool is not kept, so that the codes can be copied with the runs that hold them
+        pool = ThreadPoolExecutor(len(TEMPERATURES))
         for band, temperature in keys:
             key = (int(band), float(temperature))
             if key in self.found or key in self.started:
@@ -496,9 +497,8 @@ class TailCodes:
             mid = self.needs_mid(key[1])
             if mid:
                 self.mid_carriers[key[1]] = key
-            if self.pool is None:
-                self.pool = ThreadPoolExecutor(len(TEMPERATURES) - 1)
-            self.started[key] = self.pool.submit(calibration, self.environment, self.folder, key[0], key[1], mid)
+            self.started[key] = pool.submit(calibration, self.environment, self.folder, key[0], key[1], mid)
+        pool.shutdown(wait=False)
 
     def calibrated(self, band, temperature, mid=False):
         key = (int(band), float(temperature))

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_model_bench.py -- deck helpers and readings of the model bench
 # ----------------------------------------------------------------------------
+import copy
 import re
 from pathlib import Path
 from types import SimpleNamespace
@@ -708,6 +709,8 @@ def tail_code_run(monkeypatch, ahead):
         codes.start([(12, -40.0), (12, 125.0)])
     values = [codes(12, -40.0), codes(12, 125.0), codes(bench.MID_BAND, -40.0), codes(13, -40.0),
               codes(bench.MID_BAND, 27.0), codes(bench.MID_BAND, 125.0)]
+    # The twin's runs hold the codes and are deep-copied
+    assert copy.deepcopy(codes).found == codes.found
     return values, sorted(calls), codes.cpu, len(codes.found)
 
 
