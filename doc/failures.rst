@@ -490,6 +490,15 @@ The project's CI run of cf34448 ended with exit 2 after 6283 s. The flow bench h
 
 In the trial of 9a19e7c, with pytest beside it, the flow finished in 49 minutes. The logic bench had finished 11 of its 15 cases when its 20-minute limit stopped it. The faults check then ran the bench again on its own, and that took most of the check's 579 s, which came after the 90 minutes of the spec runs. So the bench now runs its cases in four Icarus processes side by side. Alone it took 150 s of wall time and 590 CPU-s, and every case's record was the same as in one process (signoff sim of the logic bench). With the planted sign fault it failed cooling_ramp and coarse_bank_stuck in 161 s. signoff/tdc.toml now runs beside signoff/foscholder.toml, and its log is printed after. The sum of bench CPU still misses the 180 CPU-minutes by far, and no bench was cut for it.
 
+8.9 CI past its two hours
+-------------------------
+
+The project's CI run of e3430e9 was stopped at its 7200 s limit during the spec runs of signoff/foscholder.toml, so it printed no row. In the trial of 7ce04dc (5000 s here), every run but four had ended by 3400 s. The tt loop ended at 4791 s, and the model bench's three runs, which signoff queues behind the twelve dco runs and the tdc runs, started near 3000 s and ended between 4651 and 4815 s. Both are chains of decks run one after another, and several decks in each chain need nothing from the one before. The loop bench now runs its TDC sweep beside the DCO fits, and its settling run and the divider's release beside the start checks and the loop. The model bench runs its TDC sweep beside its DCO decks, the tail calibrations of its two other temperatures side by side, and its two impulse-sensitivity decks and its two pushing decks side by side. Each deck copies its CPU time to a file of its own. No deck changed. A 10-cycle loop pilot at tt gave the TDC thresholds, settling run and model agreement of the trial of 7ce04dc, and the model bench gave its settings and DCO noise at tt and its tail codes and line weights at ff.
+
+The first CI trial with these changes, of 424a59b, failed after 6070 s. pytest and signoff/tdc.toml ran there at nice 10, and a scratch copy of the whole tt loop shared the host for the first 26 minutes. Five of the nine dco corner runs passed their 30-minute limit, the flow took 68 minutes against its 80, and the tdc configuration's runs, starved by their priority, passed their 15-minute limit. Every model run stopped after its cold starts, because the tail codes kept the pool of their side-by-side decks, and the twin's first locked run, which holds them, could not be copied. The model run at tt made before that trial had been stopped before its cold starts, and no test copied the codes. The pool is no longer kept, and the test copies the codes. pytest and the other configurations run at the normal priority, signoff/tdc.toml takes at most two cores, and the dco and flow benches have 45 and 100 minutes.
+
+The CI trial of 7b40167 passed in 5490 s, with every figure as in the trial of 7ce04dc, and it shows how little the order of the decks gains on this host. Its bench runs printed 609.0 CPU-minutes for signoff/foscholder.toml, against 509.8 for the same decks in the trial of 7ce04dc. The tt loop ended at 5224 s against 4791, its whole-loop deck reading 3532 CPU-s against 2822, and the model runs started near 3450 s and ended between 5097 and 5285 s. The tdc runs at tt, which no change touched, read 172 CPU-s against 139, so much of the rise is the host, and decks side by side read more CPU each than one after another. A segmented run of the whole tt loop's deck took 1630 accepted points a cycle and 3.7 Newton iterations a point over its first 200 ns, and the trial of 7ce04dc shows the same 1630 points in every cycle of the run, so the rise in cost a cycle noted in 8.6 is not in the number of points. Only fewer or shorter decks would give CI a wide margin, and no bench was cut.
+
 9. Loop model and phase noise
 =============================
 

@@ -21,7 +21,7 @@ The controller brings the loop up from reset in steps: the bias, the DCO at mid 
 
 ## 1. Results
 
-The TDC is drawn, and every bench that holds it (tdc, loop and model) simulates its extracted netlist, with wiring capacitance and no wire resistance. Every other block is simulated from its schematic. The loop rows of the model bench come from the edge-by-edge loop model with its blocks measured at the corner, the TDC's thresholds on its extracted netlist. The figures come from a CI trial, `.ci/run` in a fresh clone of commit 7ce04dc with an empty HOME, which runs `signoff run signoff/foscholder.toml` and `signoff run signoff/tdc.toml` side by side, with pytest beside them. Against the trial of c724686, the fine bank's lines are built of unit cells, the dco bench weighs fine lines 0 to 3, and the model bench takes each line's weight from its own DCO decks and moves the die in lock. So the dco, loop and model figures differ from that trial. The RTL, the flow and the tdc, divider, duty and tail DAC decks did not change, and their figures read as in that trial. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
+The TDC is drawn, and every bench that holds it (tdc, loop and model) simulates its extracted netlist, with wiring capacitance and no wire resistance. Every other block is simulated from its schematic. The loop rows of the model bench come from the edge-by-edge loop model with its blocks measured at the corner, the TDC's thresholds on its extracted netlist. The figures come from a CI trial, `.ci/run` in a fresh clone of commit 7b40167 with an empty HOME, which runs `signoff run signoff/foscholder.toml` and `signoff run signoff/tdc.toml` side by side, with pytest beside them. The trial of 7ce04dc, whose decks are the same, gave every figure the same. Against the trial of c724686, the fine bank's lines are built of unit cells, the dco bench weighs fine lines 0 to 3, and the model bench takes each line's weight from its own DCO decks and moves the die in lock. So the dco, loop and model figures differ from that trial. The RTL, the flow and the tdc, divider, duty and tail DAC decks did not change, and their figures read as in that trial. Every loop and model figure is taken at the tail code that the amplitude calibration picks, emulated on transistors in each bench's own decks (11 in the lock band at tt, ss and ff, each at the corner's own temperature). Where a row is held at -40, 27 and 125 °C, the worst value or the range over the three temperatures is given, as the last column says. The results are given in the following table.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -104,7 +104,7 @@ make loop
 make test
 ```
 
-`.ci/run` calls `make test`, which builds the TDC's GDS and then runs pytest beside `signoff run` on signoff/foscholder.toml and signoff/tdc.toml, all three at once, and it prints its own wall time. The transistor loop at tt, started first, sets the wall time. The CI trial of section 1 took 5000 s on 8 cores, with nothing else running and ../shared beside the clone. Both configurations ended SIGNOFF OPEN, with the four planted faults caught and the lock check passed, and pytest passed 973 tests with 1 expected failure. Its bench runs printed 509.8 CPU-minutes for signoff/foscholder.toml and 8.1 for signoff/tdc.toml, 517.9 in all. That is far over the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine (doc/failures.rst, 8.6 to 8.8). On the same day a tdc run at tt alone took 128 CPU-s, against 60 in the trials of 8.7, so the host read about twice as slow as then. The dco bench took the largest share (165.0 CPU-minutes for its 12 runs), then the loop bench (142.2, 71.1 of them in the tt run), the model bench (86.5), the flow (62.1 on two threads), the tdc bench (24.2), the logic bench (15.4 in four processes) and the divider (12.3). `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
+`.ci/run` calls `make test`, which builds the TDC's GDS and then runs pytest beside `signoff run` on signoff/foscholder.toml and signoff/tdc.toml (the latter on at most two cores), all three at once, and it prints its own wall time. The loop and model benches run each deck that needs nothing from the deck before it beside that deck, each in its own ngspice process. The CI trial of section 1 took 5490 s on 8 cores, with nothing else running and ../shared beside the clone. Both configurations ended SIGNOFF OPEN, with the four planted faults caught and the lock check passed, and pytest passed 979 tests with 1 expected failure. Its bench runs printed 609.0 CPU-minutes for signoff/foscholder.toml and 8.7 for signoff/tdc.toml, 617.7 in all. That is far over the 180 CPU-minutes that keep CI within its 120-minute limit on a 2-core machine (doc/failures.rst, 8.6 to 8.9). The same decks read 509.8 and 8.1 in the trial of 7ce04dc, and a tdc run at tt 172 CPU-s against 139, so the host read slower again. The tt loop ended last, at 5224 s, and the model bench's runs, which signoff starts after the dco and tdc runs, between 5097 and 5285 s. The dco bench took the largest share (190.9 CPU-minutes for its 12 runs), then the loop bench (163.0, 84.4 of them in the tt run), the model bench (119.9), the flow (65.4 on two threads), the tdc bench (32.5), the divider (18.9) and the logic bench (16.3 in four processes). `make loop` prints a line as each of its decks starts, with the CPU time it is expected to take.
 
 Longer runs are make targets outside CI, each with its results recorded in doc/: `make loop-ss` and `make loop-ff` run the whole transistor loop at ss and ff (until lock has held 20 cycles, at most 130, at 9 to 12 CPU-seconds a cycle), `make loop-crossings` runs the settling run and ten cycles off the corners, `make loop-pilot` runs a 10-cycle loop to time a change of the deck, `make dco-ramp` runs the lock band at the tail code calibrated at the other end of the temperature range, `make dco-mismatch-ss` runs the dco bench's mismatch samples at ss and 125 °C, `make tdc-dither` reads the TDC's dither step at tt between two zeros on a 0.5 ps grid (1.91 ps a unit on the extracted TDC, doc/failures.rst 8.7), `make model-gain-spread` runs the model bench's spread of the loaded gain over 20 seeds at tt, ss and ff and writes doc/gain_spread.rst (not run yet; CI prints the spread over 5 seeds), and `make model-mismatch-ff` runs the model bench at ff with the thresholds of each of the tdc bench's eight mismatch draws and writes doc/model_mismatch_ff.rst. `make tdc-imbalance` runs the tdc bench at ss with 2 fF added on every feedback tap, on every reference tap and on neither, and writes doc/tdc_imbalance_ss.rst. `make tdc-balance` sums the extracted wire of every tap and mid of the two lines, and `make layout-plot` draws doc/tdc_layout.png from the built GDS. Every target first runs `.ci/setup`, which installs the Debian and PyPI packages the project uses (numpy, numba, cocotb, gdstk, matplotlib, pytest).
 
